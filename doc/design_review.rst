@@ -1,0 +1,141 @@
+Design review
+=============
+
+Jevra is a library of XOR-family cells for the 3.33 um rows of sky130hs. Its plan was reviewed
+twice. The first round came before any design work and hunted failures of ordinary operation, of
+limits and changes of mode, and of the budgets, with cases worked on this machine's kit, platform,
+rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11). The second round
+read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being
+designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
+
+Built today: the C++ core, the FET and tap PCells, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
+9 sites) and ``jv_tap_1``. The sign-off of the cells runs drc, abutment, lvs, pex, lef and original
+on both. The finger order and tracks of ``jv_xor2_1`` are given by hand until the z3 placer lands.
+Where the covering part does not exist yet, the row says which part will cover it, and the item
+stays on the pending list.
+
+Figures marked "schematic run" come from the schematic balance bench of ``jv_xor2_1`` (ngspice-45,
+tt, 25 C, 1.8 V, 0.1 ns input transition, 10 fF, 2026-12-20), as given in "jv_xor2_1 schematic
+balance", Figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 24 7 24 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix (as adopted)
+     - covered by
+   * - DR1
+     - The cells' ``routed`` check cannot read cmp16.
+     - cmp16's database holds ``sky130_fd_sc_hs__dfxtp_1``, clock buffers and ties; the check
+       stops with "the kit has no netlist of sky130_fd_sc_hs__dfxtp_1".
+     - blocker
+     - A second block, ``jv_rows``, of jv cells, ``jv_tap_1`` and fill only; ``[routed]`` reads
+       it (Jevra architecture, the rows block).
+     - Not built yet; covered by ``jv_rows`` and the ``routed`` check when it lands.
+       ``jv_cells:routed`` stays pending.
+   * - DR2
+     - The PCell sweep's sign-off has no binding row.
+     - ``signoff run --only spec`` says "the configuration has no [[spec]] row".
+     - major
+     - Binding row ``pcell_ion.worst_ratio`` >= 0.95 at all three corners (Jevra architecture,
+       S1).
+     - The row is in the locked limits. Not built yet; measured by the S1 PCell sweep when it
+       lands.
+   * - DR3
+     - The platform overrides ``TAP_CELL_NAME``.
+     - A design ``config.mk`` with ``jv_tap_1`` still prints ``sky130_fd_sc_hs__tapvpwrvgnd_1``.
+     - major
+     - ``TAPCELL_TCL`` names ``jv_tap_1``; a test holds the final database to jv taps only.
+     - Not built yet; covered by the rows block's flow and its tap test when it lands.
+   * - DR4
+     - F3 has no balance row to fail.
+     - Only ``jv_xor2_1`` was measured, so a finger removed in ``jv_xor2_2`` moved no row.
+     - major
+     - Balance rows for ``jv_xnor2_1`` and ``jv_xor2_2``; F3 removes an output-inverter pfet
+       finger and names ``spec:xor2_2_rise_fall``.
+     - The rows are in the locked limits. The cells are not built yet; covered by F3 when
+       ``jv_xor2_2`` lands.
+   * - DR5
+     - A re-sized hvt twin does not fit its base's footprint.
+     - P = 3.57 x 0.42 = 1.50 um > 1.255 um of the P row; the twin grows to 11 sites and equal
+       LEFs drag the base with it.
+     - major
+     - Base and twin are one z3 problem on the same columns and li1; twin P fingers widen to
+       min(3.57 x N, 1.25 um), and the shortfall is reported.
+     - Not built yet; covered by S3's shared placement and equal-LEF check. The cell template
+       already gives the P row width per device.
+   * - DR6
+     - Twin hvtp meets hs lvtn and the facing row's hvtp.
+     - Full-width hvtp lies 0.31 to 0.34 um from ``and3_1`` lvtn (lvtn.9 asks 0.38 um), and
+       corner-touches a facing twin (hvtp.1, hvtp.2).
+     - major
+     - hvtp 0.19 um inside each side and 0.19 um past the top; twin P gates 0.37 um from the
+       sides and below y = 2.96; our own lvtn.9 test.
+     - Not built yet; the numbers are in the rule table (``hvtp_inset``, ``hvtp_overhang``,
+       ``lvtn.9``). Covered by S3's abutted-twin checks when it lands.
+   * - DR7
+     - tt 100 C is not the slow corner of the hs cells.
+     - ``inv_1`` rises in 123.0 ps at 25 C and 107.4 ps at 100 C; rcmin carries the typical
+       library with a 10 % derate.
+     - major
+     - The multi-Vt pass checks setup and hold at every signoff corner, with the signoff SDC and
+       its derates.
+     - Not built yet; covered by cmp16's multi-Vt pass and its signoff timing (Jevra
+       architecture, S6) when it lands.
+   * - DR8
+     - Faults planted in the schematic or the solver are not caught.
+     - A ``pfet_01v8`` patched into the cell schematic changes layout and schematic alike, so LVS
+       matches; a contradictory constraint fails the build, which counts as no catch.
+     - major
+     - Layout faults patch the C++ core or damage the built GDS, built with ``make cells``; F6
+       is a ``command`` fault on the placer's unsat message.
+     - F2 and F5, faults of the cells' sign-off: patches to the C++ core, built with ``make
+       cells``, that must fail lvs of ``jv_xor2_1``. F6 lands with the placer.
+   * - DR9
+     - CI time on 2 cores was not budgeted.
+     - ngspice alone is 22 to 45 minutes of the 60 (about 9,700 transients and 130 model loads),
+       serial with two flows and three signoff runs.
+     - major
+     - A budget by stage with caps by count, a 5 ps step, one ngspice process per worker and
+       corner, at most 20 PCell instances (Jevra architecture, CI and budgets).
+     - CI prints each stage's time. There is no characterisation stage yet; its cap is held
+       when ``char/`` lands.
+   * - DR10
+     - The B inverter sets the A/B balance.
+     - At P/N 2.61 everywhere the 10-transistor xor2_1 gives 13.0 % A/B on the falling output
+       before extraction.
+     - minor
+     - A schematic balance bench runs before layout, and it, not the rule of thumb, sets the B
+       inverter. In the 12-transistor ``jv_xor2_1`` the A arc is the slow one, so scaling B up
+       worsened A/B (19.4 % at N 0.55); B stays small (P/N 1.3).
+     - Schematic run: 6.9 % A/B and 7.4 % rise/fall. The extracted balance rows of
+       ``jv_xor2_1`` are measured when ``char/`` lands.
+   * - DR11
+     - F7 and the S4 prediction depend on width and flavour.
+     - Without gmin 1e-18 std-Vt states move 1.4 to 3.7 % but twins 2.3 to 5.2x; Ioff scaled
+       from W = 1 um is 9.3x off at 0.42 um.
+     - minor
+     - F7 touches only the cell leakage benches and its test includes the twins at 25 C; the S1
+       sweeps cover every finger width in use.
+     - Not built yet; covered by the S4 prediction test and the S1 width sweeps when they land.
+   * - R2-1
+     - The twins cannot reach matched rise and fall, and no row checks them.
+     - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
+       pull-up is about 25 % weaker, and no balance row covers a twin.
+     - major
+     - Belongs to S3's issue: two P fingers against one N for the output inverter in the shared
+       base and twin placement, and 15 % rise/fall rows for both twins.
+     - Not built yet; covered by the twins' rise/fall rows when S3 lands. Listed as pending.
+   * - R2-2
+     - Pin A drove the transmission-gate data node, so Liberty delays are optimistic in a block.
+     - With A = 1 and the node at 0, switching B to select A makes A's driver charge the node
+       through the gate; an ideal-source bench does not see it.
+     - major
+     - A third inverter, A2, drives gate 2, so pins drive gates only. Cost: 12 transistors, one
+       arc one inverter longer, 9 sites.
+     - Schematic run behind an inverter driver: A pin edge 66/42 ps without A2, 40/26 ps with
+       it. LVS of ``jv_xor2_1`` holds the 12-transistor netlist.

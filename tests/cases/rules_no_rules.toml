@@ -1,0 +1,3 @@
+[template]
+height = 3.33
+site = "unit"

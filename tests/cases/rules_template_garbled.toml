@@ -1,0 +1,6 @@
+[template]
+height = "3.33"
+site = "unit"
+
+[rules]
+"difftap.2" = 0.42

@@ -1,0 +1,59 @@
+# Jevra
+
+Jevra is a library of XOR-family standard cells for the 3.33 um rows of the sky130hs platform:
+XOR, XNOR, parity and compare cells in two threshold flavours on one footprint, with rise and
+fall delays that match. Every cell is generated from source by our C++17 PCells, characterised
+with our own ngspice runs, and proven in a placed and routed block. The plan and its
+specification are in the Jevra architecture; what is built and what is still open is listed in
+`signoff/pending`.
+
+Built so far:
+
+| cell | function | sites | area (um2) |
+|------|----------|-------|------------|
+| `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 9 | 14.386 |
+| `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
+
+## Set-up
+
+```
+make          # the C++ core, every cell's GDS, LEF and .mag view under build/
+make test     # ctest, pytest and signoff run signoff/jv_cells.toml
+```
+
+`.ci/run` installs what these need and calls `make test`. The Debian packages are `cmake`,
+`g++`, `make`, `pkg-config`, `libboost-dev` (Boost.Polygon), `libtomlplusplus-dev` (toml++) and
+`libz3-dev` (for the placer); the PyPI packages are in `requirements.txt`. Every package the
+architecture names is served under its own name, so none stands in for another. The tools come
+with the machine: Magic, netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`.
+
+## Sign-off
+
+`signoff` is a tool the project needs: it judges what we build and builds nothing. Its last line
+is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on the pending list, `signoff/pending`, which CI prints. No
+release is made while that list holds a row.
+
+```
+signoff run signoff/jv_cells.toml                  # the cells: drawn checks, models, spec, faults
+signoff run signoff/jv_cells.toml --only drc,lvs   # while working
+```
+
+The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../shared/lock/ .`);
+`signoff run` compares our copies with it.
+
+## Layout of the repository
+
+| path | what |
+|------|------|
+| `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with |
+| `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly) and `jv-cell` |
+| `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model |
+| `magic/` | `gds2mag.tcl`, which writes the .mag view |
+| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout |
+| `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
+| `signoff/` | configurations, locked limits, the pending list |
+| `tests/` | ctest (`tests/cpp`), pytest (`tests/py`), inputs we wrote (`tests/cases`), fault patches (`tests/faults`) |
+| `doc/` | design notes, the review table and reports |
+
+GDS, .mag, extraction output, waveforms, .def, .spef and logs stay in `build/`, which git ignores.
