@@ -10,7 +10,8 @@ designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
 
 Built today: the C++ core, the FET and tap PCells, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
 9 sites) and ``jv_tap_1``. The sign-off of the cells runs drc, abutment, lvs, pex, lef and original
-on both. The finger order and tracks of ``jv_xor2_1`` are given by hand until the z3 placer lands.
+on both. The finger order and tracks of ``jv_xor2_1`` come from its placement file until the z3
+placer lands.
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
 
@@ -111,9 +112,9 @@ balance", Figures.
      - minor
      - A schematic balance bench runs before layout, and it, not the rule of thumb, sets the B
        inverter. In the 12-transistor ``jv_xor2_1`` the A arc is the slow one, so scaling B up
-       worsened A/B (19.4 % at N 0.55); B stays small (P/N 1.3).
-     - Schematic run: 6.9 % A/B and 7.4 % rise/fall. The extracted balance rows of
-       ``jv_xor2_1`` are measured when ``char/`` lands.
+       worsened A/B (19.4 % at N 0.55); B stays at the least width (0.42 / 0.42).
+     - Schematic run with the nfets at one width: 9.9 % A/B and 4.8 % rise/fall. The extracted
+       balance rows of ``jv_xor2_1`` are measured when ``char/`` lands.
    * - DR11
      - F7 and the S4 prediction depend on width and flavour.
      - Without gmin 1e-18 std-Vt states move 1.4 to 3.7 % but twins 2.3 to 5.2x; Ioff scaled
