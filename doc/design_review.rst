@@ -1,8 +1,8 @@
 Design review
 =============
 
-Jevra is a library of XOR-family cells for the 3.33 um rows of sky130hs. Its plan was reviewed
-twice. The first round came before any design work and hunted failures of ordinary operation, of
+Jevra is a library of XOR-family cells for the 3.33 um rows of sky130hs. Its plan has had two
+review rounds. The first round came before any design work and hunted failures of ordinary operation, of
 limits and changes of mode, and of the budgets, with cases worked on this machine's kit, platform,
 rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11). The second round
 read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being

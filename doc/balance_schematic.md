@@ -81,12 +81,14 @@ earlier sizing gave 16.2 % there; a fast-slew point of the characterisation tabl
 ## The 10-transistor variant
 
 `tests/cases/jv_xor2_1_10t.spice` drops A2, and gate 2 passes pin A itself. It keeps the earlier
-free sizing, not the one-width nfets above, and is not re-sized. It was run with the same bench and
-only the include swapped:
+free sizing, not the one-width nfets above, and is not re-sized. It was run on a copy of the same
+bench with only the include swapped; the run wrote that copy to a scratch folder, and these lines
+make the same copy under build/:
 
 ```
-sed "s|^\.include .*|.include $PWD/tests/cases/jv_xor2_1_10t.spice|" benches/balance_schematic.sp > /tmp/jevra_balance/balance_10t.sp
-ngspice -b /tmp/jevra_balance/balance_10t.sp
+mkdir -p build/balance
+sed "s|^\.include .*|.include $PWD/tests/cases/jv_xor2_1_10t.spice|" benches/balance_schematic.sp > build/balance/balance_10t.sp
+ngspice -b build/balance/balance_10t.sp
 ```
 
 | figure | 12T ideal | 12T driven | 10T ideal | 10T driven |
