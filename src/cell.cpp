@@ -404,28 +404,23 @@ private:
         for (const auto& [col, c] : contacts) {
             const std::string& net = row_net(*c, side);
             if (net.empty()) continue;
-            Coord lo = 0, hi = 0;
-            bool first = true, any = false;
-            bool tight = false;
             std::vector<const Finger*> touching;
             for (const auto& f : fingers)
                 if (f.left == col || f.right == col) touching.push_back(&f);
             if (touching.empty()) fail(plan_.cell, std::string(row_name) + " contact at column " + std::to_string(col) + " touches no device");
+            // licons keep to the common height where a gate stands 0.24 um away, since the
+            // narrower diffusion ends there; elsewhere they may fill the wider one
+            bool tight = false;
             for (const auto* f : touching)
                 if (std::abs(f->column - col) == 1) tight = true;
+            Coord lo = side ? p_top_ - touching.front()->w : n_bottom_;
+            Coord hi = side ? p_top_ : n_bottom_ + touching.front()->w;
             for (const auto* f : touching) {
                 Coord y0 = side ? p_top_ - f->w : n_bottom_;
                 Coord y1 = side ? p_top_ : n_bottom_ + f->w;
-                if (first) {
-                    lo = y0, hi = y1, first = false;
-                } else if (tight && touching.size() > 1) {
-                    lo = std::max(lo, y0), hi = std::min(hi, y1);
-                } else {
-                    lo = std::min(lo, y0), hi = std::max(hi, y1);
-                }
-                any = true;
+                lo = tight ? std::max(lo, y0) : std::min(lo, y0);
+                hi = tight ? std::min(hi, y1) : std::max(hi, y1);
             }
-            (void)any;
             Coord x = x_of(col);
             // N licons packed up from the lowest place whose li1 clears the rail's li1
             Coord floor = rules_.tmpl("rail_li1_width") / 2 + rules_.length("li.3") + rules_.length("li.5");
