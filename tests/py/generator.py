@@ -1,6 +1,8 @@
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
+
 ROOT = Path(__file__).resolve().parents[1].parent
 RULES = ROOT / "rules" / "sky130hs.toml"
 JV_CELL = ROOT / "build" / "cmake" / "jv-cell"
@@ -20,3 +22,34 @@ def run_jv_cell(cell, folder, out):
         "--place", str(out / f"{cell}.json"),
     ]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+def um(value):
+    return round(value * 1000)
+
+
+# LEF
+def lef_of(path):
+    size = None
+    rects = []
+    pin = None
+    layer = None
+    section = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            size = (float(words[1]), float(words[3]))
+        elif words[0] == "PIN":
+            pin, section = words[1], "PIN"
+        elif words[0] == "OBS":
+            pin, section = None, "OBS"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            x0, y0, x1, y1 = (um(float(v)) for v in words[1:5])
+            rects.append({"section": section, "pin": pin, "layer": layer, "box": db.Box(x0, y0, x1, y1)})
+        elif words[0] == "END" and len(words) == 1 and section == "OBS":
+            section = None
+    return size, rects

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from generator import ROOT, RULES, run_jv_cell
+from generator import ROOT, RULES, lef_of, run_jv_cell, um
 
 # Read the frozen xor2 of tests/cases too, so that the reader stays checked while
 # cells/jv_xor2_1 is reworked
@@ -28,9 +28,6 @@ with open(RULES, "rb") as handle:
 TEMPLATE = TABLE["template"]
 KIT = TABLE["rules"]
 
-
-def um(value):
-    return round(value * 1000)
 
 
 # BUILD
@@ -186,32 +183,6 @@ def test_deterministic(built, tmp_path):
 
 
 # LEF
-def lef_of(path):
-    size = None
-    rects = []
-    pin = None
-    layer = None
-    section = None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "SIZE":
-            size = (float(words[1]), float(words[3]))
-        elif words[0] == "PIN":
-            pin, section = words[1], "PIN"
-        elif words[0] == "OBS":
-            pin, section = None, "OBS"
-        elif words[0] == "LAYER":
-            layer = words[1]
-        elif words[0] == "RECT":
-            x0, y0, x1, y1 = (um(float(v)) for v in words[1:5])
-            rects.append({"section": section, "pin": pin, "layer": layer, "box": db.Box(x0, y0, x1, y1)})
-        elif words[0] == "END" and len(words) == 1 and section == "OBS":
-            section = None
-    return size, rects
-
-
 def test_lef_size(built):
     cell = built["cell"]
     size, _ = lef_of(built["out"] / f"{cell}.lef")

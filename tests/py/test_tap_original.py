@@ -15,13 +15,15 @@ def kit_libraries():
     pdk = os.environ.get("PDK_ROOT")
     assert flow, "FLOW_HOME is not set"
     assert pdk, "PDK_ROOT is not set"
+    kit = os.environ.get("PDK", "sky130A")
     files = [Path(flow) / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds",
-             Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"]
+             Path(pdk) / kit / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"]
     for path in files:
         assert path.is_file(), f"no kit library {path}"
     return files
 
 
+@pytest.fixture(scope="module")
 def kit_taps():
     taps = []
     for path in kit_libraries():
@@ -43,25 +45,25 @@ def ours():
 
 
 # signoff's original check leaves out cells with no device, so this test stands in for the tap
-def test_tap_differs_from_every_kit_tap(ours):
-    same = [name for name, theirs in kit_taps() if same_drawing(ours, theirs)]
+def test_tap_differs_from_every_kit_tap(ours, kit_taps):
+    same = [name for name, theirs in kit_taps if same_drawing(ours, theirs)]
     assert not same, f"jv_tap_1 draws as {same}"
 
 
-def test_comparison_finds_a_turned_copy():
-    name, theirs = kit_taps()[0]
+def test_comparison_finds_a_turned_copy(kit_taps):
+    name, theirs = kit_taps[0]
     turned = {layer: region.transformed(db.Trans(2, True, 1000, -700)) for layer, region in theirs.items()}
     assert same_drawing(theirs, turned), f"{name} turned and moved was not found equal"
 
 
-def test_comparison_finds_a_five_nm_change():
-    name, theirs = kit_taps()[0]
+def test_comparison_finds_a_five_nm_change(kit_taps):
+    name, theirs = kit_taps[0]
     changed = dict(theirs)
     changed["met1"] = theirs["met1"].sized(5, 0)
     assert not same_drawing(theirs, changed), f"{name} with met1 5 nm wider was found equal"
 
 
-def test_comparison_reads_every_layer():
-    name, theirs = kit_taps()[0]
+def test_comparison_reads_every_layer(kit_taps):
+    name, theirs = kit_taps[0]
     for layer in ("diffusion", "met1"):
         assert not theirs[layer].is_empty(), f"{name} has no {layer}"
