@@ -4,14 +4,19 @@ JOBS ?= $(shell nproc)
 
 RULES := rules/sky130hs.toml
 CELLS := jv_xor2_1 jv_tap_1
+LOGIC_CELLS := jv_xor2_1
+CORNERS := tt_025C_1v80 tt_100C_1v80 ss_100C_1v60
 CMAKE_DIR := build/cmake
 JV_CELL := $(CMAKE_DIR)/jv-cell
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
 MAG := $(CELLS:%=build/mag/%.mag)
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/jevra__%.lib)
+VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells mag lef-commit test ctest pytest signoff kit clean
+.PHONY: all cells mag lib lef-commit lib-commit test ctest pytest signoff kit clean
 
 all: cells mag
 
@@ -42,8 +47,22 @@ build/mag/%.mag: build/gds/%.gds | kit
 	CELL=$* GDS=$< MAG_DIR=build/mag magic -dnull -noconsole -rcfile $(MAGICRC) magic/gds2mag.tcl > build/mag/$*.log 2>&1 \
 	  || { cat build/mag/$*.log; exit 1; }
 
+# CHARACTERISATION
+# Each cell has its own log folder, since signoff empties the folder it is given
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/jv_cells.toml
+	signoff extract signoff/jv_cells.toml $* --out build/extract/$* > /dev/null
+
+lib: $(LIBS)
+
+$(LIBS) $(VERILOG) &: $(EXTRACTED) $(wildcard char/*.py) char/cells.toml signoff/jv_cells.limits.toml
+	$(PYTHON_EXE) -m char --jobs $(JOBS)
+
 lef-commit: cells
 	cp $(CELLS:%=build/lef/%.lef) lef/
+
+lib-commit: lib
+	cp $(LIBS) lib/
+	for cell in $(LOGIC_CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # TESTS
 test: ctest pytest signoff
@@ -51,11 +70,28 @@ test: ctest pytest signoff
 ctest: $(JV_CELL)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-pytest: all
+pytest: all lib
 	$(PYTHON_EXE) -m pytest -q tests/py
 
-signoff: all
+signoff: all lib
 	signoff run signoff/jv_cells.toml
 
 clean:
 	rm -rf build
+
+# COMPARISON
+# The kit's cells extract with capacitance only, so a C-only copy of the configuration extracts
+# jv_xor2_1 beside sky130_fd_sc_hd__xor2_1; the RC netlist is the one our Liberty is made from
+compare: build/gds/jv_xor2_1.gds
+	@mkdir -p build/compare
+	sed 's/parasitics = "rc"/parasitics = "c"/' signoff/jv_cells.toml > build/compare/jv_cells_c.toml
+	! grep -q '"rc"' build/compare/jv_cells_c.toml
+	signoff extract build/compare/jv_cells_c.toml jv_xor2_1 sky130_fd_sc_hd__xor2_1 \
+	  --to build/compare/c --out build/compare/extract/c > /dev/null
+	signoff extract signoff/jv_cells.toml jv_xor2_1 --to build/compare/rc --out build/compare/extract/rc > /dev/null
+	$(PYTHON_EXE) -m char.compare build/compare/c/sky130_fd_sc_hd__xor2_1.spice build/compare/c/jv_xor2_1.spice \
+	  build/compare/rc/jv_xor2_1.spice --lef build/lef/jv_xor2_1.lef \
+	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  --out build/compare --jobs $(JOBS) > build/compare/table.md.part
+	mv build/compare/table.md.part build/compare/table.md
+	@cat build/compare/table.md

@@ -1,4 +1,4 @@
-// Two-input exclusive OR of drive 1; delays come with the Liberty.
+// Written by char (python -m char) from the delays of lib/jevra__tt_025C_1v80.lib at 0.1 ns and 10 fF; `make lib` writes it again.
 `timescale 1ns / 1ps
 `celldefine
 module jv_xor2_1 (Y, A, B);
@@ -6,6 +6,13 @@ module jv_xor2_1 (Y, A, B);
   input A;
   input B;
 
-  xor (Y, A, B);
+  assign Y = A ^ B;
+
+  specify
+    if (~B) (A +=> Y) = (0.235, 0.281);
+    if (B) (A -=> Y) = (0.275, 0.280);
+    if (~A) (B +=> Y) = (0.188, 0.252);
+    if (A) (B -=> Y) = (0.264, 0.230);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,99 @@
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .characterise import (CharacterisationError, areas_of, cell_of, characterise, corners_of, grid_of,
+                           models_path, read_toml)
+from .function import condition
+from .views import interpolate
+
+CORNER = "tt_025C_1v80"
+
+
+def gather(netlists, lef_paths, library_path, out, jobs):
+    library = read_toml(library_path)
+    settings = library["library"]
+    grid = grid_of(library_path, library["grid"])
+    corner = next((corner for corner in corners_of(settings["limits"]) if corner.name == CORNER), None)
+    if corner is None:
+        raise CharacterisationError(f"no corner {CORNER} in {settings['limits']}")
+    cells = []
+    for netlist in netlists:
+        if netlist.stem not in library["cell"]:
+            raise CharacterisationError(f"{library_path}: no [cell.{netlist.stem}] for {netlist}")
+        cells.append(cell_of(netlist.stem, library["cell"][netlist.stem], netlist, library_path))
+    names = list(dict.fromkeys(cell.name for cell in cells))
+    areas = areas_of(lef_paths or [Path(f"build/lef/{name}.lef") for name in names], names)
+    models = models_path(settings.get("models", ""))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(characterise, cell, corner, grid, out / "char" / f"{index}-{cell.name}",
+                               models, settings.get("options", ""))
+                   for index, cell in enumerate(cells, 1)]
+        results = [future.result() for future in futures]
+    columns = []
+    for netlist, result in zip(netlists, results):
+        # Magic writes wire resistors only for an RC extraction
+        lines = netlist.read_text().splitlines()
+        parasitics = "RC" if any(line[:1] in "Rr" for line in lines if line) else "C"
+        columns.append((f"{result.cell.name}, {parasitics}", areas[result.cell.name], result))
+    return grid, corner, columns
+
+
+def table(grid, corner, columns):
+    transition, load = grid.nominal_transition, grid.nominal_load
+
+    def at(result, values):
+        return interpolate(grid.transitions, result.loads, values, transition, load)
+
+    rows = {"area (um2)": [f"{area:.3f}" for _, area, _ in columns]}
+    first = columns[0][2].cell
+    for pin in first.inputs:
+        for edge, name in (("rise", "tplh"), ("fall", "tphl")):
+            rows[f"{pin} to output, {name} (ps)"] = [
+                f"{max(at(result, arc.delay[edge]) for arc in result.arcs if arc.pin == pin) * 1000:.1f}"
+                for _, _, result in columns]
+    internal = [sum(at(result, arc.energy[edge]) for arc in result.arcs for edge in ("rise", "fall"))
+                / (2 * len(result.arcs)) * 1000 for _, _, result in columns]
+    half_cv2 = 0.5 * load * corner.vdd ** 2 * 1000
+    rows["energy per output transition, internal (fJ)"] = [f"{value:.2f}" for value in internal]
+    rows["energy per output transition, internal + load 1/2 C V^2 (fJ)"] = [
+        f"{value + half_cv2:.2f}" for value in internal]
+    leakage = [{condition(state): power for state, power in result.leakage} for _, _, result in columns]
+    for state in leakage[0]:
+        rows[f"leakage {state} (pW)"] = [f"{powers[state] * 1000:.1f}" for powers in leakage]
+    rows["leakage mean (pW)"] = [f"{sum(power for _, power in result.leakage) / len(result.leakage) * 1000:.1f}"
+                                 for _, _, result in columns]
+    lines = [f"| {corner.name}, {transition:g} ns, {load * 1000:g} fF | "
+             + " | ".join(label for label, _, _ in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
+    lines += [f"| {name} | " + " | ".join(values) + " |" for name, values in rows.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char.compare",
+                                     description=f"Characterise extracted cells at {CORNER} and print "
+                                                 "one Markdown table of them side by side.")
+    parser.add_argument("netlists", nargs="+", type=Path, help="extracted netlists, each named CELL.spice")
+    parser.add_argument("--library", default="char/cells.toml")
+    parser.add_argument("--lef", nargs="+", type=Path, help="default: build/lef/CELL.lef")
+    parser.add_argument("--out", type=Path, default=Path("build/compare"))
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        grid, corner, columns = gather(args.netlists, args.lef, args.library, args.out, args.jobs)
+    except CharacterisationError as error:
+        print(f"char.compare: {error}", file=sys.stderr)
+        return 1
+    print(table(grid, corner, columns))
+    transients = sum(result.transients for _, _, result in columns)
+    print(f"char.compare: {len(columns)} netlists at {corner.name}, {transients} transients, "
+          f"{time.time() - start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+[grid]
+transitions = [0.01, 0.0231
+loads = 7
