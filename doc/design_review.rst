@@ -9,9 +9,10 @@ read the plan and the specification alone, with nothing simulated, while ``jv_xo
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
 
 Built today: the C++ core, the FET and tap PCells, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
-9 sites) and ``jv_tap_1``. The sign-off of the cells runs drc, abutment, lvs, pex, lef and original
-on both. The finger order and tracks of ``jv_xor2_1`` come from its placement file until the z3
-placer lands.
+9 sites), ``jv_tap_1``, and ``char/``, which characterises the cells at three corners into
+Liberty and Verilog. The sign-off of the cells runs drc, abutment, lvs, pex, lef and original on
+both, and logic, liberty, arcs and the balance rows on ``jv_xor2_1``. The finger order and tracks
+of ``jv_xor2_1`` come from its placement file until the z3 placer lands.
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
 
@@ -103,8 +104,9 @@ balance", Figures.
      - major
      - A budget by stage with caps by count, a 5 ps step, one ngspice process per worker and
        corner, at most 20 PCell instances (Jevra architecture, CI and budgets).
-     - CI prints each stage's time. There is no characterisation stage yet; its cap is held
-       when ``char/`` lands.
+     - ``char/`` runs one ngspice process per cell and corner at a 5 ps step, and CI's
+       characterise stage prints its time, process count and transient count ("Characterisation
+       of the jv cells", Run).
    * - DR10
      - The B inverter sets the A/B balance.
      - At P/N 2.61 everywhere the 10-transistor xor2_1 gives 13.0 % A/B on the falling output
@@ -113,8 +115,9 @@ balance", Figures.
      - A schematic balance bench runs before layout, and it, not the rule of thumb, sets the B
        inverter. In the 12-transistor ``jv_xor2_1`` the A arc is the slow one, so scaling B up
        worsened A/B (19.4 % at N 0.55); B stays at the least width (0.42 / 0.42).
-     - Schematic run with the nfets at one width: 9.9 % A/B and 4.8 % rise/fall. The extracted
-       balance rows of ``jv_xor2_1`` are measured when ``char/`` lands.
+     - Schematic run with the nfets at one width: 9.9 % A/B and 4.8 % rise/fall. The ``balance``
+       bench of the cells' sign-off measures the rows on the RC extraction: 4.66 % rise/fall and
+       11.59 % A/B, both met ("Characterisation of the jv cells", Balance).
    * - DR11
      - F7 and the S4 prediction depend on width and flavour.
      - Without gmin 1e-18 std-Vt states move 1.4 to 3.7 % but twins 2.3 to 5.2x; Ioff scaled
@@ -122,7 +125,9 @@ balance", Figures.
      - minor
      - F7 touches only the cell leakage benches and its test includes the twins at 25 C; the S1
        sweeps cover every finger width in use.
-     - Not built yet; covered by the S4 prediction test and the S1 width sweeps when they land.
+     - The cell leakage runs of ``char/`` set gmin 1e-18 and write ``leakage_power`` per input
+       state at every corner. The S4 prediction test, the S1 width sweeps and F7 are not built
+       yet and stay pending.
    * - R2-1
      - The twins cannot reach matched rise and fall, and no row checks them.
      - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
@@ -140,3 +145,19 @@ balance", Figures.
        arc one inverter longer, 9 sites.
      - Schematic run behind an inverter driver: A pin edge 66/42 ps without A2, 40/26 ps with
        it. LVS of ``jv_xor2_1`` holds the 12-transistor netlist.
+   * - C1
+     - The cells were extracted without wire resistance, so their Liberty would be fast.
+     - ``jv_xor2_1`` at tt, 0.1 ns, 10 fF: A falling at B = 0 in 256 ps on the C-only netlist
+       and 282 ps with resistance; every side state is 6 to 10 % slower with it.
+     - major
+     - The library extracts with ``parasitics = "rc"``; ``jv_tap_1``, which has no device, keeps
+       C only. ``char/`` and the ``balance`` bench run on that netlist.
+     - The arcs check of the cells' sign-off simulates the same RC netlist again at one grid
+       point per table and finds every delay within 0.3 %.
+   * - C2
+     - The committed Liberty could outlive its netlist.
+     - ``[[rebuilt]]`` passed with the netlist hash in a committed Liberty header changed; it
+       compares figures within 1 %, not the header.
+     - minor
+     - Each Liberty header names the sha256 of the netlist of each cell.
+     - A pytest holds the hash in every committed Liberty to the netlist just extracted.

@@ -18,10 +18,13 @@ Built so far:
 
 ```
 make          # the C++ core, every cell's GDS, LEF and .mag view under build/
+make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make test     # ctest, pytest and signoff run signoff/jv_cells.toml
 ```
 
-`.ci/run` installs what these need and calls `make test`. The Debian packages are `cmake`,
+After a change to a cell or to `char/`, `make lef-commit lib-commit` copies the new views into
+`lef/`, `lib/` and `cells/`; the sign-off's `rebuilt` check holds the committed views to the ones
+just built. `.ci/run` installs what these need, runs `make` and `make lib`, and calls `make test`. The Debian packages are `cmake`,
 `g++`, `make`, `pkg-config`, `libboost-dev` (Boost.Polygon), `libtomlplusplus-dev` (toml++) and
 `libz3-dev` (for the placer); the PyPI packages are in `requirements.txt`. Every package the
 architecture names is served under its own name, so none stands in for another. The tools come
@@ -48,10 +51,12 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 |------|------|
 | `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with |
 | `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly) and `jv-cell` |
-| `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model |
+| `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view |
-| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout |
+| `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog |
+| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` in the sign-off |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
+| `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |
 | `signoff/` | configurations, locked limits, the pending list |
 | `tests/` | ctest (`tests/cpp`), pytest (`tests/py`), inputs we wrote (`tests/cases`), fault patches (`tests/faults`) |
 | `doc/` | design notes, the review table and reports |

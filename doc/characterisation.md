@@ -1,0 +1,140 @@
+# Characterisation of the jv cells
+
+We characterise every jv cell that has an output on the netlist that `signoff extract` writes
+from its GDS, with wire resistance and capacitance (`parasitics = "rc"`). The same netlist is the
+one the sign-off simulates again. `char/` (run as `python -m char`, or `make lib`) writes one
+Liberty per corner into `build/lib/` and each cell's Verilog model into `build/verilog/`. The
+committed copies are `lib/` and `cells/<cell>/<cell>.v`, and the sign-off's `rebuilt` check holds
+them to the build.
+
+## Method
+
+One ngspice process per cell and corner loads the kit's combined models once
+(`libs.tech/combined/sky130.lib.spice`, the section of the corner's process), sets
+`gmin=1e-18` and `num_threads=1`, and runs every arc of the cell in turn, changing the sources
+and the load with `alter` between transients. Each job has its own run folder,
+`build/char/<corner>/<cell>/`, and the workers share the cores.
+
+| corner | process | supply | temperature |
+|--------|---------|--------|-------------|
+| `tt_025C_1v80` | tt | 1.80 V | 25 C |
+| `tt_100C_1v80` | tt | 1.80 V | 100 C, the hot corner of S3 and S4 |
+| `ss_100C_1v60` | ss | 1.60 V | 100 C, the slow corner |
+
+- **Grid.** 7 x 7: input transition by load. Transitions run from 0.01 to 1.5 ns, the range of
+  the platform's own tables. Loads run geometrically from 0.5 fF to the cell's
+  `max_capacitance`. The numbers are in `char/cells.toml`.
+- **Arcs and side states.** For each input we take every state of the other inputs and ask
+  whether the output follows the pin, opposes it, or stays. The states that follow make one
+  `positive_unate` timing group and the states that oppose make one `negative_unate` group, each
+  with its `when`. Each table point holds the slowest delay and the largest transition over the
+  states of its group. For an XOR2 every group has one side state (`A` at `!B`, `A` at `B`,
+  and so on).
+- **Edges.** A straight ramp from rail to rail over the transition divided by 0.6, so that 20 to
+  80 % takes the index value. Delays are taken at 50 %, and transitions from 20 to 80 % with
+  `slew_derate_from_library` 1. Each transient drives the pin up and then down, so it gives the
+  rise and the fall entry of one point.
+- **Settling.** Each edge waits 0.8 ns, plus one ramp, plus 70 ns per pF of load. The output must
+  then sit within 2 % of its rail, or the run stops and names the point.
+- **Energy.** The supply energy of an edge, less the leakage of the state that the edge ends
+  in. On a rising output we also subtract the load's C V^2, which the supply gives to the load.
+  This is `rise_power` and `fall_power` of each timing group, in pJ. An input that switches
+  without moving the output would get its own `internal_power`. XOR2 has no such state.
+- **Pin capacitance.** The charge that the input source gives over the swing, at the middle
+  point of the grid (0.123 ns, 5.5 fF for `jv_xor2_1`). We take the largest over the side
+  states, rising and falling separately.
+- **Leakage.** An operating point in each input state, with the supply power in nW, written as
+  `leakage_power` with `when`. `cell_leakage_power` is the mean of the states.
+- **max_capacitance.** Inputs carry the platform's `max_transition` of 1.0 ns. The characteriser
+  stops if a cell's output transition at `max_capacitance` passes 1.0 ns at any corner, for
+  input transitions up to that limit. For `jv_xor2_1` (60 fF) the worst is 0.86 ns, rising, at
+  `ss_100C_1v60`.
+- **Verilog.** `assign` of the function, and a `specify` path for each timing group with the
+  delays of the tt 25 C tables at 0.1 ns and 10 fF.
+
+## jv_xor2_1
+
+From the committed Liberty, read at 0.1 ns and 10 fF (the Verilog delays at tt 25 C), made by
+`make lib` on 2026-12-20 (ngspice-45). Delays in ps, the output edge first.
+
+| arc | tt 25 C rise / fall | tt 100 C rise / fall | ss 100 C rise / fall |
+|-----|--------------------|----------------------|----------------------|
+| A at B = 0 | 234.6 / 280.9 | 233.6 / 273.1 | 347.5 / 417.8 |
+| A at B = 1 | 274.5 / 279.5 | 265.4 / 280.6 | 393.3 / 433.0 |
+| B at A = 0 | 187.8 / 252.0 | 184.7 / 246.2 | 272.8 / 375.6 |
+| B at A = 1 | 264.2 / 230.2 | 250.3 / 232.0 | 372.2 / 357.6 |
+
+| figure | tt 25 C | tt 100 C | ss 100 C |
+|--------|---------|----------|----------|
+| pin A / B capacitance (fF) | 2.08 / 3.98 | 2.13 / 4.03 | 2.04 / 3.90 |
+| leakage, A B = 00 / 01 / 10 / 11 (nW) | 0.825 / 0.391 / 0.488 / 0.780 | 35.8 / 18.1 / 21.6 / 34.4 | 5.24 / 2.48 / 3.19 / 4.74 |
+| `cell_leakage_power` (nW) | 0.621 | 27.5 | 3.91 |
+
+- The cell is a little faster at tt 100 C than at 25 C on most arcs, as the platform's hs
+  cells are (Design review of the Jevra architecture, DR7). The ss corner is the slow one.
+- Leakage rises 44 times from 25 C to 100 C at tt. States 00 and 11 leak about twice as much as
+  01 and 10.
+- Our slowest arc is A at B = 1, rising, at 274.5 ps. The hs cell of the same name gives 207.0 ps
+  at this point in the platform's tt 25 C Liberty (A at B = 1, rising), but only 92.5 ps on the
+  same arc falling: it is faster and far from balanced, where ours is balanced and slower. The
+  speed target of the central cells is a later issue.
+
+## Balance
+
+The `balance` bench of the cells' sign-off (`benches/balance.sp`) measures the locked rows on the
+same RC netlist at tt 25 C, 0.1 ns and 10 fF. In `signoff run signoff/jv_cells.toml --only
+logic,liberty,arcs,rebuilt,spec` (signoff 1.6c, 2026-12-20), and again in the full run of commit
+bb7992e:
+
+| row | figure | limit |
+|-----|--------|-------|
+| `xor2_1_rise_fall` | 4.66 % | 15 % |
+| `xor2_1_a_b` | 11.59 % | 15 % |
+
+The specify delays above are interpolated from the 7 x 7 tables, and the bench simulates the
+same point. They agree within 0.1 ps on all eight side states, which checks both the table's
+edges and its senses.
+
+## What the sign-off simulates again
+
+The `arcs` check simulates each delay and slew table of each corner again at one grid point, and
+the pin capacitance, three leakage states and one energy sum per corner. In the full `signoff run
+signoff/jv_cells.toml` of commit bb7992e (2026-12-20), read from its `report.json`:
+
+| figure | largest difference from signoff's ngspice run |
+|--------|-----------------------------------------------|
+| delay | 0.25 % (ss, B at A = 0, rising) |
+| slew | 0.62 % (tt 25 C, B at A = 0, rising) |
+| energy sum | 0.25 % (tt 100 C) |
+| leakage | 0.05 % (tt 25 C, A B = 01) |
+| pin capacitance | at the top of signoff's range over the side states, within 0.1 % |
+
+The remaining figures are ours to hold:
+
+- one grid point of the ss table against a hand-written deck, in pytest (`tests/cases/char_point_ss.sp`);
+- `max_capacitance`, checked by the characteriser itself as above;
+- the netlist hash in each Liberty header, held by pytest to the netlist just extracted.
+
+Not simulated: drivers other than an ideal ramp, two inputs switching together, mismatch, the ff
+corner, and supply droop.
+
+## Run
+
+| machine | cells x corners | ngspice processes | transients | time |
+|---------|-----------------|-------------------|------------|------|
+| this machine, 8 cores, `make lib JOBS=8` | 1 x 3 | 3 | 588 | 70 s |
+| 2 cores, `.ci/run` under `taskset -c 0,1` on a clean clone of commit bb7992e | 1 x 3 | 3 | 588 | 163 s |
+
+That CI run took 345 s in all: install 7 s, build 48 s, characterise 166 s, test 124 s, with an
+empty HOME, and ended SIGNOFF OPEN with only the listed items open.
+
+- One job is about 55 s on a free core: a model load of about 5 s and 196 transients of about
+  0.26 s each.
+  At that rate the 13 cells of the budget would take about 35 minutes on 2 cores, against the
+  14 minutes that the Jevra architecture (CI and budgets) allows the stage. The grid or the
+  settling waits must shrink before the library reaches that size.
+- We tried shorter waits (0.4 ns, a quarter ramp and 45 ns per pF). They took 30 % less time,
+  but at ss the entry of `rise_power` from B at A = 0 at 0.01 ns and 60 fF (7.5 fJ) fell by
+  4.4 %, since at the largest load the supply still gives charge after the output is within 2 %
+  of its rail.
+  We kept the longer waits.

@@ -1,0 +1,83 @@
+# jv_xor2_1 beside sky130_fd_sc_hd__xor2_1
+
+We put jv_xor2_1 beside the kit's hd XOR2 at drive 1, `sky130_fd_sc_hd__xor2_1`, on one bench:
+our characteriser `char`, the one behind our Liberty, with the combined models at tt, 25 C,
+1.8 V. The platform's own `sky130_fd_sc_hs__xor2_1` has no SPICE here, and hd is the one kit
+library that does. `signoff extract` gives a kit cell capacitance only, while our library is
+extracted with wire resistance. So we extract jv_xor2_1 a second time from a copy of the
+configuration with `parasitics = "c"` and compare the two C-only netlists. Our RC netlist, the one
+our tt Liberty is made from, stands in the third column.
+
+| cell | devices | pull-ups | pull-downs | size |
+|------|---------|----------|------------|------|
+| `sky130_fd_sc_hd__xor2_1` | 10: a NOR2 into an AOI21 | 5 `sky130_fd_pr__pfet_01v8_hvt`, W = 1.0 um | 5 `sky130_fd_pr__nfet_01v8`, W = 0.65 um | 3.22 x 2.72 um, 7 hd sites |
+| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 4.32 x 3.33 um, 9 hs sites |
+
+Both cells' pins drive gates only. Each hd pin drives four gates; our A drives the two of
+inverter A, and our B drives inverter B and one device of each transmission gate.
+
+## Figures
+
+Input transition 0.1 ns (20-80 %), 10 fF on the output, delays at 50 %. Each delay row is the slower
+of the pin's two side states. The figures are read from char's 7 x 7 tables by bilinear
+interpolation, as a timer reads the Liberty. Energy is per output transition, the mean over both
+arcs of each pin and both output edges. "Internal" is the supply energy less leakage and, on a
+rising output, less the load's C V^2; the next row adds the 1/2 C V^2 that the load costs per
+transition on average. The hd cell's tables run to 0.04 pF, where its output stays within our
+1 ns max_transition; at 0.06 pF it rose in 1.34 ns.
+
+| tt_025C_1v80, 0.1 ns, 10 fF | sky130_fd_sc_hd__xor2_1, C | jv_xor2_1, C | jv_xor2_1, RC |
+|---|---|---|---|
+| area (um2) | 8.758 | 14.386 | 14.386 |
+| A to output, tplh (ps) | 279.9 | 251.4 | 274.5 |
+| A to output, tphl (ps) | 215.0 | 261.7 | 280.9 |
+| B to output, tplh (ps) | 270.3 | 245.0 | 264.2 |
+| B to output, tphl (ps) | 202.9 | 233.7 | 252.0 |
+| energy per output transition, internal (fJ) | 10.86 | 18.31 | 18.18 |
+| energy per output transition, internal + load 1/2 C V^2 (fJ) | 27.06 | 34.51 | 34.38 |
+| leakage !A&!B (pW) | 3.1 | 825.5 | 825.4 |
+| leakage !A&B (pW) | 3.1 | 391.4 | 391.2 |
+| leakage A&!B (pW) | 0.5 | 488.3 | 488.5 |
+| leakage A&B (pW) | 2.9 | 780.3 | 780.4 |
+| leakage mean (pW) | 2.4 | 621.4 | 621.3 |
+
+`sky130_fd_sc_hs__xor2_1` has no SPICE here and is not on the bench. The platform's own Liberty
+(`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`) gives it 12.7872 um2,
+8 sites of 0.48 x 3.33 um.
+
+From `make compare` on 2026-12-20, in the tree of the commit that adds this note:
+`signoff extract` (signoff 1.6c) into `build/compare/`, then `$PYTHON_EXE -m char.compare` on
+the three netlists, ngspice-45 with one thread a run, models `libs.tech/combined/sky130.lib.spice`
+section tt, gmin 1e-18. The 588 transients took 68 s, three ngspice runs at a time. The RC netlist has the sha256 in the header of our tt Liberty, and its
+column matches that Liberty's leakage per state and the delays of the Verilog specify block to the
+digits printed there.
+
+## What the figures say
+
+- Area: ours is 64 % larger than the hd cell and 12.5 % larger than the hs cell (the platform's
+  figure). The hd cell sits on the 2.72 um hd row and does not place in an hs row.
+- Delay, C-only: ours is faster on a rising output (A 251 against 280 ps, B 245 against 270 ps)
+  and slower on a falling one (A 262 against 215 ps, B 234 against 203 ps). Our rise and fall lie
+  within 4 % of each other on A and 5 % on B; the hd cell's rise, through two series
+  `pfet_01v8_hvt`, is 30 to 33 % slower than its fall. Our slowest arc, A tphl, is 18 ps faster
+  than the hd cell's slowest, A tplh.
+- Our wire resistance adds 18 to 23 ps (7 to 9 %) to each arc and takes our slowest arc to
+  280.9 ps, level with the hd cell's C-only 279.9 ps. The hd cell would also slow with its wire
+  resistance, which we cannot extract, so the RC column does not compare with it.
+- Energy: ours takes 69 % more internal energy (18.3 against 10.9 fJ), 28 % more with the load's
+  share. Every output transition of ours moves `mux` and at least one inverter output. In the hd
+  cell a change of one input while the other is 1 leaves its NOR node at 0, and only the output
+  stage switches.
+- Leakage: ours leaks about 260 times as much (621 against 2.4 pW mean). Its pull-ups are std-Vt
+  `pfet_01v8`, and in every input state some of them are off with the full supply across them;
+  the hd pull-ups are `pfet_01v8_hvt`. Wire resistance moves our leakage by 0.2 pW at most, as it
+  should at DC.
+
+## Not simulated
+
+- `sky130_fd_sc_hs__xor2_1`: only its area, from the platform's Liberty.
+- The hd cell with wire resistance.
+- The corners tt_100C_1v80 and ss_100C_1v60, other transitions and loads, and mismatch.
+- The energy that the driver spends on the input pins is in neither energy row. Both cells' B
+  pins drive four gates; the hd A pin drives four and ours two, so on A this would count against
+  the hd cell.
