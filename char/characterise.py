@@ -44,7 +44,8 @@ class Cell:
 @dataclass
 class Grid:
     transitions: list
-    loads: list
+    first_load: float
+    load_count: int
     step_ps: float
     settle_ns: float
     settle_per_ramp: float
@@ -106,13 +107,10 @@ def grid_of(library_path, table):
     loads = table.get("loads")
     if not isinstance(loads, int) or isinstance(loads, bool) or loads < 2:
         raise CharacterisationError(f"{where}: 'loads' must be a count of two or more")
-    grid = Grid([float(value) for value in transitions], [],
+    return Grid([float(value) for value in transitions], key(table, "first_load", where, float), loads,
                 *(key(table, name, where, float) for name in
                   ("step_ps", "settle_ns", "settle_per_ramp", "settle_ns_per_pf",
                    "nominal_transition", "nominal_load", "max_transition")))
-    grid.first_load = key(table, "first_load", where, float)
-    grid.load_count = loads
-    return grid
 
 
 def loads_for(grid, max_capacitance, where):
@@ -373,7 +371,7 @@ class Result:
     capacitance: dict   # pin: (rise, fall) in pF
     leakage: list       # (state, nW)
     transients: int
-    cell_transitions: list
+    transitions: list   # ns, the grid's
 
 
 def assemble(cell, corner, grid, loads, runs, records):
@@ -457,7 +455,7 @@ def _worst(tables, edge, i, j, value):
 
 def check_max_capacitance(result, max_transition):
     """The slowest output transition at max_capacitance must stay within max_transition."""
-    transitions = result.cell_transitions
+    transitions = result.transitions
     # Rows up to the first input transition at or past the limit bracket every legal input
     last = next((i for i, value in enumerate(transitions) if value >= max_transition), len(transitions) - 1)
     worst, where = None, None

@@ -15,10 +15,7 @@ SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 
 
 def grid_of_lists(transitions, load_count=2, first_load=0.001, max_transition=1.0):
-    grid = Grid(list(transitions), [], 5.0, 0.8, 1.0, 70.0, 0.1, 0.01, max_transition)
-    grid.first_load = first_load
-    grid.load_count = load_count
-    return grid
+    return Grid(list(transitions), first_load, load_count, 5.0, 0.8, 1.0, 70.0, 0.1, 0.01, max_transition)
 
 
 def cell_of_function(text, inputs=None, name="jv_test_1"):
