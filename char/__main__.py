@@ -2,11 +2,10 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .characterise import (CharacterisationError, SUPPLY_PORTS, areas_of, cell_of, characterise,
-                           corners_of, grid_of, models_path, ports_of, read_toml)
+from .characterise import (CharacterisationError, SUPPLY_PORTS, areas_of, characterise_all, library_of,
+                           ports_of, read_toml)
 from .views import liberty, verilog
 
 GENERATOR = "char (python -m char)"
@@ -34,16 +33,8 @@ def main(argv=None):
 
 def run(args):
     start = time.time()
-    library_path = Path(args.library)
-    library = read_toml(library_path)
-    for part in ("library", "grid", "cell"):
-        if part not in library:
-            raise CharacterisationError(f"{library_path}: no [{part}]")
-    settings = library["library"]
-    grid = grid_of(library_path, library["grid"])
-    models = models_path(settings.get("models", ""))
-    options = settings.get("options", "")
-    corners = corners_of(settings.get("limits", ""))
+    library = library_of(args.library)
+    settings, grid, corners = library.settings, library.grid, library.corners
     if args.corners:
         unknown = sorted(set(args.corners) - {corner.name for corner in corners})
         if unknown:
@@ -61,35 +52,29 @@ def run(args):
             if all(port in SUPPLY_PORTS for port in ports):
                 continue
             names.append(name)
-    unknown = [name for name in names if name not in library["cell"]]
-    if unknown:
-        raise CharacterisationError(f"{library_path}: no [cell.{unknown[0]}] (its function and load)")
-    cells = [cell_of(name, library["cell"][name], netlists / f"{name}.spice", library_path) for name in names]
+    cells = [library.cell(name, netlists / f"{name}.spice") for name in names]
     lef_paths = [Path(path) for path in args.lef] if args.lef else [Path(f"build/lef/{name}.lef") for name in names]
     areas = areas_of(lef_paths, names)
 
     out = Path(args.out)
-    jobs = [(cell, corner) for corner in corners for cell in cells]
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {job: pool.submit(characterise, job[0], job[1], grid,
-                                    out / "char" / job[1].name / job[0].name, models, options)
-                   for job in jobs}
-        results = {job: future.result() for job, future in futures.items()}
+    jobs = [(cell, corner, out / "char" / corner.name / cell.name) for corner in corners for cell in cells]
+    results = {(cell, corner): result
+               for (cell, corner, _), result in zip(jobs, characterise_all(jobs, library, args.jobs))}
 
     # VIEWS
+    name = settings.get("name", "jevra")
     digests = {cell.name: cell.digest for cell in cells}
     (out / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        name = f"{settings.get('name', 'jevra')}__{corner.name}"
-        text = liberty(name, corner, [results[(cell, corner)] for cell in cells], grid, areas, digests, GENERATOR)
-        (out / "lib" / f"{name}.lib").write_text(text)
-    typical = settings.get("verilog_corner")
-    if typical and typical in {corner.name for corner in corners}:
+        text = liberty(f"{name}__{corner.name}", corner, [results[(cell, corner)] for cell in cells], grid, areas,
+                       digests, GENERATOR)
+        (out / "lib" / f"{name}__{corner.name}.lib").write_text(text)
+    typical = next((corner for corner in corners if corner.name == settings.get("verilog_corner")), None)
+    if typical:
         (out / "verilog").mkdir(parents=True, exist_ok=True)
-        source = f"lib/{settings.get('name', 'jevra')}__{typical}.lib"
+        source = f"lib/{name}__{typical.name}.lib"
         for cell in cells:
-            result = next(results[job] for job in jobs if job[0] is cell and job[1].name == typical)
-            (out / "verilog" / f"{cell.name}.v").write_text(verilog(result, grid, source, GENERATOR))
+            (out / "verilog" / f"{cell.name}.v").write_text(verilog(results[(cell, typical)], grid, source, GENERATOR))
 
     transients = sum(result.transients for result in results.values())
     print(f"char: {len(cells)} cells at {len(corners)} corners: {len(jobs)} ngspice processes, "

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -184,6 +185,34 @@ def cell_of(name, entry, netlist, library_path):
                                     f"but the cell's inputs are {', '.join(inputs)}")
     return Cell(name, netlist, ports, function, output,
                 key(entry, "max_capacitance", where, float), entry.get("footprint", ""), inputs)
+
+
+@dataclass(eq=False)
+class Library:
+    path: Path
+    settings: dict
+    entries: dict
+    grid: Grid
+    models: Path
+    options: str
+    corners: list
+
+    def cell(self, name, netlist):
+        if name not in self.entries:
+            raise CharacterisationError(f"{self.path}: no [cell.{name}] (its function and load)")
+        return cell_of(name, self.entries[name], netlist, self.path)
+
+
+def library_of(path):
+    path = Path(path)
+    table = read_toml(path)
+    for part in ("library", "grid", "cell"):
+        if part not in table:
+            raise CharacterisationError(f"{path}: no [{part}]")
+    settings = table["library"]
+    return Library(path, settings, table["cell"], grid_of(path, table["grid"]),
+                   models_path(settings.get("models", "")), settings.get("options", ""),
+                   corners_of(settings.get("limits", "")))
 
 
 # DECKS
@@ -483,6 +512,14 @@ def characterise(cell, corner, grid, folder, models, options):
     result = assemble(cell, corner, grid, loads, runs, records)
     check_max_capacitance(result, grid.max_transition)
     return result
+
+
+def characterise_all(jobs, library, workers):
+    """Results of (cell, corner, run folder) jobs, in their order, one ngspice process each."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(characterise, cell, corner, library.grid, folder, library.models, library.options)
+                   for cell, corner, folder in jobs]
+        return [future.result() for future in futures]
 
 
 def models_path(template):

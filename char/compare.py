@@ -1,11 +1,9 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .characterise import (CharacterisationError, areas_of, cell_of, characterise, corners_of, grid_of,
-                           models_path, read_toml)
+from .characterise import CharacterisationError, areas_of, characterise_all, library_of
 from .function import condition
 from .views import interpolate
 
@@ -13,32 +11,22 @@ CORNER = "tt_025C_1v80"
 
 
 def gather(netlists, lef_paths, library_path, out, jobs):
-    library = read_toml(library_path)
-    settings = library["library"]
-    grid = grid_of(library_path, library["grid"])
-    corner = next((corner for corner in corners_of(settings["limits"]) if corner.name == CORNER), None)
+    library = library_of(library_path)
+    corner = next((corner for corner in library.corners if corner.name == CORNER), None)
     if corner is None:
-        raise CharacterisationError(f"no corner {CORNER} in {settings['limits']}")
-    cells = []
-    for netlist in netlists:
-        if netlist.stem not in library["cell"]:
-            raise CharacterisationError(f"{library_path}: no [cell.{netlist.stem}] for {netlist}")
-        cells.append(cell_of(netlist.stem, library["cell"][netlist.stem], netlist, library_path))
+        raise CharacterisationError(f"no corner {CORNER} in {library.settings['limits']}")
+    cells = [library.cell(netlist.stem, netlist) for netlist in netlists]
     names = list(dict.fromkeys(cell.name for cell in cells))
     areas = areas_of(lef_paths or [Path(f"build/lef/{name}.lef") for name in names], names)
-    models = models_path(settings.get("models", ""))
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(characterise, cell, corner, grid, out / "char" / f"{index}-{cell.name}",
-                               models, settings.get("options", ""))
-                   for index, cell in enumerate(cells, 1)]
-        results = [future.result() for future in futures]
+    results = characterise_all([(cell, corner, out / "char" / f"{index}-{cell.name}")
+                                for index, cell in enumerate(cells, 1)], library, jobs)
     columns = []
     for netlist, result in zip(netlists, results):
         # Magic writes wire resistors only for an RC extraction
         lines = netlist.read_text().splitlines()
         parasitics = "RC" if any(line[:1] in "Rr" for line in lines if line) else "C"
         columns.append((f"{result.cell.name}, {parasitics}", areas[result.cell.name], result))
-    return grid, corner, columns
+    return library.grid, corner, columns
 
 
 def table(grid, corner, columns):
