@@ -16,7 +16,11 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/jevra__%.lib)
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells mag lib lef-commit lib-commit test ctest pytest signoff kit clean
+ROWS := build/jv_rows
+ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
+ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
+
+.PHONY: all cells mag lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
 
 all: cells mag
 
@@ -64,16 +68,43 @@ lib-commit: lib
 	cp $(LIBS) lib/
 	for cell in $(LOGIC_CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
+# ROWS BLOCK
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: the machine's environment names OpenROAD-flow-scripts"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+
+block: $(ROWS_FINAL)
+
+$(ROWS)/jv_rows.v: block/rows/netlist.py
+	@mkdir -p $(ROWS)
+	$(PYTHON_EXE) block/rows/netlist.py --out $@
+
+$(ROWS)/sky130hs.lyt: block/hs_lyt.py | flow
+	@mkdir -p $(ROWS)
+	$(PYTHON_EXE) block/hs_lyt.py --out $@
+
+# The flow's own make must not see this one's flags or variables, so it starts from a clean
+# MAKEFLAGS; each run starts from an empty folder, so no stage of an older run is reused.
+# KLAYOUT_TECH_FILE is given on the command line because the platform assigns it plainly.
+$(ROWS_FINAL) &: $(ROWS)/jv_rows.v $(ROWS)/sky130hs.lyt $(wildcard block/rows/*.mk block/rows/*.tcl block/rows/*.sdc) \
+                 $(GDS) $(CELLS:%=build/lef/%.lef) lib/jevra__tt_025C_1v80.lib | flow
+	rm -rf $(ROWS)/results $(ROWS)/logs $(ROWS)/reports $(ROWS)/objects
+	env MAKEFLAGS= MAKELEVEL= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/rows/config.mk \
+	  WORK_HOME=$(CURDIR)/$(ROWS) JEVRA=$(CURDIR) JV_ROWS_NETLIST=$(CURDIR)/$(ROWS)/jv_rows.v \
+	  KLAYOUT_TECH_FILE=$(CURDIR)/$(ROWS)/sky130hs.lyt NUM_CORES=$(JOBS) \
+	  > $(ROWS)/flow.log 2>&1 || { tail -40 $(ROWS)/flow.log; exit 1; }
+	$(PYTHON_EXE) block/rows/check.py $(ROWS_RESULTS)/6_final.odb || { rm -f $(ROWS_FINAL); exit 1; }
+
 # TESTS
 test: ctest pytest signoff
 
 ctest: $(JV_CELL)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-pytest: all lib
+pytest: all lib block
 	$(PYTHON_EXE) -m pytest -q tests/py
 
-signoff: all lib
+signoff: all lib block
 	signoff run signoff/jv_cells.toml
 
 clean:

@@ -9,9 +9,10 @@ read the plan and the specification alone, with nothing simulated, while ``jv_xo
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
 
 Built today: the C++ core, the FET and tap PCells, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
-9 sites), ``jv_tap_1``, and ``char/``, which characterises the cells at three corners into
-Liberty and Verilog. The sign-off of the cells runs drc, abutment, lvs, pex, lef and original on
-both, and logic, liberty, arcs and the balance rows on ``jv_xor2_1``. The finger order and tracks
+9 sites), ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
+Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
+abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
+``jv_xor2_1``, and routed on ``jv_rows``. The finger order and tracks
 of ``jv_xor2_1`` come from its placement file until the z3 placer lands.
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
@@ -37,8 +38,10 @@ balance", Figures.
      - blocker
      - A second block, ``jv_rows``, of jv cells, ``jv_tap_1`` and fill only; ``[routed]`` reads
        it (Jevra architecture, the rows block).
-     - Not built yet; covered by ``jv_rows`` and the ``routed`` check when it lands.
-       ``jv_cells:routed`` stays pending.
+     - ``make block`` builds ``jv_rows`` (31 ``jv_xor2_1``, 13 ``jv_tap_1``, fill), and the
+       ``routed`` check of ``signoff run signoff/jv_cells.toml`` passes on it: both row cells as
+       now drawn, Magic and KLayout DRC clean, LVS 372 devices (2026-12-20, "jv_rows, the rows
+       block", Figures).
    * - DR2
      - The PCell sweep's sign-off has no binding row.
      - ``signoff run --only spec`` says "the configuration has no [[spec]] row".
@@ -52,7 +55,9 @@ balance", Figures.
      - A design ``config.mk`` with ``jv_tap_1`` still prints ``sky130_fd_sc_hs__tapvpwrvgnd_1``.
      - major
      - ``TAPCELL_TCL`` names ``jv_tap_1``; a test holds the final database to jv taps only.
-     - Not built yet; covered by the rows block's flow and its tap test when it lands.
+     - ``block/rows/check.py`` in ``make block``, and ``tests/py/test_rows_check.py``: the
+       routed block passes; copies with a kit tap swapped in or added, an hs inverter added, or
+       no jv tap fail.
    * - DR4
      - F3 has no balance row to fail.
      - Only ``jv_xor2_1`` was measured, so a finger removed in ``jv_xor2_2`` moved no row.
@@ -161,3 +166,22 @@ balance", Figures.
      - minor
      - Each Liberty header names the sha256 of the netlist of each cell.
      - A pytest holds the hash in every committed Liberty to the netlist just extracted.
+   * - B1
+     - Pin A of ``jv_xor2_1`` had no router access point.
+     - The ``jv_rows`` flow stopped in pin access with DRT-0073, "No access point for
+       par_l0_0/A". An mcon on the old pad puts its met1 pad 0.135 um from the ``a_inv`` met1 in
+       column 12, under the 0.14 um rule, at every offset.
+     - major
+     - Pin A's li1 runs on into column 14; the cell was extracted and characterised again
+       (pin A 2.076 to 2.102 fF at tt 25 C).
+     - The ``jv_rows`` flow in ``make block`` routes every pin of every row cell; the placer must
+       keep this room when it lands.
+   * - B2
+     - The platform's KLayout technology put the block's routing on unknown layers.
+     - KLayout 0.30 does not read the sky130hs technology's routing tags, so the merged GDS held
+       the routing on layers 1/0 to 12/0. The ``routed`` check's DRC items passed that GDS; its
+       LVS item failed it with 259 nets against 189.
+     - blocker
+     - ``block/hs_lyt.py`` writes the technology with the sky130hd platform's LEF/DEF reader
+       section (the kit's layer map), given to the flow as ``KLAYOUT_TECH_FILE``.
+     - The ``routed`` check's LVS of the block (372 devices match) in every sign-off run.

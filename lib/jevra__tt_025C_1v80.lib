@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 c9ead2f78b1718c4793c9cd36c01b5dc86ecc5a576ce22b83912a24a33de6937
+   jv_xor2_1 sha256 df942bbef65a4fa3cf0a4853ce88d98638ae4995b4eb4375e12612074b806d33
 */
 library ("jevra__tt_025C_1v80") {
     technology ("cmos");
@@ -93,18 +93,18 @@ library ("jevra__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00207618;
-            rise_capacitance : 0.00207603;
-            fall_capacitance : 0.00207618;
+            capacitance : 0.00210228;
+            rise_capacitance : 0.00210214;
+            fall_capacitance : 0.00210228;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00397734;
-            rise_capacitance : 0.0039768;
-            fall_capacitance : 0.00397734;
+            capacitance : 0.00398588;
+            rise_capacitance : 0.00398534;
+            fall_capacitance : 0.00398588;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.121339, 0.128301, 0.141778, 0.167628, 0.219074, 0.328047, 0.567755", \
-                           "0.126051, 0.133025, 0.146493, 0.172342, 0.223797, 0.332771, 0.57248", \
-                           "0.136929, 0.143897, 0.157371, 0.183217, 0.234664, 0.343648, 0.583366", \
-                           "0.161697, 0.168677, 0.182163, 0.207974, 0.259373, 0.36838, 0.60815", \
-                           "0.208889, 0.216177, 0.230033, 0.25618, 0.307665, 0.416673, 0.656522", \
-                           "0.277368, 0.285882, 0.30151, 0.329599, 0.382532, 0.492062, 0.732044", \
-                           "0.366002, 0.377066, 0.39706, 0.430671, 0.48792, 0.598887, 0.838888");
+                    values("0.121362, 0.128324, 0.141802, 0.167652, 0.219098, 0.328071, 0.567779", \
+                           "0.126073, 0.133048, 0.146516, 0.172366, 0.223821, 0.332795, 0.572503", \
+                           "0.136952, 0.143919, 0.157394, 0.18324, 0.234687, 0.343671, 0.583389", \
+                           "0.161719, 0.168699, 0.182184, 0.207996, 0.259395, 0.368402, 0.608173", \
+                           "0.208916, 0.216203, 0.230059, 0.256207, 0.307692, 0.4167, 0.656549", \
+                           "0.277399, 0.285913, 0.301541, 0.329631, 0.382565, 0.492096, 0.732077", \
+                           "0.366039, 0.377103, 0.397098, 0.430709, 0.487959, 0.598927, 0.838926");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0314481, 0.0379516, 0.0518582, 0.0824522, 0.152085, 0.311864, 0.672107", \
-                           "0.0313803, 0.037941, 0.0518583, 0.0824578, 0.152084, 0.311871, 0.672111", \
-                           "0.0314593, 0.0380017, 0.0518987, 0.0824789, 0.152087, 0.31187, 0.672109", \
-                           "0.0317555, 0.0381278, 0.0519747, 0.0825884, 0.152159, 0.311876, 0.672113", \
-                           "0.0337837, 0.0401571, 0.0539254, 0.0839669, 0.152763, 0.312004, 0.672117", \
-                           "0.0413961, 0.0479106, 0.0612066, 0.0900161, 0.156571, 0.313598, 0.672509", \
-                           "0.0561444, 0.0639798, 0.0785441, 0.105979, 0.167274, 0.317911, 0.673789");
+                    values("0.0314517, 0.0379514, 0.0518583, 0.0824532, 0.152086, 0.311864, 0.672107", \
+                           "0.031383, 0.037943, 0.0518597, 0.0824586, 0.152084, 0.311871, 0.672111", \
+                           "0.0314601, 0.0380024, 0.0518993, 0.0824792, 0.152088, 0.31187, 0.672109", \
+                           "0.0317565, 0.0381285, 0.0519733, 0.0825886, 0.15216, 0.311876, 0.672113", \
+                           "0.0337818, 0.0401587, 0.0539243, 0.0839674, 0.152764, 0.312004, 0.672117", \
+                           "0.0413967, 0.0479119, 0.06121, 0.0900184, 0.156572, 0.3136, 0.67251", \
+                           "0.0561416, 0.0639799, 0.0785462, 0.105981, 0.167276, 0.317912, 0.673789");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.163234, 0.171562, 0.187059, 0.214473, 0.262673, 0.352665, 0.537289", \
-                           "0.168003, 0.176325, 0.191832, 0.219231, 0.267437, 0.357429, 0.542054", \
-                           "0.179307, 0.187628, 0.203113, 0.230519, 0.27873, 0.368738, 0.553375", \
-                           "0.20596, 0.214242, 0.229698, 0.257058, 0.305302, 0.395377, 0.580067", \
-                           "0.262537, 0.270889, 0.286434, 0.313945, 0.362368, 0.452654, 0.637478", \
-                           "0.350245, 0.359395, 0.376355, 0.405906, 0.456761, 0.549263, 0.73497", \
-                           "0.473354, 0.484108, 0.50384, 0.537577, 0.593621, 0.691016, 0.879695");
+                    values("0.163272, 0.1716, 0.187098, 0.214513, 0.262713, 0.352705, 0.537329", \
+                           "0.168039, 0.176362, 0.191868, 0.219268, 0.267474, 0.357467, 0.542093", \
+                           "0.179342, 0.187662, 0.203148, 0.230554, 0.278766, 0.368774, 0.553411", \
+                           "0.205994, 0.214277, 0.229733, 0.257092, 0.305337, 0.395413, 0.580103", \
+                           "0.262575, 0.270927, 0.286472, 0.313983, 0.362406, 0.452692, 0.637517", \
+                           "0.350287, 0.359437, 0.376396, 0.405948, 0.456804, 0.549307, 0.735016", \
+                           "0.4734, 0.484155, 0.503887, 0.537625, 0.59367, 0.691066, 0.879748");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0371319, 0.0428848, 0.054242, 0.0764346, 0.122608, 0.224564, 0.459628", \
-                           "0.037157, 0.0429046, 0.0541589, 0.0764895, 0.122618, 0.224574, 0.45963", \
-                           "0.0371491, 0.0429044, 0.0542693, 0.076469, 0.122627, 0.224572, 0.45963", \
-                           "0.0372608, 0.0430315, 0.054316, 0.0766669, 0.12273, 0.224617, 0.459638", \
-                           "0.0388104, 0.0446134, 0.0557955, 0.077776, 0.123435, 0.224923, 0.459712", \
-                           "0.0459348, 0.0517896, 0.0631306, 0.0850029, 0.129806, 0.229317, 0.461363", \
-                           "0.0609567, 0.0669154, 0.0783974, 0.100183, 0.143779, 0.240033, 0.467433");
+                    values("0.0371306, 0.0428891, 0.0542441, 0.0764328, 0.122609, 0.224565, 0.459629", \
+                           "0.0371576, 0.0429044, 0.0541635, 0.0764891, 0.122619, 0.224574, 0.45963", \
+                           "0.0371482, 0.0429085, 0.0542714, 0.0764675, 0.122629, 0.224572, 0.45963", \
+                           "0.0372618, 0.0430316, 0.0543159, 0.076667, 0.122731, 0.224618, 0.459638", \
+                           "0.0388142, 0.0446141, 0.0557954, 0.0777766, 0.123435, 0.224924, 0.459713", \
+                           "0.0459329, 0.0517897, 0.063132, 0.0850021, 0.129807, 0.22932, 0.461364", \
+                           "0.0609614, 0.0669184, 0.0783995, 0.100183, 0.14378, 0.240035, 0.467437");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.162675, 0.169387, 0.182329, 0.207137, 0.257067, 0.364636, 0.603396", \
-                           "0.167355, 0.174063, 0.186998, 0.211799, 0.261731, 0.36931, 0.608069", \
-                           "0.178673, 0.185383, 0.198325, 0.223131, 0.273065, 0.380641, 0.619407", \
-                           "0.204933, 0.211644, 0.224574, 0.249381, 0.299335, 0.406954, 0.645737", \
-                           "0.250363, 0.257126, 0.270143, 0.295041, 0.345094, 0.45279, 0.691614", \
-                           "0.313896, 0.320763, 0.333913, 0.359008, 0.409273, 0.517102, 0.756007", \
-                           "0.404353, 0.41149, 0.425047, 0.450624, 0.501351, 0.609476, 0.848415");
+                    values("0.16271, 0.169422, 0.182364, 0.207172, 0.257102, 0.364671, 0.603431", \
+                           "0.167387, 0.174096, 0.18703, 0.211831, 0.261763, 0.369343, 0.608101", \
+                           "0.178704, 0.185414, 0.198356, 0.223162, 0.273096, 0.380672, 0.619438", \
+                           "0.204965, 0.211676, 0.224605, 0.249412, 0.299367, 0.406985, 0.645769", \
+                           "0.2504, 0.257164, 0.270181, 0.295079, 0.345132, 0.452828, 0.691652", \
+                           "0.313939, 0.320807, 0.333957, 0.359052, 0.409317, 0.517146, 0.756051", \
+                           "0.404404, 0.411542, 0.425098, 0.450676, 0.501403, 0.609527, 0.848466");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0308093, 0.0370835, 0.0508047, 0.0812517, 0.151074, 0.311284, 0.671829", \
-                           "0.0307033, 0.0370481, 0.050823, 0.0812259, 0.151074, 0.311281, 0.671829", \
-                           "0.0308084, 0.0370821, 0.05081, 0.0812494, 0.151075, 0.311283, 0.671829", \
-                           "0.0305983, 0.0370578, 0.050814, 0.0812429, 0.151067, 0.311286, 0.671832", \
-                           "0.0310637, 0.0373934, 0.0511396, 0.0814718, 0.15118, 0.311305, 0.67183", \
-                           "0.031739, 0.0380078, 0.0516701, 0.0819976, 0.151478, 0.311431, 0.671867", \
-                           "0.0334795, 0.0396744, 0.053268, 0.0833007, 0.15238, 0.31181, 0.671889");
+                    values("0.0308102, 0.0370846, 0.0508032, 0.0812531, 0.151074, 0.311284, 0.67183", \
+                           "0.0307081, 0.0370474, 0.0508236, 0.0812268, 0.151074, 0.311281, 0.671829", \
+                           "0.0308095, 0.0370833, 0.0508088, 0.0812506, 0.151075, 0.311284, 0.671829", \
+                           "0.030605, 0.0370591, 0.0508157, 0.0812414, 0.151068, 0.311286, 0.671831", \
+                           "0.0310626, 0.0373942, 0.0511392, 0.081472, 0.15118, 0.311305, 0.67183", \
+                           "0.0317352, 0.0380053, 0.0516719, 0.0819973, 0.151479, 0.311431, 0.671866", \
+                           "0.0334804, 0.0396729, 0.0532654, 0.0833006, 0.15238, 0.31181, 0.671888");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.170866, 0.178444, 0.192639, 0.217951, 0.263478, 0.350871, 0.534002", \
-                           "0.17543, 0.183044, 0.197242, 0.222548, 0.268071, 0.355464, 0.538597", \
-                           "0.186221, 0.193817, 0.20801, 0.233321, 0.278854, 0.366254, 0.54939", \
-                           "0.209203, 0.216794, 0.230981, 0.256304, 0.301868, 0.38929, 0.572434", \
-                           "0.24419, 0.251778, 0.266003, 0.291398, 0.337051, 0.424527, 0.607688", \
-                           "0.291089, 0.298688, 0.312931, 0.338394, 0.384162, 0.47173, 0.654946", \
-                           "0.351951, 0.359728, 0.374258, 0.400105, 0.44629, 0.534179, 0.717488");
+                    values("0.170894, 0.178472, 0.192667, 0.21798, 0.263506, 0.350899, 0.53403", \
+                           "0.175457, 0.183071, 0.197269, 0.222575, 0.268098, 0.355492, 0.538624", \
+                           "0.186248, 0.193843, 0.208035, 0.233347, 0.278881, 0.36628, 0.549416", \
+                           "0.209231, 0.216821, 0.231007, 0.256331, 0.301896, 0.389317, 0.572462", \
+                           "0.244221, 0.251811, 0.266035, 0.291431, 0.337084, 0.42456, 0.607721", \
+                           "0.291125, 0.298726, 0.312969, 0.338432, 0.3842, 0.471768, 0.654985", \
+                           "0.351998, 0.359775, 0.374304, 0.400151, 0.446336, 0.534225, 0.717534");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0331432, 0.0387854, 0.0498546, 0.0721472, 0.118275, 0.220666, 0.457262", \
-                           "0.0331676, 0.0387535, 0.0499486, 0.0721247, 0.118251, 0.220672, 0.457267", \
-                           "0.0331547, 0.0387437, 0.0499024, 0.0721432, 0.118264, 0.220657, 0.457265", \
-                           "0.0331671, 0.0387587, 0.0499271, 0.0721466, 0.118255, 0.220651, 0.457263", \
-                           "0.0332393, 0.0389035, 0.050064, 0.0723003, 0.118336, 0.220687, 0.457262", \
-                           "0.0336391, 0.0392685, 0.0503202, 0.0724816, 0.11846, 0.220761, 0.457314", \
-                           "0.0348535, 0.0405089, 0.0516061, 0.0735769, 0.119254, 0.221228, 0.457435");
+                    values("0.0331476, 0.0387887, 0.0498583, 0.0721469, 0.118275, 0.220667, 0.457262", \
+                           "0.0331673, 0.0387534, 0.0499468, 0.0721259, 0.118252, 0.220672, 0.457267", \
+                           "0.0331539, 0.038743, 0.0499001, 0.0721437, 0.118264, 0.220657, 0.457265", \
+                           "0.0331663, 0.0387581, 0.0499248, 0.0721472, 0.118256, 0.22065, 0.457263", \
+                           "0.0332461, 0.0389048, 0.0500674, 0.0723002, 0.118336, 0.220687, 0.457261", \
+                           "0.033644, 0.0392722, 0.0503246, 0.0724808, 0.11846, 0.220761, 0.457314", \
+                           "0.0348625, 0.0405138, 0.051608, 0.0735759, 0.119253, 0.221228, 0.457436");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0772677, 0.084094, 0.0972596, 0.12238, 0.172727, 0.280829, 0.520068", \
-                           "0.081993, 0.088818, 0.101969, 0.127103, 0.177482, 0.285603, 0.524836", \
-                           "0.0928559, 0.0996442, 0.112743, 0.137846, 0.188264, 0.296426, 0.535676", \
-                           "0.116716, 0.123441, 0.136457, 0.161501, 0.211951, 0.320206, 0.559521", \
-                           "0.151869, 0.159322, 0.173236, 0.199171, 0.250496, 0.358955, 0.598299", \
-                           "0.191282, 0.200642, 0.217186, 0.245399, 0.297609, 0.406663, 0.646879", \
-                           "0.221708, 0.233629, 0.255119, 0.29032, 0.347261, 0.456933, 0.696558");
+                    values("0.0772687, 0.084095, 0.0972605, 0.122381, 0.172728, 0.28083, 0.520069", \
+                           "0.0819938, 0.0888187, 0.10197, 0.127104, 0.177483, 0.285604, 0.524837", \
+                           "0.0928567, 0.099645, 0.112744, 0.137847, 0.188264, 0.296427, 0.535677", \
+                           "0.116716, 0.123441, 0.136458, 0.161501, 0.211951, 0.320206, 0.559521", \
+                           "0.151869, 0.159322, 0.173236, 0.199172, 0.250496, 0.358955, 0.598299", \
+                           "0.191283, 0.200643, 0.217186, 0.2454, 0.29761, 0.406664, 0.64688", \
+                           "0.221711, 0.233632, 0.25512, 0.290321, 0.347262, 0.456933, 0.696559");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.030266, 0.0365853, 0.0503316, 0.0808873, 0.150859, 0.311236, 0.671831", \
-                           "0.0301308, 0.0365169, 0.0503591, 0.0808501, 0.150868, 0.31123, 0.671829", \
-                           "0.0301388, 0.036501, 0.0503377, 0.0808644, 0.150859, 0.311232, 0.671831", \
-                           "0.0308542, 0.0370157, 0.050649, 0.0810536, 0.150902, 0.31124, 0.671831", \
-                           "0.03626, 0.042034, 0.0547637, 0.0841871, 0.152786, 0.31185, 0.67185", \
-                           "0.0467005, 0.0529152, 0.0650113, 0.0912714, 0.156204, 0.31391, 0.67317", \
-                           "0.0615659, 0.0699774, 0.0847044, 0.110276, 0.167861, 0.31702, 0.674217");
+                    values("0.0302658, 0.0365852, 0.0503315, 0.0808874, 0.150859, 0.311236, 0.671831", \
+                           "0.0301307, 0.0365167, 0.0503591, 0.0808501, 0.150868, 0.31123, 0.671829", \
+                           "0.0301387, 0.0365009, 0.0503377, 0.0808645, 0.150859, 0.311232, 0.671832", \
+                           "0.0308539, 0.0370155, 0.050649, 0.0810537, 0.150902, 0.31124, 0.671831", \
+                           "0.0362591, 0.0420334, 0.0547634, 0.084187, 0.152786, 0.31185, 0.67185", \
+                           "0.0466989, 0.0529136, 0.0650102, 0.0912709, 0.156203, 0.31391, 0.67317", \
+                           "0.0615635, 0.0699747, 0.084702, 0.110274, 0.16786, 0.31702, 0.674215");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.138584, 0.146647, 0.161735, 0.188608, 0.23628, 0.325919, 0.5104", \
-                           "0.142078, 0.150095, 0.165181, 0.192063, 0.239733, 0.329378, 0.513859", \
-                           "0.152158, 0.160152, 0.175196, 0.202042, 0.249698, 0.339343, 0.523828", \
-                           "0.178783, 0.186748, 0.201701, 0.228439, 0.276081, 0.365765, 0.550284", \
-                           "0.241966, 0.250009, 0.264979, 0.291725, 0.339469, 0.429306, 0.613943", \
-                           "0.343405, 0.352763, 0.369967, 0.399697, 0.450667, 0.543532, 0.729424", \
-                           "0.497082, 0.508387, 0.529232, 0.564685, 0.622098, 0.719859, 0.908799");
+                    values("0.138582, 0.146645, 0.161734, 0.188606, 0.236279, 0.325918, 0.510399", \
+                           "0.142077, 0.150094, 0.16518, 0.192062, 0.239732, 0.329378, 0.513859", \
+                           "0.152157, 0.160152, 0.175196, 0.202041, 0.249698, 0.339344, 0.523828", \
+                           "0.178783, 0.186748, 0.201701, 0.228439, 0.276082, 0.365766, 0.550285", \
+                           "0.241966, 0.250009, 0.264979, 0.291725, 0.33947, 0.429307, 0.613944", \
+                           "0.343407, 0.352765, 0.369969, 0.399698, 0.450668, 0.543533, 0.729425", \
+                           "0.497086, 0.508392, 0.529236, 0.564689, 0.622101, 0.719862, 0.908801");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0342418, 0.0401189, 0.0517658, 0.0746823, 0.121553, 0.224122, 0.459513", \
-                           "0.0342851, 0.0402097, 0.051813, 0.0746763, 0.121563, 0.2241, 0.45951", \
-                           "0.0342313, 0.0401648, 0.051782, 0.0746529, 0.121555, 0.224095, 0.459509", \
-                           "0.0339821, 0.039935, 0.0516955, 0.0746143, 0.121537, 0.224101, 0.459506", \
-                           "0.035764, 0.041465, 0.0527708, 0.0753531, 0.121913, 0.224256, 0.459542", \
-                           "0.0450148, 0.0510261, 0.062663, 0.0848295, 0.130097, 0.230181, 0.461965", \
-                           "0.059433, 0.0665141, 0.0797189, 0.102808, 0.146123, 0.241342, 0.469123");
+                    values("0.0342417, 0.0401189, 0.0517657, 0.0746825, 0.121554, 0.224123, 0.459514", \
+                           "0.0342848, 0.0402095, 0.0518129, 0.0746764, 0.121563, 0.224101, 0.45951", \
+                           "0.0342311, 0.0401646, 0.051782, 0.074653, 0.121555, 0.224096, 0.459509", \
+                           "0.0339819, 0.0399348, 0.0516954, 0.0746144, 0.121537, 0.224101, 0.459507", \
+                           "0.0357634, 0.0414645, 0.0527704, 0.075353, 0.121913, 0.224256, 0.459542", \
+                           "0.0450138, 0.051025, 0.062662, 0.0848286, 0.130097, 0.230181, 0.461965", \
+                           "0.0594317, 0.0665124, 0.0797174, 0.102807, 0.146121, 0.241341, 0.469122");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.148004, 0.154838, 0.168094, 0.193641, 0.244779, 0.353554, 0.593185", \
-                           "0.152138, 0.158967, 0.172215, 0.197763, 0.248909, 0.357673, 0.597302", \
-                           "0.163946, 0.170777, 0.184035, 0.209589, 0.260729, 0.369487, 0.609108", \
-                           "0.193812, 0.200656, 0.213907, 0.239462, 0.29061, 0.399354, 0.638962", \
-                           "0.257186, 0.264058, 0.277352, 0.302952, 0.35412, 0.462862, 0.702456", \
-                           "0.352191, 0.359081, 0.372395, 0.397987, 0.449119, 0.557631, 0.797231", \
-                           "0.494258, 0.501431, 0.51504, 0.5409, 0.592333, 0.701229, 0.940559");
+                    values("0.148018, 0.154853, 0.168108, 0.193656, 0.244794, 0.353569, 0.5932", \
+                           "0.152152, 0.158981, 0.172229, 0.197778, 0.248924, 0.357689, 0.597317", \
+                           "0.16396, 0.170791, 0.184049, 0.209603, 0.260744, 0.369502, 0.609123", \
+                           "0.193826, 0.20067, 0.21392, 0.239476, 0.290624, 0.399368, 0.638977", \
+                           "0.257204, 0.264076, 0.27737, 0.302971, 0.354138, 0.462882, 0.702475", \
+                           "0.35222, 0.359111, 0.372425, 0.398017, 0.449149, 0.557661, 0.797261", \
+                           "0.494301, 0.501476, 0.515085, 0.540945, 0.592377, 0.701274, 0.940603");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0315192, 0.0378156, 0.0516644, 0.0824741, 0.152228, 0.311935, 0.672117", \
-                           "0.0313797, 0.0378356, 0.0517376, 0.0824698, 0.152212, 0.311946, 0.67212", \
-                           "0.0314958, 0.0377967, 0.0516579, 0.0824603, 0.152218, 0.311934, 0.672117", \
-                           "0.0313173, 0.0377171, 0.0516533, 0.0824183, 0.152213, 0.311941, 0.672123", \
-                           "0.0315624, 0.0379138, 0.0518072, 0.0825202, 0.152271, 0.311958, 0.672123", \
-                           "0.0321574, 0.0383885, 0.0521144, 0.0826808, 0.152185, 0.311754, 0.672057", \
-                           "0.0343466, 0.0402495, 0.0535934, 0.0837297, 0.153058, 0.312186, 0.671604");
+                    values("0.0315198, 0.0378161, 0.0516637, 0.0824746, 0.152228, 0.311935, 0.672118", \
+                           "0.0313826, 0.037836, 0.0517382, 0.0824704, 0.152212, 0.311946, 0.67212", \
+                           "0.0314964, 0.0377973, 0.0516574, 0.0824609, 0.152219, 0.311934, 0.672117", \
+                           "0.0313156, 0.0377194, 0.0516549, 0.0824195, 0.152214, 0.311941, 0.672123", \
+                           "0.0315617, 0.0379131, 0.051808, 0.08252, 0.152272, 0.311958, 0.672123", \
+                           "0.03216, 0.0383861, 0.0521134, 0.0826817, 0.152186, 0.311755, 0.672057", \
+                           "0.0343418, 0.040243, 0.0535987, 0.0837294, 0.153059, 0.312187, 0.671604");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119092, 0.126687, 0.140886, 0.166344, 0.212201, 0.299949, 0.48337", \
-                           "0.124009, 0.131615, 0.145789, 0.171247, 0.217096, 0.304844, 0.488266", \
-                           "0.135195, 0.14279, 0.156978, 0.182396, 0.228209, 0.315941, 0.499358", \
-                           "0.160451, 0.167996, 0.182138, 0.207489, 0.25322, 0.340899, 0.524295", \
-                           "0.201266, 0.208643, 0.222532, 0.24752, 0.293029, 0.38058, 0.563937", \
-                           "0.241006, 0.248427, 0.26242, 0.287591, 0.333042, 0.420153, 0.602516", \
-                           "0.272752, 0.280236, 0.294347, 0.319733, 0.365538, 0.453165, 0.636082");
+                    values("0.119097, 0.126691, 0.140891, 0.166349, 0.212206, 0.299954, 0.483375", \
+                           "0.124013, 0.13162, 0.145794, 0.171252, 0.217101, 0.304849, 0.48827", \
+                           "0.1352, 0.142795, 0.156983, 0.182401, 0.228214, 0.315946, 0.499363", \
+                           "0.160457, 0.168002, 0.182145, 0.207496, 0.253227, 0.340905, 0.524301", \
+                           "0.201279, 0.208655, 0.222545, 0.247533, 0.293042, 0.380593, 0.56395", \
+                           "0.241029, 0.248449, 0.262441, 0.287613, 0.333063, 0.420174, 0.602536", \
+                           "0.272785, 0.28027, 0.29438, 0.319767, 0.365571, 0.453198, 0.636116");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0328478, 0.0384515, 0.0496634, 0.0717503, 0.117869, 0.22041, 0.45719", \
-                           "0.032869, 0.0385076, 0.0496813, 0.0717989, 0.117875, 0.22043, 0.457193", \
-                           "0.0327934, 0.0383954, 0.0496143, 0.0717376, 0.117877, 0.220422, 0.457193", \
-                           "0.0325451, 0.0382182, 0.0493681, 0.0716826, 0.117866, 0.220433, 0.45719", \
-                           "0.0315908, 0.0372523, 0.0484423, 0.0708587, 0.11737, 0.220252, 0.45715", \
-                           "0.0318282, 0.0375035, 0.0487612, 0.0710675, 0.117174, 0.219217, 0.455965", \
-                           "0.0324228, 0.038132, 0.0493295, 0.0717222, 0.117966, 0.220347, 0.456256");
+                    values("0.0328478, 0.0384515, 0.0496632, 0.0717501, 0.117869, 0.22041, 0.45719", \
+                           "0.0328687, 0.0385073, 0.0496813, 0.0717988, 0.117875, 0.22043, 0.457193", \
+                           "0.0327935, 0.0383955, 0.0496141, 0.0717373, 0.117877, 0.220422, 0.457193", \
+                           "0.0325459, 0.0382188, 0.0493689, 0.0716829, 0.117866, 0.220433, 0.45719", \
+                           "0.0315902, 0.0372537, 0.0484434, 0.0708591, 0.11737, 0.220252, 0.45715", \
+                           "0.0318257, 0.0375045, 0.0487607, 0.0710676, 0.117174, 0.219216, 0.455964", \
+                           "0.0324277, 0.0381357, 0.0493292, 0.0717238, 0.117965, 0.220347, 0.456255");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0177229, 0.0177481, 0.0178123, 0.0179411, 0.0181277, 0.0183011, 0.0184151", \
-                           "0.0175915, 0.0176201, 0.017684, 0.0178127, 0.0179991, 0.0181732, 0.0182873", \
-                           "0.0174359, 0.0174631, 0.0175261, 0.0176519, 0.0178364, 0.0180126, 0.0181289", \
-                           "0.0172798, 0.0173058, 0.01736, 0.0174704, 0.0176408, 0.0178203, 0.0179506", \
-                           "0.0173886, 0.0173975, 0.0174186, 0.0174872, 0.0176169, 0.0177907, 0.0179431", \
-                           "0.0183018, 0.0182833, 0.0182654, 0.0182673, 0.0183241, 0.0184527, 0.0186085", \
-                           "0.0216538, 0.0216014, 0.021524, 0.0214333, 0.0213688, 0.0213847, 0.0214835");
+                    values("0.0176961, 0.0177213, 0.0177855, 0.0179142, 0.0181008, 0.0182742, 0.0183881", \
+                           "0.0175643, 0.0175927, 0.0176568, 0.0177855, 0.0179719, 0.0181461, 0.0182603", \
+                           "0.0174086, 0.0174357, 0.0174985, 0.0176244, 0.017809, 0.0179851, 0.0181019", \
+                           "0.0172519, 0.0172779, 0.0173319, 0.0174425, 0.0176127, 0.0177926, 0.0179218", \
+                           "0.0173605, 0.0173693, 0.0173905, 0.0174591, 0.0175888, 0.0177626, 0.0179161", \
+                           "0.0182734, 0.0182546, 0.0182368, 0.0182388, 0.0182956, 0.0184242, 0.0185797", \
+                           "0.021625, 0.0215726, 0.0214951, 0.0214045, 0.02134, 0.0213558, 0.0214547");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0226213, 0.0226292, 0.0226961, 0.0228597, 0.0230802, 0.0232601, 0.0233649", \
-                           "0.0225226, 0.0225338, 0.0225994, 0.0227605, 0.0229785, 0.0231556, 0.0232657", \
-                           "0.0224219, 0.0224325, 0.0224949, 0.022651, 0.0228673, 0.0230497, 0.0231617", \
-                           "0.0223566, 0.0223609, 0.0224107, 0.0225464, 0.0227561, 0.0229494, 0.0230753", \
-                           "0.02268, 0.0226596, 0.0226669, 0.0227475, 0.0229209, 0.0231241, 0.0232785", \
-                           "0.0241874, 0.0241184, 0.0240508, 0.0240344, 0.0241199, 0.024289, 0.0244597", \
-                           "0.0285684, 0.0284177, 0.0282315, 0.0280661, 0.0279946, 0.028054, 0.0281875");
+                    values("0.0226546, 0.0226623, 0.0227292, 0.0228928, 0.0231131, 0.0232934, 0.023398", \
+                           "0.0225554, 0.0225665, 0.0226323, 0.0227934, 0.0230114, 0.0231886, 0.0232984", \
+                           "0.0224543, 0.0224651, 0.0225273, 0.0226836, 0.0228999, 0.0230823, 0.0231943", \
+                           "0.0223888, 0.0223931, 0.0224429, 0.0225786, 0.0227883, 0.0229816, 0.0231077", \
+                           "0.022712, 0.0226916, 0.0226989, 0.0227796, 0.0229531, 0.0231562, 0.0233105", \
+                           "0.0242194, 0.0241502, 0.0240828, 0.0240665, 0.0241518, 0.024321, 0.0244917", \
+                           "0.0286002, 0.0284495, 0.0282634, 0.0280979, 0.0280264, 0.0280859, 0.0282192");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0236524, 0.0236594, 0.023677, 0.0236808, 0.0236306, 0.0235215, 0.0234088", \
-                           "0.0235102, 0.0235225, 0.0235391, 0.023544, 0.0234923, 0.0233795, 0.023272", \
-                           "0.0233433, 0.0233564, 0.0233729, 0.0233766, 0.0233251, 0.0232164, 0.02311", \
-                           "0.0232219, 0.0232335, 0.0232494, 0.0232534, 0.0232067, 0.0231057, 0.0230019", \
-                           "0.0235028, 0.0235134, 0.023526, 0.0235304, 0.0234952, 0.023413, 0.0233185", \
-                           "0.024814, 0.0248199, 0.0248282, 0.0248333, 0.0248111, 0.0247483, 0.0246662", \
-                           "0.0287002, 0.0286945, 0.0286946, 0.0286941, 0.0286807, 0.0286368, 0.0285711");
+                    values("0.0236823, 0.0236889, 0.0237065, 0.0237105, 0.0236603, 0.0235512, 0.0234376", \
+                           "0.0235393, 0.0235519, 0.0235685, 0.0235732, 0.0235215, 0.0234086, 0.0233008", \
+                           "0.0233721, 0.0233852, 0.0234017, 0.0234054, 0.0233539, 0.0232452, 0.0231388", \
+                           "0.0232505, 0.023262, 0.023278, 0.0232818, 0.0232352, 0.023134, 0.0230307", \
+                           "0.0235311, 0.0235416, 0.0235541, 0.0235584, 0.0235233, 0.0234411, 0.0233473", \
+                           "0.0248421, 0.024848, 0.0248561, 0.0248613, 0.0248392, 0.0247764, 0.024695", \
+                           "0.0287281, 0.0287224, 0.0287223, 0.028722, 0.0287084, 0.0286647, 0.0285981");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019917, 0.0199319, 0.0199708, 0.0200079, 0.020003, 0.0199622, 0.0199223", \
-                           "0.0197507, 0.0197678, 0.0198046, 0.0198442, 0.0198397, 0.0197986, 0.0197597", \
-                           "0.019493, 0.0195088, 0.0195448, 0.0195844, 0.0195815, 0.0195423, 0.0195042", \
-                           "0.0191777, 0.0191929, 0.0192244, 0.0192631, 0.0192676, 0.0192353, 0.0191991", \
-                           "0.0191454, 0.0191569, 0.0191863, 0.019227, 0.0192434, 0.0192224, 0.0191906", \
-                           "0.0199982, 0.0200025, 0.0200265, 0.0200672, 0.0200965, 0.0200914, 0.0200682", \
-                           "0.0234592, 0.0234572, 0.0234699, 0.0235064, 0.0235487, 0.0235648, 0.0235547");
+                    values("0.019894, 0.0199091, 0.0199477, 0.019985, 0.0199801, 0.0199394, 0.0198994", \
+                           "0.0197273, 0.0197444, 0.0197814, 0.0198208, 0.0198165, 0.0197753, 0.0197363", \
+                           "0.0194693, 0.0194853, 0.0195212, 0.0195606, 0.0195577, 0.0195186, 0.0194804", \
+                           "0.0191534, 0.0191686, 0.0192001, 0.019239, 0.0192433, 0.019211, 0.019175", \
+                           "0.0191207, 0.0191322, 0.0191617, 0.0192024, 0.0192187, 0.0191979, 0.0191659", \
+                           "0.0199733, 0.0199776, 0.0200017, 0.0200422, 0.0200717, 0.0200666, 0.0200432", \
+                           "0.0234338, 0.023432, 0.0234445, 0.023481, 0.0235235, 0.0235396, 0.0235294");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00866229, 0.00870279, 0.0087828, 0.00887836, 0.00893828, 0.00895771, 0.00896023", \
-                           "0.00845226, 0.00849591, 0.00857344, 0.00867008, 0.00873595, 0.00875772, 0.00875861", \
-                           "0.00820064, 0.00823947, 0.00830731, 0.00839824, 0.00847473, 0.00850748, 0.00851197", \
-                           "0.00794939, 0.00797099, 0.00801153, 0.00808297, 0.00816666, 0.00822353, 0.00824368", \
-                           "0.00797249, 0.00797307, 0.00798225, 0.00801742, 0.00808059, 0.00814682, 0.00818587", \
-                           "0.00887254, 0.00884354, 0.0088112, 0.00879148, 0.00880425, 0.00884456, 0.0088838", \
-                           "0.0120787, 0.0120148, 0.0119236, 0.01182, 0.0117368, 0.0116984, 0.0116925");
+                    values("0.00867894, 0.00871944, 0.00879945, 0.0088951, 0.00895502, 0.00897427, 0.00897643", \
+                           "0.00846897, 0.00851262, 0.00859015, 0.00868682, 0.00875269, 0.00877446, 0.00877481", \
+                           "0.0082174, 0.00825622, 0.00832405, 0.00841516, 0.00849147, 0.00852422, 0.00852817", \
+                           "0.00796613, 0.00798772, 0.00802825, 0.00809971, 0.0081834, 0.00824045, 0.00826168", \
+                           "0.00798916, 0.00798976, 0.00799894, 0.00803398, 0.00809733, 0.00816338, 0.00820207", \
+                           "0.00888915, 0.00886016, 0.00882781, 0.00880804, 0.00882081, 0.00886112, 0.0089", \
+                           "0.0120952, 0.0120313, 0.0119402, 0.0118363, 0.0117533, 0.011715, 0.0117087");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019523, 0.0195505, 0.0196512, 0.0198161, 0.0199829, 0.0201048, 0.0201508", \
-                           "0.0191358, 0.0191759, 0.0192719, 0.0194373, 0.0196024, 0.0197115, 0.0197729", \
-                           "0.0187865, 0.0188253, 0.0189178, 0.0190758, 0.0192439, 0.019357, 0.019417", \
-                           "0.0185804, 0.0186149, 0.0186942, 0.0188348, 0.0190022, 0.0191287, 0.0191996", \
-                           "0.018736, 0.0187473, 0.0187937, 0.0189015, 0.0190618, 0.0192181, 0.019323", \
-                           "0.0198224, 0.0197845, 0.0197697, 0.0198136, 0.0199318, 0.0200883, 0.0202207", \
-                           "0.0230586, 0.0229383, 0.022816, 0.0227561, 0.0227908, 0.0229059, 0.0230413");
+                    values("0.0195089, 0.0195366, 0.0196373, 0.0198021, 0.0199689, 0.0200906, 0.0201368", \
+                           "0.0191215, 0.0191618, 0.0192579, 0.0194233, 0.0195883, 0.0196975, 0.0197587", \
+                           "0.0187723, 0.0188113, 0.0189036, 0.0190618, 0.0192299, 0.019343, 0.019403", \
+                           "0.0185662, 0.0186007, 0.01868, 0.0188206, 0.0189879, 0.0191145, 0.0191853", \
+                           "0.0187218, 0.0187329, 0.0187794, 0.0188873, 0.0190474, 0.0192039, 0.0193087", \
+                           "0.019808, 0.0197701, 0.0197555, 0.0197992, 0.0199174, 0.0200739, 0.0202065", \
+                           "0.0230438, 0.0229235, 0.0228013, 0.0227413, 0.022776, 0.0228911, 0.0230263");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.022501, 0.0225037, 0.0225413, 0.022611, 0.0227114, 0.0228392, 0.0229259", \
-                           "0.0222202, 0.0222373, 0.0222731, 0.0223438, 0.022443, 0.0225575, 0.0226577", \
-                           "0.022058, 0.0220756, 0.0221125, 0.0221829, 0.0222861, 0.0223998, 0.0224957", \
-                           "0.0221504, 0.0221683, 0.0222087, 0.0222828, 0.0223883, 0.022497, 0.0225874", \
-                           "0.0226064, 0.0226197, 0.0226598, 0.0227367, 0.0228412, 0.0229477, 0.0230353", \
-                           "0.0237526, 0.0237614, 0.0237936, 0.0238609, 0.0239617, 0.0240667, 0.0241543", \
-                           "0.0265918, 0.0265916, 0.0266096, 0.0266598, 0.0267508, 0.0268553, 0.0269429");
+                    values("0.0224872, 0.0224898, 0.0225276, 0.0225971, 0.0226975, 0.0228254, 0.0229115", \
+                           "0.0222063, 0.0222232, 0.0222592, 0.0223298, 0.0224291, 0.0225435, 0.0226451", \
+                           "0.0220439, 0.0220615, 0.0220984, 0.022169, 0.0222723, 0.0223857, 0.0224813", \
+                           "0.0221363, 0.0221545, 0.0221948, 0.0222688, 0.0223742, 0.022483, 0.022573", \
+                           "0.0225925, 0.0226057, 0.0226458, 0.0227227, 0.0228274, 0.0229338, 0.0230209", \
+                           "0.0237387, 0.0237475, 0.0237796, 0.0238469, 0.0239478, 0.0240528, 0.0241399", \
+                           "0.0265779, 0.0265777, 0.0265957, 0.026646, 0.0267368, 0.0268413, 0.0269303");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0127586, 0.0127782, 0.0128259, 0.0129198, 0.0130351, 0.0131311, 0.0131904", \
-                           "0.0126567, 0.0126764, 0.0127245, 0.0128141, 0.0129277, 0.0130223, 0.0130817", \
-                           "0.0125895, 0.0126114, 0.0126603, 0.012746, 0.0128502, 0.0129379, 0.012995", \
-                           "0.0125985, 0.0126222, 0.0126738, 0.012749, 0.0128329, 0.0129045, 0.0129532", \
-                           "0.012835, 0.0128607, 0.0129072, 0.0129825, 0.0130547, 0.0131078, 0.0131452", \
-                           "0.0138088, 0.0138328, 0.0138809, 0.0139573, 0.0140274, 0.0140653, 0.0140825", \
-                           "0.0165407, 0.0165564, 0.0166, 0.0166712, 0.0167473, 0.0167867, 0.016784");
+                    values("0.0127756, 0.0127951, 0.0128428, 0.0129367, 0.0130521, 0.0131481, 0.0132073", \
+                           "0.0126737, 0.0126934, 0.0127415, 0.0128311, 0.0129447, 0.0130392, 0.0130987", \
+                           "0.0126066, 0.0126285, 0.0126774, 0.0127631, 0.0128673, 0.012955, 0.0130121", \
+                           "0.0126156, 0.0126393, 0.012691, 0.0127662, 0.01285, 0.0129217, 0.0129704", \
+                           "0.0128521, 0.0128778, 0.0129244, 0.0129997, 0.0130719, 0.013125, 0.0131623", \
+                           "0.0138261, 0.01385, 0.013898, 0.0139745, 0.0140445, 0.0140825, 0.0140997", \
+                           "0.0165578, 0.0165735, 0.0166172, 0.0166883, 0.0167644, 0.0168038, 0.0168011");
                 }
             }
         }

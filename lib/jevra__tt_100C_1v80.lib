@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 c9ead2f78b1718c4793c9cd36c01b5dc86ecc5a576ce22b83912a24a33de6937
+   jv_xor2_1 sha256 df942bbef65a4fa3cf0a4853ce88d98638ae4995b4eb4375e12612074b806d33
 */
 library ("jevra__tt_100C_1v80") {
     technology ("cmos");
@@ -93,18 +93,18 @@ library ("jevra__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00212624;
-            rise_capacitance : 0.00212586;
-            fall_capacitance : 0.00212624;
+            capacitance : 0.00215234;
+            rise_capacitance : 0.00215195;
+            fall_capacitance : 0.00215234;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00403404;
-            rise_capacitance : 0.00403377;
-            fall_capacitance : 0.00403404;
+            capacitance : 0.00404258;
+            rise_capacitance : 0.00404229;
+            fall_capacitance : 0.00404258;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.124184, 0.131209, 0.144632, 0.169905, 0.218939, 0.320679, 0.543176", \
-                           "0.128579, 0.135589, 0.149024, 0.174299, 0.223328, 0.325076, 0.547566", \
-                           "0.138865, 0.145879, 0.159313, 0.184582, 0.233608, 0.335362, 0.557859", \
-                           "0.162643, 0.169674, 0.183097, 0.208326, 0.257313, 0.359068, 0.5816", \
-                           "0.208707, 0.216042, 0.229861, 0.255456, 0.304537, 0.406268, 0.628796", \
-                           "0.277592, 0.286029, 0.30163, 0.32939, 0.380313, 0.482826, 0.705434", \
-                           "0.376211, 0.386612, 0.406069, 0.439701, 0.496354, 0.602142, 0.825733");
+                    values("0.124209, 0.131234, 0.144657, 0.169931, 0.218965, 0.320705, 0.543202", \
+                           "0.128603, 0.135614, 0.149049, 0.174324, 0.223354, 0.325102, 0.547592", \
+                           "0.138889, 0.145903, 0.159337, 0.184606, 0.233633, 0.335387, 0.557884", \
+                           "0.162666, 0.169697, 0.18312, 0.20835, 0.257337, 0.359092, 0.581624", \
+                           "0.208733, 0.216068, 0.229888, 0.255483, 0.304565, 0.406296, 0.628823", \
+                           "0.277621, 0.286058, 0.30166, 0.32942, 0.380344, 0.482858, 0.705467", \
+                           "0.376245, 0.386646, 0.406104, 0.439736, 0.49639, 0.602179, 0.82577");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0332169, 0.0396371, 0.0530497, 0.081913, 0.147151, 0.297254, 0.637828", \
-                           "0.0332595, 0.0395699, 0.0530195, 0.0819412, 0.147148, 0.297258, 0.637826", \
-                           "0.0333018, 0.0395976, 0.0530688, 0.0819733, 0.147164, 0.297262, 0.637826", \
-                           "0.0334936, 0.0398251, 0.053314, 0.0821364, 0.147256, 0.297281, 0.637827", \
-                           "0.0360002, 0.0423945, 0.055678, 0.083994, 0.148184, 0.297548, 0.637857", \
-                           "0.0436653, 0.050453, 0.064027, 0.0915152, 0.15351, 0.300036, 0.638477", \
-                           "0.0583079, 0.066629, 0.0823367, 0.110726, 0.169059, 0.308769, 0.642048");
+                    values("0.0332213, 0.0396406, 0.0530497, 0.0819127, 0.147152, 0.297255, 0.637828", \
+                           "0.0332598, 0.0395668, 0.0530219, 0.0819421, 0.147148, 0.297259, 0.637826", \
+                           "0.0333019, 0.0395945, 0.053071, 0.0819741, 0.147165, 0.297262, 0.637826", \
+                           "0.0334924, 0.0398294, 0.0533153, 0.0821368, 0.147256, 0.297281, 0.637827", \
+                           "0.0360011, 0.0423943, 0.0556774, 0.0839954, 0.148185, 0.297548, 0.637857", \
+                           "0.0436646, 0.0504504, 0.0640274, 0.0915181, 0.153513, 0.300037, 0.638478", \
+                           "0.0583122, 0.0666268, 0.0823367, 0.110729, 0.16906, 0.30877, 0.64205");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.156768, 0.164979, 0.180677, 0.209218, 0.260441, 0.357214, 0.55738", \
-                           "0.160852, 0.169053, 0.184746, 0.213302, 0.264526, 0.361302, 0.56147", \
-                           "0.170701, 0.1789, 0.194578, 0.223124, 0.274354, 0.371147, 0.57133", \
-                           "0.193686, 0.201864, 0.217494, 0.245994, 0.297247, 0.394115, 0.594358", \
-                           "0.238651, 0.246965, 0.262808, 0.291546, 0.343075, 0.440174, 0.640526", \
-                           "0.299763, 0.308762, 0.325816, 0.356473, 0.410615, 0.510204, 0.711694", \
-                           "0.378574, 0.3888, 0.407952, 0.441834, 0.50044, 0.604582, 0.808583");
+                    values("0.156804, 0.165016, 0.180714, 0.209255, 0.260479, 0.357252, 0.557418", \
+                           "0.160887, 0.169087, 0.184781, 0.213337, 0.264561, 0.361338, 0.561506", \
+                           "0.170734, 0.178933, 0.194611, 0.223157, 0.274388, 0.371182, 0.571364", \
+                           "0.19372, 0.201897, 0.217527, 0.246028, 0.297281, 0.39415, 0.594393", \
+                           "0.238688, 0.247001, 0.262844, 0.291582, 0.343112, 0.440211, 0.640563", \
+                           "0.299802, 0.3088, 0.325855, 0.356512, 0.410655, 0.510245, 0.711736", \
+                           "0.378614, 0.388841, 0.407994, 0.441876, 0.500483, 0.604627, 0.80863");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0388511, 0.0448754, 0.0571703, 0.0816184, 0.132425, 0.24522, 0.505518", \
-                           "0.0389499, 0.045023, 0.0571585, 0.0815919, 0.132422, 0.245224, 0.505512", \
-                           "0.0389616, 0.0450543, 0.0572064, 0.081621, 0.132453, 0.245238, 0.505516", \
-                           "0.0391808, 0.0452758, 0.0574381, 0.0818402, 0.132608, 0.245303, 0.50553", \
-                           "0.0420708, 0.0479693, 0.05996, 0.0839415, 0.133946, 0.245908, 0.50569", \
-                           "0.0498, 0.0559557, 0.067983, 0.0920695, 0.141487, 0.251387, 0.507888", \
-                           "0.0656443, 0.0712458, 0.0830271, 0.106761, 0.155351, 0.262033, 0.513758");
+                    values("0.0388467, 0.0448711, 0.0571707, 0.0816195, 0.132426, 0.245221, 0.505519", \
+                           "0.0389511, 0.0450224, 0.0571572, 0.0815932, 0.132422, 0.245224, 0.505512", \
+                           "0.0389637, 0.0450545, 0.0572056, 0.0816227, 0.132454, 0.245238, 0.505516", \
+                           "0.039183, 0.0452761, 0.0574374, 0.0818422, 0.132608, 0.245304, 0.50553", \
+                           "0.0420677, 0.0479656, 0.0599608, 0.083942, 0.133948, 0.245909, 0.505691", \
+                           "0.0498047, 0.0559587, 0.0679829, 0.0920717, 0.141489, 0.25139, 0.50789", \
+                           "0.0656467, 0.0712462, 0.0830281, 0.106763, 0.155355, 0.262037, 0.513762");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.160433, 0.167264, 0.18026, 0.204622, 0.2522, 0.352574, 0.574236", \
-                           "0.164448, 0.171281, 0.184287, 0.208645, 0.256214, 0.356589, 0.578258", \
-                           "0.174387, 0.181217, 0.194224, 0.218582, 0.266158, 0.36654, 0.588212", \
-                           "0.196231, 0.203052, 0.21606, 0.240409, 0.288021, 0.388434, 0.610114", \
-                           "0.22906, 0.235947, 0.249005, 0.273498, 0.321243, 0.421736, 0.643441", \
-                           "0.270643, 0.277605, 0.290824, 0.31547, 0.363397, 0.464008, 0.685771", \
-                           "0.325079, 0.332286, 0.345846, 0.370934, 0.41928, 0.520177, 0.741968");
+                    values("0.160466, 0.167297, 0.180293, 0.204654, 0.252233, 0.352606, 0.574269", \
+                           "0.164479, 0.171312, 0.184318, 0.208676, 0.256245, 0.35662, 0.578289", \
+                           "0.174417, 0.181247, 0.194254, 0.218612, 0.266188, 0.366569, 0.588242", \
+                           "0.196262, 0.203084, 0.216092, 0.240441, 0.288053, 0.388466, 0.610147", \
+                           "0.229095, 0.235982, 0.24904, 0.273534, 0.321279, 0.421771, 0.643476", \
+                           "0.270683, 0.277644, 0.290863, 0.31551, 0.363436, 0.464048, 0.68581", \
+                           "0.325123, 0.33233, 0.345891, 0.370979, 0.419325, 0.520222, 0.742012");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0326236, 0.0389331, 0.0520521, 0.0807166, 0.145893, 0.296447, 0.637464", \
-                           "0.0325969, 0.0388129, 0.0520273, 0.0807131, 0.145907, 0.296436, 0.637457", \
-                           "0.0326136, 0.0388234, 0.0520143, 0.0807066, 0.14591, 0.296433, 0.637458", \
-                           "0.0326468, 0.0389305, 0.0521098, 0.0806809, 0.145925, 0.296443, 0.637463", \
-                           "0.0330397, 0.0393178, 0.0525282, 0.0810387, 0.146128, 0.296509, 0.63747", \
-                           "0.0337705, 0.0400902, 0.0531605, 0.0816188, 0.146492, 0.296662, 0.637509", \
-                           "0.0351101, 0.0416387, 0.0548357, 0.083055, 0.147494, 0.297151, 0.637592");
+                    values("0.0326251, 0.0389345, 0.052054, 0.0807158, 0.145894, 0.296447, 0.637464", \
+                           "0.0325946, 0.0388116, 0.0520292, 0.0807142, 0.145906, 0.296436, 0.637457", \
+                           "0.032612, 0.0388226, 0.0520165, 0.0807078, 0.14591, 0.296433, 0.637458", \
+                           "0.0326484, 0.0389278, 0.0521091, 0.0806814, 0.145925, 0.296443, 0.637463", \
+                           "0.0330423, 0.0393204, 0.0525276, 0.0810381, 0.146129, 0.296509, 0.63747", \
+                           "0.0337717, 0.0400912, 0.0531578, 0.0816171, 0.146492, 0.296662, 0.637509", \
+                           "0.0351131, 0.0416378, 0.0548385, 0.083055, 0.147495, 0.297151, 0.637592");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.169907, 0.177535, 0.192079, 0.218568, 0.266945, 0.360926, 0.559568", \
-                           "0.174159, 0.181822, 0.196349, 0.222835, 0.27121, 0.365193, 0.563834", \
-                           "0.184386, 0.192042, 0.206569, 0.233055, 0.281438, 0.375427, 0.574071", \
-                           "0.206429, 0.214059, 0.228583, 0.255095, 0.303502, 0.397513, 0.596165", \
-                           "0.240927, 0.248565, 0.263134, 0.289721, 0.33823, 0.432302, 0.630972", \
-                           "0.291461, 0.299121, 0.313759, 0.340475, 0.389159, 0.483367, 0.682103", \
-                           "0.365756, 0.373664, 0.388675, 0.415936, 0.465258, 0.559963, 0.75889");
+                    values("0.169937, 0.177564, 0.192108, 0.218598, 0.266974, 0.360955, 0.559598", \
+                           "0.174187, 0.18185, 0.196377, 0.222863, 0.271238, 0.365222, 0.563862", \
+                           "0.184412, 0.192068, 0.206596, 0.233082, 0.281465, 0.375454, 0.574098", \
+                           "0.206456, 0.214087, 0.228611, 0.255122, 0.30353, 0.397541, 0.596193", \
+                           "0.240957, 0.248596, 0.263166, 0.289753, 0.338262, 0.432334, 0.631004", \
+                           "0.291496, 0.299157, 0.313794, 0.34051, 0.389195, 0.483402, 0.682139", \
+                           "0.365798, 0.373705, 0.388716, 0.415977, 0.4653, 0.560005, 0.758932");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0343923, 0.0404063, 0.0525978, 0.0768393, 0.127669, 0.241168, 0.503217", \
-                           "0.0345556, 0.040526, 0.0525764, 0.0768949, 0.127661, 0.241166, 0.503217", \
-                           "0.0345507, 0.0405238, 0.0525755, 0.0768941, 0.127657, 0.241164, 0.503217", \
-                           "0.0346166, 0.0405894, 0.0526178, 0.0768997, 0.127665, 0.24115, 0.503212", \
-                           "0.0347846, 0.0407612, 0.0528349, 0.0771146, 0.127777, 0.241199, 0.503224", \
-                           "0.0353561, 0.0413356, 0.0533571, 0.0775241, 0.128088, 0.241378, 0.5033", \
-                           "0.0372049, 0.0432809, 0.0553236, 0.0793285, 0.129534, 0.242279, 0.503657");
+                    values("0.0343916, 0.0404093, 0.0525989, 0.0768408, 0.127669, 0.241168, 0.503217", \
+                           "0.0345533, 0.040524, 0.0525753, 0.0768947, 0.12766, 0.241166, 0.503217", \
+                           "0.0345484, 0.0405218, 0.0525744, 0.0768938, 0.127656, 0.241165, 0.503217", \
+                           "0.0346166, 0.0405891, 0.0526179, 0.0769004, 0.127665, 0.24115, 0.503212", \
+                           "0.0347856, 0.0407619, 0.052833, 0.0771153, 0.127777, 0.2412, 0.503224", \
+                           "0.0353587, 0.0413367, 0.0533552, 0.0775236, 0.128088, 0.241378, 0.5033", \
+                           "0.0372018, 0.0432843, 0.0553255, 0.0793299, 0.129533, 0.24228, 0.503657");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.078219, 0.0851166, 0.0982893, 0.122891, 0.170793, 0.271628, 0.493694", \
-                           "0.0825897, 0.0894789, 0.102645, 0.127251, 0.175194, 0.276026, 0.498089", \
-                           "0.0928296, 0.0996823, 0.112791, 0.137368, 0.185343, 0.286211, 0.508288", \
-                           "0.115379, 0.122147, 0.135121, 0.159599, 0.207572, 0.308492, 0.5306", \
-                           "0.147291, 0.154892, 0.16896, 0.194547, 0.243532, 0.344778, 0.566859", \
-                           "0.183141, 0.192282, 0.209048, 0.237572, 0.288138, 0.390127, 0.613132", \
-                           "0.214652, 0.225502, 0.246052, 0.281593, 0.338941, 0.44346, 0.666516");
+                    values("0.0782206, 0.0851181, 0.0982906, 0.122892, 0.170795, 0.27163, 0.493696", \
+                           "0.082591, 0.0894801, 0.102646, 0.127252, 0.175195, 0.276027, 0.49809", \
+                           "0.0928309, 0.0996836, 0.112792, 0.137369, 0.185344, 0.286212, 0.508289", \
+                           "0.11538, 0.122147, 0.135122, 0.1596, 0.207573, 0.308493, 0.530601", \
+                           "0.147293, 0.154893, 0.168962, 0.194549, 0.243533, 0.344779, 0.56686", \
+                           "0.183144, 0.192285, 0.209051, 0.237575, 0.28814, 0.390129, 0.613134", \
+                           "0.214657, 0.225507, 0.246056, 0.281596, 0.338943, 0.443462, 0.666519");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0316917, 0.0379428, 0.0511614, 0.0800872, 0.145541, 0.296334, 0.637454", \
-                           "0.0316804, 0.0379562, 0.0512603, 0.0800184, 0.145562, 0.296326, 0.637449", \
-                           "0.0315755, 0.0378724, 0.0512265, 0.0800022, 0.145551, 0.296321, 0.637449", \
-                           "0.0324892, 0.038629, 0.05172, 0.080334, 0.145671, 0.296354, 0.637454", \
-                           "0.038042, 0.0443181, 0.056937, 0.0844231, 0.148224, 0.297312, 0.637512", \
-                           "0.0473774, 0.054767, 0.0680283, 0.0937888, 0.153576, 0.300211, 0.639148", \
-                           "0.0610863, 0.0701164, 0.0870021, 0.115441, 0.170681, 0.307729, 0.642034");
+                    values("0.0316911, 0.0379424, 0.051161, 0.0800872, 0.145541, 0.296334, 0.637454", \
+                           "0.0316753, 0.0379558, 0.0512601, 0.0800184, 0.145562, 0.296326, 0.637449", \
+                           "0.0315752, 0.037872, 0.0512263, 0.0800022, 0.145551, 0.296321, 0.637449", \
+                           "0.0324886, 0.0386286, 0.0517199, 0.0803339, 0.145671, 0.296354, 0.637454", \
+                           "0.0380408, 0.0443173, 0.0569364, 0.0844229, 0.148224, 0.297312, 0.637512", \
+                           "0.0473756, 0.0547654, 0.0680269, 0.0937878, 0.153575, 0.300211, 0.639148", \
+                           "0.0610847, 0.0701149, 0.0869997, 0.115439, 0.170679, 0.307728, 0.642033");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.132714, 0.140755, 0.15613, 0.184207, 0.234891, 0.331284, 0.5313", \
-                           "0.135807, 0.143812, 0.159187, 0.187276, 0.23796, 0.334359, 0.534376", \
-                           "0.144724, 0.152725, 0.168053, 0.196093, 0.246767, 0.343169, 0.543193", \
-                           "0.168582, 0.176515, 0.191742, 0.219674, 0.270321, 0.366771, 0.566846", \
-                           "0.221671, 0.229791, 0.245362, 0.273546, 0.324435, 0.421111, 0.621301", \
-                           "0.300192, 0.30915, 0.326125, 0.356661, 0.410685, 0.510536, 0.712474", \
-                           "0.421139, 0.431459, 0.450791, 0.484993, 0.543611, 0.64737, 0.851508");
+                    values("0.132713, 0.140753, 0.156128, 0.184206, 0.234889, 0.331283, 0.5313", \
+                           "0.135807, 0.143811, 0.159186, 0.187275, 0.23796, 0.334359, 0.534376", \
+                           "0.144723, 0.152725, 0.168053, 0.196093, 0.246767, 0.343169, 0.543193", \
+                           "0.168582, 0.176515, 0.191742, 0.219674, 0.270322, 0.366772, 0.566847", \
+                           "0.221672, 0.229792, 0.245363, 0.273547, 0.324436, 0.421112, 0.621302", \
+                           "0.300194, 0.309152, 0.326126, 0.356662, 0.410686, 0.510538, 0.712475", \
+                           "0.421143, 0.431463, 0.450794, 0.484995, 0.543614, 0.647372, 0.851511");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0356314, 0.0418146, 0.0543993, 0.0794811, 0.131086, 0.244633, 0.505371", \
-                           "0.0354737, 0.0418014, 0.0543964, 0.0794155, 0.131112, 0.244654, 0.505377", \
-                           "0.0354772, 0.0417129, 0.0543781, 0.0794454, 0.131073, 0.244631, 0.505372", \
-                           "0.0351677, 0.0415697, 0.0542722, 0.079386, 0.131054, 0.244612, 0.505364", \
-                           "0.038109, 0.0444479, 0.0568294, 0.0812955, 0.132109, 0.245077, 0.505481", \
-                           "0.0465043, 0.0529056, 0.0653681, 0.0901662, 0.140599, 0.251894, 0.508593", \
-                           "0.0592154, 0.0662287, 0.0794733, 0.104389, 0.153677, 0.261121, 0.514729");
+                    values("0.0356313, 0.0418145, 0.0543992, 0.0794813, 0.131086, 0.244634, 0.505372", \
+                           "0.0354734, 0.0418013, 0.0543964, 0.0794158, 0.131113, 0.244654, 0.505378", \
+                           "0.035477, 0.0417127, 0.054378, 0.0794455, 0.131074, 0.244632, 0.505372", \
+                           "0.0351674, 0.0415695, 0.0542721, 0.079386, 0.131054, 0.244612, 0.505364", \
+                           "0.0381084, 0.0444472, 0.0568288, 0.0812952, 0.132109, 0.245078, 0.505481", \
+                           "0.0465033, 0.0529047, 0.0653671, 0.0901654, 0.140598, 0.251894, 0.508593", \
+                           "0.0592142, 0.0662274, 0.079472, 0.104388, 0.153676, 0.261121, 0.514728");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.140163, 0.147047, 0.160214, 0.185127, 0.233838, 0.33539, 0.557797", \
-                           "0.143793, 0.15067, 0.163851, 0.188767, 0.237467, 0.339028, 0.561428", \
-                           "0.15438, 0.161262, 0.174443, 0.199368, 0.248072, 0.349621, 0.572018", \
-                           "0.181237, 0.188108, 0.201298, 0.226228, 0.274927, 0.376471, 0.598865", \
-                           "0.233903, 0.240718, 0.253856, 0.278801, 0.327542, 0.429068, 0.651456", \
-                           "0.306397, 0.31327, 0.326436, 0.351318, 0.39996, 0.501255, 0.723446", \
-                           "0.415385, 0.422512, 0.435943, 0.461084, 0.510008, 0.6117, 0.833846");
+                    values("0.140175, 0.14706, 0.160227, 0.185139, 0.233851, 0.335403, 0.557811", \
+                           "0.143806, 0.150682, 0.163864, 0.18878, 0.237481, 0.339041, 0.561441", \
+                           "0.154393, 0.161274, 0.174455, 0.199381, 0.248085, 0.349634, 0.572031", \
+                           "0.181249, 0.188121, 0.20131, 0.226241, 0.27494, 0.376484, 0.598878", \
+                           "0.233921, 0.240736, 0.253874, 0.278819, 0.327561, 0.429087, 0.651475", \
+                           "0.306424, 0.313297, 0.326464, 0.351345, 0.399987, 0.501283, 0.723473", \
+                           "0.415422, 0.422549, 0.43598, 0.461121, 0.510046, 0.611738, 0.833884");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0333509, 0.0396498, 0.0529338, 0.0819262, 0.147295, 0.297348, 0.637842", \
-                           "0.0332775, 0.0395009, 0.052898, 0.0819442, 0.14728, 0.297357, 0.637846", \
-                           "0.0332398, 0.0394508, 0.0529053, 0.0819345, 0.147276, 0.297353, 0.637844", \
-                           "0.033214, 0.0395426, 0.0528519, 0.0818838, 0.147242, 0.29735, 0.637846", \
-                           "0.0331615, 0.039448, 0.0528522, 0.081913, 0.147354, 0.29739, 0.63785", \
-                           "0.0338376, 0.0400665, 0.0532043, 0.0820905, 0.147266, 0.297079, 0.63762", \
-                           "0.035421, 0.0416908, 0.0547456, 0.0832167, 0.148212, 0.297772, 0.637419");
+                    values("0.0333526, 0.0396513, 0.0529339, 0.0819264, 0.147296, 0.297349, 0.637842", \
+                           "0.033278, 0.0394998, 0.0528998, 0.0819452, 0.147281, 0.297357, 0.637846", \
+                           "0.0332399, 0.0394512, 0.0529068, 0.0819354, 0.147276, 0.297354, 0.637844", \
+                           "0.0332132, 0.0395422, 0.0528521, 0.0818844, 0.147242, 0.297351, 0.637846", \
+                           "0.033164, 0.0394501, 0.0528524, 0.0819146, 0.147354, 0.297391, 0.63785", \
+                           "0.0338371, 0.0400664, 0.0532049, 0.0820915, 0.147266, 0.29708, 0.63762", \
+                           "0.0354251, 0.0416902, 0.0547481, 0.0832167, 0.148213, 0.297772, 0.637417");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119086, 0.12671, 0.141263, 0.167912, 0.216659, 0.311061, 0.510058", \
-                           "0.123698, 0.131327, 0.145867, 0.172516, 0.22125, 0.315651, 0.514648", \
-                           "0.134396, 0.142038, 0.156575, 0.183192, 0.231894, 0.326275, 0.525266", \
-                           "0.158284, 0.165907, 0.180431, 0.206983, 0.255597, 0.349916, 0.548882", \
-                           "0.196003, 0.203419, 0.217684, 0.243854, 0.292195, 0.386368, 0.585284", \
-                           "0.232629, 0.24013, 0.254487, 0.280882, 0.329232, 0.422983, 0.620891", \
-                           "0.263377, 0.270948, 0.285492, 0.312223, 0.361139, 0.455969, 0.655527");
+                    values("0.119092, 0.126715, 0.141268, 0.167917, 0.216664, 0.311067, 0.510063", \
+                           "0.123703, 0.131333, 0.145872, 0.172521, 0.221256, 0.315657, 0.514654", \
+                           "0.134401, 0.142043, 0.15658, 0.183198, 0.2319, 0.326281, 0.525272", \
+                           "0.158291, 0.165914, 0.180438, 0.20699, 0.255604, 0.349923, 0.548889", \
+                           "0.196015, 0.203432, 0.217697, 0.243867, 0.292208, 0.386381, 0.585297", \
+                           "0.23265, 0.240151, 0.254508, 0.280902, 0.329253, 0.423004, 0.620912", \
+                           "0.263407, 0.270979, 0.285523, 0.312253, 0.36117, 0.456, 0.655557");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0340252, 0.0400537, 0.0521642, 0.0764681, 0.127243, 0.240903, 0.503144", \
-                           "0.0341552, 0.0401545, 0.0522208, 0.0764963, 0.127251, 0.240908, 0.503147", \
-                           "0.0340688, 0.0400725, 0.0521596, 0.0764703, 0.127239, 0.240913, 0.503148", \
-                           "0.0337404, 0.0397599, 0.0519229, 0.076329, 0.127194, 0.240901, 0.503145", \
-                           "0.0328789, 0.0389256, 0.0509412, 0.0754532, 0.126653, 0.24069, 0.503102", \
-                           "0.0332747, 0.0393358, 0.0515025, 0.0758801, 0.126657, 0.239728, 0.501963", \
-                           "0.0343335, 0.0403925, 0.0525533, 0.0770178, 0.128109, 0.242261, 0.503911");
+                    values("0.0340244, 0.0400531, 0.0521647, 0.0764679, 0.127243, 0.240903, 0.503144", \
+                           "0.034155, 0.0401543, 0.0522207, 0.0764964, 0.127251, 0.240908, 0.503147", \
+                           "0.0340683, 0.0400722, 0.0521594, 0.0764703, 0.127239, 0.240913, 0.503148", \
+                           "0.0337405, 0.0397591, 0.0519225, 0.0763288, 0.127194, 0.240901, 0.503145", \
+                           "0.0328808, 0.0389269, 0.0509419, 0.0754533, 0.126653, 0.24069, 0.503102", \
+                           "0.0332738, 0.0393351, 0.0515024, 0.0758806, 0.126657, 0.239728, 0.501963", \
+                           "0.0343351, 0.0403935, 0.0525543, 0.0770189, 0.128109, 0.242261, 0.503911");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.018428, 0.0184248, 0.0184458, 0.0185278, 0.0186739, 0.0188193, 0.0189157", \
-                           "0.018284, 0.0182816, 0.018303, 0.0183845, 0.0185304, 0.0186765, 0.0187726", \
-                           "0.0181621, 0.0181589, 0.0181779, 0.0182556, 0.018399, 0.0185462, 0.0186444", \
-                           "0.0182405, 0.0182347, 0.0182415, 0.0182975, 0.018421, 0.0185669, 0.0186736", \
-                           "0.0191573, 0.0191249, 0.0190824, 0.0190675, 0.0191158, 0.0192255, 0.0193352", \
-                           "0.0223134, 0.0222385, 0.0221266, 0.0219932, 0.0218928, 0.02188, 0.0219351", \
-                           "0.0316257, 0.0314827, 0.0312602, 0.0309543, 0.0306073, 0.0303246, 0.030181");
+                    values("0.0184012, 0.0183981, 0.0184188, 0.018501, 0.0186471, 0.0187925, 0.0188887", \
+                           "0.0182568, 0.0182544, 0.0182759, 0.0183573, 0.0185034, 0.0186494, 0.0187456", \
+                           "0.0181346, 0.0181313, 0.0181506, 0.018228, 0.0183715, 0.0185188, 0.0186174", \
+                           "0.0182126, 0.0182066, 0.0182136, 0.0182696, 0.0183931, 0.018539, 0.0186448", \
+                           "0.0191291, 0.0190965, 0.019054, 0.0190393, 0.0190875, 0.0191971, 0.0193064", \
+                           "0.0222848, 0.0222097, 0.0220979, 0.0219646, 0.021864, 0.0218513, 0.0219063", \
+                           "0.0315965, 0.0314537, 0.0312313, 0.0309252, 0.0305781, 0.0302954, 0.0301522");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0239019, 0.0238226, 0.0237673, 0.0238093, 0.0239464, 0.0240769, 0.024158", \
-                           "0.0238132, 0.0237364, 0.0236814, 0.0237213, 0.023852, 0.0239843, 0.0240703", \
-                           "0.0237588, 0.0236806, 0.023622, 0.0236554, 0.0237848, 0.0239211, 0.0240099", \
-                           "0.0238853, 0.0237999, 0.0237229, 0.0237323, 0.0238476, 0.0239924, 0.0240952", \
-                           "0.0251061, 0.0249849, 0.0248449, 0.0247678, 0.024811, 0.0249338, 0.0250476", \
-                           "0.0289029, 0.0287127, 0.0284553, 0.028219, 0.028107, 0.0281337, 0.0282223", \
-                           "0.0386593, 0.0383753, 0.0379442, 0.0374608, 0.0370831, 0.0368948, 0.0368663");
+                    values("0.0239352, 0.0238557, 0.0238005, 0.0238424, 0.0239797, 0.0241104, 0.0241912", \
+                           "0.0238461, 0.0237694, 0.0237143, 0.0237543, 0.0238849, 0.0240172, 0.0241032", \
+                           "0.0237914, 0.0237132, 0.0236547, 0.023688, 0.0238174, 0.0239537, 0.0240427", \
+                           "0.0239177, 0.0238323, 0.0237553, 0.0237647, 0.0238798, 0.0240248, 0.0241274", \
+                           "0.0251382, 0.0250169, 0.0248771, 0.0247999, 0.024843, 0.0249658, 0.0250799", \
+                           "0.0289349, 0.0287448, 0.0284872, 0.0282511, 0.0281391, 0.0281655, 0.0282544", \
+                           "0.0386911, 0.0384072, 0.0379763, 0.0374926, 0.0371148, 0.0369265, 0.0368982");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0243724, 0.0243594, 0.0243468, 0.024327, 0.0242638, 0.0241643, 0.0240593", \
-                           "0.0242395, 0.0242249, 0.0242128, 0.0241934, 0.0241331, 0.0240275, 0.0239271", \
-                           "0.024125, 0.0241102, 0.0240977, 0.0240775, 0.0240187, 0.0239164, 0.0238172", \
-                           "0.0242563, 0.024244, 0.024231, 0.0242084, 0.0241535, 0.0240589, 0.0239624", \
-                           "0.0253208, 0.0253008, 0.0252837, 0.0252592, 0.0252106, 0.025128, 0.0250381", \
-                           "0.0286075, 0.0285854, 0.0285552, 0.0285208, 0.0284733, 0.0284001, 0.0283153", \
-                           "0.0373831, 0.0373468, 0.0372953, 0.0372379, 0.0371763, 0.0371017, 0.0370191");
+                    values("0.0244023, 0.0243889, 0.0243763, 0.0243567, 0.0242935, 0.024194, 0.0240899", \
+                           "0.0242689, 0.0242542, 0.0242421, 0.0242227, 0.0241624, 0.0240568, 0.0239577", \
+                           "0.0241538, 0.024139, 0.0241265, 0.0241064, 0.0240475, 0.0239454, 0.023846", \
+                           "0.024285, 0.0242727, 0.0242595, 0.024237, 0.0241821, 0.0240875, 0.0239912", \
+                           "0.0253491, 0.0253291, 0.0253119, 0.0252875, 0.0252387, 0.0251561, 0.0250651", \
+                           "0.0286355, 0.0286135, 0.0285831, 0.0285489, 0.0285012, 0.0284282, 0.0283441", \
+                           "0.0374108, 0.0373747, 0.0373232, 0.0372658, 0.0372041, 0.0371294, 0.0370461");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0206867, 0.0206428, 0.0206053, 0.0205765, 0.0205235, 0.0204494, 0.0203859", \
-                           "0.0205103, 0.0204694, 0.0204321, 0.0204023, 0.0203492, 0.0202764, 0.0202125", \
-                           "0.0202928, 0.0202508, 0.0202126, 0.0201823, 0.0201308, 0.0200594, 0.0199965", \
-                           "0.0201849, 0.0201382, 0.0200966, 0.020068, 0.0200218, 0.0199557, 0.0198953", \
-                           "0.0208465, 0.020798, 0.02075, 0.0207204, 0.0206843, 0.0206277, 0.0205714", \
-                           "0.0237578, 0.0236997, 0.0236431, 0.0236051, 0.0235759, 0.0235315, 0.0234808", \
-                           "0.0324574, 0.0323825, 0.032299, 0.0322412, 0.0322065, 0.0321663, 0.0321158");
+                    values("0.0206639, 0.0206199, 0.0205825, 0.0205534, 0.0205004, 0.0204264, 0.0203629", \
+                           "0.020487, 0.0204462, 0.0204089, 0.0203789, 0.0203258, 0.020253, 0.0201893", \
+                           "0.020269, 0.0202271, 0.0201889, 0.0201586, 0.020107, 0.0200355, 0.0199727", \
+                           "0.0201606, 0.0201138, 0.0200723, 0.0200437, 0.0199975, 0.0199314, 0.019871", \
+                           "0.0208217, 0.0207732, 0.0207253, 0.0206956, 0.0206595, 0.0206029, 0.0205466", \
+                           "0.0237326, 0.0236745, 0.0236179, 0.0235797, 0.0235507, 0.0235063, 0.0234556", \
+                           "0.0324319, 0.032357, 0.0322734, 0.0322158, 0.032181, 0.0321407, 0.0320902");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00889188, 0.0089124, 0.00896812, 0.00904557, 0.00909953, 0.0091185, 0.00911926", \
-                           "0.00866762, 0.00869246, 0.00874607, 0.00882356, 0.00888256, 0.00890405, 0.00890247", \
-                           "0.00844299, 0.00846396, 0.00850893, 0.00858198, 0.00864997, 0.00868118, 0.00868284", \
-                           "0.00841433, 0.00840819, 0.00841366, 0.00844924, 0.00850787, 0.0085515, 0.00856343", \
-                           "0.00913532, 0.00909514, 0.0090468, 0.00901154, 0.00901132, 0.00903425, 0.00904689", \
-                           "0.0119506, 0.0118662, 0.0117432, 0.0116007, 0.01148, 0.0114115, 0.0113773", \
-                           "0.020125, 0.0199709, 0.0197399, 0.0194395, 0.0191124, 0.0188306, 0.0186339");
+                    values("0.00890853, 0.00892904, 0.00898475, 0.00906213, 0.00911609, 0.00913506, 0.00913546", \
+                           "0.00868409, 0.00870915, 0.00876276, 0.0088403, 0.0088993, 0.00892079, 0.00891867", \
+                           "0.00845977, 0.00848074, 0.00852569, 0.00859872, 0.00866671, 0.00869792, 0.00869904", \
+                           "0.00843102, 0.0084249, 0.00843036, 0.00846598, 0.00852461, 0.00856806, 0.00857963", \
+                           "0.00915193, 0.00911176, 0.00906342, 0.00902828, 0.00902788, 0.00905081, 0.00906309", \
+                           "0.011967, 0.0118827, 0.0117597, 0.011617, 0.0114966, 0.0114281, 0.0113953", \
+                           "0.0201412, 0.0199871, 0.0197563, 0.0194557, 0.0191286, 0.0188468, 0.0186501");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0202873, 0.0202456, 0.0202541, 0.0203398, 0.0204586, 0.0205552, 0.0205861", \
-                           "0.0199142, 0.0198803, 0.0198862, 0.0199719, 0.0200869, 0.0201721, 0.0202186", \
-                           "0.0196044, 0.0195696, 0.019572, 0.0196497, 0.0197692, 0.0198583, 0.0199047", \
-                           "0.0195732, 0.0195352, 0.0195258, 0.0195869, 0.0197076, 0.0198142, 0.0198748", \
-                           "0.0204677, 0.0203927, 0.0203233, 0.0203226, 0.0204066, 0.0205229, 0.0206078", \
-                           "0.0235121, 0.0233615, 0.0231777, 0.0230456, 0.0230265, 0.0230948, 0.0231778", \
-                           "0.0314361, 0.031191, 0.0308411, 0.0304995, 0.0302955, 0.0302419, 0.0302742");
+                    values("0.0202731, 0.0202316, 0.0202402, 0.0203258, 0.0204447, 0.020541, 0.0205721", \
+                           "0.0199002, 0.0198662, 0.0198722, 0.0199577, 0.0200729, 0.020158, 0.0202046", \
+                           "0.0195904, 0.0195556, 0.0195579, 0.0196355, 0.019755, 0.0198443, 0.0198905", \
+                           "0.019559, 0.019521, 0.0195116, 0.0195726, 0.0196934, 0.0198, 0.0198607", \
+                           "0.0204533, 0.0203785, 0.0203089, 0.0203082, 0.0203924, 0.0205087, 0.0205935", \
+                           "0.0234975, 0.0233471, 0.0231632, 0.0230312, 0.0230121, 0.0230802, 0.0231634", \
+                           "0.0314213, 0.0311764, 0.0308265, 0.0304849, 0.0302809, 0.0302273, 0.0302596");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0233924, 0.0233643, 0.0233519, 0.0233642, 0.0234184, 0.0235148, 0.0235795", \
-                           "0.0231091, 0.0230919, 0.0230806, 0.023094, 0.023146, 0.0232309, 0.0233104", \
-                           "0.0229764, 0.0229596, 0.0229499, 0.022964, 0.0230212, 0.0231054, 0.0231804", \
-                           "0.023232, 0.0232178, 0.0232115, 0.0232308, 0.0232907, 0.0233706, 0.0234418", \
-                           "0.0242321, 0.024218, 0.0242088, 0.0242269, 0.024281, 0.0243548, 0.024422", \
-                           "0.0268871, 0.0268611, 0.02684, 0.0268426, 0.0268845, 0.0269471, 0.0270075", \
-                           "0.0334831, 0.0334463, 0.0334021, 0.033376, 0.0333942, 0.0334445, 0.0334967");
+                    values("0.0233786, 0.0233506, 0.0233382, 0.0233503, 0.0234047, 0.0235009, 0.0235651", \
+                           "0.0230952, 0.0230781, 0.0230667, 0.0230803, 0.0231321, 0.0232172, 0.023296", \
+                           "0.0229626, 0.0229458, 0.022936, 0.0229502, 0.0230074, 0.0230914, 0.023166", \
+                           "0.0232182, 0.0232039, 0.0231976, 0.0232168, 0.0232767, 0.0233566, 0.0234274", \
+                           "0.0242182, 0.0242041, 0.0241949, 0.024213, 0.0242672, 0.0243409, 0.0244094", \
+                           "0.0268732, 0.0268472, 0.026826, 0.0268288, 0.0268705, 0.0269333, 0.0269949", \
+                           "0.0334692, 0.0334325, 0.0333882, 0.0333622, 0.0333803, 0.0334305, 0.0334823");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0132768, 0.0132395, 0.0132166, 0.0132425, 0.0133156, 0.0133875, 0.0134326", \
-                           "0.0131523, 0.0131134, 0.0130916, 0.0131172, 0.0131856, 0.0132573, 0.0133018", \
-                           "0.0131041, 0.0130678, 0.0130486, 0.0130713, 0.0131313, 0.0131966, 0.0132386", \
-                           "0.0132344, 0.0132026, 0.013187, 0.0132058, 0.013249, 0.013297, 0.0133308", \
-                           "0.0139023, 0.0138728, 0.0138582, 0.0138773, 0.0139105, 0.0139414, 0.013962", \
-                           "0.0161294, 0.0160972, 0.0160785, 0.0160942, 0.0161224, 0.0161342, 0.0161318", \
-                           "0.0223452, 0.0222989, 0.0222589, 0.0222494, 0.0222666, 0.0222802, 0.0222651");
+                    values("0.0132937, 0.0132564, 0.0132335, 0.0132594, 0.0133325, 0.0134044, 0.0134495", \
+                           "0.0131693, 0.0131304, 0.0131086, 0.0131342, 0.0132026, 0.0132743, 0.0133188", \
+                           "0.0131211, 0.0130849, 0.0130657, 0.0130884, 0.0131484, 0.0132137, 0.0132556", \
+                           "0.0132515, 0.0132197, 0.0132041, 0.0132229, 0.013266, 0.0133141, 0.0133479", \
+                           "0.0139195, 0.0138899, 0.0138753, 0.0138944, 0.0139276, 0.0139585, 0.0139791", \
+                           "0.0161465, 0.0161142, 0.0160956, 0.0161112, 0.0161394, 0.0161513, 0.0161489", \
+                           "0.0223621, 0.0223158, 0.0222759, 0.0222663, 0.0222835, 0.0222969, 0.022282");
                 }
             }
         }

@@ -1,0 +1,1 @@
+library = "jv_xor2_1"

@@ -14,21 +14,27 @@ Built so far:
 | `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 9 | 14.386 |
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
 
+They are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
+the sky130hs platform ("jv_rows, the rows block").
+
 ## Set-up
 
 ```
 make          # the C++ core, every cell's GDS, LEF and .mag view under build/
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
+make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
 make test     # ctest, pytest and signoff run signoff/jv_cells.toml
 ```
 
 After a change to a cell or to `char/`, `make lef-commit lib-commit` copies the new views into
 `lef/`, `lib/` and `cells/`; the sign-off's `rebuilt` check holds the committed views to the ones
-just built. `.ci/run` installs what these need, runs `make` and `make lib`, and calls `make test`. The Debian packages are `cmake`,
-`g++`, `make`, `pkg-config`, `libboost-dev` (Boost.Polygon), `libtomlplusplus-dev` (toml++) and
-`libz3-dev` (for the placer); the PyPI packages are in `requirements.txt`. Every package the
-architecture names is served under its own name, so none stands in for another. The tools come
-with the machine: Magic, netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`.
+just built. `.ci/run` installs what these need, runs `make`, `make lib` and `make block`, and
+calls `make test`. The Debian packages are `cmake`, `g++`, `make`, `pkg-config`, `libboost-dev`
+(Boost.Polygon), `libtomlplusplus-dev` (toml++), `libz3-dev` (for the placer) and `time` (for
+the flow); the PyPI packages are in `requirements.txt`. Every package the architecture names is
+served under its own name, so none stands in for another. The tools come with the machine:
+Magic, netgen, KLayout, ngspice, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the sky130A kit under `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -57,6 +63,7 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 | `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` in the sign-off |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |
+| `block/` | `jv_rows`: its netlist writer, flow configuration, tap script and database check |
 | `signoff/` | configurations, locked limits, the pending list |
 | `tests/` | ctest (`tests/cpp`), pytest (`tests/py`), inputs we wrote (`tests/cases`), fault patches (`tests/faults`) |
 | `doc/` | design notes, the review table and reports |
