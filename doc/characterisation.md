@@ -54,19 +54,21 @@ and the load with `alter` between transients. Each job has its own run folder,
 
 ## jv_xor2_1
 
-From the committed Liberty, read at 0.1 ns and 10 fF (the Verilog delays at tt 25 C), made by
-`make lib` on 2026-12-20 (ngspice-45). Delays in ps, the output edge first.
+From the committed Liberty, read at 0.1 ns and 10 fF by char's bilinear interpolation (the one
+that gives the Verilog delays at tt 25 C). The Liberty was made by `make lib` on 2026-12-20 after
+the pin A change (ngspice-45), in which pin A's li1 pad reaches on into column 14 so that a router
+finds an access point. Delays in ps, the output edge first.
 
 | arc | tt 25 C rise / fall | tt 100 C rise / fall | ss 100 C rise / fall |
 |-----|--------------------|----------------------|----------------------|
-| A at B = 0 | 234.6 / 280.9 | 233.6 / 273.1 | 347.5 / 417.8 |
-| A at B = 1 | 274.5 / 279.5 | 265.4 / 280.6 | 393.3 / 433.0 |
+| A at B = 0 | 234.6 / 281.0 | 233.7 / 273.1 | 347.5 / 417.8 |
+| A at B = 1 | 274.5 / 279.6 | 265.4 / 280.6 | 393.3 / 433.0 |
 | B at A = 0 | 187.8 / 252.0 | 184.7 / 246.2 | 272.8 / 375.6 |
 | B at A = 1 | 264.2 / 230.2 | 250.3 / 232.0 | 372.2 / 357.6 |
 
 | figure | tt 25 C | tt 100 C | ss 100 C |
 |--------|---------|----------|----------|
-| pin A / B capacitance (fF) | 2.08 / 3.98 | 2.13 / 4.03 | 2.04 / 3.90 |
+| pin A / B capacitance (fF) | 2.10 / 3.99 | 2.15 / 4.04 | 2.07 / 3.91 |
 | leakage, A B = 00 / 01 / 10 / 11 (nW) | 0.825 / 0.391 / 0.488 / 0.780 | 35.8 / 18.1 / 21.6 / 34.4 | 5.24 / 2.48 / 3.19 / 4.74 |
 | `cell_leakage_power` (nW) | 0.621 | 27.5 | 3.91 |
 
@@ -74,40 +76,47 @@ From the committed Liberty, read at 0.1 ns and 10 fF (the Verilog delays at tt 2
   cells are (Design review of the Jevra architecture, DR7). The ss corner is the slow one.
 - Leakage rises 44 times from 25 C to 100 C at tt. States 00 and 11 leak about twice as much as
   01 and 10.
-- Our slowest arc is A at B = 1, rising, at 274.5 ps. The hs cell of the same name gives 207.0 ps
-  at this point in the platform's tt 25 C Liberty (A at B = 1, rising), but only 92.5 ps on the
-  same arc falling: it is faster and far from balanced, where ours is balanced and slower. The
-  speed target of the central cells is a later issue.
+- Pin A's longer li1 pad adds about 0.03 fF to pin A and 0.01 fF to pin B at each corner, and
+  moves no delay at this point by more than 0.05 ps. The leakage did not change.
+- Our slowest arc is A at B = 0, falling, at 281.0 ps. On A at B = 1 we give 274.5 ps rising,
+  where the hs cell of the same name gives 207.0 ps in the platform's tt 25 C Liberty, but only
+  92.5 ps on the same arc falling: it is faster and far from balanced, where ours is balanced
+  and slower. The speed target of the central cells is a later issue.
 
 ## Balance
 
 The `balance` bench of the cells' sign-off (`benches/balance.sp`) measures the locked rows on the
-same RC netlist at tt 25 C, 0.1 ns and 10 fF. In `signoff run signoff/jv_cells.toml --only
-logic,liberty,arcs,rebuilt,spec` (signoff 1.6c, 2026-12-20), and again in the full run of commit
-bb7992e:
+same RC netlist at tt 25 C, 0.1 ns and 10 fF. In the full `signoff run signoff/jv_cells.toml`
+(signoff 1.6c) on 2026-12-20 after the pin A change, read from its `report.json`:
 
 | row | figure | limit |
 |-----|--------|-------|
-| `xor2_1_rise_fall` | 4.66 % | 15 % |
-| `xor2_1_a_b` | 11.59 % | 15 % |
+| `xor2_1_rise_fall` | 4.67 % | 15 % |
+| `xor2_1_a_b` | 11.61 % | 15 % |
 
-The specify delays above are interpolated from the 7 x 7 tables, and the bench simulates the
-same point. They agree within 0.1 ps on all eight side states, which checks both the table's
-edges and its senses.
+Before the pin A change, `signoff run signoff/jv_cells.toml --only logic,liberty,arcs,rebuilt,spec`
+(signoff 1.6c, 2026-12-20) and the full run of commit bb7992e gave 4.66 % and 11.59 %.
+
+The delays above are interpolated from the 7 x 7 tables, and the bench simulates the same point.
+In the bench log of the same full run, the bench is slower than the tables on all eight side
+states, by 0.2 ps (B at A = 1, rising) to 1.5 ps (A at B = 1, falling).
 
 ## What the sign-off simulates again
 
 The `arcs` check simulates each delay and slew table of each corner again at one grid point, and
 the pin capacitance, three leakage states and one energy sum per corner. In the full `signoff run
-signoff/jv_cells.toml` of commit bb7992e (2026-12-20), read from its `report.json`:
+signoff/jv_cells.toml` on 2026-12-20 after the pin A change, read from its `report.json`:
 
 | figure | largest difference from signoff's ngspice run |
 |--------|-----------------------------------------------|
 | delay | 0.25 % (ss, B at A = 0, rising) |
 | slew | 0.62 % (tt 25 C, B at A = 0, rising) |
-| energy sum | 0.25 % (tt 100 C) |
+| energy sum | 0.22 % (tt 100 C) |
 | leakage | 0.05 % (tt 25 C, A B = 01) |
-| pin capacitance | at the top of signoff's range over the side states, within 0.1 % |
+| pin capacitance | within 0.1 % of the top of signoff's range over the side states, but for pin A at ss: 2.070 against 2.058 fF, 0.6 % over |
+
+The run of commit bb7992e gave the same figures but 0.25 % on the energy sum. It showed the same
+0.6 % on pin A at ss, which this note had left out.
 
 The remaining figures are ours to hold:
 

@@ -57,3 +57,8 @@ From `signoff run signoff/jv_cells.toml` (signoff 1.6c) in the CI run of commit 
 The same run gave 7.18 fF of wiring capacitance (`jv_xor2_1.wiring_fF`, Magic's C-only
 extraction). Not run yet: characterisation, the balance rows on the extracted netlist, and a
 routed block.
+
+Pin A's li1 pad has since been extended on into column 14, so that a router finds an access
+point: its LEF port now runs from x = 2.955 to 3.445 um, and the point in the pin table still
+lies on it. The full `signoff run signoff/jv_cells.toml` (signoff 1.6c) on 2026-12-20 after that
+change gave 7.20 fF of wiring capacitance, 0.02 fF more than before.
