@@ -1,23 +1,13 @@
-import importlib.util
 import os
 import re
 import subprocess
-import sys
 
 import pytest
 
 from generator import ROOT
+from rows_support import CASES, RESULTS, load
 
-CASES = ROOT / "tests" / "cases"
-ODB = ROOT / "build" / "jv_rows" / "results" / "sky130hs" / "jv_rows" / "base" / "6_final.odb"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
+ODB = RESULTS / "6_final.odb"
 
 
 check = load("rows_check", ROOT / "block" / "rows" / "check.py")

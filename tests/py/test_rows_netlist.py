@@ -1,25 +1,15 @@
-import importlib.util
 import subprocess
-import sys
 
 import pytest
 
 from generator import ROOT
+from rows_support import CASES, RESULTS, load
 
-CASES = ROOT / "tests" / "cases"
 BENCH = CASES / "rows_parity_bench.v"
 XOR2_MODEL = ROOT / "cells" / "jv_xor2_1" / "jv_xor2_1.v"
-ROUTED = ROOT / "build" / "jv_rows" / "results" / "sky130hs" / "jv_rows" / "base" / "6_final.v"
+ROUTED = RESULTS / "6_final.v"
 WALKING = {(1 << i) for i in range(32)} | {~(1 << i) & 0xFFFFFFFF for i in range(32)}
 RANDOM_VECTORS = 500
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 netlist = load("rows_netlist", ROOT / "block" / "rows" / "netlist.py")
