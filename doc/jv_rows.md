@@ -66,7 +66,7 @@ signoff/jv_cells.toml` on that run (signoff 1.6c):
 | router's DRC | 0 violations after the first iteration |
 | worst setup slack | 0.51 ns at the 2.0 ns virtual clock |
 | `routed` check | uses both row cells as now drawn; Magic and KLayout DRC clean; LVS 372 devices match |
-| run time | 2 min 16 s for `make block` on this machine (8 cores, the flow given 2) |
+| run time | 2 min 16 s for `make block` on this machine (8 cores, the flow given 2); 147 s for the block stage of `.ci/run` on 2 cores (`taskset -c 0,1`, clean clone of commit 05b8ba6) |
 
 ## What the block found
 
