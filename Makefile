@@ -90,7 +90,7 @@ $(ROWS_FINAL) &: $(ROWS)/jv_rows.v $(ROWS)/sky130hs.lyt $(wildcard block/rows/*.
                  $(GDS) $(CELLS:%=build/lef/%.lef) lib/jevra__tt_025C_1v80.lib | flow
 	rm -rf $(ROWS)/results $(ROWS)/logs $(ROWS)/reports $(ROWS)/objects
 	env MAKEFLAGS= MAKELEVEL= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/rows/config.mk \
-	  WORK_HOME=$(CURDIR)/$(ROWS) JEVRA=$(CURDIR) JV_ROWS_NETLIST=$(CURDIR)/$(ROWS)/jv_rows.v \
+	  WORK_HOME=$(CURDIR)/$(ROWS) JEVRA=$(CURDIR) JV_CELLS="$(CELLS)" JV_ROWS_NETLIST=$(CURDIR)/$(ROWS)/jv_rows.v \
 	  KLAYOUT_TECH_FILE=$(CURDIR)/$(ROWS)/sky130hs.lyt NUM_CORES=$(JOBS) \
 	  > $(ROWS)/flow.log 2>&1 || { tail -40 $(ROWS)/flow.log; exit 1; }
 	$(PYTHON_EXE) block/rows/check.py $(ROWS_RESULTS)/6_final.odb || { rm -f $(ROWS_FINAL); exit 1; }

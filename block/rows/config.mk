@@ -3,14 +3,14 @@ export DESIGN_NICKNAME = jv_rows
 export PLATFORM        = sky130hs
 
 # Synthesis is skipped so that nothing maps the core onto platform cells; the project's
-# Makefile passes JEVRA (its root) and the netlist that block/rows/netlist.py writes
+# Makefile passes JEVRA (its root), JV_CELLS and the netlist that block/rows/netlist.py writes
 export SYNTH_NETLIST_FILES = $(JV_ROWS_NETLIST)
 export VERILOG_FILES       = $(JV_ROWS_NETLIST)
 export SDC_FILE            = $(JEVRA)/block/rows/constraint.sdc
 
 # The jv views: LEF and GDS as built from source, and the committed Liberty
-export ADDITIONAL_LEFS = $(JEVRA)/build/lef/jv_xor2_1.lef $(JEVRA)/build/lef/jv_tap_1.lef
-export ADDITIONAL_GDS  = $(JEVRA)/build/gds/jv_xor2_1.gds $(JEVRA)/build/gds/jv_tap_1.gds
+export ADDITIONAL_LEFS = $(JV_CELLS:%=$(JEVRA)/build/lef/%.lef)
+export ADDITIONAL_GDS  = $(JV_CELLS:%=$(JEVRA)/build/gds/%.gds)
 export ADDITIONAL_LIBS = $(JEVRA)/lib/jevra__tt_025C_1v80.lib
 
 # Every hs cell but fill is kept out: the block holds jv cells, jv_tap_1 and fill alone
