@@ -5,6 +5,7 @@ site_width = 0.48
 fet_w_max = 100.0
 fet_l_max = 20.0
 fet_nf_max = 64
+fet_contacts_max = 8
 
 [rules]
 "poly.1a" = 0.15

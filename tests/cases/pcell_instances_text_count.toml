@@ -1,0 +1,7 @@
+[[instance]]
+name = "jv_pc_stack"
+pcell = "via_stack"
+bottom = "li1"
+top = "met2"
+columns = "2"
+rows = 1
