@@ -8,6 +8,7 @@ LOGIC_CELLS := jv_xor2_1
 CORNERS := tt_025C_1v80 tt_100C_1v80 ss_100C_1v60
 CMAKE_DIR := build/cmake
 JV_CELL := $(CMAKE_DIR)/jv-cell
+JV_PCELL := $(CMAKE_DIR)/jv-pcell
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,21 +17,26 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/jevra__%.lib)
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 
+PCELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' pcell/instances.toml)
+PCELL_GDS := $(PCELLS:%=build/pcell/%.gds)
+PCELL_SPICE := $(PCELLS:%=build/pcell/%.spice)
+PCELL_MAG := $(PCELLS:%=build/pcell/mag/%.mag)
+
 ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all cells mag lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
+.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
 
-all: cells mag
+all: cells mag pcell
 
 # C++ CORE
 # A copy of the tree (a fault run) carries a cache that names the old folder
-$(JV_CELL): CMakeLists.txt $(wildcard src/*.cpp include/jevra/*.hpp apps/*.cpp tests/cpp/*)
+$(JV_CELL) $(JV_PCELL) &: CMakeLists.txt $(wildcard src/*.cpp include/jevra/*.hpp apps/*.cpp tests/cpp/*)
 	@grep -qs "^CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)$$" $(CMAKE_DIR)/CMakeCache.txt || rm -rf $(CMAKE_DIR)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
-	@touch $@
+	@touch $(JV_CELL) $(JV_PCELL)
 
 # CELLS
 cells: $(GDS)
@@ -50,6 +56,39 @@ build/mag/%.mag: build/gds/%.gds | kit
 	@mkdir -p build/mag
 	CELL=$* GDS=$< MAG_DIR=build/mag magic -dnull -noconsole -rcfile $(MAGICRC) magic/gds2mag.tcl > build/mag/$*.log 2>&1 \
 	  || { cat build/mag/$*.log; exit 1; }
+
+# PCELL SWEEP
+pcell: $(PCELL_GDS) $(PCELL_SPICE) $(PCELL_MAG)
+
+$(PCELL_GDS) &: pcell/instances.toml $(RULES) $(JV_PCELL)
+	$(JV_PCELL) --rules $(RULES) --out build/pcell --instances pcell/instances.toml
+
+$(PCELL_SPICE) &: pcell/instances.toml pcell/schematic.py
+	$(PYTHON_EXE) pcell/schematic.py pcell/instances.toml --out build/pcell
+
+build/pcell/mag/%.mag: build/pcell/%.gds | kit
+	@mkdir -p build/pcell/mag
+	CELL=$* GDS=$< MAG_DIR=build/pcell/mag LEF_CLASS=BLOCK magic -dnull -noconsole -rcfile $(MAGICRC) magic/gds2mag.tcl \
+	  > build/pcell/mag/$*.log 2>&1 || { cat build/pcell/mag/$*.log; exit 1; }
+
+# The Ion bench measures every FET instance, so it is written from the sweep
+pcell-bench:
+	$(PYTHON_EXE) pcell/ion_bench.py pcell/instances.toml --out benches/pcell_ion.sp
+
+# DEVICE TABLE
+DEVICE_TABLE := build/device_table/run
+
+device-table: $(DEVICE_TABLE)/device_sweeps.csv
+
+$(DEVICE_TABLE)/device_sweeps.csv $(DEVICE_TABLE)/device_table.md &: pcell/device_table.py $(wildcard cells/*/*.spice) \
+                                                                    benches/reference/device_table.csv benches/reference/printed_run.csv
+	$(PYTHON_EXE) pcell/device_table.py --out-dir $(DEVICE_TABLE)
+
+device-table-commit: device-table
+	cp $(DEVICE_TABLE)/device_sweeps.csv $(DEVICE_TABLE)/device_table.md doc/
+
+device-table-check:
+	$(PYTHON_EXE) pcell/device_table.py --out-dir build/device_table/check --check
 
 # CHARACTERISATION
 # Each cell has its own log folder, since signoff empties the folder it is given
@@ -105,7 +144,7 @@ pytest: all lib block
 	$(PYTHON_EXE) -m pytest -q tests/py
 
 signoff: all lib block
-	signoff run signoff/jv_cells.toml
+	status=0; signoff run signoff/jv_cells.toml || status=1; signoff run signoff/jv_pcells.toml || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc magic/gds2mag.tcl
-# with CELL, GDS and MAG_DIR in the environment
+# with CELL, GDS and MAG_DIR in the environment, and LEF_CLASS for a class other than CORE
 foreach name {CELL GDS MAG_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "gds2mag: $name is not set"
@@ -23,8 +23,12 @@ if {[lsearch [cellname list allcells] $cell] < 0} {
 }
 load $cell
 select top cell
-# The row's rails and wells come from the GDS as drawn
-property LEFclass CORE
+# The row's rails and wells come from the GDS as drawn; a PCell instance is a block
+if {[info exists ::env(LEF_CLASS)] && $::env(LEF_CLASS) ne ""} {
+    property LEFclass $::env(LEF_CLASS)
+} else {
+    property LEFclass CORE
+}
 save $cell
 puts "gds2mag: wrote [file join $::env(MAG_DIR) $cell.mag]"
 exit 0

@@ -1,0 +1,119 @@
+# The PCell sweep
+
+The PCells are the foundation of the library: a fingered FET for the five devices of S1, a tap, a
+guard ring and an li1-met1-met2 via stack, each a C++ function of a typed parameter struct
+(`src/pcell.cpp`). A bad parameter is an error that names it and the rule it breaks; nothing is
+clamped. `jv-pcell` makes one PCell from the command line or every instance of a TOML file:
+
+```
+build/cmake/jv-pcell --rules rules/sky130hs.toml --out build/pcell --name n1 fet \
+    model=sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=2 contacts=3
+build/cmake/jv-pcell --rules rules/sky130hs.toml --out build/pcell --instances pcell/instances.toml
+```
+
+`make pcell` writes the sweep's GDS, each schematic (`pcell/schematic.py`, from the parameters
+alone) and each .mag view (`magic/gds2mag.tcl`) under `build/pcell/`.
+
+## Design
+
+| PCell | parameters | drawn |
+|-------|------------|-------|
+| `fet` | model, w (finger), l, nf, pitch, contacts | diffusion, nf gates, `contacts` licon columns in each source and drain, implant, well, hvtp or lvtn |
+| lone `fet` | the same | the fingers, a poly row below them with a licon under each gate, li1-met1 stacks down every source and drain, met1 straps (drain above, source below), pins D, G, S on met1, and a guard ring of the well's tap with pin B on li1 |
+| `tap` | kind, w, h | tap, licon column, li1, implant; an ntap's nwell is grown to nwell.1 |
+| `guard_ring` | kind, inner_w, inner_h, width | a closed tap ring with li1 over it, licons on the straight sides only (the side columns start a licon space above the corners, so no two licons meet across a corner), implant ring, nwell for an ntap ring |
+| `via_stack` | bottom, top, columns, rows, direction | mcon and via arrays centred on the origin; each pad meets its enclosures (the wider ones on `direction`) and is grown along `direction` to the least area (li.6, m1.6, m2.6) |
+
+- The lone FET keeps difftap.3 between the ring and everything inside it, implants and wells
+  included, so it is legal on its own. An nfet's ring is ptap; a pfet's is ntap in an nwell that
+  covers ring and device.
+- The fingers alternate source and drain from the left, and `pcell/schematic.py` writes the
+  fingers in the same order, one device line each.
+- Three licon columns a side is the sweep's choice; the cells' own fingers keep one column at the
+  least pitch. The contact study below gives the reason.
+
+## The sweep
+
+`pcell/instances.toml` holds 18 instances: every device, nf of 1, 2 and 4, narrow (0.42 um) and
+wide (2 um) fingers, the least L (0.15 um, and 0.35 um for `pfet_01v8_lvt`), every finger width
+that `jv_xor2_1` uses (nfet 0.42 um; pfet 0.42, 0.56, 0.80, 0.82 and 0.83 um), the twins' widest
+hvt finger (1.10 um), a ptap guard ring, an ntap and a 2 x 2 via stack.
+
+## Sign-off
+
+`signoff run signoff/jv_pcells.toml` on 2026-12-20 (ngspice 45, Magic 8.3.629, netgen 1.5.321):
+
+| check | result |
+|-------|--------|
+| drc | 18 of 18 clean in the kit's KLayout deck and Magic's full rules |
+| lvs | 15 of 15 FETs match; the ring, the tap and the via stack are refused ("the schematic holds no device"), three `tool:` rows in `signoff/pending`; the extraction test stands in |
+| pex | 18 of 18 |
+| spec `fet_ion` | least ratio 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot, against 0.95: open |
+
+The `pcell_ion` bench (`benches/pcell_ion.sp`, written by `make pcell-bench` from the sweep)
+holds each extracted FET instance (with resistance) and the bare model device of the same W, L
+and nf at |Vgs| = |Vds| = vdd, and prints each ratio and their least, `worst_ratio`.
+
+| instance | area (um2) | Ion at tt (uA) | bare (uA) | tt | ss_hot | ff_cold |
+|----------|-----------:|---------------:|----------:|---:|-------:|--------:|
+| `jv_pc_nfet_01v8_w042_nf1` | 10.51 | 178.4 | 185.4 | 0.9623 | 0.9718 | 0.9513 |
+| `jv_pc_nfet_01v8_w042_nf2` | 13.66 | 356.4 | 370.7 | 0.9614 | 0.9712 | 0.9499 |
+| `jv_pc_nfet_01v8_w200_nf4` | 32.62 | 3716.2 | 3952.6 | 0.9402 | 0.9518 | 0.9306 |
+| `jv_pc_pfet_01v8_w042_nf1` | 11.56 | 72.6 | 75.9 | 0.9570 | 0.9665 | 0.9478 |
+| `jv_pc_pfet_01v8_w056_nf1` | 11.56 | 97.2 | 102.6 | 0.9472 | 0.9584 | 0.9354 |
+| `jv_pc_pfet_01v8_w080_nf1` | 12.98 | 141.4 | 149.6 | 0.9449 | 0.9553 | 0.9389 |
+| `jv_pc_pfet_01v8_w082_nf1` | 12.98 | 144.6 | 153.2 | 0.9444 | 0.9547 | 0.9390 |
+| `jv_pc_pfet_01v8_w083_nf1` | 12.98 | 146.2 | 154.9 | 0.9441 | 0.9544 | 0.9391 |
+| `jv_pc_pfet_01v8_w200_nf2` | 23.89 | 701.2 | 740.9 | 0.9464 | 0.9557 | 0.9422 |
+| `jv_pc_pfet_01v8_hvt_w042_nf1` | 11.56 | 53.5 | 55.4 | 0.9654 | 0.9732 | 0.9612 |
+| `jv_pc_pfet_01v8_hvt_w110_nf2` | 18.46 | 282.9 | 295.3 | 0.9579 | 0.9637 | 0.9613 |
+| `jv_pc_nfet_01v8_lvt_w042_nf1` | 10.82 | 208.1 | 216.0 | 0.9630 | 0.9723 | 0.9541 |
+| `jv_pc_nfet_01v8_lvt_w200_nf4` | 33.13 | 4239.3 | 4497.0 | 0.9427 | 0.9533 | 0.9304 |
+| `jv_pc_pfet_01v8_lvt_w042_nf1` | 12.15 | 67.8 | 69.9 | 0.9701 | 0.9783 | 0.9630 |
+| `jv_pc_pfet_01v8_lvt_w200_nf2` | 25.79 | 639.5 | 662.7 | 0.9650 | 0.9714 | 0.9599 |
+
+The hvt and lvt pfets pass at every corner; the std pfets from 0.56 um and the wide four-finger
+nfets miss at tt and ff_cold. The row stays in `signoff/pending` with these figures.
+
+## Contact study
+
+Magic's extraction puts 185 ohm on each n+ licon and 585 ohm on each p+ licon (the kit's Magic
+tech file), so one licon column a side costs up to 13 % of Ion. We swept the licon columns a side
+with `pcell/contacts_study.py pcell/instances.toml --counts 1,2,3,4,6` (2026-12-20; it runs
+`signoff run --only spec` on 75 variants). Least ratio over the three corners:
+
+| instance | 1 | 2 | 3 | 4 | 6 |
+|----------|---|---|---|---|---|
+| `nfet_01v8_w042_nf1` | 0.9237 | 0.9451 | 0.9513 | 0.9528 | 0.9533 |
+| `nfet_01v8_w042_nf2` | 0.9179 | 0.9424 | 0.9499 | 0.9520 | 0.9529 |
+| `nfet_01v8_w200_nf4` | 0.8831 | 0.9242 | 0.9306 | 0.9227 | 0.9014 |
+| `pfet_01v8_w042_nf1` | 0.9033 | 0.9380 | 0.9478 | 0.9509 | 0.9524 |
+| `pfet_01v8_w056_nf1` | 0.8742 | 0.9210 | 0.9354 | 0.9405 | 0.9433 |
+| `pfet_01v8_w080_nf1` | 0.9043 | 0.9359 | 0.9389 | 0.9346 | 0.9197 |
+| `pfet_01v8_w082_nf1` | 0.9033 | 0.9357 | 0.9390 | 0.9349 | 0.9204 |
+| `pfet_01v8_w083_nf1` | 0.9029 | 0.9357 | 0.9391 | 0.9351 | 0.9208 |
+| `pfet_01v8_w200_nf2` | 0.8720 | 0.9377 | 0.9422 | 0.9377 | 0.9230 |
+| `pfet_01v8_hvt_w042_nf1` | 0.9270 | 0.9538 | 0.9612 | 0.9636 | 0.9647 |
+| `pfet_01v8_hvt_w110_nf2` | 0.9376 | 0.9559 | 0.9579 | 0.9548 | 0.9442 |
+| `nfet_01v8_lvt_w042_nf1` | 0.9281 | 0.9483 | 0.9541 | 0.9555 | 0.9560 |
+| `nfet_01v8_lvt_w200_nf4` | 0.8833 | 0.9238 | 0.9304 | 0.9225 | 0.9012 |
+| `pfet_01v8_lvt_w042_nf1` | 0.9299 | 0.9558 | 0.9630 | 0.9652 | 0.9663 |
+| `pfet_01v8_lvt_w200_nf2` | 0.9070 | 0.9570 | 0.9599 | 0.9566 | 0.9458 |
+| least | 0.8720 | 0.9210 | 0.9304 | 0.9225 | 0.9012 |
+
+- Past three columns the wider devices lose. The extracted resistance from the source pin of
+  `pfet_01v8` at w = 0.80 um is 357, 218 and 294 ohm with one, three and six columns. A hand sum
+  of the six-column case (twelve p+ licons in parallel, 49 ohm, and the diffusion from the gate
+  to the nearest column, 34 ohm) gives about 84 ohm, so Magic's network charges the diffusion out
+  to the far columns. We did not run a second extractor.
+- The narrow devices still gain a little past three, but no count brings the std pfets from
+  0.56 um or the wide nfets to 0.95 at ff_cold.
+- Not tried: a source and drain wider than the channel (a dogbone), which holds more licon rows
+  at the same distance from the gate; it needs its own diffusion-jog rules against the gate
+  endcap.
+
+## Open
+
+- `jv_pcells:spec:fet_ion`: measured above; the limit stands.
+- The ring, the tap and the via stack have no LVS of signoff's. The extraction test checks that
+  Magic extracts no device from them and finds each pin.
