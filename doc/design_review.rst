@@ -8,7 +8,8 @@ rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11
 read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
 
-Built today: the C++ core, the FET and tap PCells, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
+Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
+their sweep's sign-off, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
 9 sites), ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
 Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
 abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
@@ -48,8 +49,9 @@ balance", Figures.
      - major
      - Binding row ``pcell_ion.worst_ratio`` >= 0.95 at all three corners (Jevra architecture,
        S1).
-     - The row is in the locked limits. Not built yet; measured by the S1 PCell sweep when it
-       lands.
+     - ``signoff run signoff/jv_pcells.toml`` measures the row on the 15 FET instances of the
+       sweep: least 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot (2026-12-20, "The PCell
+       sweep", Sign-off). It is open in ``signoff/pending``; see P1.
    * - DR3
      - The platform overrides ``TAP_CELL_NAME``.
      - A design ``config.mk`` with ``jv_tap_1`` still prints ``sky130_fd_sc_hs__tapvpwrvgnd_1``.
@@ -131,8 +133,10 @@ balance", Figures.
      - F7 touches only the cell leakage benches and its test includes the twins at 25 C; the S1
        sweeps cover every finger width in use.
      - The cell leakage runs of ``char/`` set gmin 1e-18 and write ``leakage_power`` per input
-       state at every corner. The S4 prediction test, the S1 width sweeps and F7 are not built
-       yet and stay pending.
+       state at every corner. ``make device-table`` sweeps every device at every finger width of
+       the cells and on a two-device stack into ``doc/device_sweeps.csv``; ``pfet_01v8`` Ioff at
+       0.42 um is 0.11 of the figure scaled from 1 um ("Device table", Finger widths, 2026-12-20).
+       The S4 prediction test and F7 are not built yet and stay pending.
    * - R2-1
      - The twins cannot reach matched rise and fall, and no row checks them.
      - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
@@ -185,3 +189,30 @@ balance", Figures.
      - ``block/hs_lyt.py`` writes the technology with the sky130hd platform's LEF/DEF reader
        section (the kit's layer map), given to the flow as ``KLAYOUT_TECH_FILE``.
      - The ``routed`` check's LVS of the block (372 devices match) in every sign-off run.
+   * - P1
+     - The PCell wiring costs more than 5 % of Ion in Magic's extraction.
+     - With one licon column a side, ``pcell_ion.worst_ratio`` is 0.8720 (``pfet_01v8``, w = 2 um,
+       nf = 2). Magic puts 185 ohm on each n+ licon and 585 ohm on each p+ licon.
+     - major
+     - The FET PCell takes ``contacts``, licon columns in each source and drain; the sweep uses
+       three, the best least ratio of 1, 2, 3, 4 and 6. Past three, Magic's network charges the
+       diffusion to the far columns and the wide devices lose. The row stays open with 0.9304.
+     - ``pcell/contacts_study.py`` (2026-12-20, "The PCell sweep", Contact study) and the
+       ``fet_ion`` row of every sign-off run of ``signoff/jv_pcells.toml``.
+   * - P2
+     - signoff's LVS cannot match a PCell with no device.
+     - The guard ring, the tap and the via stack alone fail with "the schematic holds no device";
+       ``tap`` in the configuration does not change it.
+     - minor
+     - Three ``tool:`` rows in ``signoff/pending``; our extraction test stands in.
+     - ``tests/py/test_pcell_extraction.py``: Magic extracts no device from each and finds its pin.
+   * - P3
+     - The hvt pfet's off current is mostly body current, which a stack does not cut.
+     - At 25 C, 99.7 % of ``pfet_01v8_hvt`` Ioff at W = 1 um leaves through the body (the model's
+       GIDL; the devices carry no junction area), and its two-device stack leaks as much as one
+       device (stack factor 1.00 at every cell width).
+     - major
+     - ``doc/device_sweeps.csv`` gives ``body_ioff`` beside ``ioff`` and ``stack_ioff``, so the S4
+       predictor applies the stack factor to the channel share only.
+     - ``make device-table`` ("Device table", Finger widths, 2026-12-20); the S4 prediction test,
+       when it lands, is the check.

@@ -14,16 +14,18 @@ Built so far:
 | `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 9 | 14.386 |
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
 
-They are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
+They are drawn beside the PCells of S1 (a fingered FET for five devices, a tap, a guard ring and
+an li1-met1-met2 via stack), whose sweep of 18 instances has a sign-off of its own ("The PCell
+sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
 the sky130hs platform ("jv_rows, the rows block").
 
 ## Set-up
 
 ```
-make          # the C++ core, every cell's GDS, LEF and .mag view under build/
+make          # the C++ core, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
-make test     # ctest, pytest and signoff run signoff/jv_cells.toml
+make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml
 ```
 
 After a change to a cell or to `char/`, `make lef-commit lib-commit` copies the new views into
@@ -45,6 +47,7 @@ release is made while that list holds a row.
 
 ```
 signoff run signoff/jv_cells.toml                  # the cells: drawn checks, models, spec, faults
+signoff run signoff/jv_pcells.toml                 # the PCell sweep: drc, lvs, and the Ion row
 signoff run signoff/jv_cells.toml --only drc,lvs   # while working
 ```
 
@@ -56,11 +59,12 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 | path | what |
 |------|------|
 | `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with |
-| `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly) and `jv-cell` |
+| `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly), `jv-cell` and `jv-pcell` |
+| `pcell/` | the PCell sweep (`instances.toml`), its schematic writer, the Ion bench writer and the contact study |
 | `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |
-| `magic/` | `gds2mag.tcl`, which writes the .mag view |
+| `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
 | `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog |
-| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` in the sign-off |
+| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |
 | `block/` | `jv_rows`: its netlist writer, flow configuration, tap script and database check |
