@@ -1,17 +1,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc magic/extract.tcl
 # with CELL, GDS and OUT_DIR in the environment
-foreach name {CELL GDS OUT_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "extract: $name is not set"
-        exit 1
-    }
-}
+source [file join [file dirname [file normalize [info script]]] env.tcl]
+require_env extract {CELL GDS OUT_DIR}
 set cell $::env(CELL)
 set gds [file normalize $::env(GDS)]
-if {![file exists $gds]} {
-    puts stderr "extract: no GDS $gds"
-    exit 1
-}
+require_gds extract $gds
 file mkdir $::env(OUT_DIR)
 cd $::env(OUT_DIR)
 set spice [file join [pwd] $cell.spice]

@@ -1,17 +1,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc magic/gds2mag.tcl
 # with CELL, GDS and MAG_DIR in the environment, and LEF_CLASS for a class other than CORE
-foreach name {CELL GDS MAG_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "gds2mag: $name is not set"
-        exit 1
-    }
-}
+source [file join [file dirname [file normalize [info script]]] env.tcl]
+require_env gds2mag {CELL GDS MAG_DIR}
 set cell $::env(CELL)
 set gds [file normalize $::env(GDS)]
-if {![file exists $gds]} {
-    puts stderr "gds2mag: no GDS $gds"
-    exit 1
-}
+require_gds gds2mag $gds
 file mkdir $::env(MAG_DIR)
 cd $::env(MAG_DIR)
 gds readonly false
