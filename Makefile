@@ -26,7 +26,7 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
+.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
 
 all: cells mag pcell
 
@@ -89,6 +89,19 @@ device-table-commit: device-table
 
 device-table-check:
 	$(PYTHON_EXE) pcell/device_table.py --out-dir build/device_table/check --check
+
+# EDGE STUDY
+# The platform's cells at their edges, and the template's side bands judged against them
+EDGE_STUDY := build/edge_study
+HS_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+
+edge-study: $(EDGE_STUDY)/edge_study.csv
+
+$(EDGE_STUDY)/edge_study.csv $(EDGE_STUDY)/edge_study.md &: rules/edge_study.py $(RULES) | flow
+	$(PYTHON_EXE) rules/edge_study.py --gds $(HS_GDS) --rules $(RULES) --out-dir $(EDGE_STUDY) --abuts
+
+edge-study-commit: edge-study
+	cp $(EDGE_STUDY)/edge_study.csv $(EDGE_STUDY)/edge_study.md doc/
 
 # CHARACTERISATION
 # Each cell has its own log folder, since signoff empties the folder it is given

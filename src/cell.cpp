@@ -5,6 +5,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cstdio>
 #include <set>
 #include <sstream>
 
@@ -201,6 +202,7 @@ public:
         close_gaps();
         pins();
         self_check();
+        edge_check();
         return std::move(view_);
     }
 
@@ -541,11 +543,12 @@ private:
             net_shape("met1", v.net, centred(x, y, ct + 2 * e, ct + 2 * e2));
     }
 
+    // One npc band over every poly contact, from the first to the last, so that no two
+    // enclosures stand closer than npc.2; it stops there, and the side check holds it off the sides
     void npc_band() {
         if (npc_.empty()) return;
-        Rect box;
-        npc_.extents(box);
-        Rect band = make_rect(0, gtl::yl(box), width_, gtl::yh(box));
+        Rect band;
+        npc_.extents(band);
         L().add("npc", band);
         PolygonSet diff;
         diff.insert(diff_rows_[0]);
@@ -645,6 +648,99 @@ private:
                 if (gtl::xl(r) < keep || gtl::xh(r) > width_ - keep)
                     fail(plan_.cell, std::string(li ? "li1" : "met1") + " of " + net +
                                          " closer than half its spacing to the cell side");
+            }
+        }
+    }
+
+    // EDGES
+    // A shape that reaches a side must be one of its layer's bands; any other keeps the
+    // layer's inset from the sides, and from the bottom and top edges unless it crosses them
+    static std::string text_of_um(Coord value) {
+        char buffer[32];
+        std::snprintf(buffer, sizeof buffer, "%.3f", um(value));
+        return buffer;
+    }
+
+    static bool marker(const std::string& layer) {
+        return layer == "areaid.sc" || layer == "prBoundary" || layer == "text" ||
+               layer.find('.') != std::string::npos;
+    }
+
+    std::string side_rule_text(const std::string& layer, const SideRule& rule) const {
+        std::string bands;
+        for (const auto& [y0, y1] : rule.bands)
+            bands += (bands.empty() ? "" : ", ") + text_of_um(y0) + " to " + text_of_um(y1);
+        return "[template.side." + layer + "] of " + rules_.path() + ": bands " + (bands.empty() ? "none" : bands) +
+               ", inset " + text_of_um(rule.inset);
+    }
+
+    // What may cross a bottom or top edge: a row across the cell, less the layer's side
+    // inset, or a rail contact on the site grid, as a facing row draws the same there
+    bool row_piece(const std::string& layer, const SideRule& rule, const Rect& box, bool top) const {
+        if (gtl::xl(box) <= rule.inset && gtl::xh(box) >= width_ - rule.inset) return true;
+        const Coord ct = rules_.length("ct.1");
+        const Coord pitch = rules_.tmpl("mcon_pitch"), offset = rules_.tmpl("li1_track_x_offset");
+        Coord centre = (gtl::xl(box) + gtl::xh(box)) / 2;
+        Coord past = top ? gtl::yh(box) - height_ : -gtl::yl(box);
+        return layer == "mcon" && width(box) == ct && (centre - offset) % pitch == 0 && past == ct / 2;
+    }
+
+    static std::vector<std::pair<Polygon, Rect>> pieces_in(const PolygonSet& shapes, const Rect& strip) {
+        std::vector<Polygon> polygons;
+        PolygonSet(shapes & strip).get(polygons);
+        std::vector<std::pair<Polygon, Rect>> found;
+        for (const auto& polygon : polygons) {
+            Rect box;
+            gtl::extents(box, polygon);
+            found.emplace_back(polygon, box);
+        }
+        return found;
+    }
+
+    void edge_check() {
+        const Coord W = width_, H = height_, far = 100 * H;
+        for (const auto& layer : L().layer_names()) {
+            if (marker(layer)) continue;
+            auto it = rules_.sides().find(layer);
+            if (it == rules_.sides().end())
+                fail(plan_.cell, layer + " is drawn but " + rules_.path() + " has no [template.side." + layer + "]");
+            const SideRule& rule = it->second;
+            const PolygonSet shapes = L().shapes(layer);
+            for (int right = 0; right < 2; ++right) {
+                const char* side = right ? "right" : "left";
+                Coord reach = std::max(rule.inset, Coord(1));
+                Rect strip = right ? make_rect(W - reach, -far, W + far, H + far) : make_rect(-far, -far, reach, H + far);
+                for (const auto& [piece, box] : pieces_in(shapes, strip)) {
+                    std::string where = layer + " at the " + side + " side from y = " + text_of_um(gtl::yl(box)) +
+                                        " to " + text_of_um(gtl::yh(box));
+                    bool reaches = right ? gtl::xh(box) >= W : gtl::xl(box) <= 0;
+                    if (!reaches)
+                        fail(plan_.cell, where + " comes within its inset of the side (" + side_rule_text(layer, rule) + ")");
+                    bool band = gtl::area(piece) == gtl::area(box) &&
+                                std::find(rule.bands.begin(), rule.bands.end(),
+                                          std::pair{gtl::yl(box), gtl::yh(box)}) != rule.bands.end();
+                    if (!band) fail(plan_.cell, where + " reaches the side but is not one of its bands (" +
+                                                    side_rule_text(layer, rule) + ")");
+                }
+            }
+            for (int top = 0; top < 2; ++top) {
+                const char* edge = top ? "top" : "bottom";
+                Coord inset = top ? rule.top_inset : rule.bottom_inset;
+                Coord reach = std::max(inset, Coord(1));
+                Rect strip = top ? make_rect(-far, H - reach, W + far, H + far) : make_rect(-far, -far, W + far, reach);
+                for (const auto& [piece, box] : pieces_in(shapes, strip)) {
+                    bool crosses = top ? gtl::yh(box) > H : gtl::yl(box) < 0;
+                    if (crosses && !row_piece(layer, rule, box, top))
+                        fail(plan_.cell, layer + " from x = " + text_of_um(gtl::xl(box)) + " to " + text_of_um(gtl::xh(box)) +
+                                             " crosses the " + edge + " edge but is neither a row across the cell nor a rail contact" +
+                                             " on the site grid ([template.side." + layer + "] of " + rules_.path() + ")");
+                    if (!crosses)
+                        fail(plan_.cell, layer + " from y = " + text_of_um(gtl::yl(box)) + " to " +
+                                             text_of_um(gtl::yh(box)) + ", x = " + text_of_um(gtl::xl(box)) +
+                                             " to " + text_of_um(gtl::xh(box)) + ", comes within " +
+                                             text_of_um(inset) + " um of the " + edge + " edge without crossing it ([template.side." +
+                                             layer + "] " + edge + "_inset of " + rules_.path() + ")");
+                }
             }
         }
     }

@@ -17,6 +17,43 @@ double numeric(const toml::node& node, const std::string& where) {
     throw RuleError(where + " is not a number");
 }
 
+// A length past this would overflow the nm grid
+constexpr double kSideLimit = 1000.0;
+
+SideRule side_rule(const toml::node& node, const std::string& where) {
+    auto* table = node.as_table();
+    if (!table) throw RuleError(where + " is not a table");
+    for (const auto& [key, value] : *table) {
+        std::string name(key.str());
+        if (name != "inset" && name != "bottom_inset" && name != "top_inset" && name != "bands")
+            throw RuleError(where + ": unknown key '" + name + "'");
+    }
+    SideRule rule;
+    for (auto [key, target] : {std::pair{"inset", &rule.inset}, std::pair{"bottom_inset", &rule.bottom_inset},
+                               std::pair{"top_inset", &rule.top_inset}}) {
+        auto* value = table->get(key);
+        if (!value) throw RuleError(where + ": missing '" + key + "'");
+        double v = numeric(*value, where + " " + key);
+        if (v < 0) throw RuleError(where + " " + key + " is negative");
+        if (v > kSideLimit) throw RuleError(where + " " + key + " is over " + std::to_string(int(kSideLimit)) + " um");
+        *target = nm(v);
+    }
+    auto* bands = table->get_as<toml::array>("bands");
+    if (!bands) throw RuleError(where + ": 'bands' must be a list of [y0, y1]");
+    for (const auto& band : *bands) {
+        auto* pair = band.as_array();
+        if (!pair || pair->size() != 2) throw RuleError(where + ": a band is [y0, y1]");
+        double v0 = numeric(*pair->get(0), where + " band"), v1 = numeric(*pair->get(1), where + " band");
+        if (std::abs(v0) > kSideLimit || std::abs(v1) > kSideLimit)
+            throw RuleError(where + ": a band lies past " + std::to_string(int(kSideLimit)) + " um");
+        Coord y0 = nm(v0);
+        Coord y1 = nm(v1);
+        if (y0 >= y1) throw RuleError(where + ": a band [y0, y1] needs y0 < y1");
+        rule.bands.emplace_back(y0, y1);
+    }
+    return rule;
+}
+
 }  // namespace
 
 Rules Rules::load(const std::string& path) {
@@ -38,6 +75,23 @@ Rules Rules::load(const std::string& path) {
 
     for (const auto& [key, node] : *tmpl) {
         std::string name(key.str());
+        if (name == "side") {
+            auto* sides = node.as_table();
+            if (!sides) throw RuleError(path + ": [template] side is not a table of layers");
+            for (const auto& [layer, rule] : *sides) {
+                std::string layer_name(layer.str());
+                std::string where = path + ": [template.side." + layer_name + "]";
+                try {
+                    layer_info(layer_name);
+                } catch (const std::invalid_argument&) {
+                    throw RuleError(where + ": no layer '" + layer_name + "' in the layer table");
+                }
+                if (layer_name.find('.') != std::string::npos)
+                    throw RuleError(where + ": a label or pin layer has no side rule");
+                rules.sides_[layer_name] = side_rule(rule, where);
+            }
+            continue;
+        }
         if (auto s = node.value<std::string>())
             rules.template_texts_[name] = *s;
         else

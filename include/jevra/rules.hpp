@@ -5,12 +5,22 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace jevra {
 
 class RuleError : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;
+};
+
+// What a cell may draw at its edges, one layer's [template.side.<layer>]
+struct SideRule {
+    Coord inset = 0;         // from the left and right sides, for shapes outside the bands
+    Coord bottom_inset = 0;  // from the bottom edge, for shapes that do not cross it
+    Coord top_inset = 0;
+    std::vector<std::pair<Coord, Coord>> bands;  // y ranges that may reach a side
 };
 
 // The rule table: [template] and [rules] of rules/<platform>.toml
@@ -24,12 +34,14 @@ public:
     double number(const std::string& key) const;     // [template]
     Coord tmpl(const std::string& key) const;        // [template], in nm
     std::string text(const std::string& key) const;  // [template]
+    const std::map<std::string, SideRule>& sides() const { return sides_; }
 
 private:
     std::string path_;
     std::map<std::string, double> rules_;
     std::map<std::string, double> template_numbers_;
     std::map<std::string, std::string> template_texts_;
+    std::map<std::string, SideRule> sides_;
 };
 
 }  // namespace jevra

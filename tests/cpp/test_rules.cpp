@@ -3,7 +3,9 @@
 #include "jevra/pcell.hpp"
 #include "jevra/rules.hpp"
 
+#include <algorithm>
 #include <filesystem>
+#include <set>
 
 using namespace jevra;
 using testing::same;
@@ -34,6 +36,41 @@ void real_table(const std::string& path) {
                                     "text asked as a number");
     testing::throws_naming<RuleError>([&] { rules.text("height"); }, {"height", "not text", path},
                                     "number asked as text");
+}
+
+void real_sides(const std::string& path) {
+    Rules rules = Rules::load(path);
+    const auto& sides = rules.sides();
+    std::set<std::string> layers;
+    for (const auto& [layer, rule] : sides) layers.insert(layer);
+    const std::set<std::string> drawn{"npc", "nsdm", "psdm", "nwell", "lvtn", "hvtp", "poly",
+                                      "diff", "tap", "li1", "licon1", "mcon", "met1"};
+    expect(layers == drawn, "one [template.side.<layer>] for each drawn layer");
+    if (layers != drawn) return;
+
+    const SideRule& npc = sides.at("npc");
+    same(npc.inset, 270, "npc inset in nm");
+    same(npc.bottom_inset, 135, "npc bottom_inset in nm");
+    same(npc.top_inset, 135, "npc top_inset in nm");
+    expect(npc.bands.empty(), "npc has no bands");
+
+    const SideRule& li1 = sides.at("li1");
+    same(li1.inset, 85, "li1 inset in nm");
+    same(li1.bands.size(), size_t(2), "li1 band count");
+    if (li1.bands.size() == 2) {
+        same(li1.bands[0].first, -85, "li1 VGND band y0");
+        same(li1.bands[0].second, 85, "li1 VGND band y1");
+        same(li1.bands[1].first, 3245, "li1 VPWR band y0");
+        same(li1.bands[1].second, 3415, "li1 VPWR band y1");
+    }
+
+    // the figures the cells stand on
+    same(sides.at("met1").bottom_inset, 385, "met1 bottom_inset in nm");
+    same(sides.at("poly").bottom_inset, 105, "poly bottom_inset in nm");
+    const auto& psdm = sides.at("psdm").bands;
+    expect(std::find(psdm.begin(), psdm.end(), std::pair<Coord, Coord>{190, 1225}) != psdm.end(),
+           "psdm has the P tap band 0.19 to 1.225");
+    same(sides.at("nwell").bottom_inset, 0, "nwell bottom_inset of 0.0");
 }
 
 void missing_key(const std::string& path) {
@@ -71,6 +108,57 @@ void bad_tables(const fs::path& cases) {
     testing::throws_naming<RuleError>([&] { Rules::load(path); }, {path}, "missing table file");
 }
 
+void side_limits(const fs::path& cases) {
+    std::string path = (cases / "rules_side_inset_zero.toml").string();
+    Rules rules;
+    testing::no_throw([&] { rules = Rules::load(path); }, "inset 0");
+    expect(rules.sides().count("npc") == 1, "inset 0 loads its npc side");
+    if (rules.sides().count("npc")) same(rules.sides().at("npc").inset, 0, "inset 0 in nm");
+
+    path = (cases / "rules_side_band_thin.toml").string();
+    rules = Rules();
+    testing::no_throw([&] { rules = Rules::load(path); }, "band [1.0, 1.005]");
+    expect(rules.sides().count("npc") == 1, "band [1.0, 1.005] loads its npc side");
+    if (rules.sides().count("npc")) {
+        const auto& bands = rules.sides().at("npc").bands;
+        expect(bands == std::vector<std::pair<Coord, Coord>>{{1000, 1005}}, "band [1.0, 1.005] in nm");
+    }
+}
+
+void bad_sides(const fs::path& cases) {
+    const std::string npc = "[template.side.npc]";
+    struct Case {
+        const char* file;
+        std::vector<std::string> names;
+    };
+    const std::vector<Case> list = {
+        {"unknown_key", {npc, "'outset'"}},
+        {"missing_key", {npc, "'top_inset'"}},
+        {"missing_bands", {npc, "bands"}},
+        {"inset_negative", {npc, "inset", "negative"}},
+        {"bottom_inset_negative", {npc, "bottom_inset", "negative"}},
+        {"inset_text", {npc, "inset", "not a number"}},
+        {"top_inset_inf", {npc, "top_inset", "not a finite number"}},
+        {"band_one_number", {npc, "[y0, y1]"}},
+        {"band_three_numbers", {npc, "[y0, y1]"}},
+        {"band_flat", {npc, "[y0, y1]"}},
+        {"band_text", {npc, "band", "not a number"}},
+        {"band_empty", {npc, "y0 < y1"}},
+        {"band_reversed", {npc, "y0 < y1"}},
+        {"layer_not_table", {npc, "not a table"}},
+        {"unknown_layer", {"[template.side.licon]", "'licon'", "layer table"}},
+        {"not_table", {"[template] side", "not a table"}},
+        {"inset_huge", {npc, "inset", "over 1000 um"}},
+        {"pin_layer", {"[template.side.met1.pin]", "label or pin"}},
+    };
+    for (const auto& c : list) {
+        std::string path = (cases / (std::string("rules_side_") + c.file + ".toml")).string();
+        std::vector<std::string> names = c.names;
+        names.push_back(path);
+        testing::throws_naming<RuleError>([&] { Rules::load(path); }, names, std::string("side table ") + c.file);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -83,5 +171,8 @@ int main(int argc, char** argv) {
     real_table(path);
     missing_key((cases / "rules_missing_key.toml").string());
     bad_tables(cases);
+    real_sides(path);
+    side_limits(cases);
+    bad_sides(cases);
     return testing::result("rules");
 }

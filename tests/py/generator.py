@@ -8,13 +8,13 @@ RULES = ROOT / "rules" / "sky130hs.toml"
 JV_CELL = ROOT / "build" / "cmake" / "jv-cell"
 
 
-def run_jv_cell(cell, folder, out):
+def run_jv_cell(cell, folder, out, rules=RULES):
     # Fail rather than skip when jv-cell is missing, so that a bare checkout cannot pass
     assert JV_CELL.is_file(), f"{JV_CELL} is not built; run make first"
     out = Path(out)
     command = [
         str(JV_CELL),
-        "--rules", str(RULES),
+        "--rules", str(rules),
         "--cell", cell,
         "--dir", str(folder),
         "--gds", str(out / f"{cell}.gds"),

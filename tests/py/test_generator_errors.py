@@ -38,6 +38,7 @@ def test_base_builds(tmp_path):
     ("unknown_level", ["lane9"]),
     ("pin_off_net", ["pin A", "li1"]),
     ("multiplier", ["multipliers", f"{CELL}.spice:12"]),
+    ("npc_side", [CELL, "npc", "left side", "0.745", "[template.side.npc]"]),
 ])
 def test_broken_placement(tmp_path, case, words):
     result = run_jv_cell(CELL, cell_folder(tmp_path, case), tmp_path)

@@ -1,0 +1,9 @@
+[template]
+height = 3.33
+site = "unit"
+
+[template.side]
+npc = 0.27
+
+[rules]
+"difftap.2" = 0.42

@@ -1,0 +1,11 @@
+[template]
+height = 3.33
+site = "unit"
+
+[template.side.npc]
+inset = 0.27
+bottom_inset = 0.135
+bands = []
+
+[rules]
+"difftap.2" = 0.42
