@@ -6,11 +6,14 @@ review rounds. The first round came before any design work and hunted failures o
 limits and changes of mode, and of the budgets, with cases worked on this machine's kit, platform,
 rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11). The second round
 read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being
-designed (issue 7, cases 1 and 2, here R2-1 and R2-2).
+designed (issue 7, cases 1 and 2, here R2-1 and R2-2). The review after the third landing brought
+DR17 to DR26 (Design review of the Jevra architecture, Review after the third landing); this table
+holds DR17 and DR22 to DR26, which came with the side bands (DR23 is still open), and E1, a
+finding of the edge study.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
-their sweep's sign-off, ``jv-cell``, ``jv_xor2_1`` (12 transistors,
-9 sites), ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
+their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
+cells, ``jv_xor2_1`` (12 transistors, 9 sites), ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
 Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
 abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
 ``jv_xor2_1``, and routed on ``jv_rows``. The finger order and tracks
@@ -189,6 +192,87 @@ balance", Figures.
      - ``block/hs_lyt.py`` writes the technology with the sky130hd platform's LEF/DEF reader
        section (the kit's layer map), given to the flow as ``KLAYOUT_TECH_FILE``.
      - The ``routed`` check's LVS of the block (372 devices match) in every sign-off run.
+   * - DR17
+     - ``jv_xor2_1``'s npc band failed npc.2 beside ten hs cells.
+     - The band ran across the cell from y = 0.745 um; ``and2_1``, ``and3_1``, ``and3_2``,
+       ``or3b_4``, ``a21bo_1``, ``a221o_1``, ``a311o_1``, ``a22o_1``, ``einvn_1`` and
+       ``nand4bb_1`` end a side npc piece at 0.525 to 0.605 um. signoff's abutment check with those
+       ten in ``library.abuts`` gave 20 npc.2 markers, the first at ``jv_xor2_1`` (4.32, 0.667)
+       beside ``and3_1`` (2026-12-20, a configuration under ``build/probe``).
+     - major
+     - The edge study reads every layer of every hs cell at its edges, and ``[template.side]`` in
+       the rule table gives each layer its side bands and insets. hs npc reaches the sides from
+       y = 0.135 to 2.155 um, so our npc runs only over the poly contacts and keeps npc.2 (0.27 um)
+       from the sides; ``jv-cell`` refuses a shape outside its bands.
+     - ``library.abuts`` names the ten and the study's nearest cells, and the abutment check of
+       every sign-off run passes (242 junctions, 2026-12-20). A one-off sweep of signoff's
+       abutment check found no violation on 3,194 junctions of ``jv_xor2_1`` and ``jv_tap_1``
+       beside 388 hs cells; ``decap_8`` and ``dlygate4sd3_1``, in a run of their own, gave only
+       Magic's licon.11 markers inside themselves, which Magic finds in each of them alone
+       ("jv_xor2_1", Abutment). ``tests/cases/xor2_npc_side`` (npc 0.055 um from the
+       side) must be refused.
+   * - DR22
+     - The side bands bound ``jv-cell`` but not the placer.
+     - A band from y = 0.875 um bars the contact level that made the band from 0.745 um in the
+       first and last gate columns; a placer that does not bar it can answer unsat at W - 1 while
+       the drawer refuses its answer at W.
+     - major
+     - The placer bars what ``[template.side]`` bars next to a side, and a frozen placement that
+       uses a barred level must be unsat.
+     - Not built yet: the z3 placer takes its insets and bands from ``[template.side]`` when it
+       lands (``spec:S2:placer`` in ``signoff/pending``). With npc kept 0.27 um from the sides, the
+       barred level is a poly contact in column 1, whose npc comes 0.055 um from the side; gate
+       columns from 3 keep 0.535 um.
+   * - DR23
+     - Nothing checked the hs extraction.
+     - Magic's ``load`` of a name that the GDS lacks makes an empty cell and goes on; an extraction
+       that misses lvtn or leaves VPB floating changes the hs figure that the speed goal reads.
+     - major
+     - Our Magic script is held to ``signoff extract`` on a jv cell; each hs extraction to its
+       device count and flavours; a missing or empty cell fails.
+     - Not built yet: ``make compare`` on the hs cells (the issue that puts the hs cells on our
+       bench).
+   * - DR24
+     - An overlap with no least height left an npc neck.
+     - A band from y = 0.50 um overlaps all ten low pieces of DR17, but the merged npc is then
+       0.025 to 0.105 um tall at the side, under npc.1.
+     - minor
+     - A band overlaps each hs piece of its layer by the width rule or clears it by the spacing
+       rule.
+     - ``rules/edge_study.py`` judges every band so, and the study of the committed rule table
+       finds no fault ("Edge study of the sky130hs cells", Verdict).
+       ``tests/py/test_edge_study.py``: an overlap of exactly npc.1 and a clearance of exactly
+       npc.2 pass, 5 nm less fails.
+   * - DR25
+     - ``abuts`` named the extreme hs cells, not the nearest.
+     - A band from y = 0.80 um clears a piece ending at 0.525 um by 0.275 um and fails one ending
+       at 0.605 um, so abutment with the extreme holders alone passes it.
+     - minor
+     - For each band edge, ``abuts`` names the hs cells with the nearest piece end on either side
+       of it, and for each inset the cell whose piece sets it.
+     - ``make edge-study`` prints them (``--abuts``); ``tests/py/test_edge_study.py`` holds every
+       printed cell to ``library.abuts`` and picks the nearest whichever of two unequal pieces
+       comes first.
+   * - DR26
+     - The edge study read only the sides.
+     - A twin's hvtp runs 0.19 um past its top into the facing row, which the sides do not see.
+     - minor
+     - The study also reads the bottom and top edges, and ``[template.side]`` gives each layer a
+       bottom and a top inset that a shape keeps unless it crosses the edge as a row across the
+       cell or a rail contact on the site grid.
+     - ``jv-cell``'s edge check on every cell; ``tests/py/test_edge_rules.py``: met1 and poly
+       bottom insets 5 nm past the cell's own figures, and a gate run past the bottom edge, are
+       refused.
+   * - E1
+     - A facing hs row's met1 rail reaches 0.245 um into a jv cell.
+     - The hs rails are 0.49 um wide against our 0.48; a jv met1 kept m1.2 from its own rail is
+       0.135 um from the facing hs rail. Seen by the edge study at the bottom and top of all 390
+       hs cells.
+     - major
+     - met1 keeps 0.385 um from the bottom and top edges (``[template.side.met1]``) and 0.14 um
+       from the sides.
+     - ``jv-cell``'s edge check: ``jv_xor2_1``'s met1 pads on its N contacts start at exactly
+       0.385 um; ``tests/py/test_edge_rules.py`` refuses them under a bottom inset of 0.39 um.
    * - P1
      - The PCell wiring costs more than 5 % of Ion in Magic's extraction.
      - With one licon column a side, ``pcell_ion.worst_ratio`` is 0.8720 (``pfet_01v8``, w = 2 um,

@@ -14,6 +14,8 @@ Built so far:
 | `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 9 | 14.386 |
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
 
+Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes from a study of
+the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
 They are drawn beside the PCells of S1 (a fingered FET for five devices, a tap, a guard ring and
 an li1-met1-met2 via stack), whose sweep of 18 instances has a sign-off of its own ("The PCell
 sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
@@ -58,7 +60,8 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 
 | path | what |
 |------|------|
-| `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with |
+| `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with, the side bands too |
+| `rules/edge_study.py` | the edge study of the platform's cells (`make edge-study`), which judges the side bands and picks the hs cells that the sign-off abuts |
 | `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly), `jv-cell` and `jv-pcell` |
 | `pcell/` | the PCell sweep (`instances.toml`), its schematic writer, the Ion bench writer and the contact study |
 | `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |

@@ -29,6 +29,9 @@ One diffusion strip in each row, six gate columns on the site centres:
   `a_buf` and `mux` join theirs on met1, and `a_inv` runs to the A2 gate on met1 over the P row.
 - Poly contacts sit on three li1 lanes (y = 0.93, 1.27 and 1.61) between the rows. The lanes hold
   the nfets to one width and the pfets under the highest lane to 1.03 um.
+- One npc band covers the poly contacts, from x = 0.535 to 3.785 um and y = 0.745 to 1.795 um. It
+  stops 0.535 um short of each side: hs cells draw npc to their sides anywhere from y = 0.135 to
+  2.155 um, and a band that ran to the sides failed npc.2 beside ten of them (review row DR17).
 
 ## Width and area
 
@@ -62,3 +65,23 @@ Pin A's li1 pad has since been extended on into column 14, so that a router find
 point: its LEF port now runs from x = 2.955 to 3.445 um, and the point in the pin table still
 lies on it. The full `signoff run signoff/jv_cells.toml` (signoff 1.6c) on 2026-12-20 after that
 change gave 7.20 fF of wiring capacitance, 0.02 fF more than before.
+
+## Abutment
+
+What a jv cell may draw at its edges is set by `[template.side]` in the rule table, from "Edge
+study of the sky130hs cells", and `jv-cell` refuses anything else. `library.abuts` names the hs
+cells nearest each band edge and inset, and the ten of review row DR17.
+
+| run (2026-12-20, signoff 1.6c) | hs cells | junctions | result |
+|--------------------------------|----------|-----------|--------|
+| `signoff run signoff/jv_cells.toml`, abutment | 30 | 242 | no violation |
+| the first band (from x = 0 to 4.32 um), with the ten of DR17 | 10 | (not printed) | 20 npc.2 markers |
+| the same sweep on today's cells, nine runs of up to 45 hs cells | 388 | 3,194 | no violation |
+| `decap_8` and `dlygate4sd3_1` alone | 2 | (not printed) | only Magic's licon.11, inside those cells |
+
+The sweeps used copies of `signoff/jv_cells.toml` under `build/probe/`, each with one slice of the
+390 hs cells as `abuts`, and `signoff run ... --only abutment`; each lays every jv and hs cell side
+by side in every flip, and samples the facing rows. Magic finds the same licon.11 markers in
+`decap_8` and `dlygate4sd3_1` alone, so a check with either of them in `abuts` cannot pass. The
+npc band, the only shape that moved, is not extracted: the netlist, LEF and Liberty of the
+redrawn cell are byte for byte those of the run before.
