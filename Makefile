@@ -91,14 +91,16 @@ device-table-check:
 	$(PYTHON_EXE) pcell/device_table.py --out-dir build/device_table/check --check
 
 # EDGE STUDY
-# The platform's cells at their edges, and the template's side bands judged against them
+# The platform's cells at their edges, and the template's side bands judged against them; a
+# failed judgement still writes its note, which is removed so that the next make runs it again
 EDGE_STUDY := build/edge_study
 HS_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 
 edge-study: $(EDGE_STUDY)/edge_study.csv
 
 $(EDGE_STUDY)/edge_study.csv $(EDGE_STUDY)/edge_study.md &: rules/edge_study.py $(RULES) | flow
-	$(PYTHON_EXE) rules/edge_study.py --gds $(HS_GDS) --rules $(RULES) --out-dir $(EDGE_STUDY) --abuts
+	$(PYTHON_EXE) rules/edge_study.py --gds $(HS_GDS) --rules $(RULES) --out-dir $(EDGE_STUDY) --abuts \
+	  || { rm -f $(EDGE_STUDY)/edge_study.csv $(EDGE_STUDY)/edge_study.md; exit 1; }
 
 edge-study-commit: edge-study
 	cp $(EDGE_STUDY)/edge_study.csv $(EDGE_STUDY)/edge_study.md doc/

@@ -310,8 +310,8 @@ def needed_inset(layer, entry, pieces, layers, edges):
 
 
 def nearest_cells(layer, value, pieces):
-    """The platform cells whose piece of the layer at a side ends nearest below and above
-    a band edge, and how many cells share each."""
+    """The piece end of the layer at a side nearest below and nearest above a band edge,
+    each with its cell; a tie goes to the first cell by name."""
     below, above = None, None
     for piece in pieces:
         if piece.layer != layer or piece.edge not in SIDES:
