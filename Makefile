@@ -26,7 +26,7 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib lef-commit lib-commit block test ctest pytest signoff kit flow clean
+.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean
 
 all: cells mag pcell
 
@@ -114,6 +114,15 @@ lib: $(LIBS)
 
 $(LIBS) $(VERILOG) &: $(EXTRACTED) $(wildcard char/*.py) char/cells.toml signoff/jv_cells.limits.toml
 	$(PYTHON_EXE) -m char --jobs $(JOBS)
+
+# The old method, a 5 ps ceiling on the step, kept as the reference of the new one; its views
+# go to build/reference and never to build/lib
+char-reference: $(EXTRACTED)
+	$(PYTHON_EXE) -m char --method reference --out build/reference --jobs $(JOBS)
+
+# Both methods on jv_xor2_1 at every corner, every entry compared, and the note of the run
+char-bench: build/extracted/jv_xor2_1.spice
+	$(PYTHON_EXE) -m char.bench --cell jv_xor2_1 --out build/char-bench --report doc/char_bench.md --jobs $(JOBS)
 
 lef-commit: cells
 	cp $(CELLS:%=build/lef/%.lef) lef/

@@ -6,9 +6,11 @@ from pathlib import Path
 
 from .characterise import (CharacterisationError, SUPPLY_PORTS, areas_of, characterise_all, library_of,
                            ports_of, read_toml)
+from .reference import summary_lines
 from .views import liberty, verilog
 
-GENERATOR = "char (python -m char)"
+GENERATORS = {"adaptive": "char (python -m char)",
+              "reference": "char (python -m char --method reference), the old method with a 5 ps step ceiling"}
 
 
 def main(argv=None):
@@ -20,7 +22,9 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", help="default: every corner of the locked limits")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", nargs="+", default=None, help="default: build/lef/CELL.lef")
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--out", help="default: build, or build/reference for the old method")
+    parser.add_argument("--method", choices=["adaptive", "reference"], default="adaptive",
+                        help="reference is the old method, a 5 ps ceiling on the step; its views never go to build/lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
@@ -56,10 +60,13 @@ def run(args):
     lef_paths = [Path(path) for path in args.lef] if args.lef else [Path(f"build/lef/{name}.lef") for name in names]
     areas = areas_of(lef_paths, names)
 
-    out = Path(args.out)
+    out = Path(args.out or ("build/reference" if args.method == "reference" else "build"))
+    if args.method == "reference" and out.resolve() == Path("build").resolve():
+        raise CharacterisationError("the old method writes its views beside the product's, not into build/: "
+                                    "give another --out")
     jobs = [(cell, corner, out / "char" / corner.name / cell.name) for corner in corners for cell in cells]
     results = {(cell, corner): result
-               for (cell, corner, _), result in zip(jobs, characterise_all(jobs, library, args.jobs))}
+               for (cell, corner, _), result in zip(jobs, characterise_all(jobs, library, args.jobs, args.method))}
 
     # VIEWS
     name = settings.get("name", "jevra")
@@ -67,18 +74,27 @@ def run(args):
     (out / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corners:
         text = liberty(f"{name}__{corner.name}", corner, [results[(cell, corner)] for cell in cells], grid, areas,
-                       digests, GENERATOR)
+                       digests, GENERATORS[args.method])
         (out / "lib" / f"{name}__{corner.name}.lib").write_text(text)
     typical = next((corner for corner in corners if corner.name == settings.get("verilog_corner")), None)
     if typical:
         (out / "verilog").mkdir(parents=True, exist_ok=True)
         source = f"lib/{name}__{typical.name}.lib"
         for cell in cells:
-            (out / "verilog" / f"{cell.name}.v").write_text(verilog(results[(cell, typical)], grid, source, GENERATOR))
+            (out / "verilog" / f"{cell.name}.v").write_text(verilog(results[(cell, typical)], grid, source,
+                                                                     GENERATORS[args.method]))
 
+    for result in results.values():
+        if result.old is not None:
+            print(f"char: {result.cell.name} at {result.corner.name} beside the old method, "
+                  f"{result.old.count} entries of the grid corners:")
+            for line in summary_lines(result.old):
+                print(f"  {line}")
     transients = sum(result.transients for result in results.values())
-    print(f"char: {len(cells)} cells at {len(corners)} corners: {len(jobs)} ngspice processes, "
-          f"{transients} transients, {args.jobs} workers, {time.time() - start:.0f} s")
+    cpu = sum(result.cpu for result in results.values())
+    print(f"char: {len(cells)} cells at {len(corners)} corners by the {args.method} method: {len(jobs)} ngspice "
+          f"processes, {transients} transients, {cpu:.1f} s of ngspice CPU time, {args.jobs} workers, "
+          f"{time.time() - start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -47,13 +47,23 @@ class Grid:
     transitions: list
     first_load: float
     load_count: int
-    step_ps: float
     settle_ns: float
     settle_per_ramp: float
     settle_ns_per_pf: float
     nominal_transition: float
     nominal_load: float
     max_transition: float
+    reltol: float
+    chgtol: float
+    trtol: float
+    max_step_ps: float
+
+
+@dataclass
+class Reference:
+    step_ps: float
+    corner: str
+    bounds: object
 
 
 # INPUTS
@@ -110,8 +120,23 @@ def grid_of(library_path, table):
         raise CharacterisationError(f"{where}: 'loads' must be a count of two or more")
     return Grid([float(value) for value in transitions], key(table, "first_load", where, float), loads,
                 *(key(table, name, where, float) for name in
-                  ("step_ps", "settle_ns", "settle_per_ramp", "settle_ns_per_pf",
-                   "nominal_transition", "nominal_load", "max_transition")))
+                  ("settle_ns", "settle_per_ramp", "settle_ns_per_pf",
+                   "nominal_transition", "nominal_load", "max_transition",
+                   "reltol", "chgtol", "trtol", "max_step_ps")))
+
+
+def reference_of(library_path, table, corners):
+    from .reference import bounds_of
+    where = f"{library_path}: [reference]"
+    if not isinstance(table, dict):
+        raise CharacterisationError(f"{library_path}: no [reference]")
+    settings = dict(table)
+    step_ps = key(settings, "step_ps", where, float)
+    corner = key(settings, "corner", where, str)
+    if corner not in [entry.name for entry in corners]:
+        raise CharacterisationError(f"{where}: corner '{corner}' is not a corner of the locked limits")
+    del settings["step_ps"], settings["corner"]
+    return Reference(step_ps, corner, bounds_of(settings, where))
 
 
 def loads_for(grid, max_capacitance, where):
@@ -196,6 +221,7 @@ class Library:
     models: Path
     options: str
     corners: list
+    reference: Reference
 
     def cell(self, name, netlist):
         if name not in self.entries:
@@ -210,9 +236,111 @@ def library_of(path):
         if part not in table:
             raise CharacterisationError(f"{path}: no [{part}]")
     settings = table["library"]
+    corners = corners_of(settings.get("limits", ""))
     return Library(path, settings, table["cell"], grid_of(path, table["grid"]),
                    models_path(settings.get("models", "")), settings.get("options", ""),
-                   corners_of(settings.get("limits", "")))
+                   corners, reference_of(path, table.get("reference"), corners))
+
+
+# MODELS
+def _statements(lines):
+    """Statements with their '+' continuations joined, comment lines dropped, as (line number, text)."""
+    joined = []
+    for number_, line in enumerate(lines, 1):
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number_, line))
+    return joined
+
+
+def _subcircuits(path):
+    """The .subckt blocks of a model file by name, as written, or None if the file holds anything else."""
+    blocks, current, lines = {}, None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if current:
+            lines.append(line)
+            if keyword == ".ends":
+                blocks[current] = "\n".join(lines)
+                current = None
+            elif keyword == ".subckt":
+                return None
+        elif keyword == ".subckt" and len(words) > 1:
+            current, lines = words[1].lower(), [line]
+        elif keyword and not keyword.startswith("*"):
+            return None
+    return None if current else blocks
+
+
+def _instanced(text):
+    names = set()
+    for _, line in _statements(text.splitlines()):
+        # Parameters may be written 'w = 0.42' or 'area = {area*1.54}'
+        line = re.sub(r"\s*=\s*", "=", re.sub(r"\{[^}]*\}", "{}", line))
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) >= 2 and words[0][:1].lower() == "x":
+            names.add(words[-1].lower())
+    return names
+
+
+def model_subset(models, process, netlists):
+    """The kit's section for a process with each subcircuit-only file cut to the subcircuits used."""
+    if not models.is_file():
+        raise CharacterisationError(f"no model library at {models}")
+    lines, inside, found = [], False, False
+    for _, text in _statements(models.read_text().splitlines()):
+        words = text.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == process.lower():
+            inside = found = True
+        elif keyword == ".endl" and inside:
+            inside = False
+        elif inside:
+            lines.append(text)
+    if not found:
+        raise CharacterisationError(f"{models}: no section .lib {process}")
+    used = set()
+    for netlist in netlists:
+        used |= _instanced(netlist.read_text())
+    out = [f"* Written by char from {models}, section {process}: the section's files, with only the",
+           "* subcircuits that the cells use from each file that holds nothing but subcircuits"]
+    defined, files = set(), []
+    for text in lines:
+        words = text.split()
+        if words and words[0].lower() == ".lib":
+            raise CharacterisationError(f"{models}: section {process} calls another section ({text.strip()})")
+        if not words or words[0].lower() != ".include":
+            out.append(text)
+            continue
+        path = (models.parent / words[1].strip("\"'")).resolve()
+        if not path.is_file():
+            raise CharacterisationError(f"{models}: section {process} includes {path}, which does not exist")
+        files.append((len(out), path, _subcircuits(path)))
+        out.append(None)
+    for position, path, blocks in files:
+        if blocks is None:
+            out[position] = f".include \"{path}\""
+            defined |= {line.split()[1].lower() for line in path.read_text().splitlines()
+                        if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+            continue
+        keep, queue = [], [name for name in sorted(used) if name in blocks]
+        while queue:
+            name = queue.pop(0)
+            if name in keep:
+                continue
+            keep.append(name)
+            queue += [inner for inner in sorted(_instanced(blocks[name])) if inner in blocks and inner not in keep]
+        defined |= set(keep)
+        out[position] = "\n".join([f"* {len(keep)} of the {len(blocks)} subcircuits of {path}"]
+                                  + [blocks[name] for name in keep])
+    missing = sorted(name for name in used if name not in defined and name.startswith("sky130_fd_pr__"))
+    if missing:
+        raise CharacterisationError(f"{models}: section {process} defines no subcircuit {', '.join(missing)}")
+    return "\n".join(out) + "\n"
 
 
 # DECKS
@@ -227,6 +355,7 @@ class Transient:
     t0: float = 0.0
     t1: float = 0.0
     stop: float = 0.0
+    index: tuple = (0, 0)
 
 
 def transients(cell, grid, loads):
@@ -239,7 +368,7 @@ def transients(cell, grid, loads):
                 for i, transition in enumerate(grid.transitions):
                     for j, load in enumerate(loads if sense != "hidden" else loads[:1]):
                         label = condition(side).replace("!", "n").replace("&", "_")
-                        run = Transient(f"{pin}.{label}.{i}.{j}", pin, side, sense, transition, load)
+                        run = Transient(f"{pin}.{label}.{i}.{j}", pin, side, sense, transition, load, index=(i, j))
                         ramp = transition / 0.6
                         settle = grid.settle_ns + grid.settle_per_ramp * ramp + grid.settle_ns_per_pf * load
                         run.t0 = 0.1
@@ -247,6 +376,15 @@ def transients(cell, grid, loads):
                         run.stop = run.t1 + ramp + settle
                         runs.append(run)
     return runs
+
+
+def nominal(run, grid):
+    return run.index == (len(grid.transitions) // 2, grid.load_count // 2 if run.sense != "hidden" else 0)
+
+
+def grid_corners(grid):
+    rows, columns = len(grid.transitions), grid.load_count
+    return [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)]
 
 
 def number(value):
@@ -260,13 +398,72 @@ def pwl(name, low, high, run, vdd):
     return f"alter @{name}[pwl] = [ " + " ".join(f"{number(t)}n {number(v * vdd)}" for t, v in points) + " ]"
 
 
-def deck(cell, corner, grid, runs, models, options):
-    vdd = corner.vdd
+def _sources(cell, run, vdd):
+    lines = []
+    for pin in cell.inputs:
+        if pin == run.pin:
+            lines.append(pwl(f"v{pin.lower()}", 0, 1, run, vdd))
+        else:
+            level = run.side[pin]
+            lines.append(pwl(f"v{pin.lower()}", level, level, run, vdd))
+    return lines + [f"alter cload c = {number(run.load)}p"]
+
+
+def _measured(cell, run, vdd, step_ps, prefix):
+    """The old method: a fixed step ceiling, ngspice's own measurements."""
     half = vdd / 2
+    source, node = f"v{run.pin.lower()}", f"v(in_{run.pin.lower()})"
+    t0, t1, stop = (f"{number(t)}n" for t in (run.t0, run.t1, run.stop))
+    lines = _sources(cell, run, vdd) + [f"tran {number(step_ps)}p {stop} 0 {number(step_ps)}p"]
+    names = []
+    if run.sense != "hidden":
+        first, second = ("rise", "fall") if run.sense == "positive" else ("fall", "rise")
+        for edge, (into, out), start in (("1", ("rise", first), t0), ("2", ("fall", second), t1)):
+            low, high = number(0.2 * vdd), number(0.8 * vdd)
+            slew = (f"trig v(out) val={low} rise=1 td={start} targ v(out) val={high} rise=1 td={start}"
+                    if out == "rise" else
+                    f"trig v(out) val={high} fall=1 td={start} targ v(out) val={low} fall=1 td={start}")
+            lines += [f"meas tran delay{edge} trig {node} val={number(half)} {into}=1 td={start} "
+                      f"targ v(out) val={number(half)} {out}=1 td={start}",
+                      f"meas tran slew{edge} {slew}"]
+            names += [f"delay{edge}", f"slew{edge}"]
+    lines += [f"meas tran supply1 integ i(vsupply) from={t0} to={t1}",
+              f"meas tran supply2 integ i(vsupply) from={t1} to={stop}",
+              f"meas tran charge1 integ i({source}) from={t0} to={t1}",
+              f"meas tran charge2 integ i({source}) from={t1} to={stop}",
+              f"meas tran settled1 find v(out) at={t1}",
+              f"meas tran settled2 find v(out) at={number(run.stop - 0.001)}n"]
+    names += ["supply1", "supply2", "charge1", "charge2", "settled1", "settled2"]
+    return lines + [f"echo \"R {prefix}{run.key} " + " ".join(f"$&{name}" for name in names) + "\"", "destroy all"]
+
+
+def waveform_names(run):
+    pin = run.pin.lower()
+    return ["v(out)", f"v(in_{pin})", "i(vsupply)", f"i(v{pin})"]
+
+
+def _written(cell, run, vdd, grid):
+    """The new method: truncation-error step control, the waveform written for char to measure."""
+    # TSTEP only sets the first step, a tenth of it
+    step = grid.max_step_ps / 100
+    return _sources(cell, run, vdd) + [
+        f"tran {number(step)}p {number(run.stop)}n 0 {number(grid.max_step_ps)}p",
+        f"wrdata waves/{run.key}.txt " + " ".join(waveform_names(run)),
+        "destroy all"]
+
+
+# ngspice's defaults, which the old method ran with
+DEFAULT_TOLERANCES = "reltol=0.001 chgtol=1e-14 trtol=7"
+
+
+def deck(cell, corner, grid, runs, models, options, method="adaptive", step_ps=5.0, twins=()):
+    """One deck for one cell at one corner: leakage, the transients, and the old method's twins."""
+    vdd = corner.vdd
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", cell.output: "out"}
+    model_line = (f".lib \"{models}\" {corner.process}" if method == "reference" else f".include \"{models}\"")
     lines = [
         f"{cell.name} characterisation at {corner.name}",
-        f".lib \"{models}\" {corner.process}",
+        model_line,
         f".include \"{cell.netlist.resolve()}\"",
         f".options {options}",
         f".temp {number(corner.temp)}",
@@ -288,37 +485,18 @@ def deck(cell, corner, grid, runs, models, options):
         lines += ["op", "let current = -vsupply#branch", f"echo \"R leak.{index} $&current\"", "destroy all"]
 
     lines.append("* TRANSIENTS")
-    for run in runs:
-        for pin in cell.inputs:
-            if pin == run.pin:
-                lines.append(pwl(f"v{pin.lower()}", 0, 1, run, vdd))
-            else:
-                level = run.side[pin]
-                lines.append(pwl(f"v{pin.lower()}", level, level, run, vdd))
-        source, node = f"v{run.pin.lower()}", f"v(in_{run.pin.lower()})"
-        t0, t1, stop = (f"{number(t)}n" for t in (run.t0, run.t1, run.stop))
-        lines += [f"alter cload c = {number(run.load)}p",
-                  f"tran {number(grid.step_ps)}p {stop} 0 {number(grid.step_ps)}p"]
-        names = []
-        if run.sense != "hidden":
-            first, second = ("rise", "fall") if run.sense == "positive" else ("fall", "rise")
-            for edge, (into, out), start in (("1", ("rise", first), t0), ("2", ("fall", second), t1)):
-                low, high = number(0.2 * vdd), number(0.8 * vdd)
-                slew = (f"trig v(out) val={low} rise=1 td={start} targ v(out) val={high} rise=1 td={start}"
-                        if out == "rise" else
-                        f"trig v(out) val={high} fall=1 td={start} targ v(out) val={low} fall=1 td={start}")
-                lines += [f"meas tran delay{edge} trig {node} val={number(half)} {into}=1 td={start} "
-                          f"targ v(out) val={number(half)} {out}=1 td={start}",
-                          f"meas tran slew{edge} {slew}"]
-                names += [f"delay{edge}", f"slew{edge}"]
-        lines += [f"meas tran supply1 integ i(vsupply) from={t0} to={t1}",
-                  f"meas tran supply2 integ i(vsupply) from={t1} to={stop}",
-                  f"meas tran charge1 integ i({source}) from={t0} to={t1}",
-                  f"meas tran charge2 integ i({source}) from={t1} to={stop}",
-                  f"meas tran settled1 find v(out) at={t1}",
-                  f"meas tran settled2 find v(out) at={number(run.stop - 0.001)}n"]
-        names += ["supply1", "supply2", "charge1", "charge2", "settled1", "settled2"]
-        lines += [f"echo \"R {run.key} " + " ".join(f"$&{name}" for name in names) + "\"", "destroy all"]
+    if method == "reference":
+        for run in runs:
+            lines += _measured(cell, run, vdd, step_ps, "")
+    else:
+        lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"option reltol={number(grid.reltol)} chgtol={number(grid.chgtol)} trtol={number(grid.trtol)}"]
+        for run in runs:
+            lines += _written(cell, run, vdd, grid)
+    if twins:
+        lines += ["* THE OLD METHOD", f"option {DEFAULT_TOLERANCES}"]
+        for run in twins:
+            lines += _measured(cell, run, vdd, step_ps, "old.")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -356,27 +534,63 @@ def parse(text, deck_path, expected):
     return records
 
 
-def expected_records(cell, runs):
-    expected = {f"leak.{index}": 1 for index in range(2 ** len(cell.inputs))}
+def expected_records(cell, runs, prefix=""):
+    expected = {f"leak.{index}": 1 for index in range(2 ** len(cell.inputs))} if not prefix else {}
     for run in runs:
-        expected[run.key] = 6 if run.sense == "hidden" else 10
+        expected[prefix + run.key] = 6 if run.sense == "hidden" else 10
     return expected
 
 
 def run_deck(folder, text, expected):
+    """Records of the deck's log and the ngspice process's CPU time in seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "deck.sp"
     deck_path.write_text(text)
+    log_path = folder / "deck.log"
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise CharacterisationError(f"{deck_path}: ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
+    # wait4 gives this child's own CPU time, whatever else runs beside it
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
         tail = log.strip().splitlines()[-1:] or ["(no output)"]
-        raise CharacterisationError(f"{deck_path}: ngspice exited with {result.returncode}: {tail[0]}")
-    return parse(log, deck_path, expected)
+        raise CharacterisationError(f"{deck_path}: ngspice exited with {process.returncode}: {tail[0]}")
+    return parse(log, deck_path, expected), usage.ru_utime + usage.ru_stime
+
+
+# MEASURE
+def measure(run, path, vdd):
+    """The record of a written transient, in the order of the old method's measurements."""
+    from .waveform import cubic_crossing, integral, linear_crossing, read_waveform, value_at
+    wave = read_waveform(path, waveform_names(run))
+    time = wave.time
+    out, into, supply, charge = (wave.vectors[name] for name in waveform_names(run))
+    # The deck's times, rounded as it writes them
+    t0, t1, stop, last = (float(number(value)) * 1e-9 for value in (run.t0, run.t1, run.stop, run.stop - 0.001))
+    if abs(time[-1] - stop) > 1e-15:
+        raise CharacterisationError(f"{path}: ends at {time[-1]:.6g} s, not at {stop:.6g} s")
+    values = []
+    if run.sense != "hidden":
+        first, second = ("rise", "fall") if run.sense == "positive" else ("fall", "rise")
+        for start, into_edge, out_edge in ((t0, "rise", first), (t1, "fall", second)):
+            low, high = (0.2 * vdd, 0.8 * vdd) if out_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+            try:
+                delay = cubic_crossing(time, out, vdd / 2, out_edge, start) \
+                    - linear_crossing(time, into, vdd / 2, into_edge, start)
+                slew = (cubic_crossing(time, out, high, out_edge, start)
+                        - cubic_crossing(time, out, low, out_edge, start))
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{path}: {run.key}: {error}") from None
+            values += [delay, slew]
+    where = f"{path}: {run.key}"
+    values += [integral(time, supply, t0, t1, where=where), integral(time, supply, t1, stop, where=where),
+               integral(time, charge, t0, t1, where=where), integral(time, charge, t1, stop, where=where),
+               value_at(time, out, t1, where=where), value_at(time, out, last, where=where)]
+    return values
 
 
 # TABLES
@@ -401,9 +615,12 @@ class Result:
     leakage: list       # (state, nW)
     transients: int
     transitions: list   # ns, the grid's
+    cpu: float = 0.0    # s, of the ngspice process
+    old: object = None  # the comparison with the old method's twins, where run
 
 
-def assemble(cell, corner, grid, loads, runs, records):
+def assemble(cell, corner, grid, loads, runs, records, charges=None, settled=True):
+    """Tables of the runs given; the charges of the nominal entries by run key, where not in records."""
     vdd = corner.vdd
     rows, columns = len(grid.transitions), len(loads)
     leakage = [(state, records[f"leak.{index}"][0] * vdd * 1e9)
@@ -431,7 +648,7 @@ def assemble(cell, corner, grid, loads, runs, records):
             transition = {"rise": _table(rows, columns), "fall": _table(rows, columns)}
             energy = {"rise": _table(rows, columns), "fall": _table(rows, columns)}
             for run in group:
-                i, j = (int(part) for part in run.key.rsplit(".", 2)[1:])
+                i, j = run.index
                 values = records[run.key]
                 if sense == "hidden":
                     supply1, supply2, charge1, charge2, settled1, settled2 = values
@@ -439,12 +656,12 @@ def assemble(cell, corner, grid, loads, runs, records):
                     delay1, slew1, delay2, slew2, supply1, supply2, charge1, charge2, settled1, settled2 = values
                 expected_first = cell.function({**run.side, pin: 1}) * vdd
                 expected_second = cell.function({**run.side, pin: 0}) * vdd
-                for settled, want, where in ((settled1, expected_first, "first"), (settled2, expected_second, "second")):
-                    if abs(settled - want) > 0.02 * vdd:
+                for level, want, where in ((settled1, expected_first, "first"), (settled2, expected_second, "second")):
+                    if settled and abs(level - want) > 0.02 * vdd:
                         raise CharacterisationError(
                             f"{cell.name} at {corner.name}: output not settled after the {where} edge of "
-                            f"{run.key} ({settled:.3f} V against {want:.3f} V); lengthen settle_ns in [grid]")
-                if i == rows // 2 and j == (columns // 2 if sense != "hidden" else 0):
+                            f"{run.key} ({level:.3f} V against {want:.3f} V); lengthen settle_ns in [grid]")
+                if charges is None and nominal(run, grid):
                     rise_charge.append(abs(charge1) / vdd * 1e12)
                     fall_charge.append(abs(charge2) / vdd * 1e12)
                 window1, window2 = run.t1 - run.t0, run.stop - run.t1
@@ -469,6 +686,14 @@ def assemble(cell, corner, grid, loads, runs, records):
                 hidden[pin] = {edge: [row[0] for row in energy[edge]] for edge in ("rise", "fall")}
             else:
                 arcs.append(Arc(pin, sense, sides, delay, transition, energy))
+        if charges is not None:
+            for name, (charge1, charge2) in charges.items():
+                if name.split(".")[0] == pin:
+                    rise_charge.append(abs(charge1) / vdd * 1e12)
+                    fall_charge.append(abs(charge2) / vdd * 1e12)
+        if not rise_charge:
+            raise CharacterisationError(f"{cell.name} at {corner.name}: no nominal entry of pin {pin} "
+                                        f"to read its capacitance")
         capacitance[pin] = (max(rise_charge), max(fall_charge))
     return Result(cell, corner, loads, arcs, hidden, capacitance, leakage, len(runs), list(grid.transitions))
 
@@ -504,20 +729,73 @@ def check_max_capacitance(result, max_transition):
     return worst
 
 
-def characterise(cell, corner, grid, folder, models, options):
+# CHARACTERISE
+def old_method_check(cell, corner, grid, loads, twins, records, charges, bounds, folder):
+    """The grid corners of every arc against their twins by the old method; a miss fails."""
+    from .reference import compare, summary_lines
+    corners = grid_corners(grid)
+    sliced = [run for run in twins if run.index in corners]
+    old = {name: values for name, values in records.items() if name.startswith("leak.")}
+    for run in sliced:
+        if f"old.{run.key}" not in records:
+            raise CharacterisationError(f"{cell.name} at {corner.name}: no record of {run.key} by the old method")
+        old[run.key] = records[f"old.{run.key}"]
+    comparison = compare(assemble(cell, corner, grid, loads, sliced, old, charges),
+                         assemble(cell, corner, grid, loads, sliced, records, charges, settled=False),
+                         bounds, corners)
+    lines = summary_lines(comparison)
+    (folder / "old_method.txt").write_text("\n".join(lines) + "\n")
+    if comparison.misses:
+        raise CharacterisationError(
+            f"{cell.name} at {corner.name}: the new method misses the bounds of the old method at "
+            f"{len(comparison.misses)} of {comparison.count} entries of the grid corners; see "
+            f"{folder / 'old_method.txt'}:\n  " + "\n  ".join(lines))
+    return comparison
+
+
+def characterise(cell, corner, library, folder, method="adaptive", compare_old=True):
+    """One cell at one corner in one ngspice process, by the new method or the old."""
+    grid, reference = library.grid, library.reference
     loads = loads_for(grid, cell.max_capacitance, f"cell {cell.name}")
     runs = transients(cell, grid, loads)
-    text = deck(cell, corner, grid, runs, models, options)
-    records = run_deck(folder, text, expected_records(cell, runs))
-    result = assemble(cell, corner, grid, loads, runs, records)
+    if method == "reference":
+        text = deck(cell, corner, grid, runs, library.models, library.options, "reference", reference.step_ps)
+        records, cpu = run_deck(folder, text, expected_records(cell, runs))
+        result = assemble(cell, corner, grid, loads, runs, records)
+    elif method == "adaptive":
+        corners = grid_corners(grid)
+        sliced = compare_old and corner.name == reference.corner
+        twins = [run for run in runs if nominal(run, grid) or (sliced and run.index in corners)]
+        waves = folder / "waves"
+        if waves.is_dir():
+            for stale in waves.glob("*.txt"):
+                stale.unlink()
+        waves.mkdir(parents=True, exist_ok=True)
+        models = folder / "models.spice"
+        models.write_text(model_subset(library.models, corner.process, [cell.netlist]))
+        text = deck(cell, corner, grid, runs, models.resolve(), library.options, "adaptive", reference.step_ps, twins)
+        expected = {**expected_records(cell, runs[:0]), **expected_records(cell, twins, "old.")}
+        records, cpu = run_deck(folder, text, expected)
+        for run in runs:
+            records[run.key] = measure(run, waves / f"{run.key}.txt", corner.vdd)
+        # Pin capacitance comes from the nominal entry run again by the old method: it must hold to 0.1 %
+        charges = {run.key: tuple(records[f"old.{run.key}"][-4:-2]) for run in twins if nominal(run, grid)}
+        # The slice first: a step control that rings must be named as such, not as a short wait
+        comparison = (old_method_check(cell, corner, grid, loads, twins, records, charges, reference.bounds, folder)
+                      if sliced else None)
+        result = assemble(cell, corner, grid, loads, runs, records, charges)
+        result.old = comparison
+    else:
+        raise CharacterisationError(f"no method '{method}': adaptive or reference")
+    result.cpu = cpu
     check_max_capacitance(result, grid.max_transition)
     return result
 
 
-def characterise_all(jobs, library, workers):
+def characterise_all(jobs, library, workers, method="adaptive", compare_old=True):
     """Results of (cell, corner, run folder) jobs, in their order, one ngspice process each."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(characterise, cell, corner, library.grid, folder, library.models, library.options)
+        futures = [pool.submit(characterise, cell, corner, library, folder, method, compare_old)
                    for cell, corner, folder in jobs]
         return [future.result() for future in futures]
 

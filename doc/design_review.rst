@@ -8,8 +8,9 @@ rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11
 read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2). The review after the third landing brought
 DR17 to DR26 (Design review of the Jevra architecture, Review after the third landing); this table
-holds DR17 and DR22 to DR26, which came with the side bands (DR23 is still open), and E1, a
-finding of the edge study.
+holds DR17 and DR22 to DR26, which came with the side bands (DR23 is still open), E1, a
+finding of the edge study, and DR19 to DR21 with E2 and E3, which came with the faster
+characteriser (DR18 is still open).
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
@@ -211,6 +212,36 @@ balance", Figures.
        Magic's licon.11 markers inside themselves, which Magic finds in each of them alone
        ("jv_xor2_1", Abutment). ``tests/cases/xor2_npc_side`` (npc 0.055 um from the
        side) must be refused.
+   * - DR19
+     - The characteriser did not fit its budget.
+     - ``make lib`` took 0.26 s a transient on 2 cores under a fixed 5 ps ceiling, so the 9,702
+       transients of 13 cells would take 42 minutes against the stage's 14.
+     - major
+     - Truncation-error step control with ``reltol=2e-4``, ``chgtol=1e-16`` and ``trtol=1`` under a
+       1 ns ceiling; crossings read by a cubic from the written waveform; the kit's FET file cut
+       to the subcircuits the cell uses, so a model load takes 0.3 s instead of 8 s.
+     - ``make char-bench`` ("Characterisation bench: the new method beside the old") gives the
+       speed-up in ngspice CPU time; the CI stage time is in "Characterisation of the jv cells",
+       Run.
+   * - DR20
+     - The budget counted 13 cells, not 66 arcs.
+     - 66 arcs x 49 points x 3 corners is 9,702 transients, 42 minutes at the measured rate.
+     - major
+     - The target is 0.075 s a transient on 2 cores with the model loads counted, 3.5 times
+       faster.
+     - As DR19.
+   * - DR21
+     - The reference of the faster characteriser would be checked once.
+     - A full 5 ps reference run costs 42 minutes, so the bounds would drift with the next cell or
+       model change.
+     - major
+     - The old method stays (``make char-reference``); every ``make lib`` runs the four grid
+       corners of every arc at ``ss_100C_1v60`` again by the old method in the same process and
+       fails on a miss; ``make char-bench`` compares every entry.
+     - ``char/`` on every CI run; ``tests/py/test_char_reference.py`` (an entry just past each
+       bound misses, the largest deviation whichever entry comes first);
+       ``tests/py/test_char_method.py`` runs ``make lib``'s command on a copy of the
+       configuration patched to ngspice's default tolerances and requires the miss.
    * - DR22
      - The side bands bound ``jv-cell`` but not the placer.
      - A band from y = 0.875 um bars the contact level that made the band from 0.745 um in the
@@ -300,3 +331,24 @@ balance", Figures.
        predictor applies the stack factor to the channel share only.
      - ``make device-table`` ("Device table", Finger widths, 2026-12-20); the S4 prediction test,
        when it lands, is the check.
+   * - E2
+     - ngspice's ``meas`` misplaces a crossing when the steps are long.
+     - With the new tolerances, ``meas`` put transitions out by up to 1.6 times the bound
+       against a 1 ps ceiling at tt 25 C, since it draws a straight line between points tens of
+       ps apart; the cubic brought that to 0.83 (one-off runs, 2026-12-20).
+     - major
+     - ``char`` reads each output crossing from the written waveform by the cubic through the four
+       points around it, and only the straight input ramp by a straight line.
+     - ``tests/py/test_char_waveform.py``: on an RC rise sampled every 40 ps the linear answer is
+       1.66 ps late and the cubic 0.16 ps early; data from any cubic gives its exact crossing.
+   * - E3
+     - A comment between continuation lines dropped model parameters from the cut model file.
+     - The first cut of the kit's FET file joined ``+`` lines onto the line before, a comment too,
+       so the parameters after a comment inside a ``.model`` were lost: at ss the leakage came out
+       64 to 70 % high and delays 20 % fast (``make char-bench``, 2026-12-20, before the fix).
+     - major
+     - Blocks are copied line for line as the kit writes them; only the search for instances
+       joins continuations, and it skips comments.
+     - ``tests/py/test_char_method.py``: a block with a comment between continuation lines comes
+       out byte for byte, and the cut file gives the whole library's leakage to every printed
+       digit; ``make char-bench`` compares leakage at every corner.

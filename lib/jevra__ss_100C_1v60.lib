@@ -124,46 +124,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.199565, 0.209531, 0.228489, 0.26388, 0.332014, 0.472868, 0.780751", \
-                           "0.205061, 0.215027, 0.233985, 0.269377, 0.337513, 0.47837, 0.786252", \
-                           "0.217613, 0.227576, 0.246528, 0.281914, 0.350063, 0.490922, 0.798809", \
-                           "0.246701, 0.256672, 0.27563, 0.311009, 0.379145, 0.520022, 0.827934", \
-                           "0.313168, 0.323143, 0.342086, 0.377415, 0.445502, 0.586413, 0.894404", \
-                           "0.438808, 0.449581, 0.469687, 0.506332, 0.575408, 0.716568, 1.02462", \
-                           "0.644848, 0.658037, 0.681925, 0.723382, 0.796917, 0.940442, 1.24913");
+                    values("0.199855, 0.209829, 0.228815, 0.264238, 0.332362, 0.473207, 0.781238", \
+                           "0.205194, 0.215171, 0.234152, 0.269582, 0.337707, 0.478555, 0.786581", \
+                           "0.217642, 0.22762, 0.246605, 0.282033, 0.350163, 0.491025, 0.799055", \
+                           "0.246697, 0.256673, 0.275657, 0.311072, 0.379198, 0.520065, 0.828133", \
+                           "0.313147, 0.32314, 0.342098, 0.377463, 0.445537, 0.586438, 0.894573", \
+                           "0.438716, 0.449496, 0.46964, 0.506355, 0.575379, 0.716547, 1.02474", \
+                           "0.64467, 0.657881, 0.681812, 0.723392, 0.797053, 0.940523, 1.24921");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0469908, 0.0554436, 0.07332, 0.112027, 0.199103, 0.399809, 0.856094", \
-                           "0.0469809, 0.0554133, 0.0732962, 0.112027, 0.199107, 0.39981, 0.856094", \
-                           "0.0470167, 0.0554485, 0.0733326, 0.112017, 0.1991, 0.399803, 0.856091", \
-                           "0.0470222, 0.0554574, 0.0733896, 0.112085, 0.199146, 0.399818, 0.856095", \
-                           "0.0474808, 0.0559131, 0.0737489, 0.112348, 0.199279, 0.399854, 0.856097", \
-                           "0.0529777, 0.0613341, 0.0788258, 0.116596, 0.201817, 0.40064, 0.856165", \
-                           "0.0681307, 0.0768337, 0.0944039, 0.130986, 0.212539, 0.406036, 0.857764");
+                    values("0.0469175, 0.0553997, 0.0733751, 0.112148, 0.199173, 0.399957, 0.856726", \
+                           "0.0469147, 0.0554014, 0.0733723, 0.11215, 0.199172, 0.39997, 0.856801", \
+                           "0.0469328, 0.0554094, 0.0733872, 0.112158, 0.199177, 0.399971, 0.856848", \
+                           "0.047051, 0.0554979, 0.0734641, 0.112222, 0.199213, 0.399973, 0.856767", \
+                           "0.0474137, 0.055887, 0.0738009, 0.112487, 0.199361, 0.400019, 0.85675", \
+                           "0.0529802, 0.0613531, 0.0789651, 0.116854, 0.201918, 0.400785, 0.857157", \
+                           "0.068263, 0.0770373, 0.0946943, 0.131371, 0.212917, 0.406128, 0.857794");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.255513, 0.267701, 0.290743, 0.332295, 0.407104, 0.550199, 0.849736", \
-                           "0.260551, 0.272752, 0.295787, 0.337348, 0.412158, 0.555254, 0.854792", \
-                           "0.272254, 0.284437, 0.307475, 0.349029, 0.423846, 0.566949, 0.866497", \
-                           "0.299455, 0.311632, 0.334641, 0.376155, 0.450977, 0.594131, 0.893728", \
-                           "0.359956, 0.372101, 0.39504, 0.436472, 0.511309, 0.654601, 0.954351", \
-                           "0.466283, 0.479006, 0.502863, 0.545548, 0.62157, 0.765569, 1.06561", \
-                           "0.608458, 0.622733, 0.649228, 0.695876, 0.777144, 0.92631, 1.22938");
+                    values("0.255791, 0.268, 0.291056, 0.33265, 0.40749, 0.550576, 0.850089", \
+                           "0.260677, 0.272886, 0.295945, 0.337554, 0.412393, 0.55547, 0.854981", \
+                           "0.27227, 0.284478, 0.307529, 0.349128, 0.423965, 0.567073, 0.866572", \
+                           "0.299445, 0.311627, 0.334646, 0.376189, 0.451061, 0.594203, 0.893773", \
+                           "0.35993, 0.372075, 0.395033, 0.436515, 0.511388, 0.654663, 0.954397", \
+                           "0.466247, 0.478989, 0.502877, 0.545581, 0.621642, 0.765632, 1.06562", \
+                           "0.60845, 0.622754, 0.649283, 0.696012, 0.777345, 0.926561, 1.22957");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.055406, 0.0645054, 0.0823534, 0.1181, 0.193274, 0.361755, 0.751006", \
-                           "0.055462, 0.0644729, 0.0823517, 0.118108, 0.19328, 0.361763, 0.751008", \
-                           "0.0554571, 0.0645204, 0.0823557, 0.11811, 0.193279, 0.361762, 0.751004", \
-                           "0.0554567, 0.0645503, 0.0824249, 0.118189, 0.193339, 0.36178, 0.751009", \
-                           "0.0557875, 0.0648453, 0.0827243, 0.118512, 0.193568, 0.361875, 0.751024", \
-                           "0.0603671, 0.0694221, 0.0874218, 0.122906, 0.196742, 0.363277, 0.75133", \
-                           "0.0711881, 0.0809288, 0.0998133, 0.136187, 0.210027, 0.373793, 0.75669");
+                    values("0.0554442, 0.0645303, 0.0824348, 0.118307, 0.193654, 0.362332, 0.752146", \
+                           "0.0554469, 0.0644948, 0.0824731, 0.118327, 0.193687, 0.362271, 0.752156", \
+                           "0.0554525, 0.0645293, 0.0824617, 0.118356, 0.193658, 0.362284, 0.752282", \
+                           "0.0555175, 0.0645388, 0.0825215, 0.118422, 0.193717, 0.362284, 0.75244", \
+                           "0.0557753, 0.0648348, 0.082868, 0.118843, 0.193947, 0.362414, 0.752436", \
+                           "0.0603288, 0.0695307, 0.0877006, 0.123074, 0.19712, 0.363934, 0.752398", \
+                           "0.0712337, 0.0810234, 0.0999946, 0.136568, 0.21054, 0.374409, 0.757613");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.250985, 0.260716, 0.279141, 0.313425, 0.379804, 0.519021, 0.825947", \
-                           "0.255975, 0.265706, 0.284137, 0.318417, 0.384798, 0.524018, 0.830946", \
-                           "0.267615, 0.277345, 0.295767, 0.330048, 0.396427, 0.535651, 0.842582", \
-                           "0.29503, 0.304752, 0.323173, 0.35745, 0.423841, 0.563088, 0.870029", \
-                           "0.349603, 0.359333, 0.377752, 0.412041, 0.478478, 0.617793, 0.924772", \
-                           "0.424742, 0.434575, 0.453158, 0.487641, 0.554276, 0.693801, 1.00084", \
-                           "0.512553, 0.522607, 0.541533, 0.576462, 0.643557, 0.78331, 1.09044");
+                    values("0.251237, 0.260992, 0.279459, 0.313795, 0.380165, 0.519374, 0.826498", \
+                           "0.256082, 0.265821, 0.284288, 0.318623, 0.384994, 0.5242, 0.831331", \
+                           "0.267626, 0.277376, 0.295832, 0.330171, 0.396539, 0.535757, 0.842873", \
+                           "0.295037, 0.304774, 0.323237, 0.357577, 0.423942, 0.56318, 0.870327", \
+                           "0.349586, 0.359345, 0.37779, 0.412134, 0.478562, 0.617864, 0.925052", \
+                           "0.424753, 0.434595, 0.453199, 0.487745, 0.554351, 0.693875, 1.00112", \
+                           "0.512609, 0.52268, 0.541642, 0.576618, 0.643697, 0.78346, 1.09078");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0460918, 0.0543717, 0.071927, 0.110285, 0.19731, 0.398642, 0.855594", \
-                           "0.0460716, 0.054351, 0.0719121, 0.110272, 0.197301, 0.398647, 0.855594", \
-                           "0.0460773, 0.0543626, 0.0719342, 0.110284, 0.197313, 0.398638, 0.855593", \
-                           "0.0460968, 0.0543764, 0.0719283, 0.110288, 0.197308, 0.398642, 0.855594", \
-                           "0.0461751, 0.054458, 0.072015, 0.110342, 0.19733, 0.398639, 0.855593", \
-                           "0.0468317, 0.0551267, 0.0726406, 0.11084, 0.197701, 0.398815, 0.855613", \
-                           "0.0483195, 0.0566304, 0.0741429, 0.112091, 0.198491, 0.399107, 0.855657");
+                    values("0.0459661, 0.0542932, 0.0719969, 0.110411, 0.197368, 0.398827, 0.85635", \
+                           "0.0459406, 0.0543001, 0.0719913, 0.110413, 0.197371, 0.398827, 0.856324", \
+                           "0.0459432, 0.0542934, 0.0720153, 0.110414, 0.197365, 0.398845, 0.856369", \
+                           "0.0459402, 0.054305, 0.0719964, 0.110414, 0.197372, 0.398826, 0.856293", \
+                           "0.0460315, 0.0543983, 0.07207, 0.110465, 0.197379, 0.398828, 0.856296", \
+                           "0.0467387, 0.0551047, 0.0727393, 0.11101, 0.197718, 0.398977, 0.856333", \
+                           "0.048259, 0.0566271, 0.0741938, 0.112273, 0.198553, 0.399274, 0.85616");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.276296, 0.287582, 0.308945, 0.34772, 0.418766, 0.558282, 0.856013", \
-                           "0.281616, 0.292903, 0.314262, 0.353037, 0.424084, 0.563598, 0.86133", \
-                           "0.29393, 0.305228, 0.326596, 0.365363, 0.436413, 0.575929, 0.873665", \
-                           "0.32315, 0.334453, 0.355805, 0.394578, 0.465641, 0.605172, 0.902917", \
-                           "0.384137, 0.395406, 0.416745, 0.455531, 0.526652, 0.666237, 0.964003", \
-                           "0.482997, 0.494295, 0.515669, 0.554516, 0.625813, 0.765535, 1.06336", \
-                           "0.642828, 0.654199, 0.675708, 0.71478, 0.786326, 0.926281, 1.22419");
+                    values("0.276542, 0.287838, 0.309208, 0.347987, 0.419088, 0.558583, 0.856284", \
+                           "0.281695, 0.292999, 0.314377, 0.353172, 0.42426, 0.563737, 0.861427", \
+                           "0.293942, 0.305244, 0.326621, 0.365404, 0.436505, 0.575987, 0.873666", \
+                           "0.323104, 0.334402, 0.355769, 0.394581, 0.46566, 0.605177, 0.902894", \
+                           "0.384068, 0.395357, 0.416705, 0.455516, 0.526687, 0.666231, 0.963944", \
+                           "0.482901, 0.494202, 0.515575, 0.554408, 0.625735, 0.765472, 1.06327", \
+                           "0.642695, 0.654085, 0.675611, 0.71471, 0.786283, 0.926231, 1.2241");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0504307, 0.0590771, 0.0766211, 0.112065, 0.187164, 0.356689, 0.748171", \
-                           "0.0504571, 0.0591055, 0.0766403, 0.112061, 0.187161, 0.356688, 0.748174", \
-                           "0.0503477, 0.0591297, 0.0766181, 0.112075, 0.187151, 0.356693, 0.748177", \
-                           "0.0504451, 0.0591652, 0.0766399, 0.112066, 0.187151, 0.356683, 0.748176", \
-                           "0.0504801, 0.0591322, 0.0766774, 0.112089, 0.187157, 0.356677, 0.74817", \
-                           "0.0506434, 0.0594271, 0.0769194, 0.112314, 0.187354, 0.356756, 0.748186", \
-                           "0.0515394, 0.0602005, 0.0777046, 0.113012, 0.187758, 0.35695, 0.748243");
+                    values("0.0503816, 0.0591152, 0.0767115, 0.11233, 0.187506, 0.357212, 0.749257", \
+                           "0.0503839, 0.0591213, 0.0767284, 0.112317, 0.187584, 0.357193, 0.749679", \
+                           "0.0503873, 0.0591331, 0.0767561, 0.112252, 0.18749, 0.357302, 0.749796", \
+                           "0.0503787, 0.0591163, 0.0766917, 0.112263, 0.187506, 0.357329, 0.749239", \
+                           "0.0504037, 0.0591545, 0.0767706, 0.112397, 0.187545, 0.357215, 0.750065", \
+                           "0.0506581, 0.0594111, 0.0770138, 0.112498, 0.187791, 0.357287, 0.749385", \
+                           "0.0515125, 0.0602791, 0.0778297, 0.113215, 0.188135, 0.357432, 0.749045");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.128284, 0.138152, 0.156815, 0.191357, 0.258046, 0.397703, 0.705053", \
-                           "0.133653, 0.14352, 0.162189, 0.196752, 0.263467, 0.403128, 0.710472", \
-                           "0.14593, 0.155787, 0.174437, 0.209012, 0.275758, 0.415443, 0.722786", \
-                           "0.173951, 0.183732, 0.202274, 0.236777, 0.303568, 0.443339, 0.750725", \
-                           "0.234822, 0.24493, 0.263716, 0.298394, 0.365336, 0.505245, 0.812736", \
-                           "0.329036, 0.341231, 0.362868, 0.400434, 0.469599, 0.610965, 0.918517", \
-                           "0.460989, 0.477328, 0.506002, 0.552013, 0.626875, 0.769737, 1.07858");
+                    values("0.128556, 0.138438, 0.157129, 0.191729, 0.258398, 0.398048, 0.705604", \
+                           "0.133752, 0.143646, 0.162339, 0.19696, 0.26365, 0.403307, 0.710857", \
+                           "0.145932, 0.155824, 0.1745, 0.209109, 0.275857, 0.415531, 0.72308", \
+                           "0.173938, 0.183734, 0.202286, 0.236843, 0.303608, 0.443364, 0.751023", \
+                           "0.234822, 0.244912, 0.263707, 0.29845, 0.365386, 0.505293, 0.813013", \
+                           "0.328969, 0.341149, 0.362859, 0.400491, 0.469701, 0.611014, 0.918738", \
+                           "0.460864, 0.477152, 0.505837, 0.551948, 0.626962, 0.769802, 1.07875");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0453009, 0.0536604, 0.0713643, 0.109739, 0.197022, 0.398555, 0.855587", \
-                           "0.045369, 0.0536908, 0.0713761, 0.109729, 0.197023, 0.398556, 0.855587", \
-                           "0.0454618, 0.0537429, 0.0713265, 0.109795, 0.197011, 0.398545, 0.855585", \
-                           "0.0452972, 0.0536401, 0.0713256, 0.109804, 0.197005, 0.398541, 0.855585", \
-                           "0.0483859, 0.0562911, 0.073324, 0.110839, 0.197437, 0.398641, 0.855592", \
-                           "0.0615893, 0.0692009, 0.0847458, 0.119563, 0.203092, 0.401204, 0.85594", \
-                           "0.0841994, 0.0938994, 0.110911, 0.142478, 0.216507, 0.406515, 0.859043");
+                    values("0.0453433, 0.0536921, 0.0714288, 0.109892, 0.197074, 0.398737, 0.856321", \
+                           "0.0453554, 0.0537008, 0.0714159, 0.109915, 0.197077, 0.398697, 0.856293", \
+                           "0.045339, 0.0536991, 0.0714247, 0.109911, 0.19707, 0.398735, 0.856278", \
+                           "0.0451729, 0.053606, 0.0714095, 0.10992, 0.19707, 0.398721, 0.856742", \
+                           "0.0483053, 0.0562519, 0.0733044, 0.11101, 0.197508, 0.398827, 0.856612", \
+                           "0.0616838, 0.0693476, 0.0848477, 0.11981, 0.203278, 0.401265, 0.85664", \
+                           "0.0842626, 0.0940631, 0.111133, 0.142827, 0.216954, 0.406702, 0.859492");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.217034, 0.229186, 0.252118, 0.29341, 0.367768, 0.510446, 0.809723", \
-                           "0.221148, 0.233296, 0.256238, 0.297541, 0.371912, 0.514598, 0.813874", \
-                           "0.231463, 0.243592, 0.266513, 0.307801, 0.382175, 0.524864, 0.824142", \
-                           "0.257767, 0.269895, 0.292737, 0.333947, 0.408301, 0.551023, 0.850333", \
-                           "0.322748, 0.334754, 0.35742, 0.398455, 0.472787, 0.615635, 0.915088", \
-                           "0.451734, 0.464678, 0.488832, 0.531854, 0.60806, 0.751842, 1.05159", \
-                           "0.638226, 0.653904, 0.682487, 0.731403, 0.81441, 0.964591, 1.26909");
+                    values("0.217234, 0.229397, 0.252349, 0.293679, 0.368058, 0.510728, 0.809945", \
+                           "0.221248, 0.233407, 0.256364, 0.297697, 0.372119, 0.514767, 0.81402", \
+                           "0.23148, 0.243622, 0.266563, 0.307883, 0.382277, 0.524961, 0.824223", \
+                           "0.25776, 0.269881, 0.292754, 0.33399, 0.408375, 0.551093, 0.850365", \
+                           "0.322705, 0.334754, 0.357454, 0.398461, 0.472838, 0.615715, 0.915108", \
+                           "0.451671, 0.464633, 0.488818, 0.531879, 0.608071, 0.751882, 1.05165", \
+                           "0.638149, 0.65384, 0.682455, 0.731454, 0.814546, 0.964829, 1.26923");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0537351, 0.0627528, 0.0807964, 0.116998, 0.19273, 0.361594, 0.750982", \
-                           "0.0536741, 0.0627622, 0.0808396, 0.117006, 0.19273, 0.361601, 0.750985", \
-                           "0.0536543, 0.0627492, 0.0808271, 0.117, 0.192721, 0.361597, 0.750984", \
-                           "0.0536527, 0.0626826, 0.0807641, 0.117003, 0.192732, 0.361593, 0.75098", \
-                           "0.0534377, 0.0625643, 0.0807958, 0.117097, 0.1928, 0.361603, 0.750978", \
-                           "0.0610893, 0.0701101, 0.0880907, 0.123642, 0.197294, 0.363447, 0.751377", \
-                           "0.0801454, 0.0898013, 0.10806, 0.14299, 0.214908, 0.377485, 0.759454");
+                    values("0.0537055, 0.0627985, 0.0808924, 0.117206, 0.193231, 0.362126, 0.752047", \
+                           "0.0536809, 0.0627919, 0.0808933, 0.117205, 0.193263, 0.362168, 0.752076", \
+                           "0.0536614, 0.0627769, 0.0809082, 0.117199, 0.19311, 0.362211, 0.752069", \
+                           "0.0536281, 0.0627079, 0.0808958, 0.117241, 0.193127, 0.362192, 0.752094", \
+                           "0.053423, 0.0625911, 0.0809022, 0.117361, 0.193206, 0.362166, 0.752172", \
+                           "0.0611211, 0.0702288, 0.0882495, 0.12387, 0.197656, 0.363983, 0.752524", \
+                           "0.0802597, 0.0899582, 0.108356, 0.14349, 0.215628, 0.378231, 0.760282");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.226684, 0.23656, 0.255322, 0.290403, 0.358227, 0.498892, 0.806703", \
-                           "0.231011, 0.240884, 0.259649, 0.294732, 0.362547, 0.503211, 0.811022", \
-                           "0.242646, 0.252518, 0.27128, 0.306364, 0.374182, 0.51483, 0.822638", \
-                           "0.272487, 0.282363, 0.301134, 0.336223, 0.404032, 0.544663, 0.852464", \
-                           "0.34341, 0.353285, 0.372061, 0.407163, 0.474962, 0.615564, 0.923343", \
-                           "0.467709, 0.47761, 0.496383, 0.531406, 0.599144, 0.739806, 1.04758", \
-                           "0.637771, 0.647945, 0.667072, 0.702495, 0.770556, 0.911136, 1.21827");
+                    values("0.226966, 0.236856, 0.255647, 0.290757, 0.35858, 0.499241, 0.807224", \
+                           "0.231123, 0.241005, 0.259798, 0.294894, 0.362713, 0.503357, 0.81136", \
+                           "0.242647, 0.252558, 0.271338, 0.306465, 0.374271, 0.514913, 0.82289", \
+                           "0.272483, 0.282375, 0.301161, 0.336248, 0.404085, 0.544717, 0.85268", \
+                           "0.343432, 0.353331, 0.372119, 0.407229, 0.475047, 0.615641, 0.923603", \
+                           "0.467702, 0.477612, 0.496408, 0.531472, 0.599164, 0.739855, 1.04777", \
+                           "0.637659, 0.647854, 0.667019, 0.702469, 0.770525, 0.911099, 1.21834");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.047185, 0.0555004, 0.0733177, 0.112076, 0.199242, 0.399889, 0.856104", \
-                           "0.0471813, 0.0555069, 0.073309, 0.112092, 0.19926, 0.399897, 0.856107", \
-                           "0.0471645, 0.0554821, 0.0732991, 0.112054, 0.199235, 0.399888, 0.856105", \
-                           "0.0470983, 0.0553251, 0.0732424, 0.112048, 0.199245, 0.39989, 0.856105", \
-                           "0.0470934, 0.0554232, 0.0732323, 0.112031, 0.19923, 0.399891, 0.856106", \
-                           "0.0474138, 0.0556226, 0.0733351, 0.111969, 0.199231, 0.400006, 0.85613", \
-                           "0.0495891, 0.057635, 0.0750351, 0.113232, 0.199854, 0.399702, 0.855347");
+                    values("0.0471194, 0.0554924, 0.0733778, 0.112206, 0.199346, 0.400061, 0.857154", \
+                           "0.0471253, 0.0554783, 0.0733672, 0.112195, 0.199345, 0.400048, 0.85704", \
+                           "0.0470946, 0.0554363, 0.0733585, 0.112196, 0.199339, 0.400041, 0.857014", \
+                           "0.0470743, 0.055443, 0.0733505, 0.112168, 0.199327, 0.400033, 0.857136", \
+                           "0.0470498, 0.0553962, 0.0733, 0.112154, 0.199315, 0.400044, 0.857061", \
+                           "0.0474392, 0.0556807, 0.0734277, 0.112011, 0.199314, 0.400185, 0.857167", \
+                           "0.0496517, 0.0577066, 0.0751025, 0.113377, 0.199961, 0.399865, 0.855375");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.198484, 0.209781, 0.23116, 0.270096, 0.341598, 0.481702, 0.779942", \
-                           "0.20421, 0.215505, 0.236885, 0.275811, 0.347306, 0.48741, 0.785655", \
-                           "0.217323, 0.228602, 0.249973, 0.28889, 0.360362, 0.500455, 0.798698", \
-                           "0.247809, 0.259117, 0.280496, 0.319383, 0.390792, 0.530839, 0.829065", \
-                           "0.312973, 0.324283, 0.34564, 0.384496, 0.455835, 0.595814, 0.894005", \
-                           "0.408009, 0.419222, 0.44044, 0.479017, 0.549798, 0.689416, 0.987516", \
-                           "0.540355, 0.551649, 0.573015, 0.611898, 0.683221, 0.822782, 1.11962");
+                    values("0.198702, 0.210002, 0.231395, 0.270363, 0.341904, 0.481981, 0.78018", \
+                           "0.204275, 0.215574, 0.236954, 0.275914, 0.347448, 0.487527, 0.785746", \
+                           "0.217286, 0.228585, 0.24997, 0.28892, 0.360419, 0.500499, 0.7987", \
+                           "0.247776, 0.259091, 0.280472, 0.319396, 0.390836, 0.530868, 0.829065", \
+                           "0.312985, 0.324293, 0.345675, 0.384549, 0.455927, 0.595882, 0.894032", \
+                           "0.408051, 0.419267, 0.440473, 0.479074, 0.549868, 0.689466, 0.987549", \
+                           "0.540236, 0.551532, 0.572905, 0.611808, 0.683195, 0.822725, 1.11954");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0501745, 0.0589244, 0.0763991, 0.111799, 0.186816, 0.356451, 0.748118", \
-                           "0.0501564, 0.0589164, 0.0763898, 0.111806, 0.186821, 0.356457, 0.748119", \
-                           "0.0501865, 0.0588442, 0.0763879, 0.11179, 0.186842, 0.356473, 0.748121", \
-                           "0.0501385, 0.0588682, 0.0763451, 0.111773, 0.186836, 0.35647, 0.748122", \
-                           "0.0500333, 0.0587215, 0.0762537, 0.111681, 0.186826, 0.356482, 0.748122", \
-                           "0.0494508, 0.0581803, 0.0755832, 0.110871, 0.185809, 0.355872, 0.748024", \
-                           "0.0501087, 0.0588545, 0.0763519, 0.111752, 0.186579, 0.355397, 0.745898");
+                    values("0.050134, 0.0588868, 0.0764894, 0.112028, 0.187231, 0.357029, 0.74931", \
+                           "0.050155, 0.0588835, 0.0765202, 0.111975, 0.187205, 0.356975, 0.749223", \
+                           "0.0501455, 0.0588782, 0.0764872, 0.112111, 0.187195, 0.357012, 0.749309", \
+                           "0.0501, 0.0588327, 0.0764879, 0.112054, 0.187219, 0.357046, 0.749239", \
+                           "0.0499446, 0.0587299, 0.0763555, 0.111956, 0.187182, 0.357005, 0.749442", \
+                           "0.0494601, 0.0581987, 0.0757276, 0.111122, 0.186104, 0.356397, 0.749155", \
+                           "0.0500572, 0.0588508, 0.0764194, 0.111974, 0.18698, 0.355972, 0.746465");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.014485, 0.0145054, 0.0145495, 0.0146363, 0.0147603, 0.014874, 0.0149456", \
-                           "0.0143938, 0.0144139, 0.0144584, 0.0145453, 0.0146696, 0.0147838, 0.0148558", \
-                           "0.0142787, 0.0142988, 0.014343, 0.0144293, 0.0145541, 0.0146693, 0.0147403", \
-                           "0.0141332, 0.0141523, 0.0141946, 0.0142769, 0.0143988, 0.0145164, 0.0145924", \
-                           "0.014029, 0.0140426, 0.0140741, 0.0141393, 0.0142459, 0.0143657, 0.0144562", \
-                           "0.0142332, 0.0142328, 0.0142397, 0.0142681, 0.0143383, 0.0144455, 0.0145484", \
-                           "0.0153107, 0.0152896, 0.0152593, 0.0152311, 0.0152333, 0.0152888, 0.0153793");
+                    values("0.0144758, 0.0144958, 0.0145401, 0.0146265, 0.0147503, 0.0148643, 0.0149366", \
+                           "0.0143989, 0.0144191, 0.0144632, 0.0145502, 0.0146745, 0.0147887, 0.0148608", \
+                           "0.0142839, 0.0143036, 0.0143482, 0.0144348, 0.0145593, 0.0146742, 0.0147469", \
+                           "0.0141385, 0.014157, 0.014199, 0.014281, 0.0144026, 0.0145199, 0.0145968", \
+                           "0.0140409, 0.0140547, 0.0140861, 0.0141511, 0.0142572, 0.0143768, 0.0144675", \
+                           "0.0142589, 0.0142581, 0.0142646, 0.0142935, 0.0143636, 0.0144693, 0.0145743", \
+                           "0.0153475, 0.015327, 0.015296, 0.0152663, 0.0152716, 0.0153211, 0.0154089");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0182695, 0.0182888, 0.0183525, 0.0184911, 0.0186864, 0.0188545, 0.0189568", \
-                           "0.0182184, 0.0182403, 0.0183028, 0.0184414, 0.0186346, 0.0188005, 0.018907", \
-                           "0.0181523, 0.0181733, 0.0182346, 0.0183713, 0.0185634, 0.0187322, 0.0188386", \
-                           "0.0180709, 0.0180904, 0.0181475, 0.0182756, 0.0184636, 0.0186361, 0.0187484", \
-                           "0.0180039, 0.0180167, 0.0180592, 0.0181634, 0.0183355, 0.0185181, 0.0186504", \
-                           "0.0182846, 0.018282, 0.0182957, 0.0183568, 0.0184915, 0.0186725, 0.0188309", \
-                           "0.0195264, 0.0195007, 0.0194748, 0.0194766, 0.0195469, 0.0196936, 0.0198625");
+                    values("0.0182775, 0.0183018, 0.0183621, 0.0185016, 0.0186882, 0.018863, 0.0189631", \
+                           "0.0182256, 0.0182466, 0.01831, 0.018447, 0.0186422, 0.0188072, 0.0189103", \
+                           "0.0181577, 0.0181786, 0.0182397, 0.0183756, 0.0185697, 0.0187373, 0.0188414", \
+                           "0.0180754, 0.018095, 0.0181532, 0.0182818, 0.0184676, 0.0186397, 0.0187522", \
+                           "0.0180094, 0.0180255, 0.0180689, 0.0181691, 0.0183427, 0.0185233, 0.0186529", \
+                           "0.0183015, 0.018298, 0.0183157, 0.0183719, 0.01851, 0.0186965, 0.0188572", \
+                           "0.0195768, 0.0195422, 0.0195094, 0.0195205, 0.0195862, 0.0197298, 0.0198999");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0191966, 0.0192079, 0.0192336, 0.0192617, 0.0192625, 0.0192196, 0.0191603", \
-                           "0.0191269, 0.0191416, 0.0191668, 0.0191948, 0.0191948, 0.0191496, 0.0190946", \
-                           "0.019016, 0.0190305, 0.0190558, 0.0190832, 0.0190829, 0.0190399, 0.018984", \
-                           "0.0188515, 0.0188662, 0.0188914, 0.0189187, 0.0189203, 0.01888, 0.0188266", \
-                           "0.0187586, 0.0187726, 0.0187953, 0.0188216, 0.0188281, 0.0187983, 0.0187517", \
-                           "0.0190175, 0.0190289, 0.019049, 0.0190741, 0.0190869, 0.019071, 0.0190334", \
-                           "0.0201935, 0.0202008, 0.0202151, 0.0202366, 0.0202546, 0.0202534, 0.0202296");
+                    values("0.0192034, 0.0192187, 0.0192438, 0.0192676, 0.0192634, 0.0192274, 0.0191652", \
+                           "0.0191331, 0.0191486, 0.019173, 0.0191993, 0.0191974, 0.0191552, 0.0190985", \
+                           "0.0190203, 0.0190351, 0.0190596, 0.0190869, 0.0190864, 0.0190429, 0.0189879", \
+                           "0.0188589, 0.0188735, 0.0188971, 0.0189246, 0.0189266, 0.0188884, 0.0188326", \
+                           "0.0187724, 0.0187826, 0.0188071, 0.018833, 0.0188397, 0.0188108, 0.0187626", \
+                           "0.0190455, 0.0190498, 0.0190802, 0.0190965, 0.0191124, 0.0190963, 0.0190525", \
+                           "0.0202499, 0.0202387, 0.0202547, 0.0202718, 0.0202951, 0.0203025, 0.0202666");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0162562, 0.0162792, 0.0163242, 0.0163835, 0.0164152, 0.0164069, 0.0163848", \
-                           "0.0161514, 0.0161737, 0.0162184, 0.0162772, 0.0163099, 0.0163009, 0.0162788", \
-                           "0.0159906, 0.0160126, 0.0160566, 0.0161156, 0.0161476, 0.0161392, 0.0161174", \
-                           "0.0157413, 0.0157629, 0.0158061, 0.0158648, 0.0158985, 0.0158926, 0.0158717", \
-                           "0.0155528, 0.0155731, 0.0156138, 0.0156715, 0.0157115, 0.0157133, 0.0156957", \
-                           "0.0156832, 0.0157006, 0.0157365, 0.0157924, 0.015841, 0.0158557, 0.0158455", \
-                           "0.016667, 0.01668, 0.0167093, 0.0167611, 0.0168185, 0.0168518, 0.0168561");
+                    values("0.0162492, 0.0162718, 0.0163166, 0.0163749, 0.0164065, 0.0163966, 0.0163756", \
+                           "0.0161568, 0.0161792, 0.0162238, 0.016282, 0.0163135, 0.0163046, 0.0162823", \
+                           "0.0159952, 0.0160173, 0.016061, 0.0161188, 0.0161503, 0.0161415, 0.01612", \
+                           "0.015753, 0.0157742, 0.0158171, 0.0158746, 0.0159085, 0.0159022, 0.0158812", \
+                           "0.0155716, 0.0155915, 0.0156319, 0.015689, 0.0157285, 0.0157298, 0.0157121", \
+                           "0.0157105, 0.0157279, 0.0157636, 0.0158189, 0.0158665, 0.0158811, 0.0158712", \
+                           "0.0167197, 0.0167324, 0.0167606, 0.0168126, 0.0168701, 0.0169027, 0.016905");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00727525, 0.00731051, 0.00737503, 0.00745287, 0.00750808, 0.00753164, 0.00753632", \
-                           "0.00713323, 0.00716829, 0.00723188, 0.00731309, 0.00737101, 0.00739474, 0.00739861", \
-                           "0.00695099, 0.00698503, 0.00704675, 0.00712772, 0.00719076, 0.00721753, 0.00722076", \
-                           "0.00670155, 0.00672986, 0.00678079, 0.00685338, 0.00692314, 0.00696287, 0.00697378", \
-                           "0.00649139, 0.00650629, 0.00653811, 0.00659333, 0.00666309, 0.00672106, 0.00674845", \
-                           "0.00660872, 0.00660794, 0.00661497, 0.00664102, 0.00669095, 0.00674939, 0.00679183", \
-                           "0.00755987, 0.00753875, 0.00751278, 0.00749416, 0.00749992, 0.00753133, 0.0075704");
+                    values("0.00725349, 0.00728857, 0.00735223, 0.0074304, 0.00748623, 0.00750976, 0.0075151", \
+                           "0.00713978, 0.00717518, 0.00723883, 0.0073194, 0.00737774, 0.00740182, 0.00740616", \
+                           "0.00695655, 0.00698909, 0.00705173, 0.0071316, 0.00719527, 0.00722239, 0.00722665", \
+                           "0.00670672, 0.00673577, 0.00678823, 0.00686077, 0.00693061, 0.00697099, 0.00698233", \
+                           "0.00650363, 0.0065184, 0.00654964, 0.0066058, 0.00667439, 0.00673047, 0.00675928", \
+                           "0.00663185, 0.00662901, 0.0066295, 0.00665444, 0.00670372, 0.00676093, 0.00680787", \
+                           "0.00758585, 0.00756332, 0.00753631, 0.00752249, 0.00752363, 0.0075525, 0.00758864");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.015853, 0.0158833, 0.0159676, 0.0161063, 0.0162526, 0.016362, 0.0164075", \
-                           "0.0156498, 0.015688, 0.0157719, 0.0159112, 0.0160572, 0.0161561, 0.0162131", \
-                           "0.0153911, 0.0154285, 0.0155108, 0.0156473, 0.0157964, 0.015898, 0.0159528", \
-                           "0.0151429, 0.0151792, 0.0152576, 0.0153859, 0.0155334, 0.0156395, 0.0156971", \
-                           "0.0150024, 0.0150302, 0.0150911, 0.0151997, 0.015341, 0.015467, 0.0155463", \
-                           "0.0151801, 0.0151874, 0.0152173, 0.0152904, 0.0154127, 0.0155524, 0.0156621", \
-                           "0.0161205, 0.0160972, 0.0160818, 0.0161004, 0.0161757, 0.0162987, 0.0164244");
+                    values("0.0158436, 0.0158916, 0.0159753, 0.0161117, 0.0162311, 0.0163532, 0.0163658", \
+                           "0.0156543, 0.0156927, 0.0157784, 0.0159073, 0.0160604, 0.0161487, 0.0162004", \
+                           "0.0153954, 0.0154353, 0.0155176, 0.0156531, 0.0158059, 0.0158989, 0.0159508", \
+                           "0.0151514, 0.0151884, 0.0152671, 0.0153926, 0.0155398, 0.0156441, 0.0157016", \
+                           "0.0150267, 0.0150446, 0.0151061, 0.0152224, 0.0153648, 0.0154802, 0.0155664", \
+                           "0.0152062, 0.0152122, 0.0152378, 0.0153208, 0.0154348, 0.01558, 0.0156876", \
+                           "0.0161711, 0.016139, 0.0161238, 0.0161624, 0.0162203, 0.0163457, 0.0164586");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0181392, 0.0181451, 0.0181745, 0.0182251, 0.018297, 0.0183865, 0.01844", \
-                           "0.0179862, 0.0180001, 0.0180297, 0.0180808, 0.0181509, 0.0182301, 0.0182958", \
-                           "0.0178352, 0.0178492, 0.0178793, 0.0179298, 0.0180023, 0.0180813, 0.0181435", \
-                           "0.01779, 0.017805, 0.0178368, 0.0178895, 0.017963, 0.0180388, 0.0180996", \
-                           "0.017962, 0.0179774, 0.0180101, 0.0180664, 0.0181384, 0.0182111, 0.018269", \
-                           "0.0184072, 0.0184213, 0.0184522, 0.0185055, 0.0185762, 0.0186461, 0.0187036", \
-                           "0.0194515, 0.0194611, 0.0194854, 0.0195327, 0.0196005, 0.0196708, 0.0197281");
+                    values("0.0181405, 0.0181555, 0.0181859, 0.0182326, 0.0183085, 0.0183902, 0.0184481", \
+                           "0.0179902, 0.018005, 0.0180349, 0.0180822, 0.0181513, 0.0182282, 0.018296", \
+                           "0.0178429, 0.0178575, 0.0178856, 0.0179373, 0.0180078, 0.0180876, 0.0181512", \
+                           "0.0177997, 0.017814, 0.0178466, 0.0179001, 0.017974, 0.0180472, 0.0181079", \
+                           "0.0179747, 0.0179892, 0.0180243, 0.0180838, 0.0181472, 0.018217, 0.0182747", \
+                           "0.018425, 0.0184482, 0.0184712, 0.0185252, 0.0185937, 0.01866, 0.0187427", \
+                           "0.0194899, 0.0194983, 0.0195411, 0.0195763, 0.0196645, 0.0197227, 0.0197887");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0102142, 0.010238, 0.010287, 0.0103717, 0.0104782, 0.0105705, 0.0106281", \
-                           "0.0101491, 0.0101727, 0.010221, 0.0103043, 0.0104096, 0.0105009, 0.010559", \
-                           "0.0100971, 0.0101214, 0.0101713, 0.010254, 0.0103551, 0.0104444, 0.0105019", \
-                           "0.0100639, 0.0100904, 0.0101428, 0.0102242, 0.0103173, 0.0103988, 0.010453", \
-                           "0.0101088, 0.0101365, 0.0101891, 0.0102666, 0.0103499, 0.0104181, 0.0104659", \
-                           "0.01043, 0.0104571, 0.010509, 0.0105859, 0.0106654, 0.0107252, 0.0107627", \
-                           "0.0114055, 0.0114294, 0.0114766, 0.0115528, 0.0116355, 0.0116952, 0.0117243");
+                    values("0.0101942, 0.0102177, 0.0102663, 0.0103501, 0.0104564, 0.0105483, 0.0106059", \
+                           "0.0101544, 0.010178, 0.0102266, 0.0103095, 0.0104144, 0.0105056, 0.0105637", \
+                           "0.0101011, 0.0101254, 0.0101752, 0.0102571, 0.0103582, 0.010447, 0.0105047", \
+                           "0.0100691, 0.0100955, 0.0101464, 0.0102271, 0.0103202, 0.0104012, 0.0104565", \
+                           "0.0101192, 0.0101466, 0.0101999, 0.010277, 0.0103592, 0.0104275, 0.0104749", \
+                           "0.0104545, 0.0104825, 0.0105337, 0.0106098, 0.0106878, 0.0107485, 0.0107857", \
+                           "0.0114265, 0.0114498, 0.0114967, 0.0115709, 0.011655, 0.0117143, 0.0117418");
                 }
             }
         }

@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.121362, 0.128324, 0.141802, 0.167652, 0.219098, 0.328071, 0.567779", \
-                           "0.126073, 0.133048, 0.146516, 0.172366, 0.223821, 0.332795, 0.572503", \
-                           "0.136952, 0.143919, 0.157394, 0.18324, 0.234687, 0.343671, 0.583389", \
-                           "0.161719, 0.168699, 0.182184, 0.207996, 0.259395, 0.368402, 0.608173", \
-                           "0.208916, 0.216203, 0.230059, 0.256207, 0.307692, 0.4167, 0.656549", \
-                           "0.277399, 0.285913, 0.301541, 0.329631, 0.382565, 0.492096, 0.732077", \
-                           "0.366039, 0.377103, 0.397098, 0.430709, 0.487959, 0.598927, 0.838926");
+                    values("0.121477, 0.128458, 0.141952, 0.167818, 0.21926, 0.328242, 0.568113", \
+                           "0.126129, 0.133107, 0.1466, 0.172462, 0.223907, 0.332897, 0.572752", \
+                           "0.13693, 0.143916, 0.157405, 0.183267, 0.234705, 0.343701, 0.583596", \
+                           "0.161675, 0.168672, 0.182161, 0.207991, 0.259392, 0.368401, 0.60831", \
+                           "0.208874, 0.216156, 0.230026, 0.25615, 0.307661, 0.416677, 0.65672", \
+                           "0.277335, 0.285841, 0.301497, 0.329637, 0.38257, 0.492102, 0.732117", \
+                           "0.365946, 0.377002, 0.397007, 0.430684, 0.488029, 0.598964, 0.839013");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0314517, 0.0379514, 0.0518583, 0.0824532, 0.152086, 0.311864, 0.672107", \
-                           "0.031383, 0.037943, 0.0518597, 0.0824586, 0.152084, 0.311871, 0.672111", \
-                           "0.0314601, 0.0380024, 0.0518993, 0.0824792, 0.152088, 0.31187, 0.672109", \
-                           "0.0317565, 0.0381285, 0.0519733, 0.0825886, 0.15216, 0.311876, 0.672113", \
-                           "0.0337818, 0.0401587, 0.0539243, 0.0839674, 0.152764, 0.312004, 0.672117", \
-                           "0.0413967, 0.0479119, 0.06121, 0.0900184, 0.156572, 0.3136, 0.67251", \
-                           "0.0561416, 0.0639799, 0.0785462, 0.105981, 0.167276, 0.317912, 0.673789");
+                    values("0.0312437, 0.0377729, 0.0517865, 0.0824636, 0.1521, 0.311981, 0.672601", \
+                           "0.0312439, 0.0377755, 0.0517789, 0.0824675, 0.152107, 0.312015, 0.672708", \
+                           "0.0312828, 0.0378228, 0.0518121, 0.0824892, 0.152116, 0.312, 0.672701", \
+                           "0.0314715, 0.0379885, 0.0519591, 0.0826027, 0.152168, 0.31203, 0.672612", \
+                           "0.0336998, 0.040134, 0.0538507, 0.0839393, 0.152788, 0.312114, 0.672873", \
+                           "0.0413055, 0.0478397, 0.0612549, 0.0901086, 0.156654, 0.313616, 0.672889", \
+                           "0.0560933, 0.0640015, 0.0785972, 0.106238, 0.167539, 0.31799, 0.674243");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.163272, 0.1716, 0.187098, 0.214513, 0.262713, 0.352705, 0.537329", \
-                           "0.168039, 0.176362, 0.191868, 0.219268, 0.267474, 0.357467, 0.542093", \
-                           "0.179342, 0.187662, 0.203148, 0.230554, 0.278766, 0.368774, 0.553411", \
-                           "0.205994, 0.214277, 0.229733, 0.257092, 0.305337, 0.395413, 0.580103", \
-                           "0.262575, 0.270927, 0.286472, 0.313983, 0.362406, 0.452692, 0.637517", \
-                           "0.350287, 0.359437, 0.376396, 0.405948, 0.456804, 0.549307, 0.735016", \
-                           "0.4734, 0.484155, 0.503887, 0.537625, 0.59367, 0.691066, 0.879748");
+                    values("0.163536, 0.171855, 0.187367, 0.214792, 0.263022, 0.353018, 0.537617", \
+                           "0.168165, 0.176485, 0.192001, 0.21942, 0.26765, 0.357651, 0.54226", \
+                           "0.179401, 0.187712, 0.203219, 0.230626, 0.278867, 0.368881, 0.553496", \
+                           "0.206008, 0.214298, 0.229768, 0.257142, 0.305406, 0.395491, 0.580164", \
+                           "0.262584, 0.270939, 0.286498, 0.314009, 0.36246, 0.452753, 0.637555", \
+                           "0.350328, 0.359492, 0.376467, 0.406037, 0.456929, 0.549443, 0.735127", \
+                           "0.473467, 0.484243, 0.503998, 0.5378, 0.593915, 0.69137, 0.880001");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0371306, 0.0428891, 0.0542441, 0.0764328, 0.122609, 0.224565, 0.459629", \
-                           "0.0371576, 0.0429044, 0.0541635, 0.0764891, 0.122619, 0.224574, 0.45963", \
-                           "0.0371482, 0.0429085, 0.0542714, 0.0764675, 0.122629, 0.224572, 0.45963", \
-                           "0.0372618, 0.0430316, 0.0543159, 0.076667, 0.122731, 0.224618, 0.459638", \
-                           "0.0388142, 0.0446141, 0.0557954, 0.0777766, 0.123435, 0.224924, 0.459713", \
-                           "0.0459329, 0.0517897, 0.063132, 0.0850021, 0.129807, 0.22932, 0.461364", \
-                           "0.0609614, 0.0669184, 0.0783995, 0.100183, 0.14378, 0.240035, 0.467437");
+                    values("0.0370076, 0.042825, 0.05423, 0.0765252, 0.122796, 0.224916, 0.460292", \
+                           "0.0370015, 0.042832, 0.0541916, 0.076553, 0.122916, 0.224863, 0.460269", \
+                           "0.037013, 0.0428451, 0.0542106, 0.0765751, 0.122898, 0.224894, 0.46021", \
+                           "0.0371204, 0.0429435, 0.0543485, 0.076689, 0.122952, 0.224919, 0.460354", \
+                           "0.0387102, 0.0444617, 0.0557246, 0.0778051, 0.12368, 0.225236, 0.460431", \
+                           "0.0458516, 0.0517532, 0.0631787, 0.0851339, 0.130049, 0.229618, 0.462109", \
+                           "0.0610109, 0.066983, 0.0785214, 0.100444, 0.1441, 0.24055, 0.468046");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.16271, 0.169422, 0.182364, 0.207172, 0.257102, 0.364671, 0.603431", \
-                           "0.167387, 0.174096, 0.18703, 0.211831, 0.261763, 0.369343, 0.608101", \
-                           "0.178704, 0.185414, 0.198356, 0.223162, 0.273096, 0.380672, 0.619438", \
-                           "0.204965, 0.211676, 0.224605, 0.249412, 0.299367, 0.406985, 0.645769", \
-                           "0.2504, 0.257164, 0.270181, 0.295079, 0.345132, 0.452828, 0.691652", \
-                           "0.313939, 0.320807, 0.333957, 0.359052, 0.409317, 0.517146, 0.756051", \
-                           "0.404404, 0.411542, 0.425098, 0.450676, 0.501403, 0.609527, 0.848466");
+                    values("0.162876, 0.169603, 0.182573, 0.207392, 0.257306, 0.364889, 0.603867", \
+                           "0.167432, 0.174158, 0.18712, 0.211946, 0.26186, 0.369445, 0.608425", \
+                           "0.178694, 0.185415, 0.198383, 0.223204, 0.273125, 0.380719, 0.619684", \
+                           "0.20492, 0.211648, 0.224603, 0.249427, 0.299378, 0.407008, 0.645967", \
+                           "0.250362, 0.257149, 0.270179, 0.295108, 0.345147, 0.452851, 0.691867", \
+                           "0.31397, 0.320824, 0.333982, 0.35911, 0.409358, 0.517219, 0.756138", \
+                           "0.404462, 0.411615, 0.425186, 0.450776, 0.501491, 0.609616, 0.848648");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0308102, 0.0370846, 0.0508032, 0.0812531, 0.151074, 0.311284, 0.67183", \
-                           "0.0307081, 0.0370474, 0.0508236, 0.0812268, 0.151074, 0.311281, 0.671829", \
-                           "0.0308095, 0.0370833, 0.0508088, 0.0812506, 0.151075, 0.311284, 0.671829", \
-                           "0.030605, 0.0370591, 0.0508157, 0.0812414, 0.151068, 0.311286, 0.671831", \
-                           "0.0310626, 0.0373942, 0.0511392, 0.081472, 0.15118, 0.311305, 0.67183", \
-                           "0.0317352, 0.0380053, 0.0516719, 0.0819973, 0.151479, 0.311431, 0.671866", \
-                           "0.0334804, 0.0396729, 0.0532654, 0.0833006, 0.15238, 0.31181, 0.671888");
+                    values("0.0304842, 0.0368963, 0.0507238, 0.0812646, 0.15107, 0.311444, 0.672597", \
+                           "0.0304793, 0.0369009, 0.0507254, 0.081263, 0.15107, 0.311448, 0.672388", \
+                           "0.0304841, 0.0369063, 0.0507261, 0.081266, 0.151069, 0.311423, 0.672394", \
+                           "0.0304996, 0.0369117, 0.0507387, 0.0812671, 0.151067, 0.311424, 0.67242", \
+                           "0.0307878, 0.0372346, 0.051044, 0.0814928, 0.151158, 0.31146, 0.672402", \
+                           "0.0314852, 0.0378921, 0.0516428, 0.0820073, 0.151488, 0.311432, 0.672386", \
+                           "0.0332952, 0.0396577, 0.0532763, 0.0833526, 0.152387, 0.311864, 0.672308");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.170894, 0.178472, 0.192667, 0.21798, 0.263506, 0.350899, 0.53403", \
-                           "0.175457, 0.183071, 0.197269, 0.222575, 0.268098, 0.355492, 0.538624", \
-                           "0.186248, 0.193843, 0.208035, 0.233347, 0.278881, 0.36628, 0.549416", \
-                           "0.209231, 0.216821, 0.231007, 0.256331, 0.301896, 0.389317, 0.572462", \
-                           "0.244221, 0.251811, 0.266035, 0.291431, 0.337084, 0.42456, 0.607721", \
-                           "0.291125, 0.298726, 0.312969, 0.338432, 0.3842, 0.471768, 0.654985", \
-                           "0.351998, 0.359775, 0.374304, 0.400151, 0.446336, 0.534225, 0.717534");
+                    values("0.171001, 0.178612, 0.192796, 0.2181, 0.263653, 0.351054, 0.534166", \
+                           "0.175528, 0.183139, 0.197318, 0.222627, 0.26818, 0.355581, 0.538694", \
+                           "0.186252, 0.193859, 0.20804, 0.233345, 0.278915, 0.366318, 0.549433", \
+                           "0.209194, 0.21679, 0.230961, 0.256287, 0.301878, 0.389305, 0.572435", \
+                           "0.244152, 0.251756, 0.265987, 0.291392, 0.337071, 0.42455, 0.607678", \
+                           "0.291085, 0.29871, 0.312945, 0.33841, 0.384211, 0.471785, 0.654965", \
+                           "0.35196, 0.359763, 0.37428, 0.400137, 0.446348, 0.534251, 0.717541");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0331476, 0.0387887, 0.0498583, 0.0721469, 0.118275, 0.220667, 0.457262", \
-                           "0.0331673, 0.0387534, 0.0499468, 0.0721259, 0.118252, 0.220672, 0.457267", \
-                           "0.0331539, 0.038743, 0.0499001, 0.0721437, 0.118264, 0.220657, 0.457265", \
-                           "0.0331663, 0.0387581, 0.0499248, 0.0721472, 0.118256, 0.22065, 0.457263", \
-                           "0.0332461, 0.0389048, 0.0500674, 0.0723002, 0.118336, 0.220687, 0.457261", \
-                           "0.033644, 0.0392722, 0.0503246, 0.0724808, 0.11846, 0.220761, 0.457314", \
-                           "0.0348625, 0.0405138, 0.051608, 0.0735759, 0.119253, 0.221228, 0.457436");
+                    values("0.0330276, 0.0386808, 0.0499057, 0.0722195, 0.118459, 0.221065, 0.457922", \
+                           "0.0330282, 0.0386796, 0.0498892, 0.0722266, 0.118457, 0.221061, 0.457928", \
+                           "0.0330275, 0.0386804, 0.0498924, 0.0722033, 0.118488, 0.220962, 0.457867", \
+                           "0.0330378, 0.0386912, 0.0499135, 0.0721993, 0.118493, 0.220963, 0.457921", \
+                           "0.0331583, 0.038833, 0.0500947, 0.0723365, 0.118561, 0.221003, 0.457912", \
+                           "0.0334824, 0.0391408, 0.0503439, 0.0725313, 0.118668, 0.220956, 0.45816", \
+                           "0.034815, 0.0404688, 0.0515876, 0.0736074, 0.119462, 0.221518, 0.458068");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0772687, 0.084095, 0.0972605, 0.122381, 0.172728, 0.28083, 0.520069", \
-                           "0.0819938, 0.0888187, 0.10197, 0.127104, 0.177483, 0.285604, 0.524837", \
-                           "0.0928567, 0.099645, 0.112744, 0.137847, 0.188264, 0.296427, 0.535677", \
-                           "0.116716, 0.123441, 0.136458, 0.161501, 0.211951, 0.320206, 0.559521", \
-                           "0.151869, 0.159322, 0.173236, 0.199172, 0.250496, 0.358955, 0.598299", \
-                           "0.191283, 0.200643, 0.217186, 0.2454, 0.29761, 0.406664, 0.64688", \
-                           "0.221711, 0.233632, 0.25512, 0.290321, 0.347262, 0.456933, 0.696559");
+                    values("0.0774314, 0.0842743, 0.0974476, 0.122585, 0.172935, 0.28106, 0.520569", \
+                           "0.0820489, 0.0888848, 0.102057, 0.127208, 0.177582, 0.285716, 0.525124", \
+                           "0.092845, 0.0996334, 0.112761, 0.13787, 0.188288, 0.296476, 0.535938", \
+                           "0.116674, 0.123406, 0.136443, 0.161516, 0.211955, 0.320218, 0.559726", \
+                           "0.151869, 0.159322, 0.173209, 0.199191, 0.250506, 0.358954, 0.598493", \
+                           "0.191244, 0.200602, 0.21718, 0.245408, 0.297658, 0.406699, 0.646912", \
+                           "0.221648, 0.233565, 0.255052, 0.290296, 0.347291, 0.456974, 0.696692");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0302658, 0.0365852, 0.0503315, 0.0808874, 0.150859, 0.311236, 0.671831", \
-                           "0.0301307, 0.0365167, 0.0503591, 0.0808501, 0.150868, 0.31123, 0.671829", \
-                           "0.0301387, 0.0365009, 0.0503377, 0.0808645, 0.150859, 0.311232, 0.671832", \
-                           "0.0308539, 0.0370155, 0.050649, 0.0810537, 0.150902, 0.31124, 0.671831", \
-                           "0.0362591, 0.0420334, 0.0547634, 0.084187, 0.152786, 0.31185, 0.67185", \
-                           "0.0466989, 0.0529136, 0.0650102, 0.0912709, 0.156203, 0.31391, 0.67317", \
-                           "0.0615635, 0.0699747, 0.084702, 0.110274, 0.16786, 0.31702, 0.674215");
+                    values("0.0299526, 0.036399, 0.0502557, 0.0808764, 0.150848, 0.311406, 0.672723", \
+                           "0.0299549, 0.0364084, 0.0502541, 0.080881, 0.150857, 0.311401, 0.672454", \
+                           "0.0298635, 0.0363401, 0.0502491, 0.0808772, 0.150856, 0.311376, 0.672401", \
+                           "0.0305913, 0.0368498, 0.0505618, 0.0810517, 0.15089, 0.311378, 0.672571", \
+                           "0.0360114, 0.0418852, 0.0547459, 0.0842698, 0.152773, 0.311988, 0.672411", \
+                           "0.046584, 0.0528532, 0.0649731, 0.0913543, 0.15629, 0.314109, 0.673339", \
+                           "0.0614883, 0.0699281, 0.0847414, 0.110479, 0.168072, 0.317123, 0.67472");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.138582, 0.146645, 0.161734, 0.188606, 0.236279, 0.325918, 0.510399", \
-                           "0.142077, 0.150094, 0.16518, 0.192062, 0.239732, 0.329378, 0.513859", \
-                           "0.152157, 0.160152, 0.175196, 0.202041, 0.249698, 0.339344, 0.523828", \
-                           "0.178783, 0.186748, 0.201701, 0.228439, 0.276082, 0.365766, 0.550285", \
-                           "0.241966, 0.250009, 0.264979, 0.291725, 0.33947, 0.429307, 0.613944", \
-                           "0.343407, 0.352765, 0.369969, 0.399698, 0.450668, 0.543533, 0.729425", \
-                           "0.497086, 0.508392, 0.529236, 0.564689, 0.622101, 0.719862, 0.908801");
+                    values("0.13868, 0.14674, 0.161847, 0.188736, 0.23642, 0.326082, 0.510569", \
+                           "0.142155, 0.150197, 0.165288, 0.192165, 0.239884, 0.329555, 0.514014", \
+                           "0.152167, 0.160191, 0.175231, 0.20208, 0.249781, 0.339452, 0.523912", \
+                           "0.178801, 0.186773, 0.201726, 0.228487, 0.276157, 0.365862, 0.55036", \
+                           "0.241965, 0.249993, 0.264967, 0.291735, 0.339502, 0.429374, 0.613993", \
+                           "0.343449, 0.35281, 0.370009, 0.399778, 0.450748, 0.543631, 0.729507", \
+                           "0.497147, 0.50847, 0.529306, 0.564782, 0.62226, 0.720061, 0.908971");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0342417, 0.0401189, 0.0517657, 0.0746825, 0.121554, 0.224123, 0.459514", \
-                           "0.0342848, 0.0402095, 0.0518129, 0.0746764, 0.121563, 0.224101, 0.45951", \
-                           "0.0342311, 0.0401646, 0.051782, 0.074653, 0.121555, 0.224096, 0.459509", \
-                           "0.0339819, 0.0399348, 0.0516954, 0.0746144, 0.121537, 0.224101, 0.459507", \
-                           "0.0357634, 0.0414645, 0.0527704, 0.075353, 0.121913, 0.224256, 0.459542", \
-                           "0.0450138, 0.051025, 0.062662, 0.0848286, 0.130097, 0.230181, 0.461965", \
-                           "0.0594317, 0.0665124, 0.0797174, 0.102807, 0.146121, 0.241341, 0.469122");
+                    values("0.0341226, 0.0400563, 0.0517581, 0.074717, 0.121767, 0.224447, 0.460215", \
+                           "0.0341114, 0.0400451, 0.0517585, 0.0747457, 0.12176, 0.224442, 0.460215", \
+                           "0.0340612, 0.040004, 0.0517053, 0.0747274, 0.12181, 0.224431, 0.46011", \
+                           "0.0339248, 0.0399168, 0.0516668, 0.0746689, 0.12175, 0.224412, 0.460147", \
+                           "0.0356179, 0.0413907, 0.0527892, 0.0753834, 0.12219, 0.224661, 0.460157", \
+                           "0.044925, 0.0510422, 0.0627308, 0.0850179, 0.130364, 0.230534, 0.462579", \
+                           "0.0594346, 0.0665514, 0.0798041, 0.103074, 0.146634, 0.241933, 0.469884");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.148018, 0.154853, 0.168108, 0.193656, 0.244794, 0.353569, 0.5932", \
-                           "0.152152, 0.158981, 0.172229, 0.197778, 0.248924, 0.357689, 0.597317", \
-                           "0.16396, 0.170791, 0.184049, 0.209603, 0.260744, 0.369502, 0.609123", \
-                           "0.193826, 0.20067, 0.21392, 0.239476, 0.290624, 0.399368, 0.638977", \
-                           "0.257204, 0.264076, 0.27737, 0.302971, 0.354138, 0.462882, 0.702475", \
-                           "0.35222, 0.359111, 0.372425, 0.398017, 0.449149, 0.557661, 0.797261", \
-                           "0.494301, 0.501476, 0.515085, 0.540945, 0.592377, 0.701274, 0.940603");
+                    values("0.148169, 0.155011, 0.168258, 0.193811, 0.244956, 0.35373, 0.593509", \
+                           "0.15223, 0.159071, 0.172326, 0.197881, 0.249026, 0.357805, 0.597612", \
+                           "0.163978, 0.170817, 0.184072, 0.209624, 0.260778, 0.36955, 0.609316", \
+                           "0.19382, 0.200664, 0.213921, 0.239487, 0.290637, 0.399384, 0.639194", \
+                           "0.257197, 0.264069, 0.27737, 0.302979, 0.354155, 0.462905, 0.702633", \
+                           "0.352208, 0.359117, 0.372429, 0.398025, 0.449158, 0.557658, 0.79735", \
+                           "0.494355, 0.501511, 0.515133, 0.540999, 0.592439, 0.701338, 0.940721");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0315198, 0.0378161, 0.0516637, 0.0824746, 0.152228, 0.311935, 0.672118", \
-                           "0.0313826, 0.037836, 0.0517382, 0.0824704, 0.152212, 0.311946, 0.67212", \
-                           "0.0314964, 0.0377973, 0.0516574, 0.0824609, 0.152219, 0.311934, 0.672117", \
-                           "0.0313156, 0.0377194, 0.0516549, 0.0824195, 0.152214, 0.311941, 0.672123", \
-                           "0.0315617, 0.0379131, 0.051808, 0.08252, 0.152272, 0.311958, 0.672123", \
-                           "0.03216, 0.0383861, 0.0521134, 0.0826817, 0.152186, 0.311755, 0.672057", \
-                           "0.0343418, 0.040243, 0.0535987, 0.0837294, 0.153059, 0.312187, 0.671604");
+                    values("0.0312071, 0.0376511, 0.0516527, 0.0824754, 0.152239, 0.312078, 0.672598", \
+                           "0.0311976, 0.0376421, 0.0516456, 0.0824697, 0.152246, 0.312059, 0.672858", \
+                           "0.0311823, 0.0376288, 0.0516293, 0.0824604, 0.152238, 0.312096, 0.672596", \
+                           "0.0311533, 0.0376018, 0.0516077, 0.082438, 0.152232, 0.312066, 0.672879", \
+                           "0.0313433, 0.037794, 0.0517501, 0.0825416, 0.152289, 0.312091, 0.672677", \
+                           "0.03191, 0.0382414, 0.0520507, 0.0826765, 0.152201, 0.311741, 0.672511", \
+                           "0.0341609, 0.0402211, 0.0536105, 0.0837786, 0.153082, 0.312228, 0.672268");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119097, 0.126691, 0.140891, 0.166349, 0.212206, 0.299954, 0.483375", \
-                           "0.124013, 0.13162, 0.145794, 0.171252, 0.217101, 0.304849, 0.48827", \
-                           "0.1352, 0.142795, 0.156983, 0.182401, 0.228214, 0.315946, 0.499363", \
-                           "0.160457, 0.168002, 0.182145, 0.207496, 0.253227, 0.340905, 0.524301", \
-                           "0.201279, 0.208655, 0.222545, 0.247533, 0.293042, 0.380593, 0.56395", \
-                           "0.241029, 0.248449, 0.262441, 0.287613, 0.333063, 0.420174, 0.602536", \
-                           "0.272785, 0.28027, 0.29438, 0.319767, 0.365571, 0.453198, 0.636116");
+                    values("0.119208, 0.126789, 0.140984, 0.166461, 0.212356, 0.300103, 0.483499", \
+                           "0.124033, 0.13161, 0.145806, 0.171277, 0.217162, 0.304907, 0.488306", \
+                           "0.135235, 0.14282, 0.157001, 0.182438, 0.22829, 0.316025, 0.499411", \
+                           "0.160435, 0.167993, 0.18214, 0.207492, 0.25326, 0.340938, 0.524308", \
+                           "0.201262, 0.20866, 0.22254, 0.247517, 0.29305, 0.380625, 0.56396", \
+                           "0.240988, 0.248439, 0.262426, 0.28761, 0.333105, 0.420201, 0.602521", \
+                           "0.272705, 0.280219, 0.294322, 0.319727, 0.365573, 0.453195, 0.636097");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0328478, 0.0384515, 0.0496632, 0.0717501, 0.117869, 0.22041, 0.45719", \
-                           "0.0328687, 0.0385073, 0.0496813, 0.0717988, 0.117875, 0.22043, 0.457193", \
-                           "0.0327935, 0.0383955, 0.0496141, 0.0717373, 0.117877, 0.220422, 0.457193", \
-                           "0.0325459, 0.0382188, 0.0493689, 0.0716829, 0.117866, 0.220433, 0.45719", \
-                           "0.0315902, 0.0372537, 0.0484434, 0.0708591, 0.11737, 0.220252, 0.45715", \
-                           "0.0318257, 0.0375045, 0.0487607, 0.0710676, 0.117174, 0.219216, 0.455964", \
-                           "0.0324277, 0.0381357, 0.0493292, 0.0717238, 0.117965, 0.220347, 0.456255");
+                    values("0.032686, 0.0383658, 0.0495856, 0.0718195, 0.11809, 0.22081, 0.457819", \
+                           "0.0326767, 0.0383527, 0.0495524, 0.0718124, 0.11807, 0.220789, 0.457802", \
+                           "0.0326386, 0.0382892, 0.0495535, 0.0717917, 0.11812, 0.220721, 0.4578", \
+                           "0.0324037, 0.0380952, 0.0493609, 0.0717176, 0.118064, 0.220831, 0.457846", \
+                           "0.0314959, 0.0371639, 0.0483873, 0.0708288, 0.117554, 0.220581, 0.457817", \
+                           "0.0317206, 0.0374321, 0.0487446, 0.0711132, 0.117405, 0.219482, 0.456494", \
+                           "0.0323019, 0.0380175, 0.0493482, 0.0717991, 0.118189, 0.220665, 0.456927");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0176961, 0.0177213, 0.0177855, 0.0179142, 0.0181008, 0.0182742, 0.0183881", \
-                           "0.0175643, 0.0175927, 0.0176568, 0.0177855, 0.0179719, 0.0181461, 0.0182603", \
-                           "0.0174086, 0.0174357, 0.0174985, 0.0176244, 0.017809, 0.0179851, 0.0181019", \
-                           "0.0172519, 0.0172779, 0.0173319, 0.0174425, 0.0176127, 0.0177926, 0.0179218", \
-                           "0.0173605, 0.0173693, 0.0173905, 0.0174591, 0.0175888, 0.0177626, 0.0179161", \
-                           "0.0182734, 0.0182546, 0.0182368, 0.0182388, 0.0182956, 0.0184242, 0.0185797", \
-                           "0.021625, 0.0215726, 0.0214951, 0.0214045, 0.02134, 0.0213558, 0.0214547");
+                    values("0.0176755, 0.0177027, 0.0177664, 0.0178955, 0.0180819, 0.0182554, 0.0183691", \
+                           "0.0175682, 0.0175953, 0.0176587, 0.0177877, 0.0179751, 0.0181493, 0.0182629", \
+                           "0.0174129, 0.0174397, 0.0175015, 0.0176279, 0.0178132, 0.0179893, 0.0181057", \
+                           "0.0172623, 0.0172861, 0.0173414, 0.0174513, 0.0176218, 0.017801, 0.0179307", \
+                           "0.0173767, 0.0173842, 0.0174092, 0.0174755, 0.0176053, 0.0177788, 0.0179316", \
+                           "0.0183066, 0.0182881, 0.0182701, 0.0182705, 0.0183365, 0.0184555, 0.0186105", \
+                           "0.0216906, 0.0216372, 0.0215595, 0.0214643, 0.0213918, 0.0214051, 0.0215112");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0226546, 0.0226623, 0.0227292, 0.0228928, 0.0231131, 0.0232934, 0.023398", \
-                           "0.0225554, 0.0225665, 0.0226323, 0.0227934, 0.0230114, 0.0231886, 0.0232984", \
-                           "0.0224543, 0.0224651, 0.0225273, 0.0226836, 0.0228999, 0.0230823, 0.0231943", \
-                           "0.0223888, 0.0223931, 0.0224429, 0.0225786, 0.0227883, 0.0229816, 0.0231077", \
-                           "0.022712, 0.0226916, 0.0226989, 0.0227796, 0.0229531, 0.0231562, 0.0233105", \
-                           "0.0242194, 0.0241502, 0.0240828, 0.0240665, 0.0241518, 0.024321, 0.0244917", \
-                           "0.0286002, 0.0284495, 0.0282634, 0.0280979, 0.0280264, 0.0280859, 0.0282192");
+                    values("0.0226576, 0.0226704, 0.022736, 0.0228905, 0.0230984, 0.0232904, 0.0233532", \
+                           "0.0225611, 0.0225725, 0.0226396, 0.0228007, 0.0230131, 0.0231937, 0.0233084", \
+                           "0.0224626, 0.0224728, 0.022536, 0.0226922, 0.0229088, 0.0230894, 0.0232025", \
+                           "0.0223984, 0.0224031, 0.0224529, 0.0225888, 0.0227971, 0.0229882, 0.0231178", \
+                           "0.0227301, 0.022711, 0.0227167, 0.0227981, 0.022971, 0.0231786, 0.0233269", \
+                           "0.0242678, 0.0241894, 0.0241219, 0.0241076, 0.0241995, 0.0243618, 0.0245405", \
+                           "0.0286816, 0.0285152, 0.0283279, 0.0281645, 0.0280894, 0.0281522, 0.0283162");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0236823, 0.0236889, 0.0237065, 0.0237105, 0.0236603, 0.0235512, 0.0234376", \
-                           "0.0235393, 0.0235519, 0.0235685, 0.0235732, 0.0235215, 0.0234086, 0.0233008", \
-                           "0.0233721, 0.0233852, 0.0234017, 0.0234054, 0.0233539, 0.0232452, 0.0231388", \
-                           "0.0232505, 0.023262, 0.023278, 0.0232818, 0.0232352, 0.023134, 0.0230307", \
-                           "0.0235311, 0.0235416, 0.0235541, 0.0235584, 0.0235233, 0.0234411, 0.0233473", \
-                           "0.0248421, 0.024848, 0.0248561, 0.0248613, 0.0248392, 0.0247764, 0.024695", \
-                           "0.0287281, 0.0287224, 0.0287223, 0.028722, 0.0287084, 0.0286647, 0.0285981");
+                    values("0.0236863, 0.023694, 0.0237126, 0.0237179, 0.0236397, 0.0235125, 0.0234337", \
+                           "0.0235466, 0.0235554, 0.0235722, 0.0235771, 0.0235163, 0.0233996, 0.0232997", \
+                           "0.023376, 0.0233873, 0.0234034, 0.0234074, 0.0233534, 0.0232434, 0.0231408", \
+                           "0.0232635, 0.0232713, 0.0232875, 0.0232907, 0.0232413, 0.0231442, 0.0230397", \
+                           "0.023552, 0.0235633, 0.0235787, 0.0235808, 0.0235456, 0.0234586, 0.0233651", \
+                           "0.0248892, 0.0248919, 0.0248921, 0.0248944, 0.0248754, 0.0248107, 0.0247302", \
+                           "0.0287948, 0.028809, 0.0287842, 0.0287851, 0.0287748, 0.0287309, 0.0286643");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019894, 0.0199091, 0.0199477, 0.019985, 0.0199801, 0.0199394, 0.0198994", \
-                           "0.0197273, 0.0197444, 0.0197814, 0.0198208, 0.0198165, 0.0197753, 0.0197363", \
-                           "0.0194693, 0.0194853, 0.0195212, 0.0195606, 0.0195577, 0.0195186, 0.0194804", \
-                           "0.0191534, 0.0191686, 0.0192001, 0.019239, 0.0192433, 0.019211, 0.019175", \
-                           "0.0191207, 0.0191322, 0.0191617, 0.0192024, 0.0192187, 0.0191979, 0.0191659", \
-                           "0.0199733, 0.0199776, 0.0200017, 0.0200422, 0.0200717, 0.0200666, 0.0200432", \
-                           "0.0234338, 0.023432, 0.0234445, 0.023481, 0.0235235, 0.0235396, 0.0235294");
+                    values("0.0198754, 0.0198913, 0.0199276, 0.0199652, 0.0199603, 0.0199195, 0.0198797", \
+                           "0.0197325, 0.0197483, 0.0197848, 0.0198224, 0.0198176, 0.0197769, 0.0197372", \
+                           "0.0194758, 0.0194907, 0.019526, 0.0195632, 0.0195601, 0.0195213, 0.0194825", \
+                           "0.0191767, 0.0191905, 0.0192237, 0.0192621, 0.019266, 0.0192331, 0.0191908", \
+                           "0.0191509, 0.0191615, 0.0191913, 0.0192317, 0.0192473, 0.0192258, 0.0191937", \
+                           "0.0200072, 0.0200133, 0.0200352, 0.0200762, 0.0201058, 0.0201, 0.0200774", \
+                           "0.0234999, 0.0234977, 0.02351, 0.0235451, 0.0235873, 0.0236028, 0.0235917");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00867894, 0.00871944, 0.00879945, 0.0088951, 0.00895502, 0.00897427, 0.00897643", \
-                           "0.00846897, 0.00851262, 0.00859015, 0.00868682, 0.00875269, 0.00877446, 0.00877481", \
-                           "0.0082174, 0.00825622, 0.00832405, 0.00841516, 0.00849147, 0.00852422, 0.00852817", \
-                           "0.00796613, 0.00798772, 0.00802825, 0.00809971, 0.0081834, 0.00824045, 0.00826168", \
-                           "0.00798916, 0.00798976, 0.00799894, 0.00803398, 0.00809733, 0.00816338, 0.00820207", \
-                           "0.00888915, 0.00886016, 0.00882781, 0.00880804, 0.00882081, 0.00886112, 0.0089", \
-                           "0.0120952, 0.0120313, 0.0119402, 0.0118363, 0.0117533, 0.011715, 0.0117087");
+                    values("0.00864571, 0.00868906, 0.00876829, 0.00886339, 0.00892405, 0.00894395, 0.00894659", \
+                           "0.00847729, 0.00852027, 0.0085973, 0.00869491, 0.00876274, 0.00878474, 0.0087861", \
+                           "0.00823181, 0.00827109, 0.00833833, 0.00842856, 0.00850434, 0.00853705, 0.0085406", \
+                           "0.00798262, 0.00800272, 0.00803967, 0.0081094, 0.00819311, 0.00825363, 0.00827556", \
+                           "0.00800727, 0.00800649, 0.0080256, 0.00805869, 0.00811252, 0.00818893, 0.00821813", \
+                           "0.00892168, 0.00888907, 0.00884917, 0.00882897, 0.00884136, 0.00888484, 0.00892059", \
+                           "0.0121383, 0.0120737, 0.0119791, 0.0118735, 0.0117903, 0.0117564, 0.0117554");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0195089, 0.0195366, 0.0196373, 0.0198021, 0.0199689, 0.0200906, 0.0201368", \
-                           "0.0191215, 0.0191618, 0.0192579, 0.0194233, 0.0195883, 0.0196975, 0.0197587", \
-                           "0.0187723, 0.0188113, 0.0189036, 0.0190618, 0.0192299, 0.019343, 0.019403", \
-                           "0.0185662, 0.0186007, 0.01868, 0.0188206, 0.0189879, 0.0191145, 0.0191853", \
-                           "0.0187218, 0.0187329, 0.0187794, 0.0188873, 0.0190474, 0.0192039, 0.0193087", \
-                           "0.019808, 0.0197701, 0.0197555, 0.0197992, 0.0199174, 0.0200739, 0.0202065", \
-                           "0.0230438, 0.0229235, 0.0228013, 0.0227413, 0.022776, 0.0228911, 0.0230263");
+                    values("0.0194587, 0.0195089, 0.0196348, 0.0197828, 0.019912, 0.0200173, 0.0201267", \
+                           "0.0191189, 0.019163, 0.0192683, 0.0194207, 0.019594, 0.0197126, 0.0197706", \
+                           "0.0187782, 0.0188189, 0.0189082, 0.0190705, 0.0192332, 0.0193455, 0.0193893", \
+                           "0.0185731, 0.0186072, 0.0186866, 0.0188298, 0.0189951, 0.0191253, 0.019194", \
+                           "0.0187424, 0.0187547, 0.0188043, 0.0189031, 0.0190639, 0.0192192, 0.0193227", \
+                           "0.0198467, 0.0198112, 0.01981, 0.0198455, 0.0199596, 0.0201168, 0.0202438", \
+                           "0.0231473, 0.0230317, 0.0229047, 0.0228241, 0.0228566, 0.0230196, 0.0231404");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0224872, 0.0224898, 0.0225276, 0.0225971, 0.0226975, 0.0228254, 0.0229115", \
-                           "0.0222063, 0.0222232, 0.0222592, 0.0223298, 0.0224291, 0.0225435, 0.0226451", \
-                           "0.0220439, 0.0220615, 0.0220984, 0.022169, 0.0222723, 0.0223857, 0.0224813", \
-                           "0.0221363, 0.0221545, 0.0221948, 0.0222688, 0.0223742, 0.022483, 0.022573", \
-                           "0.0225925, 0.0226057, 0.0226458, 0.0227227, 0.0228274, 0.0229338, 0.0230209", \
-                           "0.0237387, 0.0237475, 0.0237796, 0.0238469, 0.0239478, 0.0240528, 0.0241399", \
-                           "0.0265779, 0.0265777, 0.0265957, 0.026646, 0.0267368, 0.0268413, 0.0269303");
+                    values("0.0224681, 0.0224776, 0.0225113, 0.0225613, 0.0226599, 0.0227259, 0.0228234", \
+                           "0.0222179, 0.0222344, 0.0222692, 0.0223281, 0.0224414, 0.0225582, 0.022588", \
+                           "0.0220626, 0.0220747, 0.0221128, 0.0221838, 0.022289, 0.0223883, 0.022497", \
+                           "0.0221601, 0.0221694, 0.0222064, 0.0222827, 0.0223861, 0.0225012, 0.0225851", \
+                           "0.0226197, 0.022639, 0.0226664, 0.022751, 0.0228579, 0.0229491, 0.0230538", \
+                           "0.0237847, 0.0238067, 0.0238278, 0.0238892, 0.0239927, 0.0240955, 0.0241767", \
+                           "0.0266834, 0.0266824, 0.0266961, 0.0267432, 0.0268259, 0.0269218, 0.0270535");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0127756, 0.0127951, 0.0128428, 0.0129367, 0.0130521, 0.0131481, 0.0132073", \
-                           "0.0126737, 0.0126934, 0.0127415, 0.0128311, 0.0129447, 0.0130392, 0.0130987", \
-                           "0.0126066, 0.0126285, 0.0126774, 0.0127631, 0.0128673, 0.012955, 0.0130121", \
-                           "0.0126156, 0.0126393, 0.012691, 0.0127662, 0.01285, 0.0129217, 0.0129704", \
-                           "0.0128521, 0.0128778, 0.0129244, 0.0129997, 0.0130719, 0.013125, 0.0131623", \
-                           "0.0138261, 0.01385, 0.013898, 0.0139745, 0.0140445, 0.0140825, 0.0140997", \
-                           "0.0165578, 0.0165735, 0.0166172, 0.0166883, 0.0167644, 0.0168038, 0.0168011");
+                    values("0.0127338, 0.0127521, 0.0128011, 0.0128934, 0.0130099, 0.0131062, 0.0131654", \
+                           "0.012673, 0.0126916, 0.0127416, 0.0128319, 0.012945, 0.0130385, 0.0130977", \
+                           "0.0126258, 0.0126474, 0.012698, 0.0127844, 0.0128875, 0.0129759, 0.0130328", \
+                           "0.0126226, 0.0126463, 0.0126984, 0.0127721, 0.0128561, 0.0129286, 0.0129774", \
+                           "0.0128665, 0.0128912, 0.0129401, 0.0130137, 0.0130842, 0.0131383, 0.0131741", \
+                           "0.0138464, 0.0138699, 0.0139187, 0.0139933, 0.0140648, 0.0141029, 0.0141189", \
+                           "0.0165979, 0.0166136, 0.0166555, 0.0167292, 0.0168042, 0.0168426, 0.0168414");
                 }
             }
         }

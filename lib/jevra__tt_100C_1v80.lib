@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.124209, 0.131234, 0.144657, 0.169931, 0.218965, 0.320705, 0.543202", \
-                           "0.128603, 0.135614, 0.149049, 0.174324, 0.223354, 0.325102, 0.547592", \
-                           "0.138889, 0.145903, 0.159337, 0.184606, 0.233633, 0.335387, 0.557884", \
-                           "0.162666, 0.169697, 0.18312, 0.20835, 0.257337, 0.359092, 0.581624", \
-                           "0.208733, 0.216068, 0.229888, 0.255483, 0.304565, 0.406296, 0.628823", \
-                           "0.277621, 0.286058, 0.30166, 0.32942, 0.380344, 0.482858, 0.705467", \
-                           "0.376245, 0.386646, 0.406104, 0.439736, 0.49639, 0.602179, 0.82577");
+                    values("0.124343, 0.131361, 0.144807, 0.170113, 0.21914, 0.320887, 0.543499", \
+                           "0.128659, 0.13568, 0.149121, 0.174429, 0.223457, 0.325208, 0.54782", \
+                           "0.138883, 0.145911, 0.159349, 0.184648, 0.233678, 0.335436, 0.558072", \
+                           "0.16264, 0.16967, 0.183101, 0.208366, 0.257346, 0.359109, 0.581793", \
+                           "0.208687, 0.216005, 0.229855, 0.25543, 0.304545, 0.406267, 0.628945", \
+                           "0.277549, 0.285967, 0.301592, 0.329403, 0.380372, 0.482857, 0.705481", \
+                           "0.376134, 0.386526, 0.405978, 0.439642, 0.496435, 0.602221, 0.825833");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0332213, 0.0396406, 0.0530497, 0.0819127, 0.147152, 0.297255, 0.637828", \
-                           "0.0332598, 0.0395668, 0.0530219, 0.0819421, 0.147148, 0.297259, 0.637826", \
-                           "0.0333019, 0.0395945, 0.053071, 0.0819741, 0.147165, 0.297262, 0.637826", \
-                           "0.0334924, 0.0398294, 0.0533153, 0.0821368, 0.147256, 0.297281, 0.637827", \
-                           "0.0360011, 0.0423943, 0.0556774, 0.0839954, 0.148185, 0.297548, 0.637857", \
-                           "0.0436646, 0.0504504, 0.0640274, 0.0915181, 0.153513, 0.300037, 0.638478", \
-                           "0.0583122, 0.0666268, 0.0823367, 0.110729, 0.16906, 0.30877, 0.64205");
+                    values("0.0330811, 0.039501, 0.0529858, 0.0819573, 0.147144, 0.297215, 0.637971", \
+                           "0.0330753, 0.0395066, 0.0529721, 0.0819597, 0.147144, 0.297209, 0.637968", \
+                           "0.0331199, 0.0395625, 0.0530115, 0.0819832, 0.147166, 0.297216, 0.638033", \
+                           "0.0333604, 0.0397885, 0.0532364, 0.0821524, 0.147259, 0.29724, 0.638113", \
+                           "0.0359039, 0.0423668, 0.0556366, 0.0839714, 0.148209, 0.297507, 0.638053", \
+                           "0.04349, 0.050447, 0.0640031, 0.0916502, 0.153617, 0.299998, 0.63841", \
+                           "0.0583252, 0.0666825, 0.0824468, 0.11102, 0.16939, 0.308846, 0.641982");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.156804, 0.165016, 0.180714, 0.209255, 0.260479, 0.357252, 0.557418", \
-                           "0.160887, 0.169087, 0.184781, 0.213337, 0.264561, 0.361338, 0.561506", \
-                           "0.170734, 0.178933, 0.194611, 0.223157, 0.274388, 0.371182, 0.571364", \
-                           "0.19372, 0.201897, 0.217527, 0.246028, 0.297281, 0.39415, 0.594393", \
-                           "0.238688, 0.247001, 0.262844, 0.291582, 0.343112, 0.440211, 0.640563", \
-                           "0.299802, 0.3088, 0.325855, 0.356512, 0.410655, 0.510245, 0.711736", \
-                           "0.378614, 0.388841, 0.407994, 0.441876, 0.500483, 0.604627, 0.80863");
+                    values("0.156996, 0.165215, 0.180915, 0.209482, 0.26071, 0.357497, 0.557642", \
+                           "0.160983, 0.169204, 0.184904, 0.213471, 0.264703, 0.361493, 0.561642", \
+                           "0.170765, 0.17898, 0.194669, 0.223225, 0.274463, 0.371265, 0.571421", \
+                           "0.193745, 0.201916, 0.217573, 0.246071, 0.297338, 0.394216, 0.594437", \
+                           "0.238673, 0.247008, 0.262863, 0.291623, 0.343161, 0.44027, 0.64059", \
+                           "0.299838, 0.30885, 0.325904, 0.356611, 0.410784, 0.510393, 0.711839", \
+                           "0.378617, 0.388852, 0.40801, 0.441961, 0.500675, 0.604819, 0.808781");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0388467, 0.0448711, 0.0571707, 0.0816195, 0.132426, 0.245221, 0.505519", \
-                           "0.0389511, 0.0450224, 0.0571572, 0.0815932, 0.132422, 0.245224, 0.505512", \
-                           "0.0389637, 0.0450545, 0.0572056, 0.0816227, 0.132454, 0.245238, 0.505516", \
-                           "0.039183, 0.0452761, 0.0574374, 0.0818422, 0.132608, 0.245304, 0.50553", \
-                           "0.0420677, 0.0479656, 0.0599608, 0.083942, 0.133948, 0.245909, 0.505691", \
-                           "0.0498047, 0.0559587, 0.0679829, 0.0920717, 0.141489, 0.25139, 0.50789", \
-                           "0.0656467, 0.0712462, 0.0830281, 0.106763, 0.155355, 0.262037, 0.513762");
+                    values("0.0387032, 0.0448514, 0.0571231, 0.0816739, 0.132697, 0.245558, 0.506198", \
+                           "0.0387105, 0.0448391, 0.0571312, 0.0816838, 0.13264, 0.245579, 0.506241", \
+                           "0.0387349, 0.0448619, 0.057165, 0.0817208, 0.132644, 0.245566, 0.506211", \
+                           "0.038956, 0.0450903, 0.0573918, 0.0819582, 0.132821, 0.245626, 0.50626", \
+                           "0.041849, 0.0478524, 0.0599615, 0.0840353, 0.13415, 0.246236, 0.506384", \
+                           "0.0497979, 0.0558496, 0.0680254, 0.0922155, 0.141786, 0.251602, 0.508583", \
+                           "0.0655436, 0.0712781, 0.0831499, 0.107002, 0.155808, 0.262537, 0.514471");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.160466, 0.167297, 0.180293, 0.204654, 0.252233, 0.352606, 0.574269", \
-                           "0.164479, 0.171312, 0.184318, 0.208676, 0.256245, 0.35662, 0.578289", \
-                           "0.174417, 0.181247, 0.194254, 0.218612, 0.266188, 0.366569, 0.588242", \
-                           "0.196262, 0.203084, 0.216092, 0.240441, 0.288053, 0.388466, 0.610147", \
-                           "0.229095, 0.235982, 0.24904, 0.273534, 0.321279, 0.421771, 0.643476", \
-                           "0.270683, 0.277644, 0.290863, 0.31551, 0.363436, 0.464048, 0.68581", \
-                           "0.325123, 0.33233, 0.345891, 0.370979, 0.419325, 0.520222, 0.742012");
+                    values("0.160592, 0.167434, 0.180452, 0.20485, 0.252414, 0.352786, 0.574612", \
+                           "0.164528, 0.171369, 0.184389, 0.208786, 0.256352, 0.356722, 0.578578", \
+                           "0.174418, 0.18125, 0.194266, 0.218668, 0.266238, 0.366618, 0.58845", \
+                           "0.196237, 0.203073, 0.216082, 0.240475, 0.288078, 0.388493, 0.610356", \
+                           "0.229102, 0.235985, 0.249029, 0.273586, 0.321322, 0.421811, 0.643709", \
+                           "0.270695, 0.277672, 0.290899, 0.315595, 0.363493, 0.464097, 0.685873", \
+                           "0.325149, 0.332367, 0.345941, 0.371061, 0.419398, 0.520293, 0.742179");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0326251, 0.0389345, 0.052054, 0.0807158, 0.145894, 0.296447, 0.637464", \
-                           "0.0325946, 0.0388116, 0.0520292, 0.0807142, 0.145906, 0.296436, 0.637457", \
-                           "0.032612, 0.0388226, 0.0520165, 0.0807078, 0.14591, 0.296433, 0.637458", \
-                           "0.0326484, 0.0389278, 0.0521091, 0.0806814, 0.145925, 0.296443, 0.637463", \
-                           "0.0330423, 0.0393204, 0.0525276, 0.0810381, 0.146129, 0.296509, 0.63747", \
-                           "0.0337717, 0.0400912, 0.0531578, 0.0816171, 0.146492, 0.296662, 0.637509", \
-                           "0.0351131, 0.0416378, 0.0548385, 0.083055, 0.147495, 0.297151, 0.637592");
+                    values("0.0324138, 0.038741, 0.0520017, 0.0807282, 0.145892, 0.296356, 0.637622", \
+                           "0.0324095, 0.0387421, 0.052004, 0.0807317, 0.145899, 0.296355, 0.637724", \
+                           "0.0324144, 0.0387405, 0.0520121, 0.0807311, 0.145899, 0.296359, 0.637635", \
+                           "0.0324419, 0.038793, 0.0520423, 0.0807559, 0.145906, 0.296354, 0.637715", \
+                           "0.0327923, 0.0391186, 0.0523939, 0.0811105, 0.146125, 0.296426, 0.637725", \
+                           "0.0334978, 0.0398884, 0.0531294, 0.081691, 0.146483, 0.296709, 0.637494", \
+                           "0.0351066, 0.0415716, 0.0547826, 0.0831107, 0.147502, 0.297056, 0.637638");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.169937, 0.177564, 0.192108, 0.218598, 0.266974, 0.360955, 0.559598", \
-                           "0.174187, 0.18185, 0.196377, 0.222863, 0.271238, 0.365222, 0.563862", \
-                           "0.184412, 0.192068, 0.206596, 0.233082, 0.281465, 0.375454, 0.574098", \
-                           "0.206456, 0.214087, 0.228611, 0.255122, 0.30353, 0.397541, 0.596193", \
-                           "0.240957, 0.248596, 0.263166, 0.289753, 0.338262, 0.432334, 0.631004", \
-                           "0.291496, 0.299157, 0.313794, 0.34051, 0.389195, 0.483402, 0.682139", \
-                           "0.365798, 0.373705, 0.388716, 0.415977, 0.4653, 0.560005, 0.758932");
+                    values("0.170057, 0.177688, 0.192215, 0.218705, 0.267108, 0.361103, 0.55972", \
+                           "0.174269, 0.181902, 0.196428, 0.222911, 0.271316, 0.365303, 0.56392", \
+                           "0.184441, 0.192073, 0.206597, 0.233088, 0.281496, 0.375489, 0.57411", \
+                           "0.206422, 0.214051, 0.228568, 0.255075, 0.30351, 0.397534, 0.596158", \
+                           "0.240881, 0.248514, 0.263111, 0.289702, 0.338226, 0.432302, 0.630963", \
+                           "0.291435, 0.299113, 0.313736, 0.340459, 0.389159, 0.483378, 0.68208", \
+                           "0.36575, 0.373661, 0.388667, 0.415952, 0.465277, 0.56, 0.758909");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0343916, 0.0404093, 0.0525989, 0.0768408, 0.127669, 0.241168, 0.503217", \
-                           "0.0345533, 0.040524, 0.0525753, 0.0768947, 0.12766, 0.241166, 0.503217", \
-                           "0.0345484, 0.0405218, 0.0525744, 0.0768938, 0.127656, 0.241165, 0.503217", \
-                           "0.0346166, 0.0405891, 0.0526179, 0.0769004, 0.127665, 0.24115, 0.503212", \
-                           "0.0347856, 0.0407619, 0.052833, 0.0771153, 0.127777, 0.2412, 0.503224", \
-                           "0.0353587, 0.0413367, 0.0533552, 0.0775236, 0.128088, 0.241378, 0.5033", \
-                           "0.0372018, 0.0432843, 0.0553255, 0.0793299, 0.129533, 0.24228, 0.503657");
+                    values("0.0343177, 0.0403648, 0.0525454, 0.0769717, 0.127917, 0.241511, 0.503958", \
+                           "0.0343095, 0.0403552, 0.0525267, 0.0769383, 0.127854, 0.241497, 0.504034", \
+                           "0.0343114, 0.0403565, 0.0525455, 0.0769323, 0.12786, 0.241498, 0.503976", \
+                           "0.0343307, 0.040379, 0.0525785, 0.0769445, 0.127866, 0.241487, 0.504057", \
+                           "0.0345046, 0.0405717, 0.0528026, 0.0771754, 0.128027, 0.241543, 0.503933", \
+                           "0.0351086, 0.0411619, 0.0533172, 0.0775943, 0.12831, 0.241544, 0.50414", \
+                           "0.037095, 0.0431439, 0.0552687, 0.0793839, 0.129777, 0.242589, 0.504449");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0782206, 0.0851181, 0.0982906, 0.122892, 0.170795, 0.27163, 0.493696", \
-                           "0.082591, 0.0894801, 0.102646, 0.127252, 0.175195, 0.276027, 0.49809", \
-                           "0.0928309, 0.0996836, 0.112792, 0.137369, 0.185344, 0.286212, 0.508289", \
-                           "0.11538, 0.122147, 0.135122, 0.1596, 0.207573, 0.308493, 0.530601", \
-                           "0.147293, 0.154893, 0.168962, 0.194549, 0.243533, 0.344779, 0.56686", \
-                           "0.183144, 0.192285, 0.209051, 0.237575, 0.28814, 0.390129, 0.613134", \
-                           "0.214657, 0.225507, 0.246056, 0.281596, 0.338943, 0.443462, 0.666519");
+                    values("0.078368, 0.0852759, 0.0984541, 0.123095, 0.171003, 0.271838, 0.494109", \
+                           "0.0826301, 0.0895412, 0.102721, 0.127378, 0.175311, 0.276148, 0.498399", \
+                           "0.0928051, 0.0996818, 0.112819, 0.137435, 0.185395, 0.286271, 0.50855", \
+                           "0.11535, 0.12213, 0.135115, 0.159644, 0.207602, 0.308531, 0.530855", \
+                           "0.147278, 0.154895, 0.168957, 0.194591, 0.243587, 0.344825, 0.567073", \
+                           "0.18313, 0.192261, 0.20902, 0.237573, 0.288221, 0.390184, 0.613174", \
+                           "0.214627, 0.225455, 0.245993, 0.281531, 0.338951, 0.443538, 0.666667");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0316911, 0.0379424, 0.051161, 0.0800872, 0.145541, 0.296334, 0.637454", \
-                           "0.0316753, 0.0379558, 0.0512601, 0.0800184, 0.145562, 0.296326, 0.637449", \
-                           "0.0315752, 0.037872, 0.0512263, 0.0800022, 0.145551, 0.296321, 0.637449", \
-                           "0.0324886, 0.0386286, 0.0517199, 0.0803339, 0.145671, 0.296354, 0.637454", \
-                           "0.0380408, 0.0443173, 0.0569364, 0.0844229, 0.148224, 0.297312, 0.637512", \
-                           "0.0473756, 0.0547654, 0.0680269, 0.0937878, 0.153575, 0.300211, 0.639148", \
-                           "0.0610847, 0.0701149, 0.0869997, 0.115439, 0.170679, 0.307728, 0.642033");
+                    values("0.0314356, 0.0378104, 0.0511642, 0.0800946, 0.145535, 0.296276, 0.637769", \
+                           "0.0314354, 0.0378169, 0.0511652, 0.080097, 0.14553, 0.296267, 0.637663", \
+                           "0.0313202, 0.037726, 0.0511529, 0.0800828, 0.145526, 0.296265, 0.637776", \
+                           "0.0322339, 0.0384745, 0.0516145, 0.0803755, 0.145647, 0.296273, 0.637788", \
+                           "0.0379607, 0.0442151, 0.0568759, 0.0845431, 0.14823, 0.297233, 0.63776", \
+                           "0.0473226, 0.0546843, 0.06809, 0.0939024, 0.153686, 0.300266, 0.63901", \
+                           "0.0611306, 0.0702625, 0.0870876, 0.115685, 0.170922, 0.307795, 0.642224");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.132713, 0.140753, 0.156128, 0.184206, 0.234889, 0.331283, 0.5313", \
-                           "0.135807, 0.143811, 0.159186, 0.187275, 0.23796, 0.334359, 0.534376", \
-                           "0.144723, 0.152725, 0.168053, 0.196093, 0.246767, 0.343169, 0.543193", \
-                           "0.168582, 0.176515, 0.191742, 0.219674, 0.270322, 0.366772, 0.566847", \
-                           "0.221672, 0.229792, 0.245363, 0.273547, 0.324436, 0.421112, 0.621302", \
-                           "0.300194, 0.309152, 0.326126, 0.356662, 0.410686, 0.510538, 0.712475", \
-                           "0.421143, 0.431463, 0.450794, 0.484995, 0.543614, 0.647372, 0.851511");
+                    values("0.132797, 0.140824, 0.156215, 0.184291, 0.235009, 0.331435, 0.531393", \
+                           "0.135874, 0.143887, 0.15927, 0.187354, 0.23807, 0.334491, 0.534482", \
+                           "0.144754, 0.152744, 0.168083, 0.196124, 0.246841, 0.343262, 0.543266", \
+                           "0.168604, 0.176544, 0.191766, 0.219726, 0.270394, 0.366859, 0.566916", \
+                           "0.221704, 0.22983, 0.245385, 0.273556, 0.324467, 0.421179, 0.621373", \
+                           "0.300243, 0.309214, 0.326184, 0.356756, 0.410788, 0.510667, 0.71256", \
+                           "0.421188, 0.431492, 0.450844, 0.485085, 0.54377, 0.647526, 0.851601");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0356313, 0.0418145, 0.0543992, 0.0794813, 0.131086, 0.244634, 0.505372", \
-                           "0.0354734, 0.0418013, 0.0543964, 0.0794158, 0.131113, 0.244654, 0.505378", \
-                           "0.035477, 0.0417127, 0.054378, 0.0794455, 0.131074, 0.244632, 0.505372", \
-                           "0.0351674, 0.0415695, 0.0542721, 0.079386, 0.131054, 0.244612, 0.505364", \
-                           "0.0381084, 0.0444472, 0.0568288, 0.0812952, 0.132109, 0.245078, 0.505481", \
-                           "0.0465033, 0.0529047, 0.0653671, 0.0901654, 0.140598, 0.251894, 0.508593", \
-                           "0.0592142, 0.0662274, 0.079472, 0.104388, 0.153676, 0.261121, 0.514728");
+                    values("0.0354057, 0.0417043, 0.0543823, 0.0795317, 0.131326, 0.245047, 0.506063", \
+                           "0.0353815, 0.0416885, 0.0543544, 0.0795235, 0.131336, 0.244986, 0.506047", \
+                           "0.035321, 0.0416299, 0.0542974, 0.0795766, 0.131327, 0.244981, 0.506068", \
+                           "0.0351173, 0.0414618, 0.0541868, 0.0794415, 0.131264, 0.24501, 0.505997", \
+                           "0.0381463, 0.0443775, 0.0567564, 0.0813602, 0.132382, 0.245421, 0.506284", \
+                           "0.0464496, 0.0528596, 0.0654616, 0.0903391, 0.140904, 0.25212, 0.509195", \
+                           "0.0592743, 0.0662444, 0.0795343, 0.104683, 0.154169, 0.261749, 0.515475");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.140175, 0.14706, 0.160227, 0.185139, 0.233851, 0.335403, 0.557811", \
-                           "0.143806, 0.150682, 0.163864, 0.18878, 0.237481, 0.339041, 0.561441", \
-                           "0.154393, 0.161274, 0.174455, 0.199381, 0.248085, 0.349634, 0.572031", \
-                           "0.181249, 0.188121, 0.20131, 0.226241, 0.27494, 0.376484, 0.598878", \
-                           "0.233921, 0.240736, 0.253874, 0.278819, 0.327561, 0.429087, 0.651475", \
-                           "0.306424, 0.313297, 0.326464, 0.351345, 0.399987, 0.501283, 0.723473", \
-                           "0.415422, 0.422549, 0.43598, 0.461121, 0.510046, 0.611738, 0.833884");
+                    values("0.140286, 0.14717, 0.160349, 0.185278, 0.233979, 0.335548, 0.558095", \
+                           "0.143883, 0.150779, 0.163953, 0.188879, 0.237591, 0.339158, 0.561675", \
+                           "0.154416, 0.161285, 0.174468, 0.199417, 0.248134, 0.349691, 0.572238", \
+                           "0.18125, 0.188138, 0.20133, 0.226282, 0.274995, 0.376537, 0.599083", \
+                           "0.233957, 0.240747, 0.253882, 0.278852, 0.327601, 0.429144, 0.651653", \
+                           "0.306466, 0.313349, 0.32652, 0.351401, 0.400053, 0.50136, 0.723566", \
+                           "0.415454, 0.42257, 0.43604, 0.461168, 0.5101, 0.611805, 0.834022");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0333526, 0.0396513, 0.0529339, 0.0819264, 0.147296, 0.297349, 0.637842", \
-                           "0.033278, 0.0394998, 0.0528998, 0.0819452, 0.147281, 0.297357, 0.637846", \
-                           "0.0332399, 0.0394512, 0.0529068, 0.0819354, 0.147276, 0.297354, 0.637844", \
-                           "0.0332132, 0.0395422, 0.0528521, 0.0818844, 0.147242, 0.297351, 0.637846", \
-                           "0.033164, 0.0394501, 0.0528524, 0.0819146, 0.147354, 0.297391, 0.63785", \
-                           "0.0338371, 0.0400664, 0.0532049, 0.0820915, 0.147266, 0.29708, 0.63762", \
-                           "0.0354251, 0.0416902, 0.0547481, 0.0832167, 0.148213, 0.297772, 0.637417");
+                    values("0.0331051, 0.0394536, 0.0528856, 0.08196, 0.147296, 0.297311, 0.638032", \
+                           "0.0330893, 0.0394526, 0.0528775, 0.0819525, 0.147291, 0.297309, 0.637975", \
+                           "0.0330665, 0.0394295, 0.0528446, 0.0819354, 0.147282, 0.29731, 0.638101", \
+                           "0.0330264, 0.0393911, 0.0528156, 0.0819077, 0.147266, 0.297301, 0.638117", \
+                           "0.0328948, 0.0392522, 0.0527414, 0.0819612, 0.14736, 0.29735, 0.638029", \
+                           "0.0335764, 0.0398771, 0.0531789, 0.0821107, 0.147275, 0.297051, 0.637618", \
+                           "0.0353831, 0.0416075, 0.0547052, 0.0832618, 0.148223, 0.297742, 0.637369");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119092, 0.126715, 0.141268, 0.167917, 0.216664, 0.311067, 0.510063", \
-                           "0.123703, 0.131333, 0.145872, 0.172521, 0.221256, 0.315657, 0.514654", \
-                           "0.134401, 0.142043, 0.15658, 0.183198, 0.2319, 0.326281, 0.525272", \
-                           "0.158291, 0.165914, 0.180438, 0.20699, 0.255604, 0.349923, 0.548889", \
-                           "0.196015, 0.203432, 0.217697, 0.243867, 0.292208, 0.386381, 0.585297", \
-                           "0.23265, 0.240151, 0.254508, 0.280902, 0.329253, 0.423004, 0.620912", \
-                           "0.263407, 0.270979, 0.285523, 0.312253, 0.36117, 0.456, 0.655557");
+                    values("0.119201, 0.126822, 0.141367, 0.168038, 0.216806, 0.311206, 0.510201", \
+                           "0.123734, 0.13135, 0.1459, 0.17256, 0.221308, 0.315728, 0.514718", \
+                           "0.134444, 0.142066, 0.156616, 0.183235, 0.231965, 0.326354, 0.52533", \
+                           "0.158305, 0.165914, 0.180431, 0.207003, 0.255628, 0.349964, 0.548923", \
+                           "0.195989, 0.203432, 0.217696, 0.243856, 0.292217, 0.386408, 0.585301", \
+                           "0.232646, 0.240142, 0.254501, 0.280909, 0.329289, 0.423052, 0.620925", \
+                           "0.263324, 0.270914, 0.285461, 0.312207, 0.361157, 0.455998, 0.655545");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0340244, 0.0400531, 0.0521647, 0.0764679, 0.127243, 0.240903, 0.503144", \
-                           "0.034155, 0.0401543, 0.0522207, 0.0764964, 0.127251, 0.240908, 0.503147", \
-                           "0.0340683, 0.0400722, 0.0521594, 0.0764703, 0.127239, 0.240913, 0.503148", \
-                           "0.0337405, 0.0397591, 0.0519225, 0.0763288, 0.127194, 0.240901, 0.503145", \
-                           "0.0328808, 0.0389269, 0.0509419, 0.0754533, 0.126653, 0.24069, 0.503102", \
-                           "0.0332738, 0.0393351, 0.0515024, 0.0758806, 0.126657, 0.239728, 0.501963", \
-                           "0.0343351, 0.0403935, 0.0525543, 0.0770189, 0.128109, 0.242261, 0.503911");
+                    values("0.033891, 0.0399592, 0.0521579, 0.0765455, 0.12743, 0.241246, 0.503918", \
+                           "0.0338825, 0.0399562, 0.0521785, 0.0765285, 0.127459, 0.241201, 0.503803", \
+                           "0.0338371, 0.0399157, 0.0520974, 0.0765237, 0.127548, 0.241249, 0.50396", \
+                           "0.0336138, 0.0396874, 0.0519455, 0.076362, 0.127408, 0.241196, 0.503784", \
+                           "0.0327009, 0.038781, 0.0509518, 0.075456, 0.126838, 0.241044, 0.50395", \
+                           "0.0330146, 0.0391405, 0.051436, 0.0758988, 0.126846, 0.24007, 0.502792", \
+                           "0.03406, 0.0401881, 0.0525718, 0.0770819, 0.128336, 0.24258, 0.504627");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0184012, 0.0183981, 0.0184188, 0.018501, 0.0186471, 0.0187925, 0.0188887", \
-                           "0.0182568, 0.0182544, 0.0182759, 0.0183573, 0.0185034, 0.0186494, 0.0187456", \
-                           "0.0181346, 0.0181313, 0.0181506, 0.018228, 0.0183715, 0.0185188, 0.0186174", \
-                           "0.0182126, 0.0182066, 0.0182136, 0.0182696, 0.0183931, 0.018539, 0.0186448", \
-                           "0.0191291, 0.0190965, 0.019054, 0.0190393, 0.0190875, 0.0191971, 0.0193064", \
-                           "0.0222848, 0.0222097, 0.0220979, 0.0219646, 0.021864, 0.0218513, 0.0219063", \
-                           "0.0315965, 0.0314537, 0.0312313, 0.0309252, 0.0305781, 0.0302954, 0.0301522");
+                    values("0.018385, 0.0183831, 0.0184041, 0.0184859, 0.018632, 0.0187775, 0.0188736", \
+                           "0.0182684, 0.0182666, 0.018287, 0.0183685, 0.018515, 0.0186611, 0.0187572", \
+                           "0.0181384, 0.0181356, 0.018154, 0.0182317, 0.0183759, 0.0185231, 0.0186212", \
+                           "0.0182266, 0.0182186, 0.0182265, 0.0182824, 0.0184057, 0.0185513, 0.0186581", \
+                           "0.0191607, 0.0191278, 0.0190873, 0.0190711, 0.0191181, 0.0192288, 0.0193376", \
+                           "0.0223434, 0.022268, 0.0221565, 0.0220124, 0.0219105, 0.0218932, 0.0219531", \
+                           "0.0317125, 0.031573, 0.0313326, 0.0310115, 0.0306593, 0.0303954, 0.0302489");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0239352, 0.0238557, 0.0238005, 0.0238424, 0.0239797, 0.0241104, 0.0241912", \
-                           "0.0238461, 0.0237694, 0.0237143, 0.0237543, 0.0238849, 0.0240172, 0.0241032", \
-                           "0.0237914, 0.0237132, 0.0236547, 0.023688, 0.0238174, 0.0239537, 0.0240427", \
-                           "0.0239177, 0.0238323, 0.0237553, 0.0237647, 0.0238798, 0.0240248, 0.0241274", \
-                           "0.0251382, 0.0250169, 0.0248771, 0.0247999, 0.024843, 0.0249658, 0.0250799", \
-                           "0.0289349, 0.0287448, 0.0284872, 0.0282511, 0.0281391, 0.0281655, 0.0282544", \
-                           "0.0386911, 0.0384072, 0.0379763, 0.0374926, 0.0371148, 0.0369265, 0.0368982");
+                    values("0.0239397, 0.0238645, 0.023807, 0.0238466, 0.0239785, 0.0241121, 0.0241729", \
+                           "0.0238524, 0.0237768, 0.0237218, 0.0237585, 0.0238904, 0.0240241, 0.0241002", \
+                           "0.0237928, 0.0237158, 0.0236576, 0.02369, 0.0238182, 0.0239547, 0.0240398", \
+                           "0.0239343, 0.0238446, 0.0237721, 0.0237764, 0.0238915, 0.0240363, 0.0241373", \
+                           "0.0251753, 0.0250503, 0.0249192, 0.0248355, 0.024879, 0.0249988, 0.0251139", \
+                           "0.0290136, 0.0288208, 0.0285663, 0.0283134, 0.0282208, 0.0282314, 0.0283314", \
+                           "0.0388202, 0.0385198, 0.0381009, 0.0375935, 0.0372471, 0.0370375, 0.0370146");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0244023, 0.0243889, 0.0243763, 0.0243567, 0.0242935, 0.024194, 0.0240899", \
-                           "0.0242689, 0.0242542, 0.0242421, 0.0242227, 0.0241624, 0.0240568, 0.0239577", \
-                           "0.0241538, 0.024139, 0.0241265, 0.0241064, 0.0240475, 0.0239454, 0.023846", \
-                           "0.024285, 0.0242727, 0.0242595, 0.024237, 0.0241821, 0.0240875, 0.0239912", \
-                           "0.0253491, 0.0253291, 0.0253119, 0.0252875, 0.0252387, 0.0251561, 0.0250651", \
-                           "0.0286355, 0.0286135, 0.0285831, 0.0285489, 0.0285012, 0.0284282, 0.0283441", \
-                           "0.0374108, 0.0373747, 0.0373232, 0.0372658, 0.0372041, 0.0371294, 0.0370461");
+                    values("0.0244047, 0.0243887, 0.0243762, 0.0243544, 0.0242954, 0.0241903, 0.0240862", \
+                           "0.0242741, 0.0242602, 0.0242459, 0.0242267, 0.024165, 0.0240611, 0.0239484", \
+                           "0.024154, 0.0241394, 0.0241263, 0.0241062, 0.0240461, 0.0239447, 0.0238452", \
+                           "0.0243022, 0.0242881, 0.0242751, 0.0242512, 0.0241967, 0.0241011, 0.0240069", \
+                           "0.0253939, 0.0253637, 0.025343, 0.0253205, 0.0252695, 0.0251964, 0.0250955", \
+                           "0.0287023, 0.0286779, 0.0286422, 0.0286025, 0.0285638, 0.0284871, 0.0284098", \
+                           "0.037524, 0.037504, 0.0374367, 0.0373835, 0.0373211, 0.0372459, 0.0371515");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0206639, 0.0206199, 0.0205825, 0.0205534, 0.0205004, 0.0204264, 0.0203629", \
-                           "0.020487, 0.0204462, 0.0204089, 0.0203789, 0.0203258, 0.020253, 0.0201893", \
-                           "0.020269, 0.0202271, 0.0201889, 0.0201586, 0.020107, 0.0200355, 0.0199727", \
-                           "0.0201606, 0.0201138, 0.0200723, 0.0200437, 0.0199975, 0.0199314, 0.019871", \
-                           "0.0208217, 0.0207732, 0.0207253, 0.0206956, 0.0206595, 0.0206029, 0.0205466", \
-                           "0.0237326, 0.0236745, 0.0236179, 0.0235797, 0.0235507, 0.0235063, 0.0234556", \
-                           "0.0324319, 0.032357, 0.0322734, 0.0322158, 0.032181, 0.0321407, 0.0320902");
+                    values("0.0206499, 0.0206067, 0.0205695, 0.02054, 0.0204866, 0.0204123, 0.0203483", \
+                           "0.0204974, 0.0204544, 0.020417, 0.0203869, 0.0203333, 0.0202597, 0.0201958", \
+                           "0.0202726, 0.020229, 0.0201906, 0.0201604, 0.0201083, 0.0200362, 0.0199731", \
+                           "0.0201743, 0.0201292, 0.0200883, 0.0200584, 0.0200123, 0.0199459, 0.0198851", \
+                           "0.0208553, 0.0208059, 0.0207597, 0.0207284, 0.0206915, 0.020635, 0.0205787", \
+                           "0.0237826, 0.0237253, 0.0236667, 0.0236291, 0.0235994, 0.0235555, 0.0235042", \
+                           "0.0325413, 0.0324656, 0.0323818, 0.032321, 0.0322793, 0.0322394, 0.0321925");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00890853, 0.00892904, 0.00898475, 0.00906213, 0.00911609, 0.00913506, 0.00913546", \
-                           "0.00868409, 0.00870915, 0.00876276, 0.0088403, 0.0088993, 0.00892079, 0.00891867", \
-                           "0.00845977, 0.00848074, 0.00852569, 0.00859872, 0.00866671, 0.00869792, 0.00869904", \
-                           "0.00843102, 0.0084249, 0.00843036, 0.00846598, 0.00852461, 0.00856806, 0.00857963", \
-                           "0.00915193, 0.00911176, 0.00906342, 0.00902828, 0.00902788, 0.00905081, 0.00906309", \
-                           "0.011967, 0.0118827, 0.0117597, 0.011617, 0.0114966, 0.0114281, 0.0113953", \
-                           "0.0201412, 0.0199871, 0.0197563, 0.0194557, 0.0191286, 0.0188468, 0.0186501");
+                    values("0.00887718, 0.00890037, 0.00895511, 0.00903181, 0.00908657, 0.00910637, 0.00910633", \
+                           "0.0086981, 0.00872022, 0.00877354, 0.00885178, 0.00891114, 0.00893352, 0.00893231", \
+                           "0.00847729, 0.00849673, 0.0085363, 0.00860884, 0.00867765, 0.00870856, 0.00871268", \
+                           "0.00844694, 0.00843744, 0.00844469, 0.00847752, 0.00853384, 0.00857537, 0.00858826", \
+                           "0.00918972, 0.00914108, 0.00908537, 0.00904602, 0.00904241, 0.00906654, 0.00907945", \
+                           "0.0120145, 0.0119238, 0.0117988, 0.0116588, 0.0115323, 0.0114607, 0.0114367", \
+                           "0.0202477, 0.0200853, 0.0198447, 0.0195347, 0.0191993, 0.0189121, 0.0187184");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0202731, 0.0202316, 0.0202402, 0.0203258, 0.0204447, 0.020541, 0.0205721", \
-                           "0.0199002, 0.0198662, 0.0198722, 0.0199577, 0.0200729, 0.020158, 0.0202046", \
-                           "0.0195904, 0.0195556, 0.0195579, 0.0196355, 0.019755, 0.0198443, 0.0198905", \
-                           "0.019559, 0.019521, 0.0195116, 0.0195726, 0.0196934, 0.0198, 0.0198607", \
-                           "0.0204533, 0.0203785, 0.0203089, 0.0203082, 0.0203924, 0.0205087, 0.0205935", \
-                           "0.0234975, 0.0233471, 0.0231632, 0.0230312, 0.0230121, 0.0230802, 0.0231634", \
-                           "0.0314213, 0.0311764, 0.0308265, 0.0304849, 0.0302809, 0.0302273, 0.0302596");
+                    values("0.0202446, 0.0202072, 0.0202168, 0.0202714, 0.0204139, 0.0204989, 0.0204699", \
+                           "0.0199044, 0.0198617, 0.0198792, 0.0199582, 0.0200693, 0.0201644, 0.0201626", \
+                           "0.0195949, 0.0195585, 0.0195619, 0.0196409, 0.0197645, 0.0198488, 0.01988", \
+                           "0.0195797, 0.0195341, 0.019523, 0.019587, 0.0197082, 0.0198163, 0.0198621", \
+                           "0.0204919, 0.0204116, 0.0203511, 0.020339, 0.0204294, 0.0205336, 0.0206252", \
+                           "0.0235762, 0.0234118, 0.0232417, 0.0231276, 0.0231037, 0.0231621, 0.0232375", \
+                           "0.0315469, 0.0313547, 0.0309589, 0.0306087, 0.0304252, 0.0303542, 0.0303772");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0233786, 0.0233506, 0.0233382, 0.0233503, 0.0234047, 0.0235009, 0.0235651", \
-                           "0.0230952, 0.0230781, 0.0230667, 0.0230803, 0.0231321, 0.0232172, 0.023296", \
-                           "0.0229626, 0.0229458, 0.022936, 0.0229502, 0.0230074, 0.0230914, 0.023166", \
-                           "0.0232182, 0.0232039, 0.0231976, 0.0232168, 0.0232767, 0.0233566, 0.0234274", \
-                           "0.0242182, 0.0242041, 0.0241949, 0.024213, 0.0242672, 0.0243409, 0.0244094", \
-                           "0.0268732, 0.0268472, 0.026826, 0.0268288, 0.0268705, 0.0269333, 0.0269949", \
-                           "0.0334692, 0.0334325, 0.0333882, 0.0333622, 0.0333803, 0.0334305, 0.0334823");
+                    values("0.023362, 0.0233314, 0.0233141, 0.0233309, 0.0233523, 0.023451, 0.0235099", \
+                           "0.0231065, 0.023084, 0.0230749, 0.0230863, 0.0231282, 0.0232258, 0.023284", \
+                           "0.0229746, 0.0229645, 0.0229533, 0.0229617, 0.0230114, 0.0230993, 0.0231794", \
+                           "0.0232375, 0.0232165, 0.0232048, 0.0232228, 0.0232809, 0.0233632, 0.0234341", \
+                           "0.0242599, 0.024232, 0.0242173, 0.0242343, 0.0242956, 0.0243625, 0.0244284", \
+                           "0.0269453, 0.0269031, 0.0268837, 0.0268841, 0.0269189, 0.0269762, 0.0270479", \
+                           "0.0335756, 0.033526, 0.0334886, 0.0334546, 0.0334726, 0.0335348, 0.0335964");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0132937, 0.0132564, 0.0132335, 0.0132594, 0.0133325, 0.0134044, 0.0134495", \
-                           "0.0131693, 0.0131304, 0.0131086, 0.0131342, 0.0132026, 0.0132743, 0.0133188", \
-                           "0.0131211, 0.0130849, 0.0130657, 0.0130884, 0.0131484, 0.0132137, 0.0132556", \
-                           "0.0132515, 0.0132197, 0.0132041, 0.0132229, 0.013266, 0.0133141, 0.0133479", \
-                           "0.0139195, 0.0138899, 0.0138753, 0.0138944, 0.0139276, 0.0139585, 0.0139791", \
-                           "0.0161465, 0.0161142, 0.0160956, 0.0161112, 0.0161394, 0.0161513, 0.0161489", \
-                           "0.0223621, 0.0223158, 0.0222759, 0.0222663, 0.0222835, 0.0222969, 0.022282");
+                    values("0.0132595, 0.0132214, 0.013198, 0.0132253, 0.0132975, 0.0133702, 0.0134149", \
+                           "0.0131759, 0.0131385, 0.0131163, 0.0131416, 0.0132103, 0.0132815, 0.0133263", \
+                           "0.0131425, 0.0131076, 0.013088, 0.0131101, 0.0131707, 0.0132354, 0.0132775", \
+                           "0.0132593, 0.0132287, 0.0132141, 0.0132323, 0.0132759, 0.0133237, 0.0133576", \
+                           "0.0139506, 0.0139228, 0.0139097, 0.0139273, 0.0139623, 0.0139911, 0.0140121", \
+                           "0.0161808, 0.0161476, 0.0161287, 0.016145, 0.0161733, 0.0161832, 0.0161813", \
+                           "0.0224425, 0.0223962, 0.022355, 0.0223451, 0.0223573, 0.0223685, 0.0223533");
                 }
             }
         }

@@ -15,7 +15,8 @@ SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 
 
 def grid_of_lists(transitions, load_count=2, first_load=0.001, max_transition=1.0):
-    return Grid(list(transitions), first_load, load_count, 5.0, 0.8, 1.0, 70.0, 0.1, 0.01, max_transition)
+    return Grid(list(transitions), first_load, load_count, 0.8, 1.0, 70.0, 0.1, 0.01, max_transition,
+                2e-4, 1e-16, 1.0, 1000.0)
 
 
 def cell_of_function(text, inputs=None, name="jv_test_1"):

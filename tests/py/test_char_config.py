@@ -4,26 +4,31 @@ import pytest
 
 from char_support import CASES, ROOT, netlist_text
 from char.__main__ import main
-from char.characterise import (CharacterisationError, cell_of, corners_of, grid_of, loads_for, models_path,
-                               read_toml)
+from char.characterise import (CharacterisationError, cell_of, corners_of, grid_of, library_of, loads_for,
+                               models_path, read_toml)
 
 GRID = {
     "transitions": [0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5],
     "max_transition": 1.0,
     "first_load": 0.0005,
     "loads": 7,
-    "step_ps": 5,
     "settle_ns": 0.8,
     "settle_per_ramp": 1.0,
     "settle_ns_per_pf": 70.0,
     "nominal_transition": 0.1,
     "nominal_load": 0.01,
+    "reltol": 2e-4,
+    "chgtol": 1e-16,
+    "trtol": 1,
+    "max_step_ps": 1000,
 }
-NUMBERS = ["max_transition", "first_load", "step_ps", "settle_ns", "settle_per_ramp", "settle_ns_per_pf",
-           "nominal_transition", "nominal_load"]
+NUMBERS = ["max_transition", "first_load", "settle_ns", "settle_per_ramp", "settle_ns_per_pf",
+           "nominal_transition", "nominal_load", "reltol", "chgtol", "trtol", "max_step_ps"]
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 ENTRY = {"function": "A ^ B", "output": "Y", "footprint": "xor2", "max_capacitance": 0.06}
 LIBRARY = "char/cells.toml"
+REFERENCE = {"step_ps": 5, "corner": "ss_100C_1v60", "delay_pct": 0.5, "delay_ps": 0.5, "energy_pct": 1.0,
+             "energy_fj": 0.05, "leakage_pct": 0.1, "capacitance_pct": 0.1}
 
 
 def fails(call, *words):
@@ -62,7 +67,8 @@ def test_committed_configuration_reads():
 def test_grid_reads():
     grid = grid_of(LIBRARY, GRID)
     assert grid.transitions == GRID["transitions"]
-    assert isinstance(grid.step_ps, float) and grid.step_ps == 5.0
+    assert isinstance(grid.trtol, float) and grid.trtol == 1.0
+    assert (grid.reltol, grid.chgtol, grid.max_step_ps) == (2e-4, 1e-16, 1000.0)
     assert (grid.first_load, grid.load_count) == (0.0005, 7)
 
 
@@ -261,11 +267,14 @@ def test_models_without_pdk_root_fail(monkeypatch):
 
 
 # COMMAND
-def library_text(grid=True, cell="jv_xor2_1", function="A ^ B"):
+def library_text(grid=True, cell="jv_xor2_1", function="A ^ B", reference=None):
     lines = ["[library]", "name = \"jevra\"", "limits = \"signoff/jv_cells.limits.toml\"",
              "models = \"$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice\"", ""]
     if grid:
         lines += ["[grid]"] + [f"{key} = {value}" for key, value in GRID.items()] + [""]
+    reference = REFERENCE if reference is None else reference
+    if reference:
+        lines += ["[reference]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in reference.items()] + [""]
     lines += [f"[cell.{cell}]", f"function = \"{function}\"", "output = \"Y\"", "max_capacitance = 0.06", ""]
     return "\n".join(lines)
 
@@ -346,3 +355,41 @@ def test_toml_not_utf8_fails(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_bytes(b"[grid]\nloads = 7 \xff\n")
     fails(lambda: read_toml(path), str(path))
+
+
+# REFERENCE
+def test_committed_reference_reads():
+    library = library_of(ROOT / LIBRARY)
+    assert (library.reference.step_ps, library.reference.corner) == (5.0, "ss_100C_1v60")
+    assert library.reference.bounds.delay_ps == 0.5 and library.reference.bounds.capacitance_pct == 0.1
+
+
+def test_library_without_reference_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(library_text(reference={}))
+    fails(lambda: library_of(path), f"{path}: no [reference]")
+
+
+@pytest.mark.parametrize("name", ["step_ps", "corner", "delay_pct", "capacitance_pct"])
+def test_reference_without_a_key_fails(tmp_path, name):
+    path = tmp_path / "cells.toml"
+    path.write_text(library_text(reference={key: value for key, value in REFERENCE.items() if key != name}))
+    fails(lambda: library_of(path), f"{path}: [reference]", f"'{name}'")
+
+
+def test_reference_corner_not_of_the_limits_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(library_text(reference={**REFERENCE, "corner": "ff_n40C_1v95"}))
+    fails(lambda: library_of(path), f"{path}: [reference]", "ff_n40C_1v95")
+
+
+@pytest.mark.parametrize("value", [0, -5, "5"])
+def test_reference_step_not_a_positive_number_fails(tmp_path, value):
+    path = tmp_path / "cells.toml"
+    path.write_text(library_text(reference={**REFERENCE, "step_ps": value}))
+    fails(lambda: library_of(path), f"{path}: [reference]", "'step_ps'")
+
+
+def test_old_method_refuses_the_product_folder(tmp_path, monkeypatch, capsys):
+    code, error = run_main(capsys, ["--method", "reference", "--out", "build", "--cells", "jv_xor2_1"])
+    assert code == 1 and "not into build/" in error, error

@@ -173,8 +173,8 @@ def test_fake_ngspice_with_every_record_passes(tmp_path, monkeypatch):
     lines = "".join(f"echo 'R {name} {values}'\n" for name, values in GOOD.items())
     bin_folder = fake_ngspice(tmp_path / "bin", '[ "$1" = -b ] && [ -f "$2" ] || exit 9\n' + lines)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-    records = run_deck(tmp_path / "run", "title\n.end\n", EXPECTED)
-    assert sorted(records) == sorted(EXPECTED)
+    records, cpu = run_deck(tmp_path / "run", "title\n.end\n", EXPECTED)
+    assert sorted(records) == sorted(EXPECTED) and cpu >= 0
     assert (tmp_path / "run" / "deck.sp").read_text() == "title\n.end\n"
 
 

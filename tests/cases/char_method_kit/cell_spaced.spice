@@ -1,0 +1,5 @@
+* The cell with spaces around its parameters' equals signs, as ngspice reads them
+.subckt char_method_cell A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w = 0.42 l = 0.15
+X1 Y VPWR sky130_fd_pr__res_xhigh_po
+.ends char_method_cell

@@ -26,9 +26,15 @@ the sky130hs platform ("jv_rows, the rows block").
 ```
 make          # the C++ core, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
+make char-bench      # jv_xor2_1 by the new and the old characterisation method, every entry compared
+make char-reference  # every cell by the old method (5 ps step ceiling), into build/reference
 make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
 make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml
 ```
+
+`make lib` also runs the four grid corners of every arc at `ss_100C_1v60` a second time by the
+old method, a 5 ps ceiling on the step, and fails if the new method misses the bounds of
+"Characterisation of the jv cells" there.
 
 After a change to a cell or to `char/`, `make lef-commit lib-commit` copies the new views into
 `lef/`, `lib/` and `cells/`; the sign-off's `rebuilt` check holds the committed views to the ones
@@ -66,7 +72,7 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 | `pcell/` | the PCell sweep (`instances.toml`), its schematic writer, the Ion bench writer and the contact study |
 | `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
-| `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog |
+| `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog; the old method kept as its reference (`--method reference`) and the bench of the two (`python -m char.bench`) |
 | `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |

@@ -9,11 +9,27 @@ them to the build.
 
 ## Method
 
-One ngspice process per cell and corner loads the kit's combined models once
-(`libs.tech/combined/sky130.lib.spice`, the section of the corner's process), sets
-`gmin=1e-18` and `num_threads=1`, and runs every arc of the cell in turn, changing the sources
-and the load with `alter` between transients. Each job has its own run folder,
-`build/char/<corner>/<cell>/`, and the workers share the cores.
+One ngspice process per cell and corner loads the kit's models once, sets `gmin=1e-18` and
+`num_threads=1`, and runs every arc of the cell in turn, changing the sources and the load with
+`alter` between transients. Each job has its own run folder, `build/char/<corner>/<cell>/`, and
+the workers share the cores.
+
+- **Models.** The section of the corner's process in `libs.tech/combined/sky130.lib.spice`, as
+  the kit writes it, but with each file that holds nothing but subcircuits cut to the ones the
+  cell uses (`models.spice` in the run folder). For `jv_xor2_1` that keeps `nfet_01v8` and
+  `pfet_01v8` of the 22 FETs of `continuous/models_fet.spice`, and the load takes 0.3 s instead
+  of 8 s. The leakage of every state comes out the same to every printed digit as with the whole
+  library.
+- **Step control.** ngspice's own truncation-error control with `reltol=2e-4`, `chgtol=1e-16` and
+  `trtol=1`, and a 1 ns ceiling (`[grid]` in `char/cells.toml`). The charges on these nodes are a
+  few fC, under ngspice's default `chgtol` of 10 fC, so the defaults let a step run across an
+  edge: with them and a 1 ns ceiling, a 75 ps output transition came out 13 % long. The PWL
+  corners of the input are breakpoints, so each edge starts on a time point.
+- **Measurement.** Each transient writes its waveform (`wrdata`, 13 digits) and `char` measures
+  it: the input's 50 % point by a straight line (the ramp is straight), the output's 50, 20 and
+  80 % points by the cubic through the four points around each crossing, and the supply and
+  input charges by the trapezoid rule. ngspice's `meas` takes crossings on a straight line
+  between points, which with steps of tens of ps put a transition over 1 ps out.
 
 | corner | process | supply | temperature |
 |--------|---------|--------|-------------|
@@ -42,7 +58,10 @@ and the load with `alter` between transients. Each job has its own run folder,
   without moving the output would get its own `internal_power`. XOR2 has no such state.
 - **Pin capacitance.** The charge that the input source gives over the swing, at the middle
   point of the grid (0.123 ns, 5.5 fF for `jv_xor2_1`). We take the largest over the side
-  states, rising and falling separately.
+  states, rising and falling separately. That transient is run a second time by the old method
+  (below) in the same process, and the charge is read from it: the figure must hold to 0.1 %,
+  and the old method's own step moves it by 0.07 % against a 1 ps ceiling (one-off runs of the old
+  deck with `tran 1p`, 2026-12-20).
 - **Leakage.** An operating point in each input state, with the supply power in nW, written as
   `leakage_power` with `when`. `cell_leakage_power` is the mean of the states.
 - **max_capacitance.** Inputs carry the platform's `max_transition` of 1.0 ns. The characteriser
@@ -52,19 +71,53 @@ and the load with `alter` between transients. Each job has its own run folder,
 - **Verilog.** `assign` of the function, and a `specify` path for each timing group with the
   delays of the tt 25 C tables at 0.1 ns and 10 fF.
 
+## The old method
+
+Before DR19 every transient ran under a fixed 5 ps ceiling with ngspice's default tolerances and
+was measured by ngspice's `meas`, on the whole combined library. That method stays as the
+reference of the new one, with the bounds of `[reference]` in `char/cells.toml` (Jevra
+architecture, CI and budgets):
+
+| figure | bound |
+|--------|-------|
+| delay, transition | 0.5 % or 0.5 ps |
+| internal energy | 1 % or 0.05 fJ |
+| leakage, pin capacitance | 0.1 % |
+
+- **Every run.** At `ss_100C_1v60` the four grid corners of every arc (least and largest
+  transition by least and largest load, 16 transients for `jv_xor2_1`) run a second time by the
+  old method in the same ngspice process, after the new ones, with the default tolerances set
+  back by `option`. These twins came out the same to every printed digit as the old method's own
+  run. A miss of a bound fails `make lib`; the comparison is in `old_method.txt` in the run folder
+  and its summary in the log.
+- **`make char-bench`.** Both methods characterise `jv_xor2_1` at every corner, and every entry
+  is compared ("Characterisation bench: the new method beside the old").
+- **`make char-reference`.** The old method on every cell, into `build/reference/`. Its Liberty
+  never goes to `build/lib`: `python -m char --method reference` refuses `--out build`.
+- **The old method's own error.** Against a 1 ps ceiling, the old method is out by up to 0.39 of
+  the delay bound, 0.81 of the transition bound and 0.41 of the energy bound over the three
+  corners, the transition at tt 25 C on the least load (one-off runs of the old deck with
+  `tran 1p`, 2026-12-20). Most of what the new method may differ by is so taken by the old one.
+  Against the same runs at tt 25 C, decks with the new tolerances were out by 0.13, 0.83 and 0.55
+  of the three bounds, where the old method was out by 0.30, 0.81 and 0.41. We hold the new
+  method to the old, as the architecture asks, and not to a finer step.
+
 ## jv_xor2_1
 
 From the committed Liberty, read at 0.1 ns and 10 fF by char's bilinear interpolation (the one
-that gives the Verilog delays at tt 25 C). The Liberty was made by `make lib` on 2026-12-20 after
-the pin A change (ngspice-45), in which pin A's li1 pad reaches on into column 14 so that a router
-finds an access point. Delays in ps, the output edge first.
+that gives the Verilog delays at tt 25 C). The Liberty was made by `make lib` on 2026-12-20 with
+the new step control (ngspice-45). Delays in ps, the output edge first.
 
 | arc | tt 25 C rise / fall | tt 100 C rise / fall | ss 100 C rise / fall |
 |-----|--------------------|----------------------|----------------------|
-| A at B = 0 | 234.6 / 281.0 | 233.7 / 273.1 | 347.5 / 417.8 |
-| A at B = 1 | 274.5 / 279.6 | 265.4 / 280.6 | 393.3 / 433.0 |
-| B at A = 0 | 187.8 / 252.0 | 184.7 / 246.2 | 272.8 / 375.6 |
-| B at A = 1 | 264.2 / 230.2 | 250.3 / 232.0 | 372.2 / 357.6 |
+| A at B = 0 | 234.6 / 281.0 | 233.7 / 273.2 | 347.6 / 417.9 |
+| A at B = 1 | 274.6 / 279.5 | 265.5 / 280.6 | 393.4 / 433.0 |
+| B at A = 0 | 187.8 / 252.0 | 184.8 / 246.2 | 272.8 / 375.7 |
+| B at A = 1 | 264.2 / 230.2 | 250.4 / 232.1 | 372.3 / 357.7 |
+
+Against the Liberty of the old method (`make lib` after the pin A change, the same netlist), no
+delay of this table moved by more than 0.1 ps; pin capacitance and leakage are the same to every
+printed digit, since both are read as before.
 
 | figure | tt 25 C | tt 100 C | ss 100 C |
 |--------|---------|----------|----------|
@@ -76,8 +129,6 @@ finds an access point. Delays in ps, the output edge first.
   cells are (Design review of the Jevra architecture, DR7). The ss corner is the slow one.
 - Leakage rises 44 times from 25 C to 100 C at tt. States 00 and 11 leak about twice as much as
   01 and 10.
-- Pin A's longer li1 pad adds about 0.03 fF to pin A and 0.01 fF to pin B at each corner, and
-  moves no delay at this point by more than 0.05 ps. The leakage did not change.
 - Our slowest arc is A at B = 0, falling, at 281.0 ps. On A at B = 1 we give 274.5 ps rising,
   where the hs cell of the same name gives 207.0 ps in the platform's tt 25 C Liberty, but only
   92.5 ps on the same arc falling: it is faster and far from balanced, where ours is balanced
@@ -87,15 +138,17 @@ finds an access point. Delays in ps, the output edge first.
 
 The `balance` bench of the cells' sign-off (`benches/balance.sp`) measures the locked rows on the
 same RC netlist at tt 25 C, 0.1 ns and 10 fF. In the full `signoff run signoff/jv_cells.toml`
-(signoff 1.6c) on 2026-12-20 after the pin A change, read from its `report.json`:
+(signoff 1.6c) on 2026-12-20 with the Liberty of the new step control, read from its
+`report.json`:
 
 | row | figure | limit |
 |-----|--------|-------|
 | `xor2_1_rise_fall` | 4.67 % | 15 % |
 | `xor2_1_a_b` | 11.61 % | 15 % |
 
-Before the pin A change, `signoff run signoff/jv_cells.toml --only logic,liberty,arcs,rebuilt,spec`
-(signoff 1.6c, 2026-12-20) and the full run of commit bb7992e gave 4.66 % and 11.59 %.
+The run with the old method's Liberty gave the same two figures, since the bench does not read
+the Liberty. Read from the table above, the two rows are 19.8 % and 4.0 % with either Liberty
+(the table's 0.1 ps changes move them by under 0.05 points).
 
 The delays above are interpolated from the 7 x 7 tables, and the bench simulates the same point.
 In the bench log of the same full run, the bench is slower than the tables on all eight side
@@ -105,18 +158,19 @@ states, by 0.2 ps (B at A = 1, rising) to 1.5 ps (A at B = 1, falling).
 
 The `arcs` check simulates each delay and slew table of each corner again at one grid point, and
 the pin capacitance, three leakage states and one energy sum per corner. In the full `signoff run
-signoff/jv_cells.toml` on 2026-12-20 after the pin A change, read from its `report.json`:
+signoff/jv_cells.toml` on 2026-12-20 with the Liberty of the new step control, read from its
+`report.json`:
 
-| figure | largest difference from signoff's ngspice run |
-|--------|-----------------------------------------------|
-| delay | 0.25 % (ss, B at A = 0, rising) |
-| slew | 0.62 % (tt 25 C, B at A = 0, rising) |
-| energy sum | 0.22 % (tt 100 C) |
-| leakage | 0.05 % (tt 25 C, A B = 01) |
-| pin capacitance | within 0.1 % of the top of signoff's range over the side states, but for pin A at ss: 2.070 against 2.058 fF, 0.6 % over |
+| figure | largest difference from signoff's ngspice run | with the old method's Liberty |
+|--------|-----------------------------------------------|-------------------------------|
+| delay | 0.14 % (tt 100 C, B at A = 1, rising) | 0.25 % |
+| slew | 0.48 % (tt 100 C, A at B = 0, rising) | 0.62 % |
+| energy sum | 0.10 % (tt 25 C) | 0.22 % |
+| leakage | 0.05 % (tt 25 C, A B = 01) | 0.05 % |
+| pin capacitance | within 0.1 % of the top of signoff's range over the side states, but for pin A at ss: 2.070 against 2.058 fF, 0.6 % over | the same |
 
-The run of commit bb7992e gave the same figures but 0.25 % on the energy sum. It showed the same
-0.6 % on pin A at ss, which this note had left out.
+The right column is the full run after the pin A change, with the old method's Liberty; we did
+not compare which grid points each run simulated.
 
 The remaining figures are ours to hold:
 
