@@ -9,8 +9,9 @@ from .characterise import (CharacterisationError, SUPPLY_PORTS, areas_of, charac
 from .reference import summary_lines
 from .views import liberty, verilog
 
-GENERATORS = {"adaptive": "char (python -m char)",
-              "reference": "char (python -m char --method reference), the old method with a 5 ps step ceiling"}
+GENERATORS = {"adaptive": ("char (python -m char)", "make lib"),
+              "reference": ("char (python -m char --method reference), the old method with a 5 ps step ceiling",
+                            "make char-reference")}
 
 
 def main(argv=None):
@@ -64,7 +65,9 @@ def run(args):
     if args.method == "reference" and out.resolve() == Path("build").resolve():
         raise CharacterisationError("the old method writes its views beside the product's, not into build/: "
                                     "give another --out")
-    jobs = [(cell, corner, out / "char" / corner.name / cell.name) for corner in corners for cell in cells]
+    # The reference corner's jobs first: they also run the old method's slice, so they are the longest
+    ordered = sorted(corners, key=lambda corner: corner.name != library.reference.corner)
+    jobs = [(cell, corner, out / "char" / corner.name / cell.name) for corner in ordered for cell in cells]
     results = {(cell, corner): result
                for (cell, corner, _), result in zip(jobs, characterise_all(jobs, library, args.jobs, args.method))}
 
@@ -74,7 +77,7 @@ def run(args):
     (out / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corners:
         text = liberty(f"{name}__{corner.name}", corner, [results[(cell, corner)] for cell in cells], grid, areas,
-                       digests, GENERATORS[args.method])
+                       digests, *GENERATORS[args.method])
         (out / "lib" / f"{name}__{corner.name}.lib").write_text(text)
     typical = next((corner for corner in corners if corner.name == settings.get("verilog_corner")), None)
     if typical:
@@ -82,7 +85,7 @@ def run(args):
         source = f"lib/{name}__{typical.name}.lib"
         for cell in cells:
             (out / "verilog" / f"{cell.name}.v").write_text(verilog(results[(cell, typical)], grid, source,
-                                                                     GENERATORS[args.method]))
+                                                                     *GENERATORS[args.method]))
 
     for result in results.values():
         if result.old is not None:

@@ -19,10 +19,10 @@ def _table(kind, template, transitions, loads, rows, indent):
     return lines
 
 
-def liberty(name, corner, results, grid, areas, digests, generator):
+def liberty(name, corner, results, grid, areas, digests, generator, command="make lib"):
     """One Liberty library for one corner."""
     count = len(grid.transitions)
-    lines = [f"/* Written by {generator}; `make lib` writes it again. Netlists from signoff extract:"]
+    lines = [f"/* Written by {generator}; `{command}` writes it again. Netlists from signoff extract:"]
     lines += [f"   {cell} sha256 {digest}" for cell, digest in digests.items()]
     lines += ["*/",
               f"library (\"{name}\") {{",
@@ -164,10 +164,10 @@ def interpolate(transitions, loads, table, transition, load):
             + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
 
 
-def verilog(result, grid, source, generator):
+def verilog(result, grid, source, generator, command="make lib"):
     cell = result.cell
     lines = [f"// Written by {generator} from the delays of {source} at "
-             f"{grid.nominal_transition:g} ns and {grid.nominal_load * 1000:g} fF; `make lib` writes it again.",
+             f"{grid.nominal_transition:g} ns and {grid.nominal_load * 1000:g} fF; `{command}` writes it again.",
              "`timescale 1ns / 1ps",
              "`celldefine",
              f"module {cell.name} ({', '.join([cell.output] + cell.inputs)});",

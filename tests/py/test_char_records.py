@@ -1,4 +1,5 @@
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -186,3 +187,23 @@ def test_no_ngspice_on_path_fails(tmp_path, monkeypatch):
         run_deck(tmp_path / "run", "title\n.end\n", EXPECTED)
     message = str(caught.value)
     assert "ngspice is not on PATH" in message and "deck.sp" in message, message
+
+
+# CPU TIME
+def test_cpu_time_is_the_process_own_not_the_wall_clock(tmp_path, monkeypatch):
+    lines = "".join(f"echo 'R {name} {values}'\n" for name, values in GOOD.items())
+    waiting = fake_ngspice(tmp_path / "waiting", "sleep 0.6\n" + lines)
+    monkeypatch.setenv("PATH", f"{waiting}{os.pathsep}{os.environ['PATH']}")
+    start = time.monotonic()
+    _, cpu = run_deck(tmp_path / "run", "title\n.end\n", EXPECTED)
+    assert time.monotonic() - start >= 0.6 and cpu < 0.2, cpu
+
+
+def test_cpu_time_counts_a_busy_process(tmp_path, monkeypatch):
+    lines = "".join(f"echo 'R {name} {values}'\n" for name, values in GOOD.items())
+    busy = fake_ngspice(tmp_path / "busy", "i=0\nwhile [ $i -lt 200000 ]; do i=$((i + 1)); done\n" + lines)
+    monkeypatch.setenv("PATH", f"{busy}{os.pathsep}{os.environ['PATH']}")
+    start = time.monotonic()
+    _, cpu = run_deck(tmp_path / "run", "title\n.end\n", EXPECTED)
+    wall = time.monotonic() - start
+    assert cpu > 0.1 and cpu <= wall * 1.05 + 0.01, (cpu, wall)
