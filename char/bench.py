@@ -59,21 +59,25 @@ def report(args, cell, corners, old, new, merged, started, seconds):
     lines += [f"The largest deviation of each kind over {merged.count} entries at {len(corners)} corners. An entry "
               "keeps its bound (`[reference]` in `char/cells.toml`) if either its % or its absolute figure is "
               "within it, so each row gives the entry of the largest % with its absolute figure, and the entry "
-              "of the largest absolute figure with its %.", "",
-              "| kind | bound | largest % | at | largest absolute | at |",
-              "|------|-------|-----------|----|------------------|----|"]
+              "of the largest absolute figure with its %; the last column gives the entry nearest its bound, "
+              "as the part of the bound it takes (the lesser of its two parts).", "",
+              "| kind | bound | largest % | at | largest absolute | at | nearest its bound |",
+              "|------|-------|-----------|----|------------------|----|-------------------|"]
     for kind in KINDS:
         if kind not in merged.largest:
             raise CharacterisationError(f"no {kind} was compared")
         percent, limit = bounds.of(kind)
         unit = UNITS[kind][1]
-        relative, absolute = merged.largest[kind].relative, merged.largest[kind].absolute
+        largest = merged.largest[kind]
+        relative, absolute, nearest = largest.relative, largest.absolute, largest.nearest
+        near = f"{nearest.excess:.2f} ({nearest.where})"
         if limit is None:
-            lines.append(f"| {kind} | {percent:g} % | {relative.relative * 100:.3g} % | {relative.where} | | |")
+            lines.append(f"| {kind} | {percent:g} % | {relative.relative * 100:.3g} % | {relative.where} | | "
+                         f"| {near} |")
         else:
             lines.append(f"| {kind} | {percent:g} % or {limit:g} {unit} | {relative.relative * 100:.3g} % "
                          f"({relative.absolute:.3g} {unit}) | {relative.where} | {absolute.absolute:.3g} {unit} "
-                         f"({absolute.relative * 100:.3g} %) | {absolute.where} |")
+                         f"({absolute.relative * 100:.3g} %) | {absolute.where} | {near} |")
     lines += ["", f"Entries past their bound: {len(merged.misses)}.", ""]
     if merged.misses:
         lines += ["```"] + summary_lines(merged)[len(KINDS):] + ["```", ""]

@@ -287,6 +287,22 @@ def _instanced(text):
     return names
 
 
+def _defined(path, seen=None):
+    """Subcircuit names of a model file and of the files it includes, each relative to its includer."""
+    seen = set() if seen is None else seen
+    if path in seen or not path.is_file():
+        return set()
+    seen.add(path)
+    names = set()
+    for _, line in _statements(path.read_text(errors="replace").splitlines()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        elif len(words) > 1 and words[0].lower() == ".include":
+            names |= _defined((path.parent / words[1].strip("\"'")).resolve(), seen)
+    return names
+
+
 def model_subset(models, process, netlists):
     """The kit's section for a process with each subcircuit-only file cut to the subcircuits used."""
     if not models.is_file():
@@ -324,8 +340,7 @@ def model_subset(models, process, netlists):
     for position, path, blocks in files:
         if blocks is None:
             out[position] = f".include \"{path}\""
-            defined |= {line.split()[1].lower() for line in path.read_text().splitlines()
-                        if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+            defined |= _defined(path)
             continue
         keep, queue = [], [name for name in sorted(used) if name in blocks]
         while queue:

@@ -44,6 +44,7 @@ class Deviation:
 class Largest:
     relative: Deviation
     absolute: Deviation
+    nearest: Deviation = None   # the largest multiple of its bound
 
 
 @dataclass
@@ -254,20 +255,22 @@ def compare(reference, candidate, bounds, entries=None):
     return Comparison(reference.cell.name, reference.corner.name, len(found), _largest(found), _worst(found))
 
 
-def _fold(largest, kind, relative, absolute):
+def _fold(largest, kind, relative, absolute, nearest):
     if kind not in largest:
-        largest[kind] = Largest(relative, absolute)
+        largest[kind] = Largest(relative, absolute, nearest)
         return
     if relative.relative > largest[kind].relative.relative:
         largest[kind].relative = relative
     if absolute.absolute > largest[kind].absolute.absolute:
         largest[kind].absolute = absolute
+    if nearest.excess > largest[kind].nearest.excess:
+        largest[kind].nearest = nearest
 
 
 def _largest(deviations):
     largest = {}
     for item in deviations:
-        _fold(largest, item.kind, item, item)
+        _fold(largest, item.kind, item, item, item)
     return {kind: largest[kind] for kind in KINDS if kind in largest}
 
 
@@ -291,7 +294,8 @@ def merge(comparisons):
         # Name the cell too where the cells differ
         prefix = comparison.corner if len(cells) == 1 else f"{comparison.cell} at {comparison.corner}"
         for kind, item in comparison.largest.items():
-            _fold(largest, kind, _named(item.relative, prefix), _named(item.absolute, prefix))
+            _fold(largest, kind, _named(item.relative, prefix), _named(item.absolute, prefix),
+                  _named(item.nearest, prefix))
         misses += [_named(item, prefix) for item in comparison.misses]
     return Comparison(", ".join(cells), ", ".join(corners), sum(comparison.count for comparison in comparisons),
                       {kind: largest[kind] for kind in KINDS if kind in largest}, _worst(misses))

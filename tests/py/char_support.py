@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
@@ -8,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char.characterise import Cell, Corner, Grid  # noqa: E402
+from char.characterise import CharacterisationError, Cell, Corner, Grid  # noqa: E402
 from char.function import Function  # noqa: E402
 
 SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
@@ -32,3 +34,12 @@ def corner(vdd=1.8):
 
 def netlist_text(name, ports):
     return f"* {name}\n.subckt {name} {' '.join(ports)}\n.ends {name}\n"
+
+
+def fails(call, *words):
+    with pytest.raises(CharacterisationError) as caught:
+        call()
+    message = str(caught.value)
+    for word in words:
+        assert word in message, f"'{word}' not in: {message}"
+    return message

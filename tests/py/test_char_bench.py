@@ -81,3 +81,12 @@ def test_a_kind_not_compared_fails():
     with pytest.raises(CharacterisationError, match="no leakage was compared"):
         report(Namespace(jobs=1, bounds=BOUNDS), cell, [SS], old, new, merged,
                datetime.datetime(2026, 12, 20), 1.0)
+
+
+def test_entry_nearest_its_bound_is_reported():
+    # 0.4 ps on a 0.1 ns delay is 0.4 % (0.8 of 0.5 %) and 0.4 ps (0.8 of 0.5 ps): 0.8 of the bound
+    candidate = result_of(SS)
+    put(candidate, "delay", "first", result_of(SS).arcs[0].delay["rise"][0][0] + 0.0004)
+    text, _ = bench([30.0, 40.0], [10.0, 10.0], candidate)
+    row = next(line for line in text.splitlines() if line.startswith("| delay |"))
+    assert row.endswith("| 0.80 (ss_100C_1v60: A positive rise [0][0]) |"), row

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from char_support import CASES, ROOT, netlist_text
+from char_support import CASES, ROOT, fails, netlist_text
 from char.__main__ import main
 from char.characterise import (CharacterisationError, cell_of, corners_of, grid_of, library_of, loads_for,
                                models_path, read_toml)
@@ -29,15 +29,6 @@ ENTRY = {"function": "A ^ B", "output": "Y", "footprint": "xor2", "max_capacitan
 LIBRARY = "char/cells.toml"
 REFERENCE = {"step_ps": 5, "corner": "ss_100C_1v60", "delay_pct": 0.5, "delay_ps": 0.5, "energy_pct": 1.0,
              "energy_fj": 0.05, "leakage_pct": 0.1, "capacitance_pct": 0.1}
-
-
-def fails(call, *words):
-    with pytest.raises(CharacterisationError) as caught:
-        call()
-    message = str(caught.value)
-    for word in words:
-        assert word in message, f"'{word}' not in: {message}"
-    return message
 
 
 def netlist(tmp_path, ports=PORTS, name="jv_xor2_1"):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from char_support import CASES, ROOT, cell_of_function, grid_of_lists
+from char_support import CASES, ROOT, cell_of_function, fails, grid_of_lists
 from char.characterise import (CharacterisationError, Corner, assemble, grid_corners, measure, model_subset,
                                nominal, old_method_check, ports_of, transients)
 from char.reference import bounds_of
@@ -21,17 +21,7 @@ XOR = ROOT / "build" / "extracted" / "jv_xor2_1.spice"
 SS = Corner("ss_100C_1v60", "ss", 1.6, 100.0)
 
 
-def fails(call, *words):
-    with pytest.raises(CharacterisationError) as caught:
-        call()
-    message = str(caught.value)
-    for word in words:
-        assert word in message, f"'{word}' not in: {message}"
-    return message
-
-
 def kit_path():
-    # Fail, not assert: an xfail that expects an AssertionError must not pass on a missing kit
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set: the kit's model library cannot be found")
@@ -448,3 +438,8 @@ def test_unpatched_copy_passes(tmp_path):
     assert (tmp_path / "out" / "char" / "ss_100C_1v60" / "jv_xor2_1" / "old_method.txt").read_text() \
         .splitlines()[-1] == "misses: 0"
     assert "beside the old method, 104 entries of the grid corners" in done.stdout
+
+
+def test_subcircuit_of_a_nested_include_is_defined():
+    text = model_subset(KIT / "nested.lib.spice", "tt", [KIT / "cell_nested.spice"])
+    assert f".include \"{(KIT / 'nested_outer.spice').resolve()}\"" in text.splitlines()

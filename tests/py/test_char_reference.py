@@ -418,3 +418,17 @@ def test_summary_lists_each_miss_with_units():
     lines = summary_lines(corner_pair(SS, 0.1, 0.001))
     assert "misses: 1" in lines
     assert lines[-1] == ("  delay B positive fall [1][1]: 101 against 100 ps, 1 %, 1 ps, 2 times its bound")
+
+
+@pytest.mark.parametrize("larger", ["first", "last"])
+def test_nearest_its_bound_is_found_in_either_order(larger):
+    # 0.4 ps takes 0.8 of the bound on the 0.1 ns delay and 0.33 on the 0.241 ns one; 0.1 ps at most 0.2
+    reference, candidate = result_of(), result_of()
+    first, last = (0.0004, 0.0001) if larger == "first" else (0.0001, 0.0004)
+    put(candidate, "delay", "first", reference.arcs[0].delay["rise"][0][0] + first)
+    put(candidate, "delay", "last", reference.arcs[1].delay["fall"][1][1] + last)
+    nearest = compare(reference, candidate, BOUNDS).largest["delay"].nearest
+    want = "A positive rise [0][0]" if larger == "first" else "B positive fall [1][1]"
+    assert nearest.where == want, nearest
+    merged = merge([compare(reference, candidate, BOUNDS)])
+    assert merged.largest["delay"].nearest.where.endswith(want)

@@ -23,8 +23,9 @@ the workers share the cores.
 - **Step control.** ngspice's own truncation-error control with `reltol=2e-4`, `chgtol=1e-16` and
   `trtol=1`, and a 1 ns ceiling (`[grid]` in `char/cells.toml`). The charges on these nodes are a
   few fC, under ngspice's default `chgtol` of 10 fC, so the defaults let a step run across an
-  edge: with them and a 1 ns ceiling, a 75 ps output transition came out 13 % long. The PWL
-  corners of the input are breakpoints, so each edge starts on a time point.
+  edge: with them and a 1 ns ceiling, a 74 ps output transition at ss came out as 924 ps, and
+  with `reltol=1e-4` and `trtol=1` but the default `chgtol` still 13 % long (one-off runs,
+  2026-12-20). The PWL corners of the input are breakpoints, so each edge starts on a time point.
 - **Measurement.** Each transient writes its waveform (`wrdata`, 13 digits) and `char` measures
   it: the input's 50 % point by a straight line (the ramp is straight), the output's 50, 20 and
   80 % points by the cubic through the four points around each crossing, and the supply and
@@ -183,21 +184,29 @@ corner, and supply droop.
 
 ## Run
 
-| machine | cells x corners | ngspice processes | transients | time |
-|---------|-----------------|-------------------|------------|------|
-| this machine, 8 cores, `make lib JOBS=8` | 1 x 3 | 3 | 588 | 70 s |
-| 2 cores, `.ci/run` under `taskset -c 0,1` on a clean clone of commit bb7992e | 1 x 3 | 3 | 588 | 163 s |
+| machine | cells x corners | ngspice processes | transients | ngspice CPU | stage |
+|---------|-----------------|-------------------|------------|-------------|-------|
+| 2 cores, `.ci/run` under `taskset -c 0,1` on a clean clone of commit 77ef9df | 1 x 3 | 3 | 588 | 53.0 s | 36 s |
+| 2 cores, the same on a clean clone of commit bb7992e, the old method | 1 x 3 | 3 | 588 | | 166 s |
 
-That CI run took 345 s in all: install 7 s, build 48 s, characterise 166 s, test 124 s, with an
-empty HOME, and ended SIGNOFF OPEN with only the listed items open.
-
-- One job is about 55 s on a free core: a model load of about 5 s and 196 transients of about
-  0.26 s each.
-  At that rate the 13 cells of the budget would take about 35 minutes on 2 cores, against the
-  14 minutes that the Jevra architecture (CI and budgets) allows the stage. The grid or the
-  settling waits must shrink before the library reaches that size.
-- We tried shorter waits (0.4 ns, a quarter ramp and 45 ns per pF). They took 30 % less time,
-  but at ss the entry of `rise_power` from B at A = 0 at 0.01 ns and 60 fF (7.5 fJ) fell by
-  4.4 %, since at the largest load the supply still gives charge after the output is within 2 %
-  of its rail.
-  We kept the longer waits.
+- The stage took 0.061 s a transient on 2 cores, model loads and the old method's slice
+  counted, against the 0.075 s of the Jevra architecture (CI and budgets) and the 0.28 s of the
+  old method. The first clean clone, with the jobs in the order of the corners, took 50 s: two
+  jobs of about 20 s ran together and the ss job, the longest with its slice, ran alone after
+  them. The ss jobs now start first.
+- 13 cells at that rate: the 9,702 transients take about 880 s of ngspice CPU (0.090 s each,
+  the slice and the capacitance runs included, since both grow with the arcs), and `char`
+  measures each corner's waveforms in about 1.3 s. On 2 cores that is about 8 minutes, within
+  the stage's 14.
+- `make char-bench` (2026-12-20, 8 cores, the CI run on two others) gave 3.85 x in ngspice CPU
+  time ("Characterisation bench: the new method beside the old"). Three earlier benches of the
+  same cell and settings that day gave 3.73, 4.40 and 4.32 x; the old method's processes took
+  65 to 87 s each across them, so the figure moves with the other work on the machine. The
+  entries nearest their bounds take 0.70 of the transition bound (tt 25 C, B at A = 0, falling,
+  at 1.5 ns and 12 fF), 0.57 of the energy bound and 0.42 of the delay bound.
+- We tried shorter waits (0.4 ns, a quarter ramp and 45 ns per pF) with the old method. They took
+  30 % less time, but at ss the entry of `rise_power` from B at A = 0 at 0.01 ns and 60 fF (7.5 fJ)
+  fell by 4.4 %, since at the largest load the supply still gives charge after the output is
+  within 2 % of its rail. We kept the longer waits; with the new step control the last 40 % of
+  each half of a transient holds 3 % of its time points (a one-off count at tt 25 C), so a
+  shorter wait would gain little.
