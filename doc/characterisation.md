@@ -187,17 +187,19 @@ corner, and supply droop.
 | machine | cells x corners | ngspice processes | transients | ngspice CPU | stage |
 |---------|-----------------|-------------------|------------|-------------|-------|
 | 2 cores, `.ci/run` under `taskset -c 0,1` on a clean clone of commit 77ef9df | 1 x 3 | 3 | 588 | 53.0 s | 36 s |
+| the same on a clean clone of commit b38f7af, with an empty HOME | 1 x 3 | 3 | 588 | 62.5 s | 43 s |
 | 2 cores, the same on a clean clone of commit bb7992e, the old method | 1 x 3 | 3 | 588 | | 166 s |
 
-- The stage took 0.061 s a transient on 2 cores, model loads and the old method's slice
-  counted, against the 0.075 s of the Jevra architecture (CI and budgets) and the 0.28 s of the
-  old method. The first clean clone, with the jobs in the order of the corners, took 50 s: two
+- The stage took 0.061 and 0.073 s a transient on 2 cores, model loads and the old method's
+  slice counted, against the 0.075 s of the Jevra architecture (CI and budgets) and the 0.28 s of
+  the old method. The same work took 18 % more CPU in the second run: the other work on the
+  machine moves these figures too. The first clean clone, with the jobs in the order of the corners, took 50 s: two
   jobs of about 20 s ran together and the ss job, the longest with its slice, ran alone after
   them. The ss jobs now start first.
-- 13 cells at that rate: the 9,702 transients take about 880 s of ngspice CPU (0.090 s each,
-  the slice and the capacitance runs included, since both grow with the arcs), and `char`
-  measures each corner's waveforms in about 1.3 s. On 2 cores that is about 8 minutes, within
-  the stage's 14.
+- 13 cells at those rates: the 9,702 transients take 870 to 1,030 s of ngspice CPU (0.090 to
+  0.106 s each, the slice and the capacitance runs included, since both grow with the arcs), and
+  `char` measures each corner's waveforms in about 1.3 s. On 2 cores that is 8 to 9 minutes,
+  within the stage's 14.
 - `make char-bench` (2026-12-20, 8 cores, the CI run on two others) gave 3.85 x in ngspice CPU
   time ("Characterisation bench: the new method beside the old"). Three earlier benches of the
   same cell and settings that day gave 3.73, 4.40 and 4.32 x; the old method's processes took
