@@ -115,9 +115,10 @@ balance", Figures.
      - major
      - A budget by stage with caps by count, a 5 ps step, one ngspice process per worker and
        corner, at most 20 PCell instances (Jevra architecture, CI and budgets).
-     - ``char/`` runs one ngspice process per cell and corner at a 5 ps step, and CI's
-       characterise stage prints its time, process count and transient count ("Characterisation
-       of the jv cells", Run).
+     - ``char/`` runs one ngspice process per cell and corner, since DR19 with truncation-error
+       step control in place of the 5 ps step, and CI's characterise stage prints its time,
+       process count, transient count and ngspice CPU time ("Characterisation of the jv cells",
+       Run).
    * - DR10
      - The B inverter sets the A/B balance.
      - At P/N 2.61 everywhere the 10-transistor xor2_1 gives 13.0 % A/B on the falling output

@@ -29,12 +29,12 @@ transition on average. The hd cell's tables run to 0.04 pF, where its output sta
 | tt_025C_1v80, 0.1 ns, 10 fF | sky130_fd_sc_hd__xor2_1, C | jv_xor2_1, C | jv_xor2_1, RC |
 |---|---|---|---|
 | area (um2) | 8.758 | 14.386 | 14.386 |
-| A to output, tplh (ps) | 279.9 | 251.4 | 274.5 |
+| A to output, tplh (ps) | 280.0 | 251.4 | 274.6 |
 | A to output, tphl (ps) | 215.0 | 261.7 | 281.0 |
-| B to output, tplh (ps) | 270.3 | 245.1 | 264.2 |
-| B to output, tphl (ps) | 202.9 | 233.7 | 252.0 |
-| energy per output transition, internal (fJ) | 10.86 | 18.31 | 18.18 |
-| energy per output transition, internal + load 1/2 C V^2 (fJ) | 27.06 | 34.51 | 34.38 |
+| B to output, tplh (ps) | 270.4 | 245.1 | 264.2 |
+| B to output, tphl (ps) | 203.0 | 233.8 | 252.0 |
+| energy per output transition, internal (fJ) | 10.86 | 18.32 | 18.19 |
+| energy per output transition, internal + load 1/2 C V^2 (fJ) | 27.06 | 34.52 | 34.39 |
 | leakage !A&!B (pW) | 3.1 | 825.5 | 825.4 |
 | leakage !A&B (pW) | 3.1 | 391.4 | 391.2 |
 | leakage A&!B (pW) | 0.5 | 488.3 | 488.5 |
@@ -45,19 +45,17 @@ transition on average. The hd cell's tables run to 0.04 pF, where its output sta
 (`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`) gives it 12.7872 um2,
 8 sites of 0.48 x 3.33 um.
 
-From the steps of `make compare` on 2026-12-20, after the pin A change (pin A's li1 pad reaches
-on into column 14), with `--jobs 2 --out build/docs-refresh/compare`: `signoff extract`
-(signoff 1.6c) into `build/docs-refresh/compare/`, then `$PYTHON_EXE -m char.compare` on the
-three netlists, ngspice-45 with one thread a run, models `libs.tech/combined/sky130.lib.spice`
-section tt, gmin 1e-18. The 588 transients took 97 s, two ngspice runs at a time on two cores,
-while a sign-off run shared the machine for the first 40 s. The RC netlist has the sha256 in the header of our tt Liberty, and its
-column matches that Liberty's leakage per state and the delays of the Verilog specify block to the
-digits printed there.
+From `make compare` on 2026-12-20 with the new step control of `char` ("Characterisation of the
+jv cells", Method): `signoff extract` (signoff 1.6c) into `build/compare/`, then
+`$PYTHON_EXE -m char.compare` on the three netlists, ngspice-45 with one thread a run, models
+`libs.tech/combined/sky130.lib.spice` section tt cut to the subcircuits each netlist uses,
+gmin 1e-18; 28 s on 8 cores. The RC netlist has the sha256 in the header of our tt Liberty, and
+its column matches that Liberty's leakage per state and the delays of the Verilog specify block to
+the digits printed there.
 
-Against the `make compare` run before the change (2026-12-20, three ngspice runs at a time, 68 s),
-the hd netlist and its column are the same. Both of our netlists carry the longer pad: the RC
-column's A tphl went from 280.9 to 281.0 ps and the C-only column's B tplh from 245.0 to 245.1 ps,
-and no other figure moved.
+Against the run of the old method (the same netlists, after the pin A change), the hd column's A
+and B tplh and B tphl moved by 0.1 ps, ours by 0.1 ps at most, and the internal energies by
+0.01 fJ; leakage did not move.
 
 ## What the figures say
 
@@ -69,7 +67,7 @@ and no other figure moved.
   `pfet_01v8_hvt`, is 30 to 33 % slower than its fall. Our slowest arc, A tphl, is 18 ps faster
   than the hd cell's slowest, A tplh.
 - Our wire resistance adds 18 to 23 ps (7 to 9 %) to each arc and takes our slowest arc to
-  281.0 ps, level with the hd cell's C-only 279.9 ps. The hd cell would also slow with its wire
+  281.0 ps, level with the hd cell's C-only 280.0 ps. The hd cell would also slow with its wire
   resistance, which we cannot extract, so the RC column does not compare with it.
 - Energy: ours takes 69 % more internal energy (18.3 against 10.9 fJ), 28 % more with the load's
   share. Every output transition of ours moves `mux` and at least one inverter output. In the hd
