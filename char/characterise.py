@@ -471,7 +471,7 @@ def _written(cell, run, vdd, grid):
 DEFAULT_TOLERANCES = "reltol=0.001 chgtol=1e-14 trtol=7"
 
 
-def deck(cell, corner, grid, runs, models, options, method="adaptive", step_ps=5.0, twins=()):
+def deck(cell, corner, grid, runs, models, options, method, step_ps, twins=()):
     """One deck for one cell at one corner: leakage, the transients, and the old method's twins."""
     vdd = corner.vdd
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", cell.output: "out"}
@@ -789,7 +789,8 @@ def characterise(cell, corner, library, folder, method="adaptive", compare_old=T
         models = folder / "models.spice"
         models.write_text(model_subset(library.models, corner.process, [cell.netlist]))
         text = deck(cell, corner, grid, runs, models.resolve(), library.options, "adaptive", reference.step_ps, twins)
-        expected = {**expected_records(cell, runs[:0]), **expected_records(cell, twins, "old.")}
+        # Leakage and the twins: the new method's transients are measured from their waveforms
+        expected = {**expected_records(cell, []), **expected_records(cell, twins, "old.")}
         records, cpu = run_deck(folder, text, expected)
         for run in runs:
             records[run.key] = measure(run, waves / f"{run.key}.txt", corner.vdd)
