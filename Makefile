@@ -26,7 +26,7 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean
+.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
 
 all: cells mag pcell
 
@@ -174,9 +174,11 @@ clean:
 	rm -rf build
 
 # COMPARISON
+compare: compare-hd compare-hs
+
 # The kit's cells extract with capacitance only, so a C-only copy of the configuration extracts
 # jv_xor2_1 beside sky130_fd_sc_hd__xor2_1; the RC netlist is the one our Liberty is made from
-compare: build/gds/jv_xor2_1.gds
+compare-hd: build/gds/jv_xor2_1.gds
 	@mkdir -p build/compare
 	sed 's/parasitics = "rc"/parasitics = "c"/' signoff/jv_cells.toml > build/compare/jv_cells_c.toml
 	! grep -q '"rc"' build/compare/jv_cells_c.toml
@@ -189,3 +191,27 @@ compare: build/gds/jv_xor2_1.gds
 	  --out build/compare --jobs $(JOBS) > build/compare/table.md.part
 	mv build/compare/table.md.part build/compare/table.md
 	@cat build/compare/table.md
+
+# The hs cells of the names of ours, from the platform's GDS: our Magic script extracts them with
+# capacitance only and with resistance; signoff extracts them with resistance, each matched to our
+# extraction without it, so that they are extracted as ours are. Our script is held to signoff's on
+# jv_xor2_1. char runs the old method here: the new one misses the old one's energy bound on
+# sky130_fd_sc_hs__xor2_2 at ss (review finding E4).
+HS_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__
+HS_BESIDE := sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__xnor2_1 sky130_fd_sc_hs__xor2_2
+JV_BESIDE := jv_xor2_1
+
+compare-hs: compare-hd $(JV_BESIDE:%=build/extracted/%.spice) | flow
+	rm -rf build/compare/hs build/compare/ours build/compare/beside_hs
+	$(PYTHON_EXE) -m char.extract $(HS_BESIDE) --gds $(HS_GDS) --lef $(HS_LEF) --out build/compare/hs \
+	  --signoff-config signoff/jv_cells.limits.toml --jobs $(JOBS)
+	signoff extract build/compare/hs/signoff.toml $(HS_BESIDE) --to build/compare/hs/signoff \
+	  --out build/compare/hs/extract > /dev/null
+	$(PYTHON_EXE) -m char.extract $(JV_BESIDE) --gds build/gds/jv_xor2_1.gds --schematic 'cells/{cell}/{cell}.spice' \
+	  --out build/compare/ours --jobs $(JOBS)
+	$(PYTHON_EXE) -m char.beside_hs --jv $(JV_BESIDE) --hs $(HS_BESIDE) --lef $(JV_BESIDE:%=build/lef/%.lef) $(HS_LEF) \
+	  --liberty tt_025C_1v80=$(HS_LIB)tt_025C_1v80.lib tt_100C_1v80=$(HS_LIB)tt_100C_1v80.lib \
+	  --method reference --jobs $(JOBS) > build/compare/hs_tables.md.part
+	mv build/compare/hs_tables.md.part build/compare/hs_tables.md
+	@cat build/compare/hs_tables.md

@@ -70,5 +70,11 @@ let tphl_a_b = 100*abs(a_tphl-b_tphl)/((a_tphl+b_tphl-abs(a_tphl-b_tphl))/2)
 let jv_xor2_1_rise_fall_pct = (a_rise_fall+b_rise_fall+abs(a_rise_fall-b_rise_fall))/2
 let jv_xor2_1_a_b_pct = (tplh_a_b+tphl_a_b+abs(tplh_a_b-tphl_a_b))/2
 print jv_xor2_1_rise_fall_pct jv_xor2_1_a_b_pct
+
+* SLOWEST ARC
+let a_worst = (a_tplh+a_tphl+abs(a_tplh-a_tphl))/2
+let b_worst = (b_tplh+b_tphl+abs(b_tplh-b_tphl))/2
+let jv_xor2_1_worst_ps = (a_worst+b_worst+abs(a_worst-b_worst))/2
+print jv_xor2_1_worst_ps
 .endc
 .end

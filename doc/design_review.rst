@@ -8,9 +8,9 @@ rule decks and ``signoff`` (Design review of the Jevra architecture, DR1 to DR11
 read the plan and the specification alone, with nothing simulated, while ``jv_xor2_1`` was being
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2). The review after the third landing brought
 DR17 to DR26 (Design review of the Jevra architecture, Review after the third landing); this table
-holds DR17 and DR22 to DR26, which came with the side bands (DR23 is still open), E1, a
-finding of the edge study, and DR19 to DR21 with E2 and E3, which came with the faster
-characteriser (DR18 is still open).
+holds DR17 and DR22 to DR26, which came with the side bands, E1, a finding of the edge study,
+DR19 to DR21 with E2 and E3, which came with the faster characteriser, and DR18 and DR23 with
+E4 and E5, which came with the hs cells on our bench.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
@@ -213,6 +213,18 @@ balance", Figures.
        Magic's licon.11 markers inside themselves, which Magic finds in each of them alone
        ("jv_xor2_1", Abutment). ``tests/cases/xor2_npc_side`` (npc 0.055 um from the
        side) must be refused.
+   * - DR18
+     - The speed and leakage comparison read the hs Liberty, not our bench.
+     - The platform's tt 25 C Liberty gives hs xor2_1 207.0 ps on its slowest arc and 76.9 pW mean
+       leakage over its four states; our bench gives the same cell, extracted with capacitance
+       only, 197.1 ps and 418.7 pW ("jv cells beside the hs cells", 2026-12-20).
+     - major
+     - Every cell is reported beside the hs cell of the same name, extracted from the platform's
+       GDS and characterised on our grid and models at the three corners; the balance bench prints
+       each jv cell's slowest arc and runs again with the hs cell standing in.
+     - ``make compare`` and its note, "jv cells beside the hs cells": ``jv_xor2_1`` 282.0 ps
+       against 230.4 ps for hs xor2_1 on the balance bench, both extracted with resistance; the
+       speed row ``spec:S2:speed:jv_xor2_1`` in ``signoff/pending``.
    * - DR19
      - The characteriser did not fit its budget.
      - ``make lib`` took 0.26 s a transient on 2 cores under a fixed 5 ps ceiling, so the 9,702
@@ -262,8 +274,13 @@ balance", Figures.
      - major
      - Our Magic script is held to ``signoff extract`` on a jv cell; each hs extraction to its
        device count and flavours; a missing or empty cell fails.
-     - Not built yet: ``make compare`` on the hs cells (the issue that puts the hs cells on our
-       bench).
+     - ``make compare`` (``char.extract``): each count by flavour against ``devices`` in
+       ``char/cells.toml``, which ``tests/py/test_char_gates.py`` holds to a count of the gates in
+       the GDS; every body on VNB or VPB through the wire resistors; our Tcl and ``char.extract``
+       refuse a missing cell and a cell with no paint. ``tests/py/test_char_extract.py`` runs the
+       failing cases on hs xor2_1: lvtn taken out, the VNB label taken out, an empty cell. Our
+       script against ``signoff extract`` on ``jv_xor2_1``: the same devices with and without
+       resistance, delays 0.00 % apart without it and up to 4.52 % with it (E5, a listed miss).
    * - DR24
      - An overlap with no least height left an npc neck.
      - A band from y = 0.50 um overlaps all ten low pieces of DR17, but the merged npc is then
@@ -353,3 +370,28 @@ balance", Figures.
      - ``tests/py/test_char_method.py``: a block with a comment between continuation lines comes
        out byte for byte, and the cut file gives the whole library's leakage to every printed
        digit; ``make char-bench`` compares leakage at every corner.
+   * - E4
+     - The new step control misses the old method's energy bound on ``sky130_fd_sc_hs__xor2_2``.
+     - At ``ss_100C_1v60``, 3 of the slice's 104 entries miss, all energies of a falling output:
+       from B at the greatest transition and load, 4.30 against 4.23 fJ (1.77 %, 0.075 fJ, 1.5
+       times the bound), from A at the least transition and load (1.38 times) and from B at the
+       greatest transition and least load (1.05 times) (``make compare``, 2026-12-20, before the
+       fix). ``jv_xor2_1`` and the other hs cells keep their bounds.
+     - major
+     - ``make compare`` characterises every cell beside the hs cells by the old method. The new
+       method's tolerances stay as they are for ``make lib``, whose slice refuses such a miss on
+       any cell; a drive-2 jv cell that meets it needs tighter tolerances and a new bench.
+     - The slice of every ``char`` run at ``ss_100C_1v60`` (``old_method_check``).
+   * - E5
+     - Magic's output with resistance moves the coupling capacitance of unlabelled nets to the
+       substrate.
+     - Our Magic script on ``jv_xor2_1`` gives signoff's devices and resistors, but ``a_inv``
+       keeps 1.39 fF all to VNB where the extraction without resistance gives it 1.38 fF to other
+       nets, and VNB gathers 10.4 fF against 3.24 fF. The delays come out up to 4.52 % fast against
+       signoff's netlist, whose nets keep the capacitance of the extraction without resistance
+       (``make compare``, 2026-12-20).
+     - major
+     - The hs netlists with resistance come from ``signoff extract``, each cell matched to our
+       extraction of it without resistance, so they are extracted as ours are; our script's miss
+       stays listed (``spec:S2:hs_extraction_rc``).
+     - The table "Our extraction against signoff's" of every ``make compare``.

@@ -36,8 +36,8 @@ def netlist_text(name, ports):
     return f"* {name}\n.subckt {name} {' '.join(ports)}\n.ends {name}\n"
 
 
-def fails(call, *words):
-    with pytest.raises(CharacterisationError) as caught:
+def fails(call, *words, error=CharacterisationError):
+    with pytest.raises(error) as caught:
         call()
     message = str(caught.value)
     for word in words:

@@ -1,0 +1,8 @@
+library (liberty_bare_line) {
+    time_unit : "1ns";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    cell (jv_case_1) {
+        area 1.0;
+    }
+}

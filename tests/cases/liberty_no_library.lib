@@ -1,0 +1,3 @@
+cell (jv_case_1) {
+    area : 1.0;
+}

@@ -1,0 +1,11 @@
+library (liberty_unclosed_brace) {
+    time_unit : "1ns";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    cell (jv_case_1) {
+        area : 1.0;
+        pin (A) {
+            direction : input;
+            capacitance : 1.0;
+    }
+}

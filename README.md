@@ -28,6 +28,7 @@ make          # the C++ core, every cell's GDS, LEF and .mag view, and the PCell
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make char-bench      # jv_xor2_1 by the new and the old characterisation method, every entry compared
 make char-reference  # every cell by the old method (5 ps step ceiling), into build/reference
+make compare  # jv_xor2_1 beside the kit's hd cell and the platform's hs cells on our bench (not in CI)
 make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
 make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml
 ```

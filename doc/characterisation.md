@@ -95,6 +95,11 @@ architecture, CI and budgets):
   is compared ("Characterisation bench: the new method beside the old").
 - **`make char-reference`.** The old method on every cell, into `build/reference/`. Its Liberty
   never goes to `build/lib`: `python -m char --method reference` refuses `--out build`.
+- **A miss seen.** On `sky130_fd_sc_hs__xor2_2`, a drive-2 cell of the platform, the slice missed
+  3 of its 104 entries, all energies of a falling output, by up to 1.5 times the bound (4.30
+  against 4.23 fJ, `make compare`, 2026-12-20; review row E4). No jv cell misses, but a drive-2 jv
+  cell may: the slice of `make lib` would stop it. `make compare` runs the old method throughout
+  ("jv cells beside the hs cells").
 - **The old method's own error.** Against a 1 ps ceiling, the old method is out by up to 0.39 of
   the delay bound, 0.81 of the transition bound and 0.41 of the energy bound over the three
   corners, the transition at tt 25 C on the least load (one-off runs of the old deck with

@@ -2,8 +2,9 @@
 
 We put jv_xor2_1 beside the kit's hd XOR2 at drive 1, `sky130_fd_sc_hd__xor2_1`, on one bench:
 our characteriser `char`, the one behind our Liberty, with the combined models at tt, 25 C,
-1.8 V. The platform's own `sky130_fd_sc_hs__xor2_1` has no SPICE here, and hd is the one kit
-library that does. `signoff extract` gives a kit cell capacitance only, while our library is
+1.8 V. hd is the one kit library with SPICE; the platform's own `sky130_fd_sc_hs__xor2_1`, which
+jv_xor2_1 replaces, is on the same bench through Magic in "jv cells beside the hs cells".
+`signoff extract` gives a kit cell capacitance only, while our library is
 extracted with wire resistance. So we extract jv_xor2_1 a second time from a copy of the
 configuration with `parasitics = "c"` and compare the two C-only netlists. Our RC netlist, the one
 our tt Liberty is made from, stands in the third column.
@@ -41,9 +42,9 @@ transition on average. The hd cell's tables run to 0.04 pF, where its output sta
 | leakage A&B (pW) | 2.9 | 780.3 | 780.4 |
 | leakage mean (pW) | 2.4 | 621.4 | 621.3 |
 
-`sky130_fd_sc_hs__xor2_1` has no SPICE here and is not on the bench. The platform's own Liberty
-(`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`) gives it 12.7872 um2,
-8 sites of 0.48 x 3.33 um.
+`sky130_fd_sc_hs__xor2_1` takes 12.7872 um2, 8 sites of 0.48 x 3.33 um (the platform's Liberty,
+`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`); its figures on this bench
+are in "jv cells beside the hs cells".
 
 From `make compare` on 2026-12-20 with the new step control of `char` ("Characterisation of the
 jv cells", Method): `signoff extract` (signoff 1.6c) into `build/compare/`, then
@@ -80,7 +81,7 @@ and B tplh and B tphl moved by 0.1 ps, ours by 0.1 ps at most, and the internal 
 
 ## Not simulated
 
-- `sky130_fd_sc_hs__xor2_1`: only its area, from the platform's Liberty.
+- `sky130_fd_sc_hs__xor2_1`: not in this note; see "jv cells beside the hs cells".
 - The hd cell with wire resistance.
 - The corners tt_100C_1v80 and ss_100C_1v60, other transitions and loads, and mismatch.
 - The energy that the driver spends on the input pins is in neither energy row. Both cells' B
