@@ -104,15 +104,20 @@ def bench_body(deck):
     return [line for line in body if line.strip().lower() != ".end"]
 
 
-def run_bench(deck, cell, netlist, stand_in, models, options, corner, folder):
-    """The bench's figures with the cell standing in for the one that the bench names."""
+def run_bench(deck, cell, netlist, stand_in, models, options, corner, folder, others=()):
+    """The bench's figures with the cell standing in for the one that the bench names; the netlists
+    of the other cells that the bench names are given as others."""
     folder.mkdir(parents=True, exist_ok=True)
     subset = folder / "models.spice"
-    subset.write_text(model_subset(models, corner.process, [netlist]))
+    subset.write_text(model_subset(models, corner.process, [netlist, *others]))
     body = bench_body(deck)
-    lines = [f"{deck.read_text().splitlines()[0]}, {cell.name} standing in for {stand_in.name}",
+    title = deck.read_text().splitlines()[0]
+    if cell.name != stand_in.name:
+        title += f", {cell.name} standing in for {stand_in.name}"
+    lines = [title,
              f".include {subset.resolve()}", f".option {options}", f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}"]
+             f".param vdd={corner.vdd:g}"]
+    lines += [f".include {Path(path).resolve()}" for path in (netlist, *others)]
     if cell.name != stand_in.name:
         inner = [stand_in.output if port == cell.output else port for port in cell.ports]
         if sorted(inner) != sorted(stand_in.ports):
@@ -127,7 +132,21 @@ def run_bench(deck, cell, netlist, stand_in, models, options, corner, folder):
     (folder / "bench.log").write_text(log)
     if process.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
         raise CharacterisationError(f"{folder / 'bench.sp'}: ngspice failed; see {folder / 'bench.log'}")
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)}
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = None
+    return figures
+
+
+def figure(figures, name, where):
+    """A figure that the bench printed as a number."""
+    if figures.get(name) is None:
+        said = "printed no number" if name in figures else "printed nothing"
+        raise CharacterisationError(f"{where}: the bench {said} under {name}")
+    return figures[name]
 
 
 # PLATFORM LIBERTY
@@ -375,15 +394,15 @@ def run(args):
     lines += ["", "### Balance bench", ""]
     bench_text = args.bench.read_text()
     measured = []
-    for jv in args.jv:
-        if not re.search(rf"\b{jv}\b", bench_text):
-            continue
+    named = [jv for jv in args.jv if re.search(rf"\b{jv}\b", bench_text)]
+    for jv in named:
+        others = [netlists[other, "rc"] for other in named if other != jv]
         stand_in = library.cell(jv, netlists[jv, "rc"])
         # Every hs cell of the same function stands in, whatever its drive
         for cell in [jv] + [hs for hs in args.hs if same_function(library.cell(hs, netlists[hs, "rc"]), stand_in)]:
             figures = run_bench(args.bench, library.cell(cell, netlists[cell, "rc"]), netlists[cell, "rc"],
                                 stand_in, library.models, library.options, nominal,
-                                args.out / "bench" / cell)
+                                args.out / "bench" / cell, others)
             measured.append((cell, jv, figures))
     if measured:
         first = measured[0][1]
@@ -391,10 +410,11 @@ def run(args):
         lines += header(f"{args.bench}, {NOMINAL}", [f"{cell}, RC" + (f", as {jv}" if cell != jv else "")
                                                      for cell, jv, _ in measured])
         for name in names:
-            lines.append(row(name, [f"{figures[f'{jv}_{name}']:.1f}" for _, jv, figures in measured]))
+            lines.append(row(name, [f"{figure(figures, f'{jv}_{name}', cell):.1f}"
+                                    for cell, jv, figures in measured]))
         for cell, jv, figures in measured:
             char_worst = max(value for *_, value in delays(results[cell, "rc", NOMINAL], grid).values())
-            bench_worst = figures[f"{jv}_worst_ps"]
+            bench_worst = figure(figures, f"{jv}_worst_ps", cell)
             if abs(bench_worst / char_worst - 1) * 100 > BENCH_PCT:
                 raise CharacterisationError(f"{cell}: the balance bench's slowest arc {bench_worst:.1f} ps and "
                                             f"char's {char_worst:.1f} ps differ by more than {BENCH_PCT:g} %")

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from char_support import CASES, cell_of_function, corner, fails
-from char.beside_hs import (arc_label, balance, bench_body, held_to_signoff, liberty_figures, run_bench,
+from char.beside_hs import (arc_label, balance, bench_body, figure, held_to_signoff, liberty_figures, run_bench,
                              same_function)
 from char.characterise import CharacterisationError, library_of
 
@@ -303,3 +303,13 @@ def test_run_bench_of_a_stand_in(tmp_path):
 ])
 def test_same_function(first, second, same):
     assert same_function(cell_of_function(first), cell_of_function(second)) is same
+
+
+# PRINTED FIGURES
+def test_figure_of_a_number():
+    assert figure({"jv_case_worst_ps": 12.5}, "jv_case_worst_ps", "jv_case") == 12.5
+
+
+@pytest.mark.parametrize("figures, said", [({}, "printed nothing"), ({"jv_case_worst_ps": None}, "printed no number")])
+def test_figure_missing_or_not_a_number_fails(figures, said):
+    fails(lambda: figure(figures, "jv_case_worst_ps", "jv_case"), "jv_case", said, "jv_case_worst_ps")
