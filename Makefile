@@ -196,20 +196,22 @@ compare-hd: build/gds/jv_xor2_1.gds
 # capacitance only and with resistance; signoff extracts them with resistance, each matched to our
 # extraction without it, so that they are extracted as ours are. Our script is held to signoff's on
 # jv_xor2_1. char runs the old method here: the new one misses the old one's energy bound on
-# sky130_fd_sc_hs__xor2_2 at ss (review finding E4).
+# sky130_fd_sc_hs__xor2_2 at ss (review row E4).
 HS_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__
 HS_BESIDE := sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__xnor2_1 sky130_fd_sc_hs__xor2_2
 JV_BESIDE := jv_xor2_1
 
-compare-hs: compare-hd $(JV_BESIDE:%=build/extracted/%.spice) | flow
+compare-hs: compare-hd $(JV_BESIDE:%=build/extracted/%.spice) $(JV_BESIDE:%=build/gds/%.gds) | flow
 	rm -rf build/compare/hs build/compare/ours build/compare/beside_hs
 	$(PYTHON_EXE) -m char.extract $(HS_BESIDE) --gds $(HS_GDS) --lef $(HS_LEF) --out build/compare/hs \
 	  --signoff-config signoff/jv_cells.limits.toml --jobs $(JOBS)
 	signoff extract build/compare/hs/signoff.toml $(HS_BESIDE) --to build/compare/hs/signoff \
 	  --out build/compare/hs/extract > /dev/null
-	$(PYTHON_EXE) -m char.extract $(JV_BESIDE) --gds build/gds/jv_xor2_1.gds --schematic 'cells/{cell}/{cell}.spice' \
-	  --out build/compare/ours --jobs $(JOBS)
+	for cell in $(JV_BESIDE); do \
+	  $(PYTHON_EXE) -m char.extract $$cell --gds build/gds/$$cell.gds --schematic 'cells/{cell}/{cell}.spice' \
+	    --out build/compare/ours --jobs $(JOBS) || exit 1; \
+	done
 	$(PYTHON_EXE) -m char.beside_hs --jv $(JV_BESIDE) --hs $(HS_BESIDE) --lef $(JV_BESIDE:%=build/lef/%.lef) $(HS_LEF) \
 	  --liberty tt_025C_1v80=$(HS_LIB)tt_025C_1v80.lib tt_100C_1v80=$(HS_LIB)tt_100C_1v80.lib \
 	  --method reference --jobs $(JOBS) > build/compare/hs_tables.md.part

@@ -194,8 +194,9 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
   565 pW, against 528.2 pW on our bench and 76.2 pW in the Liberty. In xor2_2 the same state turns
   off two such devices: 1130 pW, against 1052.9 and 44.4 pW. The Liberty's figures would need 38
   and 11 pA per um. Its header names neither its models nor a date, and we have no way to run
-  them, so we take its leakage as made with other models. The one state within reach, xnor2_1 at
-  !A&!B (5.7 against 2.2 pW, 2.6 times), is one where no pfet stands off across the supply.
+  them, so we take its leakage as made with other models. The least gap, xnor2_1 at !A&!B (5.7
+  against 2.2 pW, 2.6 times), is in the one state where no pfet stands off across the supply:
+  there only low-Vt nfets leak.
 - **Energy.** Ours is 20 to 28 % below the Liberty's. Both take the same load share out over a
   rise and a fall: the Liberty's `fall_power` of xor2_1 falls with the load at 1.62 pJ per pF,
   1/2 V^2, and its `rise_power` rises at the same rate, so the means compare. We cannot trace the
@@ -211,8 +212,9 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
   are 8.4 and 8.7 % slower. We have no explanation that we could check. The balance bench, run
   with xor2_2 standing in, gives each of its arcs within 1.6 % of char's tables (both with
   resistance), so our interpolation is not the cause.
-- **Rise/fall and A/B.** These are ratios of differences and follow the delays: xor2_2's
-  rise/fall is 40.3 % here against 14.6 % in the Liberty, since its rises are fast here.
+- **Rise/fall and A/B.** These are ratios of differences and follow the delays: rise/fall is
+  22.0 % here against 35.1 % in the Liberty for xor2_1 and 40.3 against 14.6 % for xor2_2, and A/B
+  7.2 against 10.3 % for xor2_2.
 
 ## Run
 
