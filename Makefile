@@ -185,7 +185,7 @@ compare-hd: build/gds/jv_xor2_1.gds
 	signoff extract build/compare/jv_cells_c.toml jv_xor2_1 sky130_fd_sc_hd__xor2_1 \
 	  --to build/compare/c --out build/compare/extract/c > /dev/null
 	signoff extract signoff/jv_cells.toml jv_xor2_1 --to build/compare/rc --out build/compare/extract/rc > /dev/null
-	$(PYTHON_EXE) -m char.compare build/compare/c/sky130_fd_sc_hd__xor2_1.spice build/compare/c/jv_xor2_1.spice \
+	$(PYTHON_EXE) -m compare.hd build/compare/c/sky130_fd_sc_hd__xor2_1.spice build/compare/c/jv_xor2_1.spice \
 	  build/compare/rc/jv_xor2_1.spice --lef build/lef/jv_xor2_1.lef \
 	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  --out build/compare --jobs $(JOBS) > build/compare/table.md.part
@@ -195,7 +195,7 @@ compare-hd: build/gds/jv_xor2_1.gds
 # The hs cells of the names of ours, from the platform's GDS: our Magic script extracts them with
 # capacitance only and with resistance; signoff extracts them with resistance, each matched to our
 # extraction without it, so that they are extracted as ours are. Our script is held to signoff's on
-# jv_xor2_1. char runs the old method here: the new one misses the old one's energy bound on
+# jv_xor2_1. compare.hs runs char's old method here: the new one misses the old one's energy bound on
 # sky130_fd_sc_hs__xor2_2 at ss (review row E4).
 HS_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__
@@ -204,15 +204,15 @@ JV_BESIDE := jv_xor2_1
 
 compare-hs: compare-hd $(JV_BESIDE:%=build/extracted/%.spice) $(JV_BESIDE:%=build/gds/%.gds) | flow
 	rm -rf build/compare/hs build/compare/ours build/compare/beside_hs
-	$(PYTHON_EXE) -m char.extract $(HS_BESIDE) --gds $(HS_GDS) --lef $(HS_LEF) --out build/compare/hs \
+	$(PYTHON_EXE) -m compare.extract $(HS_BESIDE) --gds $(HS_GDS) --lef $(HS_LEF) --out build/compare/hs \
 	  --signoff-config signoff/jv_cells.limits.toml --jobs $(JOBS)
 	signoff extract build/compare/hs/signoff.toml $(HS_BESIDE) --to build/compare/hs/signoff \
 	  --out build/compare/hs/extract > /dev/null
 	for cell in $(JV_BESIDE); do \
-	  $(PYTHON_EXE) -m char.extract $$cell --gds build/gds/$$cell.gds --schematic 'cells/{cell}/{cell}.spice' \
+	  $(PYTHON_EXE) -m compare.extract $$cell --gds build/gds/$$cell.gds --schematic 'cells/{cell}/{cell}.spice' \
 	    --out build/compare/ours --jobs $(JOBS) || exit 1; \
 	done
-	$(PYTHON_EXE) -m char.beside_hs --jv $(JV_BESIDE) --hs $(HS_BESIDE) --lef $(JV_BESIDE:%=build/lef/%.lef) $(HS_LEF) \
+	$(PYTHON_EXE) -m compare.hs --jv $(JV_BESIDE) --hs $(HS_BESIDE) --lef $(JV_BESIDE:%=build/lef/%.lef) $(HS_LEF) \
 	  --liberty tt_025C_1v80=$(HS_LIB)tt_025C_1v80.lib tt_100C_1v80=$(HS_LIB)tt_100C_1v80.lib \
 	  --method reference --jobs $(JOBS) > build/compare/hs_tables.md.part
 	mv build/compare/hs_tables.md.part build/compare/hs_tables.md

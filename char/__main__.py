@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from .characterise import (CharacterisationError, SUPPLY_PORTS, areas_of, characterise_all, library_of,
-                           ports_of, read_toml)
+from .characterise import SUPPLY_PORTS, areas_of, characterise_all, library_of, ports_of, read_toml
+from .errors import CharacterisationError
 from .reference import summary_lines
 from .views import liberty, verilog
 

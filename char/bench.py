@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from .characterise import CharacterisationError, characterise_all, library_of
+from .characterise import characterise_all, library_of
+from .errors import CharacterisationError
 from .reference import KINDS, UNITS, compare, merge, summary_lines
 
 TARGET = 3.5

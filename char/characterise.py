@@ -8,14 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import CharacterisationError
 from .function import Function, FunctionError, condition
+from .reference import bounds_of, compare, summary_lines
+from .waveform import cubic_crossing, integral, linear_crossing, read_waveform, value_at
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 RECORD = re.compile(r"^R (\S+)((?: \S*)*)\s*$")
-
-
-class CharacterisationError(RuntimeError):
-    pass
 
 
 @dataclass(eq=False)
@@ -126,7 +125,6 @@ def grid_of(library_path, table):
 
 
 def reference_of(library_path, table, corners):
-    from .reference import bounds_of
     where = f"{library_path}: [reference]"
     if not isinstance(table, dict):
         raise CharacterisationError(f"{library_path}: no [reference]")
@@ -580,7 +578,6 @@ def run_deck(folder, text, expected):
 # MEASURE
 def measure(run, path, vdd):
     """The record of a written transient, in the order of the old method's measurements."""
-    from .waveform import cubic_crossing, integral, linear_crossing, read_waveform, value_at
     wave = read_waveform(path, waveform_names(run))
     time = wave.time
     out, into, supply, charge = (wave.vectors[name] for name in waveform_names(run))
@@ -747,7 +744,6 @@ def check_max_capacitance(result, max_transition):
 # CHARACTERISE
 def old_method_check(cell, corner, grid, loads, twins, records, charges, bounds, folder):
     """The grid corners of every arc against their twins by the old method; a miss fails."""
-    from .reference import compare, summary_lines
     corners = grid_corners(grid)
     sliced = [run for run in twins if run.index in corners]
     old = {name: values for name, values in records.items() if name.startswith("leak.")}

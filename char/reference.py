@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, fields, replace
 
-from .characterise import CharacterisationError
+from .errors import CharacterisationError
 
 KINDS = ("delay", "transition", "energy", "leakage", "capacitance")
 # Scale from the Result's unit (ns, pJ, nW, pF) to the reported one

@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc magic/extract_cell.tcl
-# with CELL, GDS, OUT_DIR and PARASITICS (c or rc) in the environment; char/extract.py gives it
+# with CELL, GDS, OUT_DIR and PARASITICS (c or rc) in the environment; compare/extract.py gives it
 # a flat copy of the cell
 source [file join [file dirname [file normalize [info script]]] env.tcl]
 require_env extract_cell {CELL GDS OUT_DIR PARASITICS}

@@ -10,7 +10,8 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char.characterise import CharacterisationError, Cell, Corner, Grid  # noqa: E402
+from char.characterise import Cell, Corner, Grid  # noqa: E402
+from char.errors import CharacterisationError  # noqa: E402
 from char.function import Function  # noqa: E402
 
 SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]

@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from char_support import ROOT
-from char.beside_hs import arc_label, balance
+from compare.hs import arc_label, balance
 
 BENCH = ROOT / "benches" / "balance.sp"
 WORST = "jv_xor2_1_worst_ps"

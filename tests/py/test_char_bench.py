@@ -6,7 +6,8 @@ import pytest
 
 from char_support import CASES
 from char.bench import report
-from char.characterise import CharacterisationError, Corner
+from char.characterise import Corner
+from char.errors import CharacterisationError
 from char.reference import compare, merge
 from test_char_reference import BOUNDS, SS, put, result_of
 

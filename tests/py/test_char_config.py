@@ -4,8 +4,8 @@ import pytest
 
 from char_support import CASES, ROOT, fails, netlist_text
 from char.__main__ import main
-from char.characterise import (CharacterisationError, cell_of, corners_of, grid_of, library_of, loads_for,
-                               models_path, read_toml)
+from char.characterise import cell_of, corners_of, grid_of, library_of, loads_for, models_path, read_toml
+from char.errors import CharacterisationError
 
 GRID = {
     "transitions": [0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5],

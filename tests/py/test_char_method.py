@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from char_support import CASES, ROOT, cell_of_function, fails, grid_of_lists
-from char.characterise import (CharacterisationError, Corner, assemble, grid_corners, measure, model_subset,
-                               nominal, old_method_check, ports_of, transients)
+from char.characterise import (Corner, assemble, grid_corners, measure, model_subset, nominal, old_method_check,
+                               ports_of, transients)
+from char.errors import CharacterisationError
 from char.reference import bounds_of
 
 KIT = CASES / "char_method_kit"

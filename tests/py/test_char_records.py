@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from char_support import cell_of_function, grid_of_lists
-from char.characterise import (CharacterisationError, expected_records, parse, run_deck,
-                               transients)
+from char.characterise import expected_records, parse, run_deck, transients
+from char.errors import CharacterisationError
 
 DECK = Path("build/char/tt_025C_1v80/jv_test_1/deck.sp")
 EXPECTED = {"leak.0": 1, "A.B.0.0": 10, "B.nA.0.0": 6}

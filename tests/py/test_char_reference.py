@@ -3,7 +3,8 @@ import math
 import pytest
 
 from char_support import cell_of_function, corner
-from char.characterise import Arc, CharacterisationError, Corner, Result
+from char.characterise import Arc, Corner, Result
+from char.errors import CharacterisationError
 from char.reference import Bounds, bounds_of, compare, merge, summary_lines
 
 TRANSITIONS = [0.01, 0.1]

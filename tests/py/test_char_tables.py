@@ -1,8 +1,8 @@
 import pytest
 
 from char_support import cell_of_function, corner, grid_of_lists
-from char.characterise import (Arc, CharacterisationError, Result, assemble, check_max_capacitance,
-                               transients)
+from char.characterise import Arc, Result, assemble, check_max_capacitance, transients
+from char.errors import CharacterisationError
 
 VDD = 1.8
 TRANSITIONS = [0.01, 0.1, 1.0]

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from char_support import CASES
-from char.characterise import CharacterisationError
+from char.errors import CharacterisationError
 from char.waveform import Waveform, cubic_crossing, integral, linear_crossing, read_waveform, value_at
 
 GOOD = CASES / "char_wave_good.txt"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .characterise import CharacterisationError
+from char.errors import CharacterisationError
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
           "hvtp": (78, 44), "hvi": (75, 20)}
@@ -55,7 +55,7 @@ def count_gates(gds, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.gates",
+    parser = argparse.ArgumentParser(prog="python -m compare.gates",
                                      description="Count the gates of cells in a GDS by flavour.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("cells", nargs="+")
@@ -65,7 +65,7 @@ def main(argv=None):
             counts = count_gates(args.gds, cell)
             print(f"{cell}: " + ", ".join(f"{model} = {count}" for model, count in sorted(counts.items())))
     except CharacterisationError as error:
-        print(f"char.gates: {error}", file=sys.stderr)
+        print(f"compare.gates: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .characterise import CharacterisationError, ports_of, read_toml
+from char.characterise import ports_of, read_toml
+from char.errors import CharacterisationError
+
 from .gates import read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,7 +262,7 @@ def signoff_config(cells, ports, gds, out, limits):
     to our extraction without it."""
     for cell in cells:
         cell_gds(gds, cell, out / "gds" / f"{cell}.gds")
-    lines = [f"# Written by python -m char.extract from {gds}: each cell's schematic is our own",
+    lines = [f"# Written by python -m compare.extract from {gds}: each cell's schematic is our own",
              "# extraction of it without resistance, so signoff's match only names its nets",
              f'include = "{limits}"', "", "[library]",
              f"cells = [{', '.join(f'{chr(34)}{cell}{chr(34)}' for cell in cells)}]",
@@ -328,7 +330,7 @@ def expected_devices(library_path, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.extract",
+    parser = argparse.ArgumentParser(prog="python -m compare.extract",
                                      description="Extract cells from a GDS with magic/extract_cell.tcl, with "
                                                  "capacitance only and with resistance, and check their devices.")
     parser.add_argument("cells", nargs="+")
@@ -353,17 +355,17 @@ def main(argv=None):
             failures = []
             for future in futures:
                 try:
-                    print(f"char.extract: wrote {future.result()}", file=sys.stderr)
+                    print(f"compare.extract: wrote {future.result()}", file=sys.stderr)
                 except ExtractionError as error:
                     failures.append(str(error))
         if failures:
             raise ExtractionError("\n".join(failures))
         if args.signoff_config:
             ports = {cell: order for cell, order, _, _ in jobs}
-            print(f"char.extract: wrote {signoff_config(args.cells, ports, args.gds, args.out, args.signoff_config)}",
+            print(f"compare.extract: wrote {signoff_config(args.cells, ports, args.gds, args.out, args.signoff_config)}",
                   file=sys.stderr)
     except ExtractionError as error:
-        print(f"char.extract: {error}", file=sys.stderr)
+        print(f"compare.extract: {error}", file=sys.stderr)
         return 1
     return 0
 

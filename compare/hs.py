@@ -5,11 +5,13 @@ import sys
 import time
 from pathlib import Path
 
-from .characterise import CharacterisationError, areas_of, characterise_all, library_of, model_subset
+from char.characterise import areas_of, characterise_all, library_of, model_subset
+from char.errors import CharacterisationError
+from char.function import Function, FunctionError, condition
+from char.views import interpolate
+
 from .extract import Netlist, same_devices
-from .function import Function, FunctionError, condition
 from .liberty import read as read_liberty, value as liberty_value
-from .views import interpolate
 
 HS = "sky130_fd_sc_hs__"
 NOMINAL = "tt_025C_1v80"
@@ -253,7 +255,7 @@ def char_figures(result, grid):
 
 # RUN
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.beside_hs",
+    parser = argparse.ArgumentParser(prog="python -m compare.hs",
                                      description="Characterise the hs cells of the jv cells' names beside them, "
                                                  "and print the tables of the note.")
     parser.add_argument("--jv", nargs="*", default=[], help="jv cells built")
@@ -277,10 +279,10 @@ def main(argv=None):
     try:
         lines = run(args)
     except CharacterisationError as error:
-        print(f"char.beside_hs: {error}", file=sys.stderr)
+        print(f"compare.hs: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    print(f"char.beside_hs: {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"compare.hs: {time.time() - start:.0f} s", file=sys.stderr)
     return 0
 
 

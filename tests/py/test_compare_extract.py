@@ -8,8 +8,8 @@ import pytest
 
 from char_support import CASES, ROOT, fails
 from char.characterise import read_toml
-from char.extract import (SCRIPT, Netlist, check_bodies, check_devices, extract, flat_gds, lef_ports, port_order,
-                          rewrite, run_magic, same_devices)
+from compare.extract import (SCRIPT, Netlist, check_bodies, check_devices, extract, flat_gds, lef_ports, port_order,
+                             rewrite, run_magic, same_devices)
 
 HS_CELL = "sky130_fd_sc_hs__xor2_1"
 HS_PORTS = ["A", "B", "X", "VGND", "VNB", "VPB", "VPWR"]

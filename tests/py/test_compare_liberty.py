@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from char_support import CASES, ROOT, fails as failing
-from char.liberty import LibertyError, Table, read, value
+from compare.liberty import LibertyError, Table, read, value
 
 GOOD = CASES / "liberty_good.lib"
 BAD = CASES / "liberty_bad_cells.lib"

@@ -3,9 +3,10 @@ import sys
 import time
 from pathlib import Path
 
-from .characterise import CharacterisationError, areas_of, characterise_all, library_of
-from .function import condition
-from .views import interpolate
+from char.characterise import areas_of, characterise_all, library_of
+from char.errors import CharacterisationError
+from char.function import condition
+from char.views import interpolate
 
 CORNER = "tt_025C_1v80"
 
@@ -61,7 +62,7 @@ def table(grid, corner, columns):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.compare",
+    parser = argparse.ArgumentParser(prog="python -m compare.hd",
                                      description=f"Characterise extracted cells at {CORNER} and print "
                                                  "one Markdown table of them side by side.")
     parser.add_argument("netlists", nargs="+", type=Path, help="extracted netlists, each named CELL.spice")
@@ -74,11 +75,11 @@ def main(argv=None):
     try:
         grid, corner, columns = gather(args.netlists, args.lef, args.library, args.out, args.jobs)
     except CharacterisationError as error:
-        print(f"char.compare: {error}", file=sys.stderr)
+        print(f"compare.hd: {error}", file=sys.stderr)
         return 1
     print(table(grid, corner, columns))
     transients = sum(result.transients for _, _, result in columns)
-    print(f"char.compare: {len(columns)} netlists at {corner.name}, {transients} transients, "
+    print(f"compare.hd: {len(columns)} netlists at {corner.name}, {transients} transients, "
           f"{time.time() - start:.0f} s", file=sys.stderr)
     return 0
 

@@ -5,9 +5,10 @@ from types import SimpleNamespace
 import pytest
 
 from char_support import CASES, cell_of_function, corner, fails
-from char.beside_hs import (arc_label, balance, bench_body, figure, held_to_signoff, liberty_figures, run_bench,
-                             same_function)
-from char.characterise import CharacterisationError, library_of
+from char.characterise import library_of
+from char.errors import CharacterisationError
+from compare.hs import (arc_label, balance, bench_body, figure, held_to_signoff, liberty_figures, run_bench,
+                        same_function)
 
 ROOT = Path(__file__).resolve().parents[2]
 PS, NS = CASES / "beside_hs_ps.lib", CASES / "beside_hs_ns.lib"

@@ -7,7 +7,7 @@ import pytest
 
 from char_support import ROOT, fails
 from char.characterise import read_toml
-from char.gates import count_gates, main
+from compare.gates import count_gates, main
 
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -163,4 +163,4 @@ def test_command_with_a_missing_cell_fails(tmp_path, capsys):
     path = nfet(tmp_path)
     assert main([str(path), "jv_gate_1", NO_CELL]) == 1
     captured = capsys.readouterr()
-    assert captured.err == f"char.gates: {path} has no cell {NO_CELL}\n"
+    assert captured.err == f"compare.gates: {path} has no cell {NO_CELL}\n"

@@ -4,8 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import CharacterisationError
-from .views import interpolate
+from char.errors import CharacterisationError
+from char.views import interpolate
 
 
 class LibertyError(CharacterisationError):

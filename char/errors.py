@@ -1,0 +1,2 @@
+class CharacterisationError(RuntimeError):
+    pass
