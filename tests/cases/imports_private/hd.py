@@ -1,0 +1,1 @@
+from char.characterise import areas_of, _hidden

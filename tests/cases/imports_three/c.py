@@ -1,0 +1,1 @@
+from imports_three.a import name
