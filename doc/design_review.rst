@@ -224,7 +224,7 @@ balance", Figures.
        each jv cell's slowest arc and runs again with the hs cell standing in.
      - ``make compare`` and its note, "jv cells beside the hs cells": ``jv_xor2_1`` 282.0 ps
        against 230.4 ps for hs xor2_1 on the balance bench, both extracted with resistance; the
-       speed row ``spec:S2:speed:jv_xor2_1`` in ``signoff/pending``.
+       speed row ``jv_cells:spec:xor2_1_speed`` in ``signoff/pending``.
    * - DR19
      - The characteriser did not fit its budget.
      - ``make lib`` took 0.26 s a transient on 2 cores under a fixed 5 ps ceiling, so the 9,702
@@ -274,10 +274,10 @@ balance", Figures.
      - major
      - Our Magic script is held to ``signoff extract`` on a jv cell; each hs extraction to its
        device count and flavours; a missing or empty cell fails.
-     - ``make compare`` (``char.extract``): each count by flavour against ``devices`` in
-       ``char/cells.toml``, which ``tests/py/test_char_gates.py`` holds to a count of the gates in
-       the GDS; every body on VNB or VPB through the wire resistors; our Tcl and ``char.extract``
-       refuse a missing cell and a cell with no paint. ``tests/py/test_char_extract.py`` runs the
+     - ``make compare`` (``compare.extract``): each count by flavour against ``devices`` in
+       ``char/cells.toml``, which ``tests/py/test_compare_gates.py`` holds to a count of the gates in
+       the GDS; every body on VNB or VPB through the wire resistors; our Tcl and ``compare.extract``
+       refuse a missing cell and a cell with no paint. ``tests/py/test_compare_extract.py`` runs the
        failing cases on hs xor2_1: lvtn taken out, the VNB label taken out, an empty cell. Our
        script against ``signoff extract`` on ``jv_xor2_1``: the same devices with and without
        resistance, delays 0.00 % apart without it and up to 4.52 % with it (E5, a listed miss).

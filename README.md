@@ -74,6 +74,7 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 | `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
 | `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog; the old method kept as its reference (`--method reference`) and the bench of the two (`python -m char.bench`) |
+| `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`) |
 | `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |

@@ -5,7 +5,8 @@ from its GDS, with wire resistance and capacitance (`parasitics = "rc"`). The sa
 one the sign-off simulates again. `char/` (run as `python -m char`, or `make lib`) writes one
 Liberty per corner into `build/lib/` and each cell's Verilog model into `build/verilog/`. The
 committed copies are `lib/` and `cells/<cell>/<cell>.v`, and the sign-off's `rebuilt` check holds
-them to the build.
+them to the build. The comparison with the kit's cells (`make compare`) lives apart, in
+`compare/`, and uses only char's public functions: what it changes never reaches the Liberty.
 
 ## Method
 

@@ -11,12 +11,12 @@ The platform's own Liberty stands beside each hs cell as a second reference.
 ## Extraction
 
 - Our Magic script, `magic/extract_cell.tcl`, runs the commands of the script that `signoff
-  extract` logs for our cells, without resistance and with it. `char.extract` gives it what
+  extract` logs for our cells, without resistance and with it. `compare.extract` gives it what
   signoff gives Magic: a flat copy of the one cell with the li1 and met1 pin shapes taken out and
   the text labels kept, so that a port sits where its label is. The port order is the platform
   LEF's.
 - Each extraction must hold the cell's devices by flavour (`devices` in `char/cells.toml`,
-  counted from the GDS by KLayout, `python -m char.gates`), and every nfet body must reach VNB and
+  counted from the GDS by KLayout, `python -m compare.gates`), and every nfet body must reach VNB and
   every pfet body VPB through the wire resistors. A cell that the GDS lacks, or one with no paint,
   stops the run (review row DR23).
 - On `jv_xor2_1` our script and `signoff extract` give the same twelve devices with and without
@@ -29,7 +29,7 @@ The platform's own Liberty stands beside each hs cell as a second reference.
   without resistance on each net (review row E5). That misses the 1 % of the Jevra architecture,
   S2, and stands in `signoff/pending`.
 - So the hs netlists with resistance come from `signoff extract` itself: a configuration that
-  `char.extract` writes names each hs cell with our extraction of it without resistance as its
+  `compare.extract` writes names each hs cell with our extraction of it without resistance as its
   schematic, and signoff's match then only names the nets. These netlists pass the same device
   and body checks. The columns marked RC below come from them, the columns marked C from our
   script.
@@ -65,7 +65,7 @@ Energy is per output transition, the mean over every arc and both edges, with le
 and, on a rising output, the load's C V^2; the next row adds the 1/2 C V^2 that the load costs per
 transition on average. The platform's column is read from
 `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib` at the same point by the
-same interpolation (`char/liberty.py`); its internal power is the mean of `rise_power` and
+same interpolation (`compare/liberty.py`); its internal power is the mean of `rise_power` and
 `fall_power`.
 
 ### sky130_fd_sc_hs__xor2_1 and jv_xor2_1
@@ -203,7 +203,7 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
   gap further. On the kit's `sky130_fd_sc_hd__xor2_1`, whose netlist is the kit's own, our bench
   gives 37 % more energy than the kit's hd Liberty (10.86 against 7.90 fJ), delays 4 to 11 %
   slower and 44 % less leakage (2.4 against 4.3 pW mean; one-off run of char's old method and
-  `char/liberty.py` on that cell, 2026-12-20), so our bench and the kit's Liberties part in both
+  `compare/liberty.py` on that cell, 2026-12-20), so our bench and the kit's Liberties part in both
   directions.
 - **Delays.** Every arc of xor2_1 and xnor2_1 lies within 10 % of the Liberty (the largest:
   xnor2_1's A rising at B = 0, 89.1 against 98.5 ps, 9.5 % fast). xor2_2's three rising outputs
@@ -220,10 +220,13 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
 
 From `make compare` on 2026-12-20 (12:55 to 13:00 UTC), on the tree of the commit that brings
 this note: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff extract` (signoff 1.6c), then
-`$PYTHON_EXE -m char.beside_hs --method reference` with ngspice-45, one thread a run, the kit's
-combined models and `gmin=1e-18`. It took 4 min 37 s on 6 of this machine's 8 cores, 242 s of it
-in char. `build/compare/hs_tables.md` holds the tables as printed; the ones above are copied from
-it. char runs its old method here, a 5 ps ceiling on the step: the new step control missed the old
+the comparison (then `python -m char.beside_hs`, now `python -m compare.hs`) with `--method
+reference`, ngspice-45, one thread a run, the kit's combined models and `gmin=1e-18`. It took
+4 min 37 s on 6 of this machine's 8 cores, 242 s of it in char. `build/compare/hs_tables.md`
+holds the tables as printed; the ones above are copied from it. After the comparison moved into
+`compare/`, `make compare` ran again on a tree before the move and on one after it (2026-12-20,
+4 workers each): both `build/compare/hs_tables.md` and `build/compare/table.md` came out byte for
+byte the same. char runs its old method here, a 5 ps ceiling on the step: the new step control missed the old
 one's energy bound on xor2_2 at ss (review row E4, "Characterisation of the jv cells", The old
 method).
 
@@ -233,7 +236,7 @@ method).
 - Speed: with resistance, our slowest arc is 282.0 ps (A falling at B = 0) against 230.4 ps for
   hs xor2_1 (A falling at B = 1) on the balance bench, 22 % slower; without resistance 261.7
   against 197.1 ps in char's tables, 33 % slower. The speed goal of S2 reads the first pair; it
-  stands in `signoff/pending` as `spec:S2:speed:jv_xor2_1`.
+  stands in `signoff/pending` as `jv_cells:spec:xor2_1_speed`.
 - Balance: our rise and fall lie within 5 % of each other, and A and B within 11.5 %. The hs
   cell pulls down through `nfet_01v8_lvt` and falls in 94 ps where the other input is high, but
   rises in up to 230 ps: rise/fall 32 %.

@@ -48,11 +48,11 @@ are in "jv cells beside the hs cells".
 
 From `make compare` on 2026-12-20 with the new step control of `char` ("Characterisation of the
 jv cells", Method): `signoff extract` (signoff 1.6c) into `build/compare/`, then
-`$PYTHON_EXE -m char.compare` on the three netlists, ngspice-45 with one thread a run, models
-`libs.tech/combined/sky130.lib.spice` section tt cut to the subcircuits each netlist uses,
-gmin 1e-18; 28 s on 8 cores. The RC netlist has the sha256 in the header of our tt Liberty, and
-its column matches that Liberty's leakage per state and the delays of the Verilog specify block to
-the digits printed there.
+`$PYTHON_EXE -m char.compare` (now `compare.hd`) on the three netlists, ngspice-45 with one
+thread a run, models `libs.tech/combined/sky130.lib.spice` section tt cut to the subcircuits each
+netlist uses, gmin 1e-18; 28 s on 8 cores. The RC netlist has the sha256 in the header of our tt
+Liberty, and its column matches that Liberty's leakage per state and the delays of the Verilog
+specify block to the digits printed there.
 
 Against the run of the old method (the same netlists, after the pin A change), the hd column's A
 and B tplh and B tphl moved by 0.1 ps, ours by 0.1 ps at most, and the internal energies by
