@@ -16,9 +16,9 @@ The platform's own Liberty stands beside each hs cell as a second reference.
   the text labels kept, so that a port sits where its label is. The port order is the platform
   LEF's.
 - Each extraction must hold the cell's devices by flavour (`devices` in `char/cells.toml`,
-  counted from the GDS by KLayout, `python -m compare.gates`), and every nfet body must reach VNB and
-  every pfet body VPB through the wire resistors. A cell that the GDS lacks, or one with no paint,
-  stops the run (review row DR23).
+  counted from the GDS by KLayout, `python -m compare.gates`), and every nfet body must reach VNB
+  and every pfet body VPB through the wire resistors. A cell that the GDS lacks, or one with no
+  paint, stops the run (review row DR23).
 - On `jv_xor2_1` our script and `signoff extract` give the same twelve devices with and without
   resistance. Without it Magic's two outputs agree line for line once the labels are named alike
   (a one-off diff), and char's delays agree to 0.00 %.
@@ -218,17 +218,16 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
 
 ## Run
 
-From `make compare` on 2026-12-20 (12:55 to 13:00 UTC), on the tree of the commit that brings
-this note: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff extract` (signoff 1.6c), then
-the comparison (then `python -m char.beside_hs`, now `python -m compare.hs`) with `--method
-reference`, ngspice-45, one thread a run, the kit's combined models and `gmin=1e-18`. It took
-4 min 37 s on 6 of this machine's 8 cores, 242 s of it in char. `build/compare/hs_tables.md`
-holds the tables as printed; the ones above are copied from it. After the comparison moved into
-`compare/`, `make compare` ran again on a tree before the move and on one after it (2026-12-20,
-4 workers each): both `build/compare/hs_tables.md` and `build/compare/table.md` came out byte for
-byte the same. char runs its old method here, a 5 ps ceiling on the step: the new step control missed the old
-one's energy bound on xor2_2 at ss (review row E4, "Characterisation of the jv cells", The old
-method).
+From `make compare` on 2026-12-20 (12:55 to 13:00 UTC), on the tree of the commit that brings this
+note: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff extract` (signoff 1.6c), then the
+comparison (then `python -m char.beside_hs`, now `python -m compare.hs`) with `--method reference`,
+ngspice-45, one thread a run, the kit's combined models and `gmin=1e-18`. It took 4 min 37 s on 6 of
+this machine's 8 cores, 242 s of it in char. `build/compare/hs_tables.md` holds the tables as
+printed; the ones above are copied from it. After the comparison moved into `compare/`, `make
+compare` ran again on a tree before the move and on one after it (2026-12-20, 4 workers each): both
+`build/compare/hs_tables.md` and `build/compare/table.md` came out byte for byte the same. char runs
+its old method here, a 5 ps ceiling on the step: the new step control missed the old one's energy
+bound on xor2_2 at ss (review row E4, "Characterisation of the jv cells", The old method).
 
 ## What the figures say
 
