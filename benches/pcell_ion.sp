@@ -69,40 +69,52 @@ x10 d10 0 supply supply jv_pc_pfet_01v8_hvt_w042_nf1
 vdb10 db10 0 0
 xb10_1 db10 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
-* jv_pc_pfet_01v8_hvt_w110_nf2
+* jv_pc_pfet_01v8_hvt_w054_nf1
 vd11 d11 0 0
-x11 d11 0 supply supply jv_pc_pfet_01v8_hvt_w110_nf2
+x11 d11 0 supply supply jv_pc_pfet_01v8_hvt_w054_nf1
 vdb11 db11 0 0
-xb11_1 db11 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15
-xb11_2 db11 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15
+xb11_1 db11 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.15
+
+* jv_pc_pfet_01v8_hvt_w085_nf1
+vd12 d12 0 0
+x12 d12 0 supply supply jv_pc_pfet_01v8_hvt_w085_nf1
+vdb12 db12 0 0
+xb12_1 db12 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
+
+* jv_pc_pfet_01v8_hvt_w097_nf2
+vd13 d13 0 0
+x13 d13 0 supply supply jv_pc_pfet_01v8_hvt_w097_nf2
+vdb13 db13 0 0
+xb13_1 db13 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+xb13_2 db13 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 
 * jv_pc_nfet_01v8_lvt_w042_nf1
-vd12 supply d12 0
-x12 d12 supply 0 0 jv_pc_nfet_01v8_lvt_w042_nf1
-vdb12 supply db12 0
-xb12_1 db12 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+vd14 supply d14 0
+x14 d14 supply 0 0 jv_pc_nfet_01v8_lvt_w042_nf1
+vdb14 supply db14 0
+xb14_1 db14 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * jv_pc_nfet_01v8_lvt_w200_nf4
-vd13 supply d13 0
-x13 d13 supply 0 0 jv_pc_nfet_01v8_lvt_w200_nf4
-vdb13 supply db13 0
-xb13_1 db13 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-xb13_2 db13 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-xb13_3 db13 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-xb13_4 db13 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+vd15 supply d15 0
+x15 d15 supply 0 0 jv_pc_nfet_01v8_lvt_w200_nf4
+vdb15 supply db15 0
+xb15_1 db15 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xb15_2 db15 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xb15_3 db15 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xb15_4 db15 supply 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 
-* jv_pc_pfet_01v8_lvt_w042_nf1
-vd14 d14 0 0
-x14 d14 0 supply supply jv_pc_pfet_01v8_lvt_w042_nf1
-vdb14 db14 0 0
-xb14_1 db14 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+* jv_pc_pfet_01v8_lvt_w091_nf1
+vd16 d16 0 0
+x16 d16 0 supply supply jv_pc_pfet_01v8_lvt_w091_nf1
+vdb16 db16 0 0
+xb16_1 db16 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=0.91 l=0.35
 
 * jv_pc_pfet_01v8_lvt_w200_nf2
-vd15 d15 0 0
-x15 d15 0 supply supply jv_pc_pfet_01v8_lvt_w200_nf2
-vdb15 db15 0 0
-xb15_1 db15 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-xb15_2 db15 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+vd17 d17 0 0
+x17 d17 0 supply supply jv_pc_pfet_01v8_lvt_w200_nf2
+vdb17 db17 0 0
+xb17_1 db17 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+xb17_2 db17 0 supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 
 .control
 set num_threads=1
@@ -149,25 +161,33 @@ let pfet_01v8_hvt_w042_nf1_ion_ua = i(vd10)*1e6
 let pfet_01v8_hvt_w042_nf1_bare_ua = i(vdb10)*1e6
 let pfet_01v8_hvt_w042_nf1_ratio = i(vd10)/i(vdb10)
 print pfet_01v8_hvt_w042_nf1_ion_ua pfet_01v8_hvt_w042_nf1_bare_ua pfet_01v8_hvt_w042_nf1_ratio
-let pfet_01v8_hvt_w110_nf2_ion_ua = i(vd11)*1e6
-let pfet_01v8_hvt_w110_nf2_bare_ua = i(vdb11)*1e6
-let pfet_01v8_hvt_w110_nf2_ratio = i(vd11)/i(vdb11)
-print pfet_01v8_hvt_w110_nf2_ion_ua pfet_01v8_hvt_w110_nf2_bare_ua pfet_01v8_hvt_w110_nf2_ratio
-let nfet_01v8_lvt_w042_nf1_ion_ua = i(vd12)*1e6
-let nfet_01v8_lvt_w042_nf1_bare_ua = i(vdb12)*1e6
-let nfet_01v8_lvt_w042_nf1_ratio = i(vd12)/i(vdb12)
+let pfet_01v8_hvt_w054_nf1_ion_ua = i(vd11)*1e6
+let pfet_01v8_hvt_w054_nf1_bare_ua = i(vdb11)*1e6
+let pfet_01v8_hvt_w054_nf1_ratio = i(vd11)/i(vdb11)
+print pfet_01v8_hvt_w054_nf1_ion_ua pfet_01v8_hvt_w054_nf1_bare_ua pfet_01v8_hvt_w054_nf1_ratio
+let pfet_01v8_hvt_w085_nf1_ion_ua = i(vd12)*1e6
+let pfet_01v8_hvt_w085_nf1_bare_ua = i(vdb12)*1e6
+let pfet_01v8_hvt_w085_nf1_ratio = i(vd12)/i(vdb12)
+print pfet_01v8_hvt_w085_nf1_ion_ua pfet_01v8_hvt_w085_nf1_bare_ua pfet_01v8_hvt_w085_nf1_ratio
+let pfet_01v8_hvt_w097_nf2_ion_ua = i(vd13)*1e6
+let pfet_01v8_hvt_w097_nf2_bare_ua = i(vdb13)*1e6
+let pfet_01v8_hvt_w097_nf2_ratio = i(vd13)/i(vdb13)
+print pfet_01v8_hvt_w097_nf2_ion_ua pfet_01v8_hvt_w097_nf2_bare_ua pfet_01v8_hvt_w097_nf2_ratio
+let nfet_01v8_lvt_w042_nf1_ion_ua = i(vd14)*1e6
+let nfet_01v8_lvt_w042_nf1_bare_ua = i(vdb14)*1e6
+let nfet_01v8_lvt_w042_nf1_ratio = i(vd14)/i(vdb14)
 print nfet_01v8_lvt_w042_nf1_ion_ua nfet_01v8_lvt_w042_nf1_bare_ua nfet_01v8_lvt_w042_nf1_ratio
-let nfet_01v8_lvt_w200_nf4_ion_ua = i(vd13)*1e6
-let nfet_01v8_lvt_w200_nf4_bare_ua = i(vdb13)*1e6
-let nfet_01v8_lvt_w200_nf4_ratio = i(vd13)/i(vdb13)
+let nfet_01v8_lvt_w200_nf4_ion_ua = i(vd15)*1e6
+let nfet_01v8_lvt_w200_nf4_bare_ua = i(vdb15)*1e6
+let nfet_01v8_lvt_w200_nf4_ratio = i(vd15)/i(vdb15)
 print nfet_01v8_lvt_w200_nf4_ion_ua nfet_01v8_lvt_w200_nf4_bare_ua nfet_01v8_lvt_w200_nf4_ratio
-let pfet_01v8_lvt_w042_nf1_ion_ua = i(vd14)*1e6
-let pfet_01v8_lvt_w042_nf1_bare_ua = i(vdb14)*1e6
-let pfet_01v8_lvt_w042_nf1_ratio = i(vd14)/i(vdb14)
-print pfet_01v8_lvt_w042_nf1_ion_ua pfet_01v8_lvt_w042_nf1_bare_ua pfet_01v8_lvt_w042_nf1_ratio
-let pfet_01v8_lvt_w200_nf2_ion_ua = i(vd15)*1e6
-let pfet_01v8_lvt_w200_nf2_bare_ua = i(vdb15)*1e6
-let pfet_01v8_lvt_w200_nf2_ratio = i(vd15)/i(vdb15)
+let pfet_01v8_lvt_w091_nf1_ion_ua = i(vd16)*1e6
+let pfet_01v8_lvt_w091_nf1_bare_ua = i(vdb16)*1e6
+let pfet_01v8_lvt_w091_nf1_ratio = i(vd16)/i(vdb16)
+print pfet_01v8_lvt_w091_nf1_ion_ua pfet_01v8_lvt_w091_nf1_bare_ua pfet_01v8_lvt_w091_nf1_ratio
+let pfet_01v8_lvt_w200_nf2_ion_ua = i(vd17)*1e6
+let pfet_01v8_lvt_w200_nf2_bare_ua = i(vdb17)*1e6
+let pfet_01v8_lvt_w200_nf2_ratio = i(vd17)/i(vdb17)
 print pfet_01v8_lvt_w200_nf2_ion_ua pfet_01v8_lvt_w200_nf2_bare_ua pfet_01v8_lvt_w200_nf2_ratio
 
 * LEAST RATIO
@@ -182,10 +202,12 @@ let worst_ratio = (worst_ratio+pfet_01v8_w082_nf1_ratio-abs(worst_ratio-pfet_01v
 let worst_ratio = (worst_ratio+pfet_01v8_w083_nf1_ratio-abs(worst_ratio-pfet_01v8_w083_nf1_ratio))/2
 let worst_ratio = (worst_ratio+pfet_01v8_w200_nf2_ratio-abs(worst_ratio-pfet_01v8_w200_nf2_ratio))/2
 let worst_ratio = (worst_ratio+pfet_01v8_hvt_w042_nf1_ratio-abs(worst_ratio-pfet_01v8_hvt_w042_nf1_ratio))/2
-let worst_ratio = (worst_ratio+pfet_01v8_hvt_w110_nf2_ratio-abs(worst_ratio-pfet_01v8_hvt_w110_nf2_ratio))/2
+let worst_ratio = (worst_ratio+pfet_01v8_hvt_w054_nf1_ratio-abs(worst_ratio-pfet_01v8_hvt_w054_nf1_ratio))/2
+let worst_ratio = (worst_ratio+pfet_01v8_hvt_w085_nf1_ratio-abs(worst_ratio-pfet_01v8_hvt_w085_nf1_ratio))/2
+let worst_ratio = (worst_ratio+pfet_01v8_hvt_w097_nf2_ratio-abs(worst_ratio-pfet_01v8_hvt_w097_nf2_ratio))/2
 let worst_ratio = (worst_ratio+nfet_01v8_lvt_w042_nf1_ratio-abs(worst_ratio-nfet_01v8_lvt_w042_nf1_ratio))/2
 let worst_ratio = (worst_ratio+nfet_01v8_lvt_w200_nf4_ratio-abs(worst_ratio-nfet_01v8_lvt_w200_nf4_ratio))/2
-let worst_ratio = (worst_ratio+pfet_01v8_lvt_w042_nf1_ratio-abs(worst_ratio-pfet_01v8_lvt_w042_nf1_ratio))/2
+let worst_ratio = (worst_ratio+pfet_01v8_lvt_w091_nf1_ratio-abs(worst_ratio-pfet_01v8_lvt_w091_nf1_ratio))/2
 let worst_ratio = (worst_ratio+pfet_01v8_lvt_w200_nf2_ratio-abs(worst_ratio-pfet_01v8_lvt_w200_nf2_ratio))/2
 print worst_ratio
 .endc

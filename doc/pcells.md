@@ -34,20 +34,41 @@ alone) and each .mag view (`magic/gds2mag.tcl`) under `build/pcell/`.
 
 ## The sweep
 
-`pcell/instances.toml` holds 18 instances: every device, nf of 1, 2 and 4, narrow (0.42 um) and
-wide (2 um) fingers, the least L (0.15 um, and 0.35 um for `pfet_01v8_lvt`), every finger width
-that `jv_xor2_1` uses (nfet 0.42 um; pfet 0.42, 0.56, 0.80, 0.82 and 0.83 um), the twins' widest
-hvt finger (1.10 um), a ptap guard ring, an ntap and a 2 x 2 via stack.
+`pcell/instances.toml` holds 20 instances, the most that the CI budget allows (Jevra
+architecture, CI and budgets):
+
+- every device, nf of 1, 2 and 4, narrow (0.42 um) and wide (2 um) fingers, and the least L
+  (0.15 um, and 0.35 um for `pfet_01v8_lvt`);
+- every finger width of the cells: the nfets at 0.42 um, `pfet_01v8` at the widths of
+  `jv_xor2_1` (0.42, 0.56, 0.80, 0.82 and 0.83 um), and `pfet_01v8_hvt` at those of `jv_xor2l_1`
+  (0.42, 0.54 and 0.85 um, and 0.97 um at two fingers) but 0.91 um, which `pfet_01v8_lvt` takes;
+- a ptap guard ring, an ntap and a 2 x 2 via stack.
+
+The twin `jv_xor2l_1` brought four pfet widths that the sweep did not hold (0.54, 0.85, 0.91 and
+0.97 um). On 2026-12-20 we moved two instances and added two:
+
+| before | after | why |
+|--------|-------|-----|
+| `jv_pc_pfet_01v8_hvt_w110_nf2` | `jv_pc_pfet_01v8_hvt_w097_nf2` | It stood for the twins' widest finger, at the 1.10 um that the lanes allow, before a twin was drawn; the twin's widest is 0.97 um. It keeps nf = 2, the hvt device's only multi-finger instance. |
+| `jv_pc_pfet_01v8_lvt_w042_nf1` | `jv_pc_pfet_01v8_lvt_w091_nf1` | It is kept for the device and its least L; 0.42 um stays on the four other devices. 0.91 um lies between two hvt instances (0.85 and 0.97 um), so of the four it is the one left to another device. |
+| — | `jv_pc_pfet_01v8_hvt_w054_nf1` | the twin's XPT2 |
+| — | `jv_pc_pfet_01v8_hvt_w085_nf1` | the twin's XPA2 |
+
+- `test_sweep_holds_every_finger_width_of_the_cells` matches width and polarity, not the device,
+  so 0.91 um counts as swept; the hvt device at 0.91 um is not drawn.
+- The budget is now full. A further width, such as one of `jv_xnor2l_1`, has to take the place of
+  an instance.
 
 ## Sign-off
 
-`signoff run signoff/jv_pcells.toml` on 2026-12-20 (ngspice 45, Magic 8.3.629, netgen 1.5.321):
+`signoff run signoff/jv_pcells.toml -j 2` on 2026-12-20, on the 20-instance sweep (signoff 1.6c,
+ngspice 45, Magic 8.3.629, netgen 1.5.321):
 
 | check | result |
 |-------|--------|
-| drc | 18 of 18 clean in the kit's KLayout deck and Magic's full rules |
-| lvs | 15 of 15 FETs match; the ring, the tap and the via stack are refused ("the schematic holds no device"), three `tool:` rows in `signoff/pending`; the extraction test stands in |
-| pex | 18 of 18 |
+| drc | 20 of 20 clean in the kit's KLayout deck and Magic's full rules |
+| lvs | 17 of 17 FETs match; the ring, the tap and the via stack are refused ("the schematic holds no device"), three `tool:` rows in `signoff/pending`; the extraction test stands in |
+| pex | 20 of 20 |
 | spec `fet_ion` | least ratio 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot, against 0.95: open |
 
 The `pcell_ion` bench (`benches/pcell_ion.sp`, written by `make pcell-bench` from the sweep)
@@ -66,21 +87,28 @@ and nf at |Vgs| = |Vds| = vdd, and prints each ratio and their least, `worst_rat
 | `jv_pc_pfet_01v8_w083_nf1` | 12.98 | 146.2 | 154.9 | 0.9441 | 0.9544 | 0.9391 |
 | `jv_pc_pfet_01v8_w200_nf2` | 23.89 | 701.2 | 740.9 | 0.9464 | 0.9557 | 0.9422 |
 | `jv_pc_pfet_01v8_hvt_w042_nf1` | 11.56 | 53.5 | 55.4 | 0.9654 | 0.9732 | 0.9612 |
-| `jv_pc_pfet_01v8_hvt_w110_nf2` | 18.46 | 282.9 | 295.3 | 0.9579 | 0.9637 | 0.9613 |
+| `jv_pc_pfet_01v8_hvt_w054_nf1` | 11.56 | 68.1 | 70.9 | 0.9607 | 0.9684 | 0.9528 |
+| `jv_pc_pfet_01v8_hvt_w085_nf1` | 12.98 | 109.1 | 114.0 | 0.9572 | 0.9637 | 0.9590 |
+| `jv_pc_pfet_01v8_hvt_w097_nf2` | 18.46 | 249.3 | 259.6 | 0.9604 | 0.9661 | 0.9641 |
 | `jv_pc_nfet_01v8_lvt_w042_nf1` | 10.82 | 208.1 | 216.0 | 0.9630 | 0.9723 | 0.9541 |
 | `jv_pc_nfet_01v8_lvt_w200_nf4` | 33.13 | 4239.3 | 4497.0 | 0.9427 | 0.9533 | 0.9304 |
-| `jv_pc_pfet_01v8_lvt_w042_nf1` | 12.15 | 67.8 | 69.9 | 0.9701 | 0.9783 | 0.9630 |
+| `jv_pc_pfet_01v8_lvt_w091_nf1` | 13.64 | 142.4 | 148.0 | 0.9623 | 0.9695 | 0.9559 |
 | `jv_pc_pfet_01v8_lvt_w200_nf2` | 25.79 | 639.5 | 662.7 | 0.9650 | 0.9714 | 0.9599 |
 
-The hvt and lvt pfets pass at every corner; the std pfets from 0.56 um and the wide four-finger
-nfets miss at tt and ff_cold. The row stays in `signoff/pending` with these figures.
+The hvt and lvt pfets pass at every corner, the least of them `pfet_01v8_hvt` at 0.54 um (0.9528
+at ff_cold); the std pfets from 0.56 um and the wide four-finger nfets miss at tt and ff_cold.
+The sixteen instances that stayed give the figures of the 18-instance run of the same day to the
+last place shown, so the least ratios did not move. The row stays in `signoff/pending` with these
+figures.
 
 ## Contact study
 
 Magic's extraction puts 185 ohm on each n+ licon and 585 ohm on each p+ licon (the kit's Magic
 tech file), so one licon column a side costs up to 13 % of Ion. We swept the licon columns a side
 with `pcell/contacts_study.py pcell/instances.toml --counts 1,2,3,4,6` (2026-12-20; it runs
-`signoff run --only spec` on 75 variants). Least ratio over the three corners:
+`signoff run --only spec` on 75 variants). It ran on the 18-instance sweep, before the twin's
+widths: its `hvt_w110_nf2` and `lvt_w042_nf1` rows are of instances no longer in the sweep, and the
+four new instances were not studied. Least ratio over the three corners:
 
 | instance | 1 | 2 | 3 | 4 | 6 |
 |----------|---|---|---|---|---|
