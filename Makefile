@@ -5,13 +5,16 @@ JOBS ?= $(shell nproc)
 RULES := rules/sky130hs.toml
 CELLS := jv_xor2_1 jv_tap_1
 LOGIC_CELLS := jv_xor2_1
+# Twins are drawn with their base; their sign-off is the work of the Jevra architecture, S3
+TWINS := jv_xor2l_1
 CORNERS := tt_025C_1v80 tt_100C_1v80 ss_100C_1v60
 CMAKE_DIR := build/cmake
 JV_CELL := $(CMAKE_DIR)/jv-cell
 JV_PCELL := $(CMAKE_DIR)/jv-pcell
+JV_PLACE := $(CMAKE_DIR)/jv-place
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds) $(TWINS:%=build/gds/%.gds)
 MAG := $(CELLS:%=build/mag/%.mag)
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/jevra__%.lib)
@@ -26,24 +29,51 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
+.PHONY: all place place-check cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
 
 all: cells mag pcell
 
 # C++ CORE
 # A copy of the tree (a fault run) carries a cache that names the old folder
-$(JV_CELL) $(JV_PCELL) &: CMakeLists.txt $(wildcard src/*.cpp include/jevra/*.hpp apps/*.cpp tests/cpp/*)
+$(JV_CELL) $(JV_PCELL) $(JV_PLACE) &: CMakeLists.txt $(wildcard src/*.cpp include/jevra/*.hpp apps/*.cpp tests/cpp/*)
 	@grep -qs "^CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)$$" $(CMAKE_DIR)/CMakeCache.txt || rm -rf $(CMAKE_DIR)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
-	@touch $(JV_CELL) $(JV_PCELL)
+	@touch $(JV_CELL) $(JV_PCELL) $(JV_PLACE)
+
+# FOOTPRINT SETS
+# A base and its twin are placed as one problem. The placement depends on the schematics,
+# the rule table and the placer's own sources only, so that a fault in the drawer or the
+# second member of a set never solves it again.
+SETS := jv_xor2_1
+SET_jv_xor2_1 := jv_xor2_1 jv_xor2l_1
+SET_OF_jv_xor2_1 := jv_xor2_1
+SET_OF_jv_xor2l_1 := jv_xor2_1
+PLACE_RLIMIT := 30000000
+PLACE_SEED := 1
+PLACER_SOURCES := apps/jv-place.cpp $(addprefix src/,place.cpp placement.cpp json.cpp geometry.cpp rules.cpp spice.cpp pcell.cpp) \
+                  $(addprefix include/jevra/,place.hpp placement.hpp geometry.hpp rules.hpp spice.hpp pcell.hpp)
+
+place: $(SETS:%=build/place/%.json)
+
+# Every set again at its least width, one answer a set; the placer's fault (F6) must fail it
+place-check: $(SETS:%=build/place/%.json) | $(JV_PLACE)
+	$(foreach set,$(SETS),$(JV_PLACE) --rules $(RULES) --set $(set) $(foreach m,$(SET_$(set)),--member $(m)=cells/$(m)/$(m).spice) \
+	  --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --sites $$(sed -n 's/.*"least": \([0-9]*\).*/\1/p' build/place/$(set).json) &&) true
 
 # CELLS
 cells: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.toml cells/$$*/$$*.spice $(RULES) $(JV_CELL)
-	$(JV_CELL) --rules $(RULES) --cell $* --dir cells/$* --gds $@ --lef build/lef/$*.lef --place build/place/$*.json
+build/place/%.json: $$(foreach m,$$(SET_$$*),cells/$$m/$$m.spice) $(RULES) $(PLACER_SOURCES) | $(JV_PLACE)
+	$(JV_PLACE) --rules $(RULES) --set $* $(foreach m,$(SET_$*),--member $(m)=cells/$(m)/$(m).spice) \
+	  --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --out $@
+
+build/gds/jv_tap_1.gds: cells/jv_tap_1/jv_tap_1.toml $(RULES) $(JV_CELL)
+	$(JV_CELL) --rules $(RULES) --cell jv_tap_1 --tap $< --gds $@ --lef build/lef/jv_tap_1.lef
+
+build/gds/%.gds: build/place/$$(SET_OF_$$*).json $(RULES) $(JV_CELL)
+	$(JV_CELL) --rules $(RULES) --cell $* --placement $< --gds $@ --lef build/lef/$*.lef
 
 # MAGIC VIEWS
 kit:
@@ -125,7 +155,7 @@ char-bench: build/extracted/jv_xor2_1.spice
 	$(PYTHON_EXE) -m char.bench --cell jv_xor2_1 --out build/char-bench --report doc/char_bench.md --jobs $(JOBS)
 
 lef-commit: cells
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) $(TWINS:%=build/lef/%.lef) lef/
 
 lib-commit: lib
 	cp $(LIBS) lib/

@@ -92,6 +92,33 @@ Rules Rules::load(const std::string& path) {
             }
             continue;
         }
+        if (name == "levels") {
+            auto* table = node.as_table();
+            if (!table) throw RuleError(path + ": [template.levels] is not a table of levels");
+            for (const auto& [level, value] : *table) {
+                std::string where = path + ": [template.levels] " + std::string(level.str());
+                double v = numeric(value, where);
+                if (v < 0 || v > kSideLimit) throw RuleError(where + " lies outside 0 to " + std::to_string(int(kSideLimit)) + " um");
+                rules.levels_[std::string(level.str())] = nm(v);
+            }
+            continue;
+        }
+        if (name == "level_use") {
+            auto* table = node.as_table();
+            if (!table) throw RuleError(path + ": [template.level_use] is not a table of lists");
+            for (const auto& [kind, value] : *table) {
+                std::string where = path + ": [template.level_use] " + std::string(kind.str());
+                auto* list = value.as_array();
+                if (!list) throw RuleError(where + " is not a list of level names");
+                auto& names = rules.level_use_[std::string(kind.str())];
+                for (const auto& item : *list) {
+                    auto text = item.value<std::string>();
+                    if (!text) throw RuleError(where + " holds an entry that is not a level name");
+                    names.push_back(*text);
+                }
+            }
+            continue;
+        }
         if (auto s = node.value<std::string>())
             rules.template_texts_[name] = *s;
         else
@@ -103,7 +130,18 @@ Rules Rules::load(const std::string& path) {
         if (v < 0) throw RuleError(path + ": [rules] '" + name + "' is negative");
         rules.rules_[name] = v;
     }
+    for (const auto& [kind, names] : rules.level_use_)
+        for (const auto& level : names)
+            if (!rules.levels_.count(level))
+                throw RuleError(path + ": [template.level_use] " + kind + " names '" + level +
+                                "', which [template.levels] does not give");
     return rules;
+}
+
+const std::vector<std::string>& Rules::level_use(const std::string& kind) const {
+    auto it = level_use_.find(kind);
+    if (it == level_use_.end()) throw RuleError(path_ + ": [template.level_use] has no '" + kind + "'");
+    return it->second;
 }
 
 double Rules::value(const std::string& name) const {

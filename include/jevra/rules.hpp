@@ -35,6 +35,8 @@ public:
     Coord tmpl(const std::string& key) const;        // [template], in nm
     std::string text(const std::string& key) const;  // [template]
     const std::map<std::string, SideRule>& sides() const { return sides_; }
+    const std::map<std::string, Coord>& levels() const { return levels_; }  // [template.levels], nm
+    const std::vector<std::string>& level_use(const std::string& kind) const;
 
 private:
     std::string path_;
@@ -42,6 +44,8 @@ private:
     std::map<std::string, double> template_numbers_;
     std::map<std::string, std::string> template_texts_;
     std::map<std::string, SideRule> sides_;
+    std::map<std::string, Coord> levels_;
+    std::map<std::string, std::vector<std::string>> level_use_;
 };
 
 }  // namespace jevra

@@ -1,6 +1,7 @@
 #include "check.hpp"
 
 #include "jevra/pcell.hpp"
+#include "jevra/placement.hpp"
 #include "jevra/rules.hpp"
 
 #include <algorithm>
@@ -159,6 +160,26 @@ void bad_sides(const fs::path& cases) {
     }
 }
 
+void levels(const std::string& path, const fs::path& cases) {
+    LevelTable t = level_table(Rules::load(path));
+    same(t.at("n_contact"), 500, "n_contact in nm");
+    same(t.at("lane3"), 1610, "lane3 in nm");
+    same(t.n_contact + "/" + t.p_contact, std::string("n_contact/p_contact"), "contact levels");
+    expect(t.wire_index("stair_low") < 0 && t.poly_index("stair_low") == 0, "stair_low is a poly level only");
+    testing::throws_naming<PlacementError>([&] { t.at("lane9"); }, {"'lane9'"}, "unknown level asked");
+    auto load = [&](const char* file) { return (cases / (std::string("rules_levels_") + file + ".toml")).string(); };
+    testing::throws_naming<RuleError>([&] { Rules::load(load("unknown_name")); }, {"level_use", "'lane9'", load("unknown_name")},
+                                      "a use names an unknown level");
+    testing::throws_naming<RuleError>([&] { Rules::load(load("not_number")); }, {"[template.levels] lane1", "not a number"},
+                                      "a level that is not a number");
+    testing::throws_naming<RuleError>([&] { Rules::load(load("use_not_list")); }, {"level_use", "wire", "not a list"},
+                                      "a use that is not a list");
+    testing::throws_naming<RuleError>([&] { level_table(Rules::load(load("order"))); }, {"'lane1' below 'lane2'"},
+                                      "levels out of order");
+    testing::throws_naming<RuleError>([&] { level_table(Rules::load(load("missing_kind"))); }, {"has no 'pad'"},
+                                      "a missing use");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -174,5 +195,6 @@ int main(int argc, char** argv) {
     real_sides(path);
     side_limits(cases);
     bad_sides(cases);
+    levels(path, cases);
     return testing::result("rules");
 }

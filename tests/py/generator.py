@@ -6,20 +6,23 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1].parent
 RULES = ROOT / "rules" / "sky130hs.toml"
 JV_CELL = ROOT / "build" / "cmake" / "jv-cell"
+FROZEN = ROOT / "tests" / "cases" / "place_xor2_frozen.json"
+TAP = ROOT / "cells" / "jv_tap_1" / "jv_tap_1.toml"
 
 
-def run_jv_cell(cell, folder, out, rules=RULES):
+def run_jv_cell(cell, out, *, placement=None, tap=None, rules=RULES):
     # Fail rather than skip when jv-cell is missing, so that a bare checkout cannot pass
     assert JV_CELL.is_file(), f"{JV_CELL} is not built; run make first"
+    assert (placement is None) != (tap is None), "give jv-cell a placement or a tap TOML"
     out = Path(out)
+    source = ["--placement", str(placement)] if tap is None else ["--tap", str(tap)]
     command = [
         str(JV_CELL),
         "--rules", str(rules),
         "--cell", cell,
-        "--dir", str(folder),
+        *source,
         "--gds", str(out / f"{cell}.gds"),
         "--lef", str(out / f"{cell}.lef"),
-        "--place", str(out / f"{cell}.json"),
     ]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
 

@@ -1,17 +1,14 @@
+import json
 import tomllib
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from generator import ROOT, RULES, lef_of, run_jv_cell, um
+from generator import FROZEN, RULES, TAP, lef_of, run_jv_cell, um
 
-# Read the frozen xor2 of tests/cases too, so that the reader stays checked while
-# cells/jv_xor2_1 is reworked
 BUILDS = {
-    "jv_tap_1": ("jv_tap_1", ROOT / "cells" / "jv_tap_1"),
-    "jv_xor2_1": ("jv_xor2_1", ROOT / "cells" / "jv_xor2_1"),
-    "xor2_base": ("jv_xor2_1", ROOT / "tests" / "cases" / "xor2_base"),
+    "jv_tap_1": ("jv_tap_1", {"tap": TAP}),
+    "jv_xor2_1": ("jv_xor2_1", {"placement": FROZEN}),
 }
 PINS = {"jv_tap_1": set(), "jv_xor2_1": {"A", "B", "Y"}}
 
@@ -37,15 +34,19 @@ def builds(tmp_path_factory):
 
     def build(key):
         if key not in done:
-            cell, folder = BUILDS[key]
+            cell, source = BUILDS[key]
+            [path] = source.values()
             out = tmp_path_factory.mktemp(key)
-            result = run_jv_cell(cell, folder, out)
-            assert result.returncode == 0, f"jv-cell {cell} from {folder} failed: {result.stderr}"
+            result = run_jv_cell(cell, out, **source)
+            assert result.returncode == 0, f"jv-cell {cell} from {path} failed: {result.stderr}"
             layout = db.Layout()
             layout.read(str(out / f"{cell}.gds"))
-            with open(folder / f"{cell}.toml", "rb") as handle:
-                placement = tomllib.load(handle)
-            done[key] = {"cell": cell, "folder": folder, "out": out, "layout": layout, "placement": placement}
+            if "tap" in source:
+                with open(path, "rb") as handle:
+                    placement = tomllib.load(handle)
+            else:
+                placement = json.loads(path.read_text())
+            done[key] = {"cell": cell, "source": source, "out": out, "layout": layout, "placement": placement}
         return done[key]
 
     return build
@@ -174,7 +175,7 @@ def test_tap_licon_count(builds):
 
 def test_deterministic(built, tmp_path):
     cell = built["cell"]
-    result = run_jv_cell(cell, built["folder"], tmp_path)
+    result = run_jv_cell(cell, tmp_path, **built["source"])
     assert result.returncode == 0, result.stderr
     first = (built["out"] / f"{cell}.gds").read_bytes()
     second = (tmp_path / f"{cell}.gds").read_bytes()

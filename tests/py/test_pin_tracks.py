@@ -3,7 +3,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from generator import ROOT, RULES, lef_of, um
+from generator import FROZEN, ROOT, RULES, lef_of, run_jv_cell, um
 
 SUPPLIES = {"VPWR", "VGND"}
 
@@ -38,6 +38,14 @@ def table():
 def test_signal_pins_on_li1_tracks(cell, table):
     pins, off = pins_off_track(ROOT / "lef" / f"{cell}.lef", table)
     assert pins, f"{cell} has no signal pin on li1"
+    assert off == []
+
+
+def test_frozen_pins_on_li1_tracks(table, tmp_path):
+    result = run_jv_cell("jv_xor2_1", tmp_path, placement=FROZEN)
+    assert result.returncode == 0, result.stderr
+    pins, off = pins_off_track(tmp_path / "jv_xor2_1.lef", table)
+    assert pins == ["A", "B", "Y"]
     assert off == []
 
 

@@ -1,0 +1,951 @@
+#include "jevra/place.hpp"
+
+#include <z3++.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <tuple>
+
+namespace jevra {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& what) { throw PlacementError(what); }
+
+enum Plane { kLi1 = 0, kMet1 = 1, kPoly = 2 };
+
+struct Item {
+    Element proto;           // net empty for a routing item
+    Shapes shapes;
+    Rect box;
+    bool routing = false;    // wire, mcon, poly, stair, pad: one variable a net
+    std::vector<std::string> nets;
+    std::vector<int> vars;   // one a net (routing) or one
+    int used = -1;           // routing: the item is drawn in some net
+    std::vector<int> nodes;  // wire nodes it joins, or binds (fingers, contacts, pins)
+};
+
+Rect box_of(const Shapes& s) {
+    bool first = true;
+    Rect box;
+    for (const auto& [layer, rects] : s)
+        for (const auto& r : rects) {
+            if (first) box = r;
+            else box = make_rect(std::min(gtl::xl(box), gtl::xl(r)), std::min(gtl::yl(box), gtl::yl(r)),
+                                 std::max(gtl::xh(box), gtl::xh(r)), std::max(gtl::yh(box), gtl::yh(r)));
+            first = false;
+        }
+    if (first) fail("an element with no shape");
+    return box;
+}
+
+bool boxes_near(const Rect& a, const Rect& b, Coord margin) {
+    return gtl::xl(a) - margin < gtl::xh(b) && gtl::xl(b) - margin < gtl::xh(a) && gtl::yl(a) - margin < gtl::yh(b) &&
+           gtl::yl(b) - margin < gtl::yh(a);
+}
+
+class Builder {
+public:
+    Builder(const Rules& rules, const FootprintSet& set, int sites)
+        : rules_(rules), set_(set), geo_(rules, set, sites), lv_(geo_.levels()), sites_(sites), s_(ctx_, "QF_FD") {}
+
+    Answer run(const SolveLimits& limits, const std::vector<Element>& pinned, Model* model) {
+        nets();
+        items();
+        nodes();
+        conflicts();
+        structure();
+        connectivity();
+        pin(pinned);
+        if (model) *model = Model{items_.size(), conflicts_, vars_.size()};
+        Answer a;
+        a.sites = sites_;
+        auto start = std::chrono::steady_clock::now();
+        z3::check_result r = z3::unknown;
+        // each check gets what the earlier ones left of the count
+        for (;;) {
+            if (a.spent >= limits.rlimit) {
+                r = z3::unknown;
+                a.reason = "the rlimit is spent";
+                break;
+            }
+            z3::params p(ctx_);
+            p.set("rlimit", static_cast<unsigned>(limits.rlimit - a.spent));
+            p.set("random_seed", limits.seed);
+            s_.set(p);
+            unsigned long long before = rlimit_count();
+            r = s_.check();
+            a.spent += rlimit_count() - before;
+            ++a.checks;
+            if (r != z3::sat) break;
+            z3::model m = s_.get_model();
+            if (!cut_pieces(m)) break;
+        }
+        a.cuts = cuts_;
+        a.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        if (r == z3::sat) {
+            a.result = "sat";
+            a.elements = answer();
+        } else if (r == z3::unsat) {
+            a.result = "unsat";
+        } else {
+            a.result = "unknown";
+            if (a.reason.empty()) a.reason = s_.reason_unknown();
+        }
+        return a;
+    }
+
+private:
+    // NETS
+    void nets() {
+        std::set<std::string> signal, gates;
+        for (const auto& d : set_.devices) {
+            for (const auto& n : {d.drain, d.gate, d.source})
+                if (!supply(n)) signal.insert(n);
+            if (supply(d.gate)) fail(set_.name + ": " + d.name + " has its gate on " + d.gate);
+            gates.insert(d.gate);
+            rows_[d.pmos].insert(d.drain);
+            rows_[d.pmos].insert(d.source);
+        }
+        signal_.assign(signal.begin(), signal.end());
+        gates_.assign(gates.begin(), gates.end());
+        for (const auto& port : set_.ports) {
+            if (supply(port)) continue;
+            bool driven = false;
+            for (const auto& d : set_.devices) driven = driven || d.drain == port || d.source == port;
+            pins_[port] = driven ? "output" : "input";
+            if (!signal.count(port)) fail(set_.name + ": port " + port + " reaches no device");
+        }
+    }
+
+    // ELEMENTS
+    int var(const std::string& name) {
+        vars_.push_back(ctx_.bool_const(name.c_str()));
+        return static_cast<int>(vars_.size()) - 1;
+    }
+    z3::expr v(int k) { return vars_[k]; }
+
+    void add_item(Element e, bool routing, const std::vector<std::string>& nets) {
+        Item it;
+        it.proto = e;
+        if (!routing) it.proto.net = nets.front();
+        Element probe = it.proto;
+        if (routing) probe.net = "#";
+        try {
+            it.shapes = geo_.shapes(probe);
+        } catch (const PlacementError&) {
+            return;
+        }
+        if (!geo_.alone(probe, it.shapes).empty()) return;
+        it.box = box_of(it.shapes);
+        it.routing = routing;
+        it.nets = nets;
+        std::string name = "e" + std::to_string(items_.size());
+        for (const auto& n : nets) it.vars.push_back(var(name + "_" + n));
+        if (routing) it.used = var(name + "_used");
+        items_.push_back(std::move(it));
+    }
+
+    void items() {
+        const int last = 2 * sites_;
+        // fingers, at every count the rule table lets a device fold into
+        for (const auto& d : set_.devices) {
+            std::vector<int> counts;
+            for (int k = 1; k <= 4; ++k) {
+                Coord lo = geo_.finger_width(d, k, false), hi = geo_.finger_width(d, k, true);
+                if (lo >= rules_.length("difftap.2") && hi <= rules_.tmpl(d.pmos ? "p_diff_max" : "n_diff_max"))
+                    counts.push_back(k);
+            }
+            if (counts.empty())
+                fail(set_.name + ": " + d.name + " cannot be folded into fingers between difftap.2 and the row's " +
+                     (d.pmos ? "p_diff_max" : "n_diff_max") + " in every member");
+            counts_[d.name] = counts;
+            for (int k : counts)
+                for (int f = 1; f <= k; ++f)
+                    for (int c = 1; c < last; c += 2)
+                        for (int sl = 0; sl < 2; ++sl)
+                            for (int sr = 0; sr < 2; ++sr)
+                                for (int flip = 0; flip < 2; ++flip) {
+                                    Element e;
+                                    e.kind = Kind::finger;
+                                    e.device = d.name, e.finger = f, e.fingers = k, e.row = d.pmos, e.column = c;
+                                    e.left = c - 1 - sl, e.right = c + 1 + sr, e.flip = flip;
+                                    if (e.left < 1 || e.right > last - 1) continue;
+                                    add_item(e, false, {d.gate});
+                                }
+        }
+        // contacts, one a net and a width of the narrower finger beside them
+        for (int row = 0; row < 2; ++row) {
+            std::set<Coord> widths;
+            for (const auto& d : set_.devices)
+                if (d.pmos == row)
+                    for (int k : counts_[d.name]) widths.insert(geo_.finger_width(d, k, false));
+            for (int j = 1; j < last; ++j)
+                for (const auto& net : rows_[row]) {
+                    if ((row == 0 && net == "VPWR") || (row == 1 && net == "VGND")) continue;
+                    for (Coord w : widths) {
+                        Element e;
+                        e.kind = Kind::contact, e.row = row, e.column = j, e.net = net, e.width = w;
+                        add_item(e, false, {net});
+                    }
+                }
+        }
+        // li1 and met1
+        const int wl = static_cast<int>(lv_.wire.size());
+        for (const char* layer : {"li1", "met1"})
+            for (int c = 1; c < last; ++c)
+                for (int l = 0; l < wl; ++l) {
+                    Element e;
+                    e.kind = Kind::wire, e.layer = layer;
+                    if (c + 1 < last) {
+                        e.column = c, e.column2 = c + 1, e.level = e.level2 = lv_.wire[l];
+                        add_item(e, true, signal_);
+                    }
+                    if (l + 1 < wl) {
+                        e.column = e.column2 = c, e.level = lv_.wire[l], e.level2 = lv_.wire[l + 1];
+                        add_item(e, true, signal_);
+                    }
+                }
+        for (int c = 1; c < last; ++c)
+            for (const auto& level : lv_.wire)
+                for (char dir : {'h', 'v'}) {
+                    Element e;
+                    e.kind = Kind::mcon, e.column = c, e.level = level, e.direction = dir;
+                    add_item(e, true, signal_);
+                }
+        // poly
+        const int pl = static_cast<int>(lv_.poly.size());
+        for (int c = 1; c < last; c += 2) {
+            for (int l = 0; l + 1 < pl; ++l) {
+                Element e;
+                e.kind = Kind::poly, e.column = e.column2 = c, e.level = lv_.poly[l], e.level2 = lv_.poly[l + 1];
+                add_item(e, true, gates_);
+            }
+            for (const auto& level : lv_.stair)
+                if (c + 2 < last) {
+                    Element e;
+                    e.kind = Kind::stair, e.column = c, e.column2 = c + 2, e.level = e.level2 = level;
+                    add_item(e, true, gates_);
+                }
+            for (const auto& level : lv_.pad)
+                for (char dir : {'h', 'v'}) {
+                    Element e;
+                    e.kind = Kind::pad, e.column = c, e.level = level, e.direction = dir;
+                    add_item(e, true, gates_);
+                }
+        }
+        // pins on the li1 x tracks
+        for (const auto& [net, direction] : pins_)
+            for (int c = 1; c < last; c += 2)
+                for (const auto& level : lv_.pin)
+                    for (int access = c - 1; access <= c + 1; ++access) {
+                        if (access < 1 || access >= last) continue;
+                        Element e;
+                        e.kind = Kind::pin, e.net = net, e.column = c, e.level = level, e.layer = direction;
+                        e.column2 = access;
+                        add_item(e, false, {net});
+                    }
+    }
+
+    // NODES
+    int node(int plane, int column, const std::string& level) {
+        auto key = std::tuple{plane, column, level};
+        auto it = node_index_.find(key);
+        if (it != node_index_.end()) return it->second;
+        int k = static_cast<int>(node_nets_.size());
+        node_index_[key] = k;
+        std::map<std::string, int> nets;
+        const auto& list = plane == kPoly ? gates_ : signal_;
+        for (const auto& n : list)
+            nets[n] = var("n" + std::to_string(plane) + "_" + std::to_string(column) + "_" + level + "_" + n);
+        node_nets_.push_back(nets);
+        node_plane_.push_back(plane);
+        return k;
+    }
+
+    void nodes() {
+        for (auto& it : items_) {
+            const Element& e = it.proto;
+            switch (e.kind) {
+            case Kind::wire: {
+                int plane = e.layer == "li1" ? kLi1 : kMet1;
+                it.nodes = {node(plane, e.column, e.level), node(plane, e.column2, e.level2)};
+                break;
+            }
+            case Kind::mcon:
+                it.nodes = {node(kLi1, e.column, e.level), node(kMet1, e.column, e.level)};
+                break;
+            case Kind::poly:
+            case Kind::stair:
+                it.nodes = {node(kPoly, e.column, e.level), node(kPoly, e.column2, e.level2)};
+                break;
+            case Kind::pad:
+                it.nodes = {node(kPoly, e.column, e.level), node(kLi1, e.column, e.level)};
+                break;
+            case Kind::finger:
+                it.nodes = {node(kPoly, e.column, e.row ? lv_.poly.back() : lv_.poly.front())};
+                break;
+            case Kind::contact:
+                if (!supply(e.net)) it.nodes = {node(kLi1, e.column, e.row ? lv_.p_contact : lv_.n_contact)};
+                break;
+            case Kind::pin:
+                it.nodes = {node(kLi1, e.column, e.level)};
+                if (e.column2 != e.column) it.nodes.push_back(node(kLi1, e.column2, e.level));
+                break;
+            }
+        }
+    }
+
+    // CONFLICTS
+    void clause(std::initializer_list<z3::expr> literals) {
+        z3::expr_vector v(ctx_);
+        for (const auto& l : literals) v.push_back(l);
+        s_.add(z3::mk_or(v));
+    }
+
+    void conflicts() {
+        const Coord margin = nm(0.3);
+        index_buckets();
+        for (auto& it : items_)
+            if (it.proto.kind == Kind::finger) {
+                spans_[{it.proto.row, it.proto.left, it.proto.right}].push_back(it.vars[0]);
+                by_left_[{it.proto.row, it.proto.left}].push_back(it.vars[0]);
+                by_right_[{it.proto.row, it.proto.right}].push_back(it.vars[0]);
+            }
+        for (size_t i = 0; i < items_.size(); ++i)
+            for (size_t j = i + 1; j < items_.size(); ++j) {
+                Item& a = items_[i];
+                Item& b = items_[j];
+                if (!boxes_near(a.box, b.box, margin)) continue;
+                pair(a, b);
+            }
+        // the npc band over every poly contact keeps off every diffusion
+        std::vector<Item*> pads, fingers;
+        for (auto& it : items_) {
+            if (it.proto.kind == Kind::pad) pads.push_back(&it);
+            if (it.proto.kind == Kind::finger) fingers.push_back(&it);
+        }
+        const Coord half = rules_.length("licon.1") / 2 + rules_.length("licon.15");
+        const int last = 2 * sites_;
+        std::map<std::string, std::vector<int>> at_level;
+        std::map<int, std::vector<int>> at_column;
+        for (auto* p : pads) {
+            at_level[p->proto.level].push_back(p->used);
+            at_column[p->proto.column].push_back(p->used);
+        }
+        std::vector<int> up_to(last + 1), from(last + 1), level_var;
+        std::map<std::string, int> level_used;
+        for (int t = 0; t <= last; ++t) {
+            std::vector<int> le, ge;
+            for (auto& [c, list] : at_column) (c <= t ? le : ge).insert((c <= t ? le : ge).end(), list.begin(), list.end());
+            up_to[t] = var("pads_to_" + std::to_string(t));
+            s_.add(v(up_to[t]) == any(le));
+            std::vector<int> ge2;
+            for (auto& [c, list] : at_column)
+                if (c >= t) ge2.insert(ge2.end(), list.begin(), list.end());
+            from[t] = var("pads_from_" + std::to_string(t));
+            s_.add(v(from[t]) == any(ge2));
+        }
+        for (auto& [level, list] : at_level) {
+            level_used[level] = var("pads_at_" + level);
+            s_.add(v(level_used[level]) == any(list));
+        }
+        for (auto* f : fingers) {
+            const Rect& core = f->shapes["diff"].front();
+            int right = -1, left = last + 1;
+            for (int t = 0; t <= last; ++t) {
+                if (geo_.x(t) - half < gtl::xh(core)) right = t;
+                if (geo_.x(t) + half > gtl::xl(core) && left > last) left = t;
+            }
+            if (right < 0 || left > last) continue;
+            for (auto& [level, k] : level_used) {
+                Coord y = lv_.at(level);
+                if (!(y - half < gtl::yh(core) && gtl::yl(core) < y + half)) continue;
+                clause({!v(f->vars[0]), !v(k), !v(up_to[right]), !v(from[left])});
+                ++conflicts_;
+            }
+        }
+    }
+
+    bool clash(const Item& a, const std::string& na, const Item& b, const std::string& nb) {
+        Element x = a.proto, y = b.proto;
+        x.net = na, y.net = nb;
+        return !geo_.conflict(x, a.shapes, y, b.shapes).empty();
+    }
+
+    void pair(Item& a, Item& b) {
+        if (a.proto.kind == Kind::finger && b.proto.kind == Kind::finger) {
+            auto gap = geo_.diffusion_gap(a.proto, b.proto);
+            if (gap == Geometry::Gap::overlap) {
+                clause({!v(a.vars[0]), !v(b.vars[0])});
+                ++conflicts_;
+            } else if (gap == Geometry::Gap::bridge) {
+                const Element& l = a.proto.column < b.proto.column ? a.proto : b.proto;
+                const Element& r = a.proto.column < b.proto.column ? b.proto : a.proto;
+                z3::expr_vector c(ctx_);
+                c.push_back(!v(a.vars[0]));
+                c.push_back(!v(b.vars[0]));
+                for (int k : spans_[{l.row, l.right, r.left}]) c.push_back(v(k));
+                s_.add(z3::mk_or(c));
+                ++conflicts_;
+            }
+        }
+        corners(a, b);
+        if (!a.routing && !b.routing) {
+            if (clash(a, a.nets[0], b, b.nets[0])) {
+                clause({!v(a.vars[0]), !v(b.vars[0])});
+                ++conflicts_;
+            }
+            return;
+        }
+        if (a.routing && b.routing) {
+            bool same = clash(a, "#1", b, "#1");
+            if (same) {
+                clause({!v(a.used), !v(b.used)});
+                ++conflicts_;
+                return;
+            }
+            if (!clash(a, "#1", b, "#2")) return;
+            // used together, they carry one net
+            for (size_t k = 0; k < a.nets.size(); ++k) {
+                auto it = std::find(b.nets.begin(), b.nets.end(), a.nets[k]);
+                if (it == b.nets.end())
+                    clause({!v(a.vars[k]), !v(b.used)});
+                else
+                    clause({!v(a.vars[k]), !v(b.used), v(b.vars[it - b.nets.begin()])});
+            }
+            for (size_t k = 0; k < b.nets.size(); ++k)
+                if (std::find(a.nets.begin(), a.nets.end(), b.nets[k]) == a.nets.end()) clause({!v(b.vars[k]), !v(a.used)});
+            ++conflicts_;
+            return;
+        }
+        Item& r = a.routing ? a : b;
+        Item& f = a.routing ? b : a;
+        const std::string& net = f.nets[0];
+        if (f.proto.kind == Kind::finger) {
+            Element probe = r.proto;
+            probe.net = "#";
+            for (bool right : {false, true}) {
+                if (geo_.tail_conflict(f.proto, f.shapes, right, probe, r.shapes).empty()) continue;
+                // unless a finger beyond shares the contact
+                const auto& beyond = right ? by_left_[{f.proto.row, f.proto.right}] : by_right_[{f.proto.row, f.proto.left}];
+                z3::expr_vector c(ctx_);
+                c.push_back(!v(f.vars[0]));
+                c.push_back(!v(r.used));
+                for (int k : beyond) c.push_back(v(k));
+                s_.add(z3::mk_or(c));
+                ++conflicts_;
+            }
+        }
+        bool with_same = clash(r, net, f, net);
+        bool with_other = clash(r, "#", f, net);
+        if (!with_same && !with_other) return;
+        ++conflicts_;
+        if (with_same && with_other) {
+            clause({!v(r.used), !v(f.vars[0])});
+            return;
+        }
+        auto it = std::find(r.nets.begin(), r.nets.end(), net);
+        if (with_other) {
+            if (it == r.nets.end())
+                clause({!v(r.used), !v(f.vars[0])});
+            else
+                clause({!v(r.used), !v(f.vars[0]), v(r.vars[it - r.nets.begin()])});
+        } else if (it != r.nets.end()) {
+            clause({!v(r.vars[it - r.nets.begin()]), !v(f.vars[0])});
+        }
+    }
+
+    // Corners of one net that face each other across a gap need more of the net past one
+    // of them, or the two cannot stand together in that net
+    void corners(Item& a, Item& b) {
+        std::vector<std::string> common;
+        for (const auto& n : a.nets)
+            if (std::find(b.nets.begin(), b.nets.end(), n) != b.nets.end()) common.push_back(n);
+        if (common.empty()) return;
+        Element x = a.proto, y = b.proto;
+        std::string probe = a.routing && b.routing ? "#" : a.routing ? b.nets[0] : a.nets[0];
+        if (a.routing) x.net = probe;
+        if (b.routing) y.net = probe;
+        for (const auto& f : geo_.facing(x, a.shapes, y, b.shapes)) {
+            std::vector<Item*> coverers;
+            for (auto [corner, sx, sy] : {std::tuple{f.a, f.ax, f.ay}, std::tuple{f.b, -f.ax, -f.ay}})
+                for (int k : bucket(corner.first, corner.second)) {
+                    Item& c = items_[k];
+                    if (&c == &a || &c == &b) continue;
+                    if (geo_.covers(c.shapes, f.layer, corner, sx, sy)) coverers.push_back(&c);
+                }
+            for (const auto& n : common) {
+                z3::expr_vector cl(ctx_);
+                cl.push_back(!v(a.vars[std::find(a.nets.begin(), a.nets.end(), n) - a.nets.begin()]));
+                cl.push_back(!v(b.vars[std::find(b.nets.begin(), b.nets.end(), n) - b.nets.begin()]));
+                for (Item* c : coverers) {
+                    auto k = std::find(c->nets.begin(), c->nets.end(), n);
+                    if (k != c->nets.end()) cl.push_back(v(c->vars[k - c->nets.begin()]));
+                }
+                s_.add(z3::mk_or(cl));
+                ++conflicts_;
+            }
+        }
+    }
+
+    std::vector<int>& bucket(Coord x, Coord y) {
+        static std::vector<int> none;
+        auto it = buckets_.find({x / kBucket, y / kBucket});
+        return it == buckets_.end() ? none : it->second;
+    }
+
+    void index_buckets() {
+        for (size_t k = 0; k < items_.size(); ++k) {
+            const Rect& b = items_[k].box;
+            for (Coord bx = (gtl::xl(b) - 2) / kBucket; bx <= (gtl::xh(b) + 2) / kBucket; ++bx)
+                for (Coord by = (gtl::yl(b) - 2) / kBucket; by <= (gtl::yh(b) + 2) / kBucket; ++by)
+                    buckets_[{bx, by}].push_back(static_cast<int>(k));
+        }
+    }
+
+    // STRUCTURE
+    z3::expr any(const std::vector<int>& list) {
+        z3::expr_vector e(ctx_);
+        for (int k : list) e.push_back(v(k));
+        return z3::mk_or(e);
+    }
+
+    void at_most_one(const std::vector<int>& list) {
+        if (list.size() < 2) return;
+        z3::expr_vector e(ctx_);
+        for (int k : list) e.push_back(v(k));
+        s_.add(z3::atmost(e, 1));
+    }
+
+    void structure() {
+        // a routing item is used in one net at most
+        for (auto& it : items_)
+            if (it.routing) {
+                s_.add(v(it.used) == any(it.vars));
+                at_most_one(it.vars);
+            }
+        // every finger placed once, at one count a device
+        std::map<std::tuple<std::string, int, int>, std::vector<int>> placed;
+        std::map<std::pair<int, int>, std::vector<int>> at_column;
+        for (auto& it : items_) {
+            const Element& e = it.proto;
+            if (e.kind != Kind::finger) continue;
+            placed[{e.device, e.fingers, e.finger}].push_back(it.vars[0]);
+            at_column[{e.row, e.column}].push_back(it.vars[0]);
+        }
+        for (const auto& d : set_.devices) {
+            std::vector<int> chosen;
+            for (int k : counts_[d.name]) {
+                int count = var("count_" + d.name + "_" + std::to_string(k));
+                chosen.push_back(count);
+                for (int f = 1; f <= k; ++f) {
+                    auto& list = placed[{d.name, k, f}];
+                    if (list.empty()) {
+                        s_.add(!v(count));
+                        continue;
+                    }
+                    at_most_one(list);
+                    s_.add(v(count) == any(list));
+                }
+            }
+            z3::expr_vector e(ctx_);
+            for (int k : chosen) e.push_back(v(k));
+            s_.add(z3::atmost(e, 1));
+            s_.add(z3::atleast(e, 1));
+        }
+        for (auto& [key, list] : at_column) at_most_one(list);
+        // a contact stands where a finger needs it, with its net, at the narrower finger's width
+        std::map<std::pair<int, int>, std::vector<Item*>> contacts;
+        std::map<std::pair<int, int>, std::vector<std::pair<Item*, std::string>>> users;
+        for (auto& it : items_) {
+            const Element& e = it.proto;
+            if (e.kind == Kind::contact) contacts[{e.row, e.column}].push_back(&it);
+            if (e.kind == Kind::finger) {
+                users[{e.row, e.left}].push_back({&it, left_net(set_, e)});
+                users[{e.row, e.right}].push_back({&it, right_net(set_, e)});
+            }
+        }
+        for (auto& [key, list] : contacts) {
+            std::vector<int> all;
+            for (auto* c : list) all.push_back(c->vars[0]);
+            at_most_one(all);
+            auto& us = users[key];
+            for (auto* c : list) {
+                std::vector<int> exact;
+                for (auto& [f, net] : us) {
+                    if (net != c->proto.net) continue;
+                    Coord w = geo_.finger_width(set_.device(f->proto.device), f->proto.fingers, false);
+                    if (w < c->proto.width) clause({!v(c->vars[0]), !v(f->vars[0])});
+                    if (w == c->proto.width) exact.push_back(f->vars[0]);
+                }
+                if (exact.empty())
+                    s_.add(!v(c->vars[0]));
+                else
+                    s_.add(z3::implies(v(c->vars[0]), any(exact)));
+            }
+        }
+        for (auto& [key, us] : users)
+            for (auto& [f, net] : us) {
+                std::vector<int> with;
+                for (auto* c : contacts[key])
+                    if (c->proto.net == net) with.push_back(c->vars[0]);
+                if (with.empty())
+                    s_.add(!v(f->vars[0]));
+                else
+                    s_.add(z3::implies(v(f->vars[0]), any(with)));
+                // a finger's contact carries no other net
+                for (auto* c : contacts[key])
+                    if (c->proto.net != net) clause({!v(f->vars[0]), !v(c->vars[0])});
+            }
+        // one pin a port
+        std::map<std::string, std::vector<int>> pins;
+        for (auto& it : items_)
+            if (it.proto.kind == Kind::pin) pins[it.proto.net].push_back(it.vars[0]);
+        for (const auto& [net, direction] : pins_) {
+            auto& list = pins[net];
+            if (list.empty()) fail(set_.name + ": no place for pin " + net + " on an li1 track");
+            at_most_one(list);
+            s_.add(any(list));
+        }
+    }
+
+    // CONNECTIVITY
+    // Each node takes one net and each routing step binds its two nodes to its net. A node
+    // that is no terminal needs two steps of its net, so that no wire ends in nothing; a
+    // net in two pieces is cut apart lazily in run()
+    void connectivity() {
+        const int n = static_cast<int>(node_nets_.size());
+        std::vector<std::map<std::string, std::vector<int>>> steps(n), terminals(n);
+        for (auto& it : items_) {
+            if (it.proto.kind == Kind::finger || it.proto.kind == Kind::contact || it.proto.kind == Kind::pin) {
+                for (int k : it.nodes) {
+                    auto& nets = node_nets_[k];
+                    auto found = nets.find(it.nets[0]);
+                    if (found == nets.end())
+                        s_.add(!v(it.vars[0]));
+                    else {
+                        s_.add(z3::implies(v(it.vars[0]), v(found->second)));
+                        terminals[k][it.nets[0]].push_back(it.vars[0]);
+                    }
+                }
+                continue;
+            }
+            int a = it.nodes[0], b = it.nodes[1];
+            for (size_t k = 0; k < it.nets.size(); ++k) {
+                auto na = node_nets_[a].find(it.nets[k]);
+                auto nb = node_nets_[b].find(it.nets[k]);
+                if (na == node_nets_[a].end() || nb == node_nets_[b].end()) {
+                    s_.add(!v(it.vars[k]));
+                    continue;
+                }
+                s_.add(z3::implies(v(it.vars[k]), v(na->second) && v(nb->second)));
+                steps[a][it.nets[k]].push_back(it.vars[k]);
+                steps[b][it.nets[k]].push_back(it.vars[k]);
+            }
+        }
+        for (int k = 0; k < n; ++k) {
+            z3::expr_vector used(ctx_);
+            for (auto& [net, x] : node_nets_[k]) {
+                used.push_back(v(x));
+                z3::expr_vector around(ctx_);
+                for (int e : steps[k][net]) around.push_back(v(e));
+                z3::expr terminal = any(terminals[k][net]);
+                terminal_[{k, net}] = terminals[k][net];
+                if (around.size() < 2)
+                    s_.add(z3::implies(v(x) && !terminal, ctx_.bool_val(false)));
+                else
+                    s_.add(z3::implies(v(x) && !terminal, z3::atleast(around, 2)));
+                if (around.empty()) s_.add(z3::implies(v(x), terminal));
+                // every net has two terminals or more, so each leaves its node
+                for (int t : terminals[k][net]) s_.add(z3::implies(v(t), around.empty() ? ctx_.bool_val(false) : z3::mk_or(around)));
+            }
+            at_most_one_expr(used);
+        }
+        // no net closes a loop around one square of a layer's grid
+        {
+            std::map<std::pair<int, int>, std::vector<Item*>> by_nodes;
+            for (auto& it : items_)
+                if (it.routing && it.nodes.size() == 2)
+                    by_nodes[{std::min(it.nodes[0], it.nodes[1]), std::max(it.nodes[0], it.nodes[1])}].push_back(&it);
+            std::map<int, std::vector<int>> around;
+            for (auto& [key, list] : by_nodes) around[key.first].push_back(key.second), around[key.second].push_back(key.first);
+            auto step = [&](int a, int b) -> Item* {
+                auto it = by_nodes.find({std::min(a, b), std::max(a, b)});
+                return it == by_nodes.end() || it->second.size() != 1 ? nullptr : it->second.front();
+            };
+            for (auto& [a, next] : around)
+                for (int b : next)
+                    for (int c : around[b])
+                        for (int d : around[c]) {
+                            if (a >= b || a >= c || a >= d || b == d || c == a) continue;
+                            if (b > d) continue;
+                            Item* s1 = step(a, b); Item* s2 = step(b, c); Item* s3 = step(c, d); Item* s4 = step(d, a);
+                            if (!s1 || !s2 || !s3 || !s4) continue;
+                            if (s1->proto.kind == Kind::mcon || s1->proto.kind == Kind::pad) continue;
+                            for (const auto& net : signal_) {
+                                z3::expr_vector loop(ctx_);
+                                bool all = true;
+                                for (Item* x : {s1, s2, s3, s4}) {
+                                    auto k = std::find(x->nets.begin(), x->nets.end(), net);
+                                    if (k == x->nets.end()) { all = false; break; }
+                                    loop.push_back(!v(x->vars[k - x->nets.begin()]));
+                                }
+                                if (all) s_.add(z3::mk_or(loop));
+                            }
+                        }
+        }
+        // A net with terminals on both sides of a line across or along the cell crosses it
+        std::vector<std::pair<int, Coord>> where(n);
+        for (const auto& [key, k] : node_index_) where[k] = {std::get<1>(key), lv_.at(std::get<2>(key))};
+        std::set<int> columns;
+        std::set<Coord> heights;
+        for (const auto& [c, y] : where) columns.insert(c), heights.insert(y);
+        auto line = [&](auto&& inside) {
+            for (const auto& net : signal_) {
+                std::vector<int> in, out;
+                for (auto& [key, vars] : terminal_) {
+                    if (key.second != net) continue;
+                    (inside(key.first) ? in : out).insert((inside(key.first) ? in : out).end(), vars.begin(), vars.end());
+                }
+                if (in.empty() || out.empty()) continue;
+                z3::expr_vector c(ctx_);
+                c.push_back(!any(in));
+                c.push_back(!any(out));
+                for (auto& it : items_) {
+                    if (!it.routing) continue;
+                    auto k = std::find(it.nets.begin(), it.nets.end(), net);
+                    if (k == it.nets.end()) continue;
+                    if (inside(it.nodes[0]) != inside(it.nodes[1])) c.push_back(v(it.vars[k - it.nets.begin()]));
+                }
+                s_.add(z3::mk_or(c));
+            }
+        };
+        for (int b : columns)
+            if (b != *columns.rbegin()) line([&](int k) { return where[k].first <= b; });
+        for (Coord h : heights)
+            if (h != *heights.rbegin()) line([&](int k) { return where[k].second <= h; });
+    }
+
+    // Pieces of one net in an answer: for each piece that holds a terminal while another
+    // piece holds one too, one of the steps that leave it must carry the net whenever a
+    // terminal inside and one outside stand as they do now. Pieces without a terminal are
+    // dropped from the answer.
+    bool cut_pieces(const z3::model& m) {
+        bool cut = false;
+        std::map<std::string, std::vector<int>> net_nodes, net_terminals;
+        for (size_t k = 0; k < node_nets_.size(); ++k)
+            for (auto& [net, x] : node_nets_[k]) {
+                if (!m.eval(v(x), true).is_true()) continue;
+                net_nodes[net].push_back(static_cast<int>(k));
+                auto t = terminal_.find({static_cast<int>(k), net});
+                if (t == terminal_.end()) continue;
+                for (int b : t->second)
+                    if (m.eval(v(b), true).is_true()) {
+                        net_terminals[net].push_back(static_cast<int>(k));
+                        break;
+                    }
+            }
+        for (auto& [net, list] : net_terminals) {
+            std::map<int, int> piece;
+            std::map<int, std::vector<int>> next;
+            for (auto& it : items_) {
+                if (!it.routing) continue;
+                auto k = std::find(it.nets.begin(), it.nets.end(), net);
+                if (k == it.nets.end() || !m.eval(v(it.vars[k - it.nets.begin()]), true).is_true()) continue;
+                next[it.nodes[0]].push_back(it.nodes[1]);
+                next[it.nodes[1]].push_back(it.nodes[0]);
+            }
+            int pieces = 0;
+            std::vector<int> firsts;
+            for (int start : list) {
+                if (piece.count(start)) continue;
+                std::vector<int> stack{start};
+                piece[start] = pieces;
+                firsts.push_back(start);
+                while (!stack.empty()) {
+                    int at = stack.back();
+                    stack.pop_back();
+                    for (int to : next[at])
+                        if (!piece.count(to)) {
+                            piece[to] = pieces;
+                            stack.push_back(to);
+                        }
+                }
+                ++pieces;
+            }
+            if (pieces < 2) continue;
+            for (int p = 0; p < pieces; ++p) {
+                // a terminal anywhere inside and anywhere outside, not only where they stand now
+                std::vector<int> in, out;
+                for (auto& [key, vars] : terminal_) {
+                    if (key.second != net) continue;
+                    bool inside = piece.count(key.first) && piece[key.first] == p;
+                    (inside ? in : out).insert((inside ? in : out).end(), vars.begin(), vars.end());
+                }
+                z3::expr_vector c(ctx_);
+                c.push_back(!any(in));
+                c.push_back(!any(out));
+                for (auto& it : items_) {
+                    if (!it.routing) continue;
+                    auto k = std::find(it.nets.begin(), it.nets.end(), net);
+                    if (k == it.nets.end()) continue;
+                    bool a = piece.count(it.nodes[0]) && piece[it.nodes[0]] == p;
+                    bool b = piece.count(it.nodes[1]) && piece[it.nodes[1]] == p;
+                    if (a != b) c.push_back(v(it.vars[k - it.nets.begin()]));
+                }
+                s_.add(z3::mk_or(c));
+                ++cuts_;
+                cut = true;
+            }
+        }
+        return cut;
+    }
+
+    void at_most_one_expr(const z3::expr_vector& e) {
+        if (e.size() > 1) s_.add(z3::atmost(e, 1));
+    }
+
+    // PINNED PLACEMENT
+    void pin(const std::vector<Element>& pinned) {
+        for (const auto& want : unit_steps(pinned, lv_)) {
+            bool found = false;
+            for (auto& it : items_) {
+                const Element& e = it.proto;
+                if (e.kind != want.kind) continue;
+                bool same = false;
+                switch (e.kind) {
+                case Kind::finger:
+                    same = e.device == want.device && e.finger == want.finger && e.fingers == want.fingers &&
+                           e.row == want.row && e.column == want.column && e.left == want.left && e.right == want.right &&
+                           e.flip == want.flip;
+                    break;
+                case Kind::contact:
+                    same = e.row == want.row && e.column == want.column && e.net == want.net;
+                    break;
+                case Kind::pin:
+                    same = e.net == want.net && e.column == want.column && e.level == want.level && e.column2 == want.column2;
+                    break;
+                default:
+                    same = e.layer == want.layer && e.direction == want.direction &&
+                           ((e.column == want.column && e.level == want.level && e.column2 == want.column2 &&
+                             e.level2 == want.level2) ||
+                            (e.column == want.column2 && e.level == want.level2 && e.column2 == want.column &&
+                             e.level2 == want.level));
+                }
+                if (!same) continue;
+                if (e.kind == Kind::contact) {
+                    found = true;
+                    continue;  // the width follows from the fingers beside it
+                }
+                auto k = std::find(it.nets.begin(), it.nets.end(), it.routing ? want.net : it.nets[0]);
+                if (k == it.nets.end()) continue;
+                s_.add(v(it.vars[k - it.nets.begin()]));
+                found = true;
+            }
+            if (!found) fail("the pinned " + describe(want) + " is not in the model's span at " + std::to_string(sites_) + " sites");
+        }
+    }
+
+    // ANSWER
+    unsigned long long rlimit_count() {
+        z3::stats st = s_.statistics();
+        for (unsigned k = 0; k < st.size(); ++k)
+            if (st.key(k) == "rlimit count") return static_cast<unsigned long long>(st.is_uint(k) ? st.uint_value(k) : st.double_value(k));
+        return 0;
+    }
+
+    std::vector<Element> answer() {
+        z3::model m = s_.get_model();
+        std::vector<std::pair<Element, std::vector<int>>> chosen;
+        std::vector<int> bound(node_nets_.size(), 0);
+        for (auto& it : items_)
+            for (size_t k = 0; k < it.vars.size(); ++k) {
+                if (!m.eval(v(it.vars[k]), true).is_true()) continue;
+                Element e = it.proto;
+                e.net = it.nets[k];
+                if (!it.routing) {
+                    for (int n : it.nodes) bound[n]++;
+                    if (e.kind == Kind::contact) e.width = 0;
+                }
+                chosen.push_back({e, it.routing ? it.nodes : std::vector<int>{}});
+            }
+        // keep one tree a net, from its first terminal to each of the others
+        std::vector<bool> keep(chosen.size(), false);
+        std::map<std::string, std::vector<int>> terminals;
+        for (size_t k = 0; k < chosen.size(); ++k) {
+            if (!chosen[k].second.empty()) continue;
+            keep[k] = true;
+        }
+        for (auto& [key, vars] : terminal_)
+            for (int b : vars)
+                if (m.eval(v(b), true).is_true()) {
+                    terminals[key.second].push_back(key.first);
+                    break;
+                }
+        for (auto& [net, list] : terminals) {
+            std::sort(list.begin(), list.end());
+            std::map<int, std::vector<std::pair<int, size_t>>> next;
+            for (size_t k = 0; k < chosen.size(); ++k) {
+                if (chosen[k].second.empty() || chosen[k].first.net != net) continue;
+                next[chosen[k].second[0]].push_back({chosen[k].second[1], k});
+                next[chosen[k].second[1]].push_back({chosen[k].second[0], k});
+            }
+            std::map<int, std::pair<int, size_t>> parent;
+            std::vector<int> queue{list.front()};
+            parent[list.front()] = {-1, 0};
+            for (size_t q = 0; q < queue.size(); ++q)
+                for (auto [to, step] : next[queue[q]])
+                    if (!parent.count(to)) {
+                        parent[to] = {queue[q], step};
+                        queue.push_back(to);
+                    }
+            for (int t : list) {
+                if (!parent.count(t)) fail(set_.name + ": net " + net + " is left in two pieces after the cuts");
+                for (int at = t; parent[at].first >= 0; at = parent[at].first) keep[parent[at].second] = true;
+            }
+        }
+        std::vector<Element> out;
+        for (size_t k = 0; k < chosen.size(); ++k)
+            if (keep[k]) out.push_back(chosen[k].first);
+        return out;
+    }
+
+    const Rules& rules_;
+    const FootprintSet& set_;
+    Geometry geo_;
+    const LevelTable& lv_;
+    int sites_;
+    z3::context ctx_;
+    z3::solver s_;
+    std::vector<z3::expr> vars_;
+    std::vector<Item> items_;
+    std::vector<std::string> signal_, gates_;
+    std::set<std::string> rows_[2];
+    std::map<std::string, std::string> pins_;
+    std::map<std::string, std::vector<int>> counts_;
+    std::map<std::tuple<int, int, std::string>, int> node_index_;
+    std::vector<std::map<std::string, int>> node_nets_;
+    std::vector<int> node_plane_;
+    std::map<std::tuple<int, int, int>, std::vector<int>> spans_;
+    std::map<std::pair<int, int>, std::vector<int>> by_left_, by_right_;
+    static constexpr Coord kBucket = 100;
+    std::map<std::pair<Coord, Coord>, std::vector<int>> buckets_;
+    size_t conflicts_ = 0;
+    size_t cuts_ = 0;
+    std::map<std::pair<int, std::string>, std::vector<int>> terminal_;
+};
+
+}  // namespace
+
+Answer solve(const Rules& rules, const FootprintSet& set, int sites, const SolveLimits& limits,
+             const std::vector<Element>& pinned, Model* model) {
+    Builder b(rules, set, sites);
+    return b.run(limits, pinned, model);
+}
+
+}  // namespace jevra

@@ -1,0 +1,11 @@
+[template]
+height = 3.33
+
+[template.levels]
+lane1 = 0.93
+
+[template.level_use]
+wire = ["lane1", "lane9"]
+
+[rules]
+"difftap.2" = 0.42
