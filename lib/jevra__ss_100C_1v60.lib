@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 df942bbef65a4fa3cf0a4853ce88d98638ae4995b4eb4375e12612074b806d33
+   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
 */
 library ("jevra__ss_100C_1v60") {
     technology ("cmos");
@@ -56,24 +56,24 @@ library ("jevra__ss_100C_1v60") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
     cell ("jv_xor2_1") {
-        area : 14.3856;
+        area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 3.91298;
+        cell_leakage_power : 3.91124;
         leakage_power () {
             when : "!A&!B";
-            value : 5.24101;
+            value : 5.23915;
         }
         leakage_power () {
             when : "!A&B";
-            value : 2.48;
+            value : 2.47846;
         }
         leakage_power () {
             when : "A&!B";
-            value : 3.18746;
+            value : 3.18594;
         }
         leakage_power () {
             when : "A&B";
-            value : 4.74344;
+            value : 4.74141;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00206968;
-            rise_capacitance : 0.00206968;
-            fall_capacitance : 0.00206936;
+            capacitance : 0.00219101;
+            rise_capacitance : 0.00219101;
+            fall_capacitance : 0.00219076;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00391205;
-            rise_capacitance : 0.00391106;
-            fall_capacitance : 0.00391205;
+            capacitance : 0.0045079;
+            rise_capacitance : 0.00450708;
+            fall_capacitance : 0.0045079;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.199855, 0.209829, 0.228815, 0.264238, 0.332362, 0.473207, 0.781238", \
-                           "0.205194, 0.215171, 0.234152, 0.269582, 0.337707, 0.478555, 0.786581", \
-                           "0.217642, 0.22762, 0.246605, 0.282033, 0.350163, 0.491025, 0.799055", \
-                           "0.246697, 0.256673, 0.275657, 0.311072, 0.379198, 0.520065, 0.828133", \
-                           "0.313147, 0.32314, 0.342098, 0.377463, 0.445537, 0.586438, 0.894573", \
-                           "0.438716, 0.449496, 0.46964, 0.506355, 0.575379, 0.716547, 1.02474", \
-                           "0.64467, 0.657881, 0.681812, 0.723392, 0.797053, 0.940523, 1.24921");
+                    values("0.203499, 0.213276, 0.231995, 0.267095, 0.334871, 0.475386, 0.783106", \
+                           "0.208856, 0.218634, 0.237343, 0.272442, 0.340223, 0.480739, 0.788429", \
+                           "0.221288, 0.231053, 0.249778, 0.284878, 0.35267, 0.493197, 0.800897", \
+                           "0.25006, 0.259856, 0.278603, 0.313722, 0.381529, 0.522084, 0.829831", \
+                           "0.315539, 0.325344, 0.344097, 0.379204, 0.446989, 0.587607, 0.895471", \
+                           "0.439145, 0.449706, 0.469543, 0.50591, 0.574587, 0.715414, 1.02328", \
+                           "0.643408, 0.656196, 0.679588, 0.720536, 0.79359, 0.936515, 1.24484");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0469175, 0.0553997, 0.0733751, 0.112148, 0.199173, 0.399957, 0.856726", \
-                           "0.0469147, 0.0554014, 0.0733723, 0.11215, 0.199172, 0.39997, 0.856801", \
-                           "0.0469328, 0.0554094, 0.0733872, 0.112158, 0.199177, 0.399971, 0.856848", \
-                           "0.047051, 0.0554979, 0.0734641, 0.112222, 0.199213, 0.399973, 0.856767", \
-                           "0.0474137, 0.055887, 0.0738009, 0.112487, 0.199361, 0.400019, 0.85675", \
-                           "0.0529802, 0.0613531, 0.0789651, 0.116854, 0.201918, 0.400785, 0.857157", \
-                           "0.068263, 0.0770373, 0.0946943, 0.131371, 0.212917, 0.406128, 0.857794");
+                    values("0.0513155, 0.0594664, 0.0769723, 0.115157, 0.201809, 0.402454, 0.859247", \
+                           "0.0512982, 0.0594572, 0.0769503, 0.115157, 0.201816, 0.402473, 0.859226", \
+                           "0.0513246, 0.0594759, 0.0770093, 0.115173, 0.201813, 0.402456, 0.859027", \
+                           "0.0515213, 0.0596644, 0.0771215, 0.115281, 0.201873, 0.402465, 0.859162", \
+                           "0.0521137, 0.0601946, 0.0775802, 0.115656, 0.202045, 0.402516, 0.859346", \
+                           "0.0580077, 0.0659413, 0.0829099, 0.120072, 0.204594, 0.40324, 0.859054", \
+                           "0.0742918, 0.0824189, 0.099184, 0.134788, 0.215663, 0.408595, 0.860141");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.255791, 0.268, 0.291056, 0.33265, 0.40749, 0.550576, 0.850089", \
-                           "0.260677, 0.272886, 0.295945, 0.337554, 0.412393, 0.55547, 0.854981", \
-                           "0.27227, 0.284478, 0.307529, 0.349128, 0.423965, 0.567073, 0.866572", \
-                           "0.299445, 0.311627, 0.334646, 0.376189, 0.451061, 0.594203, 0.893773", \
-                           "0.35993, 0.372075, 0.395033, 0.436515, 0.511388, 0.654663, 0.954397", \
-                           "0.466247, 0.478989, 0.502877, 0.545581, 0.621642, 0.765632, 1.06562", \
-                           "0.60845, 0.622754, 0.649283, 0.696012, 0.777345, 0.926561, 1.22957");
+                    values("0.261509, 0.273463, 0.296267, 0.337698, 0.4125, 0.555604, 0.855035", \
+                           "0.266292, 0.278253, 0.301044, 0.342487, 0.417295, 0.56041, 0.859859", \
+                           "0.277727, 0.28968, 0.31248, 0.353922, 0.428741, 0.57187, 0.87133", \
+                           "0.304667, 0.316638, 0.339405, 0.380809, 0.45566, 0.598838, 0.898365", \
+                           "0.364769, 0.376702, 0.399421, 0.440764, 0.515679, 0.659008, 0.958708", \
+                           "0.469786, 0.482218, 0.505777, 0.548244, 0.62424, 0.768275, 1.06823", \
+                           "0.610184, 0.623966, 0.649875, 0.696007, 0.776965, 0.926027, 1.22899");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0554442, 0.0645303, 0.0824348, 0.118307, 0.193654, 0.362332, 0.752146", \
-                           "0.0554469, 0.0644948, 0.0824731, 0.118327, 0.193687, 0.362271, 0.752156", \
-                           "0.0554525, 0.0645293, 0.0824617, 0.118356, 0.193658, 0.362284, 0.752282", \
-                           "0.0555175, 0.0645388, 0.0825215, 0.118422, 0.193717, 0.362284, 0.75244", \
-                           "0.0557753, 0.0648348, 0.082868, 0.118843, 0.193947, 0.362414, 0.752436", \
-                           "0.0603288, 0.0695307, 0.0877006, 0.123074, 0.19712, 0.363934, 0.752398", \
-                           "0.0712337, 0.0810234, 0.0999946, 0.136568, 0.21054, 0.374409, 0.757613");
+                    values("0.0614943, 0.0702059, 0.0876991, 0.123093, 0.19796, 0.36613, 0.755564", \
+                           "0.0615082, 0.0702138, 0.0877006, 0.123095, 0.19796, 0.366138, 0.755262", \
+                           "0.0615289, 0.0702529, 0.0877979, 0.123106, 0.197979, 0.36626, 0.755401", \
+                           "0.0616244, 0.0703321, 0.08784, 0.123323, 0.198057, 0.366278, 0.755338", \
+                           "0.0621113, 0.0708063, 0.0883005, 0.123666, 0.198301, 0.366244, 0.755375", \
+                           "0.067017, 0.0757564, 0.0932954, 0.128062, 0.201455, 0.367675, 0.755575", \
+                           "0.0782483, 0.0875265, 0.105809, 0.141582, 0.214857, 0.378384, 0.760751");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.251237, 0.260992, 0.279459, 0.313795, 0.380165, 0.519374, 0.826498", \
-                           "0.256082, 0.265821, 0.284288, 0.318623, 0.384994, 0.5242, 0.831331", \
-                           "0.267626, 0.277376, 0.295832, 0.330171, 0.396539, 0.535757, 0.842873", \
-                           "0.295037, 0.304774, 0.323237, 0.357577, 0.423942, 0.56318, 0.870327", \
-                           "0.349586, 0.359345, 0.37779, 0.412134, 0.478562, 0.617864, 0.925052", \
-                           "0.424753, 0.434595, 0.453199, 0.487745, 0.554351, 0.693875, 1.00112", \
-                           "0.512609, 0.52268, 0.541642, 0.576618, 0.643697, 0.78346, 1.09078");
+                    values("0.266531, 0.276216, 0.294759, 0.329446, 0.396438, 0.536147, 0.843377", \
+                           "0.271349, 0.281015, 0.299565, 0.33425, 0.401239, 0.540951, 0.84816", \
+                           "0.282849, 0.292527, 0.311052, 0.345755, 0.412743, 0.552455, 0.859701", \
+                           "0.310143, 0.319811, 0.33835, 0.373031, 0.440031, 0.579761, 0.887086", \
+                           "0.36464, 0.374306, 0.392839, 0.427527, 0.494545, 0.634336, 0.941674", \
+                           "0.440187, 0.449947, 0.468593, 0.503423, 0.570569, 0.710595, 1.01808", \
+                           "0.528911, 0.538855, 0.557808, 0.593056, 0.660667, 0.800909, 1.10833");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0459661, 0.0542932, 0.0719969, 0.110411, 0.197368, 0.398827, 0.85635", \
-                           "0.0459406, 0.0543001, 0.0719913, 0.110413, 0.197371, 0.398827, 0.856324", \
-                           "0.0459432, 0.0542934, 0.0720153, 0.110414, 0.197365, 0.398845, 0.856369", \
-                           "0.0459402, 0.054305, 0.0719964, 0.110414, 0.197372, 0.398826, 0.856293", \
-                           "0.0460315, 0.0543983, 0.07207, 0.110465, 0.197379, 0.398828, 0.856296", \
-                           "0.0467387, 0.0551047, 0.0727393, 0.11101, 0.197718, 0.398977, 0.856333", \
-                           "0.048259, 0.0566271, 0.0741938, 0.112273, 0.198553, 0.399274, 0.85616");
+                    values("0.0495817, 0.0578895, 0.0755649, 0.113978, 0.201002, 0.402346, 0.85938", \
+                           "0.0495811, 0.0578815, 0.0755934, 0.113983, 0.201005, 0.402276, 0.859504", \
+                           "0.0495877, 0.0578841, 0.0755586, 0.113974, 0.201009, 0.402276, 0.859402", \
+                           "0.0495904, 0.0578925, 0.0755926, 0.11398, 0.201002, 0.402346, 0.859851", \
+                           "0.0496465, 0.0579688, 0.0756386, 0.114061, 0.201029, 0.402321, 0.859629", \
+                           "0.050365, 0.0586367, 0.0762826, 0.114569, 0.201373, 0.402462, 0.859975", \
+                           "0.0518666, 0.0601595, 0.0778028, 0.115915, 0.202315, 0.402788, 0.859527");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.276542, 0.287838, 0.309208, 0.347987, 0.419088, 0.558583, 0.856284", \
-                           "0.281695, 0.292999, 0.314377, 0.353172, 0.42426, 0.563737, 0.861427", \
-                           "0.293942, 0.305244, 0.326621, 0.365404, 0.436505, 0.575987, 0.873666", \
-                           "0.323104, 0.334402, 0.355769, 0.394581, 0.46566, 0.605177, 0.902894", \
-                           "0.384068, 0.395357, 0.416705, 0.455516, 0.526687, 0.666231, 0.963944", \
-                           "0.482901, 0.494202, 0.515575, 0.554408, 0.625735, 0.765472, 1.06327", \
-                           "0.642695, 0.654085, 0.675611, 0.71471, 0.786283, 0.926231, 1.2241");
+                    values("0.292242, 0.303531, 0.325079, 0.364434, 0.436382, 0.576783, 0.874987", \
+                           "0.297389, 0.308683, 0.330231, 0.369557, 0.441552, 0.581928, 0.880137", \
+                           "0.309635, 0.320925, 0.342476, 0.381802, 0.453775, 0.594162, 0.892362", \
+                           "0.338718, 0.35001, 0.37155, 0.410886, 0.482851, 0.623275, 0.921463", \
+                           "0.399659, 0.410934, 0.432451, 0.471775, 0.543817, 0.684275, 0.98253", \
+                           "0.498882, 0.510163, 0.531715, 0.571011, 0.643253, 0.783818, 1.08213", \
+                           "0.660119, 0.671459, 0.693112, 0.732653, 0.805013, 0.945869, 1.24423");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0503816, 0.0591152, 0.0767115, 0.11233, 0.187506, 0.357212, 0.749257", \
-                           "0.0503839, 0.0591213, 0.0767284, 0.112317, 0.187584, 0.357193, 0.749679", \
-                           "0.0503873, 0.0591331, 0.0767561, 0.112252, 0.18749, 0.357302, 0.749796", \
-                           "0.0503787, 0.0591163, 0.0766917, 0.112263, 0.187506, 0.357329, 0.749239", \
-                           "0.0504037, 0.0591545, 0.0767706, 0.112397, 0.187545, 0.357215, 0.750065", \
-                           "0.0506581, 0.0594111, 0.0770138, 0.112498, 0.187791, 0.357287, 0.749385", \
-                           "0.0515125, 0.0602791, 0.0778297, 0.113215, 0.188135, 0.357432, 0.749045");
+                    values("0.0551385, 0.0637649, 0.0812534, 0.116786, 0.192336, 0.362053, 0.753317", \
+                           "0.0551668, 0.0637603, 0.0813147, 0.116829, 0.192258, 0.362059, 0.753327", \
+                           "0.0551571, 0.0638071, 0.0812538, 0.116811, 0.192279, 0.362039, 0.753471", \
+                           "0.0551685, 0.06377, 0.0812558, 0.116851, 0.19226, 0.362175, 0.75346", \
+                           "0.055177, 0.0638108, 0.0812652, 0.116828, 0.192322, 0.362076, 0.753279", \
+                           "0.0553958, 0.0640538, 0.0815097, 0.11703, 0.192566, 0.362085, 0.753265", \
+                           "0.0562122, 0.0648349, 0.0823121, 0.117818, 0.193006, 0.362278, 0.753355");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.128556, 0.138438, 0.157129, 0.191729, 0.258398, 0.398048, 0.705604", \
-                           "0.133752, 0.143646, 0.162339, 0.19696, 0.26365, 0.403307, 0.710857", \
-                           "0.145932, 0.155824, 0.1745, 0.209109, 0.275857, 0.415531, 0.72308", \
-                           "0.173938, 0.183734, 0.202286, 0.236843, 0.303608, 0.443364, 0.751023", \
-                           "0.234822, 0.244912, 0.263707, 0.29845, 0.365386, 0.505293, 0.813013", \
-                           "0.328969, 0.341149, 0.362859, 0.400491, 0.469701, 0.611014, 0.918738", \
-                           "0.460864, 0.477152, 0.505837, 0.551948, 0.626962, 0.769802, 1.07875");
+                    values("0.141807, 0.1516, 0.170309, 0.205068, 0.27194, 0.411552, 0.718829", \
+                           "0.146736, 0.156545, 0.175258, 0.210043, 0.276946, 0.41657, 0.723846", \
+                           "0.1585, 0.168309, 0.187012, 0.221818, 0.288765, 0.428419, 0.735743", \
+                           "0.185824, 0.195561, 0.214154, 0.248886, 0.315926, 0.455703, 0.763054", \
+                           "0.24692, 0.25673, 0.275407, 0.310283, 0.377467, 0.517455, 0.824879", \
+                           "0.343831, 0.35555, 0.376765, 0.414171, 0.483597, 0.625127, 0.932594", \
+                           "0.480527, 0.49621, 0.524048, 0.569428, 0.643991, 0.786794, 1.09586");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0453433, 0.0536921, 0.0714288, 0.109892, 0.197074, 0.398737, 0.856321", \
-                           "0.0453554, 0.0537008, 0.0714159, 0.109915, 0.197077, 0.398697, 0.856293", \
-                           "0.045339, 0.0536991, 0.0714247, 0.109911, 0.19707, 0.398735, 0.856278", \
-                           "0.0451729, 0.053606, 0.0714095, 0.10992, 0.19707, 0.398721, 0.856742", \
-                           "0.0483053, 0.0562519, 0.0733044, 0.11101, 0.197508, 0.398827, 0.856612", \
-                           "0.0616838, 0.0693476, 0.0848477, 0.11981, 0.203278, 0.401265, 0.85664", \
-                           "0.0842626, 0.0940631, 0.111133, 0.142827, 0.216954, 0.406702, 0.859492");
+                    values("0.0493667, 0.0576381, 0.0753451, 0.11387, 0.200986, 0.40231, 0.85954", \
+                           "0.0493557, 0.0576525, 0.0753473, 0.113849, 0.200982, 0.402314, 0.859436", \
+                           "0.049357, 0.0576633, 0.0753645, 0.113884, 0.200982, 0.402284, 0.859957", \
+                           "0.0492618, 0.0575923, 0.0753843, 0.113914, 0.200977, 0.402315, 0.859806", \
+                           "0.0519281, 0.0598699, 0.0770106, 0.114814, 0.201338, 0.402361, 0.859368", \
+                           "0.0655958, 0.0729913, 0.0885712, 0.123695, 0.207501, 0.405121, 0.859693", \
+                           "0.0903769, 0.0995166, 0.115989, 0.147297, 0.221302, 0.410992, 0.863376");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.217234, 0.229397, 0.252349, 0.293679, 0.368058, 0.510728, 0.809945", \
-                           "0.221248, 0.233407, 0.256364, 0.297697, 0.372119, 0.514767, 0.81402", \
-                           "0.23148, 0.243622, 0.266563, 0.307883, 0.382277, 0.524961, 0.824223", \
-                           "0.25776, 0.269881, 0.292754, 0.33399, 0.408375, 0.551093, 0.850365", \
-                           "0.322705, 0.334754, 0.357454, 0.398461, 0.472838, 0.615715, 0.915108", \
-                           "0.451671, 0.464633, 0.488818, 0.531879, 0.608071, 0.751882, 1.05165", \
-                           "0.638149, 0.65384, 0.682455, 0.731454, 0.814546, 0.964829, 1.26923");
+                    values("0.233423, 0.245333, 0.268038, 0.309167, 0.383549, 0.526204, 0.825478", \
+                           "0.236956, 0.248862, 0.271579, 0.312755, 0.387127, 0.529813, 0.829046", \
+                           "0.246494, 0.258383, 0.28105, 0.322216, 0.396596, 0.539307, 0.838537", \
+                           "0.272068, 0.283926, 0.306528, 0.347585, 0.421936, 0.564688, 0.863931", \
+                           "0.336777, 0.348561, 0.370977, 0.411831, 0.486165, 0.629067, 0.928505", \
+                           "0.468123, 0.480793, 0.504645, 0.547572, 0.623616, 0.767494, 1.06727", \
+                           "0.659599, 0.674774, 0.702817, 0.751433, 0.834456, 0.985065, 1.29028");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0537055, 0.0627985, 0.0808924, 0.117206, 0.193231, 0.362126, 0.752047", \
-                           "0.0536809, 0.0627919, 0.0808933, 0.117205, 0.193263, 0.362168, 0.752076", \
-                           "0.0536614, 0.0627769, 0.0809082, 0.117199, 0.19311, 0.362211, 0.752069", \
-                           "0.0536281, 0.0627079, 0.0808958, 0.117241, 0.193127, 0.362192, 0.752094", \
-                           "0.053423, 0.0625911, 0.0809022, 0.117361, 0.193206, 0.362166, 0.752172", \
-                           "0.0611211, 0.0702288, 0.0882495, 0.12387, 0.197656, 0.363983, 0.752524", \
-                           "0.0802597, 0.0899582, 0.108356, 0.14349, 0.215628, 0.378231, 0.760282");
+                    values("0.0576382, 0.066527, 0.0843992, 0.120583, 0.196489, 0.365525, 0.755273", \
+                           "0.0576459, 0.0665288, 0.0844296, 0.120615, 0.196446, 0.365691, 0.755077", \
+                           "0.0576392, 0.0664818, 0.0843758, 0.120523, 0.196473, 0.365707, 0.755083", \
+                           "0.0575245, 0.0664222, 0.0843438, 0.120622, 0.196503, 0.365595, 0.755324", \
+                           "0.0574363, 0.0664235, 0.0844353, 0.12068, 0.196582, 0.365498, 0.755099", \
+                           "0.065592, 0.0744769, 0.0923977, 0.127586, 0.20116, 0.367491, 0.755663", \
+                           "0.0862084, 0.095531, 0.113533, 0.148497, 0.220625, 0.383329, 0.76445");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.226966, 0.236856, 0.255647, 0.290757, 0.35858, 0.499241, 0.807224", \
-                           "0.231123, 0.241005, 0.259798, 0.294894, 0.362713, 0.503357, 0.81136", \
-                           "0.242647, 0.252558, 0.271338, 0.306465, 0.374271, 0.514913, 0.82289", \
-                           "0.272483, 0.282375, 0.301161, 0.336248, 0.404085, 0.544717, 0.85268", \
-                           "0.343432, 0.353331, 0.372119, 0.407229, 0.475047, 0.615641, 0.923603", \
-                           "0.467702, 0.477612, 0.496408, 0.531472, 0.599164, 0.739855, 1.04777", \
-                           "0.637659, 0.647854, 0.667019, 0.702469, 0.770525, 0.911099, 1.21834");
+                    values("0.240847, 0.250483, 0.26895, 0.3037, 0.371272, 0.51189, 0.819777", \
+                           "0.244805, 0.254431, 0.272904, 0.307657, 0.375228, 0.515832, 0.82372", \
+                           "0.256144, 0.265781, 0.284221, 0.318995, 0.386548, 0.527135, 0.835044", \
+                           "0.285742, 0.295371, 0.313844, 0.348598, 0.416172, 0.556676, 0.864566", \
+                           "0.356844, 0.366457, 0.384956, 0.419742, 0.487301, 0.62778, 0.935669", \
+                           "0.485109, 0.494731, 0.513164, 0.547739, 0.615246, 0.755747, 1.06357", \
+                           "0.662091, 0.671994, 0.690789, 0.725854, 0.793566, 0.933868, 1.24054");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0471194, 0.0554924, 0.0733778, 0.112206, 0.199346, 0.400061, 0.857154", \
-                           "0.0471253, 0.0554783, 0.0733672, 0.112195, 0.199345, 0.400048, 0.85704", \
-                           "0.0470946, 0.0554363, 0.0733585, 0.112196, 0.199339, 0.400041, 0.857014", \
-                           "0.0470743, 0.055443, 0.0733505, 0.112168, 0.199327, 0.400033, 0.857136", \
-                           "0.0470498, 0.0553962, 0.0733, 0.112154, 0.199315, 0.400044, 0.857061", \
-                           "0.0474392, 0.0556807, 0.0734277, 0.112011, 0.199314, 0.400185, 0.857167", \
-                           "0.0496517, 0.0577066, 0.0751025, 0.113377, 0.199961, 0.399865, 0.855375");
+                    values("0.0501758, 0.0583178, 0.0759119, 0.114499, 0.201586, 0.402433, 0.859085", \
+                           "0.0501283, 0.0582837, 0.0759015, 0.114491, 0.201582, 0.40241, 0.859082", \
+                           "0.0501021, 0.0582925, 0.0758846, 0.114458, 0.201574, 0.402409, 0.859017", \
+                           "0.0500528, 0.0582158, 0.0758363, 0.114447, 0.201556, 0.402406, 0.859015", \
+                           "0.0500037, 0.058158, 0.075781, 0.114378, 0.201524, 0.402422, 0.859548", \
+                           "0.0502549, 0.0583126, 0.0756998, 0.11411, 0.201464, 0.402546, 0.859315", \
+                           "0.0526108, 0.0604815, 0.0776231, 0.115573, 0.202065, 0.401893, 0.857159");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.198702, 0.210002, 0.231395, 0.270363, 0.341904, 0.481981, 0.78018", \
-                           "0.204275, 0.215574, 0.236954, 0.275914, 0.347448, 0.487527, 0.785746", \
-                           "0.217286, 0.228585, 0.24997, 0.28892, 0.360419, 0.500499, 0.7987", \
-                           "0.247776, 0.259091, 0.280472, 0.319396, 0.390836, 0.530868, 0.829065", \
-                           "0.312985, 0.324293, 0.345675, 0.384549, 0.455927, 0.595882, 0.894032", \
-                           "0.408051, 0.419267, 0.440473, 0.479074, 0.549868, 0.689466, 0.987549", \
-                           "0.540236, 0.551532, 0.572905, 0.611808, 0.683195, 0.822725, 1.11954");
+                    values("0.209807, 0.221032, 0.242446, 0.281677, 0.353794, 0.494567, 0.793112", \
+                           "0.215414, 0.226637, 0.248039, 0.287263, 0.359368, 0.500164, 0.798717", \
+                           "0.228434, 0.239635, 0.261028, 0.300234, 0.372326, 0.513086, 0.811627", \
+                           "0.258717, 0.269924, 0.291325, 0.33049, 0.402508, 0.543226, 0.841761", \
+                           "0.32417, 0.335407, 0.356794, 0.395962, 0.467871, 0.608507, 0.90704", \
+                           "0.422871, 0.433953, 0.455073, 0.493718, 0.564649, 0.704761, 1.00319", \
+                           "0.56065, 0.571822, 0.593155, 0.632217, 0.703953, 0.843774, 1.14014");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.050134, 0.0588868, 0.0764894, 0.112028, 0.187231, 0.357029, 0.74931", \
-                           "0.050155, 0.0588835, 0.0765202, 0.111975, 0.187205, 0.356975, 0.749223", \
-                           "0.0501455, 0.0588782, 0.0764872, 0.112111, 0.187195, 0.357012, 0.749309", \
-                           "0.0501, 0.0588327, 0.0764879, 0.112054, 0.187219, 0.357046, 0.749239", \
-                           "0.0499446, 0.0587299, 0.0763555, 0.111956, 0.187182, 0.357005, 0.749442", \
-                           "0.0494601, 0.0581987, 0.0757276, 0.111122, 0.186104, 0.356397, 0.749155", \
-                           "0.0500572, 0.0588508, 0.0764194, 0.111974, 0.18698, 0.355972, 0.746465");
+                    values("0.0549853, 0.063684, 0.0812428, 0.116916, 0.192229, 0.362002, 0.753322", \
+                           "0.0549888, 0.0636558, 0.0812694, 0.11685, 0.192288, 0.362163, 0.753307", \
+                           "0.0550025, 0.0637035, 0.0812307, 0.116835, 0.192317, 0.361972, 0.753667", \
+                           "0.0549704, 0.0636622, 0.0811674, 0.116807, 0.192304, 0.361958, 0.753485", \
+                           "0.0547914, 0.0634826, 0.0810472, 0.116749, 0.192325, 0.362029, 0.753311", \
+                           "0.0540278, 0.0625944, 0.0799845, 0.115309, 0.190453, 0.361028, 0.753071", \
+                           "0.0548683, 0.0635099, 0.0810371, 0.116573, 0.191547, 0.360153, 0.749179");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0144758, 0.0144958, 0.0145401, 0.0146265, 0.0147503, 0.0148643, 0.0149366", \
-                           "0.0143989, 0.0144191, 0.0144632, 0.0145502, 0.0146745, 0.0147887, 0.0148608", \
-                           "0.0142839, 0.0143036, 0.0143482, 0.0144348, 0.0145593, 0.0146742, 0.0147469", \
-                           "0.0141385, 0.014157, 0.014199, 0.014281, 0.0144026, 0.0145199, 0.0145968", \
-                           "0.0140409, 0.0140547, 0.0140861, 0.0141511, 0.0142572, 0.0143768, 0.0144675", \
-                           "0.0142589, 0.0142581, 0.0142646, 0.0142935, 0.0143636, 0.0144693, 0.0145743", \
-                           "0.0153475, 0.015327, 0.015296, 0.0152663, 0.0152716, 0.0153211, 0.0154089");
+                    values("0.0149411, 0.0149515, 0.0149806, 0.0150487, 0.0151552, 0.0152565, 0.0153216", \
+                           "0.0148623, 0.0148727, 0.0149016, 0.0149697, 0.0150768, 0.0151785, 0.0152433", \
+                           "0.0147382, 0.0147485, 0.014777, 0.0148449, 0.0149525, 0.0150564, 0.0151212", \
+                           "0.0145634, 0.0145728, 0.0145997, 0.0146649, 0.0147716, 0.0148791, 0.0149501", \
+                           "0.0144179, 0.0144229, 0.0144404, 0.0144895, 0.0145833, 0.0146967, 0.0147845", \
+                           "0.0146031, 0.0145949, 0.0145884, 0.0146012, 0.0146559, 0.0147561, 0.0148589", \
+                           "0.0156746, 0.015647, 0.0156033, 0.0155556, 0.015534, 0.0155803, 0.0156672");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0182775, 0.0183018, 0.0183621, 0.0185016, 0.0186882, 0.018863, 0.0189631", \
-                           "0.0182256, 0.0182466, 0.01831, 0.018447, 0.0186422, 0.0188072, 0.0189103", \
-                           "0.0181577, 0.0181786, 0.0182397, 0.0183756, 0.0185697, 0.0187373, 0.0188414", \
-                           "0.0180754, 0.018095, 0.0181532, 0.0182818, 0.0184676, 0.0186397, 0.0187522", \
-                           "0.0180094, 0.0180255, 0.0180689, 0.0181691, 0.0183427, 0.0185233, 0.0186529", \
-                           "0.0183015, 0.018298, 0.0183157, 0.0183719, 0.01851, 0.0186965, 0.0188572", \
-                           "0.0195768, 0.0195422, 0.0195094, 0.0195205, 0.0195862, 0.0197298, 0.0198999");
+                    values("0.0195233, 0.0195324, 0.0195797, 0.0197015, 0.0198723, 0.0200235, 0.0201041", \
+                           "0.0194653, 0.0194765, 0.019523, 0.0196414, 0.0198164, 0.0199732, 0.0200659", \
+                           "0.0193856, 0.0193957, 0.0194404, 0.0195571, 0.0197314, 0.0198898, 0.0199892", \
+                           "0.0192775, 0.0192842, 0.0193243, 0.0194328, 0.019605, 0.0197677, 0.0198732", \
+                           "0.0191727, 0.0191711, 0.0191959, 0.0192817, 0.0194372, 0.0196143, 0.0197435", \
+                           "0.01944, 0.0194262, 0.0194177, 0.019457, 0.0195768, 0.0197492, 0.019905", \
+                           "0.020692, 0.0206398, 0.0205925, 0.020568, 0.0206148, 0.0207669, 0.0209177");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0192034, 0.0192187, 0.0192438, 0.0192676, 0.0192634, 0.0192274, 0.0191652", \
-                           "0.0191331, 0.0191486, 0.019173, 0.0191993, 0.0191974, 0.0191552, 0.0190985", \
-                           "0.0190203, 0.0190351, 0.0190596, 0.0190869, 0.0190864, 0.0190429, 0.0189879", \
-                           "0.0188589, 0.0188735, 0.0188971, 0.0189246, 0.0189266, 0.0188884, 0.0188326", \
-                           "0.0187724, 0.0187826, 0.0188071, 0.018833, 0.0188397, 0.0188108, 0.0187626", \
-                           "0.0190455, 0.0190498, 0.0190802, 0.0190965, 0.0191124, 0.0190963, 0.0190525", \
-                           "0.0202499, 0.0202387, 0.0202547, 0.0202718, 0.0202951, 0.0203025, 0.0202666");
+                    values("0.0206393, 0.0206636, 0.0207112, 0.0207883, 0.0208513, 0.0208789, 0.0208647", \
+                           "0.020566, 0.0205924, 0.0206391, 0.0207144, 0.0207853, 0.0208108, 0.0207986", \
+                           "0.0204494, 0.0204744, 0.0205224, 0.0205978, 0.0206691, 0.0206943, 0.0206848", \
+                           "0.0202727, 0.020299, 0.020346, 0.020422, 0.0204931, 0.0205231, 0.0205144", \
+                           "0.0201602, 0.0201893, 0.0202323, 0.0203021, 0.0203776, 0.0204157, 0.0204146", \
+                           "0.0204098, 0.0204222, 0.0204639, 0.0205435, 0.0206209, 0.0206691, 0.0206739", \
+                           "0.0215685, 0.021585, 0.0216205, 0.0216865, 0.0217547, 0.0218292, 0.0218572");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0162492, 0.0162718, 0.0163166, 0.0163749, 0.0164065, 0.0163966, 0.0163756", \
-                           "0.0161568, 0.0161792, 0.0162238, 0.016282, 0.0163135, 0.0163046, 0.0162823", \
-                           "0.0159952, 0.0160173, 0.016061, 0.0161188, 0.0161503, 0.0161415, 0.01612", \
-                           "0.015753, 0.0157742, 0.0158171, 0.0158746, 0.0159085, 0.0159022, 0.0158812", \
-                           "0.0155716, 0.0155915, 0.0156319, 0.015689, 0.0157285, 0.0157298, 0.0157121", \
-                           "0.0157105, 0.0157279, 0.0157636, 0.0158189, 0.0158665, 0.0158811, 0.0158712", \
-                           "0.0167197, 0.0167324, 0.0167606, 0.0168126, 0.0168701, 0.0169027, 0.016905");
+                    values("0.0174495, 0.0174854, 0.0175633, 0.0176815, 0.0177928, 0.0178517, 0.0178708", \
+                           "0.0173587, 0.0173949, 0.0174705, 0.0175893, 0.0177014, 0.0177603, 0.0177794", \
+                           "0.0171964, 0.0172321, 0.0173071, 0.0174257, 0.0175376, 0.0175968, 0.0176166", \
+                           "0.0169467, 0.0169815, 0.0170554, 0.0171731, 0.0172865, 0.0173481, 0.0173691", \
+                           "0.0167322, 0.0167659, 0.0168369, 0.0169521, 0.0170701, 0.0171398, 0.0171656", \
+                           "0.01685, 0.0168809, 0.016947, 0.0170566, 0.0171793, 0.0172729, 0.017308", \
+                           "0.0178382, 0.0178628, 0.0179071, 0.018008, 0.0181335, 0.0182333, 0.0182847");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00725349, 0.00728857, 0.00735223, 0.0074304, 0.00748623, 0.00750976, 0.0075151", \
-                           "0.00713978, 0.00717518, 0.00723883, 0.0073194, 0.00737774, 0.00740182, 0.00740616", \
-                           "0.00695655, 0.00698909, 0.00705173, 0.0071316, 0.00719527, 0.00722239, 0.00722665", \
-                           "0.00670672, 0.00673577, 0.00678823, 0.00686077, 0.00693061, 0.00697099, 0.00698233", \
-                           "0.00650363, 0.0065184, 0.00654964, 0.0066058, 0.00667439, 0.00673047, 0.00675928", \
-                           "0.00663185, 0.00662901, 0.0066295, 0.00665444, 0.00670372, 0.00676093, 0.00680787", \
-                           "0.00758585, 0.00756332, 0.00753631, 0.00752249, 0.00752363, 0.0075525, 0.00758864");
+                    values("0.00835291, 0.0083923, 0.00846261, 0.00854675, 0.00859693, 0.00860555, 0.0085976", \
+                           "0.00822451, 0.00826293, 0.00833436, 0.00842185, 0.00847642, 0.0084857, 0.00847487", \
+                           "0.00801059, 0.00804811, 0.00811531, 0.00820439, 0.00826699, 0.00828121, 0.00827034", \
+                           "0.00770752, 0.00773761, 0.00779338, 0.00787258, 0.00794558, 0.00797907, 0.00797702", \
+                           "0.00740655, 0.00742648, 0.00746827, 0.00752794, 0.00760518, 0.00767065, 0.00769821", \
+                           "0.00744632, 0.00744764, 0.00745909, 0.00749364, 0.00756165, 0.00763249, 0.00767656", \
+                           "0.00833736, 0.00832002, 0.00829458, 0.00827904, 0.00829789, 0.00833734, 0.00838991");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0158436, 0.0158916, 0.0159753, 0.0161117, 0.0162311, 0.0163532, 0.0163658", \
-                           "0.0156543, 0.0156927, 0.0157784, 0.0159073, 0.0160604, 0.0161487, 0.0162004", \
-                           "0.0153954, 0.0154353, 0.0155176, 0.0156531, 0.0158059, 0.0158989, 0.0159508", \
-                           "0.0151514, 0.0151884, 0.0152671, 0.0153926, 0.0155398, 0.0156441, 0.0157016", \
-                           "0.0150267, 0.0150446, 0.0151061, 0.0152224, 0.0153648, 0.0154802, 0.0155664", \
-                           "0.0152062, 0.0152122, 0.0152378, 0.0153208, 0.0154348, 0.01558, 0.0156876", \
-                           "0.0161711, 0.016139, 0.0161238, 0.0161624, 0.0162203, 0.0163457, 0.0164586");
+                    values("0.0170243, 0.017072, 0.0171762, 0.0173209, 0.0174961, 0.0175824, 0.0176613", \
+                           "0.0168088, 0.0168515, 0.0169511, 0.0171164, 0.0172797, 0.0173716, 0.0174297", \
+                           "0.0165134, 0.016555, 0.0166476, 0.0168084, 0.0169759, 0.0170864, 0.0171282", \
+                           "0.0162063, 0.0162514, 0.0163414, 0.0164894, 0.0166531, 0.0167711, 0.0168219", \
+                           "0.0160317, 0.0160557, 0.0161259, 0.0162533, 0.0164096, 0.016547, 0.0166273", \
+                           "0.0161635, 0.016168, 0.016206, 0.0162913, 0.0164354, 0.0165937, 0.0167123", \
+                           "0.0170807, 0.0170846, 0.0170424, 0.017088, 0.0171691, 0.0173053, 0.0174568");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0181405, 0.0181555, 0.0181859, 0.0182326, 0.0183085, 0.0183902, 0.0184481", \
-                           "0.0179902, 0.018005, 0.0180349, 0.0180822, 0.0181513, 0.0182282, 0.018296", \
-                           "0.0178429, 0.0178575, 0.0178856, 0.0179373, 0.0180078, 0.0180876, 0.0181512", \
-                           "0.0177997, 0.017814, 0.0178466, 0.0179001, 0.017974, 0.0180472, 0.0181079", \
-                           "0.0179747, 0.0179892, 0.0180243, 0.0180838, 0.0181472, 0.018217, 0.0182747", \
-                           "0.018425, 0.0184482, 0.0184712, 0.0185252, 0.0185937, 0.01866, 0.0187427", \
-                           "0.0194899, 0.0194983, 0.0195411, 0.0195763, 0.0196645, 0.0197227, 0.0197887");
+                    values("0.0191534, 0.0191674, 0.0192028, 0.0192504, 0.0193404, 0.019467, 0.0195565", \
+                           "0.0189989, 0.0190139, 0.0190487, 0.0191011, 0.0191955, 0.0193059, 0.0194046", \
+                           "0.0188526, 0.0188702, 0.0189019, 0.0189615, 0.0190494, 0.0191629, 0.0192632", \
+                           "0.0188255, 0.018843, 0.0188782, 0.0189418, 0.0190267, 0.0191387, 0.0192333", \
+                           "0.0190328, 0.0190567, 0.0190862, 0.0191603, 0.0192357, 0.0193355, 0.0194247", \
+                           "0.0195189, 0.0195265, 0.0195686, 0.0196457, 0.0197212, 0.0198113, 0.0198794", \
+                           "0.0205969, 0.0206014, 0.020636, 0.0206927, 0.0207774, 0.0208724, 0.0209375");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0101942, 0.0102177, 0.0102663, 0.0103501, 0.0104564, 0.0105483, 0.0106059", \
-                           "0.0101544, 0.010178, 0.0102266, 0.0103095, 0.0104144, 0.0105056, 0.0105637", \
-                           "0.0101011, 0.0101254, 0.0101752, 0.0102571, 0.0103582, 0.010447, 0.0105047", \
-                           "0.0100691, 0.0100955, 0.0101464, 0.0102271, 0.0103202, 0.0104012, 0.0104565", \
-                           "0.0101192, 0.0101466, 0.0101999, 0.010277, 0.0103592, 0.0104275, 0.0104749", \
-                           "0.0104545, 0.0104825, 0.0105337, 0.0106098, 0.0106878, 0.0107485, 0.0107857", \
-                           "0.0114265, 0.0114498, 0.0114967, 0.0115709, 0.011655, 0.0117143, 0.0117418");
+                    values("0.0109655, 0.0109941, 0.011052, 0.0111533, 0.0112846, 0.0114034, 0.01148", \
+                           "0.0109406, 0.0109709, 0.0110277, 0.0111262, 0.0112567, 0.0113753, 0.0114527", \
+                           "0.0109091, 0.0109384, 0.0109968, 0.011094, 0.0112192, 0.0113341, 0.0114118", \
+                           "0.0108977, 0.0109289, 0.0109902, 0.0110863, 0.0112015, 0.0113075, 0.0113828", \
+                           "0.0109577, 0.0109871, 0.0110473, 0.0111397, 0.0112415, 0.0113312, 0.011399", \
+                           "0.0112712, 0.0113029, 0.0113624, 0.0114506, 0.0115467, 0.0116232, 0.0116794", \
+                           "0.0122471, 0.012273, 0.0123278, 0.012414, 0.0125123, 0.0125876, 0.0126309");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 df942bbef65a4fa3cf0a4853ce88d98638ae4995b4eb4375e12612074b806d33
+   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
 */
 library ("jevra__tt_025C_1v80") {
     technology ("cmos");
@@ -56,24 +56,24 @@ library ("jevra__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
     cell ("jv_xor2_1") {
-        area : 14.3856;
+        area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 0.621348;
+        cell_leakage_power : 0.621359;
         leakage_power () {
             when : "!A&!B";
-            value : 0.825377;
+            value : 0.825426;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.39116;
+            value : 0.391392;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.48848;
+            value : 0.488288;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.780374;
+            value : 0.780329;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00210228;
-            rise_capacitance : 0.00210214;
-            fall_capacitance : 0.00210228;
+            capacitance : 0.00222367;
+            rise_capacitance : 0.00222367;
+            fall_capacitance : 0.0022233;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00398588;
-            rise_capacitance : 0.00398534;
-            fall_capacitance : 0.00398588;
+            capacitance : 0.00458281;
+            rise_capacitance : 0.00458281;
+            fall_capacitance : 0.00458211;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.121477, 0.128458, 0.141952, 0.167818, 0.21926, 0.328242, 0.568113", \
-                           "0.126129, 0.133107, 0.1466, 0.172462, 0.223907, 0.332897, 0.572752", \
-                           "0.13693, 0.143916, 0.157405, 0.183267, 0.234705, 0.343701, 0.583596", \
-                           "0.161675, 0.168672, 0.182161, 0.207991, 0.259392, 0.368401, 0.60831", \
-                           "0.208874, 0.216156, 0.230026, 0.25615, 0.307661, 0.416677, 0.65672", \
-                           "0.277335, 0.285841, 0.301497, 0.329637, 0.38257, 0.492102, 0.732117", \
-                           "0.365946, 0.377002, 0.397007, 0.430684, 0.488029, 0.598964, 0.839013");
+                    values("0.124425, 0.13134, 0.144751, 0.170532, 0.221839, 0.330633, 0.570193", \
+                           "0.129088, 0.135994, 0.14941, 0.175184, 0.226496, 0.335292, 0.574826", \
+                           "0.139824, 0.146731, 0.160151, 0.185932, 0.23725, 0.346061, 0.585662", \
+                           "0.164104, 0.171036, 0.184488, 0.210259, 0.261567, 0.370411, 0.610031", \
+                           "0.21028, 0.21749, 0.231283, 0.257336, 0.308716, 0.417553, 0.657274", \
+                           "0.277796, 0.286119, 0.301581, 0.32952, 0.382264, 0.491569, 0.731287", \
+                           "0.366132, 0.376931, 0.396643, 0.429954, 0.486919, 0.597471, 0.837184");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0312437, 0.0377729, 0.0517865, 0.0824636, 0.1521, 0.311981, 0.672601", \
-                           "0.0312439, 0.0377755, 0.0517789, 0.0824675, 0.152107, 0.312015, 0.672708", \
-                           "0.0312828, 0.0378228, 0.0518121, 0.0824892, 0.152116, 0.312, 0.672701", \
-                           "0.0314715, 0.0379885, 0.0519591, 0.0826027, 0.152168, 0.31203, 0.672612", \
-                           "0.0336998, 0.040134, 0.0538507, 0.0839393, 0.152788, 0.312114, 0.672873", \
-                           "0.0413055, 0.0478397, 0.0612549, 0.0901086, 0.156654, 0.313616, 0.672889", \
-                           "0.0560933, 0.0640015, 0.0785972, 0.106238, 0.167539, 0.31799, 0.674243");
+                    values("0.0343193, 0.0406808, 0.0544418, 0.0847886, 0.154113, 0.313772, 0.674241", \
+                           "0.0343177, 0.040685, 0.0544408, 0.084797, 0.154114, 0.313811, 0.674087", \
+                           "0.0343772, 0.0407427, 0.0545061, 0.0848305, 0.154127, 0.313815, 0.674477", \
+                           "0.0346324, 0.0409809, 0.0547043, 0.0849883, 0.154202, 0.313811, 0.674084", \
+                           "0.0368745, 0.043173, 0.0566218, 0.0863425, 0.154798, 0.313916, 0.674271", \
+                           "0.044601, 0.0509819, 0.0641004, 0.0925332, 0.158704, 0.315418, 0.674431", \
+                           "0.0604784, 0.0681582, 0.0822814, 0.109152, 0.16976, 0.319826, 0.675701");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.163536, 0.171855, 0.187367, 0.214792, 0.263022, 0.353018, 0.537617", \
-                           "0.168165, 0.176485, 0.192001, 0.21942, 0.26765, 0.357651, 0.54226", \
-                           "0.179401, 0.187712, 0.203219, 0.230626, 0.278867, 0.368881, 0.553496", \
-                           "0.206008, 0.214298, 0.229768, 0.257142, 0.305406, 0.395491, 0.580164", \
-                           "0.262584, 0.270939, 0.286498, 0.314009, 0.36246, 0.452753, 0.637555", \
-                           "0.350328, 0.359492, 0.376467, 0.406037, 0.456929, 0.549443, 0.735127", \
-                           "0.473467, 0.484243, 0.503998, 0.5378, 0.593915, 0.69137, 0.880001");
+                    values("0.167276, 0.175552, 0.191094, 0.218658, 0.267127, 0.357388, 0.542031", \
+                           "0.171808, 0.180082, 0.195623, 0.223192, 0.271678, 0.361934, 0.546588", \
+                           "0.182924, 0.191191, 0.206726, 0.234283, 0.282784, 0.373059, 0.557727", \
+                           "0.209432, 0.217684, 0.23318, 0.26072, 0.309256, 0.399623, 0.584346", \
+                           "0.265628, 0.273924, 0.289491, 0.317162, 0.365892, 0.456472, 0.641338", \
+                           "0.352761, 0.361767, 0.378603, 0.408166, 0.459196, 0.551928, 0.73766", \
+                           "0.476353, 0.486716, 0.505941, 0.539278, 0.59515, 0.69257, 0.881165");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0370076, 0.042825, 0.05423, 0.0765252, 0.122796, 0.224916, 0.460292", \
-                           "0.0370015, 0.042832, 0.0541916, 0.076553, 0.122916, 0.224863, 0.460269", \
-                           "0.037013, 0.0428451, 0.0542106, 0.0765751, 0.122898, 0.224894, 0.46021", \
-                           "0.0371204, 0.0429435, 0.0543485, 0.076689, 0.122952, 0.224919, 0.460354", \
-                           "0.0387102, 0.0444617, 0.0557246, 0.0778051, 0.12368, 0.225236, 0.460431", \
-                           "0.0458516, 0.0517532, 0.0631787, 0.0851339, 0.130049, 0.229618, 0.462109", \
-                           "0.0610109, 0.066983, 0.0785214, 0.100444, 0.1441, 0.24055, 0.468046");
+                    values("0.0421243, 0.0475038, 0.0583572, 0.0802114, 0.126066, 0.227565, 0.462029", \
+                           "0.0421453, 0.0475096, 0.0583676, 0.0802242, 0.126039, 0.227585, 0.462224", \
+                           "0.0421801, 0.0475457, 0.058399, 0.0802716, 0.126066, 0.22759, 0.462208", \
+                           "0.0423951, 0.0477419, 0.0586053, 0.0804552, 0.126191, 0.227617, 0.462046", \
+                           "0.0443886, 0.0495382, 0.0601359, 0.0816353, 0.126956, 0.228044, 0.46216", \
+                           "0.0523398, 0.0573475, 0.067852, 0.0890438, 0.133389, 0.232343, 0.46369", \
+                           "0.0688444, 0.073295, 0.0833757, 0.104235, 0.147267, 0.24315, 0.469952");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.162876, 0.169603, 0.182573, 0.207392, 0.257306, 0.364889, 0.603867", \
-                           "0.167432, 0.174158, 0.18712, 0.211946, 0.26186, 0.369445, 0.608425", \
-                           "0.178694, 0.185415, 0.198383, 0.223204, 0.273125, 0.380719, 0.619684", \
-                           "0.20492, 0.211648, 0.224603, 0.249427, 0.299378, 0.407008, 0.645967", \
-                           "0.250362, 0.257149, 0.270179, 0.295108, 0.345147, 0.452851, 0.691867", \
-                           "0.31397, 0.320824, 0.333982, 0.35911, 0.409358, 0.517219, 0.756138", \
-                           "0.404462, 0.411615, 0.425186, 0.450776, 0.501491, 0.609616, 0.848648");
+                    values("0.173549, 0.180265, 0.193339, 0.218498, 0.26887, 0.376772, 0.61574", \
+                           "0.178063, 0.184795, 0.197864, 0.223015, 0.273393, 0.381299, 0.62027", \
+                           "0.189282, 0.196002, 0.209071, 0.234229, 0.284608, 0.392512, 0.631447", \
+                           "0.215415, 0.222149, 0.235217, 0.260361, 0.310745, 0.418694, 0.657649", \
+                           "0.261004, 0.267762, 0.280895, 0.306108, 0.356557, 0.464556, 0.703607", \
+                           "0.324886, 0.331713, 0.344958, 0.37035, 0.420988, 0.529114, 0.768046", \
+                           "0.416354, 0.423439, 0.437057, 0.462889, 0.513974, 0.622389, 0.861402");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0304842, 0.0368963, 0.0507238, 0.0812646, 0.15107, 0.311444, 0.672597", \
-                           "0.0304793, 0.0369009, 0.0507254, 0.081263, 0.15107, 0.311448, 0.672388", \
-                           "0.0304841, 0.0369063, 0.0507261, 0.081266, 0.151069, 0.311423, 0.672394", \
-                           "0.0304996, 0.0369117, 0.0507387, 0.0812671, 0.151067, 0.311424, 0.67242", \
-                           "0.0307878, 0.0372346, 0.051044, 0.0814928, 0.151158, 0.31146, 0.672402", \
-                           "0.0314852, 0.0378921, 0.0516428, 0.0820073, 0.151488, 0.311432, 0.672386", \
-                           "0.0332952, 0.0396577, 0.0532763, 0.0833526, 0.152387, 0.311864, 0.672308");
+                    values("0.0332102, 0.0395992, 0.0534035, 0.0839191, 0.153619, 0.313819, 0.67467", \
+                           "0.0332105, 0.0396039, 0.0534023, 0.0839379, 0.153619, 0.313813, 0.674672", \
+                           "0.0332238, 0.0396051, 0.0534119, 0.0839194, 0.153628, 0.313814, 0.674567", \
+                           "0.0332272, 0.0396094, 0.0534097, 0.0839529, 0.153616, 0.313779, 0.674452", \
+                           "0.033561, 0.0399385, 0.0536959, 0.0841504, 0.153718, 0.313779, 0.674485", \
+                           "0.0342064, 0.0405868, 0.054332, 0.0847103, 0.154062, 0.313728, 0.674347", \
+                           "0.0360689, 0.0424163, 0.0560433, 0.0861528, 0.155097, 0.314272, 0.674572");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.171001, 0.178612, 0.192796, 0.2181, 0.263653, 0.351054, 0.534166", \
-                           "0.175528, 0.183139, 0.197318, 0.222627, 0.26818, 0.355581, 0.538694", \
-                           "0.186252, 0.193859, 0.20804, 0.233345, 0.278915, 0.366318, 0.549433", \
-                           "0.209194, 0.21679, 0.230961, 0.256287, 0.301878, 0.389305, 0.572435", \
-                           "0.244152, 0.251756, 0.265987, 0.291392, 0.337071, 0.42455, 0.607678", \
-                           "0.291085, 0.29871, 0.312945, 0.33841, 0.384211, 0.471785, 0.654965", \
-                           "0.35196, 0.359763, 0.37428, 0.400137, 0.446348, 0.534251, 0.717541");
+                    values("0.182854, 0.190492, 0.204877, 0.230662, 0.276942, 0.365073, 0.548567", \
+                           "0.187381, 0.195012, 0.209395, 0.235179, 0.281464, 0.369593, 0.553084", \
+                           "0.19806, 0.205683, 0.220064, 0.245859, 0.292146, 0.380277, 0.563773", \
+                           "0.220879, 0.2285, 0.242865, 0.268661, 0.314967, 0.403126, 0.586632", \
+                           "0.255902, 0.263547, 0.277941, 0.303782, 0.350148, 0.438378, 0.621899", \
+                           "0.303196, 0.310834, 0.325223, 0.351106, 0.39756, 0.485887, 0.669454", \
+                           "0.365714, 0.373474, 0.38807, 0.414264, 0.461112, 0.549762, 0.73347");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0330276, 0.0386808, 0.0499057, 0.0722195, 0.118459, 0.221065, 0.457922", \
-                           "0.0330282, 0.0386796, 0.0498892, 0.0722266, 0.118457, 0.221061, 0.457928", \
-                           "0.0330275, 0.0386804, 0.0498924, 0.0722033, 0.118488, 0.220962, 0.457867", \
-                           "0.0330378, 0.0386912, 0.0499135, 0.0721993, 0.118493, 0.220963, 0.457921", \
-                           "0.0331583, 0.038833, 0.0500947, 0.0723365, 0.118561, 0.221003, 0.457912", \
-                           "0.0334824, 0.0391408, 0.0503439, 0.0725313, 0.118668, 0.220956, 0.45816", \
-                           "0.034815, 0.0404688, 0.0515876, 0.0736074, 0.119462, 0.221518, 0.458068");
+                    values("0.0364715, 0.0420054, 0.0531529, 0.0754897, 0.121869, 0.224216, 0.460325", \
+                           "0.0364541, 0.0420029, 0.0531526, 0.0754932, 0.121843, 0.224219, 0.460298", \
+                           "0.0364557, 0.0420073, 0.0531667, 0.0754452, 0.121788, 0.224229, 0.460323", \
+                           "0.036455, 0.0420149, 0.0531847, 0.0754673, 0.121797, 0.224204, 0.460273", \
+                           "0.0366077, 0.0422109, 0.053366, 0.0756089, 0.121897, 0.224287, 0.460346", \
+                           "0.0368578, 0.0424131, 0.0535717, 0.0757885, 0.12204, 0.224131, 0.460382", \
+                           "0.0380771, 0.0436729, 0.0547671, 0.0768412, 0.122835, 0.224816, 0.460456");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0774314, 0.0842743, 0.0974476, 0.122585, 0.172935, 0.28106, 0.520569", \
-                           "0.0820489, 0.0888848, 0.102057, 0.127208, 0.177582, 0.285716, 0.525124", \
-                           "0.092845, 0.0996334, 0.112761, 0.13787, 0.188288, 0.296476, 0.535938", \
-                           "0.116674, 0.123406, 0.136443, 0.161516, 0.211955, 0.320218, 0.559726", \
-                           "0.151869, 0.159322, 0.173209, 0.199191, 0.250506, 0.358954, 0.598493", \
-                           "0.191244, 0.200602, 0.21718, 0.245408, 0.297658, 0.406699, 0.646912", \
-                           "0.221648, 0.233565, 0.255052, 0.290296, 0.347291, 0.456974, 0.696692");
+                    values("0.0861896, 0.0930231, 0.106281, 0.131619, 0.182088, 0.290113, 0.529244", \
+                           "0.0906501, 0.0974769, 0.110731, 0.136091, 0.1866, 0.294649, 0.533792", \
+                           "0.10114, 0.107949, 0.121146, 0.146477, 0.197042, 0.305144, 0.544285", \
+                           "0.12484, 0.131564, 0.144648, 0.169907, 0.220526, 0.328808, 0.56806", \
+                           "0.161497, 0.168783, 0.182647, 0.208786, 0.260327, 0.368826, 0.60812", \
+                           "0.203461, 0.212526, 0.228793, 0.256871, 0.309198, 0.418387, 0.65853", \
+                           "0.237402, 0.248965, 0.270023, 0.304873, 0.361709, 0.471173, 0.710684");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0299526, 0.036399, 0.0502557, 0.0808764, 0.150848, 0.311406, 0.672723", \
-                           "0.0299549, 0.0364084, 0.0502541, 0.080881, 0.150857, 0.311401, 0.672454", \
-                           "0.0298635, 0.0363401, 0.0502491, 0.0808772, 0.150856, 0.311376, 0.672401", \
-                           "0.0305913, 0.0368498, 0.0505618, 0.0810517, 0.15089, 0.311378, 0.672571", \
-                           "0.0360114, 0.0418852, 0.0547459, 0.0842698, 0.152773, 0.311988, 0.672411", \
-                           "0.046584, 0.0528532, 0.0649731, 0.0913543, 0.15629, 0.314109, 0.673339", \
-                           "0.0614883, 0.0699281, 0.0847414, 0.110479, 0.168072, 0.317123, 0.67472");
+                    values("0.0329368, 0.0393335, 0.0531577, 0.0837459, 0.153539, 0.313748, 0.674531", \
+                           "0.0329439, 0.0393406, 0.0531723, 0.0837449, 0.15354, 0.313725, 0.674468", \
+                           "0.0328828, 0.0393179, 0.0531603, 0.0837491, 0.15353, 0.313766, 0.674598", \
+                           "0.0332898, 0.039635, 0.0534147, 0.0838949, 0.153568, 0.313723, 0.67465", \
+                           "0.0387821, 0.044647, 0.057606, 0.087258, 0.155584, 0.314328, 0.674379", \
+                           "0.0502138, 0.0562363, 0.0681317, 0.0944245, 0.159292, 0.316937, 0.675678", \
+                           "0.0668721, 0.0748799, 0.0891771, 0.114486, 0.17157, 0.320055, 0.67714");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.13868, 0.14674, 0.161847, 0.188736, 0.23642, 0.326082, 0.510569", \
-                           "0.142155, 0.150197, 0.165288, 0.192165, 0.239884, 0.329555, 0.514014", \
-                           "0.152167, 0.160191, 0.175231, 0.20208, 0.249781, 0.339452, 0.523912", \
-                           "0.178801, 0.186773, 0.201726, 0.228487, 0.276157, 0.365862, 0.55036", \
-                           "0.241965, 0.249993, 0.264967, 0.291735, 0.339502, 0.429374, 0.613993", \
-                           "0.343449, 0.35281, 0.370009, 0.399778, 0.450748, 0.543631, 0.729507", \
-                           "0.497147, 0.50847, 0.529306, 0.564782, 0.62226, 0.720061, 0.908971");
+                    values("0.151464, 0.159396, 0.174414, 0.201337, 0.249199, 0.339068, 0.523526", \
+                           "0.15446, 0.162376, 0.177387, 0.204318, 0.252196, 0.342037, 0.526539", \
+                           "0.163836, 0.171734, 0.186684, 0.213562, 0.261433, 0.351288, 0.535808", \
+                           "0.189944, 0.197795, 0.212659, 0.239448, 0.287271, 0.37717, 0.561716", \
+                           "0.2536, 0.261436, 0.276277, 0.303046, 0.350967, 0.441054, 0.625739", \
+                           "0.35784, 0.366961, 0.383943, 0.413655, 0.464905, 0.558271, 0.744198", \
+                           "0.515577, 0.526563, 0.547049, 0.582355, 0.640066, 0.738375, 0.927782");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0341226, 0.0400563, 0.0517581, 0.074717, 0.121767, 0.224447, 0.460215", \
-                           "0.0341114, 0.0400451, 0.0517585, 0.0747457, 0.12176, 0.224442, 0.460215", \
-                           "0.0340612, 0.040004, 0.0517053, 0.0747274, 0.12181, 0.224431, 0.46011", \
-                           "0.0339248, 0.0399168, 0.0516668, 0.0746689, 0.12175, 0.224412, 0.460147", \
-                           "0.0356179, 0.0413907, 0.0527892, 0.0753834, 0.12219, 0.224661, 0.460157", \
-                           "0.044925, 0.0510422, 0.0627308, 0.0850179, 0.130364, 0.230534, 0.462579", \
-                           "0.0594346, 0.0665514, 0.0798041, 0.103074, 0.146634, 0.241933, 0.469884");
+                    values("0.0370116, 0.0428199, 0.0543831, 0.0772545, 0.124212, 0.226797, 0.462009", \
+                           "0.0369864, 0.0427985, 0.0543671, 0.0772511, 0.124164, 0.226655, 0.461748", \
+                           "0.036973, 0.042765, 0.0543241, 0.0771981, 0.124127, 0.226679, 0.461855", \
+                           "0.0368427, 0.0426716, 0.0542941, 0.0771781, 0.124163, 0.226667, 0.461838", \
+                           "0.0383542, 0.0439989, 0.0552769, 0.0779253, 0.124628, 0.226891, 0.46187", \
+                           "0.0485659, 0.0544912, 0.0660042, 0.0882796, 0.133634, 0.233382, 0.464343", \
+                           "0.0647902, 0.0715827, 0.0844805, 0.107599, 0.150917, 0.245904, 0.472968");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.148169, 0.155011, 0.168258, 0.193811, 0.244956, 0.35373, 0.593509", \
-                           "0.15223, 0.159071, 0.172326, 0.197881, 0.249026, 0.357805, 0.597612", \
-                           "0.163978, 0.170817, 0.184072, 0.209624, 0.260778, 0.36955, 0.609316", \
-                           "0.19382, 0.200664, 0.213921, 0.239487, 0.290637, 0.399384, 0.639194", \
-                           "0.257197, 0.264069, 0.27737, 0.302979, 0.354155, 0.462905, 0.702633", \
-                           "0.352208, 0.359117, 0.372429, 0.398025, 0.449158, 0.557658, 0.79735", \
-                           "0.494355, 0.501511, 0.515133, 0.540999, 0.592439, 0.701338, 0.940721");
+                    values("0.157982, 0.164692, 0.177793, 0.203215, 0.254272, 0.363066, 0.602747", \
+                           "0.161884, 0.168589, 0.181692, 0.20711, 0.258172, 0.366973, 0.606629", \
+                           "0.173464, 0.18018, 0.193286, 0.21871, 0.269749, 0.378547, 0.618202", \
+                           "0.203214, 0.209928, 0.223036, 0.248475, 0.299538, 0.408288, 0.647925", \
+                           "0.267799, 0.274541, 0.287691, 0.313178, 0.36427, 0.472993, 0.712609", \
+                           "0.36627, 0.373037, 0.386191, 0.411611, 0.462625, 0.570968, 0.810472", \
+                           "0.512531, 0.519534, 0.53298, 0.558679, 0.610013, 0.718822, 0.95788");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0312071, 0.0376511, 0.0516527, 0.0824754, 0.152239, 0.312078, 0.672598", \
-                           "0.0311976, 0.0376421, 0.0516456, 0.0824697, 0.152246, 0.312059, 0.672858", \
-                           "0.0311823, 0.0376288, 0.0516293, 0.0824604, 0.152238, 0.312096, 0.672596", \
-                           "0.0311533, 0.0376018, 0.0516077, 0.082438, 0.152232, 0.312066, 0.672879", \
-                           "0.0313433, 0.037794, 0.0517501, 0.0825416, 0.152289, 0.312091, 0.672677", \
-                           "0.03191, 0.0382414, 0.0520507, 0.0826765, 0.152201, 0.311741, 0.672511", \
-                           "0.0341609, 0.0402211, 0.0536105, 0.0837786, 0.153082, 0.312228, 0.672268");
+                    values("0.0335221, 0.0398368, 0.0536456, 0.0842892, 0.153999, 0.313809, 0.674134", \
+                           "0.0335072, 0.0398309, 0.0536224, 0.0842889, 0.153988, 0.313797, 0.674148", \
+                           "0.0334858, 0.0398147, 0.0536045, 0.0842693, 0.15398, 0.31381, 0.674116", \
+                           "0.0334491, 0.0397816, 0.0535756, 0.084249, 0.153971, 0.31382, 0.674152", \
+                           "0.0336634, 0.0399421, 0.0537048, 0.084334, 0.154016, 0.313851, 0.674313", \
+                           "0.0341617, 0.0403671, 0.0539846, 0.0844231, 0.153807, 0.313304, 0.67401", \
+                           "0.0364876, 0.042457, 0.0556462, 0.0856261, 0.154808, 0.313885, 0.673446");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119208, 0.126789, 0.140984, 0.166461, 0.212356, 0.300103, 0.483499", \
-                           "0.124033, 0.13161, 0.145806, 0.171277, 0.217162, 0.304907, 0.488306", \
-                           "0.135235, 0.14282, 0.157001, 0.182438, 0.22829, 0.316025, 0.499411", \
-                           "0.160435, 0.167993, 0.18214, 0.207492, 0.25326, 0.340938, 0.524308", \
-                           "0.201262, 0.20866, 0.22254, 0.247517, 0.29305, 0.380625, 0.56396", \
-                           "0.240988, 0.248439, 0.262426, 0.28761, 0.333105, 0.420201, 0.602521", \
-                           "0.272705, 0.280219, 0.294322, 0.319727, 0.365573, 0.453195, 0.636097");
+                    values("0.126839, 0.134402, 0.148674, 0.174462, 0.220896, 0.309305, 0.493016", \
+                           "0.131731, 0.139289, 0.153553, 0.179334, 0.225766, 0.314176, 0.497893", \
+                           "0.142916, 0.150467, 0.164729, 0.190469, 0.236895, 0.325264, 0.508976", \
+                           "0.167904, 0.175457, 0.189686, 0.215352, 0.261668, 0.350002, 0.533705", \
+                           "0.210446, 0.217778, 0.231657, 0.256798, 0.302797, 0.390977, 0.574634", \
+                           "0.253385, 0.260784, 0.274814, 0.300213, 0.346106, 0.433514, 0.615627", \
+                           "0.288894, 0.296369, 0.310541, 0.336201, 0.382499, 0.470609, 0.653497");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.032686, 0.0383658, 0.0495856, 0.0718195, 0.11809, 0.22081, 0.457819", \
-                           "0.0326767, 0.0383527, 0.0495524, 0.0718124, 0.11807, 0.220789, 0.457802", \
-                           "0.0326386, 0.0382892, 0.0495535, 0.0717917, 0.11812, 0.220721, 0.4578", \
-                           "0.0324037, 0.0380952, 0.0493609, 0.0717176, 0.118064, 0.220831, 0.457846", \
-                           "0.0314959, 0.0371639, 0.0483873, 0.0708288, 0.117554, 0.220581, 0.457817", \
-                           "0.0317206, 0.0374321, 0.0487446, 0.0711132, 0.117405, 0.219482, 0.456494", \
-                           "0.0323019, 0.0380175, 0.0493482, 0.0717991, 0.118189, 0.220665, 0.456927");
+                    values("0.0361782, 0.0417899, 0.0530358, 0.0753427, 0.121667, 0.224104, 0.460293", \
+                           "0.0361574, 0.0417876, 0.053066, 0.0753492, 0.12168, 0.224093, 0.460279", \
+                           "0.0361245, 0.0417576, 0.0529969, 0.0753301, 0.121657, 0.224099, 0.460529", \
+                           "0.0358967, 0.0415264, 0.052807, 0.0752247, 0.121703, 0.224118, 0.460278", \
+                           "0.0346315, 0.0402298, 0.0513944, 0.0739908, 0.12094, 0.223817, 0.460277", \
+                           "0.0350671, 0.0407391, 0.0520016, 0.0744238, 0.120503, 0.222078, 0.458259", \
+                           "0.0357927, 0.0414585, 0.0527692, 0.0752039, 0.121549, 0.223651, 0.458578");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0176755, 0.0177027, 0.0177664, 0.0178955, 0.0180819, 0.0182554, 0.0183691", \
-                           "0.0175682, 0.0175953, 0.0176587, 0.0177877, 0.0179751, 0.0181493, 0.0182629", \
-                           "0.0174129, 0.0174397, 0.0175015, 0.0176279, 0.0178132, 0.0179893, 0.0181057", \
-                           "0.0172623, 0.0172861, 0.0173414, 0.0174513, 0.0176218, 0.017801, 0.0179307", \
-                           "0.0173767, 0.0173842, 0.0174092, 0.0174755, 0.0176053, 0.0177788, 0.0179316", \
-                           "0.0183066, 0.0182881, 0.0182701, 0.0182705, 0.0183365, 0.0184555, 0.0186105", \
-                           "0.0216906, 0.0216372, 0.0215595, 0.0214643, 0.0213918, 0.0214051, 0.0215112");
+                    values("0.018334, 0.0183529, 0.0184022, 0.018512, 0.0186804, 0.018841, 0.0189478", \
+                           "0.0182224, 0.0182408, 0.0182898, 0.0183996, 0.0185686, 0.0187302, 0.0188369", \
+                           "0.0180461, 0.0180648, 0.0181126, 0.0182198, 0.0183885, 0.0185537, 0.0186635", \
+                           "0.0178387, 0.0178546, 0.017897, 0.0179898, 0.0181478, 0.0183208, 0.0184471", \
+                           "0.017898, 0.0178984, 0.0179149, 0.0179656, 0.0180837, 0.0182511, 0.0184029", \
+                           "0.0187745, 0.0187512, 0.0187224, 0.01871, 0.0187527, 0.0188744, 0.0190278", \
+                           "0.0221112, 0.0220541, 0.0219672, 0.021855, 0.0217683, 0.0217817, 0.0218882");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0226576, 0.0226704, 0.022736, 0.0228905, 0.0230984, 0.0232904, 0.0233532", \
-                           "0.0225611, 0.0225725, 0.0226396, 0.0228007, 0.0230131, 0.0231937, 0.0233084", \
-                           "0.0224626, 0.0224728, 0.022536, 0.0226922, 0.0229088, 0.0230894, 0.0232025", \
-                           "0.0223984, 0.0224031, 0.0224529, 0.0225888, 0.0227971, 0.0229882, 0.0231178", \
-                           "0.0227301, 0.022711, 0.0227167, 0.0227981, 0.022971, 0.0231786, 0.0233269", \
-                           "0.0242678, 0.0241894, 0.0241219, 0.0241076, 0.0241995, 0.0243618, 0.0245405", \
-                           "0.0286816, 0.0285152, 0.0283279, 0.0281645, 0.0280894, 0.0281522, 0.0283162");
+                    values("0.0243164, 0.0243164, 0.0243773, 0.02452, 0.0247168, 0.0248818, 0.0249412", \
+                           "0.0242108, 0.0242137, 0.0242651, 0.0244056, 0.0246084, 0.0247767, 0.0248571", \
+                           "0.0240926, 0.0240899, 0.024139, 0.0242797, 0.0244817, 0.0246513, 0.024752", \
+                           "0.023989, 0.0239804, 0.0240159, 0.0241339, 0.0243326, 0.024518, 0.0246375", \
+                           "0.0242673, 0.0242378, 0.0242269, 0.0242911, 0.0244538, 0.0246558, 0.0248049", \
+                           "0.0257492, 0.0256629, 0.025583, 0.0255434, 0.0256151, 0.0257896, 0.0259542", \
+                           "0.0300708, 0.029912, 0.0297252, 0.0295588, 0.0294314, 0.0294906, 0.0296131");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0236863, 0.023694, 0.0237126, 0.0237179, 0.0236397, 0.0235125, 0.0234337", \
-                           "0.0235466, 0.0235554, 0.0235722, 0.0235771, 0.0235163, 0.0233996, 0.0232997", \
-                           "0.023376, 0.0233873, 0.0234034, 0.0234074, 0.0233534, 0.0232434, 0.0231408", \
-                           "0.0232635, 0.0232713, 0.0232875, 0.0232907, 0.0232413, 0.0231442, 0.0230397", \
-                           "0.023552, 0.0235633, 0.0235787, 0.0235808, 0.0235456, 0.0234586, 0.0233651", \
-                           "0.0248892, 0.0248919, 0.0248921, 0.0248944, 0.0248754, 0.0248107, 0.0247302", \
-                           "0.0287948, 0.028809, 0.0287842, 0.0287851, 0.0287748, 0.0287309, 0.0286643");
+                    values("0.0255693, 0.0255903, 0.0256313, 0.0256841, 0.0256963, 0.0256531, 0.0255741", \
+                           "0.0254283, 0.0254469, 0.0254883, 0.0255438, 0.0255686, 0.025534, 0.0254552", \
+                           "0.0252478, 0.0252689, 0.0253106, 0.0253687, 0.0253963, 0.0253649, 0.0252978", \
+                           "0.0251107, 0.0251318, 0.0251719, 0.0252301, 0.025262, 0.0252356, 0.0251873", \
+                           "0.0253723, 0.0253892, 0.0254336, 0.0254802, 0.0255233, 0.0255142, 0.0254741", \
+                           "0.0266713, 0.0266785, 0.0267167, 0.0267585, 0.0268174, 0.026827, 0.026792", \
+                           "0.0305418, 0.0305744, 0.0305724, 0.0306155, 0.0306645, 0.0306703, 0.030705");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0198754, 0.0198913, 0.0199276, 0.0199652, 0.0199603, 0.0199195, 0.0198797", \
-                           "0.0197325, 0.0197483, 0.0197848, 0.0198224, 0.0198176, 0.0197769, 0.0197372", \
-                           "0.0194758, 0.0194907, 0.019526, 0.0195632, 0.0195601, 0.0195213, 0.0194825", \
-                           "0.0191767, 0.0191905, 0.0192237, 0.0192621, 0.019266, 0.0192331, 0.0191908", \
-                           "0.0191509, 0.0191615, 0.0191913, 0.0192317, 0.0192473, 0.0192258, 0.0191937", \
-                           "0.0200072, 0.0200133, 0.0200352, 0.0200762, 0.0201058, 0.0201, 0.0200774", \
-                           "0.0234999, 0.0234977, 0.02351, 0.0235451, 0.0235873, 0.0236028, 0.0235917");
+                    values("0.0215965, 0.0216312, 0.0217081, 0.0218188, 0.0219024, 0.0219297, 0.0219295", \
+                           "0.0214547, 0.0214889, 0.0215656, 0.0216762, 0.0217598, 0.0217872, 0.0217871", \
+                           "0.0211898, 0.021222, 0.0212963, 0.0214067, 0.0214911, 0.0215201, 0.0215214", \
+                           "0.0208613, 0.0208928, 0.0209651, 0.0210743, 0.0211651, 0.0212015, 0.0212065", \
+                           "0.020801, 0.0208298, 0.0208969, 0.0210045, 0.0211037, 0.0211523, 0.0211642", \
+                           "0.0216268, 0.0216491, 0.0217092, 0.0218106, 0.0219194, 0.0219849, 0.0220085", \
+                           "0.0250831, 0.0250962, 0.0251397, 0.0252281, 0.0253413, 0.0254286, 0.0254701");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00864571, 0.00868906, 0.00876829, 0.00886339, 0.00892405, 0.00894395, 0.00894659", \
-                           "0.00847729, 0.00852027, 0.0085973, 0.00869491, 0.00876274, 0.00878474, 0.0087861", \
-                           "0.00823181, 0.00827109, 0.00833833, 0.00842856, 0.00850434, 0.00853705, 0.0085406", \
-                           "0.00798262, 0.00800272, 0.00803967, 0.0081094, 0.00819311, 0.00825363, 0.00827556", \
-                           "0.00800727, 0.00800649, 0.0080256, 0.00805869, 0.00811252, 0.00818893, 0.00821813", \
-                           "0.00892168, 0.00888907, 0.00884917, 0.00882897, 0.00884136, 0.00888484, 0.00892059", \
-                           "0.0121383, 0.0120737, 0.0119791, 0.0118735, 0.0117903, 0.0117564, 0.0117554");
+                    values("0.0101004, 0.010147, 0.0102324, 0.0103338, 0.0103873, 0.0103869, 0.0103708", \
+                           "0.00990937, 0.00995522, 0.0100405, 0.010145, 0.010207, 0.0102091, 0.0101908", \
+                           "0.0096188, 0.0096582, 0.00973369, 0.00983253, 0.00990826, 0.00992588, 0.00991126", \
+                           "0.00926635, 0.00928915, 0.00933899, 0.00941916, 0.00951579, 0.00956799, 0.00957762", \
+                           "0.00918128, 0.00919102, 0.00920085, 0.00923903, 0.00931709, 0.00939525, 0.00943989", \
+                           "0.00997681, 0.00994665, 0.00991295, 0.00990815, 0.00993071, 0.00998704, 0.0100543", \
+                           "0.0130702, 0.013008, 0.0129214, 0.0128366, 0.012741, 0.0127168, 0.0127384");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0194587, 0.0195089, 0.0196348, 0.0197828, 0.019912, 0.0200173, 0.0201267", \
-                           "0.0191189, 0.019163, 0.0192683, 0.0194207, 0.019594, 0.0197126, 0.0197706", \
-                           "0.0187782, 0.0188189, 0.0189082, 0.0190705, 0.0192332, 0.0193455, 0.0193893", \
-                           "0.0185731, 0.0186072, 0.0186866, 0.0188298, 0.0189951, 0.0191253, 0.019194", \
-                           "0.0187424, 0.0187547, 0.0188043, 0.0189031, 0.0190639, 0.0192192, 0.0193227", \
-                           "0.0198467, 0.0198112, 0.01981, 0.0198455, 0.0199596, 0.0201168, 0.0202438", \
-                           "0.0231473, 0.0230317, 0.0229047, 0.0228241, 0.0228566, 0.0230196, 0.0231404");
+                    values("0.021091, 0.0211251, 0.021259, 0.0214251, 0.0216337, 0.0217591, 0.0217179", \
+                           "0.020691, 0.0207437, 0.0208574, 0.0210313, 0.0212233, 0.021337, 0.0213517", \
+                           "0.0202709, 0.0203149, 0.0204242, 0.0205974, 0.0207943, 0.0209138, 0.0209768", \
+                           "0.0199927, 0.0200338, 0.0201273, 0.0202884, 0.0204747, 0.0206104, 0.0206837", \
+                           "0.0200915, 0.0201119, 0.0201643, 0.0202859, 0.0204667, 0.0206409, 0.0207502", \
+                           "0.0211395, 0.0211197, 0.0211041, 0.0211653, 0.0212935, 0.0214683, 0.0216124", \
+                           "0.0243786, 0.0242532, 0.0241231, 0.0240937, 0.0241613, 0.0242487, 0.0244002");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0224681, 0.0224776, 0.0225113, 0.0225613, 0.0226599, 0.0227259, 0.0228234", \
-                           "0.0222179, 0.0222344, 0.0222692, 0.0223281, 0.0224414, 0.0225582, 0.022588", \
-                           "0.0220626, 0.0220747, 0.0221128, 0.0221838, 0.022289, 0.0223883, 0.022497", \
-                           "0.0221601, 0.0221694, 0.0222064, 0.0222827, 0.0223861, 0.0225012, 0.0225851", \
-                           "0.0226197, 0.022639, 0.0226664, 0.022751, 0.0228579, 0.0229491, 0.0230538", \
-                           "0.0237847, 0.0238067, 0.0238278, 0.0238892, 0.0239927, 0.0240955, 0.0241767", \
-                           "0.0266834, 0.0266824, 0.0266961, 0.0267432, 0.0268259, 0.0269218, 0.0270535");
+                    values("0.0237791, 0.0237867, 0.0238214, 0.0239028, 0.0240125, 0.0241484, 0.0242744", \
+                           "0.0235164, 0.0235342, 0.0235746, 0.0236459, 0.0237651, 0.0239216, 0.0240459", \
+                           "0.0233678, 0.0233826, 0.0234252, 0.0235045, 0.0236283, 0.0237774, 0.0239313", \
+                           "0.0234914, 0.0235075, 0.0235537, 0.0236393, 0.0237664, 0.0239103, 0.0240437", \
+                           "0.0239945, 0.0240143, 0.0240622, 0.0241506, 0.0242724, 0.024409, 0.0245369", \
+                           "0.0251953, 0.0252165, 0.0252532, 0.0253506, 0.0254498, 0.0255789, 0.0256818", \
+                           "0.0280763, 0.0280784, 0.0281012, 0.0281627, 0.0282911, 0.028423, 0.0285375");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0127338, 0.0127521, 0.0128011, 0.0128934, 0.0130099, 0.0131062, 0.0131654", \
-                           "0.012673, 0.0126916, 0.0127416, 0.0128319, 0.012945, 0.0130385, 0.0130977", \
-                           "0.0126258, 0.0126474, 0.012698, 0.0127844, 0.0128875, 0.0129759, 0.0130328", \
-                           "0.0126226, 0.0126463, 0.0126984, 0.0127721, 0.0128561, 0.0129286, 0.0129774", \
-                           "0.0128665, 0.0128912, 0.0129401, 0.0130137, 0.0130842, 0.0131383, 0.0131741", \
-                           "0.0138464, 0.0138699, 0.0139187, 0.0139933, 0.0140648, 0.0141029, 0.0141189", \
-                           "0.0165979, 0.0166136, 0.0166555, 0.0167292, 0.0168042, 0.0168426, 0.0168414");
+                    values("0.0139434, 0.0139672, 0.0140243, 0.0141353, 0.0142789, 0.0144022, 0.0144797", \
+                           "0.0139004, 0.0139244, 0.0139815, 0.0140893, 0.0142292, 0.0143515, 0.0144298", \
+                           "0.0138707, 0.0138964, 0.013956, 0.0140581, 0.0141868, 0.014303, 0.0143802", \
+                           "0.0138706, 0.0139013, 0.0139638, 0.0140585, 0.0141654, 0.0142627, 0.0143331", \
+                           "0.014108, 0.0141373, 0.014197, 0.0142864, 0.0143799, 0.0144563, 0.0145148", \
+                           "0.0150657, 0.0150946, 0.0151508, 0.01524, 0.0153289, 0.0153848, 0.0154197", \
+                           "0.0178004, 0.0178189, 0.0178679, 0.0179534, 0.0180456, 0.0181017, 0.0181148");
                 }
             }
         }

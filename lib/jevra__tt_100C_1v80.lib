@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 df942bbef65a4fa3cf0a4853ce88d98638ae4995b4eb4375e12612074b806d33
+   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
 */
 library ("jevra__tt_100C_1v80") {
     technology ("cmos");
@@ -56,24 +56,24 @@ library ("jevra__tt_100C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
     cell ("jv_xor2_1") {
-        area : 14.3856;
+        area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 27.4719;
+        cell_leakage_power : 27.47;
         leakage_power () {
             when : "!A&!B";
-            value : 35.8222;
+            value : 35.82;
         }
         leakage_power () {
             when : "!A&B";
-            value : 18.1467;
+            value : 18.1449;
         }
         leakage_power () {
             when : "A&!B";
-            value : 21.555;
+            value : 21.5537;
         }
         leakage_power () {
             when : "A&B";
-            value : 34.3636;
+            value : 34.3613;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00215234;
-            rise_capacitance : 0.00215195;
-            fall_capacitance : 0.00215234;
+            capacitance : 0.00227391;
+            rise_capacitance : 0.00227342;
+            fall_capacitance : 0.00227391;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00404258;
-            rise_capacitance : 0.00404229;
-            fall_capacitance : 0.00404258;
+            capacitance : 0.00463953;
+            rise_capacitance : 0.00463953;
+            fall_capacitance : 0.00463913;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.124343, 0.131361, 0.144807, 0.170113, 0.21914, 0.320887, 0.543499", \
-                           "0.128659, 0.13568, 0.149121, 0.174429, 0.223457, 0.325208, 0.54782", \
-                           "0.138883, 0.145911, 0.159349, 0.184648, 0.233678, 0.335436, 0.558072", \
-                           "0.16264, 0.16967, 0.183101, 0.208366, 0.257346, 0.359109, 0.581793", \
-                           "0.208687, 0.216005, 0.229855, 0.25543, 0.304545, 0.406267, 0.628945", \
-                           "0.277549, 0.285967, 0.301592, 0.329403, 0.380372, 0.482857, 0.705481", \
-                           "0.376134, 0.386526, 0.405978, 0.439642, 0.496435, 0.602221, 0.825833");
+                    values("0.127136, 0.134083, 0.14742, 0.172602, 0.221466, 0.322993, 0.545343", \
+                           "0.131455, 0.138401, 0.151741, 0.17692, 0.225783, 0.327311, 0.54969", \
+                           "0.141603, 0.148551, 0.161894, 0.187076, 0.235947, 0.337495, 0.559852", \
+                           "0.164934, 0.171897, 0.185263, 0.210433, 0.259295, 0.360864, 0.583283", \
+                           "0.210072, 0.217314, 0.231079, 0.256554, 0.305521, 0.407033, 0.629427", \
+                           "0.278282, 0.286516, 0.301916, 0.329482, 0.380214, 0.482446, 0.7048", \
+                           "0.376986, 0.387112, 0.406226, 0.439473, 0.495818, 0.601166, 0.824447");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0330811, 0.039501, 0.0529858, 0.0819573, 0.147144, 0.297215, 0.637971", \
-                           "0.0330753, 0.0395066, 0.0529721, 0.0819597, 0.147144, 0.297209, 0.637968", \
-                           "0.0331199, 0.0395625, 0.0530115, 0.0819832, 0.147166, 0.297216, 0.638033", \
-                           "0.0333604, 0.0397885, 0.0532364, 0.0821524, 0.147259, 0.29724, 0.638113", \
-                           "0.0359039, 0.0423668, 0.0556366, 0.0839714, 0.148209, 0.297507, 0.638053", \
-                           "0.04349, 0.050447, 0.0640031, 0.0916502, 0.153617, 0.299998, 0.63841", \
-                           "0.0583252, 0.0666825, 0.0824468, 0.11102, 0.16939, 0.308846, 0.641982");
+                    values("0.0362711, 0.0425423, 0.0556976, 0.0842808, 0.149097, 0.298877, 0.639488", \
+                           "0.0362771, 0.0425334, 0.0557103, 0.0842769, 0.149098, 0.298882, 0.639614", \
+                           "0.0363541, 0.0426186, 0.0557637, 0.0843194, 0.149121, 0.298929, 0.639491", \
+                           "0.0366728, 0.0429233, 0.0560685, 0.084542, 0.14924, 0.298969, 0.639587", \
+                           "0.0392722, 0.045573, 0.0584887, 0.0863917, 0.150172, 0.299167, 0.639477", \
+                           "0.0470927, 0.053785, 0.0670056, 0.0941433, 0.155607, 0.301731, 0.639976", \
+                           "0.0630525, 0.0710789, 0.0862735, 0.113953, 0.171598, 0.310612, 0.643624");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.156996, 0.165215, 0.180915, 0.209482, 0.26071, 0.357497, 0.557642", \
-                           "0.160983, 0.169204, 0.184904, 0.213471, 0.264703, 0.361493, 0.561642", \
-                           "0.170765, 0.17898, 0.194669, 0.223225, 0.274463, 0.371265, 0.571421", \
-                           "0.193745, 0.201916, 0.217573, 0.246071, 0.297338, 0.394216, 0.594437", \
-                           "0.238673, 0.247008, 0.262863, 0.291623, 0.343161, 0.44027, 0.64059", \
-                           "0.299838, 0.30885, 0.325904, 0.356611, 0.410784, 0.510393, 0.711839", \
-                           "0.378617, 0.388852, 0.40801, 0.441961, 0.500675, 0.604819, 0.808781");
+                    values("0.160585, 0.168741, 0.184413, 0.213065, 0.26448, 0.361451, 0.561581", \
+                           "0.164485, 0.172647, 0.188322, 0.216969, 0.268383, 0.365365, 0.565493", \
+                           "0.174159, 0.182307, 0.197964, 0.226614, 0.278047, 0.375048, 0.575193", \
+                           "0.196972, 0.20511, 0.22073, 0.249354, 0.300828, 0.397912, 0.598136", \
+                           "0.241477, 0.249752, 0.265567, 0.294394, 0.34612, 0.443415, 0.643745", \
+                           "0.302047, 0.310921, 0.327813, 0.358448, 0.412655, 0.512394, 0.713829", \
+                           "0.380933, 0.390871, 0.409616, 0.443147, 0.501568, 0.6056, 0.809496");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0387032, 0.0448514, 0.0571231, 0.0816739, 0.132697, 0.245558, 0.506198", \
-                           "0.0387105, 0.0448391, 0.0571312, 0.0816838, 0.13264, 0.245579, 0.506241", \
-                           "0.0387349, 0.0448619, 0.057165, 0.0817208, 0.132644, 0.245566, 0.506211", \
-                           "0.038956, 0.0450903, 0.0573918, 0.0819582, 0.132821, 0.245626, 0.50626", \
-                           "0.041849, 0.0478524, 0.0599615, 0.0840353, 0.13415, 0.246236, 0.506384", \
-                           "0.0497979, 0.0558496, 0.0680254, 0.0922155, 0.141786, 0.251602, 0.508583", \
-                           "0.0655436, 0.0712781, 0.0831499, 0.107002, 0.155808, 0.262537, 0.514471");
+                    values("0.0441557, 0.0497501, 0.0614059, 0.085431, 0.135799, 0.248125, 0.507787", \
+                           "0.0441874, 0.0497604, 0.0614215, 0.0854191, 0.135873, 0.248129, 0.507918", \
+                           "0.0442453, 0.0498257, 0.0614903, 0.0855095, 0.135836, 0.248142, 0.507787", \
+                           "0.0446756, 0.0502071, 0.0618137, 0.0857727, 0.136033, 0.24826, 0.507906", \
+                           "0.0483133, 0.0535113, 0.0645845, 0.0878773, 0.137416, 0.248835, 0.508257", \
+                           "0.057534, 0.0623658, 0.0731306, 0.0962569, 0.145039, 0.25422, 0.510229", \
+                           "0.0755003, 0.0795047, 0.0890147, 0.111158, 0.158921, 0.265054, 0.516222");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.160592, 0.167434, 0.180452, 0.20485, 0.252414, 0.352786, 0.574612", \
-                           "0.164528, 0.171369, 0.184389, 0.208786, 0.256352, 0.356722, 0.578578", \
-                           "0.174418, 0.18125, 0.194266, 0.218668, 0.266238, 0.366618, 0.58845", \
-                           "0.196237, 0.203073, 0.216082, 0.240475, 0.288078, 0.388493, 0.610356", \
-                           "0.229102, 0.235985, 0.249029, 0.273586, 0.321322, 0.421811, 0.643709", \
-                           "0.270695, 0.277672, 0.290899, 0.315595, 0.363493, 0.464097, 0.685873", \
-                           "0.325149, 0.332367, 0.345941, 0.371061, 0.419398, 0.520293, 0.742179");
+                    values("0.171345, 0.178168, 0.191285, 0.215996, 0.264035, 0.364748, 0.586652", \
+                           "0.175253, 0.18207, 0.195197, 0.219891, 0.26794, 0.368651, 0.590603", \
+                           "0.185079, 0.191896, 0.205013, 0.229712, 0.277758, 0.378483, 0.6004", \
+                           "0.206795, 0.213626, 0.226735, 0.251422, 0.299484, 0.400229, 0.622104", \
+                           "0.239748, 0.246587, 0.259788, 0.284598, 0.33277, 0.433585, 0.655488", \
+                           "0.281588, 0.288511, 0.301812, 0.32675, 0.375078, 0.476001, 0.697767", \
+                           "0.336811, 0.343951, 0.357576, 0.382897, 0.431652, 0.532868, 0.754773");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0324138, 0.038741, 0.0520017, 0.0807282, 0.145892, 0.296356, 0.637622", \
-                           "0.0324095, 0.0387421, 0.052004, 0.0807317, 0.145899, 0.296355, 0.637724", \
-                           "0.0324144, 0.0387405, 0.0520121, 0.0807311, 0.145899, 0.296359, 0.637635", \
-                           "0.0324419, 0.038793, 0.0520423, 0.0807559, 0.145906, 0.296354, 0.637715", \
-                           "0.0327923, 0.0391186, 0.0523939, 0.0811105, 0.146125, 0.296426, 0.637725", \
-                           "0.0334978, 0.0398884, 0.0531294, 0.081691, 0.146483, 0.296709, 0.637494", \
-                           "0.0351066, 0.0415716, 0.0547826, 0.0831107, 0.147502, 0.297056, 0.637638");
+                    values("0.0352399, 0.0415166, 0.0547304, 0.0834231, 0.148463, 0.298733, 0.639838", \
+                           "0.0352374, 0.0415154, 0.054741, 0.0834041, 0.148473, 0.298715, 0.639937", \
+                           "0.0352389, 0.0415235, 0.0547404, 0.0834104, 0.148464, 0.29873, 0.63985", \
+                           "0.0352675, 0.0415575, 0.0547679, 0.0834456, 0.148474, 0.298705, 0.639745", \
+                           "0.0355987, 0.0419209, 0.0551701, 0.0838172, 0.148689, 0.298802, 0.639669", \
+                           "0.0363643, 0.0426895, 0.0558869, 0.0843881, 0.149098, 0.299044, 0.639569", \
+                           "0.0380547, 0.0444338, 0.0576337, 0.0859499, 0.15026, 0.299538, 0.639675");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.170057, 0.177688, 0.192215, 0.218705, 0.267108, 0.361103, 0.55972", \
-                           "0.174269, 0.181902, 0.196428, 0.222911, 0.271316, 0.365303, 0.56392", \
-                           "0.184441, 0.192073, 0.206597, 0.233088, 0.281496, 0.375489, 0.57411", \
-                           "0.206422, 0.214051, 0.228568, 0.255075, 0.30351, 0.397534, 0.596158", \
-                           "0.240881, 0.248514, 0.263111, 0.289702, 0.338226, 0.432302, 0.630963", \
-                           "0.291435, 0.299113, 0.313736, 0.340459, 0.389159, 0.483378, 0.68208", \
-                           "0.36575, 0.373661, 0.388667, 0.415952, 0.465277, 0.56, 0.758909");
+                    values("0.181129, 0.188779, 0.203492, 0.230424, 0.279516, 0.374228, 0.573201", \
+                           "0.185326, 0.192971, 0.207665, 0.23461, 0.283709, 0.378412, 0.57737", \
+                           "0.195457, 0.203104, 0.217792, 0.244735, 0.293835, 0.388553, 0.587516", \
+                           "0.217378, 0.225016, 0.239696, 0.266644, 0.315774, 0.410513, 0.609492", \
+                           "0.251991, 0.259657, 0.274401, 0.301389, 0.3506, 0.445394, 0.644391", \
+                           "0.30314, 0.310812, 0.325561, 0.352663, 0.402021, 0.496954, 0.695998", \
+                           "0.379331, 0.387172, 0.402238, 0.429799, 0.479747, 0.575209, 0.774505");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0343177, 0.0403648, 0.0525454, 0.0769717, 0.127917, 0.241511, 0.503958", \
-                           "0.0343095, 0.0403552, 0.0525267, 0.0769383, 0.127854, 0.241497, 0.504034", \
-                           "0.0343114, 0.0403565, 0.0525455, 0.0769323, 0.12786, 0.241498, 0.503976", \
-                           "0.0343307, 0.040379, 0.0525785, 0.0769445, 0.127866, 0.241487, 0.504057", \
-                           "0.0345046, 0.0405717, 0.0528026, 0.0771754, 0.128027, 0.241543, 0.503933", \
-                           "0.0351086, 0.0411619, 0.0533172, 0.0775943, 0.12831, 0.241544, 0.50414", \
-                           "0.037095, 0.0431439, 0.0552687, 0.0793839, 0.129777, 0.242589, 0.504449");
+                    values("0.0377531, 0.0437226, 0.0557866, 0.080197, 0.131184, 0.244572, 0.50608", \
+                           "0.0377454, 0.0437051, 0.0558015, 0.0801859, 0.131185, 0.244593, 0.506175", \
+                           "0.0377518, 0.0437257, 0.0558024, 0.0802016, 0.131235, 0.244569, 0.506242", \
+                           "0.0377682, 0.0437251, 0.0558214, 0.0801982, 0.131195, 0.244598, 0.506182", \
+                           "0.0379747, 0.0439453, 0.0560878, 0.0804515, 0.131261, 0.244627, 0.506311", \
+                           "0.0384935, 0.0444537, 0.0565311, 0.0808599, 0.131547, 0.244565, 0.506385", \
+                           "0.0404675, 0.0464204, 0.0585037, 0.0826759, 0.133114, 0.245864, 0.506558");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.078368, 0.0852759, 0.0984541, 0.123095, 0.171003, 0.271838, 0.494109", \
-                           "0.0826301, 0.0895412, 0.102721, 0.127378, 0.175311, 0.276148, 0.498399", \
-                           "0.0928051, 0.0996818, 0.112819, 0.137435, 0.185395, 0.286271, 0.50855", \
-                           "0.11535, 0.12213, 0.135115, 0.159644, 0.207602, 0.308531, 0.530855", \
-                           "0.147278, 0.154895, 0.168957, 0.194591, 0.243587, 0.344825, 0.567073", \
-                           "0.18313, 0.192261, 0.20902, 0.237573, 0.288221, 0.390184, 0.613174", \
-                           "0.214627, 0.225455, 0.245993, 0.281531, 0.338951, 0.443538, 0.666667");
+                    values("0.0871052, 0.0940085, 0.107274, 0.132089, 0.180193, 0.281004, 0.503049", \
+                           "0.0911959, 0.0980925, 0.111349, 0.136202, 0.184319, 0.285143, 0.507186", \
+                           "0.101033, 0.107895, 0.121115, 0.145926, 0.194094, 0.29496, 0.516938", \
+                           "0.12342, 0.130149, 0.143213, 0.167935, 0.216132, 0.31709, 0.539167", \
+                           "0.156594, 0.164041, 0.178014, 0.203747, 0.253047, 0.35435, 0.576425", \
+                           "0.194216, 0.203117, 0.219612, 0.247999, 0.298687, 0.400804, 0.623812", \
+                           "0.228528, 0.239066, 0.259175, 0.294354, 0.351546, 0.455853, 0.678675");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0314356, 0.0378104, 0.0511642, 0.0800946, 0.145535, 0.296276, 0.637769", \
-                           "0.0314354, 0.0378169, 0.0511652, 0.080097, 0.14553, 0.296267, 0.637663", \
-                           "0.0313202, 0.037726, 0.0511529, 0.0800828, 0.145526, 0.296265, 0.637776", \
-                           "0.0322339, 0.0384745, 0.0516145, 0.0803755, 0.145647, 0.296273, 0.637788", \
-                           "0.0379607, 0.0442151, 0.0568759, 0.0845431, 0.14823, 0.297233, 0.63776", \
-                           "0.0473226, 0.0546843, 0.06809, 0.0939024, 0.153686, 0.300266, 0.63901", \
-                           "0.0611306, 0.0702625, 0.0870876, 0.115685, 0.170922, 0.307795, 0.642224");
+                    values("0.0345434, 0.0408903, 0.0541925, 0.0830446, 0.14829, 0.298693, 0.63986", \
+                           "0.0345446, 0.04088, 0.0541811, 0.0830506, 0.148298, 0.29867, 0.639867", \
+                           "0.0344585, 0.0408098, 0.0541645, 0.0830171, 0.148285, 0.298697, 0.639651", \
+                           "0.0350479, 0.0412666, 0.0545232, 0.0832741, 0.148377, 0.29874, 0.639847", \
+                           "0.0409787, 0.0471523, 0.0598136, 0.0876665, 0.151137, 0.299715, 0.63983", \
+                           "0.0512144, 0.0582405, 0.0713534, 0.0970464, 0.156749, 0.303189, 0.641362", \
+                           "0.0663986, 0.0751298, 0.091562, 0.119656, 0.174435, 0.310699, 0.644632");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.132797, 0.140824, 0.156215, 0.184291, 0.235009, 0.331435, 0.531393", \
-                           "0.135874, 0.143887, 0.15927, 0.187354, 0.23807, 0.334491, 0.534482", \
-                           "0.144754, 0.152744, 0.168083, 0.196124, 0.246841, 0.343262, 0.543266", \
-                           "0.168604, 0.176544, 0.191766, 0.219726, 0.270394, 0.366859, 0.566916", \
-                           "0.221704, 0.22983, 0.245385, 0.273556, 0.324467, 0.421179, 0.621373", \
-                           "0.300243, 0.309214, 0.326184, 0.356756, 0.410788, 0.510667, 0.71256", \
-                           "0.421188, 0.431492, 0.450844, 0.485085, 0.54377, 0.647526, 0.851601");
+                    values("0.144558, 0.152467, 0.167757, 0.195846, 0.246655, 0.343211, 0.543168", \
+                           "0.147233, 0.155131, 0.170413, 0.198508, 0.249325, 0.345877, 0.545881", \
+                           "0.155584, 0.163447, 0.178683, 0.206739, 0.257536, 0.354097, 0.554116", \
+                           "0.178989, 0.186804, 0.201931, 0.229867, 0.280634, 0.377247, 0.577317", \
+                           "0.232888, 0.240924, 0.256273, 0.284366, 0.335377, 0.432236, 0.632458", \
+                           "0.313125, 0.32189, 0.338678, 0.369223, 0.423508, 0.523892, 0.725964", \
+                           "0.436324, 0.446337, 0.465363, 0.499425, 0.558262, 0.662477, 0.86702");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0354057, 0.0417043, 0.0543823, 0.0795317, 0.131326, 0.245047, 0.506063", \
-                           "0.0353815, 0.0416885, 0.0543544, 0.0795235, 0.131336, 0.244986, 0.506047", \
-                           "0.035321, 0.0416299, 0.0542974, 0.0795766, 0.131327, 0.244981, 0.506068", \
-                           "0.0351173, 0.0414618, 0.0541868, 0.0794415, 0.131264, 0.24501, 0.505997", \
-                           "0.0381463, 0.0443775, 0.0567564, 0.0813602, 0.132382, 0.245421, 0.506284", \
-                           "0.0464496, 0.0528596, 0.0654616, 0.0903391, 0.140904, 0.25212, 0.509195", \
-                           "0.0592743, 0.0662444, 0.0795343, 0.104683, 0.154169, 0.261749, 0.515475");
+                    values("0.0382707, 0.0444308, 0.0568893, 0.0819156, 0.13362, 0.247124, 0.507605", \
+                           "0.0382532, 0.0444085, 0.0568712, 0.0819153, 0.133598, 0.247128, 0.507541", \
+                           "0.0382006, 0.0443802, 0.0568384, 0.0818988, 0.133632, 0.247117, 0.507539", \
+                           "0.0380604, 0.0442377, 0.0568058, 0.0818845, 0.133586, 0.247076, 0.507525", \
+                           "0.0412441, 0.0472567, 0.0594114, 0.0837882, 0.134706, 0.247549, 0.507927", \
+                           "0.0503441, 0.0564968, 0.0689481, 0.093677, 0.144227, 0.255128, 0.511278", \
+                           "0.0645065, 0.0711725, 0.0841724, 0.108983, 0.158312, 0.265427, 0.518426");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.140286, 0.14717, 0.160349, 0.185278, 0.233979, 0.335548, 0.558095", \
-                           "0.143883, 0.150779, 0.163953, 0.188879, 0.237591, 0.339158, 0.561675", \
-                           "0.154416, 0.161285, 0.174468, 0.199417, 0.248134, 0.349691, 0.572238", \
-                           "0.18125, 0.188138, 0.20133, 0.226282, 0.274995, 0.376537, 0.599083", \
-                           "0.233957, 0.240747, 0.253882, 0.278852, 0.327601, 0.429144, 0.651653", \
-                           "0.306466, 0.313349, 0.32652, 0.351401, 0.400053, 0.50136, 0.723566", \
-                           "0.415454, 0.42257, 0.43604, 0.461168, 0.5101, 0.611805, 0.834022");
+                    values("0.149297, 0.156059, 0.169086, 0.193852, 0.242462, 0.344004, 0.566455", \
+                           "0.152751, 0.159514, 0.172538, 0.197313, 0.245919, 0.347461, 0.569918", \
+                           "0.163145, 0.169904, 0.182926, 0.207719, 0.256323, 0.357842, 0.580347", \
+                           "0.189959, 0.196713, 0.209757, 0.234553, 0.283161, 0.384661, 0.607104", \
+                           "0.243916, 0.250633, 0.263689, 0.288527, 0.337163, 0.43864, 0.661051", \
+                           "0.31949, 0.32624, 0.339266, 0.363991, 0.412463, 0.513553, 0.735532", \
+                           "0.431295, 0.438265, 0.451567, 0.476556, 0.52535, 0.626895, 0.848804");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0331051, 0.0394536, 0.0528856, 0.08196, 0.147296, 0.297311, 0.638032", \
-                           "0.0330893, 0.0394526, 0.0528775, 0.0819525, 0.147291, 0.297309, 0.637975", \
-                           "0.0330665, 0.0394295, 0.0528446, 0.0819354, 0.147282, 0.29731, 0.638101", \
-                           "0.0330264, 0.0393911, 0.0528156, 0.0819077, 0.147266, 0.297301, 0.638117", \
-                           "0.0328948, 0.0392522, 0.0527414, 0.0819612, 0.14736, 0.29735, 0.638029", \
-                           "0.0335764, 0.0398771, 0.0531789, 0.0821107, 0.147275, 0.297051, 0.637618", \
-                           "0.0353831, 0.0416075, 0.0547052, 0.0832618, 0.148223, 0.297742, 0.637369");
+                    values("0.0356373, 0.0418172, 0.0550209, 0.0838254, 0.14898, 0.29893, 0.639502", \
+                           "0.0356163, 0.0417936, 0.0550028, 0.0838133, 0.148974, 0.298918, 0.639497", \
+                           "0.0355844, 0.0417711, 0.054975, 0.0837772, 0.148964, 0.298921, 0.639623", \
+                           "0.0355321, 0.0417153, 0.0549149, 0.0837481, 0.148942, 0.298946, 0.639507", \
+                           "0.0353216, 0.0415483, 0.0548548, 0.0837954, 0.149023, 0.298965, 0.639568", \
+                           "0.0360272, 0.042153, 0.0552255, 0.0838725, 0.148815, 0.298482, 0.639026", \
+                           "0.0379551, 0.0440066, 0.0568718, 0.0851513, 0.149894, 0.299274, 0.6386");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.119201, 0.126822, 0.141367, 0.168038, 0.216806, 0.311206, 0.510201", \
-                           "0.123734, 0.13135, 0.1459, 0.17256, 0.221308, 0.315728, 0.514718", \
-                           "0.134444, 0.142066, 0.156616, 0.183235, 0.231965, 0.326354, 0.52533", \
-                           "0.158305, 0.165914, 0.180431, 0.207003, 0.255628, 0.349964, 0.548923", \
-                           "0.195989, 0.203432, 0.217696, 0.243856, 0.292217, 0.386408, 0.585301", \
-                           "0.232646, 0.240142, 0.254501, 0.280909, 0.329289, 0.423052, 0.620925", \
-                           "0.263324, 0.270914, 0.285461, 0.312207, 0.361157, 0.455998, 0.655545");
+                    values("0.126639, 0.134224, 0.148845, 0.175779, 0.225075, 0.320093, 0.519343", \
+                           "0.131203, 0.138789, 0.153395, 0.180332, 0.229608, 0.324634, 0.523887", \
+                           "0.141858, 0.149444, 0.164047, 0.190952, 0.240207, 0.335214, 0.534469", \
+                           "0.165588, 0.173165, 0.187767, 0.214615, 0.26376, 0.358705, 0.557928", \
+                           "0.204977, 0.21235, 0.226601, 0.252881, 0.301666, 0.396416, 0.59558", \
+                           "0.244462, 0.25191, 0.266296, 0.292892, 0.341623, 0.43564, 0.633276", \
+                           "0.27855, 0.28609, 0.300665, 0.327619, 0.376976, 0.472152, 0.671467");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.033891, 0.0399592, 0.0521579, 0.0765455, 0.12743, 0.241246, 0.503918", \
-                           "0.0338825, 0.0399562, 0.0521785, 0.0765285, 0.127459, 0.241201, 0.503803", \
-                           "0.0338371, 0.0399157, 0.0520974, 0.0765237, 0.127548, 0.241249, 0.50396", \
-                           "0.0336138, 0.0396874, 0.0519455, 0.076362, 0.127408, 0.241196, 0.503784", \
-                           "0.0327009, 0.038781, 0.0509518, 0.075456, 0.126838, 0.241044, 0.50395", \
-                           "0.0330146, 0.0391405, 0.051436, 0.0758988, 0.126846, 0.24007, 0.502792", \
-                           "0.03406, 0.0401881, 0.0525718, 0.0770819, 0.128336, 0.24258, 0.504627");
+                    values("0.0373833, 0.0434155, 0.055567, 0.079991, 0.130982, 0.24445, 0.506034", \
+                           "0.0373756, 0.0433904, 0.0555788, 0.0799796, 0.131068, 0.24445, 0.506166", \
+                           "0.0373413, 0.0433576, 0.0555173, 0.0800663, 0.130969, 0.244441, 0.506053", \
+                           "0.0371074, 0.0431404, 0.0553325, 0.0798337, 0.131022, 0.244456, 0.506173", \
+                           "0.0358602, 0.0418423, 0.0539013, 0.0785246, 0.130209, 0.244195, 0.506086", \
+                           "0.0363908, 0.0424218, 0.0546808, 0.0791418, 0.129903, 0.242467, 0.504177", \
+                           "0.0375814, 0.0436315, 0.055879, 0.0805121, 0.131586, 0.245303, 0.506158");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.018385, 0.0183831, 0.0184041, 0.0184859, 0.018632, 0.0187775, 0.0188736", \
-                           "0.0182684, 0.0182666, 0.018287, 0.0183685, 0.018515, 0.0186611, 0.0187572", \
-                           "0.0181384, 0.0181356, 0.018154, 0.0182317, 0.0183759, 0.0185231, 0.0186212", \
-                           "0.0182266, 0.0182186, 0.0182265, 0.0182824, 0.0184057, 0.0185513, 0.0186581", \
-                           "0.0191607, 0.0191278, 0.0190873, 0.0190711, 0.0191181, 0.0192288, 0.0193376", \
-                           "0.0223434, 0.022268, 0.0221565, 0.0220124, 0.0219105, 0.0218932, 0.0219531", \
-                           "0.0317125, 0.031573, 0.0313326, 0.0310115, 0.0306593, 0.0303954, 0.0302489");
+                    values("0.0190187, 0.0190072, 0.0190118, 0.0190689, 0.01919, 0.0193172, 0.0194029", \
+                           "0.0188975, 0.0188862, 0.0188902, 0.0189474, 0.019069, 0.0191968, 0.0192826", \
+                           "0.0187496, 0.0187372, 0.0187393, 0.0187932, 0.0189138, 0.019044, 0.0191326", \
+                           "0.0187744, 0.0187578, 0.0187508, 0.0187856, 0.0188895, 0.0190226, 0.0191227", \
+                           "0.0196318, 0.0195911, 0.0195426, 0.0195065, 0.0195347, 0.0196346, 0.0197405", \
+                           "0.0227491, 0.0226683, 0.0225382, 0.022382, 0.0222618, 0.0222388, 0.0222892", \
+                           "0.0320292, 0.031878, 0.0316294, 0.0312973, 0.0309321, 0.0306448, 0.0304999");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0239397, 0.0238645, 0.023807, 0.0238466, 0.0239785, 0.0241121, 0.0241729", \
-                           "0.0238524, 0.0237768, 0.0237218, 0.0237585, 0.0238904, 0.0240241, 0.0241002", \
-                           "0.0237928, 0.0237158, 0.0236576, 0.02369, 0.0238182, 0.0239547, 0.0240398", \
-                           "0.0239343, 0.0238446, 0.0237721, 0.0237764, 0.0238915, 0.0240363, 0.0241373", \
-                           "0.0251753, 0.0250503, 0.0249192, 0.0248355, 0.024879, 0.0249988, 0.0251139", \
-                           "0.0290136, 0.0288208, 0.0285663, 0.0283134, 0.0282208, 0.0282314, 0.0283314", \
-                           "0.0388202, 0.0385198, 0.0381009, 0.0375935, 0.0372471, 0.0370375, 0.0370146");
+                    values("0.0255957, 0.0255042, 0.0254263, 0.0254334, 0.025532, 0.0256537, 0.0257078", \
+                           "0.0254932, 0.0254022, 0.0253229, 0.0253331, 0.0254382, 0.0255551, 0.0256218", \
+                           "0.0254151, 0.0253215, 0.0252363, 0.0252437, 0.0253464, 0.0254681, 0.0255433", \
+                           "0.0255104, 0.0254114, 0.0253061, 0.0252897, 0.0253817, 0.0255091, 0.0256027", \
+                           "0.0266864, 0.0265521, 0.026383, 0.0262806, 0.0262973, 0.0264053, 0.0265144", \
+                           "0.0304195, 0.0302245, 0.0299391, 0.0296611, 0.0295263, 0.0295371, 0.0296229", \
+                           "0.0401053, 0.03981, 0.039352, 0.0388274, 0.0384168, 0.0382176, 0.0381862");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0244047, 0.0243887, 0.0243762, 0.0243544, 0.0242954, 0.0241903, 0.0240862", \
-                           "0.0242741, 0.0242602, 0.0242459, 0.0242267, 0.024165, 0.0240611, 0.0239484", \
-                           "0.024154, 0.0241394, 0.0241263, 0.0241062, 0.0240461, 0.0239447, 0.0238452", \
-                           "0.0243022, 0.0242881, 0.0242751, 0.0242512, 0.0241967, 0.0241011, 0.0240069", \
-                           "0.0253939, 0.0253637, 0.025343, 0.0253205, 0.0252695, 0.0251964, 0.0250955", \
-                           "0.0287023, 0.0286779, 0.0286422, 0.0286025, 0.0285638, 0.0284871, 0.0284098", \
-                           "0.037524, 0.037504, 0.0374367, 0.0373835, 0.0373211, 0.0372459, 0.0371515");
+                    values("0.0262805, 0.0262802, 0.0262889, 0.0263218, 0.0263387, 0.0263089, 0.0262621", \
+                           "0.0261474, 0.0261429, 0.0261544, 0.0261849, 0.0262033, 0.02618, 0.0261198", \
+                           "0.0260154, 0.0260129, 0.026023, 0.0260546, 0.0260766, 0.0260524, 0.0260047", \
+                           "0.0261364, 0.0261304, 0.0261401, 0.0261721, 0.0261937, 0.0261783, 0.0261314", \
+                           "0.0271754, 0.0271781, 0.0271723, 0.0271955, 0.0272193, 0.0272186, 0.0271754", \
+                           "0.0304514, 0.0304286, 0.0304213, 0.0304284, 0.0304535, 0.03045, 0.0304168", \
+                           "0.0392239, 0.0391957, 0.0391852, 0.0391577, 0.0391598, 0.0391422, 0.0391197");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0206499, 0.0206067, 0.0205695, 0.02054, 0.0204866, 0.0204123, 0.0203483", \
-                           "0.0204974, 0.0204544, 0.020417, 0.0203869, 0.0203333, 0.0202597, 0.0201958", \
-                           "0.0202726, 0.020229, 0.0201906, 0.0201604, 0.0201083, 0.0200362, 0.0199731", \
-                           "0.0201743, 0.0201292, 0.0200883, 0.0200584, 0.0200123, 0.0199459, 0.0198851", \
-                           "0.0208553, 0.0208059, 0.0207597, 0.0207284, 0.0206915, 0.020635, 0.0205787", \
-                           "0.0237826, 0.0237253, 0.0236667, 0.0236291, 0.0235994, 0.0235555, 0.0235042", \
-                           "0.0325413, 0.0324656, 0.0323818, 0.032321, 0.0322793, 0.0322394, 0.0321925");
+                    values("0.0223619, 0.0223306, 0.0223227, 0.0223548, 0.0223858, 0.0223827, 0.0223619", \
+                           "0.02221, 0.022178, 0.0221691, 0.0222023, 0.0222329, 0.02223, 0.0222093", \
+                           "0.0219773, 0.0219451, 0.0219348, 0.0219673, 0.0219994, 0.0219981, 0.0219786", \
+                           "0.0218512, 0.0218169, 0.0218037, 0.0218348, 0.0218715, 0.0218768, 0.0218609", \
+                           "0.022498, 0.0224594, 0.0224408, 0.0224661, 0.0225094, 0.0225239, 0.0225147", \
+                           "0.0253867, 0.0253398, 0.0253058, 0.0253203, 0.0253652, 0.0253933, 0.0253936", \
+                           "0.0341058, 0.034039, 0.0339739, 0.0339605, 0.0339858, 0.0340184, 0.0340279");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00887718, 0.00890037, 0.00895511, 0.00903181, 0.00908657, 0.00910637, 0.00910633", \
-                           "0.0086981, 0.00872022, 0.00877354, 0.00885178, 0.00891114, 0.00893352, 0.00893231", \
-                           "0.00847729, 0.00849673, 0.0085363, 0.00860884, 0.00867765, 0.00870856, 0.00871268", \
-                           "0.00844694, 0.00843744, 0.00844469, 0.00847752, 0.00853384, 0.00857537, 0.00858826", \
-                           "0.00918972, 0.00914108, 0.00908537, 0.00904602, 0.00904241, 0.00906654, 0.00907945", \
-                           "0.0120145, 0.0119238, 0.0117988, 0.0116588, 0.0115323, 0.0114607, 0.0114367", \
-                           "0.0202477, 0.0200853, 0.0198447, 0.0195347, 0.0191993, 0.0189121, 0.0187184");
+                    values("0.0103184, 0.0103445, 0.0104035, 0.0104824, 0.0105274, 0.0105268, 0.0105087", \
+                           "0.0101118, 0.0101367, 0.010194, 0.0102764, 0.0103279, 0.0103298, 0.0103103", \
+                           "0.00983381, 0.00985422, 0.00990193, 0.00998013, 0.0100452, 0.0100619, 0.010047", \
+                           "0.00968772, 0.00968913, 0.00969392, 0.00973307, 0.00979752, 0.00984184, 0.00984622", \
+                           "0.0102842, 0.0102398, 0.0101952, 0.0101772, 0.0101755, 0.0102109, 0.0102229", \
+                           "0.0129668, 0.0128764, 0.0127517, 0.012609, 0.0125034, 0.0124443, 0.0124182", \
+                           "0.0210589, 0.0208871, 0.0206435, 0.0203322, 0.0200188, 0.0197409, 0.01956");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0202446, 0.0202072, 0.0202168, 0.0202714, 0.0204139, 0.0204989, 0.0204699", \
-                           "0.0199044, 0.0198617, 0.0198792, 0.0199582, 0.0200693, 0.0201644, 0.0201626", \
-                           "0.0195949, 0.0195585, 0.0195619, 0.0196409, 0.0197645, 0.0198488, 0.01988", \
-                           "0.0195797, 0.0195341, 0.019523, 0.019587, 0.0197082, 0.0198163, 0.0198621", \
-                           "0.0204919, 0.0204116, 0.0203511, 0.020339, 0.0204294, 0.0205336, 0.0206252", \
-                           "0.0235762, 0.0234118, 0.0232417, 0.0231276, 0.0231037, 0.0231621, 0.0232375", \
-                           "0.0315469, 0.0313547, 0.0309589, 0.0306087, 0.0304252, 0.0303542, 0.0303772");
+                    values("0.0218193, 0.0218082, 0.0218377, 0.021917, 0.0220685, 0.022156, 0.0221246", \
+                           "0.021444, 0.0214227, 0.0214434, 0.0215371, 0.0216804, 0.0217668, 0.0217769", \
+                           "0.0210713, 0.0210365, 0.0210546, 0.0211486, 0.0212942, 0.0213802, 0.0214196", \
+                           "0.0209691, 0.0209333, 0.0209337, 0.0210134, 0.0211467, 0.0212696, 0.0213216", \
+                           "0.0218126, 0.0217224, 0.0216611, 0.0216688, 0.0217686, 0.0219096, 0.0219982", \
+                           "0.0248285, 0.0246621, 0.0244751, 0.0243441, 0.0243413, 0.0244417, 0.0245219", \
+                           "0.0327973, 0.0325333, 0.0321574, 0.0318163, 0.0315721, 0.0315597, 0.0315922");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.023362, 0.0233314, 0.0233141, 0.0233309, 0.0233523, 0.023451, 0.0235099", \
-                           "0.0231065, 0.023084, 0.0230749, 0.0230863, 0.0231282, 0.0232258, 0.023284", \
-                           "0.0229746, 0.0229645, 0.0229533, 0.0229617, 0.0230114, 0.0230993, 0.0231794", \
-                           "0.0232375, 0.0232165, 0.0232048, 0.0232228, 0.0232809, 0.0233632, 0.0234341", \
-                           "0.0242599, 0.024232, 0.0242173, 0.0242343, 0.0242956, 0.0243625, 0.0244284", \
-                           "0.0269453, 0.0269031, 0.0268837, 0.0268841, 0.0269189, 0.0269762, 0.0270479", \
-                           "0.0335756, 0.033526, 0.0334886, 0.0334546, 0.0334726, 0.0335348, 0.0335964");
+                    values("0.0246876, 0.0246618, 0.0246463, 0.0246709, 0.0247311, 0.0248565, 0.0249727", \
+                           "0.024414, 0.0244027, 0.0243862, 0.0244037, 0.0244718, 0.0246032, 0.0247131", \
+                           "0.0242882, 0.0242693, 0.024263, 0.0242807, 0.0243528, 0.0244757, 0.0245948", \
+                           "0.0245583, 0.0245492, 0.0245436, 0.0245692, 0.0246492, 0.0247554, 0.0248654", \
+                           "0.0255982, 0.0255872, 0.0255886, 0.0256147, 0.0256917, 0.0257905, 0.0258835", \
+                           "0.0283068, 0.0282729, 0.0282697, 0.0282877, 0.0283438, 0.0284124, 0.0285038", \
+                           "0.0349315, 0.034933, 0.0348582, 0.0348446, 0.0348789, 0.0349444, 0.0350001");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0132595, 0.0132214, 0.013198, 0.0132253, 0.0132975, 0.0133702, 0.0134149", \
-                           "0.0131759, 0.0131385, 0.0131163, 0.0131416, 0.0132103, 0.0132815, 0.0133263", \
-                           "0.0131425, 0.0131076, 0.013088, 0.0131101, 0.0131707, 0.0132354, 0.0132775", \
-                           "0.0132593, 0.0132287, 0.0132141, 0.0132323, 0.0132759, 0.0133237, 0.0133576", \
-                           "0.0139506, 0.0139228, 0.0139097, 0.0139273, 0.0139623, 0.0139911, 0.0140121", \
-                           "0.0161808, 0.0161476, 0.0161287, 0.016145, 0.0161733, 0.0161832, 0.0161813", \
-                           "0.0224425, 0.0223962, 0.022355, 0.0223451, 0.0223573, 0.0223685, 0.0223533");
+                    values("0.0144419, 0.0144037, 0.0143842, 0.0144219, 0.0145191, 0.0146201, 0.0146855", \
+                           "0.0143712, 0.0143336, 0.0143121, 0.0143484, 0.0144415, 0.0145412, 0.0146072", \
+                           "0.0143505, 0.0143155, 0.0142979, 0.0143312, 0.0144152, 0.0145082, 0.0145724", \
+                           "0.0144733, 0.0144427, 0.0144311, 0.0144611, 0.0145257, 0.0146, 0.0146567", \
+                           "0.015127, 0.0151016, 0.0150954, 0.0151275, 0.0151802, 0.0152333, 0.0152757", \
+                           "0.0173541, 0.0173204, 0.0173054, 0.0173301, 0.0173752, 0.0174057, 0.0174216", \
+                           "0.0235499, 0.0234978, 0.0234546, 0.0234514, 0.0234738, 0.0235053, 0.0235141");
                 }
             }
         }
