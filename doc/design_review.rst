@@ -14,11 +14,11 @@ E4 and E5, which came with the hs cells on our bench.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
-cells, ``jv_xor2_1`` (12 transistors, 9 sites), ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
+cells, ``jv_xor2_1`` (12 transistors, 8 sites) and its twin ``jv_xor2l_1``, drawn but not yet signed off, ``jv_tap_1``, ``char/``, which characterises the cells at three corners into
 Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
 abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
-``jv_xor2_1``, and routed on ``jv_rows``. The finger order and tracks
-of ``jv_xor2_1`` come from its placement file until the z3 placer lands.
+``jv_xor2_1``, and routed on ``jv_rows``. ``jv-place`` places ``jv_xor2_1`` and its twin as one
+footprint set with z3 and proves the width least ("The placer, jv-place").
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
 
@@ -53,7 +53,7 @@ balance", Figures.
      - major
      - Binding row ``pcell_ion.worst_ratio`` >= 0.95 at all three corners (Jevra architecture,
        S1).
-     - ``signoff run signoff/jv_pcells.toml`` measures the row on the 15 FET instances of the
+     - ``signoff run signoff/jv_pcells.toml`` measures the row on the 17 FET instances of the
        sweep: least 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot (2026-12-20, "The PCell
        sweep", Sign-off). It is open in ``signoff/pending``; see P1.
    * - DR3
@@ -142,6 +142,87 @@ balance", Figures.
        the cells and on a two-device stack into ``doc/device_sweeps.csv``; ``pfet_01v8`` Ioff at
        0.42 um is 0.11 of the figure scaled from 1 um ("Device table", Finger widths, 2026-12-20).
        The S4 prediction test and F7 are not built yet and stay pending.
+   * - DR12
+     - A twin drawn on the base's placement gave a LEF that differs in 30 lines.
+     - With hvt widths (XPY 1.03, XPB 0.57 um) on the 9-site placement, ANTENNAGATEAREA of A
+       (0.1875 against 0.2175) and B, the Y strap's end and a met1 OBS differ, since P contacts
+       were centred in the diffusion.
+     - major
+     - P contacts from the top of the row at the narrower member's width; gates at the wider
+       member's; ANTENNAGATEAREA the pair's smaller gate area.
+     - ``tests/py/test_twin_footprint.py`` draws both members from ``build/place/jv_xor2_1.json``:
+       the LEFs are equal after the name, ANTENNAGATEAREA is the smaller of the two schematics'
+       gate areas (A 0.1875 against 0.1995), and only diffusion, implants and hvtp differ in the
+       GDS.
+   * - DR13
+     - Two P fingers in both flavours made the joint problem unsat.
+     - The base bench left XPY at 0.82 um; folding it in two gives 0.41 um fingers, under
+       difftap.2.
+     - major
+     - Single hvt fingers up to 1.10 um first (1.03 beside a lane3 pad), a second only where the
+       twin's bench misses.
+     - The twin's schematic run ("jv_xor2l_1, the low-leakage twin"): single fingers of 0.42 to
+       0.97 um meet rise/fall 7.1 % and A/B 9.7 % (driven 10.0 %); no second finger. The placer
+       offers each device only the finger counts that keep every member between difftap.2 and
+       the row's widest (``jv_place_unfoldable``).
+   * - DR14
+     - Placing in the build would solve every set again for every fault copy.
+     - At 2 minutes an answer, 16 answers are 32 minutes, and each ``src/`` fault relinks
+       ``jv-cell`` and solves again.
+     - major
+     - ``jv-place`` writes ``build/place/<set>.json``, a target on the set's schematics, the
+       rule table and the placer's sources only; rlimits for about 10 s an answer on 2 cores.
+     - The Makefile target ``build/place/%.json`` lists only those files, with ``jv-place`` as an
+       order-only prerequisite, so F2 and F5 (patches to ``src/cell.cpp``) draw from the placement
+       already made. ``make place``: 4.0 to 4.4 s for the sat answer and 2.9 to 3.2 s for the
+       unsat one on 2 cores, rlimit 30,000,000 ("The placer, jv-place", Runs).
+   * - DR15
+     - The drawer took any y, so a proof over lanes and tracks meant nothing.
+     - The hand placement used 0.805, 1.38, 0.88, 1.305, 2.2 and 2.5 um, none of them a lane or
+       a track.
+     - major
+     - The drawer takes only named levels; the model spans the same set; a test requires sat on
+       the frozen hand placement.
+     - ``jv-cell`` refuses a bare y (``place_xor2_bare_level``) and judges a placement with the
+       model's own ``Geometry``; ``jv_place_frozen_hand`` pins the model to the hand placement,
+       re-written on the named levels in ``tests/cases/place_xor2_frozen.json``, and requires sat.
+   * - DR16
+     - The flavour test could not fail on the twin's own widths.
+     - The twin differs from the base schematic in width, far outside signoff's 1 % tolerance,
+       so LVS against the base fails with no hvtp drawn.
+     - major
+     - Run the twin's layout against its own schematic with the hvt device renamed, widths kept,
+       and require a device-class mismatch; F4 is the converse.
+     - Not built here: the twin's sign-off (its LVS, the flavour test, F4) is the work of the
+       Jevra architecture, S3, and stays in ``signoff/pending`` (``spec:S3:jv_xor2l_1``,
+       ``spec:F4``). The twin's schematic and its 8-site footprint are final for that work.
+   * - Z1
+     - A model stricter than the drawer gave a false unsat.
+     - With every diffusion judged to its open end, 0.145 um past its contact, the pair of
+       ``jv_xor2_1`` and ``jv_xor2l_1`` was unsat at 8 sites in 3.7 s: a wide twin pfet's tail
+       came 0.02 um from the next gate column's poly, although a shared contact draws 0.085 um.
+     - major
+     - A diffusion is judged to its contact's far side, and its tail only where no finger beyond
+       shares the contact; the drawer judges the same.
+     - ``make place``: the pair is sat at 8 sites and unsat at 7. ``jv_place_frozen_hand``
+       requires the hand placement sat.
+   * - Z2
+     - Corners of one net facing across a gap passed the model and failed m1.2.
+     - The first drawn 8-site answer had ``a_inv``'s met1 on column 5 and its mcon at column 6
+       corner to corner, 0.055 by 0.085 um apart; signoff's drc found m1.2 and met1.2 there. The
+       drawer's closing fills gaps along a side only.
+     - major
+     - Two corners of one net under the spacing rule need one of them covered by more of the net
+       past it; model and drawer judge it alike. A drawn bridge instead left necks under m1.1.
+     - ``jv-cell`` refuses that answer, naming both elements; the placement of ``make place``
+       passes drc and abutment in ``signoff run signoff/jv_cells.toml``.
+   * - Z3
+     - Parallel met1 of one net closed a ring with a hole under m1.7.
+     - An early 8-site answer drew one net's met1 on two neighbouring lines joined at both ends;
+       KLayout's m1.7 found a 0.34 by 0.29 um hole.
+     - minor
+     - Parallel met1 runs of one net on neighbouring lines closer than m1.2 are barred.
+     - Listed in "The placer, jv-place", Restrictions; drc of every sign-off run.
    * - R2-1
      - The twins cannot reach matched rise and fall, and no row checks them.
      - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
@@ -183,8 +264,8 @@ balance", Figures.
      - major
      - Pin A's li1 runs on into column 14; the cell was extracted and characterised again
        (pin A 2.076 to 2.102 fF at tt 25 C).
-     - The ``jv_rows`` flow in ``make block`` routes every pin of every row cell; the placer must
-       keep this room when it lands.
+     - The placer keeps the router's mcon on each pin, at its column or the next, m1.2 from other
+       nets' met1; the ``jv_rows`` flow in ``make block`` routes every pin of every row cell.
    * - B2
      - The platform's KLayout technology put the block's routing on unknown layers.
      - KLayout 0.30 does not read the sky130hs technology's routing tags, so the merged GDS held
@@ -211,8 +292,9 @@ balance", Figures.
        abutment check found no violation on 3,194 junctions of ``jv_xor2_1`` and ``jv_tap_1``
        beside 388 hs cells; ``decap_8`` and ``dlygate4sd3_1``, in a run of their own, gave only
        Magic's licon.11 markers inside themselves, which Magic finds in each of them alone
-       ("jv_xor2_1", Abutment). ``tests/cases/xor2_npc_side`` (npc 0.055 um from the
-       side) must be refused.
+       ("jv_xor2_1", Abutment), on the 9-site cell; the 8-site cell passes the abutment check of
+       its sign-off run. ``tests/cases/place_xor2_npc_side.json`` (npc 0.055 um from the side)
+       must be refused.
    * - DR18
      - The speed and leakage comparison read the hs Liberty, not our bench.
      - The platform's tt 25 C Liberty gives hs xor2_1 207.0 ps on its slowest arc and 76.9 pW mean
@@ -263,10 +345,10 @@ balance", Figures.
      - major
      - The placer bars what ``[template.side]`` bars next to a side, and a frozen placement that
        uses a barred level must be unsat.
-     - Not built yet: the z3 placer takes its insets and bands from ``[template.side]`` when it
-       lands (``spec:S2:placer`` in ``signoff/pending``). With npc kept 0.27 um from the sides, the
-       barred level is a poly contact in column 1, whose npc comes 0.055 um from the side; gate
-       columns from 3 keep 0.535 um.
+     - ``jv-place`` judges every element with the rails against ``[template.side]`` by the
+       drawer's own edge check. With npc kept 0.27 um from the sides, the barred level is a poly
+       contact in column 1, whose npc comes 0.055 um from the side; ``jv_place_side_pad`` pins one
+       there on an inverter and fails, "not in the model's span".
    * - DR23
      - Nothing checked the hs extraction.
      - Magic's ``load`` of a name that the GDS lacks makes an empty cell and goes on; an extraction

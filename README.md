@@ -11,20 +11,25 @@ Built so far:
 
 | cell | function | sites | area (um2) |
 |------|----------|-------|------------|
-| `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 9 | 14.386 |
+| `jv_xor2_1` | Y = A ^ B, 12 transistors, pins drive gates only | 8 | 12.787 |
+| `jv_xor2l_1` | the twin of `jv_xor2_1` with `pfet_01v8_hvt`, on the same footprint; drawn, signed off with S3 | 8 | 12.787 |
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
+
+`jv-place` places a cell and its twin as one z3 problem and proves the width least: sat at 8
+sites and unsat at 7 for `jv_xor2_1` ("The placer, jv-place").
 
 Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes from a study of
 the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
 They are drawn beside the PCells of S1 (a fingered FET for five devices, a tap, a guard ring and
-an li1-met1-met2 via stack), whose sweep of 18 instances has a sign-off of its own ("The PCell
+an li1-met1-met2 via stack), whose sweep of 20 instances has a sign-off of its own ("The PCell
 sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
 the sky130hs platform ("jv_rows, the rows block").
 
 ## Set-up
 
 ```
-make          # the C++ core, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
+make          # the C++ core, the placements, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
+make place    # place each footprint set with jv-place into build/place (part of make)
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make char-bench      # jv_xor2_1 by the new and the old characterisation method, every entry compared
 make char-reference  # every cell by the old method (5 ps step ceiling), into build/reference
@@ -69,9 +74,9 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 |------|------|
 | `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with, the side bands too |
 | `rules/edge_study.py` | the edge study of the platform's cells (`make edge-study`), which judges the side bands and picks the hs cells that the sign-off abuts |
-| `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, cell assembly), `jv-cell` and `jv-pcell` |
+| `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, the placement vocabulary and its checks, cell assembly, the z3 model), `jv-place`, `jv-cell` and `jv-pcell` |
 | `pcell/` | the PCell sweep (`instances.toml`), its schematic writer, the Ion bench writer and the contact study |
-| `cells/<cell>/` | schematic with sizes, placement (finger order and tracks), Verilog model (written by `char/`) |
+| `cells/<cell>/` | schematic with sizes and Verilog model (written by `char/`); the tap's own figures |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
 | `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog; the old method kept as its reference (`--method reference`) and the bench of the two (`python -m char.bench`) |
 | `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`) |

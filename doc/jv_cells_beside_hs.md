@@ -1,5 +1,10 @@
 # jv cells beside the hs cells
 
+The figures of `jv_xor2_1` below are of its 9-site hand placement (4.32 x 3.33 um,
+14.386 um2), from the runs named in each section, before `jv-place` placed it in 8 sites
+(12.787 um2, "The placer, jv-place"). The comparison runs again on the 8-site cell with the
+next S2 work; until then the tables are not of the committed layout.
+
 Each jv cell replaces the sky130hs cell of the same name, so we put the two on one bench: our
 characteriser `char` with the kit's models, at the three corners of the locked limits. The
 platform ships no SPICE of its hs cells, so we extract them from its GDS

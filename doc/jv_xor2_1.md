@@ -9,62 +9,54 @@ balance"; all six nfets are 0.42 um, the pfets 0.42 to 0.83 um, L = 0.15 um.
 
 | pin | direction | li1 track |
 |-----|-----------|-----------|
-| A | input | x = 3.12, y = 1.665 |
-| B | input | x = 3.60, y = 1.295 |
-| Y | output | x = 0.24, the whole strap |
+| A | input | x = 3.12, y = 1.27 (lane2) |
+| B | input | x = 1.20, y = 0.93 (lane1) |
+| Y | output | x = 0.72, y = 0.93 (lane1) |
 
 ## Layout
 
-One diffusion strip in each row, six gate columns on the site centres:
+`jv-place` places the cell with its twin `jv_xor2l_1` as one footprint set, and `jv-cell` draws
+it from `build/place/jv_xor2_1.json` ("The placer, jv-place"). One diffusion strip in each row,
+six gate columns on the site centres, every contact shared:
 
-| column | 3 | 5 | 7 | 11 | 13 | 15 |
-|--------|---|---|---|----|----|----|
+| column | 3 | 5 | 7 | 9 | 11 | 13 |
+|--------|---|---|---|---|----|----|
 | N | XNY | XNA2 | XNT2 (B) | XNT1 (b_inv) | XNA | XNB |
 | P | XPY | XPA2 | XPT2 (b_inv) | XPT1 (B) | XPA | XPB |
 
-- The transmission gates need B and `b_inv` crossed between their N and P halves. We stretch the
-  `mux` contact over columns 8 to 10 and run `b_inv` under it in poly, as a staircase from the P
-  half at column 7 to the N half at column 11; B crosses on li1 lane 2.
-- `Y` and `b_inv` join their N and P contacts with li1 straps at the cell's two ends. `a_inv`,
-  `a_buf` and `mux` join theirs on met1, and `a_inv` runs to the A2 gate on met1 over the P row.
-- Poly contacts sit on three li1 lanes (y = 0.93, 1.27 and 1.61) between the rows. The lanes hold
-  the nfets to one width and the pfets under the highest lane to 1.03 um.
-- One npc band covers the poly contacts, from x = 0.535 to 3.785 um and y = 0.745 to 1.795 um. It
-  stops 0.535 um short of each side: hs cells draw npc to their sides anywhere from y = 0.135 to
-  2.155 um, and a band that ran to the sides failed npc.2 beside ten of them (review row DR17).
+- The transmission gates at columns 7 and 9 are both split. `b_inv` reaches their halves through
+  poly contacts on lane3 (column 7) and lane1 (column 9), B through lane1 (column 7) and lane3
+  (column 9); B crosses from one to the other on met1 along lane2.
+- `mux` (column 8), `a_inv` (column 10) and `a_buf` (column 6) join their N and P contacts on
+  met1; `Y` (column 2) and `b_inv` (column 14) on li1. Poly stairs into the empty gate columns at
+  the ends carry `mux` and B past the poly contacts of columns 3 and 13.
+- One npc band covers the poly contacts on lane1 to lane3, from column 3 to column 13.
 
 ## Width and area
 
-jv_xor2_1 is 9 sites wide: 4.32 x 3.33 um, 14.386 um2. `sky130_fd_sc_hs__xor2_1` is 8 sites,
-3.84 x 3.33 um, 12.787 um2, so we are 12.5 % larger and miss the area goal of the locked limits;
-the miss stands in `signoff/pending`.
-
-- The strip of six gates takes contacts at columns 2 to 14 and fits 8 sites. The stretched `mux`
-  contact adds two columns, and the strip then needs 9.
-- Without the stretch, the crossing of B and `b_inv` and the `mux` join meet in the one column
-  between the two transmission gates, where neither li1 nor met1 has room for both.
-- The hs cell holds 10 transistors (five gates in each row of its GDS) against our 12.
+jv_xor2_1 is 8 sites wide: 3.84 x 3.33 um, 12.787 um2, the same as `sky130_fd_sc_hs__xor2_1`.
+Seven sites is unsat: each row's six fingers need contacts from column 2 to column 14. The first
+landing's hand placement took 9 sites, 14.386 um2, because it stretched the `mux` contact over
+two columns so that `b_inv` could cross in poly; the placer found the 8-site crossing above.
 
 ## Sign-off
 
-From `signoff run signoff/jv_cells.toml` (signoff 1.6c) in the CI run of commit ec598e1 on
-2026-12-20, on a clean clone:
+From `signoff run signoff/jv_cells.toml` (signoff 1.6c) on 2026-12-20, on the 8-site cell
+placed by `jv-place`, characterised again by `make lib` and routed in jv_rows by `make block`:
 
 | check | result |
 |-------|--------|
-| drc, abutment, lvs, pex, lef, original, logic, rebuilt | pass |
-| faults F2 and F5 | caught by lvs |
-| routed, liberty, arcs, spec, goals | open, each row in `signoff/pending` |
-| verdict | SIGNOFF OPEN |
+| lock, original, lvs, rebuilt, lef, liberty, pex, logic, arcs, drc, routed, abutment | pass |
+| faults F2 and F5 (lvs), F6 (`make place-check`) | caught |
+| `xor2_1_rise_fall`, `xor2_1_a_b` | 3.61 % and 11.42 %, met |
+| `xor2_1_speed` | 294.0 ps against 253.4 ps, open in `signoff/pending` |
+| goals | `jv_xor2_1.area_um2` 12.787 um2, met |
+| verdict | SIGNOFF OPEN, the rows of cells not built yet and the speed row |
 
-The same run gave 7.18 fF of wiring capacitance (`jv_xor2_1.wiring_fF`, Magic's C-only
-extraction). Not run yet: characterisation, the balance rows on the extracted netlist, and a
-routed block.
-
-Pin A's li1 pad has since been extended on into column 14, so that a router finds an access
-point: its LEF port now runs from x = 2.955 to 3.445 um, and the point in the pin table still
-lies on it. The full `signoff run signoff/jv_cells.toml` (signoff 1.6c) on 2026-12-20 after that
-change gave 7.20 fF of wiring capacitance, 0.02 fF more than before.
+The same run gave 8.08 fF of wiring capacitance (`jv_xor2_1.wiring_fF`, Magic's C-only
+extraction), against 7.20 fF for the 9-site hand placement. The longer met1 of `a_inv`, `mux`
+and `a_buf` costs speed: the slowest arc went from 282.0 to 294.0 ps. The placer does not yet
+keep those nets short; that, and the sizing for the speed row, is the next work of S2.
 
 ## Abutment
 

@@ -1,5 +1,10 @@
 # jv_xor2_1 beside sky130_fd_sc_hd__xor2_1
 
+The figures of `jv_xor2_1` below are of its 9-site hand placement (4.32 x 3.33 um,
+14.386 um2), from the runs named in each section, before `jv-place` placed it in 8 sites
+(12.787 um2, "The placer, jv-place"). The comparison runs again on the 8-site cell with the
+next S2 work; until then the tables are not of the committed layout.
+
 We put jv_xor2_1 beside the kit's hd XOR2 at drive 1, `sky130_fd_sc_hd__xor2_1`, on one bench:
 our characteriser `char`, the one behind our Liberty, with the combined models at tt, 25 C,
 1.8 V. hd is the one kit library with SPICE; the platform's own `sky130_fd_sc_hs__xor2_1`, which
