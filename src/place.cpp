@@ -337,18 +337,18 @@ private:
             at_level[p->proto.level].push_back(p->used);
             at_column[p->proto.column].push_back(p->used);
         }
-        std::vector<int> up_to(last + 1), from(last + 1), level_var;
+        std::vector<int> up_to(last + 1), from(last + 1);
         std::map<std::string, int> level_used;
         for (int t = 0; t <= last; ++t) {
-            std::vector<int> le, ge;
-            for (auto& [c, list] : at_column) (c <= t ? le : ge).insert((c <= t ? le : ge).end(), list.begin(), list.end());
+            std::vector<int> left, right;
+            for (auto& [c, list] : at_column) {
+                if (c <= t) left.insert(left.end(), list.begin(), list.end());
+                if (c >= t) right.insert(right.end(), list.begin(), list.end());
+            }
             up_to[t] = var("pads_to_" + std::to_string(t));
-            s_.add(v(up_to[t]) == any(le));
-            std::vector<int> ge2;
-            for (auto& [c, list] : at_column)
-                if (c >= t) ge2.insert(ge2.end(), list.begin(), list.end());
+            s_.add(v(up_to[t]) == any(left));
             from[t] = var("pads_from_" + std::to_string(t));
-            s_.add(v(from[t]) == any(ge2));
+            s_.add(v(from[t]) == any(right));
         }
         for (auto& [level, list] : at_level) {
             level_used[level] = var("pads_at_" + level);

@@ -73,6 +73,20 @@ if(DEFINED WRITES)
     endif()
   endforeach()
 endif()
+# THE SAME FILE FROM A SECOND RUN
+if(DEFINED TWICE)
+  file(RENAME "${OUT}/${TWICE}" "${OUT}/${TWICE}.first")
+  execute_process(COMMAND "${PROGRAM}" ${arguments}
+    RESULT_VARIABLE code OUTPUT_VARIABLE output ERROR_VARIABLE output TIMEOUT 120)
+  if(NOT "${code}" STREQUAL "${CODE}")
+    message(FATAL_ERROR "run_jv_pcell: the second run gave exit code ${code}, wanted ${CODE}")
+  endif()
+  execute_process(COMMAND ${CMAKE_COMMAND} -E compare_files "${OUT}/${TWICE}.first" "${OUT}/${TWICE}" RESULT_VARIABLE differ)
+  if(NOT differ EQUAL 0)
+    message(FATAL_ERROR "run_jv_pcell: the two runs wrote different ${TWICE}")
+  endif()
+endif()
+
 # A FILE'S CONTENT
 if(DEFINED HOLDS)
   file(READ "${OUT}/${HOLDS_FILE}" text)

@@ -113,6 +113,10 @@ the same file (`cmp`). The sat answer needed no cut. During the work, earlier fo
 rule, or with other cuts) needed 14 to 242 checks and 40 to 187 s for a sat answer at 8 or 9
 sites.
 
+- The answer's effort varies from one problem to the next. `jv_xor2_1` placed alone at 8
+  sites, without its twin, needed 202,568,423 of rlimit, 19 checks and 83 cuts (96 s on this
+  machine), far past the 30,000,000 of an answer; a set that needs more needs a better model,
+  not a larger count.
 - The frozen hand placement of the first landing, `tests/cases/place_xor2_frozen.json` (9
   sites), is in the model's span: `jv_place_frozen_hand` pins every element of it and requires
   sat.
