@@ -80,7 +80,8 @@ placement it is given and fails on the first problem, naming both elements.
   the net stands inside and one outside, and z3 answers again. The rlimit counts all the
   checks of one width together.
 - The answer keeps one tree a net, from its first terminal to the others.
-- z3 runs as its finite-domain solver (`QF_FD`) with `random_seed` 1 and an `rlimit` of
+- z3 runs as its finite-domain solver (`QF_FD`), whose SAT core takes the solver's
+  `random_seed` (1) where the SMT core would read `smt.random_seed`, with an `rlimit` of
   30,000,000 an answer. An unknown answer, or a spent rlimit, stops the build with the set and
   the width.
 
