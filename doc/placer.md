@@ -97,6 +97,9 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 - Pads extend poly vertically only. Stairs join neighbouring gate columns on stair levels only.
 - Parallel met1 runs of one net on neighbouring lines closer than m1.2 are barred, since they
   close a ring through the runs that join them, and its hole breaks m1.7.
+- A node that is no terminal carries two steps of its net, and no net closes a loop around one
+  grid square. The drawer draws a dead end or such a loop; the model holds that arrangement only
+  without it, and a dead end that covers a facing corner is then lost with it.
 - The width search runs from F + 2 sites, where F is the larger row's finger count, to F + 6.
 
 ## Runs
