@@ -198,7 +198,10 @@ pytest: all lib block
 	$(PYTHON_EXE) -m pytest -q tests/py
 
 signoff: all lib block
-	status=0; signoff run signoff/jv_cells.toml || status=1; signoff run signoff/jv_pcells.toml || status=1; exit $$status
+	status=0; signoff run signoff/jv_cells.toml || status=1; \
+	  $(PYTHON_EXE) -m compare.speed lib/jevra__tt_025C_1v80.lib build/signoff/jv_cells/report.json \
+	    --cell jv_xor2_1 --figure spec.xor2_1_speed --within 3 || status=1; \
+	  signoff run signoff/jv_pcells.toml || status=1; exit $$status
 
 clean:
 	rm -rf build
