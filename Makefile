@@ -29,7 +29,7 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all place place-check cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
+.PHONY: all place place-check balance cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
 
 all: cells mag pcell
 
@@ -49,7 +49,11 @@ SETS := jv_xor2_1
 SET_jv_xor2_1 := jv_xor2_1 jv_xor2l_1
 SET_OF_jv_xor2_1 := jv_xor2_1
 SET_OF_jv_xor2l_1 := jv_xor2_1
-PLACE_RLIMIT := 30000000
+# The nets of the slowest arc, whose columns the placer keeps least at the least width. The
+# search for the bound starts at the last figure proved, and goes down or up from there.
+SHORT_jv_xor2_1 := a_inv a_buf mux Y
+COLUMNS_jv_xor2_1 := 20
+PLACE_RLIMIT := 200000000
 PLACE_SEED := 1
 PLACER_SOURCES := apps/jv-place.cpp $(addprefix src/,place.cpp placement.cpp json.cpp geometry.cpp rules.cpp spice.cpp pcell.cpp) \
                   $(addprefix include/jevra/,place.hpp placement.hpp geometry.hpp rules.hpp spice.hpp pcell.hpp)
@@ -67,13 +71,29 @@ cells: $(GDS)
 .SECONDEXPANSION:
 build/place/%.json: $$(foreach m,$$(SET_$$*),cells/$$m/$$m.spice) $(RULES) $(PLACER_SOURCES) | $(JV_PLACE)
 	$(JV_PLACE) --rules $(RULES) --set $* $(foreach m,$(SET_$*),--member $(m)=cells/$(m)/$(m).spice) \
-	  --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --out $@
+	  $(foreach net,$(SHORT_$*),--short $(net)) $(if $(COLUMNS_$*),--columns $(COLUMNS_$*)) --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --out $@
 
 build/gds/jv_tap_1.gds: cells/jv_tap_1/jv_tap_1.toml $(RULES) $(JV_CELL)
 	$(JV_CELL) --rules $(RULES) --cell jv_tap_1 --tap $< --gds $@ --lef build/lef/jv_tap_1.lef
 
-build/gds/%.gds: build/place/$$(SET_OF_$$*).json $(RULES) $(JV_CELL)
-	$(JV_CELL) --rules $(RULES) --cell $* --placement $< --gds $@ --lef build/lef/$*.lef
+build/gds/%.gds build/diffusion/%.spice: build/place/$$(SET_OF_$$*).json $(RULES) $(JV_CELL)
+	$(JV_CELL) --rules $(RULES) --cell $* --placement $< --gds $@ --lef build/lef/$*.lef --spice build/diffusion/$*.spice
+
+# BALANCE ON THE DRAWN DIFFUSION
+# Each member's schematic balance bench again, on the schematic that jv-cell writes with the
+# diffusion of each finger as drawn
+BALANCE_BENCH_jv_xor2_1 := benches/balance_schematic.sp
+BALANCE_BENCH_jv_xor2l_1 := benches/balance_schematic_twin.sp
+
+balance: $(LOGIC_CELLS:%=build/balance/%.log) $(TWINS:%=build/balance/%.log)
+
+build/balance/%.log: build/diffusion/%.spice $$(BALANCE_BENCH_$$*)
+	@mkdir -p build/balance
+	sed 's|^\.include .*|.include $(CURDIR)/$<|' $(BALANCE_BENCH_$*) > build/balance/$*.sp
+	grep -q '^\.include $(CURDIR)/$<$$' build/balance/$*.sp
+	cd build/balance && ngspice -b $*.sp > $*.log.part 2>&1 || { cat $*.log.part; exit 1; }
+	mv build/balance/$*.log.part $@
+	@grep -E '^(jv_|a_t|b_t|driven_a_t|driven_b_t)[a-z_0-9]* *=' $@
 
 # MAGIC VIEWS
 kit:

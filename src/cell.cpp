@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <fstream>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -62,7 +63,7 @@ namespace {
 class Builder {
 public:
     Builder(const std::string& name, int sites, const Rules& rules, bool tap)
-        : rules_(rules), view_{Layout(name), {}, {}, 0, 0, tap, {}}, name_(name) {
+        : rules_(rules), view_{Layout(name), {}, {}, 0, 0, tap, {}, {}, {}}, name_(name) {
         width_ = sites * rules.tmpl("site_width");
         height_ = rules.tmpl("height");
         view_.width = width_;
@@ -386,6 +387,8 @@ private:
                 Coord y0 = e.row ? p_top - w : n_bottom, y1 = e.row ? p_top : n_bottom + w;
                 Rect diff = make_rect(geo.x(e.left) - end(e.left), y0, geo.x(e.right) + end(e.right), y1);
                 L().add("diff", diff);
+                const Coord l = nm(device.l), gate_x = geo.x(e.column) - l / 2;
+                drawn_.push_back({&e, &device, w, make_rect(gate_x, y0, gate_x + l, y1)});
                 // the gate at the set's widest finger, so that only diffusion, implant and hvtp
                 // differ between the members
                 for (const auto& r : s.at("poly")) net_shape("poly", d.gate, r);
@@ -411,10 +414,54 @@ private:
             }
         }
         if (!npc_.empty()) L().add("npc", npc_);
+        diffusion(geo, set);
         if (hvt) {
             const Coord inset = rules_.tmpl("hvtp_inset");
             L().add("hvtp", make_rect(inset, rules_.tmpl("well_edge_y"), width_ - inset, height_ + rules_.tmpl("hvtp_overhang")));
         }
+    }
+
+    // Each side of a finger takes the diffusion region between its gate and the next, or the
+    // diffusion's end, shared evenly with the other finger that it serves
+    void diffusion(const Geometry& geo, const FootprintSet& set) {
+        PolygonSet regions = L().shapes("diff");
+        for (const auto& f : drawn_) regions -= f.gate;
+        std::vector<Polygon> parts;
+        regions.get(parts);
+        auto finger_name = [](const Drawn& f) {
+            return f.element->fingers > 1 ? f.device->name + "_" + std::to_string(f.element->finger) : f.device->name;
+        };
+        auto part_at = [&](const Drawn& f, int column) {
+            gtl::point_data<Coord> probe(geo.x(column), (gtl::yl(f.gate) + gtl::yh(f.gate)) / 2);
+            for (size_t k = 0; k < parts.size(); ++k)
+                if (gtl::contains(parts[k], probe, true)) return k;
+            fail(name_, finger_name(f) + ": no diffusion at its contact in column " + std::to_string(column));
+        };
+        std::map<size_t, int> users;
+        std::vector<std::pair<size_t, size_t>> sides;
+        for (const auto& f : drawn_) {
+            size_t left = part_at(f, f.element->left), right = part_at(f, f.element->right);
+            ++users[left];
+            ++users[right];
+            sides.push_back({left, right});
+        }
+        for (size_t k = 0; k < drawn_.size(); ++k) {
+            const Drawn& f = drawn_[k];
+            const Device& device = *f.device;
+            DrawnFinger d{finger_name(f), device.drain, device.gate, device.source, device.bulk, device.model,
+                          um(f.width), device.l};
+            auto [left, right] = sides[k];
+            auto area = [&](size_t part) { return gtl::area(parts[part]) / 1e6 / users[part]; };
+            auto perimeter = [&](size_t part) { return gtl::perimeter(parts[part]) / 1e3 / users[part]; };
+            // the drain is on the left unless the finger is flipped
+            size_t drain = f.element->flip ? right : left, source = f.element->flip ? left : right;
+            d.ad = area(drain);
+            d.pd = perimeter(drain);
+            d.as = area(source);
+            d.ps = perimeter(source);
+            view_.fingers.push_back(d);
+        }
+        view_.ports = set.ports;
     }
 
     void finish() {
@@ -516,6 +563,13 @@ private:
     std::map<std::string, PolygonSet> poly_nets_;
     std::map<std::pair<int, int>, size_t> shared_;
     std::vector<PinView> pins_, access_;
+    struct Drawn {
+        const Element* element;
+        const Device* device;
+        Coord width;
+        Rect gate;
+    };
+    std::vector<Drawn> drawn_;
     PolygonSet npc_;
     std::map<size_t, std::map<std::string, double>> areas_;
 };
@@ -527,6 +581,27 @@ CellView build_cell(const Placement& plan, const FootprintSet& set, const std::s
     if (it == set.members.end()) fail(member, "is not a member of the footprint set " + set.name);
     Builder b(member, plan.sites, rules, false);
     return b.logic(plan, set, static_cast<size_t>(it - set.members.begin()));
+}
+
+void write_diffusion_spice(const std::string& path, const CellView& view, const std::string& generator) {
+    if (view.fingers.empty()) fail(view.layout.name(), "has no drawn finger to write");
+    std::ofstream out(path);
+    if (!out) fail(path, "cannot be written");
+    auto number = [](double v) {
+        char buffer[32];
+        std::snprintf(buffer, sizeof buffer, "%.6g", v);
+        return std::string(buffer);
+    };
+    out << "* Written by " << generator << ": the schematic with each finger's diffusion as drawn\n";
+    out << ".subckt " << view.layout.name();
+    for (const auto& port : view.ports) out << " " << port;
+    out << "\n";
+    for (const auto& f : view.fingers)
+        out << f.name << " " << f.drain << " " << f.gate << " " << f.source << " " << f.bulk << " " << f.model
+            << " w=" << number(f.w) << " l=" << number(f.l) << " ad=" << number(f.ad) << " as=" << number(f.as)
+            << " pd=" << number(f.pd) << " ps=" << number(f.ps) << "\n";
+    out << ".ends\n";
+    if (!out) fail(path, "cannot be written");
 }
 
 CellView build_tap(const std::string& name, const TapPlan& plan, const Rules& rules) {

@@ -53,7 +53,7 @@ public:
     Builder(const Rules& rules, const FootprintSet& set, int sites)
         : rules_(rules), set_(set), geo_(rules, set, sites), lv_(geo_.levels()), sites_(sites), s_(ctx_, "QF_FD") {}
 
-    Answer run(const SolveLimits& limits, const std::vector<Element>& pinned, Model* model) {
+    Answer run(const SolveLimits& limits, const std::vector<Element>& pinned, Model* model, const ShortNets& short_nets) {
         nets();
         items();
         nodes();
@@ -64,42 +64,171 @@ public:
         if (model) *model = Model{items_.size(), conflicts_, vars_.size()};
         Answer a;
         a.sites = sites_;
-        auto start = std::chrono::steady_clock::now();
-        z3::check_result r = z3::unknown;
-        // each check gets what the earlier ones left of the count
-        for (;;) {
-            if (a.spent >= limits.rlimit) {
-                r = z3::unknown;
-                a.reason = "the rlimit is spent";
-                break;
+        Check c = check(limits);
+        a.spent = c.spent, a.checks = c.checks, a.cuts = c.cuts, a.seconds = c.seconds, a.reason = c.reason;
+        a.result = c.result;
+        if (a.result != "sat") return a;
+        a.elements = answer();
+        if (short_nets.nets.empty()) return a;
+        // WIRING BOUND
+        // The width's answer gives the first count, and the spans join the problem after it,
+        // which they would only perturb. Each sat answer sets the next bound one column under
+        // its own count; a start that is unsat goes up again one column at a time.
+        a.columns = columns_in(s_.get_model(), short_nets.nets);
+        a.bound.push_back({-1, "sat", a.columns, 0, 0, 0, 0});
+        spans(short_nets.nets);
+        z3::expr_vector columns(ctx_);
+        for (int k : span_vars_) columns.push_back(v(k));
+        int unsat_at = -1;
+        int bound = short_nets.start > 0 && short_nets.start < a.columns ? short_nets.start : a.columns - 1;
+        while (unsat_at != a.columns - 1) {
+            Check b;
+            int found = -1;
+            std::vector<Element> elements;
+            if (bound < 0) {
+                b.result = "unsat";
+            } else {
+                // the bound holds in a scope of its own; cuts found inside it hold outside too
+                s_.push();
+                s_.add(z3::atmost(columns, static_cast<unsigned>(bound)));
+                const size_t kept = cut_clauses_.size();
+                b = check(limits);
+                if (b.result == "sat") {
+                    found = columns_spanned();
+                    if (found != columns_in(s_.get_model(), short_nets.nets))
+                        fail(set_.name + ": the spans of an answer disagree with its elements");
+                    elements = answer();
+                }
+                s_.pop();
+                for (size_t k = kept; k < cut_clauses_.size(); ++k) s_.add(cut_clauses_[k]);
             }
-            z3::params p(ctx_);
-            p.set("rlimit", static_cast<unsigned>(limits.rlimit - a.spent));
-            p.set("random_seed", limits.seed);
-            s_.set(p);
-            unsigned long long before = rlimit_count();
-            r = s_.check();
-            a.spent += rlimit_count() - before;
-            ++a.checks;
-            if (r != z3::sat) break;
-            z3::model m = s_.get_model();
-            if (!cut_pieces(m)) break;
-        }
-        a.cuts = cuts_;
-        a.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        if (r == z3::sat) {
-            a.result = "sat";
-            a.elements = answer();
-        } else if (r == z3::unsat) {
-            a.result = "unsat";
-        } else {
-            a.result = "unknown";
-            if (a.reason.empty()) a.reason = s_.reason_unknown();
+            a.bound.push_back({bound, b.result, found, b.spent, b.checks, b.cuts, b.seconds});
+            if (b.result == "unknown") {
+                a.result = "unknown";
+                a.reason = b.reason + ", under a bound of " + std::to_string(bound) + " columns";
+                return a;
+            }
+            if (b.result == "unsat") {
+                unsat_at = bound;
+                bound = bound + 1;
+                continue;
+            }
+            if (found > bound)
+                fail(set_.name + ": an answer spans " + std::to_string(found) + " columns under a bound of " + std::to_string(bound));
+            a.elements = elements;
+            a.columns = found;
+            bound = found - 1;
         }
         return a;
     }
 
 private:
+    // SOLVING
+    struct Check {
+        std::string result, reason;
+        unsigned long long spent = 0;
+        size_t checks = 0, cuts = 0;
+        double seconds = 0;
+    };
+
+    // One answer: checks under the rlimit, each getting what the earlier ones left, with the
+    // cuts that join split nets between them
+    Check check(const SolveLimits& limits) {
+        Check c;
+        const size_t cuts_before = cuts_;
+        auto start = std::chrono::steady_clock::now();
+        z3::check_result r = z3::unknown;
+        for (;;) {
+            if (c.spent >= limits.rlimit) {
+                r = z3::unknown;
+                c.reason = "the rlimit is spent";
+                break;
+            }
+            z3::params p(ctx_);
+            p.set("rlimit", static_cast<unsigned>(limits.rlimit - c.spent));
+            p.set("random_seed", limits.seed);
+            s_.set(p);
+            unsigned long long before = rlimit_count();
+            r = s_.check();
+            c.spent += rlimit_count() - before;
+            ++c.checks;
+            if (r != z3::sat) break;
+            z3::model m = s_.get_model();
+            if (!cut_pieces(m)) break;
+        }
+        c.cuts = cuts_ - cuts_before;
+        c.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        if (r == z3::sat) c.result = "sat";
+        else if (r == z3::unsat) c.result = "unsat";
+        else {
+            c.result = "unknown";
+            if (c.reason.empty()) c.reason = s_.reason_unknown();
+        }
+        return c;
+    }
+
+    // SPANS OF THE SHORT NETS
+    // A column counts for a net when the net has something at it or on both sides of it
+    void spans(const std::vector<std::string>& nets) {
+        const int last = 2 * sites_;
+        std::set<std::string> seen;
+        for (const auto& net : nets) {
+            if (!seen.insert(net).second) fail(set_.name + ": short net " + net + " is named twice");
+            bool known = std::find(signal_.begin(), signal_.end(), net) != signal_.end() ||
+                         std::find(gates_.begin(), gates_.end(), net) != gates_.end();
+            if (!known) fail(set_.name + ": short net " + net + " is no signal net of the set");
+            std::vector<std::vector<int>> at(last + 1);
+            for (auto& it : items_) {
+                int k = -1;
+                for (size_t n = 0; n < it.nets.size(); ++n)
+                    if (it.nets[n] == net) k = static_cast<int>(n);
+                if (k < 0) continue;
+                const Element& e = it.proto;
+                int lo = e.column, hi = e.column;
+                if (e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin)
+                    lo = std::min(e.column, e.column2), hi = std::max(e.column, e.column2);
+                for (int c = lo; c <= hi; ++c) at[c].push_back(it.vars[k]);
+            }
+            std::vector<z3::expr> left, right;
+            for (int c = 0; c <= last; ++c) {
+                z3::expr here = any(at[c]);
+                left.push_back(c ? left.back() || here : here);
+            }
+            right.resize(last + 1, ctx_.bool_val(false));
+            for (int c = last; c >= 0; --c) right[c] = c < last ? right[c + 1] || any(at[c]) : any(at[c]);
+            for (int c = 0; c <= last; ++c) {
+                int k = var("span_" + net + "_" + std::to_string(c));
+                s_.add(v(k) == (left[c] && right[c]));
+                span_vars_.push_back(k);
+            }
+        }
+    }
+
+    // The same count from the elements of an answer: each net from its first column to its last
+    int columns_in(const z3::model& m, const std::vector<std::string>& nets) {
+        int count = 0;
+        for (const auto& net : nets) {
+            int lo = 1 << 30, hi = -1;
+            for (auto& it : items_)
+                for (size_t n = 0; n < it.nets.size(); ++n) {
+                    if (it.nets[n] != net || !m.eval(v(it.vars[n]), true).is_true()) continue;
+                    const Element& e = it.proto;
+                    bool run = e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin;
+                    lo = std::min({lo, e.column, run ? e.column2 : e.column});
+                    hi = std::max({hi, e.column, run ? e.column2 : e.column});
+                }
+            if (hi >= lo) count += hi - lo + 1;
+        }
+        return count;
+    }
+
+    int columns_spanned() {
+        z3::model m = s_.get_model();
+        int count = 0;
+        for (int k : span_vars_) count += m.eval(v(k), true).is_true();
+        return count;
+    }
+
     // NETS
     void nets() {
         std::set<std::string> signal, gates;
@@ -799,6 +928,7 @@ private:
                     if (a != b) c.push_back(v(it.vars[k - it.nets.begin()]));
                 }
                 s_.add(z3::mk_or(c));
+                cut_clauses_.push_back(z3::mk_or(c));
                 ++cuts_;
                 cut = true;
             }
@@ -938,14 +1068,16 @@ private:
     size_t conflicts_ = 0;
     size_t cuts_ = 0;
     std::map<std::pair<int, std::string>, std::vector<int>> terminal_;
+    std::vector<int> span_vars_;
+    std::vector<z3::expr> cut_clauses_;
 };
 
 }  // namespace
 
 Answer solve(const Rules& rules, const FootprintSet& set, int sites, const SolveLimits& limits,
-             const std::vector<Element>& pinned, Model* model) {
+             const std::vector<Element>& pinned, Model* model, const ShortNets& short_nets) {
     Builder b(rules, set, sites);
-    return b.run(limits, pinned, model);
+    return b.run(limits, pinned, model, short_nets);
 }
 
 }  // namespace jevra

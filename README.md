@@ -16,7 +16,9 @@ Built so far:
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
 
 `jv-place` places a cell and its twin as one z3 problem and proves the width least: sat at 8
-sites and unsat at 7 for `jv_xor2_1` ("The placer, jv-place").
+sites and unsat at 7 for `jv_xor2_1`. At that width it keeps the nets of the slowest arc short
+and proves that too: `a_inv`, `a_buf`, `mux` and `Y` span 20 columns, and 19 is unsat ("The
+placer, jv-place").
 
 Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes from a study of
 the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
@@ -30,12 +32,14 @@ the sky130hs platform ("jv_rows, the rows block").
 ```
 make          # the C++ core, the placements, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
 make place    # place each footprint set with jv-place into build/place (part of make)
+make balance  # each member's schematic balance bench on its drawn diffusion (build/diffusion, written by make)
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make char-bench      # jv_xor2_1 by the new and the old characterisation method, every entry compared
 make char-reference  # every cell by the old method (5 ps step ceiling), into build/reference
 make compare  # jv_xor2_1 beside the kit's hd cell and the platform's hs cells on our bench (not in CI)
 make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
-make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml
+make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml; jv_xor2_1's
+              # slowest arc in lib/ at 0.1 ns and 10 fF held within 3 % of the sign-off's bench (compare.speed)
 ```
 
 `make lib` also runs the four grid corners of every arc at `ss_100C_1v60` a second time by the
@@ -79,8 +83,8 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 | `cells/<cell>/` | schematic with sizes and Verilog model (written by `char/`); the tap's own figures |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
 | `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog; the old method kept as its reference (`--method reference`) and the bench of the two (`python -m char.bench`) |
-| `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`) |
-| `benches/` | ngspice benches; `balance_schematic.sp` runs before layout, `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
+| `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`); the slowest arc in a Liberty held to the bench's figure in a sign-off report (`compare.speed`, in `make test`) |
+| `benches/` | ngspice benches; `balance_schematic.sp` and `balance_schematic_twin.sp` run before layout and, by `make balance`, on the drawn diffusion; `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |
 | `block/` | `jv_rows`: its netlist writer, flow configuration, tap script and database check |
