@@ -9,8 +9,9 @@ read the plan and the specification alone, with nothing simulated, while ``jv_xo
 designed (issue 7, cases 1 and 2, here R2-1 and R2-2). The review after the third landing brought
 DR17 to DR26 (Design review of the Jevra architecture, Review after the third landing); this table
 holds DR17 and DR22 to DR26, which came with the side bands, E1, a finding of the edge study,
-DR19 to DR21 with E2 and E3, which came with the faster characteriser, and DR18 and DR23 with
-E4 and E5, which came with the hs cells on our bench.
+DR19 to DR21 with E2 and E3, which came with the faster characteriser, DR18 and DR23 with
+E4 and E5, which came with the hs cells on our bench, and DR27 and DR29 with Z4 to Z7, which
+came with the speed row's work.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
@@ -174,8 +175,10 @@ balance", Figures.
        rule table and the placer's sources only; rlimits for about 10 s an answer on 2 cores.
      - The Makefile target ``build/place/%.json`` lists only those files, with ``jv-place`` as an
        order-only prerequisite, so F2 and F5 (patches to ``src/cell.cpp``) draw from the placement
-       already made. ``make place``: 4.0 to 4.4 s for the sat answer and 2.9 to 3.2 s for the
-       unsat one on 2 cores, rlimit 30,000,000 ("The placer, jv-place", Runs).
+       already made. ``make place`` on this machine with the wiring bound: 4.0 to 5.1 s for the
+       sat answer at 8 sites, 1.7 to 2.4 s for the unsat one, 27 to 30 s for the wiring bound's sat
+       answer at 20 columns and 3.8 to 5.0 s for its unsat one, rlimit 200,000,000 an answer; the
+       bound's answer is past the 10 s (Z4; "The placer, jv-place", Runs).
    * - DR15
      - The drawer took any y, so a proof over lanes and tracks meant nothing.
      - The hand placement used 0.805, 1.38, 0.88, 1.305, 2.2 and 2.5 um, none of them a lane or
@@ -223,6 +226,45 @@ balance", Figures.
      - minor
      - Parallel met1 runs of one net on neighbouring lines closer than m1.2 are barred.
      - Listed in "The placer, jv-place", Restrictions; drc of every sign-off run.
+   * - Z4
+     - The placer's effort changes tenfold with the order of its clauses.
+     - The pair at 8 sites took 15,836,746 of rlimit in one check; the same model with the loop
+       clauses written as a disjunction of one literal took 105,947,147 in 11 checks. Added cuts
+       (poly runs of a gate net, loops of four steps across li1 and met1, li1 and met1 of one net
+       along one step, cut sets grown by two steps) each made one of five test sets cheaper and
+       another dearer: 25.6 against 88.5 million for an 0.50 um XNY, 112 against 16 million for
+       today's pair.
+     - major
+     - The model stays as it was; the rlimit is 200,000,000 an answer, over three times the
+       dearest answer of the build (66,055,257 for 20 columns). A set that needs more needs a
+       model whose connection is not cut lazily.
+     - ``make place`` on every build; the runs of "The placer, jv-place".
+   * - Z5
+     - The 8-site placement keeps nfets at 0.42 um.
+     - Poly contacts on lane1 and stairs on stair_low stand over the N row; XNY at 0.55 or 0.65 um
+       makes 8 sites unsat, and the study's widths need 9.
+     - major
+     - The pair keeps its widths at 8 sites and the speed row stays open. Raising the low levels
+       of the rule table, which would let a wider N row under them, is not done.
+     - ``signoff/pending``, ``jv_cells:spec:xor2_1_speed``.
+   * - Z6
+     - The count of columns is a weak proxy for the wire.
+     - At 9 sites, with the same widths, the bounded answer gave 267.60 ps and 23.6 % A/B where an
+       answer without the bound, found at an rlimit of 600,000,000 and pinned, gave 259.71 ps and
+       12.7 %. At 8 sites ``b_inv``, outside the list, gained 0.19 fF.
+     - minor
+     - Named in "The placer, jv-place", The wiring bound. A bound on wire length or extracted
+       capacitance is not built.
+     - The study's table ("jv_xor2_1", Sized with its twin).
+   * - Z7
+     - A second check after adding the spans could cost more than the width.
+     - On one 9-site sizing the solver's check with the spans added took 167,892,409 of rlimit
+       after a width answer of 20,816,262.
+     - minor
+     - The first count of columns comes from the width's answer itself, and each later count is
+       checked against the answer's elements.
+     - ``jv_place_inverter_short``, ``jv_place_inverter_short_two`` and
+       ``jv_place_inverter_short_from_below`` (least 2 and 3 columns, known by hand).
    * - R2-1
      - The twins cannot reach matched rise and fall, and no row checks them.
      - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
@@ -394,6 +436,30 @@ balance", Figures.
      - ``jv-cell``'s edge check on every cell; ``tests/py/test_edge_rules.py``: met1 and poly
        bottom insets 5 nm past the cell's own figures, and a gate run past the bottom edge, are
        refused.
+   * - DR27
+     - A speed goal equal to the hs cell cannot be met by the fixed topology at the hs footprint.
+     - The best single-finger sizing of the schematic study reaches about 250 ps in 9 sites
+       against 230.4 ps for hs xor2_1 in 8.
+     - major
+     - The speed rows hold each cell within 10 % of its hs cell; the placer keeps ``a_inv``,
+       ``a_buf``, ``mux`` and ``Y`` short.
+     - ``make place``: the four nets span 20 columns at 8 sites and 19 is unsat. ``signoff run
+       signoff/jv_cells.toml`` (2026-12-20): the slowest arc is 280.62 ps against 293.97 ps before
+       the bound, and the row's 253.4 ps stays open in ``signoff/pending`` with the study
+       ("jv_xor2_1", Sized with its twin): no sizing met it with both balance rows at 8, 9 or 10
+       sites (Z5, Z6).
+   * - DR29
+     - Re-sizing a base after its twin was placed redoes the pair's footprint.
+     - One hvt finger at the row's 1.10 um gives 72 to 75 % of the base's pull-up, so a base sized
+       for speed needs two twin fingers, then two base fingers, a new proof, LEF and Liberty.
+     - major
+     - The work that sizes a base sizes its twin with it and settles the pair's fingers before
+       placing.
+     - The study of the speed row ran both members on the schematic, diffusion and extracted
+       benches for every sizing ("jv_xor2_1", Sized with its twin): a twin rise/fall of 13 to 20 %
+       on the diffusion bench at 9 sites, and a second twin finger on XPY needed 10 sites. The pair
+       keeps one finger a device; the twin extracted at 320.93 ps, 12.96 % rise/fall and 12.83 %
+       A/B, under its rows of 15 % (its sign-off is S3's).
    * - E1
      - A facing hs row's met1 rail reaches 0.245 um into a jv cell.
      - The hs rails are 0.49 um wide against our 0.48; a jv met1 kept m1.2 from its own rail is

@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
+   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
 */
 library ("jevra__ss_100C_1v60") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__ss_100C_1v60") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 3.91124;
+        cell_leakage_power : 3.91123;
         leakage_power () {
             when : "!A&!B";
-            value : 5.23915;
+            value : 5.23917;
         }
         leakage_power () {
             when : "!A&B";
-            value : 2.47846;
+            value : 2.47845;
         }
         leakage_power () {
             when : "A&!B";
-            value : 3.18594;
+            value : 3.18589;
         }
         leakage_power () {
             when : "A&B";
-            value : 4.74141;
+            value : 4.74142;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00219101;
-            rise_capacitance : 0.00219101;
-            fall_capacitance : 0.00219076;
+            capacitance : 0.00220658;
+            rise_capacitance : 0.00220658;
+            fall_capacitance : 0.00220626;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0045079;
-            rise_capacitance : 0.00450708;
-            fall_capacitance : 0.0045079;
+            capacitance : 0.0041191;
+            rise_capacitance : 0.00411801;
+            fall_capacitance : 0.0041191;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.203499, 0.213276, 0.231995, 0.267095, 0.334871, 0.475386, 0.783106", \
-                           "0.208856, 0.218634, 0.237343, 0.272442, 0.340223, 0.480739, 0.788429", \
-                           "0.221288, 0.231053, 0.249778, 0.284878, 0.35267, 0.493197, 0.800897", \
-                           "0.25006, 0.259856, 0.278603, 0.313722, 0.381529, 0.522084, 0.829831", \
-                           "0.315539, 0.325344, 0.344097, 0.379204, 0.446989, 0.587607, 0.895471", \
-                           "0.439145, 0.449706, 0.469543, 0.50591, 0.574587, 0.715414, 1.02328", \
-                           "0.643408, 0.656196, 0.679588, 0.720536, 0.79359, 0.936515, 1.24484");
+                    values("0.199416, 0.209137, 0.227671, 0.262437, 0.329865, 0.470214, 0.777934", \
+                           "0.204728, 0.214438, 0.232959, 0.267726, 0.335159, 0.475513, 0.783217", \
+                           "0.217133, 0.226836, 0.245357, 0.280139, 0.347574, 0.487934, 0.795646", \
+                           "0.245939, 0.255623, 0.274199, 0.308989, 0.376444, 0.516829, 0.824615", \
+                           "0.311142, 0.320925, 0.339516, 0.374294, 0.441735, 0.582174, 0.890017", \
+                           "0.434034, 0.444562, 0.464243, 0.50028, 0.568588, 0.709233, 1.01713", \
+                           "0.63763, 0.650389, 0.673592, 0.714067, 0.786553, 0.929114, 1.23741");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0513155, 0.0594664, 0.0769723, 0.115157, 0.201809, 0.402454, 0.859247", \
-                           "0.0512982, 0.0594572, 0.0769503, 0.115157, 0.201816, 0.402473, 0.859226", \
-                           "0.0513246, 0.0594759, 0.0770093, 0.115173, 0.201813, 0.402456, 0.859027", \
-                           "0.0515213, 0.0596644, 0.0771215, 0.115281, 0.201873, 0.402465, 0.859162", \
-                           "0.0521137, 0.0601946, 0.0775802, 0.115656, 0.202045, 0.402516, 0.859346", \
-                           "0.0580077, 0.0659413, 0.0829099, 0.120072, 0.204594, 0.40324, 0.859054", \
-                           "0.0742918, 0.0824189, 0.099184, 0.134788, 0.215663, 0.408595, 0.860141");
+                    values("0.04869, 0.0568365, 0.074363, 0.112684, 0.199649, 0.400785, 0.857676", \
+                           "0.0486566, 0.0568259, 0.074365, 0.112679, 0.199648, 0.400768, 0.857781", \
+                           "0.0486999, 0.0568597, 0.0743696, 0.112703, 0.199653, 0.400785, 0.85778", \
+                           "0.0489389, 0.0570738, 0.0745516, 0.112834, 0.199706, 0.400755, 0.857685", \
+                           "0.0496151, 0.0576487, 0.0750536, 0.113148, 0.199886, 0.400794, 0.857664", \
+                           "0.0552925, 0.0632146, 0.0801781, 0.117429, 0.202346, 0.401554, 0.857778", \
+                           "0.0708201, 0.0789092, 0.0956724, 0.131405, 0.212684, 0.406555, 0.858975");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.261509, 0.273463, 0.296267, 0.337698, 0.4125, 0.555604, 0.855035", \
-                           "0.266292, 0.278253, 0.301044, 0.342487, 0.417295, 0.56041, 0.859859", \
-                           "0.277727, 0.28968, 0.31248, 0.353922, 0.428741, 0.57187, 0.87133", \
-                           "0.304667, 0.316638, 0.339405, 0.380809, 0.45566, 0.598838, 0.898365", \
-                           "0.364769, 0.376702, 0.399421, 0.440764, 0.515679, 0.659008, 0.958708", \
-                           "0.469786, 0.482218, 0.505777, 0.548244, 0.62424, 0.768275, 1.06823", \
-                           "0.610184, 0.623966, 0.649875, 0.696007, 0.776965, 0.926027, 1.22899");
+                    values("0.25528, 0.266957, 0.289164, 0.329543, 0.402912, 0.544587, 0.843413", \
+                           "0.260074, 0.271756, 0.293952, 0.33434, 0.40771, 0.549372, 0.848202", \
+                           "0.271575, 0.283254, 0.305474, 0.34584, 0.4192, 0.560912, 0.85974", \
+                           "0.298755, 0.310425, 0.332591, 0.372929, 0.446345, 0.588055, 0.886903", \
+                           "0.359157, 0.370789, 0.392894, 0.433152, 0.506563, 0.648476, 0.947562", \
+                           "0.464239, 0.476382, 0.499311, 0.54071, 0.615216, 0.757792, 1.05713", \
+                           "0.604814, 0.618292, 0.643568, 0.688582, 0.767973, 0.915308, 1.2173");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0614943, 0.0702059, 0.0876991, 0.123093, 0.19796, 0.36613, 0.755564", \
-                           "0.0615082, 0.0702138, 0.0877006, 0.123095, 0.19796, 0.366138, 0.755262", \
-                           "0.0615289, 0.0702529, 0.0877979, 0.123106, 0.197979, 0.36626, 0.755401", \
-                           "0.0616244, 0.0703321, 0.08784, 0.123323, 0.198057, 0.366278, 0.755338", \
-                           "0.0621113, 0.0708063, 0.0883005, 0.123666, 0.198301, 0.366244, 0.755375", \
-                           "0.067017, 0.0757564, 0.0932954, 0.128062, 0.201455, 0.367675, 0.755575", \
-                           "0.0782483, 0.0875265, 0.105809, 0.141582, 0.214857, 0.378384, 0.760751");
+                    values("0.0573279, 0.065899, 0.08326, 0.118361, 0.193159, 0.362048, 0.752801", \
+                           "0.0573218, 0.0659165, 0.0832213, 0.118347, 0.193151, 0.362065, 0.752801", \
+                           "0.0573587, 0.0659264, 0.0832378, 0.11835, 0.193204, 0.362045, 0.752911", \
+                           "0.057407, 0.0659977, 0.0833223, 0.118487, 0.193211, 0.362052, 0.753242", \
+                           "0.0578089, 0.0664076, 0.0837025, 0.118811, 0.193479, 0.362233, 0.752822", \
+                           "0.0623259, 0.0710095, 0.0884452, 0.123112, 0.196493, 0.363535, 0.753036", \
+                           "0.0727582, 0.0820555, 0.100315, 0.13597, 0.209418, 0.373573, 0.757725");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.266531, 0.276216, 0.294759, 0.329446, 0.396438, 0.536147, 0.843377", \
-                           "0.271349, 0.281015, 0.299565, 0.33425, 0.401239, 0.540951, 0.84816", \
-                           "0.282849, 0.292527, 0.311052, 0.345755, 0.412743, 0.552455, 0.859701", \
-                           "0.310143, 0.319811, 0.33835, 0.373031, 0.440031, 0.579761, 0.887086", \
-                           "0.36464, 0.374306, 0.392839, 0.427527, 0.494545, 0.634336, 0.941674", \
-                           "0.440187, 0.449947, 0.468593, 0.503423, 0.570569, 0.710595, 1.01808", \
-                           "0.528911, 0.538855, 0.557808, 0.593056, 0.660667, 0.800909, 1.10833");
+                    values("0.251569, 0.261041, 0.27911, 0.313063, 0.379245, 0.518585, 0.825914", \
+                           "0.256355, 0.265823, 0.2839, 0.317859, 0.384027, 0.523375, 0.830677", \
+                           "0.267848, 0.277332, 0.295403, 0.329348, 0.39553, 0.534864, 0.842151", \
+                           "0.295103, 0.30457, 0.322649, 0.356584, 0.422781, 0.562151, 0.869506", \
+                           "0.349153, 0.358627, 0.376703, 0.410642, 0.476861, 0.616272, 0.923678", \
+                           "0.42359, 0.433159, 0.451367, 0.485503, 0.551865, 0.691515, 0.998835", \
+                           "0.51048, 0.520243, 0.538804, 0.573323, 0.640149, 0.779984, 1.08742");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0495817, 0.0578895, 0.0755649, 0.113978, 0.201002, 0.402346, 0.85938", \
-                           "0.0495811, 0.0578815, 0.0755934, 0.113983, 0.201005, 0.402276, 0.859504", \
-                           "0.0495877, 0.0578841, 0.0755586, 0.113974, 0.201009, 0.402276, 0.859402", \
-                           "0.0495904, 0.0578925, 0.0755926, 0.11398, 0.201002, 0.402346, 0.859851", \
-                           "0.0496465, 0.0579688, 0.0756386, 0.114061, 0.201029, 0.402321, 0.859629", \
-                           "0.050365, 0.0586367, 0.0762826, 0.114569, 0.201373, 0.402462, 0.859975", \
-                           "0.0518666, 0.0601595, 0.0778028, 0.115915, 0.202315, 0.402788, 0.859527");
+                    values("0.0462907, 0.0544726, 0.0720354, 0.110488, 0.19799, 0.400133, 0.858223", \
+                           "0.0462887, 0.0544651, 0.0720404, 0.110484, 0.19799, 0.40011, 0.858055", \
+                           "0.0462905, 0.0544685, 0.0720468, 0.110481, 0.198002, 0.40011, 0.857973", \
+                           "0.0463094, 0.0544784, 0.0720477, 0.110511, 0.197991, 0.400113, 0.858345", \
+                           "0.0463843, 0.0545487, 0.0721154, 0.110545, 0.198013, 0.400115, 0.858418", \
+                           "0.0471057, 0.0552726, 0.072819, 0.111114, 0.198386, 0.400305, 0.857999", \
+                           "0.0486419, 0.0568143, 0.0742947, 0.112442, 0.199318, 0.40064, 0.858012");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.292242, 0.303531, 0.325079, 0.364434, 0.436382, 0.576783, 0.874987", \
-                           "0.297389, 0.308683, 0.330231, 0.369557, 0.441552, 0.581928, 0.880137", \
-                           "0.309635, 0.320925, 0.342476, 0.381802, 0.453775, 0.594162, 0.892362", \
-                           "0.338718, 0.35001, 0.37155, 0.410886, 0.482851, 0.623275, 0.921463", \
-                           "0.399659, 0.410934, 0.432451, 0.471775, 0.543817, 0.684275, 0.98253", \
-                           "0.498882, 0.510163, 0.531715, 0.571011, 0.643253, 0.783818, 1.08213", \
-                           "0.660119, 0.671459, 0.693112, 0.732653, 0.805013, 0.945869, 1.24423");
+                    values("0.273333, 0.284278, 0.305093, 0.343155, 0.413377, 0.5522, 0.849807", \
+                           "0.278445, 0.289372, 0.310198, 0.348266, 0.41848, 0.557311, 0.854911", \
+                           "0.290661, 0.301585, 0.322409, 0.36047, 0.430694, 0.569526, 0.867122", \
+                           "0.319796, 0.330725, 0.351527, 0.389587, 0.459836, 0.598665, 0.896277", \
+                           "0.38037, 0.391282, 0.412073, 0.450149, 0.520426, 0.659334, 0.957011", \
+                           "0.478722, 0.489657, 0.510474, 0.548541, 0.618996, 0.758068, 1.05578", \
+                           "0.63829, 0.649307, 0.670242, 0.70855, 0.779241, 0.918537, 1.21641");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0551385, 0.0637649, 0.0812534, 0.116786, 0.192336, 0.362053, 0.753317", \
-                           "0.0551668, 0.0637603, 0.0813147, 0.116829, 0.192258, 0.362059, 0.753327", \
-                           "0.0551571, 0.0638071, 0.0812538, 0.116811, 0.192279, 0.362039, 0.753471", \
-                           "0.0551685, 0.06377, 0.0812558, 0.116851, 0.19226, 0.362175, 0.75346", \
-                           "0.055177, 0.0638108, 0.0812652, 0.116828, 0.192322, 0.362076, 0.753279", \
-                           "0.0553958, 0.0640538, 0.0815097, 0.11703, 0.192566, 0.362085, 0.753265", \
-                           "0.0562122, 0.0648349, 0.0823121, 0.117818, 0.193006, 0.362278, 0.753355");
+                    values("0.0511825, 0.05961, 0.0767794, 0.111867, 0.187174, 0.357816, 0.751084", \
+                           "0.0511821, 0.0596096, 0.0767668, 0.111918, 0.187185, 0.35781, 0.751158", \
+                           "0.0512123, 0.0596007, 0.0767586, 0.111896, 0.187308, 0.357797, 0.751233", \
+                           "0.0511837, 0.0596189, 0.0767485, 0.111887, 0.187156, 0.357833, 0.751158", \
+                           "0.0512324, 0.0596433, 0.0768129, 0.111946, 0.18722, 0.357784, 0.751058", \
+                           "0.0514857, 0.0599127, 0.0771138, 0.112132, 0.187421, 0.357963, 0.751101", \
+                           "0.0523525, 0.0608142, 0.0779188, 0.112953, 0.187904, 0.358245, 0.750629");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.141807, 0.1516, 0.170309, 0.205068, 0.27194, 0.411552, 0.718829", \
-                           "0.146736, 0.156545, 0.175258, 0.210043, 0.276946, 0.41657, 0.723846", \
-                           "0.1585, 0.168309, 0.187012, 0.221818, 0.288765, 0.428419, 0.735743", \
-                           "0.185824, 0.195561, 0.214154, 0.248886, 0.315926, 0.455703, 0.763054", \
-                           "0.24692, 0.25673, 0.275407, 0.310283, 0.377467, 0.517455, 0.824879", \
-                           "0.343831, 0.35555, 0.376765, 0.414171, 0.483597, 0.625127, 0.932594", \
-                           "0.480527, 0.49621, 0.524048, 0.569428, 0.643991, 0.786794, 1.09586");
+                    values("0.123977, 0.133624, 0.151986, 0.186151, 0.252388, 0.3918, 0.699172", \
+                           "0.129253, 0.138901, 0.157259, 0.191433, 0.257702, 0.397123, 0.704485", \
+                           "0.141539, 0.15116, 0.169458, 0.20363, 0.269947, 0.409394, 0.716722", \
+                           "0.169554, 0.179067, 0.197207, 0.231293, 0.297641, 0.437192, 0.744654", \
+                           "0.229438, 0.239212, 0.257594, 0.291802, 0.358287, 0.497996, 0.805668", \
+                           "0.321654, 0.333208, 0.354015, 0.390667, 0.459036, 0.599965, 0.90747", \
+                           "0.45098, 0.466265, 0.493458, 0.537682, 0.610994, 0.752914, 1.06147");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0493667, 0.0576381, 0.0753451, 0.11387, 0.200986, 0.40231, 0.85954", \
-                           "0.0493557, 0.0576525, 0.0753473, 0.113849, 0.200982, 0.402314, 0.859436", \
-                           "0.049357, 0.0576633, 0.0753645, 0.113884, 0.200982, 0.402284, 0.859957", \
-                           "0.0492618, 0.0575923, 0.0753843, 0.113914, 0.200977, 0.402315, 0.859806", \
-                           "0.0519281, 0.0598699, 0.0770106, 0.114814, 0.201338, 0.402361, 0.859368", \
-                           "0.0655958, 0.0729913, 0.0885712, 0.123695, 0.207501, 0.405121, 0.859693", \
-                           "0.0903769, 0.0995166, 0.115989, 0.147297, 0.221302, 0.410992, 0.863376");
+                    values("0.0458156, 0.0540782, 0.0717839, 0.11041, 0.197998, 0.40011, 0.858047", \
+                           "0.0458561, 0.0541081, 0.0718389, 0.110424, 0.198015, 0.400111, 0.857795", \
+                           "0.0458409, 0.0541105, 0.0718336, 0.110426, 0.198021, 0.400114, 0.857745", \
+                           "0.0455587, 0.0539483, 0.0717332, 0.110411, 0.197981, 0.400105, 0.857874", \
+                           "0.0487258, 0.056571, 0.0736122, 0.111419, 0.198361, 0.400194, 0.858314", \
+                           "0.0613014, 0.0687314, 0.0843374, 0.119478, 0.203605, 0.40251, 0.858024", \
+                           "0.0839747, 0.093205, 0.109511, 0.141163, 0.216024, 0.407298, 0.860926");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.233423, 0.245333, 0.268038, 0.309167, 0.383549, 0.526204, 0.825478", \
-                           "0.236956, 0.248862, 0.271579, 0.312755, 0.387127, 0.529813, 0.829046", \
-                           "0.246494, 0.258383, 0.28105, 0.322216, 0.396596, 0.539307, 0.838537", \
-                           "0.272068, 0.283926, 0.306528, 0.347585, 0.421936, 0.564688, 0.863931", \
-                           "0.336777, 0.348561, 0.370977, 0.411831, 0.486165, 0.629067, 0.928505", \
-                           "0.468123, 0.480793, 0.504645, 0.547572, 0.623616, 0.767494, 1.06727", \
-                           "0.659599, 0.674774, 0.702817, 0.751433, 0.834456, 0.985065, 1.29028");
+                    values("0.204975, 0.216488, 0.238372, 0.278171, 0.350764, 0.491888, 0.790537", \
+                           "0.208921, 0.220431, 0.242314, 0.282131, 0.35474, 0.495893, 0.794498", \
+                           "0.219204, 0.230692, 0.252543, 0.292342, 0.364928, 0.506097, 0.804734", \
+                           "0.245899, 0.257333, 0.279131, 0.318821, 0.391394, 0.532573, 0.831215", \
+                           "0.311825, 0.32316, 0.344748, 0.384238, 0.456747, 0.598084, 0.896904", \
+                           "0.437821, 0.450147, 0.473267, 0.514904, 0.589644, 0.732086, 1.03118", \
+                           "0.618863, 0.633719, 0.661002, 0.708187, 0.789016, 0.937164, 1.24046");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0576382, 0.066527, 0.0843992, 0.120583, 0.196489, 0.365525, 0.755273", \
-                           "0.0576459, 0.0665288, 0.0844296, 0.120615, 0.196446, 0.365691, 0.755077", \
-                           "0.0576392, 0.0664818, 0.0843758, 0.120523, 0.196473, 0.365707, 0.755083", \
-                           "0.0575245, 0.0664222, 0.0843438, 0.120622, 0.196503, 0.365595, 0.755324", \
-                           "0.0574363, 0.0664235, 0.0844353, 0.12068, 0.196582, 0.365498, 0.755099", \
-                           "0.065592, 0.0744769, 0.0923977, 0.127586, 0.20116, 0.367491, 0.755663", \
-                           "0.0862084, 0.095531, 0.113533, 0.148497, 0.220625, 0.383329, 0.76445");
+                    values("0.0530072, 0.0617504, 0.0793952, 0.115317, 0.191242, 0.361321, 0.752829", \
+                           "0.053003, 0.0617303, 0.0794294, 0.11532, 0.191238, 0.361296, 0.752994", \
+                           "0.052989, 0.0617155, 0.0793844, 0.115279, 0.191331, 0.36133, 0.752647", \
+                           "0.0529367, 0.0616446, 0.0793441, 0.115263, 0.191227, 0.361268, 0.752682", \
+                           "0.0527824, 0.0615822, 0.0793853, 0.115332, 0.191312, 0.361283, 0.752602", \
+                           "0.0612689, 0.0700194, 0.0874706, 0.122717, 0.196525, 0.363549, 0.753057", \
+                           "0.080525, 0.0896958, 0.107387, 0.14192, 0.21363, 0.377087, 0.760362");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.240847, 0.250483, 0.26895, 0.3037, 0.371272, 0.51189, 0.819777", \
-                           "0.244805, 0.254431, 0.272904, 0.307657, 0.375228, 0.515832, 0.82372", \
-                           "0.256144, 0.265781, 0.284221, 0.318995, 0.386548, 0.527135, 0.835044", \
-                           "0.285742, 0.295371, 0.313844, 0.348598, 0.416172, 0.556676, 0.864566", \
-                           "0.356844, 0.366457, 0.384956, 0.419742, 0.487301, 0.62778, 0.935669", \
-                           "0.485109, 0.494731, 0.513164, 0.547739, 0.615246, 0.755747, 1.06357", \
-                           "0.662091, 0.671994, 0.690789, 0.725854, 0.793566, 0.933868, 1.24054");
+                    values("0.237554, 0.24712, 0.265424, 0.299878, 0.367063, 0.507381, 0.815197", \
+                           "0.241505, 0.251073, 0.269364, 0.303818, 0.371008, 0.511333, 0.81909", \
+                           "0.25265, 0.262205, 0.280513, 0.314975, 0.382159, 0.522454, 0.830213", \
+                           "0.281996, 0.291553, 0.309851, 0.344329, 0.411502, 0.551798, 0.859572", \
+                           "0.3533, 0.362846, 0.381134, 0.415636, 0.482763, 0.623058, 0.930845", \
+                           "0.483646, 0.493218, 0.511545, 0.545897, 0.613107, 0.753443, 1.06114", \
+                           "0.663727, 0.673593, 0.692244, 0.727025, 0.794473, 0.93478, 1.24182");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0501758, 0.0583178, 0.0759119, 0.114499, 0.201586, 0.402433, 0.859085", \
-                           "0.0501283, 0.0582837, 0.0759015, 0.114491, 0.201582, 0.40241, 0.859082", \
-                           "0.0501021, 0.0582925, 0.0758846, 0.114458, 0.201574, 0.402409, 0.859017", \
-                           "0.0500528, 0.0582158, 0.0758363, 0.114447, 0.201556, 0.402406, 0.859015", \
-                           "0.0500037, 0.058158, 0.075781, 0.114378, 0.201524, 0.402422, 0.859548", \
-                           "0.0502549, 0.0583126, 0.0756998, 0.11411, 0.201464, 0.402546, 0.859315", \
-                           "0.0526108, 0.0604815, 0.0776231, 0.115573, 0.202065, 0.401893, 0.857159");
+                    values("0.0476691, 0.0557905, 0.073395, 0.112096, 0.199525, 0.400812, 0.857735", \
+                           "0.0476688, 0.0557801, 0.0733863, 0.112126, 0.1995, 0.400813, 0.857645", \
+                           "0.0476362, 0.0557516, 0.0733707, 0.112108, 0.199482, 0.40081, 0.857637", \
+                           "0.0476051, 0.0557264, 0.0733378, 0.112047, 0.199498, 0.400769, 0.857847", \
+                           "0.0475228, 0.0556211, 0.0732664, 0.112007, 0.199465, 0.400762, 0.857944", \
+                           "0.0478786, 0.055891, 0.0733487, 0.111917, 0.19957, 0.400962, 0.857642", \
+                           "0.0500993, 0.0579224, 0.0750902, 0.113254, 0.20019, 0.400795, 0.85678");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.209807, 0.221032, 0.242446, 0.281677, 0.353794, 0.494567, 0.793112", \
-                           "0.215414, 0.226637, 0.248039, 0.287263, 0.359368, 0.500164, 0.798717", \
-                           "0.228434, 0.239635, 0.261028, 0.300234, 0.372326, 0.513086, 0.811627", \
-                           "0.258717, 0.269924, 0.291325, 0.33049, 0.402508, 0.543226, 0.841761", \
-                           "0.32417, 0.335407, 0.356794, 0.395962, 0.467871, 0.608507, 0.90704", \
-                           "0.422871, 0.433953, 0.455073, 0.493718, 0.564649, 0.704761, 1.00319", \
-                           "0.56065, 0.571822, 0.593155, 0.632217, 0.703953, 0.843774, 1.14014");
+                    values("0.198449, 0.209299, 0.229952, 0.26788, 0.338189, 0.477327, 0.775232", \
+                           "0.203889, 0.214733, 0.235384, 0.273299, 0.343602, 0.482738, 0.780648", \
+                           "0.216751, 0.227584, 0.248231, 0.286132, 0.35641, 0.495531, 0.793434", \
+                           "0.247259, 0.258105, 0.278756, 0.316634, 0.386847, 0.525919, 0.823805", \
+                           "0.314088, 0.324939, 0.345567, 0.38342, 0.45359, 0.592603, 0.890484", \
+                           "0.413421, 0.424197, 0.444716, 0.48234, 0.552034, 0.690857, 0.98867", \
+                           "0.552898, 0.563752, 0.58443, 0.622368, 0.692608, 0.831322, 1.12807");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0549853, 0.063684, 0.0812428, 0.116916, 0.192229, 0.362002, 0.753322", \
-                           "0.0549888, 0.0636558, 0.0812694, 0.11685, 0.192288, 0.362163, 0.753307", \
-                           "0.0550025, 0.0637035, 0.0812307, 0.116835, 0.192317, 0.361972, 0.753667", \
-                           "0.0549704, 0.0636622, 0.0811674, 0.116807, 0.192304, 0.361958, 0.753485", \
-                           "0.0547914, 0.0634826, 0.0810472, 0.116749, 0.192325, 0.362029, 0.753311", \
-                           "0.0540278, 0.0625944, 0.0799845, 0.115309, 0.190453, 0.361028, 0.753071", \
-                           "0.0548683, 0.0635099, 0.0810371, 0.116573, 0.191547, 0.360153, 0.749179");
+                    values("0.0508146, 0.0593155, 0.0765218, 0.111826, 0.187088, 0.357833, 0.751052", \
+                           "0.0508149, 0.0592843, 0.0765212, 0.111833, 0.187078, 0.357725, 0.751216", \
+                           "0.0508007, 0.0592756, 0.0765063, 0.111745, 0.18712, 0.357754, 0.751037", \
+                           "0.0507671, 0.0592294, 0.0764727, 0.111748, 0.187087, 0.357748, 0.751507", \
+                           "0.0506303, 0.0591364, 0.0763741, 0.111781, 0.187212, 0.357772, 0.751063", \
+                           "0.0502435, 0.0587156, 0.0759265, 0.111017, 0.186188, 0.357293, 0.75125", \
+                           "0.0509558, 0.0594337, 0.0766801, 0.111911, 0.18705, 0.356837, 0.748372");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0149411, 0.0149515, 0.0149806, 0.0150487, 0.0151552, 0.0152565, 0.0153216", \
-                           "0.0148623, 0.0148727, 0.0149016, 0.0149697, 0.0150768, 0.0151785, 0.0152433", \
-                           "0.0147382, 0.0147485, 0.014777, 0.0148449, 0.0149525, 0.0150564, 0.0151212", \
-                           "0.0145634, 0.0145728, 0.0145997, 0.0146649, 0.0147716, 0.0148791, 0.0149501", \
-                           "0.0144179, 0.0144229, 0.0144404, 0.0144895, 0.0145833, 0.0146967, 0.0147845", \
-                           "0.0146031, 0.0145949, 0.0145884, 0.0146012, 0.0146559, 0.0147561, 0.0148589", \
-                           "0.0156746, 0.015647, 0.0156033, 0.0155556, 0.015534, 0.0155803, 0.0156672");
+                    values("0.0151802, 0.0151885, 0.015214, 0.0152765, 0.0153792, 0.0154791, 0.0155441", \
+                           "0.0151049, 0.0151126, 0.0151371, 0.0151997, 0.015304, 0.0154031, 0.0154681", \
+                           "0.014983, 0.0149905, 0.015015, 0.0150773, 0.0151803, 0.0152833, 0.0153488", \
+                           "0.0148061, 0.0148141, 0.0148368, 0.0148959, 0.0149982, 0.0151038, 0.0151746", \
+                           "0.0146617, 0.0146638, 0.0146778, 0.014722, 0.0148112, 0.0149205, 0.015006", \
+                           "0.0148413, 0.0148313, 0.0148218, 0.0148298, 0.0148792, 0.0149738, 0.0150727", \
+                           "0.0159348, 0.015904, 0.0158552, 0.0158069, 0.015784, 0.0158202, 0.0158996");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0195233, 0.0195324, 0.0195797, 0.0197015, 0.0198723, 0.0200235, 0.0201041", \
-                           "0.0194653, 0.0194765, 0.019523, 0.0196414, 0.0198164, 0.0199732, 0.0200659", \
-                           "0.0193856, 0.0193957, 0.0194404, 0.0195571, 0.0197314, 0.0198898, 0.0199892", \
-                           "0.0192775, 0.0192842, 0.0193243, 0.0194328, 0.019605, 0.0197677, 0.0198732", \
-                           "0.0191727, 0.0191711, 0.0191959, 0.0192817, 0.0194372, 0.0196143, 0.0197435", \
-                           "0.01944, 0.0194262, 0.0194177, 0.019457, 0.0195768, 0.0197492, 0.019905", \
-                           "0.020692, 0.0206398, 0.0205925, 0.020568, 0.0206148, 0.0207669, 0.0209177");
+                    values("0.0186835, 0.0186867, 0.0187374, 0.0188526, 0.0190148, 0.0191785, 0.0192617", \
+                           "0.0186286, 0.0186341, 0.0186755, 0.0187965, 0.0189688, 0.0191174, 0.0192119", \
+                           "0.0185517, 0.0185599, 0.0186015, 0.0187167, 0.018888, 0.0190407, 0.0191369", \
+                           "0.0184418, 0.018448, 0.0184858, 0.0185914, 0.0187592, 0.0189206, 0.0190252", \
+                           "0.0183362, 0.0183357, 0.0183589, 0.0184497, 0.0186087, 0.0187731, 0.0188858", \
+                           "0.0186284, 0.0186015, 0.0185949, 0.0186218, 0.0187322, 0.0188999, 0.0190514", \
+                           "0.0198972, 0.0198191, 0.0197837, 0.0197433, 0.0197898, 0.0199177, 0.0201059");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0206393, 0.0206636, 0.0207112, 0.0207883, 0.0208513, 0.0208789, 0.0208647", \
-                           "0.020566, 0.0205924, 0.0206391, 0.0207144, 0.0207853, 0.0208108, 0.0207986", \
-                           "0.0204494, 0.0204744, 0.0205224, 0.0205978, 0.0206691, 0.0206943, 0.0206848", \
-                           "0.0202727, 0.020299, 0.020346, 0.020422, 0.0204931, 0.0205231, 0.0205144", \
-                           "0.0201602, 0.0201893, 0.0202323, 0.0203021, 0.0203776, 0.0204157, 0.0204146", \
-                           "0.0204098, 0.0204222, 0.0204639, 0.0205435, 0.0206209, 0.0206691, 0.0206739", \
-                           "0.0215685, 0.021585, 0.0216205, 0.0216865, 0.0217547, 0.0218292, 0.0218572");
+                    values("0.0200242, 0.0200458, 0.0200846, 0.0201542, 0.0202199, 0.0202137, 0.0202112", \
+                           "0.0199546, 0.0199766, 0.0200211, 0.0200833, 0.0201396, 0.0201545, 0.0201405", \
+                           "0.0198379, 0.0198601, 0.0199031, 0.0199678, 0.0200294, 0.0200454, 0.020026", \
+                           "0.0196624, 0.0196896, 0.0197339, 0.0197991, 0.0198553, 0.0198735, 0.0198577", \
+                           "0.0195637, 0.0195836, 0.0196243, 0.019691, 0.0197499, 0.0197786, 0.0197738", \
+                           "0.0198275, 0.0198459, 0.0198791, 0.0199351, 0.020008, 0.02004, 0.0200431", \
+                           "0.0210203, 0.0210213, 0.021061, 0.0211119, 0.0211722, 0.0212253, 0.0212606");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0174495, 0.0174854, 0.0175633, 0.0176815, 0.0177928, 0.0178517, 0.0178708", \
-                           "0.0173587, 0.0173949, 0.0174705, 0.0175893, 0.0177014, 0.0177603, 0.0177794", \
-                           "0.0171964, 0.0172321, 0.0173071, 0.0174257, 0.0175376, 0.0175968, 0.0176166", \
-                           "0.0169467, 0.0169815, 0.0170554, 0.0171731, 0.0172865, 0.0173481, 0.0173691", \
-                           "0.0167322, 0.0167659, 0.0168369, 0.0169521, 0.0170701, 0.0171398, 0.0171656", \
-                           "0.01685, 0.0168809, 0.016947, 0.0170566, 0.0171793, 0.0172729, 0.017308", \
-                           "0.0178382, 0.0178628, 0.0179071, 0.018008, 0.0181335, 0.0182333, 0.0182847");
+                    values("0.0155484, 0.015583, 0.0156531, 0.0157618, 0.0158582, 0.0159036, 0.0159143", \
+                           "0.0154576, 0.0154917, 0.0155627, 0.0156714, 0.0157675, 0.0158125, 0.015823", \
+                           "0.0152972, 0.0153309, 0.0154005, 0.0155085, 0.0156049, 0.0156505, 0.0156617", \
+                           "0.0150506, 0.0150822, 0.015152, 0.0152597, 0.0153569, 0.0154034, 0.0154174", \
+                           "0.0148664, 0.0148977, 0.0149634, 0.0150661, 0.015168, 0.0152231, 0.0152406", \
+                           "0.0149931, 0.0150218, 0.0150821, 0.0151808, 0.0152885, 0.0153565, 0.0153831", \
+                           "0.0160022, 0.0160257, 0.0160751, 0.0161677, 0.0162782, 0.0163635, 0.0164043");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00835291, 0.0083923, 0.00846261, 0.00854675, 0.00859693, 0.00860555, 0.0085976", \
-                           "0.00822451, 0.00826293, 0.00833436, 0.00842185, 0.00847642, 0.0084857, 0.00847487", \
-                           "0.00801059, 0.00804811, 0.00811531, 0.00820439, 0.00826699, 0.00828121, 0.00827034", \
-                           "0.00770752, 0.00773761, 0.00779338, 0.00787258, 0.00794558, 0.00797907, 0.00797702", \
-                           "0.00740655, 0.00742648, 0.00746827, 0.00752794, 0.00760518, 0.00767065, 0.00769821", \
-                           "0.00744632, 0.00744764, 0.00745909, 0.00749364, 0.00756165, 0.00763249, 0.00767656", \
-                           "0.00833736, 0.00832002, 0.00829458, 0.00827904, 0.00829789, 0.00833734, 0.00838991");
+                    values("0.00823239, 0.00827572, 0.00835205, 0.00844224, 0.00850186, 0.00852483, 0.00852924", \
+                           "0.00812246, 0.00816529, 0.00824059, 0.00833294, 0.00839604, 0.00842003, 0.00842374", \
+                           "0.00793532, 0.00797779, 0.00804915, 0.00814049, 0.00820796, 0.00823614, 0.00824011", \
+                           "0.00767024, 0.00770155, 0.00775734, 0.00783684, 0.00791305, 0.00795817, 0.00797126", \
+                           "0.00743195, 0.00744194, 0.00747766, 0.00753839, 0.0076205, 0.00768474, 0.0077188", \
+                           "0.00750749, 0.00750435, 0.00751892, 0.00755475, 0.00761291, 0.00768687, 0.00774018", \
+                           "0.00842493, 0.00840811, 0.00838423, 0.00837145, 0.00838077, 0.00841936, 0.00846972");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0170243, 0.017072, 0.0171762, 0.0173209, 0.0174961, 0.0175824, 0.0176613", \
-                           "0.0168088, 0.0168515, 0.0169511, 0.0171164, 0.0172797, 0.0173716, 0.0174297", \
-                           "0.0165134, 0.016555, 0.0166476, 0.0168084, 0.0169759, 0.0170864, 0.0171282", \
-                           "0.0162063, 0.0162514, 0.0163414, 0.0164894, 0.0166531, 0.0167711, 0.0168219", \
-                           "0.0160317, 0.0160557, 0.0161259, 0.0162533, 0.0164096, 0.016547, 0.0166273", \
-                           "0.0161635, 0.016168, 0.016206, 0.0162913, 0.0164354, 0.0165937, 0.0167123", \
-                           "0.0170807, 0.0170846, 0.0170424, 0.017088, 0.0171691, 0.0173053, 0.0174568");
+                    values("0.01585, 0.015894, 0.0160102, 0.0161555, 0.0163015, 0.0163793, 0.0164767", \
+                           "0.0156657, 0.0157129, 0.0158053, 0.0159588, 0.0161114, 0.0162143, 0.0162373", \
+                           "0.0153901, 0.0154342, 0.0155305, 0.0156804, 0.0158367, 0.0159415, 0.015988", \
+                           "0.0151239, 0.0151724, 0.0152575, 0.015399, 0.0155564, 0.0156694, 0.0157299", \
+                           "0.0149764, 0.0150078, 0.0150771, 0.0151958, 0.0153561, 0.0154865, 0.0155713", \
+                           "0.0151623, 0.0151673, 0.0152153, 0.0152952, 0.0154202, 0.0155674, 0.0156777", \
+                           "0.0160874, 0.0160897, 0.0160689, 0.0160876, 0.0161769, 0.01632, 0.0164421");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0191534, 0.0191674, 0.0192028, 0.0192504, 0.0193404, 0.019467, 0.0195565", \
-                           "0.0189989, 0.0190139, 0.0190487, 0.0191011, 0.0191955, 0.0193059, 0.0194046", \
-                           "0.0188526, 0.0188702, 0.0189019, 0.0189615, 0.0190494, 0.0191629, 0.0192632", \
-                           "0.0188255, 0.018843, 0.0188782, 0.0189418, 0.0190267, 0.0191387, 0.0192333", \
-                           "0.0190328, 0.0190567, 0.0190862, 0.0191603, 0.0192357, 0.0193355, 0.0194247", \
-                           "0.0195189, 0.0195265, 0.0195686, 0.0196457, 0.0197212, 0.0198113, 0.0198794", \
-                           "0.0205969, 0.0206014, 0.020636, 0.0206927, 0.0207774, 0.0208724, 0.0209375");
+                    values("0.019184, 0.0191906, 0.0192272, 0.0192708, 0.0193567, 0.0194338, 0.0195269", \
+                           "0.0190166, 0.019029, 0.0190587, 0.0191058, 0.0191913, 0.0192764, 0.0193495", \
+                           "0.0188283, 0.0188433, 0.0188742, 0.0189293, 0.0190071, 0.0190998, 0.0191705", \
+                           "0.0187396, 0.0187547, 0.018787, 0.0188435, 0.0189223, 0.0190156, 0.0190892", \
+                           "0.0189049, 0.0189195, 0.0189591, 0.0190128, 0.0191005, 0.0191746, 0.0192432", \
+                           "0.0193748, 0.0193924, 0.0194147, 0.019474, 0.0195575, 0.0196299, 0.019696", \
+                           "0.020454, 0.0204661, 0.0204876, 0.0205299, 0.0206035, 0.0206984, 0.0207592");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0109655, 0.0109941, 0.011052, 0.0111533, 0.0112846, 0.0114034, 0.01148", \
-                           "0.0109406, 0.0109709, 0.0110277, 0.0111262, 0.0112567, 0.0113753, 0.0114527", \
-                           "0.0109091, 0.0109384, 0.0109968, 0.011094, 0.0112192, 0.0113341, 0.0114118", \
-                           "0.0108977, 0.0109289, 0.0109902, 0.0110863, 0.0112015, 0.0113075, 0.0113828", \
-                           "0.0109577, 0.0109871, 0.0110473, 0.0111397, 0.0112415, 0.0113312, 0.011399", \
-                           "0.0112712, 0.0113029, 0.0113624, 0.0114506, 0.0115467, 0.0116232, 0.0116794", \
-                           "0.0122471, 0.012273, 0.0123278, 0.012414, 0.0125123, 0.0125876, 0.0126309");
+                    values("0.0103438, 0.010373, 0.0104303, 0.0105224, 0.0106328, 0.0107262, 0.0107844", \
+                           "0.0102965, 0.0103261, 0.0103837, 0.0104747, 0.0105836, 0.010676, 0.0107344", \
+                           "0.010235, 0.0102627, 0.0103219, 0.010413, 0.0105185, 0.0106082, 0.0106659", \
+                           "0.0102058, 0.010235, 0.0102943, 0.0103839, 0.0104845, 0.0105665, 0.0106207", \
+                           "0.0102451, 0.0102768, 0.0103359, 0.0104219, 0.0105116, 0.010584, 0.0106323", \
+                           "0.0105547, 0.010586, 0.0106434, 0.0107278, 0.010815, 0.0108795, 0.0109192", \
+                           "0.0115213, 0.0115491, 0.0116009, 0.0116846, 0.0117765, 0.0118433, 0.0118758");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
+   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
 */
 library ("jevra__tt_025C_1v80") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__tt_025C_1v80") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 0.621359;
+        cell_leakage_power : 0.621372;
         leakage_power () {
             when : "!A&!B";
-            value : 0.825426;
+            value : 0.825529;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.391392;
+            value : 0.391342;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.488288;
+            value : 0.488263;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.780329;
+            value : 0.780356;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00222367;
-            rise_capacitance : 0.00222367;
-            fall_capacitance : 0.0022233;
+            capacitance : 0.00223923;
+            rise_capacitance : 0.00223923;
+            fall_capacitance : 0.00223891;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00458281;
-            rise_capacitance : 0.00458281;
-            fall_capacitance : 0.00458211;
+            capacitance : 0.00419465;
+            rise_capacitance : 0.00419465;
+            fall_capacitance : 0.00419327;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.124425, 0.13134, 0.144751, 0.170532, 0.221839, 0.330633, 0.570193", \
-                           "0.129088, 0.135994, 0.14941, 0.175184, 0.226496, 0.335292, 0.574826", \
-                           "0.139824, 0.146731, 0.160151, 0.185932, 0.23725, 0.346061, 0.585662", \
-                           "0.164104, 0.171036, 0.184488, 0.210259, 0.261567, 0.370411, 0.610031", \
-                           "0.21028, 0.21749, 0.231283, 0.257336, 0.308716, 0.417553, 0.657274", \
-                           "0.277796, 0.286119, 0.301581, 0.32952, 0.382264, 0.491569, 0.731287", \
-                           "0.366132, 0.376931, 0.396643, 0.429954, 0.486919, 0.597471, 0.837184");
+                    values("0.121765, 0.12872, 0.142143, 0.16784, 0.219055, 0.327847, 0.567425", \
+                           "0.126393, 0.133346, 0.146766, 0.172466, 0.223686, 0.332479, 0.572049", \
+                           "0.137065, 0.144025, 0.15746, 0.183173, 0.234397, 0.3432, 0.582748", \
+                           "0.161169, 0.16818, 0.181665, 0.207366, 0.25858, 0.367412, 0.607073", \
+                           "0.20673, 0.214024, 0.227887, 0.253914, 0.305208, 0.414032, 0.653742", \
+                           "0.273406, 0.281867, 0.297424, 0.325288, 0.377878, 0.487126, 0.726893", \
+                           "0.360843, 0.371847, 0.391703, 0.424929, 0.481581, 0.591995, 0.831762");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0343193, 0.0406808, 0.0544418, 0.0847886, 0.154113, 0.313772, 0.674241", \
-                           "0.0343177, 0.040685, 0.0544408, 0.084797, 0.154114, 0.313811, 0.674087", \
-                           "0.0343772, 0.0407427, 0.0545061, 0.0848305, 0.154127, 0.313815, 0.674477", \
-                           "0.0346324, 0.0409809, 0.0547043, 0.0849883, 0.154202, 0.313811, 0.674084", \
-                           "0.0368745, 0.043173, 0.0566218, 0.0863425, 0.154798, 0.313916, 0.674271", \
-                           "0.044601, 0.0509819, 0.0641004, 0.0925332, 0.158704, 0.315418, 0.674431", \
-                           "0.0604784, 0.0681582, 0.0822814, 0.109152, 0.16976, 0.319826, 0.675701");
+                    values("0.0330377, 0.0393961, 0.0531243, 0.0834635, 0.152942, 0.3128, 0.673283", \
+                           "0.0330365, 0.039394, 0.0531345, 0.0834709, 0.152943, 0.3128, 0.673258", \
+                           "0.0331123, 0.0394749, 0.0532113, 0.0835088, 0.152964, 0.312805, 0.673246", \
+                           "0.0334333, 0.0397662, 0.0534454, 0.083688, 0.153053, 0.31281, 0.673258", \
+                           "0.0357141, 0.0419968, 0.0554101, 0.0850685, 0.15365, 0.312919, 0.673302", \
+                           "0.0434559, 0.0497745, 0.0627824, 0.0910826, 0.157347, 0.314423, 0.673608", \
+                           "0.0591167, 0.0667476, 0.0807287, 0.107271, 0.167862, 0.318539, 0.674783");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.167276, 0.175552, 0.191094, 0.218658, 0.267127, 0.357388, 0.542031", \
-                           "0.171808, 0.180082, 0.195623, 0.223192, 0.271678, 0.361934, 0.546588", \
-                           "0.182924, 0.191191, 0.206726, 0.234283, 0.282784, 0.373059, 0.557727", \
-                           "0.209432, 0.217684, 0.23318, 0.26072, 0.309256, 0.399623, 0.584346", \
-                           "0.265628, 0.273924, 0.289491, 0.317162, 0.365892, 0.456472, 0.641338", \
-                           "0.352761, 0.361767, 0.378603, 0.408166, 0.459196, 0.551928, 0.73766", \
-                           "0.476353, 0.486716, 0.505941, 0.539278, 0.59515, 0.69257, 0.881165");
+                    values("0.164147, 0.172223, 0.187328, 0.214139, 0.261539, 0.350625, 0.534636", \
+                           "0.168698, 0.176767, 0.191877, 0.218691, 0.26609, 0.355186, 0.539195", \
+                           "0.179872, 0.187954, 0.203028, 0.229849, 0.277268, 0.366375, 0.550397", \
+                           "0.206556, 0.214603, 0.229642, 0.256427, 0.303876, 0.39306, 0.577151", \
+                           "0.262911, 0.270993, 0.286107, 0.31298, 0.360614, 0.449987, 0.634194", \
+                           "0.350466, 0.359209, 0.375532, 0.404245, 0.454105, 0.545552, 0.730539", \
+                           "0.47479, 0.484849, 0.503518, 0.535906, 0.590472, 0.68642, 0.87395");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0421243, 0.0475038, 0.0583572, 0.0802114, 0.126066, 0.227565, 0.462029", \
-                           "0.0421453, 0.0475096, 0.0583676, 0.0802242, 0.126039, 0.227585, 0.462224", \
-                           "0.0421801, 0.0475457, 0.058399, 0.0802716, 0.126066, 0.22759, 0.462208", \
-                           "0.0423951, 0.0477419, 0.0586053, 0.0804552, 0.126191, 0.227617, 0.462046", \
-                           "0.0443886, 0.0495382, 0.0601359, 0.0816353, 0.126956, 0.228044, 0.46216", \
-                           "0.0523398, 0.0573475, 0.067852, 0.0890438, 0.133389, 0.232343, 0.46369", \
-                           "0.0688444, 0.073295, 0.0833757, 0.104235, 0.147267, 0.24315, 0.469952");
+                    values("0.0393763, 0.044631, 0.0553258, 0.077026, 0.122738, 0.224439, 0.459888", \
+                           "0.0393934, 0.0446498, 0.055338, 0.0770249, 0.122751, 0.224462, 0.459925", \
+                           "0.0394209, 0.0446747, 0.0553746, 0.0770522, 0.122725, 0.224488, 0.459917", \
+                           "0.0396035, 0.0448511, 0.0555568, 0.0772078, 0.122828, 0.224473, 0.45988", \
+                           "0.0413894, 0.0464667, 0.0569667, 0.0783156, 0.12351, 0.224776, 0.460015", \
+                           "0.0485147, 0.0536312, 0.0641654, 0.0853646, 0.129665, 0.228962, 0.461472", \
+                           "0.0631766, 0.0681386, 0.0786859, 0.0997683, 0.143004, 0.239152, 0.467073");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.173549, 0.180265, 0.193339, 0.218498, 0.26887, 0.376772, 0.61574", \
-                           "0.178063, 0.184795, 0.197864, 0.223015, 0.273393, 0.381299, 0.62027", \
-                           "0.189282, 0.196002, 0.209071, 0.234229, 0.284608, 0.392512, 0.631447", \
-                           "0.215415, 0.222149, 0.235217, 0.260361, 0.310745, 0.418694, 0.657649", \
-                           "0.261004, 0.267762, 0.280895, 0.306108, 0.356557, 0.464556, 0.703607", \
-                           "0.324886, 0.331713, 0.344958, 0.37035, 0.420988, 0.529114, 0.768046", \
-                           "0.416354, 0.423439, 0.437057, 0.462889, 0.513974, 0.622389, 0.861402");
+                    values("0.164175, 0.170801, 0.183657, 0.208444, 0.258511, 0.366301, 0.605278", \
+                           "0.168681, 0.175313, 0.188166, 0.212949, 0.263025, 0.370821, 0.609804", \
+                           "0.179895, 0.186528, 0.199385, 0.224159, 0.274247, 0.382042, 0.621018", \
+                           "0.205937, 0.212569, 0.225427, 0.250216, 0.300295, 0.408137, 0.647191", \
+                           "0.250985, 0.257663, 0.270597, 0.295471, 0.345613, 0.453529, 0.692736", \
+                           "0.314049, 0.320804, 0.333858, 0.358901, 0.409269, 0.517293, 0.756264", \
+                           "0.404105, 0.411118, 0.424545, 0.450048, 0.50086, 0.609176, 0.848214");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0332102, 0.0395992, 0.0534035, 0.0839191, 0.153619, 0.313819, 0.67467", \
-                           "0.0332105, 0.0396039, 0.0534023, 0.0839379, 0.153619, 0.313813, 0.674672", \
-                           "0.0332238, 0.0396051, 0.0534119, 0.0839194, 0.153628, 0.313814, 0.674567", \
-                           "0.0332272, 0.0396094, 0.0534097, 0.0839529, 0.153616, 0.313779, 0.674452", \
-                           "0.033561, 0.0399385, 0.0536959, 0.0841504, 0.153718, 0.313779, 0.674485", \
-                           "0.0342064, 0.0405868, 0.054332, 0.0847103, 0.154062, 0.313728, 0.674347", \
-                           "0.0360689, 0.0424163, 0.0560433, 0.0861528, 0.155097, 0.314272, 0.674572");
+                    values("0.0311324, 0.0374654, 0.0512438, 0.0818568, 0.151956, 0.312508, 0.673379", \
+                           "0.0311321, 0.0374601, 0.0512434, 0.0818555, 0.151949, 0.31251, 0.673409", \
+                           "0.0311343, 0.0374668, 0.0512521, 0.0818578, 0.151952, 0.312509, 0.67339", \
+                           "0.0311363, 0.037478, 0.0512566, 0.0818696, 0.15195, 0.312495, 0.673474", \
+                           "0.0314426, 0.037814, 0.0515839, 0.082108, 0.152063, 0.312525, 0.67383", \
+                           "0.0321419, 0.038473, 0.0522095, 0.0826461, 0.152436, 0.312657, 0.673239", \
+                           "0.0340218, 0.0402971, 0.0538844, 0.0840718, 0.153414, 0.313108, 0.673352");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.182854, 0.190492, 0.204877, 0.230662, 0.276942, 0.365073, 0.548567", \
-                           "0.187381, 0.195012, 0.209395, 0.235179, 0.281464, 0.369593, 0.553084", \
-                           "0.19806, 0.205683, 0.220064, 0.245859, 0.292146, 0.380277, 0.563773", \
-                           "0.220879, 0.2285, 0.242865, 0.268661, 0.314967, 0.403126, 0.586632", \
-                           "0.255902, 0.263547, 0.277941, 0.303782, 0.350148, 0.438378, 0.621899", \
-                           "0.303196, 0.310834, 0.325223, 0.351106, 0.39756, 0.485887, 0.669454", \
-                           "0.365714, 0.373474, 0.38807, 0.414264, 0.461112, 0.549762, 0.73347");
+                    values("0.170857, 0.178287, 0.192195, 0.217119, 0.262118, 0.348948, 0.531837", \
+                           "0.175344, 0.182773, 0.196691, 0.221611, 0.266607, 0.353446, 0.536327", \
+                           "0.186031, 0.193456, 0.207359, 0.232284, 0.277275, 0.364124, 0.547011", \
+                           "0.208796, 0.21621, 0.230098, 0.255017, 0.300051, 0.386923, 0.569824", \
+                           "0.243355, 0.250786, 0.264719, 0.289711, 0.334833, 0.421764, 0.604677", \
+                           "0.289973, 0.297405, 0.311336, 0.336359, 0.381586, 0.468616, 0.651613", \
+                           "0.351091, 0.358678, 0.372857, 0.398237, 0.44387, 0.531224, 0.714337");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0364715, 0.0420054, 0.0531529, 0.0754897, 0.121869, 0.224216, 0.460325", \
-                           "0.0364541, 0.0420029, 0.0531526, 0.0754932, 0.121843, 0.224219, 0.460298", \
-                           "0.0364557, 0.0420073, 0.0531667, 0.0754452, 0.121788, 0.224229, 0.460323", \
-                           "0.036455, 0.0420149, 0.0531847, 0.0754673, 0.121797, 0.224204, 0.460273", \
-                           "0.0366077, 0.0422109, 0.053366, 0.0756089, 0.121897, 0.224287, 0.460346", \
-                           "0.0368578, 0.0424131, 0.0535717, 0.0757885, 0.12204, 0.224131, 0.460382", \
-                           "0.0380771, 0.0436729, 0.0547671, 0.0768412, 0.122835, 0.224816, 0.460456");
+                    values("0.0339732, 0.0393651, 0.0501959, 0.0721716, 0.1182, 0.220966, 0.45818", \
+                           "0.0339755, 0.039369, 0.050217, 0.0721552, 0.118219, 0.220937, 0.458186", \
+                           "0.0339761, 0.0393661, 0.0501985, 0.0721417, 0.118257, 0.220933, 0.45819", \
+                           "0.0339973, 0.0393751, 0.0502191, 0.0721379, 0.118229, 0.220974, 0.458168", \
+                           "0.0341039, 0.039525, 0.0504035, 0.0723465, 0.118266, 0.220973, 0.458188", \
+                           "0.0344266, 0.0398237, 0.0506626, 0.0725054, 0.118454, 0.22099, 0.458191", \
+                           "0.0357944, 0.0411857, 0.0519863, 0.0736572, 0.119351, 0.221621, 0.458438");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0861896, 0.0930231, 0.106281, 0.131619, 0.182088, 0.290113, 0.529244", \
-                           "0.0906501, 0.0974769, 0.110731, 0.136091, 0.1866, 0.294649, 0.533792", \
-                           "0.10114, 0.107949, 0.121146, 0.146477, 0.197042, 0.305144, 0.544285", \
-                           "0.12484, 0.131564, 0.144648, 0.169907, 0.220526, 0.328808, 0.56806", \
-                           "0.161497, 0.168783, 0.182647, 0.208786, 0.260327, 0.368826, 0.60812", \
-                           "0.203461, 0.212526, 0.228793, 0.256871, 0.309198, 0.418387, 0.65853", \
-                           "0.237402, 0.248965, 0.270023, 0.304873, 0.361709, 0.471173, 0.710684");
+                    values("0.0758475, 0.0826316, 0.0957632, 0.120858, 0.171165, 0.279235, 0.518597", \
+                           "0.0805165, 0.0872992, 0.100414, 0.125514, 0.175851, 0.283938, 0.523261", \
+                           "0.0913698, 0.0980862, 0.111107, 0.13615, 0.186521, 0.294677, 0.533918", \
+                           "0.114868, 0.121475, 0.134377, 0.159331, 0.209728, 0.317988, 0.557278", \
+                           "0.149012, 0.156251, 0.169881, 0.195543, 0.246684, 0.355153, 0.594482", \
+                           "0.187275, 0.196184, 0.212131, 0.239746, 0.291528, 0.400401, 0.640424", \
+                           "0.215833, 0.227121, 0.247612, 0.281594, 0.337562, 0.446749, 0.686213");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0329368, 0.0393335, 0.0531577, 0.0837459, 0.153539, 0.313748, 0.674531", \
-                           "0.0329439, 0.0393406, 0.0531723, 0.0837449, 0.15354, 0.313725, 0.674468", \
-                           "0.0328828, 0.0393179, 0.0531603, 0.0837491, 0.15353, 0.313766, 0.674598", \
-                           "0.0332898, 0.039635, 0.0534147, 0.0838949, 0.153568, 0.313723, 0.67465", \
-                           "0.0387821, 0.044647, 0.057606, 0.087258, 0.155584, 0.314328, 0.674379", \
-                           "0.0502138, 0.0562363, 0.0681317, 0.0944245, 0.159292, 0.316937, 0.675678", \
-                           "0.0668721, 0.0748799, 0.0891771, 0.114486, 0.17157, 0.320055, 0.67714");
+                    values("0.0306318, 0.0370544, 0.0509517, 0.0817163, 0.151904, 0.312488, 0.673699", \
+                           "0.0306452, 0.0370783, 0.050963, 0.0817231, 0.151915, 0.312491, 0.673552", \
+                           "0.0305284, 0.0369863, 0.0509287, 0.0817132, 0.151897, 0.312509, 0.67346", \
+                           "0.0312748, 0.0375458, 0.051193, 0.0818155, 0.151917, 0.312518, 0.673384", \
+                           "0.0363048, 0.0421564, 0.0550601, 0.0847416, 0.153642, 0.313084, 0.673348", \
+                           "0.0466757, 0.0527377, 0.0647556, 0.0913383, 0.156779, 0.315011, 0.674451", \
+                           "0.0621698, 0.0699831, 0.0841114, 0.109593, 0.167761, 0.317845, 0.675618");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.151464, 0.159396, 0.174414, 0.201337, 0.249199, 0.339068, 0.523526", \
-                           "0.15446, 0.162376, 0.177387, 0.204318, 0.252196, 0.342037, 0.526539", \
-                           "0.163836, 0.171734, 0.186684, 0.213562, 0.261433, 0.351288, 0.535808", \
-                           "0.189944, 0.197795, 0.212659, 0.239448, 0.287271, 0.37717, 0.561716", \
-                           "0.2536, 0.261436, 0.276277, 0.303046, 0.350967, 0.441054, 0.625739", \
-                           "0.35784, 0.366961, 0.383943, 0.413655, 0.464905, 0.558271, 0.744198", \
-                           "0.515577, 0.526563, 0.547049, 0.582355, 0.640066, 0.738375, 0.927782");
+                    values("0.132886, 0.140531, 0.154947, 0.180877, 0.227385, 0.315937, 0.499825", \
+                           "0.136435, 0.144068, 0.158477, 0.184389, 0.230899, 0.319471, 0.50334", \
+                           "0.146631, 0.154238, 0.168598, 0.194469, 0.240945, 0.32952, 0.513392", \
+                           "0.17367, 0.181222, 0.195508, 0.221252, 0.267727, 0.356336, 0.540256", \
+                           "0.236478, 0.244222, 0.258616, 0.28447, 0.331101, 0.419888, 0.603939", \
+                           "0.336109, 0.345016, 0.36149, 0.390214, 0.439936, 0.531553, 0.716854", \
+                           "0.487404, 0.498117, 0.518037, 0.552131, 0.607917, 0.704014, 0.891693");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0370116, 0.0428199, 0.0543831, 0.0772545, 0.124212, 0.226797, 0.462009", \
-                           "0.0369864, 0.0427985, 0.0543671, 0.0772511, 0.124164, 0.226655, 0.461748", \
-                           "0.036973, 0.042765, 0.0543241, 0.0771981, 0.124127, 0.226679, 0.461855", \
-                           "0.0368427, 0.0426716, 0.0542941, 0.0771781, 0.124163, 0.226667, 0.461838", \
-                           "0.0383542, 0.0439989, 0.0552769, 0.0779253, 0.124628, 0.226891, 0.46187", \
-                           "0.0485659, 0.0544912, 0.0660042, 0.0882796, 0.133634, 0.233382, 0.464343", \
-                           "0.0647902, 0.0715827, 0.0844805, 0.107599, 0.150917, 0.245904, 0.472968");
+                    values("0.0338757, 0.039566, 0.0508932, 0.073528, 0.120402, 0.223373, 0.459613", \
+                           "0.033866, 0.0395358, 0.0508958, 0.0735124, 0.120434, 0.223387, 0.459669", \
+                           "0.033817, 0.0395084, 0.0508521, 0.0734828, 0.120371, 0.223426, 0.459661", \
+                           "0.0337093, 0.039407, 0.0507958, 0.0734656, 0.12035, 0.223319, 0.459714", \
+                           "0.0358993, 0.0414281, 0.0524154, 0.0745437, 0.120926, 0.223564, 0.459692", \
+                           "0.0452967, 0.0510823, 0.0623085, 0.0840725, 0.129184, 0.22956, 0.462162", \
+                           "0.060141, 0.066795, 0.0793986, 0.101896, 0.144881, 0.240351, 0.468882");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.157982, 0.164692, 0.177793, 0.203215, 0.254272, 0.363066, 0.602747", \
-                           "0.161884, 0.168589, 0.181692, 0.20711, 0.258172, 0.366973, 0.606629", \
-                           "0.173464, 0.18018, 0.193286, 0.21871, 0.269749, 0.378547, 0.618202", \
-                           "0.203214, 0.209928, 0.223036, 0.248475, 0.299538, 0.408288, 0.647925", \
-                           "0.267799, 0.274541, 0.287691, 0.313178, 0.36427, 0.472993, 0.712609", \
-                           "0.36627, 0.373037, 0.386191, 0.411611, 0.462625, 0.570968, 0.810472", \
-                           "0.512531, 0.519534, 0.53298, 0.558679, 0.610013, 0.718822, 0.95788");
+                    values("0.156097, 0.162804, 0.175867, 0.201189, 0.252117, 0.360822, 0.600383", \
+                           "0.159895, 0.166605, 0.179657, 0.204982, 0.255924, 0.364629, 0.604173", \
+                           "0.171233, 0.177936, 0.191005, 0.216328, 0.267277, 0.375966, 0.61551", \
+                           "0.200779, 0.20749, 0.220554, 0.245894, 0.296838, 0.405521, 0.64504", \
+                           "0.266122, 0.272855, 0.285948, 0.311315, 0.362304, 0.470948, 0.710476", \
+                           "0.36579, 0.372553, 0.385656, 0.411027, 0.461985, 0.570461, 0.80999", \
+                           "0.513321, 0.520342, 0.533709, 0.559344, 0.61059, 0.719487, 0.95875");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0335221, 0.0398368, 0.0536456, 0.0842892, 0.153999, 0.313809, 0.674134", \
-                           "0.0335072, 0.0398309, 0.0536224, 0.0842889, 0.153988, 0.313797, 0.674148", \
-                           "0.0334858, 0.0398147, 0.0536045, 0.0842693, 0.15398, 0.31381, 0.674116", \
-                           "0.0334491, 0.0397816, 0.0535756, 0.084249, 0.153971, 0.31382, 0.674152", \
-                           "0.0336634, 0.0399421, 0.0537048, 0.084334, 0.154016, 0.313851, 0.674313", \
-                           "0.0341617, 0.0403671, 0.0539846, 0.0844231, 0.153807, 0.313304, 0.67401", \
-                           "0.0364876, 0.042457, 0.0556462, 0.0856261, 0.154808, 0.313885, 0.673446");
+                    values("0.0319372, 0.0382551, 0.0520976, 0.0829016, 0.152832, 0.312858, 0.673236", \
+                           "0.0319261, 0.0382388, 0.0520905, 0.0828946, 0.152828, 0.312849, 0.673241", \
+                           "0.0319057, 0.0382229, 0.0520836, 0.0828718, 0.152822, 0.312846, 0.673241", \
+                           "0.0318665, 0.0381869, 0.052045, 0.0828396, 0.152808, 0.312846, 0.673242", \
+                           "0.0320761, 0.0383495, 0.0521607, 0.082926, 0.15286, 0.312842, 0.673274", \
+                           "0.0325587, 0.0387765, 0.0524607, 0.0830775, 0.152823, 0.31271, 0.673166", \
+                           "0.0348726, 0.0408029, 0.0540186, 0.0841601, 0.153743, 0.313227, 0.672856");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.126839, 0.134402, 0.148674, 0.174462, 0.220896, 0.309305, 0.493016", \
-                           "0.131731, 0.139289, 0.153553, 0.179334, 0.225766, 0.314176, 0.497893", \
-                           "0.142916, 0.150467, 0.164729, 0.190469, 0.236895, 0.325264, 0.508976", \
-                           "0.167904, 0.175457, 0.189686, 0.215352, 0.261668, 0.350002, 0.533705", \
-                           "0.210446, 0.217778, 0.231657, 0.256798, 0.302797, 0.390977, 0.574634", \
-                           "0.253385, 0.260784, 0.274814, 0.300213, 0.346106, 0.433514, 0.615627", \
-                           "0.288894, 0.296369, 0.310541, 0.336201, 0.382499, 0.470609, 0.653497");
+                    values("0.120064, 0.127388, 0.141149, 0.165986, 0.21109, 0.298131, 0.481207", \
+                           "0.124842, 0.132168, 0.14592, 0.170746, 0.21584, 0.302879, 0.485955", \
+                           "0.136086, 0.143407, 0.157142, 0.181943, 0.227002, 0.314035, 0.497099", \
+                           "0.161747, 0.169043, 0.182748, 0.207481, 0.252456, 0.339432, 0.522481", \
+                           "0.204386, 0.211535, 0.225017, 0.249429, 0.294269, 0.381193, 0.564231", \
+                           "0.247353, 0.254539, 0.268102, 0.292692, 0.337457, 0.423971, 0.606154", \
+                           "0.283969, 0.291233, 0.304929, 0.329747, 0.374862, 0.461858, 0.644493");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0361782, 0.0417899, 0.0530358, 0.0753427, 0.121667, 0.224104, 0.460293", \
-                           "0.0361574, 0.0417876, 0.053066, 0.0753492, 0.12168, 0.224093, 0.460279", \
-                           "0.0361245, 0.0417576, 0.0529969, 0.0753301, 0.121657, 0.224099, 0.460529", \
-                           "0.0358967, 0.0415264, 0.052807, 0.0752247, 0.121703, 0.224118, 0.460278", \
-                           "0.0346315, 0.0402298, 0.0513944, 0.0739908, 0.12094, 0.223817, 0.460277", \
-                           "0.0350671, 0.0407391, 0.0520016, 0.0744238, 0.120503, 0.222078, 0.458259", \
-                           "0.0357927, 0.0414585, 0.0527692, 0.0752039, 0.121549, 0.223651, 0.458578");
+                    values("0.0334009, 0.0388676, 0.0498408, 0.0719055, 0.118018, 0.220805, 0.458127", \
+                           "0.0333936, 0.0388741, 0.0498314, 0.0718998, 0.118003, 0.220808, 0.458131", \
+                           "0.0333496, 0.0388221, 0.0497861, 0.0718534, 0.118024, 0.220819, 0.458176", \
+                           "0.0331292, 0.0386165, 0.0496437, 0.071769, 0.117983, 0.220868, 0.458206", \
+                           "0.0322566, 0.0377508, 0.0487278, 0.0709908, 0.11752, 0.220719, 0.45814", \
+                           "0.0324462, 0.0379717, 0.0490334, 0.0712187, 0.117316, 0.219749, 0.457176", \
+                           "0.033198, 0.0387271, 0.0497455, 0.0719379, 0.11812, 0.220828, 0.457375");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.018334, 0.0183529, 0.0184022, 0.018512, 0.0186804, 0.018841, 0.0189478", \
-                           "0.0182224, 0.0182408, 0.0182898, 0.0183996, 0.0185686, 0.0187302, 0.0188369", \
-                           "0.0180461, 0.0180648, 0.0181126, 0.0182198, 0.0183885, 0.0185537, 0.0186635", \
-                           "0.0178387, 0.0178546, 0.017897, 0.0179898, 0.0181478, 0.0183208, 0.0184471", \
-                           "0.017898, 0.0178984, 0.0179149, 0.0179656, 0.0180837, 0.0182511, 0.0184029", \
-                           "0.0187745, 0.0187512, 0.0187224, 0.01871, 0.0187527, 0.0188744, 0.0190278", \
-                           "0.0221112, 0.0220541, 0.0219672, 0.021855, 0.0217683, 0.0217817, 0.0218882");
+                    values("0.0186159, 0.018632, 0.0186762, 0.0187802, 0.0189448, 0.019104, 0.0192101", \
+                           "0.0185087, 0.0185249, 0.0185689, 0.0186725, 0.0188378, 0.0189978, 0.0191042", \
+                           "0.0183322, 0.0183466, 0.0183893, 0.0184915, 0.018657, 0.0188191, 0.0189288", \
+                           "0.0181199, 0.0181337, 0.018171, 0.0182601, 0.0184128, 0.0185827, 0.0187099", \
+                           "0.0181745, 0.0181739, 0.0181841, 0.0182322, 0.0183441, 0.018506, 0.018653", \
+                           "0.0190719, 0.0190437, 0.019014, 0.0189985, 0.0190305, 0.0191512, 0.0192965", \
+                           "0.0224656, 0.022402, 0.0223087, 0.0221951, 0.0220977, 0.0220876, 0.0221803");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0243164, 0.0243164, 0.0243773, 0.02452, 0.0247168, 0.0248818, 0.0249412", \
-                           "0.0242108, 0.0242137, 0.0242651, 0.0244056, 0.0246084, 0.0247767, 0.0248571", \
-                           "0.0240926, 0.0240899, 0.024139, 0.0242797, 0.0244817, 0.0246513, 0.024752", \
-                           "0.023989, 0.0239804, 0.0240159, 0.0241339, 0.0243326, 0.024518, 0.0246375", \
-                           "0.0242673, 0.0242378, 0.0242269, 0.0242911, 0.0244538, 0.0246558, 0.0248049", \
-                           "0.0257492, 0.0256629, 0.025583, 0.0255434, 0.0256151, 0.0257896, 0.0259542", \
-                           "0.0300708, 0.029912, 0.0297252, 0.0295588, 0.0294314, 0.0294906, 0.0296131");
+                    values("0.0232672, 0.0232673, 0.023335, 0.0234568, 0.0236313, 0.0237541, 0.0238507", \
+                           "0.0231937, 0.0231893, 0.02322, 0.0233645, 0.0235511, 0.0236874, 0.0238077", \
+                           "0.0230865, 0.0230758, 0.0231182, 0.0232428, 0.0234338, 0.0235856, 0.0236853", \
+                           "0.0229881, 0.022974, 0.0229994, 0.0231037, 0.0232966, 0.0234753, 0.0235867", \
+                           "0.0232926, 0.0232464, 0.0232239, 0.0232855, 0.0234272, 0.023628, 0.0237608", \
+                           "0.024804, 0.0247197, 0.0246266, 0.0245681, 0.0246181, 0.024762, 0.0249169", \
+                           "0.029219, 0.0290548, 0.0288494, 0.028669, 0.028517, 0.0285196, 0.0287008");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0255693, 0.0255903, 0.0256313, 0.0256841, 0.0256963, 0.0256531, 0.0255741", \
-                           "0.0254283, 0.0254469, 0.0254883, 0.0255438, 0.0255686, 0.025534, 0.0254552", \
-                           "0.0252478, 0.0252689, 0.0253106, 0.0253687, 0.0253963, 0.0253649, 0.0252978", \
-                           "0.0251107, 0.0251318, 0.0251719, 0.0252301, 0.025262, 0.0252356, 0.0251873", \
-                           "0.0253723, 0.0253892, 0.0254336, 0.0254802, 0.0255233, 0.0255142, 0.0254741", \
-                           "0.0266713, 0.0266785, 0.0267167, 0.0267585, 0.0268174, 0.026827, 0.026792", \
-                           "0.0305418, 0.0305744, 0.0305724, 0.0306155, 0.0306645, 0.0306703, 0.030705");
+                    values("0.0247967, 0.0248124, 0.0248571, 0.0248946, 0.0248638, 0.0248257, 0.0248307", \
+                           "0.0246606, 0.0246783, 0.0247191, 0.0247621, 0.0247663, 0.0247511, 0.0246431", \
+                           "0.0244868, 0.0245051, 0.024541, 0.0245953, 0.0246044, 0.02458, 0.0245014", \
+                           "0.0243603, 0.0243782, 0.0244157, 0.0244674, 0.0244918, 0.0244554, 0.0244019", \
+                           "0.0246402, 0.024655, 0.024691, 0.0247315, 0.0247624, 0.0247523, 0.0247127", \
+                           "0.0259616, 0.0259943, 0.0260044, 0.0260433, 0.0260928, 0.0260925, 0.0260871", \
+                           "0.0299203, 0.0299063, 0.0299333, 0.0299416, 0.0299836, 0.0300342, 0.0299876");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0215965, 0.0216312, 0.0217081, 0.0218188, 0.0219024, 0.0219297, 0.0219295", \
-                           "0.0214547, 0.0214889, 0.0215656, 0.0216762, 0.0217598, 0.0217872, 0.0217871", \
-                           "0.0211898, 0.021222, 0.0212963, 0.0214067, 0.0214911, 0.0215201, 0.0215214", \
-                           "0.0208613, 0.0208928, 0.0209651, 0.0210743, 0.0211651, 0.0212015, 0.0212065", \
-                           "0.020801, 0.0208298, 0.0208969, 0.0210045, 0.0211037, 0.0211523, 0.0211642", \
-                           "0.0216268, 0.0216491, 0.0217092, 0.0218106, 0.0219194, 0.0219849, 0.0220085", \
-                           "0.0250831, 0.0250962, 0.0251397, 0.0252281, 0.0253413, 0.0254286, 0.0254701");
+                    values("0.0191564, 0.0191892, 0.0192632, 0.0193651, 0.0194342, 0.0194501, 0.0194436", \
+                           "0.0190208, 0.0190524, 0.0191249, 0.019227, 0.0192958, 0.0193119, 0.0193056", \
+                           "0.0187645, 0.0187959, 0.0188672, 0.0189684, 0.0190379, 0.0190556, 0.0190505", \
+                           "0.0184547, 0.0184841, 0.0185522, 0.0186529, 0.0187261, 0.0187503, 0.0187487", \
+                           "0.0184282, 0.0184545, 0.0185173, 0.0186138, 0.0186983, 0.0187311, 0.0187359", \
+                           "0.0192982, 0.0193193, 0.0193713, 0.0194652, 0.0195581, 0.019611, 0.0196271", \
+                           "0.0228326, 0.0228432, 0.0228789, 0.0229585, 0.0230569, 0.023129, 0.023161");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0101004, 0.010147, 0.0102324, 0.0103338, 0.0103873, 0.0103869, 0.0103708", \
-                           "0.00990937, 0.00995522, 0.0100405, 0.010145, 0.010207, 0.0102091, 0.0101908", \
-                           "0.0096188, 0.0096582, 0.00973369, 0.00983253, 0.00990826, 0.00992588, 0.00991126", \
-                           "0.00926635, 0.00928915, 0.00933899, 0.00941916, 0.00951579, 0.00956799, 0.00957762", \
-                           "0.00918128, 0.00919102, 0.00920085, 0.00923903, 0.00931709, 0.00939525, 0.00943989", \
-                           "0.00997681, 0.00994665, 0.00991295, 0.00990815, 0.00993071, 0.00998704, 0.0100543", \
-                           "0.0130702, 0.013008, 0.0129214, 0.0128366, 0.012741, 0.0127168, 0.0127384");
+                    values("0.0099614, 0.0100173, 0.0101173, 0.0102337, 0.0103065, 0.01033, 0.0103331", \
+                           "0.00979639, 0.00985003, 0.00994619, 0.0100635, 0.0101428, 0.0101696, 0.010172", \
+                           "0.00954209, 0.00958925, 0.00967092, 0.0097783, 0.00986652, 0.00990685, 0.00991579", \
+                           "0.00924517, 0.00927108, 0.00931975, 0.00940409, 0.0095039, 0.00957526, 0.00960428", \
+                           "0.00921786, 0.00921356, 0.0092245, 0.00927708, 0.00936271, 0.00943629, 0.00948897", \
+                           "0.0100353, 0.0100065, 0.00998308, 0.00996839, 0.00999466, 0.0100539, 0.010113", \
+                           "0.0131546, 0.0130874, 0.013002, 0.0129013, 0.0128264, 0.0128039, 0.0128195");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.021091, 0.0211251, 0.021259, 0.0214251, 0.0216337, 0.0217591, 0.0217179", \
-                           "0.020691, 0.0207437, 0.0208574, 0.0210313, 0.0212233, 0.021337, 0.0213517", \
-                           "0.0202709, 0.0203149, 0.0204242, 0.0205974, 0.0207943, 0.0209138, 0.0209768", \
-                           "0.0199927, 0.0200338, 0.0201273, 0.0202884, 0.0204747, 0.0206104, 0.0206837", \
-                           "0.0200915, 0.0201119, 0.0201643, 0.0202859, 0.0204667, 0.0206409, 0.0207502", \
-                           "0.0211395, 0.0211197, 0.0211041, 0.0211653, 0.0212935, 0.0214683, 0.0216124", \
-                           "0.0243786, 0.0242532, 0.0241231, 0.0240937, 0.0241613, 0.0242487, 0.0244002");
+                    values("0.0196381, 0.0196767, 0.019783, 0.0199808, 0.0201499, 0.0202602, 0.0203653", \
+                           "0.019268, 0.019321, 0.0194475, 0.0196202, 0.0197916, 0.0199191, 0.019963", \
+                           "0.0188988, 0.0189387, 0.0190534, 0.0192257, 0.0194055, 0.0195342, 0.0195865", \
+                           "0.0186704, 0.0187046, 0.0188028, 0.0189557, 0.0191345, 0.0192766, 0.0193503", \
+                           "0.0188256, 0.0188397, 0.018891, 0.0190187, 0.0191855, 0.0193608, 0.0194659", \
+                           "0.0198782, 0.0198544, 0.0198582, 0.0199056, 0.020042, 0.0202148, 0.020357", \
+                           "0.0230784, 0.0229615, 0.0228507, 0.0228129, 0.0228646, 0.0230147, 0.0231556");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0237791, 0.0237867, 0.0238214, 0.0239028, 0.0240125, 0.0241484, 0.0242744", \
-                           "0.0235164, 0.0235342, 0.0235746, 0.0236459, 0.0237651, 0.0239216, 0.0240459", \
-                           "0.0233678, 0.0233826, 0.0234252, 0.0235045, 0.0236283, 0.0237774, 0.0239313", \
-                           "0.0234914, 0.0235075, 0.0235537, 0.0236393, 0.0237664, 0.0239103, 0.0240437", \
-                           "0.0239945, 0.0240143, 0.0240622, 0.0241506, 0.0242724, 0.024409, 0.0245369", \
-                           "0.0251953, 0.0252165, 0.0252532, 0.0253506, 0.0254498, 0.0255789, 0.0256818", \
-                           "0.0280763, 0.0280784, 0.0281012, 0.0281627, 0.0282911, 0.028423, 0.0285375");
+                    values("0.0238542, 0.0238572, 0.0239026, 0.0239635, 0.024046, 0.0241571, 0.0242636", \
+                           "0.0235538, 0.023568, 0.0236062, 0.0236735, 0.0237962, 0.0239237, 0.0239933", \
+                           "0.0233232, 0.0233426, 0.0233777, 0.0234514, 0.0235708, 0.0236995, 0.0237884", \
+                           "0.0233665, 0.0233806, 0.0234295, 0.0235047, 0.0236175, 0.0237398, 0.0238406", \
+                           "0.0238202, 0.0238402, 0.0238771, 0.0239637, 0.0240757, 0.0242025, 0.0242974", \
+                           "0.0249784, 0.0250006, 0.0250319, 0.0251105, 0.0252252, 0.0253314, 0.0254321", \
+                           "0.027852, 0.0278362, 0.0278684, 0.0279233, 0.0280167, 0.0281337, 0.0282338");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0139434, 0.0139672, 0.0140243, 0.0141353, 0.0142789, 0.0144022, 0.0144797", \
-                           "0.0139004, 0.0139244, 0.0139815, 0.0140893, 0.0142292, 0.0143515, 0.0144298", \
-                           "0.0138707, 0.0138964, 0.013956, 0.0140581, 0.0141868, 0.014303, 0.0143802", \
-                           "0.0138706, 0.0139013, 0.0139638, 0.0140585, 0.0141654, 0.0142627, 0.0143331", \
-                           "0.014108, 0.0141373, 0.014197, 0.0142864, 0.0143799, 0.0144563, 0.0145148", \
-                           "0.0150657, 0.0150946, 0.0151508, 0.01524, 0.0153289, 0.0153848, 0.0154197", \
-                           "0.0178004, 0.0178189, 0.0178679, 0.0179534, 0.0180456, 0.0181017, 0.0181148");
+                    values("0.0131427, 0.0131688, 0.0132263, 0.0133239, 0.013439, 0.013533, 0.0135906", \
+                           "0.0130709, 0.0130984, 0.013156, 0.0132518, 0.0133635, 0.013456, 0.0135134", \
+                           "0.0130208, 0.0130499, 0.0131085, 0.0132009, 0.0133045, 0.0133903, 0.0134452", \
+                           "0.0130182, 0.0130481, 0.0131082, 0.0131939, 0.0132801, 0.0133522, 0.0133997", \
+                           "0.0132374, 0.0132661, 0.0133222, 0.0134056, 0.0134852, 0.0135429, 0.0135799", \
+                           "0.0141822, 0.01421, 0.0142663, 0.0143513, 0.0144308, 0.014474, 0.0144919", \
+                           "0.0169065, 0.0169284, 0.0169737, 0.0170549, 0.0171421, 0.0171893, 0.0171934");
                 }
             }
         }

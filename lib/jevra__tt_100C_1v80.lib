@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 5ae3d75461da13cc8468d34715f1fc868e5e4fa9443f713ad719df0b9aab21a6
+   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
 */
 library ("jevra__tt_100C_1v80") {
     technology ("cmos");
@@ -58,7 +58,7 @@ library ("jevra__tt_100C_1v80") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 27.47;
+        cell_leakage_power : 27.4699;
         leakage_power () {
             when : "!A&!B";
             value : 35.82;
@@ -69,7 +69,7 @@ library ("jevra__tt_100C_1v80") {
         }
         leakage_power () {
             when : "A&!B";
-            value : 21.5537;
+            value : 21.5536;
         }
         leakage_power () {
             when : "A&B";
@@ -93,18 +93,18 @@ library ("jevra__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00227391;
-            rise_capacitance : 0.00227342;
-            fall_capacitance : 0.00227391;
+            capacitance : 0.00228937;
+            rise_capacitance : 0.00228937;
+            fall_capacitance : 0.00228931;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00463953;
-            rise_capacitance : 0.00463953;
-            fall_capacitance : 0.00463913;
+            capacitance : 0.00425077;
+            rise_capacitance : 0.00425077;
+            fall_capacitance : 0.00425014;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.127136, 0.134083, 0.14742, 0.172602, 0.221466, 0.322993, 0.545343", \
-                           "0.131455, 0.138401, 0.151741, 0.17692, 0.225783, 0.327311, 0.54969", \
-                           "0.141603, 0.148551, 0.161894, 0.187076, 0.235947, 0.337495, 0.559852", \
-                           "0.164934, 0.171897, 0.185263, 0.210433, 0.259295, 0.360864, 0.583283", \
-                           "0.210072, 0.217314, 0.231079, 0.256554, 0.305521, 0.407033, 0.629427", \
-                           "0.278282, 0.286516, 0.301916, 0.329482, 0.380214, 0.482446, 0.7048", \
-                           "0.376986, 0.387112, 0.406226, 0.439473, 0.495818, 0.601166, 0.824447");
+                    values("0.12444, 0.131411, 0.14471, 0.169728, 0.218417, 0.319886, 0.542241", \
+                           "0.128745, 0.13572, 0.149013, 0.174036, 0.222724, 0.32419, 0.546548", \
+                           "0.138872, 0.145848, 0.159156, 0.184168, 0.232869, 0.334346, 0.556747", \
+                           "0.162077, 0.169089, 0.18243, 0.207444, 0.256117, 0.357615, 0.580036", \
+                           "0.20675, 0.214038, 0.227801, 0.253154, 0.301936, 0.403376, 0.62576", \
+                           "0.274445, 0.282783, 0.298195, 0.325601, 0.376057, 0.478127, 0.700495", \
+                           "0.372767, 0.382992, 0.402168, 0.435227, 0.491087, 0.596129, 0.819395");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0362711, 0.0425423, 0.0556976, 0.0842808, 0.149097, 0.298877, 0.639488", \
-                           "0.0362771, 0.0425334, 0.0557103, 0.0842769, 0.149098, 0.298882, 0.639614", \
-                           "0.0363541, 0.0426186, 0.0557637, 0.0843194, 0.149121, 0.298929, 0.639491", \
-                           "0.0366728, 0.0429233, 0.0560685, 0.084542, 0.14924, 0.298969, 0.639587", \
-                           "0.0392722, 0.045573, 0.0584887, 0.0863917, 0.150172, 0.299167, 0.639477", \
-                           "0.0470927, 0.053785, 0.0670056, 0.0941433, 0.155607, 0.301731, 0.639976", \
-                           "0.0630525, 0.0710789, 0.0862735, 0.113953, 0.171598, 0.310612, 0.643624");
+                    values("0.0348387, 0.0410718, 0.0541788, 0.0827341, 0.147781, 0.298019, 0.6389", \
+                           "0.0348447, 0.0410798, 0.0541802, 0.0827361, 0.147783, 0.298012, 0.638902", \
+                           "0.0349424, 0.0411888, 0.0542767, 0.0827861, 0.14781, 0.298023, 0.638939", \
+                           "0.0353596, 0.0415633, 0.0546003, 0.083037, 0.147929, 0.298057, 0.638906", \
+                           "0.0380061, 0.0442439, 0.0570982, 0.0848845, 0.148871, 0.298295, 0.638908", \
+                           "0.0457784, 0.0524171, 0.0654865, 0.092446, 0.154045, 0.300662, 0.63944", \
+                           "0.0615955, 0.0695911, 0.0845337, 0.111854, 0.1694, 0.309157, 0.642904");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.160585, 0.168741, 0.184413, 0.213065, 0.26448, 0.361451, 0.561581", \
-                           "0.164485, 0.172647, 0.188322, 0.216969, 0.268383, 0.365365, 0.565493", \
-                           "0.174159, 0.182307, 0.197964, 0.226614, 0.278047, 0.375048, 0.575193", \
-                           "0.196972, 0.20511, 0.22073, 0.249354, 0.300828, 0.397912, 0.598136", \
-                           "0.241477, 0.249752, 0.265567, 0.294394, 0.34612, 0.443415, 0.643745", \
-                           "0.302047, 0.310921, 0.327813, 0.358448, 0.412655, 0.512394, 0.713829", \
-                           "0.380933, 0.390871, 0.409616, 0.443147, 0.501568, 0.6056, 0.809496");
+                    values("0.157305, 0.165306, 0.180622, 0.208606, 0.259044, 0.354888, 0.554441", \
+                           "0.161232, 0.169232, 0.184554, 0.212527, 0.262966, 0.358821, 0.558382", \
+                           "0.170992, 0.178986, 0.194294, 0.222252, 0.272716, 0.368578, 0.568155", \
+                           "0.19396, 0.20194, 0.217204, 0.245127, 0.295625, 0.391576, 0.591204", \
+                           "0.238563, 0.246684, 0.262103, 0.290238, 0.340972, 0.437114, 0.636832", \
+                           "0.299462, 0.30815, 0.324618, 0.354491, 0.407658, 0.50614, 0.706835", \
+                           "0.378972, 0.388672, 0.406971, 0.439733, 0.496985, 0.599631, 0.802455");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0441557, 0.0497501, 0.0614059, 0.085431, 0.135799, 0.248125, 0.507787", \
-                           "0.0441874, 0.0497604, 0.0614215, 0.0854191, 0.135873, 0.248129, 0.507918", \
-                           "0.0442453, 0.0498257, 0.0614903, 0.0855095, 0.135836, 0.248142, 0.507787", \
-                           "0.0446756, 0.0502071, 0.0618137, 0.0857727, 0.136033, 0.24826, 0.507906", \
-                           "0.0483133, 0.0535113, 0.0645845, 0.0878773, 0.137416, 0.248835, 0.508257", \
-                           "0.057534, 0.0623658, 0.0731306, 0.0962569, 0.145039, 0.25422, 0.510229", \
-                           "0.0755003, 0.0795047, 0.0890147, 0.111158, 0.158921, 0.265054, 0.516222");
+                    values("0.0419204, 0.0473158, 0.0586958, 0.0824087, 0.132692, 0.245207, 0.505878", \
+                           "0.0419581, 0.0473351, 0.058725, 0.0824356, 0.1327, 0.245215, 0.505887", \
+                           "0.0420071, 0.0473854, 0.0587631, 0.0824638, 0.1328, 0.24523, 0.50587", \
+                           "0.0424613, 0.0477727, 0.0590901, 0.0827453, 0.132933, 0.245299, 0.505895", \
+                           "0.0459971, 0.0509495, 0.0617836, 0.0848152, 0.134248, 0.245863, 0.505992", \
+                           "0.0550199, 0.0595198, 0.0699963, 0.0929039, 0.141607, 0.251052, 0.508062", \
+                           "0.0730211, 0.0764127, 0.0854031, 0.107364, 0.155113, 0.261385, 0.513488");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.171345, 0.178168, 0.191285, 0.215996, 0.264035, 0.364748, 0.586652", \
-                           "0.175253, 0.18207, 0.195197, 0.219891, 0.26794, 0.368651, 0.590603", \
-                           "0.185079, 0.191896, 0.205013, 0.229712, 0.277758, 0.378483, 0.6004", \
-                           "0.206795, 0.213626, 0.226735, 0.251422, 0.299484, 0.400229, 0.622104", \
-                           "0.239748, 0.246587, 0.259788, 0.284598, 0.33277, 0.433585, 0.655488", \
-                           "0.281588, 0.288511, 0.301812, 0.32675, 0.375078, 0.476001, 0.697767", \
-                           "0.336811, 0.343951, 0.357576, 0.382897, 0.431652, 0.532868, 0.754773");
+                    values("0.161921, 0.168662, 0.181543, 0.205823, 0.253392, 0.35391, 0.575697", \
+                           "0.165821, 0.172564, 0.185448, 0.209725, 0.257293, 0.357805, 0.579599", \
+                           "0.175653, 0.182398, 0.195276, 0.219554, 0.267133, 0.367648, 0.589541", \
+                           "0.19723, 0.203978, 0.21685, 0.241124, 0.28871, 0.389274, 0.611112", \
+                           "0.229693, 0.236474, 0.249375, 0.273787, 0.321499, 0.422141, 0.644083", \
+                           "0.270788, 0.27766, 0.290743, 0.315277, 0.363146, 0.463885, 0.685717", \
+                           "0.324929, 0.332015, 0.34543, 0.370372, 0.41865, 0.519676, 0.741612");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0352399, 0.0415166, 0.0547304, 0.0834231, 0.148463, 0.298733, 0.639838", \
-                           "0.0352374, 0.0415154, 0.054741, 0.0834041, 0.148473, 0.298715, 0.639937", \
-                           "0.0352389, 0.0415235, 0.0547404, 0.0834104, 0.148464, 0.29873, 0.63985", \
-                           "0.0352675, 0.0415575, 0.0547679, 0.0834456, 0.148474, 0.298705, 0.639745", \
-                           "0.0355987, 0.0419209, 0.0551701, 0.0838172, 0.148689, 0.298802, 0.639669", \
-                           "0.0363643, 0.0426895, 0.0558869, 0.0843881, 0.149098, 0.299044, 0.639569", \
-                           "0.0380547, 0.0444338, 0.0576337, 0.0859499, 0.15026, 0.299538, 0.639675");
+                    values("0.033101, 0.0392831, 0.0523803, 0.0810726, 0.14653, 0.297494, 0.638861", \
+                           "0.0330774, 0.0392832, 0.0523769, 0.0810723, 0.146534, 0.297485, 0.63885", \
+                           "0.0330723, 0.0392718, 0.0523839, 0.0810755, 0.146536, 0.297489, 0.638944", \
+                           "0.0331031, 0.0393041, 0.0524117, 0.0810998, 0.146542, 0.297496, 0.638883", \
+                           "0.0334629, 0.0396685, 0.0527917, 0.0814682, 0.146791, 0.297555, 0.638954", \
+                           "0.0342225, 0.0404737, 0.053568, 0.0820857, 0.147183, 0.297753, 0.638843", \
+                           "0.0359618, 0.0422309, 0.0553142, 0.0836118, 0.148281, 0.298297, 0.639006");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.181129, 0.188779, 0.203492, 0.230424, 0.279516, 0.374228, 0.573201", \
-                           "0.185326, 0.192971, 0.207665, 0.23461, 0.283709, 0.378412, 0.57737", \
-                           "0.195457, 0.203104, 0.217792, 0.244735, 0.293835, 0.388553, 0.587516", \
-                           "0.217378, 0.225016, 0.239696, 0.266644, 0.315774, 0.410513, 0.609492", \
-                           "0.251991, 0.259657, 0.274401, 0.301389, 0.3506, 0.445394, 0.644391", \
-                           "0.30314, 0.310812, 0.325561, 0.352663, 0.402021, 0.496954, 0.695998", \
-                           "0.379331, 0.387172, 0.402238, 0.429799, 0.479747, 0.575209, 0.774505");
+                    values("0.169554, 0.177031, 0.191333, 0.217468, 0.26535, 0.358824, 0.557281", \
+                           "0.17374, 0.181211, 0.195506, 0.221645, 0.269542, 0.363006, 0.561464", \
+                           "0.183876, 0.191353, 0.205636, 0.23178, 0.279668, 0.37315, 0.57161", \
+                           "0.205742, 0.213204, 0.227478, 0.25361, 0.301541, 0.395031, 0.593511", \
+                           "0.239988, 0.247456, 0.261769, 0.287999, 0.336034, 0.429584, 0.628085", \
+                           "0.290453, 0.297961, 0.312325, 0.338637, 0.386828, 0.480548, 0.679119", \
+                           "0.365257, 0.372961, 0.387673, 0.414528, 0.463344, 0.557555, 0.756345");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0377531, 0.0437226, 0.0557866, 0.080197, 0.131184, 0.244572, 0.50608", \
-                           "0.0377454, 0.0437051, 0.0558015, 0.0801859, 0.131185, 0.244593, 0.506175", \
-                           "0.0377518, 0.0437257, 0.0558024, 0.0802016, 0.131235, 0.244569, 0.506242", \
-                           "0.0377682, 0.0437251, 0.0558214, 0.0801982, 0.131195, 0.244598, 0.506182", \
-                           "0.0379747, 0.0439453, 0.0560878, 0.0804515, 0.131261, 0.244627, 0.506311", \
-                           "0.0384935, 0.0444537, 0.0565311, 0.0808599, 0.131547, 0.244565, 0.506385", \
-                           "0.0404675, 0.0464204, 0.0585037, 0.0826759, 0.133114, 0.245864, 0.506558");
+                    values("0.0352496, 0.0410474, 0.0528775, 0.0769179, 0.127643, 0.24146, 0.504154", \
+                           "0.0352463, 0.041057, 0.0528714, 0.0769225, 0.127643, 0.241464, 0.504168", \
+                           "0.0352366, 0.0410539, 0.0528717, 0.0769161, 0.127698, 0.241465, 0.504195", \
+                           "0.0352689, 0.0410664, 0.0529178, 0.0769369, 0.127645, 0.241456, 0.504177", \
+                           "0.0354477, 0.0412682, 0.0531375, 0.0771529, 0.127795, 0.241501, 0.504164", \
+                           "0.0360495, 0.041858, 0.0536954, 0.0776134, 0.128135, 0.241622, 0.504196", \
+                           "0.0381542, 0.0439662, 0.0557476, 0.0795419, 0.129686, 0.242682, 0.504636");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0871052, 0.0940085, 0.107274, 0.132089, 0.180193, 0.281004, 0.503049", \
-                           "0.0911959, 0.0980925, 0.111349, 0.136202, 0.184319, 0.285143, 0.507186", \
-                           "0.101033, 0.107895, 0.121115, 0.145926, 0.194094, 0.29496, 0.516938", \
-                           "0.12342, 0.130149, 0.143213, 0.167935, 0.216132, 0.31709, 0.539167", \
-                           "0.156594, 0.164041, 0.178014, 0.203747, 0.253047, 0.35435, 0.576425", \
-                           "0.194216, 0.203117, 0.219612, 0.247999, 0.298687, 0.400804, 0.623812", \
-                           "0.228528, 0.239066, 0.259175, 0.294354, 0.351546, 0.455853, 0.678675");
+                    values("0.0766686, 0.0834706, 0.0965106, 0.120994, 0.168763, 0.269498, 0.491551", \
+                           "0.0810021, 0.0877857, 0.100819, 0.125309, 0.173088, 0.273833, 0.495904", \
+                           "0.0912284, 0.0979524, 0.110909, 0.135348, 0.18315, 0.283936, 0.506035", \
+                           "0.113492, 0.120122, 0.132895, 0.157188, 0.204981, 0.305838, 0.527982", \
+                           "0.144596, 0.151915, 0.165572, 0.190757, 0.239414, 0.340574, 0.562665", \
+                           "0.179175, 0.187896, 0.203963, 0.231672, 0.281591, 0.383264, 0.606095", \
+                           "0.208745, 0.21904, 0.238641, 0.272833, 0.32885, 0.432687, 0.655644");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0345434, 0.0408903, 0.0541925, 0.0830446, 0.14829, 0.298693, 0.63986", \
-                           "0.0345446, 0.04088, 0.0541811, 0.0830506, 0.148298, 0.29867, 0.639867", \
-                           "0.0344585, 0.0408098, 0.0541645, 0.0830171, 0.148285, 0.298697, 0.639651", \
-                           "0.0350479, 0.0412666, 0.0545232, 0.0832741, 0.148377, 0.29874, 0.639847", \
-                           "0.0409787, 0.0471523, 0.0598136, 0.0876665, 0.151137, 0.299715, 0.63983", \
-                           "0.0512144, 0.0582405, 0.0713534, 0.0970464, 0.156749, 0.303189, 0.641362", \
-                           "0.0663986, 0.0751298, 0.091562, 0.119656, 0.174435, 0.310699, 0.644632");
+                    values("0.0318723, 0.0381786, 0.0515413, 0.0805994, 0.146362, 0.297445, 0.638894", \
+                           "0.0318781, 0.0381931, 0.0515621, 0.0806121, 0.146362, 0.297443, 0.638908", \
+                           "0.0317278, 0.0380866, 0.0515048, 0.0806022, 0.146341, 0.297437, 0.638915", \
+                           "0.0327413, 0.0389081, 0.051957, 0.0808317, 0.146426, 0.297453, 0.63891", \
+                           "0.03821, 0.0442878, 0.0568809, 0.0845993, 0.1488, 0.298364, 0.638933", \
+                           "0.0475763, 0.054549, 0.0675494, 0.0933915, 0.153712, 0.301053, 0.640359", \
+                           "0.0620453, 0.0705163, 0.0866117, 0.114289, 0.169944, 0.308274, 0.643469");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.144558, 0.152467, 0.167757, 0.195846, 0.246655, 0.343211, 0.543168", \
-                           "0.147233, 0.155131, 0.170413, 0.198508, 0.249325, 0.345877, 0.545881", \
-                           "0.155584, 0.163447, 0.178683, 0.206739, 0.257536, 0.354097, 0.554116", \
-                           "0.178989, 0.186804, 0.201931, 0.229867, 0.280634, 0.377247, 0.577317", \
-                           "0.232888, 0.240924, 0.256273, 0.284366, 0.335377, 0.432236, 0.632458", \
-                           "0.313125, 0.32189, 0.338678, 0.369223, 0.423508, 0.523892, 0.725964", \
-                           "0.436324, 0.446337, 0.465363, 0.499425, 0.558262, 0.662477, 0.86702");
+                    values("0.127315, 0.134974, 0.149762, 0.176965, 0.226488, 0.321793, 0.521259", \
+                           "0.130438, 0.138091, 0.152875, 0.180053, 0.229601, 0.324939, 0.524399", \
+                           "0.139451, 0.147086, 0.161823, 0.18895, 0.238477, 0.33381, 0.533281", \
+                           "0.163683, 0.171252, 0.185872, 0.212876, 0.262375, 0.35778, 0.557316", \
+                           "0.215977, 0.223768, 0.238789, 0.266229, 0.316081, 0.411726, 0.611377", \
+                           "0.292646, 0.301228, 0.31752, 0.347143, 0.399963, 0.498636, 0.69991", \
+                           "0.41106, 0.420853, 0.439398, 0.472477, 0.529607, 0.631807, 0.83481");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0382707, 0.0444308, 0.0568893, 0.0819156, 0.13362, 0.247124, 0.507605", \
-                           "0.0382532, 0.0444085, 0.0568712, 0.0819153, 0.133598, 0.247128, 0.507541", \
-                           "0.0382006, 0.0443802, 0.0568384, 0.0818988, 0.133632, 0.247117, 0.507539", \
-                           "0.0380604, 0.0442377, 0.0568058, 0.0818845, 0.133586, 0.247076, 0.507525", \
-                           "0.0412441, 0.0472567, 0.0594114, 0.0837882, 0.134706, 0.247549, 0.507927", \
-                           "0.0503441, 0.0564968, 0.0689481, 0.093677, 0.144227, 0.255128, 0.511278", \
-                           "0.0645065, 0.0711725, 0.0841724, 0.108983, 0.158312, 0.265427, 0.518426");
+                    values("0.0350857, 0.0411375, 0.0534502, 0.078289, 0.129936, 0.243992, 0.50556", \
+                           "0.0350664, 0.0411253, 0.0534336, 0.0783001, 0.129956, 0.243939, 0.505567", \
+                           "0.0350155, 0.0410764, 0.0533988, 0.0782718, 0.129895, 0.243926, 0.505624", \
+                           "0.0348574, 0.0409485, 0.0533192, 0.0782172, 0.129912, 0.243897, 0.50566", \
+                           "0.0382345, 0.0443218, 0.0564034, 0.080624, 0.131223, 0.244485, 0.505696", \
+                           "0.0466947, 0.0527894, 0.0650116, 0.0893548, 0.139696, 0.25114, 0.508777", \
+                           "0.0597976, 0.0663818, 0.0791091, 0.103633, 0.152508, 0.26008, 0.51442");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.149297, 0.156059, 0.169086, 0.193852, 0.242462, 0.344004, 0.566455", \
-                           "0.152751, 0.159514, 0.172538, 0.197313, 0.245919, 0.347461, 0.569918", \
-                           "0.163145, 0.169904, 0.182926, 0.207719, 0.256323, 0.357842, 0.580347", \
-                           "0.189959, 0.196713, 0.209757, 0.234553, 0.283161, 0.384661, 0.607104", \
-                           "0.243916, 0.250633, 0.263689, 0.288527, 0.337163, 0.43864, 0.661051", \
-                           "0.31949, 0.32624, 0.339266, 0.363991, 0.412463, 0.513553, 0.735532", \
-                           "0.431295, 0.438265, 0.451567, 0.476556, 0.52535, 0.626895, 0.848804");
+                    values("0.147237, 0.153989, 0.166954, 0.191586, 0.239982, 0.341376, 0.563714", \
+                           "0.150597, 0.157344, 0.17031, 0.194954, 0.243347, 0.344744, 0.567084", \
+                           "0.160763, 0.167505, 0.180484, 0.205133, 0.253539, 0.354915, 0.577263", \
+                           "0.187457, 0.194201, 0.207178, 0.231814, 0.280238, 0.381615, 0.603955", \
+                           "0.242195, 0.248934, 0.261925, 0.286596, 0.335067, 0.436435, 0.658779", \
+                           "0.318379, 0.325105, 0.338043, 0.36264, 0.411026, 0.51221, 0.73434", \
+                           "0.430518, 0.4375, 0.4507, 0.475529, 0.524172, 0.625774, 0.84789");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0356373, 0.0418172, 0.0550209, 0.0838254, 0.14898, 0.29893, 0.639502", \
-                           "0.0356163, 0.0417936, 0.0550028, 0.0838133, 0.148974, 0.298918, 0.639497", \
-                           "0.0355844, 0.0417711, 0.054975, 0.0837772, 0.148964, 0.298921, 0.639623", \
-                           "0.0355321, 0.0417153, 0.0549149, 0.0837481, 0.148942, 0.298946, 0.639507", \
-                           "0.0353216, 0.0415483, 0.0548548, 0.0837954, 0.149023, 0.298965, 0.639568", \
-                           "0.0360272, 0.042153, 0.0552255, 0.0838725, 0.148815, 0.298482, 0.639026", \
-                           "0.0379551, 0.0440066, 0.0568718, 0.0851513, 0.149894, 0.299274, 0.6386");
+                    values("0.0340008, 0.0401437, 0.0533299, 0.0822377, 0.147702, 0.298076, 0.638894", \
+                           "0.0339903, 0.0401359, 0.0533212, 0.082255, 0.147694, 0.298074, 0.638889", \
+                           "0.0339488, 0.0401092, 0.0532791, 0.0822329, 0.147685, 0.298068, 0.638898", \
+                           "0.0338831, 0.0400438, 0.0532458, 0.0821552, 0.147657, 0.29806, 0.638889", \
+                           "0.0337826, 0.039988, 0.0532227, 0.082256, 0.147758, 0.298116, 0.63892", \
+                           "0.0343593, 0.0404467, 0.0535224, 0.0823309, 0.147706, 0.297898, 0.638688", \
+                           "0.0362265, 0.0422547, 0.0550531, 0.0834919, 0.148651, 0.298628, 0.638558");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.126639, 0.134224, 0.148845, 0.175779, 0.225075, 0.320093, 0.519343", \
-                           "0.131203, 0.138789, 0.153395, 0.180332, 0.229608, 0.324634, 0.523887", \
-                           "0.141858, 0.149444, 0.164047, 0.190952, 0.240207, 0.335214, 0.534469", \
-                           "0.165588, 0.173165, 0.187767, 0.214615, 0.26376, 0.358705, 0.557928", \
-                           "0.204977, 0.21235, 0.226601, 0.252881, 0.301666, 0.396416, 0.59558", \
-                           "0.244462, 0.25191, 0.266296, 0.292892, 0.341623, 0.43564, 0.633276", \
-                           "0.27855, 0.28609, 0.300665, 0.327619, 0.376976, 0.472152, 0.671467");
+                    values("0.120468, 0.12785, 0.142016, 0.168083, 0.216095, 0.309813, 0.50851", \
+                           "0.124926, 0.132304, 0.14646, 0.172524, 0.220525, 0.314241, 0.512937", \
+                           "0.135624, 0.143005, 0.157162, 0.183199, 0.231171, 0.324857, 0.523552", \
+                           "0.15995, 0.167324, 0.181447, 0.207435, 0.255321, 0.348961, 0.547627", \
+                           "0.199447, 0.206667, 0.220569, 0.246184, 0.293873, 0.387461, 0.586104", \
+                           "0.238892, 0.246156, 0.260146, 0.285995, 0.333698, 0.426874, 0.624646", \
+                           "0.273561, 0.280919, 0.295095, 0.321299, 0.36956, 0.463782, 0.663073");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0373833, 0.0434155, 0.055567, 0.079991, 0.130982, 0.24445, 0.506034", \
-                           "0.0373756, 0.0433904, 0.0555788, 0.0799796, 0.131068, 0.24445, 0.506166", \
-                           "0.0373413, 0.0433576, 0.0555173, 0.0800663, 0.130969, 0.244441, 0.506053", \
-                           "0.0371074, 0.0431404, 0.0553325, 0.0798337, 0.131022, 0.244456, 0.506173", \
-                           "0.0358602, 0.0418423, 0.0539013, 0.0785246, 0.130209, 0.244195, 0.506086", \
-                           "0.0363908, 0.0424218, 0.0546808, 0.0791418, 0.129903, 0.242467, 0.504177", \
-                           "0.0375814, 0.0436315, 0.055879, 0.0805121, 0.131586, 0.245303, 0.506158");
+                    values("0.0345648, 0.0404554, 0.0524022, 0.0765486, 0.12736, 0.24129, 0.504116", \
+                           "0.0345638, 0.0404438, 0.052418, 0.0765438, 0.127377, 0.241304, 0.504161", \
+                           "0.0345166, 0.0404011, 0.0523556, 0.0765182, 0.127353, 0.24131, 0.504102", \
+                           "0.0343007, 0.0401906, 0.0521969, 0.0763997, 0.127309, 0.241301, 0.504135", \
+                           "0.0334354, 0.0393236, 0.0512354, 0.0755789, 0.126809, 0.241172, 0.504137", \
+                           "0.0337575, 0.0396824, 0.0517156, 0.0760225, 0.126816, 0.240273, 0.503067", \
+                           "0.0349989, 0.0409251, 0.0529739, 0.0773137, 0.128334, 0.242711, 0.504931");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0190187, 0.0190072, 0.0190118, 0.0190689, 0.01919, 0.0193172, 0.0194029", \
-                           "0.0188975, 0.0188862, 0.0188902, 0.0189474, 0.019069, 0.0191968, 0.0192826", \
-                           "0.0187496, 0.0187372, 0.0187393, 0.0187932, 0.0189138, 0.019044, 0.0191326", \
-                           "0.0187744, 0.0187578, 0.0187508, 0.0187856, 0.0188895, 0.0190226, 0.0191227", \
-                           "0.0196318, 0.0195911, 0.0195426, 0.0195065, 0.0195347, 0.0196346, 0.0197405", \
-                           "0.0227491, 0.0226683, 0.0225382, 0.022382, 0.0222618, 0.0222388, 0.0222892", \
-                           "0.0320292, 0.031878, 0.0316294, 0.0312973, 0.0309321, 0.0306448, 0.0304999");
+                    values("0.0192956, 0.0192807, 0.0192797, 0.0193322, 0.0194508, 0.0195773, 0.0196627", \
+                           "0.0191787, 0.0191634, 0.0191612, 0.0192136, 0.019333, 0.0194604, 0.019546", \
+                           "0.019035, 0.0190186, 0.0190171, 0.0190633, 0.0191789, 0.0193086, 0.0193975", \
+                           "0.0190577, 0.0190373, 0.0190256, 0.019058, 0.0191568, 0.0192873, 0.0193843", \
+                           "0.0199265, 0.0198895, 0.0198268, 0.0197809, 0.019803, 0.0198972, 0.0199968", \
+                           "0.0230854, 0.0229979, 0.0228637, 0.0226988, 0.0225669, 0.0225325, 0.0225726", \
+                           "0.0324784, 0.0323193, 0.0320709, 0.0317215, 0.031335, 0.0310208, 0.0308557");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0255957, 0.0255042, 0.0254263, 0.0254334, 0.025532, 0.0256537, 0.0257078", \
-                           "0.0254932, 0.0254022, 0.0253229, 0.0253331, 0.0254382, 0.0255551, 0.0256218", \
-                           "0.0254151, 0.0253215, 0.0252363, 0.0252437, 0.0253464, 0.0254681, 0.0255433", \
-                           "0.0255104, 0.0254114, 0.0253061, 0.0252897, 0.0253817, 0.0255091, 0.0256027", \
-                           "0.0266864, 0.0265521, 0.026383, 0.0262806, 0.0262973, 0.0264053, 0.0265144", \
-                           "0.0304195, 0.0302245, 0.0299391, 0.0296611, 0.0295263, 0.0295371, 0.0296229", \
-                           "0.0401053, 0.03981, 0.039352, 0.0388274, 0.0384168, 0.0382176, 0.0381862");
+                    values("0.0245398, 0.024473, 0.0243518, 0.0243416, 0.0244874, 0.0245407, 0.0245858", \
+                           "0.0244728, 0.0243749, 0.0242856, 0.0242849, 0.0243908, 0.024475, 0.0244992", \
+                           "0.0244025, 0.0243069, 0.0242111, 0.0242128, 0.0243042, 0.0244138, 0.0244835", \
+                           "0.0245084, 0.0244042, 0.0243003, 0.0242708, 0.0243453, 0.0244581, 0.0245567", \
+                           "0.0257075, 0.0255665, 0.0253942, 0.0252845, 0.0252852, 0.0253722, 0.0254701", \
+                           "0.0294823, 0.0292837, 0.0289966, 0.0287269, 0.0285512, 0.0285375, 0.0285996", \
+                           "0.0392884, 0.038981, 0.0385529, 0.0379956, 0.0376012, 0.037307, 0.0372545");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0262805, 0.0262802, 0.0262889, 0.0263218, 0.0263387, 0.0263089, 0.0262621", \
-                           "0.0261474, 0.0261429, 0.0261544, 0.0261849, 0.0262033, 0.02618, 0.0261198", \
-                           "0.0260154, 0.0260129, 0.026023, 0.0260546, 0.0260766, 0.0260524, 0.0260047", \
-                           "0.0261364, 0.0261304, 0.0261401, 0.0261721, 0.0261937, 0.0261783, 0.0261314", \
-                           "0.0271754, 0.0271781, 0.0271723, 0.0271955, 0.0272193, 0.0272186, 0.0271754", \
-                           "0.0304514, 0.0304286, 0.0304213, 0.0304284, 0.0304535, 0.03045, 0.0304168", \
-                           "0.0392239, 0.0391957, 0.0391852, 0.0391577, 0.0391598, 0.0391422, 0.0391197");
+                    values("0.0254837, 0.0254791, 0.0254814, 0.0255173, 0.0255134, 0.0254379, 0.0253851", \
+                           "0.0253538, 0.0253511, 0.0253552, 0.0253892, 0.0253923, 0.025352, 0.0252859", \
+                           "0.025229, 0.025226, 0.0252364, 0.0252659, 0.0252835, 0.0252446, 0.0251803", \
+                           "0.025361, 0.0253606, 0.0253714, 0.0253977, 0.0254057, 0.025401, 0.0253422", \
+                           "0.0264307, 0.0264189, 0.0264245, 0.0264447, 0.0264669, 0.0264546, 0.0264223", \
+                           "0.0297251, 0.0297132, 0.0297033, 0.029707, 0.0297292, 0.0297197, 0.0296868", \
+                           "0.0385937, 0.0385508, 0.0385366, 0.0384973, 0.0384851, 0.0384831, 0.0384489");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0223619, 0.0223306, 0.0223227, 0.0223548, 0.0223858, 0.0223827, 0.0223619", \
-                           "0.02221, 0.022178, 0.0221691, 0.0222023, 0.0222329, 0.02223, 0.0222093", \
-                           "0.0219773, 0.0219451, 0.0219348, 0.0219673, 0.0219994, 0.0219981, 0.0219786", \
-                           "0.0218512, 0.0218169, 0.0218037, 0.0218348, 0.0218715, 0.0218768, 0.0218609", \
-                           "0.022498, 0.0224594, 0.0224408, 0.0224661, 0.0225094, 0.0225239, 0.0225147", \
-                           "0.0253867, 0.0253398, 0.0253058, 0.0253203, 0.0253652, 0.0253933, 0.0253936", \
-                           "0.0341058, 0.034039, 0.0339739, 0.0339605, 0.0339858, 0.0340184, 0.0340279");
+                    values("0.0199003, 0.0198719, 0.0198679, 0.019899, 0.0199214, 0.0199103, 0.0198853", \
+                           "0.0197524, 0.0197236, 0.0197184, 0.0197496, 0.0197717, 0.0197606, 0.0197358", \
+                           "0.0195325, 0.0195025, 0.0194951, 0.0195275, 0.0195496, 0.0195398, 0.0195166", \
+                           "0.0194296, 0.0193979, 0.0193881, 0.0194158, 0.0194441, 0.0194409, 0.0194208", \
+                           "0.0201082, 0.0200719, 0.0200549, 0.0200762, 0.0201107, 0.0201188, 0.0201052", \
+                           "0.0230572, 0.0230124, 0.0229813, 0.0229915, 0.0230279, 0.0230456, 0.0230404", \
+                           "0.0318602, 0.0317908, 0.0317282, 0.031704, 0.0317191, 0.0317411, 0.0317408");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0103184, 0.0103445, 0.0104035, 0.0104824, 0.0105274, 0.0105268, 0.0105087", \
-                           "0.0101118, 0.0101367, 0.010194, 0.0102764, 0.0103279, 0.0103298, 0.0103103", \
-                           "0.00983381, 0.00985422, 0.00990193, 0.00998013, 0.0100452, 0.0100619, 0.010047", \
-                           "0.00968772, 0.00968913, 0.00969392, 0.00973307, 0.00979752, 0.00984184, 0.00984622", \
-                           "0.0102842, 0.0102398, 0.0101952, 0.0101772, 0.0101755, 0.0102109, 0.0102229", \
-                           "0.0129668, 0.0128764, 0.0127517, 0.012609, 0.0125034, 0.0124443, 0.0124182", \
-                           "0.0210589, 0.0208871, 0.0206435, 0.0203322, 0.0200188, 0.0197409, 0.01956");
+                    values("0.0101568, 0.0101941, 0.0102711, 0.0103718, 0.0104401, 0.0104648, 0.0104659", \
+                           "0.00997817, 0.010013, 0.0100886, 0.0101888, 0.0102633, 0.010291, 0.0102919", \
+                           "0.00974151, 0.00977078, 0.00982981, 0.00992107, 0.0100044, 0.010043, 0.0100491", \
+                           "0.00965375, 0.0096487, 0.00966425, 0.00971619, 0.00979353, 0.0098508, 0.00987148", \
+                           "0.0102838, 0.0102422, 0.010209, 0.0101841, 0.0102023, 0.0102434, 0.0102746", \
+                           "0.0129832, 0.0129028, 0.0127725, 0.0126375, 0.012535, 0.0124893, 0.0124756", \
+                           "0.0210773, 0.0209139, 0.020688, 0.0203907, 0.0200734, 0.0198214, 0.0196564");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0218193, 0.0218082, 0.0218377, 0.021917, 0.0220685, 0.022156, 0.0221246", \
-                           "0.021444, 0.0214227, 0.0214434, 0.0215371, 0.0216804, 0.0217668, 0.0217769", \
-                           "0.0210713, 0.0210365, 0.0210546, 0.0211486, 0.0212942, 0.0213802, 0.0214196", \
-                           "0.0209691, 0.0209333, 0.0209337, 0.0210134, 0.0211467, 0.0212696, 0.0213216", \
-                           "0.0218126, 0.0217224, 0.0216611, 0.0216688, 0.0217686, 0.0219096, 0.0219982", \
-                           "0.0248285, 0.0246621, 0.0244751, 0.0243441, 0.0243413, 0.0244417, 0.0245219", \
-                           "0.0327973, 0.0325333, 0.0321574, 0.0318163, 0.0315721, 0.0315597, 0.0315922");
+                    values("0.0203337, 0.020275, 0.020305, 0.020463, 0.02057, 0.0206058, 0.0206547", \
+                           "0.0199612, 0.0199372, 0.0199797, 0.0201013, 0.0202417, 0.0203217, 0.0203343", \
+                           "0.0196193, 0.019604, 0.0196255, 0.0197413, 0.0198825, 0.0199774, 0.0200171", \
+                           "0.0195696, 0.0195401, 0.0195543, 0.0196413, 0.0197846, 0.019905, 0.0199615", \
+                           "0.020453, 0.0203888, 0.0203271, 0.0203475, 0.0204689, 0.0206006, 0.0206832", \
+                           "0.0234301, 0.0233106, 0.0231238, 0.0230375, 0.0230264, 0.0231235, 0.0232161", \
+                           "0.0312826, 0.0310442, 0.0307065, 0.030389, 0.0302644, 0.030178, 0.0302159");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0246876, 0.0246618, 0.0246463, 0.0246709, 0.0247311, 0.0248565, 0.0249727", \
-                           "0.024414, 0.0244027, 0.0243862, 0.0244037, 0.0244718, 0.0246032, 0.0247131", \
-                           "0.0242882, 0.0242693, 0.024263, 0.0242807, 0.0243528, 0.0244757, 0.0245948", \
-                           "0.0245583, 0.0245492, 0.0245436, 0.0245692, 0.0246492, 0.0247554, 0.0248654", \
-                           "0.0255982, 0.0255872, 0.0255886, 0.0256147, 0.0256917, 0.0257905, 0.0258835", \
-                           "0.0283068, 0.0282729, 0.0282697, 0.0282877, 0.0283438, 0.0284124, 0.0285038", \
-                           "0.0349315, 0.034933, 0.0348582, 0.0348446, 0.0348789, 0.0349444, 0.0350001");
+                    values("0.0247501, 0.0247263, 0.0247257, 0.0247341, 0.0247868, 0.0248475, 0.0249221", \
+                           "0.024455, 0.0244383, 0.0244168, 0.0244357, 0.0245003, 0.0245833, 0.0246645", \
+                           "0.0242593, 0.0242432, 0.0242299, 0.0242449, 0.0243127, 0.0243969, 0.0244769", \
+                           "0.0244599, 0.0244419, 0.0244361, 0.024462, 0.0245319, 0.0246282, 0.0247032", \
+                           "0.0254633, 0.0254389, 0.0254353, 0.0254616, 0.0255198, 0.0256077, 0.0256922", \
+                           "0.0280965, 0.0280808, 0.0280505, 0.0280702, 0.0281176, 0.0281941, 0.028259", \
+                           "0.0347446, 0.0346662, 0.0346319, 0.0346161, 0.0346634, 0.0346988, 0.0347639");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0144419, 0.0144037, 0.0143842, 0.0144219, 0.0145191, 0.0146201, 0.0146855", \
-                           "0.0143712, 0.0143336, 0.0143121, 0.0143484, 0.0144415, 0.0145412, 0.0146072", \
-                           "0.0143505, 0.0143155, 0.0142979, 0.0143312, 0.0144152, 0.0145082, 0.0145724", \
-                           "0.0144733, 0.0144427, 0.0144311, 0.0144611, 0.0145257, 0.0146, 0.0146567", \
-                           "0.015127, 0.0151016, 0.0150954, 0.0151275, 0.0151802, 0.0152333, 0.0152757", \
-                           "0.0173541, 0.0173204, 0.0173054, 0.0173301, 0.0173752, 0.0174057, 0.0174216", \
-                           "0.0235499, 0.0234978, 0.0234546, 0.0234514, 0.0234738, 0.0235053, 0.0235141");
+                    values("0.0136413, 0.013611, 0.0135992, 0.0136344, 0.0137119, 0.0137864, 0.013832", \
+                           "0.0135448, 0.0135144, 0.013503, 0.0135377, 0.0136113, 0.0136843, 0.0137302", \
+                           "0.0134988, 0.0134703, 0.0134626, 0.0134948, 0.0135606, 0.013627, 0.01367", \
+                           "0.013611, 0.0135861, 0.0135799, 0.0136079, 0.0136609, 0.0137129, 0.0137481", \
+                           "0.0142448, 0.0142215, 0.0142177, 0.0142484, 0.0142954, 0.0143318, 0.0143556", \
+                           "0.0164337, 0.0164055, 0.016399, 0.0164252, 0.0164669, 0.0164879, 0.0164902", \
+                           "0.0226549, 0.0226103, 0.0225762, 0.0225771, 0.0225956, 0.02262, 0.0226153");
                 }
             }
         }

@@ -9,10 +9,10 @@ module jv_xor2_1 (Y, A, B);
   assign Y = A ^ B;
 
   specify
-    if (~B) (A +=> Y) = (0.237, 0.285);
-    if (B) (A -=> Y) = (0.286, 0.292);
-    if (~A) (B +=> Y) = (0.196, 0.263);
-    if (A) (B -=> Y) = (0.273, 0.238);
+    if (~B) (A +=> Y) = (0.234, 0.280);
+    if (B) (A -=> Y) = (0.275, 0.278);
+    if (~A) (B +=> Y) = (0.186, 0.244);
+    if (A) (B -=> Y) = (0.271, 0.229);
   endspecify
 endmodule
 `endcelldefine

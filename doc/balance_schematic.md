@@ -78,6 +78,22 @@ cell's pin. The driven pin switches in 28 to 41 ps, much faster than the 0.1 ns 
 rows, and B's arcs gain more from the sharper edge than A's, so A/B rises from 9.9 to 13.6 %. The
 earlier sizing gave 16.2 % there; a fast-slew point of the characterisation table may still fail.
 
+## Sized with the twin
+
+The speed row's study ("jv_xor2_1", Sized with its twin) kept these widths. The sizings that it
+measured after extraction, in um, base and then the twin's pfets where they differ from today's
+twin; a dash is today's width.
+
+| sizing | XNA | XPA | XNA2 | XPA2 | XNB | XPB | XNT1 | XPT1 | XNT2 | XPT2 | XNY | XPY | twin pfets |
+|--------|-----|-----|------|------|-----|-----|------|------|------|------|-----|-----|------------|
+| XPT2 0.69, XPY 0.81 | - | - | - | - | - | - | - | - | - | 0.69 | - | 0.81 | - |
+| XNY 0.50, XPT2 0.69, XPY 0.81 | - | - | - | - | - | - | - | - | - | 0.69 | 0.50 | 0.81 | - |
+| XNY 0.50, XPT2 0.69, XPY 1.03 | - | - | - | - | - | - | - | - | - | 0.69 | 0.50 | 1.03 | XPY 1.03 |
+| widest single fingers | 0.65 | 1.10 | 0.63 | 1.02 | 0.65 | 0.48 | 0.47 | 0.57 | 0.57 | 0.72 | 0.65 | 1.10 | XPA 1.10, XPA2 1.02, XPB 0.48, XPT1 0.57, XPT2 0.72, XPY 1.10 |
+| the same, least gates | 0.65 | 1.10 | 0.63 | 1.02 | 0.65 | 0.48 | 0.47 | 0.42 | 0.42 | 0.92 | 0.65 | 1.10 | XPA 1.10, XPA2 1.02, XPB 0.48, XPT1 0.42, XPT2 0.92, XPY 1.10 |
+| wider N gates | 0.65 | 1.10 | 0.63 | 1.02 | 0.65 | 0.48 | 0.65 | 0.50 | 0.55 | 0.92 | 0.65 | 1.10 | as above, XPT1 0.50 |
+| twin XPY in two fingers | 0.65 | 1.10 | 0.65 | 1.02 | 0.65 | 0.48 | 0.65 | 0.50 | 0.65 | 0.92 | 0.65 | 1.10 | as above, XPY 1.50 |
+
 ## The 10-transistor variant
 
 `tests/cases/jv_xor2_1_10t.spice` drops A2, and gate 2 passes pin A itself. It keeps the earlier

@@ -1,17 +1,13 @@
 # jv cells beside the hs cells
 
-The figures of `jv_xor2_1` below are of its 9-site hand placement (4.32 x 3.33 um,
-14.386 um2), from the runs named in each section, before `jv-place` placed it in 8 sites
-(12.787 um2, "The placer, jv-place"). The comparison runs again on the 8-site cell with the
-next S2 work; until then the tables are not of the committed layout.
-
 Each jv cell replaces the sky130hs cell of the same name, so we put the two on one bench: our
 characteriser `char` with the kit's models, at the three corners of the locked limits. The
 platform ships no SPICE of its hs cells, so we extract them from its GDS
 (`$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds`) with Magic, as our cells are
 extracted. Of the three hs cells that the central cells replace, only `jv_xor2_1` is built;
 `sky130_fd_sc_hs__xnor2_1` and `__xor2_2` stand here alone until jv_xnor2_1 and jv_xor2_2 land.
-The platform's own Liberty stands beside each hs cell as a second reference.
+The platform's own Liberty stands beside each hs cell as a second reference. The tables come from
+one `make compare` on 2026-12-20, after the wiring bound (Run).
 
 ## Extraction
 
@@ -25,12 +21,13 @@ The platform's own Liberty stands beside each hs cell as a second reference.
   and every pfet body VPB through the wire resistors. A cell that the GDS lacks, or one with no
   paint, stops the run (review row DR23).
 - On `jv_xor2_1` our script and `signoff extract` give the same twelve devices with and without
-  resistance. Without it Magic's two outputs agree line for line once the labels are named alike
-  (a one-off diff), and char's delays agree to 0.00 %.
+  resistance. Without it Magic's two outputs hold the same lines once the labels are named alike,
+  the capacitors in another order (a one-off diff of this run's outputs), and char's delays agree
+  to 0.00 %.
   With it the devices and resistors agree, but Magic's own output moves the coupling capacitance
-  of the unlabelled nets to the substrate: `a_inv` couples 1.38 fF to other nets without
-  resistance and none with it, and VNB gathers 10.4 fF against 3.24 fF. Our delays then come out
-  up to 4.52 % fast against signoff's netlist, which keeps the capacitance of the extraction
+  of the unlabelled nets to the substrate: `a_inv` couples 1.43 fF to other nets without
+  resistance and none with it, and VNB gathers 11.8 fF against 3.00 fF. Our delays then come out
+  up to 4.10 % fast against signoff's netlist, which keeps the capacitance of the extraction
   without resistance on each net (review row E5). That misses the 1 % of the Jevra architecture,
   S2, and stands in `signoff/pending`.
 - So the hs netlists with resistance come from `signoff extract` itself: a configuration that
@@ -44,15 +41,15 @@ the arc that differs most:
 
 | cell, parasitics | devices | against signoff's | largest delay difference | relative | bound |
 |---|---|---|---|---|---|
-| jv_xor2_1, C | 12 | same | A rises at B = 0, output rises: 216.3 against 216.3 ps | 0.00 % | within 1 % |
-| jv_xor2_1, RC | 12 | same | B falls at A = 1, output rises: 252.3 against 264.2 ps | 4.52 % | past 1 % |
+| jv_xor2_1, C | 12 | same | A rises at B = 0, output rises: 215.7 against 215.7 ps | 0.00 % | within 1 % |
+| jv_xor2_1, RC | 12 | same | B falls at A = 1, output rises: 259.5 against 270.6 ps | 4.10 % | past 1 % |
 | sky130_fd_sc_hs__xor2_1, RC | 10 | same | B falls at A = 0, output falls: 162.4 against 168.4 ps | 3.56 % | past 1 % |
 | sky130_fd_sc_hs__xnor2_1, RC | 10 | same | B falls at A = 1, output falls: 154.2 against 158.1 ps | 2.47 % | past 1 % |
 | sky130_fd_sc_hs__xor2_2, RC | 15 | same | A falls at B = 0, output falls: 205.9 against 212.7 ps | 3.22 % | past 1 % |
 
 | cell | devices | pull-ups | pull-downs | size |
 |------|---------|----------|------------|------|
-| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 4.32 x 3.33 um, 9 sites |
+| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 3.84 x 3.33 um, 8 sites |
 | `sky130_fd_sc_hs__xor2_1` | 10: a NOR2 into an AOI21 | 5 `sky130_fd_pr__pfet_01v8`, W = 1.0 and 1.12 um | 5 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.55 and 0.74 um | 3.84 x 3.33 um, 8 sites |
 | `sky130_fd_sc_hs__xnor2_1` | 10: a NAND2 into an OAI21 | 5 `sky130_fd_pr__pfet_01v8`, W = 0.84 and 1.12 um | 5 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.64 and 0.74 um | 3.36 x 3.33 um, 7 sites |
 | `sky130_fd_sc_hs__xor2_2` | 15: a NOR2 into an AOI21 of 11 devices | 8 `sky130_fd_pr__pfet_01v8`, W = 1.0 and 1.12 um | 7 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.64 and 0.74 um | 4.80 x 3.33 um, 10 sites |
@@ -77,25 +74,25 @@ same interpolation (`compare/liberty.py`); its internal power is the mean of `ri
 
 | tt_025C_1v80, 0.1 ns, 10 fF | jv_xor2_1, RC | sky130_fd_sc_hs__xor2_1, RC | jv_xor2_1, C | sky130_fd_sc_hs__xor2_1, C | sky130_fd_sc_hs__xor2_1, platform Liberty |
 |---|---|---|---|---|---|
-| area (um2) | 14.386 | 12.787 | 14.386 | 12.787 | 12.787 |
-| A rises at B = 0, output rises (ps) | 234.6 | 210.7 | 216.3 | 192.9 | 192.7 |
-| A falls at B = 0, output falls (ps) | 281.0 | 177.7 | 255.2 | 166.9 | 154.6 |
-| A falls at B = 1, output rises (ps) | 274.5 | 230.1 | 251.4 | 197.1 | 207.0 |
-| A rises at B = 1, output falls (ps) | 279.6 | 94.4 | 261.7 | 87.1 | 92.5 |
-| B rises at A = 0, output rises (ps) | 187.8 | 222.3 | 175.2 | 194.2 | 198.1 |
-| B falls at A = 0, output falls (ps) | 252.0 | 168.4 | 233.7 | 159.1 | 146.7 |
-| B falls at A = 1, output rises (ps) | 264.2 | 202.5 | 245.1 | 184.0 | 186.2 |
-| B rises at A = 1, output falls (ps) | 230.2 | 93.6 | 217.1 | 89.8 | 89.2 |
-| slowest arc (ps) | 281.0 | 230.1 | 261.7 | 197.1 | 207.0 |
-| rise/fall (%) | 4.9 | 32.0 | 4.8 | 22.0 | 35.1 |
-| A/B (%) | 11.5 | 5.5 | 12.0 | 4.9 | 5.4 |
-| energy per output transition, internal (fJ) | 18.18 | 11.46 | 18.31 | 11.46 | 15.69 |
-| energy per output transition, internal + load 1/2 C V^2 (fJ) | 34.38 | 27.66 | 34.51 | 27.66 | 31.89 |
-| leakage !A&!B (pW) | 825.4 | 528.2 | 825.5 | 528.2 | 76.2 |
-| leakage !A&B (pW) | 391.2 | 510.7 | 391.4 | 510.7 | 142.7 |
-| leakage A&!B (pW) | 488.5 | 219.9 | 488.3 | 219.9 | 44.7 |
+| area (um2) | 12.787 | 12.787 | 12.787 | 12.787 | 12.787 |
+| A rises at B = 0, output rises (ps) | 234.0 | 210.7 | 215.7 | 192.9 | 192.7 |
+| A falls at B = 0, output falls (ps) | 279.6 | 177.7 | 253.7 | 166.9 | 154.6 |
+| A falls at B = 1, output rises (ps) | 275.5 | 230.1 | 251.4 | 197.1 | 207.0 |
+| A rises at B = 1, output falls (ps) | 277.9 | 94.4 | 260.4 | 87.1 | 92.5 |
+| B rises at A = 0, output rises (ps) | 185.7 | 222.3 | 173.1 | 194.2 | 198.1 |
+| B falls at A = 0, output falls (ps) | 243.8 | 168.4 | 226.1 | 159.1 | 146.7 |
+| B falls at A = 1, output rises (ps) | 270.6 | 202.5 | 251.1 | 184.0 | 186.2 |
+| B rises at A = 1, output falls (ps) | 229.4 | 93.6 | 216.6 | 89.8 | 89.2 |
+| slowest arc (ps) | 279.6 | 230.1 | 260.4 | 197.1 | 207.0 |
+| rise/fall (%) | 11.0 | 32.0 | 11.1 | 22.0 | 35.1 |
+| A/B (%) | 14.7 | 5.5 | 15.2 | 4.9 | 5.4 |
+| energy per output transition, internal (fJ) | 18.82 | 11.46 | 18.94 | 11.46 | 15.69 |
+| energy per output transition, internal + load 1/2 C V^2 (fJ) | 35.02 | 27.66 | 35.14 | 27.66 | 31.89 |
+| leakage !A&!B (pW) | 825.5 | 528.2 | 825.5 | 528.2 | 76.2 |
+| leakage !A&B (pW) | 391.3 | 510.7 | 391.4 | 510.7 | 142.7 |
+| leakage A&!B (pW) | 488.3 | 219.9 | 488.3 | 219.9 | 44.7 |
 | leakage A&B (pW) | 780.4 | 415.9 | 780.3 | 415.9 | 43.9 |
-| leakage mean (pW) | 621.3 | 418.6 | 621.4 | 418.7 | 76.9 |
+| leakage mean (pW) | 621.4 | 418.6 | 621.4 | 418.7 | 76.9 |
 
 ### sky130_fd_sc_hs__xnor2_1
 
@@ -152,7 +149,7 @@ three corners; the platform has Liberty at tt only, at 25 C and 100 C.
 
 | slowest arc (ps) / internal energy (fJ) / leakage mean (pW) | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | platform Liberty, tt_025C_1v80 | platform Liberty, tt_100C_1v80 |
 |---|---|---|---|---|---|
-| jv_xor2_1, RC | 281.0 / 18.18 / 621.3 | 280.6 / 18.87 / 27471.9 | 433.0 / 14.83 / 3913.0 |  |  |
+| jv_xor2_1, RC | 279.6 / 18.82 / 621.4 | 278.8 / 19.48 / 27469.9 | 427.4 / 15.25 / 3911.2 |  |  |
 | sky130_fd_sc_hs__xor2_1, RC | 230.1 / 11.46 / 418.6 | 210.4 / 12.20 / 19797.4 | 299.7 / 9.49 / 2700.6 | 207.0 / 15.69 / 76.9 | 188.9 / 16.82 / 7883.1 |
 | sky130_fd_sc_hs__xnor2_1, RC | 208.0 / 10.76 / 641.1 | 188.0 / 11.37 / 27714.0 | 264.7 / 8.81 / 3691.4 | 194.4 / 13.49 / 70.0 | 175.0 / 14.59 / 8567.0 |
 | sky130_fd_sc_hs__xor2_2, RC | 212.7 / 16.93 / 653.6 | 204.5 / 18.15 / 31146.2 | 290.9 / 13.96 / 4234.1 | 182.4 / 23.34 / 75.5 | 176.8 / 25.22 / 8637.5 |
@@ -168,19 +165,19 @@ came within 1.6 % of them in this run.
 
 | benches/balance.sp, tt_025C_1v80 | jv_xor2_1, RC | sky130_fd_sc_hs__xor2_1, RC, as jv_xor2_1 | sky130_fd_sc_hs__xor2_2, RC, as jv_xor2_1 |
 |---|---|---|---|
-| a_at_b0_tplh_ps | 235.1 | 211.7 | 154.7 |
-| a_at_b0_tphl_ps | 282.0 | 178.1 | 213.5 |
-| a_at_b1_tplh_ps | 275.1 | 230.4 | 168.3 |
-| a_at_b1_tphl_ps | 281.1 | 94.7 | 75.9 |
-| b_at_a0_tplh_ps | 188.5 | 223.2 | 156.7 |
-| b_at_a0_tphl_ps | 252.7 | 168.5 | 197.9 |
-| b_at_a1_tplh_ps | 264.4 | 202.7 | 151.1 |
-| b_at_a1_tphl_ps | 231.2 | 93.7 | 82.0 |
-| rise_fall_pct | 4.7 | 32.5 | 26.8 |
-| a_b_pct | 11.6 | 5.7 | 7.8 |
-| worst_ps | 282.0 | 230.4 | 213.5 |
+| a_at_b0_tplh_ps | 234.6 | 211.7 | 154.7 |
+| a_at_b0_tphl_ps | 280.6 | 178.1 | 213.5 |
+| a_at_b1_tplh_ps | 276.1 | 230.4 | 168.3 |
+| a_at_b1_tphl_ps | 279.4 | 94.7 | 75.9 |
+| b_at_a0_tplh_ps | 186.5 | 223.2 | 156.7 |
+| b_at_a0_tphl_ps | 244.4 | 168.5 | 197.9 |
+| b_at_a1_tplh_ps | 270.7 | 202.7 | 151.1 |
+| b_at_a1_tphl_ps | 230.4 | 93.7 | 82.0 |
+| rise_fall_pct | 10.8 | 32.5 | 26.8 |
+| a_b_pct | 14.8 | 5.7 | 7.8 |
+| worst_ps | 280.6 | 230.4 | 213.5 |
 
-jv_xor2_1: slowest arc 282.0 ps on the bench, 281.0 ps from char's tables (+0.37 %)
+jv_xor2_1: slowest arc 280.6 ps on the bench, 279.6 ps from char's tables (+0.35 %)
 
 sky130_fd_sc_hs__xor2_1: slowest arc 230.4 ps on the bench, 230.1 ps from char's tables (+0.13 %)
 
@@ -223,33 +220,32 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
 
 ## Run
 
-From `make compare` on 2026-12-20 (12:55 to 13:00 UTC), on the tree of the commit that brings this
-note: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff extract` (signoff 1.6c), then the
-comparison (then `python -m char.beside_hs`, now `python -m compare.hs`) with `--method reference`,
-ngspice-45, one thread a run, the kit's combined models and `gmin=1e-18`. It took 4 min 37 s on 6 of
-this machine's 8 cores, 242 s of it in char. `build/compare/hs_tables.md` holds the tables as
-printed; the ones above are copied from it. After the comparison moved into `compare/`, `make
-compare` ran again on a tree before the move and on one after it (2026-12-20, 4 workers each): both
-`build/compare/hs_tables.md` and `build/compare/table.md` came out byte for byte the same. char runs
-its old method here, a 5 ps ceiling on the step: the new step control missed the old one's energy
-bound on xor2_2 at ss (review row E4, "Characterisation of the jv cells", The old method).
+From `make compare` on 2026-12-20 (19:42 to 19:46 UTC), after the wiring bound, on the 8-site
+`jv_xor2_1` that `jv-place` placed: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff extract`
+(signoff 1.6c), then `python -m compare.hs` with `--method reference`, ngspice-45, one thread a
+run, the kit's combined models and `gmin=1e-18`. It took about 3 min 30 s with 4 workers on this
+machine's 8 cores, 189 s of it in `compare.hs`. `build/compare/hs_tables.md` holds the tables as
+printed, and the ones above are copied from it. char runs its old method here, a 5 ps ceiling on
+the step: the new step control missed the old one's energy bound on xor2_2 at ss (review row E4,
+"Characterisation of the jv cells", The old method).
 
 ## What the figures say
 
-- Area: `jv_xor2_1` takes 14.386 um2 in 9 sites against 12.787 um2 in 8, 12.5 % more.
-- Speed: with resistance, our slowest arc is 282.0 ps (A falling at B = 0) against 230.4 ps for
-  hs xor2_1 (A falling at B = 1) on the balance bench, 22 % slower; without resistance 261.7
-  against 197.1 ps in char's tables, 33 % slower. The speed goal of S2 reads the first pair; it
-  stands in `signoff/pending` as `jv_cells:spec:xor2_1_speed`.
-- Balance: our rise and fall lie within 5 % of each other, and A and B within 11.5 %. The hs
-  cell pulls down through `nfet_01v8_lvt` and falls in 94 ps where the other input is high, but
-  rises in up to 230 ps: rise/fall 32 %.
-- Energy: ours takes 18.18 fJ of internal energy a transition against 11.46, 59 % more; every
+- Area: `jv_xor2_1` takes 12.787 um2 in 8 sites, the same as hs xor2_1.
+- Speed: with resistance, our slowest arc is 280.6 ps (A falling at B = 0) against 230.4 ps for
+  hs xor2_1 (A falling at B = 1) on the balance bench, 22 % slower; without resistance 260.4
+  (A rising at B = 1) against 197.1 ps in char's tables, 32 % slower. The speed goal of S2 reads
+  the first pair, against its row of 253.4 ps; it stays open in `signoff/pending` as
+  `jv_cells:spec:xor2_1_speed` ("jv_xor2_1").
+- Balance: our rise and fall lie within 11.0 % of each other, and A and B within 14.7 % (10.8
+  and 14.8 % on the balance bench). The hs cell pulls down through `nfet_01v8_lvt` and falls in
+  94 ps where the other input is high, but rises in up to 230 ps: rise/fall 32 %.
+- Energy: ours takes 18.82 fJ of internal energy a transition against 11.46, 64 % more; every
   output transition of ours moves `mux` and at least one inverter output.
-- Leakage: ours leaks 621.3 pW mean at 25 C against 418.6 (48 % more) and 27.5 nW at 100 C against
+- Leakage: ours leaks 621.4 pW mean at 25 C against 418.6 (48 % more) and 27.5 nW at 100 C against
   19.8 (39 % more).
 - Corners: the hs cells are faster at 100 C than at 25 C (xor2_1 230.1 to 210.4 ps), ours holds
-  its speed (281.0 to 280.6 ps); at ss all are 27 to 54 % slower than at tt 25 C.
+  its speed (279.6 to 278.8 ps); at ss all are 27 to 53 % slower than at tt 25 C.
 - For the cells still to come: hs xnor2_1's slowest arc is 208.0 ps and xor2_2's 212.7 ps (213.5
   on the bench), with resistance, in 11.189 and 15.984 um2.
 
@@ -263,5 +259,5 @@ bound on xor2_2 at ss (review row E4, "Characterisation of the jv cells", The ol
   faster rises not at all: we cannot run the models it was made with.
 - Corners other than tt 25 C are reported as the slowest arc, energy and leakage only; the full
   7 x 7 tables of every run stay in `build/compare/beside_hs/char/`.
-- Mismatch, and the hd note's run ("jv_xor2_1 beside sky130_fd_sc_hd__xor2_1"), which uses the
-  new step control at tt only and was not run again.
+- Mismatch. The hd note's comparison ("jv_xor2_1 beside sky130_fd_sc_hd__xor2_1") ran in the same
+  `make compare`, but with the new step control and at tt only.

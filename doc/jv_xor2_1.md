@@ -5,13 +5,13 @@ sky130hs row. Inverter A makes `a_inv`, inverter A2 makes `a_buf` from it, inver
 `b_inv`, and two transmission gates pass `a_inv` (B = 0) or `a_buf` (B = 1) to `mux`, which the
 output inverter drives onto Y. A2 keeps pin A off the transmission gate, so both pins drive gates
 only (second review, case 2). Sizes and the schematic balance run are in "jv_xor2_1 schematic
-balance"; all six nfets are 0.42 um, the pfets 0.42 to 0.83 um, L = 0.15 um.
+balance"; all six nfets are 0.42 um, the pfets 0.42 to 0.83 um, L = 0.15 um, one finger each.
 
 | pin | direction | li1 track |
 |-----|-----------|-----------|
-| A | input | x = 3.12, y = 1.27 (lane2) |
-| B | input | x = 1.20, y = 0.93 (lane1) |
-| Y | output | x = 0.72, y = 0.93 (lane1) |
+| A | input | x = 0.24, y = 1.61 (lane3) |
+| B | input | x = 0.24, y = 1.27 (lane2) |
+| Y | output | x = 3.60, y = 0.93 (lane1) |
 
 ## Layout
 
@@ -21,16 +21,99 @@ six gate columns on the site centres, every contact shared:
 
 | column | 3 | 5 | 7 | 9 | 11 | 13 |
 |--------|---|---|---|---|----|----|
-| N | XNY | XNA2 | XNT2 (B) | XNT1 (b_inv) | XNA | XNB |
-| P | XPY | XPA2 | XPT2 (b_inv) | XPT1 (B) | XPA | XPB |
+| N | XNB | XNA | XNT1 (b_inv) | XNT2 (B) | XNA2 | XNY |
+| P | XPB | XPA | XPT1 (B) | XPT2 (b_inv) | XPA2 | XPY |
 
 - The transmission gates at columns 7 and 9 are both split. `b_inv` reaches their halves through
-  poly contacts on lane3 (column 7) and lane1 (column 9), B through lane1 (column 7) and lane3
-  (column 9); B crosses from one to the other on met1 along lane2.
-- `mux` (column 8), `a_inv` (column 10) and `a_buf` (column 6) join their N and P contacts on
-  met1; `Y` (column 2) and `b_inv` (column 14) on li1. Poly stairs into the empty gate columns at
-  the ends carry `mux` and B past the poly contacts of columns 3 and 13.
-- One npc band covers the poly contacts on lane1 to lane3, from column 3 to column 13.
+  poly contacts on lane1 (column 7) and lane3 (column 9), B through lane3 (column 7) and lane1
+  (column 9); B runs from its pin along lane2 on li1.
+- `a_inv` (column 6) joins its N and P contacts on met1 through the A2 gate's poly contact in
+  column 11. `mux` (column 8) joins its N contact to the output gate's poly contact on lane1 and
+  its P contact to the one on lane3, so the output gate's poly in column 13 closes the net.
+  `a_buf` (column 10) joins on met1 round columns 13 to 15, `b_inv` (column 2) on li1 and met1,
+  and `Y` (column 14) on li1. Inverter B's P gate reaches B over poly stairs through column 1.
+- Among the 8-site placements, the short nets `a_inv`, `a_buf`, `mux` and `Y` span 20 columns
+  together, the least (19 is unsat); the placement before the bound spanned 35.
+
+## Sized with its twin
+
+We sized jv_xor2_1 and `jv_xor2l_1` together for the speed row and both balance rows (Jevra
+architecture, S2, review rows DR27 and DR29), and kept every width of both. The study found no
+sizing that meets the speed row with both balance rows at 8 sites, and none at 9 or 10 sites
+that the build could place and that met all three with the twin.
+
+| sizing | sites | slowest arc, extracted (ps) | rise/fall | A/B | twin | run |
+|--------|-------|-----------------------------|-----------|-----|------|-----|
+| today's widths, 9-site hand placement | 9 | 282.0 | | | | sign-off of the first landing |
+| today's widths, placer before the bound | 8 | 293.97 | 3.61 % | 11.42 % | 329.66 ps, 4.97 / 7.07 % | `signoff run`, earlier 2026-12-20 |
+| today's widths, wiring bound (kept) | 8 | 280.62 | 10.75 % | 14.81 % | 320.93 ps, 12.96 / 12.83 % | `signoff sim ... balance`, below |
+| XPT2 0.69, XPY 0.81 | 8 | 289.77 | 5.18 % | 9.36 % | unchanged | loop A, placer before the bound |
+| XNY 0.50, XPT2 0.69, XPY 0.81 | 8 | 280.86 | 15.64 % | 14.10 % | | loop B |
+| XNY 0.50, XPT2 0.69, XPY 1.03 (twin 1.03) | 8 | 286.88 | 7.41 % | 19.15 % | | loop B |
+| widest single fingers | 9 | 249.52 | 18.28 % | 24.83 % | 20.4 % rise/fall on the diffusion bench | loop B |
+| the same, least gates | 9 | 257.19 | 8.08 % | 10.16 % | 13.3 % rise/fall on the diffusion bench | loop B |
+| wider N gates | 9 | 257.59 | 10.36 % | 11.97 % | 16.9 % rise/fall on the diffusion bench | loop B |
+| twin XPY in two fingers | 10 | 254.85 | 10.76 % | 15.72 % | | loop B |
+
+- Loop A is `make place`, `make cells`, `make balance` and `signoff sim signoff/jv_cells.toml
+  balance --corner tt_025C_1v80` in a copy of the tree with the placer before the wiring bound,
+  and the twin through a copy of the configuration that names `jv_xor2l_1` (2026-12-20, 18:37 to
+  18:59 UTC, 25 sizings with their placer probes). Loop B is the same with the wiring bound
+  (19:01 to 19:35 UTC). The widths of each row are in "jv_xor2_1 schematic balance", Sized with
+  the twin.
+- At 8 sites the placement crosses the transmission gates with poly contacts on lane1 and runs
+  poly stairs on stair_low, and both keep off an nfet over 0.42 um. XNY at 0.50 um still places;
+  at 0.55 and 0.65 um 8 sites is unsat. Poly contacts on lane4 keep off a pfet over 0.69 um and
+  those on lane3 off one over 1.03 um. XPA at 0.90 um was unknown within 200,000,000 of rlimit.
+- At 9 sites the slowest arc comes to 250 to 259 ps. In the widest sizing the B arc's falling
+  output, which passes one transmission gate that B itself turns on, is 25 % faster than A's;
+  the least transmission gates bring A/B to 10 to 12 % and cost A's arcs 8 ps, past the row.
+  The twin's hvt pull-ups leave its rise/fall at 13 to 20 % on the diffusion bench; a second
+  finger on the twin's XPY needs 10 sites.
+- So the pair keeps today's widths and fingers, one finger a device in both members. The speed
+  row stays open at 280.62 ps (`jv_cells:spec:xor2_1_speed`), and the area goal is met.
+
+| figure (ps, %) | jv_xor2_1 schematic | diffusion | extracted | jv_xor2l_1 schematic | diffusion | extracted |
+|----------------|---------------------|-----------|-----------|----------------------|-----------|-----------|
+| A tplh / tphl | 182.4 / 188.5 | 198.5 / 202.6 | 276.07 / 280.62 | 213.9 / 216.0 | 231.5 / 232.4 | 315.00 / 320.56 |
+| B tplh / tphl | 179.8 / 171.5 | 193.3 / 184.5 | 270.70 / 244.42 | 210.8 / 196.8 | 226.9 / 213.1 | 320.93 / 284.11 |
+| slowest arc | 188.5 | 202.6 | 280.62 | 216.0 | 232.4 | 320.93 |
+| rise/fall | 4.82 | 4.77 | 10.75 | 7.08 | 6.47 | 12.96 |
+| A/B | 9.92 | 9.81 | 14.81 | 9.73 | 9.08 | 12.83 |
+
+- Schematic: `ngspice -b benches/balance_schematic.sp` and `benches/balance_schematic_twin.sp`
+  ("jv_xor2_1 schematic balance", "jv_xor2l_1, the low-leakage twin of jv_xor2_1").
+- Diffusion: `make balance`, the same benches on the schematic that `jv-cell --spice` writes with
+  each finger's drawn diffusion (`build/diffusion/<cell>.spice`); its ad, as, pd and ps equal
+  Magic's extraction of the drawn cell (`tests/py/test_diffusion_view.py`).
+- Extracted: `signoff sim signoff/jv_cells.toml balance --corner tt_025C_1v80` (signoff 1.6c,
+  with resistance), and for the twin the same on a copy of the configuration under `build/twin/`
+  that names `jv_xor2l_1` and a copy of `benches/balance.sp` on it, 2026-12-20, 19:35 UTC.
+- The schematic to extracted step is 92 ps for the base and 105 ps for the twin: 14 and 16 ps of
+  diffusion, the rest wiring capacitance and resistance.
+- The wiring bound took the slowest arc 13.35 ps faster, and A/B went from 11.42 to 14.81 %:
+  0.19 points under the row's 15 %.
+
+## Wiring
+
+C-only extraction of the drawn cell by `signoff extract` on a copy of `signoff/jv_cells.toml`
+with `parasitics = "c"` (as `make compare-hd` makes it), each net's figure the sum of every
+capacitor that touches it, in fF, 2026-12-20. Before is the placer's answer without the bound
+(35 columns), after is the answer of `make place` (20 columns).
+
+| net | before | after |
+|-----|--------|-------|
+| `a_inv` | 1.641 | 1.563 |
+| `a_buf` | 1.100 | 1.093 |
+| `mux` | 1.912 | 1.505 |
+| `Y` | 0.562 | 0.470 |
+| `b_inv` | 1.458 | 1.647 |
+| A | 0.577 | 0.620 |
+| B | 1.729 | 1.511 |
+| all (`jv_xor2_1.wiring_fF`) | 8.080 | 7.714 |
+
+- The four short nets lost 0.58 fF, `mux` most. `b_inv`, outside the list, gained 0.19 fF.
+- The slowest arc went from 293.97 to 280.62 ps with the same widths.
 
 ## Width and area
 
@@ -41,22 +124,24 @@ two columns so that `b_inv` could cross in poly; the placer found the 8-site cro
 
 ## Sign-off
 
-From `signoff run signoff/jv_cells.toml` (signoff 1.6c) on 2026-12-20, on the 8-site cell
-placed by `jv-place`, characterised again by `make lib` and routed in jv_rows by `make block`:
+From `make test` on 2026-12-20 (signoff 1.6c), on the 8-site cell placed by `jv-place` with the
+wiring bound, characterised again by `make lib` and routed in jv_rows by `make block`:
 
 | check | result |
 |-------|--------|
 | lock, original, lvs, rebuilt, lef, liberty, pex, logic, arcs, drc, routed, abutment | pass |
 | faults F2 and F5 (lvs), F6 (`make place-check`) | caught |
-| `xor2_1_rise_fall`, `xor2_1_a_b` | 3.61 % and 11.42 %, met |
-| `xor2_1_speed` | 294.0 ps against 253.4 ps, open in `signoff/pending` |
+| `xor2_1_rise_fall`, `xor2_1_a_b` | 10.75 % and 14.81 %, met |
+| `xor2_1_speed` | 280.62 ps against 253.4 ps, open in `signoff/pending` |
 | goals | `jv_xor2_1.area_um2` 12.787 um2, met |
 | verdict | SIGNOFF OPEN, the rows of cells not built yet and the speed row |
 
-The same run gave 8.08 fF of wiring capacitance (`jv_xor2_1.wiring_fF`, Magic's C-only
-extraction), against 7.20 fF for the 9-site hand placement. The longer met1 of `a_inv`, `mux`
-and `a_buf` costs speed: the slowest arc went from 282.0 to 294.0 ps. The placer does not yet
-keep those nets short; that, and the sizing for the speed row, is the next work of S2.
+- The same run gave 7.714 fF of wiring capacitance (`jv_xor2_1.wiring_fF`, Magic's C-only
+  extraction), against 8.080 fF before the bound and 7.20 fF for the 9-site hand placement.
+- A second simulation holds the figure: char's tables in `lib/jevra__tt_025C_1v80.lib`, read at
+  0.1 ns and 10 fF, give 279.74 ps for the slowest arc (A falls at B = 0, Y falls), 0.31 % under
+  the bench's 280.62 ps, within the 3 % that `make test` holds (`python -m compare.speed`, after
+  the sign-off in the same run).
 
 ## Abutment
 

@@ -1,10 +1,5 @@
 # jv_xor2_1 beside sky130_fd_sc_hd__xor2_1
 
-The figures of `jv_xor2_1` below are of its 9-site hand placement (4.32 x 3.33 um,
-14.386 um2), from the runs named in each section, before `jv-place` placed it in 8 sites
-(12.787 um2, "The placer, jv-place"). The comparison runs again on the 8-site cell with the
-next S2 work; until then the tables are not of the committed layout.
-
 We put jv_xor2_1 beside the kit's hd XOR2 at drive 1, `sky130_fd_sc_hd__xor2_1`, on one bench:
 our characteriser `char`, the one behind our Liberty, with the combined models at tt, 25 C,
 1.8 V. hd is the one kit library with SPICE; the platform's own `sky130_fd_sc_hs__xor2_1`, which
@@ -17,7 +12,7 @@ our tt Liberty is made from, stands in the third column.
 | cell | devices | pull-ups | pull-downs | size |
 |------|---------|----------|------------|------|
 | `sky130_fd_sc_hd__xor2_1` | 10: a NOR2 into an AOI21 | 5 `sky130_fd_pr__pfet_01v8_hvt`, W = 1.0 um | 5 `sky130_fd_pr__nfet_01v8`, W = 0.65 um | 3.22 x 2.72 um, 7 hd sites |
-| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 4.32 x 3.33 um, 9 hs sites |
+| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 3.84 x 3.33 um, 8 hs sites |
 
 Both cells' pins drive gates only. Each hd pin drives four gates; our A drives the two of
 inverter A, and our B drives inverter B and one device of each transmission gate.
@@ -34,54 +29,58 @@ transition on average. The hd cell's tables run to 0.04 pF, where its output sta
 
 | tt_025C_1v80, 0.1 ns, 10 fF | sky130_fd_sc_hd__xor2_1, C | jv_xor2_1, C | jv_xor2_1, RC |
 |---|---|---|---|
-| area (um2) | 8.758 | 14.386 | 14.386 |
-| A to output, tplh (ps) | 280.0 | 251.4 | 274.6 |
-| A to output, tphl (ps) | 215.0 | 261.7 | 281.0 |
-| B to output, tplh (ps) | 270.4 | 245.1 | 264.2 |
-| B to output, tphl (ps) | 203.0 | 233.8 | 252.0 |
-| energy per output transition, internal (fJ) | 10.86 | 18.32 | 18.19 |
-| energy per output transition, internal + load 1/2 C V^2 (fJ) | 27.06 | 34.52 | 34.39 |
-| leakage !A&!B (pW) | 3.1 | 825.5 | 825.4 |
-| leakage !A&B (pW) | 3.1 | 391.4 | 391.2 |
-| leakage A&!B (pW) | 0.5 | 488.3 | 488.5 |
+| area (um2) | 8.758 | 12.787 | 12.787 |
+| A to output, tplh (ps) | 280.0 | 251.4 | 275.5 |
+| A to output, tphl (ps) | 215.0 | 260.4 | 279.7 |
+| B to output, tplh (ps) | 270.4 | 251.1 | 270.6 |
+| B to output, tphl (ps) | 203.0 | 226.1 | 243.8 |
+| energy per output transition, internal (fJ) | 10.86 | 18.95 | 18.83 |
+| energy per output transition, internal + load 1/2 C V^2 (fJ) | 27.06 | 35.15 | 35.03 |
+| leakage !A&!B (pW) | 3.1 | 825.5 | 825.5 |
+| leakage !A&B (pW) | 3.1 | 391.4 | 391.3 |
+| leakage A&!B (pW) | 0.5 | 488.3 | 488.3 |
 | leakage A&B (pW) | 2.9 | 780.3 | 780.4 |
-| leakage mean (pW) | 2.4 | 621.4 | 621.3 |
+| leakage mean (pW) | 2.4 | 621.4 | 621.4 |
 
 `sky130_fd_sc_hs__xor2_1` takes 12.7872 um2, 8 sites of 0.48 x 3.33 um (the platform's Liberty,
 `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`); its figures on this bench
 are in "jv cells beside the hs cells".
 
-From `make compare` on 2026-12-20 with the new step control of `char` ("Characterisation of the
-jv cells", Method): `signoff extract` (signoff 1.6c) into `build/compare/`, then
-`$PYTHON_EXE -m char.compare` (now `compare.hd`) on the three netlists, ngspice-45 with one
-thread a run, models `libs.tech/combined/sky130.lib.spice` section tt cut to the subcircuits each
-netlist uses, gmin 1e-18; 28 s on 8 cores. The RC netlist has the sha256 in the header of our tt
-Liberty, and its column matches that Liberty's leakage per state and the delays of the Verilog
-specify block to the digits printed there.
+From `make compare` on 2026-12-20 (`make compare-hd`, 19:42 UTC), after the wiring bound, on the
+8-site `jv_xor2_1` that `jv-place` placed, with the new step control of `char` ("Characterisation
+of the jv cells", Method): `signoff extract` (signoff 1.6c) into `build/compare/`, then
+`$PYTHON_EXE -m compare.hd` on the three netlists, ngspice-45 with one thread a run, models
+`libs.tech/combined/sky130.lib.spice` section tt cut to the subcircuits each netlist uses, gmin
+1e-18; 588 transients in 10 s with 4 workers on 8 cores. `build/compare/table.md` holds the table
+as printed. The RC netlist has the sha256 in the header
+of our tt Liberty, and its column matches that Liberty's leakage per state and the delays of the
+Verilog specify block to the digits printed there.
 
-Against the run of the old method (the same netlists, after the pin A change), the hd column's A
-and B tplh and B tphl moved by 0.1 ps, ours by 0.1 ps at most, and the internal energies by
-0.01 fJ; leakage did not move.
+The same `make compare` ran our two netlists with char's old method for "jv cells beside the hs
+cells": there our delays differ from the ones above by 0.1 ps at most (A tphl with resistance,
+279.6 ps), the internal energies by 0.01 fJ, and leakage not at all. The hd cell was not run with
+the old method here; in the run of the old method before the placer (after the pin A change), its
+A and B tplh and B tphl moved by 0.1 ps.
 
 ## What the figures say
 
-- Area: ours is 64 % larger than the hd cell and 12.5 % larger than the hs cell (the platform's
-  figure). The hd cell sits on the 2.72 um hd row and does not place in an hs row.
-- Delay, C-only: ours is faster on a rising output (A 251 against 280 ps, B 245 against 270 ps)
-  and slower on a falling one (A 262 against 215 ps, B 234 against 203 ps). Our rise and fall lie
-  within 4 % of each other on A and 5 % on B; the hd cell's rise, through two series
-  `pfet_01v8_hvt`, is 30 to 33 % slower than its fall. Our slowest arc, A tphl, is 18 ps faster
+- Area: ours is 46 % larger than the hd cell and the same as the hs cell (the platform's figure).
+  The hd cell sits on the 2.72 um hd row and does not place in an hs row.
+- Delay, C-only: ours is faster on a rising output (A 251 against 280 ps, B 251 against 270 ps)
+  and slower on a falling one (A 260 against 215 ps, B 226 against 203 ps). Our rise and fall lie
+  within 4 % of each other on A and 11 % on B; the hd cell's rise, through two series
+  `pfet_01v8_hvt`, is 30 to 33 % slower than its fall. Our slowest arc, A tphl, is 20 ps faster
   than the hd cell's slowest, A tplh.
-- Our wire resistance adds 18 to 23 ps (7 to 9 %) to each arc and takes our slowest arc to
-  281.0 ps, level with the hd cell's C-only 280.0 ps. The hd cell would also slow with its wire
+- Our wire resistance adds 18 to 24 ps (7 to 10 %) to each arc and takes our slowest arc to
+  279.7 ps, level with the hd cell's C-only 280.0 ps. The hd cell would also slow with its wire
   resistance, which we cannot extract, so the RC column does not compare with it.
-- Energy: ours takes 69 % more internal energy (18.3 against 10.9 fJ), 28 % more with the load's
-  share. Every output transition of ours moves `mux` and at least one inverter output. In the hd
-  cell a change of one input while the other is 1 leaves its NOR node at 0, and only the output
-  stage switches.
+- Energy: ours takes 74 % more internal energy (18.95 against 10.86 fJ), 30 % more with the
+  load's share. Every output transition of ours moves `mux` and at least one inverter output. In
+  the hd cell a change of one input while the other is 1 leaves its NOR node at 0, and only the
+  output stage switches.
 - Leakage: ours leaks about 260 times as much (621 against 2.4 pW mean). Its pull-ups are std-Vt
   `pfet_01v8`, and in every input state some of them are off with the full supply across them;
-  the hd pull-ups are `pfet_01v8_hvt`. Wire resistance moves our leakage by 0.2 pW at most, as it
+  the hd pull-ups are `pfet_01v8_hvt`. Wire resistance moves our leakage by 0.1 pW at most, as it
   should at DC.
 
 ## Not simulated

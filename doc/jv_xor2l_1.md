@@ -95,6 +95,24 @@ twin's output inverter, 0.42 / 0.97, and keeps the base bench's `sky130_fd_pr__p
 cell alone changes flavour. Behind that driver, 0.97 um of pfet against the base bench's 0.82 um,
 the pins rise 2.3 to 2.4 ps faster than in the base run and fall within 0.4 ps of it.
 
+## Diffusion and extraction
+
+The speed row's study ran the twin with its base on every sizing ("jv_xor2_1", Sized with its
+twin) and kept these widths: no sizing met the speed row with both balance rows, and the twin's
+hvt pull-ups left its rise/fall at 13 to 20 % on the diffusion bench with the wider sizings, where
+a second finger on XPY needed 10 sites. On today's placement, 2026-12-20:
+
+| figure (ps, %) | schematic | diffusion (`make balance`) | extracted |
+|----------------|-----------|----------------------------|-----------|
+| A tplh / tphl | 213.9 / 216.0 | 231.5 / 232.4 | 315.00 / 320.56 |
+| B tplh / tphl | 210.8 / 196.8 | 226.9 / 213.1 | 320.93 / 284.11 |
+| rise/fall | 7.08 | 6.47 | 12.96 |
+| A/B | 9.73 | 9.08 | 12.83 |
+
+The extracted column is `signoff sim` on a copy of `signoff/jv_cells.toml` under `build/twin/`
+that names `jv_xor2l_1`, with a copy of `benches/balance.sp` on it, with resistance, tt 25 C. Both
+figures are under the 15 % of the twins' rows, which come with the twin's sign-off (S3).
+
 ## Search
 
 - Start, the base's pfets scaled by the std/hvt Ion ratio at each base width (1.37 to 1.39, from

@@ -6,13 +6,14 @@ constraints. `jv-cell` draws each member from the placement that it writes,
 `build/place/<set>.json`. Both read one vocabulary and judge it with one piece of code, so the
 set that the model spans is the set that the drawer draws (review row DR15).
 
-| set | members | W | area (um2) | `sky130_fd_sc_hs__xor2_1` |
-|-----|---------|---|------------|---------------------------|
-| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 |
+| set | members | W | area (um2) | `sky130_fd_sc_hs__xor2_1` | short nets | columns |
+|-----|---------|---|------------|---------------------------|------------|---------|
+| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 | `a_inv`, `a_buf`, `mux`, `Y` | 20 |
 
-From `make place` on 2026-12-20: sat at 8 sites, unsat at 7. The 9-site hand placement of the
-first landing gave 14.386 um2. jv_xor2_1 at 8 sites passes drc, abutment, lvs, lef and
-original in `signoff run signoff/jv_cells.toml`.
+From `make place` on 2026-12-20: sat at 8 sites, unsat at 7; at 8 sites the short nets span 20
+columns together, and 19 is unsat. The 9-site hand placement of the first landing gave 14.386
+um2. jv_xor2_1 at 8 sites passes drc, abutment, lvs, lef and original in `signoff run
+signoff/jv_cells.toml`.
 
 ## The vocabulary
 
@@ -82,8 +83,38 @@ placement it is given and fails on the first problem, naming both elements.
 - The answer keeps one tree a net, from its first terminal to the others.
 - z3 runs as its finite-domain solver (`QF_FD`), whose SAT core takes the solver's
   `random_seed` (1) where the SMT core would read `smt.random_seed`, with an `rlimit` of
-  30,000,000 an answer. An unknown answer, or a spent rlimit, stops the build with the set and
-  the width.
+  200,000,000 an answer (`PLACE_RLIMIT`). An unknown answer, or a spent rlimit, stops the build
+  with the set and the width.
+
+## The wiring bound
+
+Among placements of the least width, the placer keeps the nets of the slowest arc short. The
+Makefile names them for each set (`SHORT_jv_xor2_1 := a_inv a_buf mux Y`, passed as `--short`),
+and the placer minimises the columns that they span, summed over the nets.
+
+- A net spans a column when it has an element there or on both sides of it: a finger of its gate,
+  a contact, a pin with its access column, a wire, mcon, poly run, stair or pad. One Boolean a
+  net and column says so, from a chain of ORs from each side; the bound is an at-most on all of
+  them.
+- The first count is read from the elements of the width's own sat answer, and the spans join
+  the problem after it, which they would only perturb. A check of the solver with the spans
+  added, before any bound, once took 168 million of rlimit after a width's answer of 21 million
+  (review row Z7). Each later count is read both ways and must agree.
+- Each bound is asserted in a scope of its own (push, check, pop), so that a bound that is unsat
+  leaves the solver as it was; cuts found inside a scope are asserted again after it.
+- The search starts at `--columns` (`COLUMNS_jv_xor2_1 := 20`, the last figure proved) or one
+  under the width's answer. A sat answer sets the next bound one column under its own spans; an
+  unsat bound under the last sat answer is tried one column higher, until the sat answer at B
+  and the unsat one at B - 1 stand together. A wrong start costs answers, not the proof.
+- Each bound is an answer of its own under the rlimit; unknown stops the build with the set, the
+  width and the bound.
+- `build/place/<set>.json` holds, under `solver.wiring`, the nets, the width, the least count and
+  every answer of the search with its bound, columns and rlimit spent.
+
+The count is a proxy for the wire. It does not weigh li1 against met1, a long run against a short
+one inside the span, or the nets outside the list: in the answer for `jv_xor2_1`, `a_buf` runs
+from column 10 out to column 15 and back inside the span that `Y` already takes. "jv_xor2_1",
+Wiring, gives each net's extracted capacitance before and after.
 
 ## Restrictions
 
@@ -104,23 +135,27 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 
 ## Runs
 
-`make place` on this machine (8 cores; the solver is one thread) and on 2 cores
-(`taskset -c 6,7`), 2026-12-20, z3 4.13.3, rlimit 30,000,000, seed 1:
+`make place` on this machine (8 cores; the solver is one thread), 2026-12-20, z3 4.13.3, rlimit
+200,000,000 an answer, seed 1:
 
-| set | sites | answer | rlimit spent | checks | here | 2 cores |
-|-----|-------|--------|--------------|--------|------|---------|
-| jv_xor2_1 | 8 | sat | 15,836,746 | 1 | 4.8 s | 4.0 to 4.4 s |
-| jv_xor2_1 | 7 | unsat | 7,936,475 | 1 | 2.4 to 2.9 s | 2.9 to 3.2 s |
+| set | sites | answer | rlimit spent | checks | cuts | here |
+|-----|-------|--------|--------------|--------|------|------|
+| jv_xor2_1 | 8 | sat, 35 columns | 15,836,746 | 1 | 0 | 4.3 to 5.1 s |
+| jv_xor2_1 | 8, at most 20 columns | sat, 20 columns | 66,055,257 | 11 | 56 | 27.5 to 29.9 s |
+| jv_xor2_1 | 8, at most 19 columns | unsat | 12,260,872 | 3 | 14 | 3.8 to 4.8 s |
+| jv_xor2_1 | 7 | unsat | 7,936,475 | 1 | 0 | 1.8 to 2.4 s |
 
-The whole command, with the model built twice, took 9.9 to 10.9 s on 2 cores. Two runs wrote
-the same file (`cmp`). The sat answer needed no cut. During the work, earlier forms of the model (without the corner
-rule, or with other cuts) needed 14 to 242 checks and 40 to 187 s for a sat answer at 8 or 9
-sites.
+The whole command took 40.7 s. The width's answers are those of the placer before the bound,
+and the model is the same; the bound adds the three answers of the wiring.
 
-- The answer's effort varies from one problem to the next. `jv_xor2_1` placed alone at 8
-  sites, without its twin, needed 202,568,423 of rlimit, 19 checks and 83 cuts (96 s on this
-  machine), far past the 30,000,000 of an answer; a set that needs more needs a better model,
-  not a larger count.
+- The answer's effort varies from one problem to the next, and with the order of the model's
+  clauses (review row Z4). `jv_xor2_1` placed alone at 8 sites, without its twin, needed
+  202,568,423 of rlimit, 19 checks and 83 cuts (96 s on this machine). During the speed row's
+  study, wider devices took 20 to 235 million for a sat answer at 8 to 10 sites, and a few went
+  unknown at 200 million; the rlimit was raised from 30,000,000 to 200,000,000 an answer, over
+  three times the dearest answer of today's build. Four kinds of eager cut were tried and none
+  kept: each made one set cheaper and another dearer. A set that needs more needs a model whose
+  connection is not cut lazily, not a larger count.
 - The frozen hand placement of the first landing, `tests/cases/place_xor2_frozen.json` (9
   sites), is in the model's span: `jv_place_frozen_hand` pins every element of it and requires
   sat.
@@ -128,5 +163,11 @@ sites.
   rlimit of 2,000 makes the same problem unknown and fails; an nfet on VPWR is unsat at every
   width; 3.0 um of nfet folds into no finger count and fails with its name; a twin wired
   differently from its base fails with the device's name.
+- The wiring bound on the inverter: Y spans 2 columns at least (a contact on an even column, a
+  pin on an odd one) and Y with A 3, each with the count under it unsat; a start under the least
+  climbs to it; a net named twice or not in the set, and `--columns` without `--short` or at 0,
+  fail with their names. Two runs with the bound write the same file (`jv_place_twice`). No case
+  makes z3 answer unknown inside the bound's search: on the small sets the bound costs a few
+  thousand of rlimit against hundreds of thousands for the width.
 - F6 (`tests/faults/f6_placer_contradiction.patch`) adds a constraint that contradicts one
   already there; `make place-check` must then fail with "no placement fits".
