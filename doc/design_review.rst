@@ -19,7 +19,8 @@ cells, ``jv_xor2_1`` (12 transistors, 8 sites) and its twin ``jv_xor2l_1``, draw
 Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
 abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
 ``jv_xor2_1``, and routed on ``jv_rows``. ``jv-place`` places ``jv_xor2_1`` and its twin as one
-footprint set with z3 and proves the width least ("The placer, jv-place").
+footprint set with z3, proves the width least and, at that width, the least columns for the
+nets of the slowest arc ("The placer, jv-place").
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
 

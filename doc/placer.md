@@ -138,14 +138,15 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 `make place` on this machine (8 cores; the solver is one thread), 2026-12-20, z3 4.13.3, rlimit
 200,000,000 an answer, seed 1:
 
-| set | sites | answer | rlimit spent | checks | cuts | here |
-|-----|-------|--------|--------------|--------|------|------|
-| jv_xor2_1 | 8 | sat, 35 columns | 15,836,746 | 1 | 0 | 4.3 to 5.1 s |
-| jv_xor2_1 | 8, at most 20 columns | sat, 20 columns | 66,055,257 | 11 | 56 | 27.5 to 29.9 s |
-| jv_xor2_1 | 8, at most 19 columns | unsat | 12,260,872 | 3 | 14 | 3.8 to 4.8 s |
-| jv_xor2_1 | 7 | unsat | 7,936,475 | 1 | 0 | 1.8 to 2.4 s |
+| set | sites | answer | rlimit spent | checks | cuts | here | CI, 2 cores |
+|-----|-------|--------|--------------|--------|------|------|-------------|
+| jv_xor2_1 | 8 | sat, 35 columns | 15,836,746 | 1 | 0 | 4.0 to 5.1 s | 4.8 s |
+| jv_xor2_1 | 8, at most 20 columns | sat, 20 columns | 66,055,257 | 11 | 56 | 26.9 to 29.9 s | 30.0 s |
+| jv_xor2_1 | 8, at most 19 columns | unsat | 12,260,872 | 3 | 14 | 3.8 to 5.0 s | 5.5 s |
+| jv_xor2_1 | 7 | unsat | 7,936,475 | 1 | 0 | 1.7 to 2.4 s | 2.5 s |
 
-The whole command took 40.7 s. The width's answers are those of the placer before the bound,
+The whole command took 40.7 s here. The CI column is the build stage of `.ci/run` on a clean
+clone (`taskset -c 0,1`, 2026-12-20), which wrote the same file byte for byte. The width's answers are those of the placer before the bound,
 and the model is the same; the bound adds the three answers of the wiring.
 
 - The answer's effort varies from one problem to the next, and with the order of the model's
