@@ -168,6 +168,13 @@ private:
     }
 
     // SPANS OF THE SHORT NETS
+    // The columns that an element takes: a run from one column to the other, a pin with its access
+    static std::pair<int, int> columns_of(const Element& e) {
+        bool run = e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin;
+        int other = run ? e.column2 : e.column;
+        return {std::min(e.column, other), std::max(e.column, other)};
+    }
+
     // A column counts for a net when the net has something at it or on both sides of it
     void spans(const std::vector<std::string>& nets) {
         const int last = 2 * sites_;
@@ -183,10 +190,7 @@ private:
                 for (size_t n = 0; n < it.nets.size(); ++n)
                     if (it.nets[n] == net) k = static_cast<int>(n);
                 if (k < 0) continue;
-                const Element& e = it.proto;
-                int lo = e.column, hi = e.column;
-                if (e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin)
-                    lo = std::min(e.column, e.column2), hi = std::max(e.column, e.column2);
+                auto [lo, hi] = columns_of(it.proto);
                 for (int c = lo; c <= hi; ++c) at[c].push_back(it.vars[k]);
             }
             std::vector<z3::expr> left, right;
@@ -212,10 +216,9 @@ private:
             for (auto& it : items_)
                 for (size_t n = 0; n < it.nets.size(); ++n) {
                     if (it.nets[n] != net || !m.eval(v(it.vars[n]), true).is_true()) continue;
-                    const Element& e = it.proto;
-                    bool run = e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin;
-                    lo = std::min({lo, e.column, run ? e.column2 : e.column});
-                    hi = std::max({hi, e.column, run ? e.column2 : e.column});
+                    auto [first, last] = columns_of(it.proto);
+                    lo = std::min(lo, first);
+                    hi = std::max(hi, last);
                 }
             if (hi >= lo) count += hi - lo + 1;
         }
