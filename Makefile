@@ -29,9 +29,9 @@ ROWS := build/jv_rows
 ROWS_RESULTS := $(ROWS)/results/sky130hs/jv_rows/base
 ROWS_FINAL := $(ROWS_RESULTS)/6_final.odb $(ROWS_RESULTS)/6_final.gds
 
-.PHONY: all place place-check balance cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
+.PHONY: all place place-search place-check wiring balance cells mag pcell pcell-bench device-table device-table-commit device-table-check edge-study edge-study-commit lib char-reference char-bench lef-commit lib-commit block test ctest pytest signoff kit flow clean compare compare-hd compare-hs
 
-all: cells mag pcell
+all: place cells mag pcell
 
 # C++ CORE
 # A copy of the tree (a fault run) carries a cache that names the old folder
@@ -49,29 +49,47 @@ SETS := jv_xor2_1
 SET_jv_xor2_1 := jv_xor2_1 jv_xor2l_1
 SET_OF_jv_xor2_1 := jv_xor2_1
 SET_OF_jv_xor2l_1 := jv_xor2_1
-# The nets of the slowest arc, whose columns the placer keeps least at the least width. The
-# search for the bound starts at the last figure proved, and goes down or up from there.
-SHORT_jv_xor2_1 := a_inv a_buf mux Y
+# The nets of the slowest arc, whose estimated wiring capacitance the placer keeps least at
+# the least width
+NETS_jv_xor2_1 := a_inv a_buf mux Y
+# What `make place-search` printed last: the least width, the least columns that the nets span
+# together, the least estimate of the nets within them in aF, and the answer under it that
+# proves it (unit, 95 or none). The build answers at these figures and under them, and never
+# searches.
+WIDTH_jv_xor2_1 := 8
 COLUMNS_jv_xor2_1 := 20
+BOUND_jv_xor2_1 := 5132
+PROOF_jv_xor2_1 := unit
 PLACE_RLIMIT := 200000000
-PLACE_SEED := 1
+PLACE_SEEDS := 1,2,3,4,5
+# The summed rlimit of every answer of the build (DR34)
+PLACE_BUDGET := 1200000000
 PLACER_SOURCES := apps/jv-place.cpp $(addprefix src/,place.cpp placement.cpp json.cpp geometry.cpp rules.cpp spice.cpp pcell.cpp) \
                   $(addprefix include/jevra/,place.hpp placement.hpp geometry.hpp rules.hpp spice.hpp pcell.hpp)
+PLACE_SET = --rules $(RULES) --set $(1) $(foreach m,$(SET_$(1)),--member $(m)=cells/$(m)/$(m).spice) \
+            --rlimit $(PLACE_RLIMIT) --seeds $(PLACE_SEEDS)
 
-place: $(SETS:%=build/place/%.json)
+place: $(SETS:%=build/place/%.json) | $(JV_PLACE)
+	$(JV_PLACE) --budget $(PLACE_BUDGET) $(SETS:%=--placement build/place/%.json)
 
-# Every set again at its least width, one answer a set; the placer's fault (F6) must fail it
+# The least width and the least estimate, searched; run after a change to a schematic, the
+# rule table or the placer, and commit the figures that it prints
+place-search: | $(JV_PLACE)
+	$(foreach set,$(SETS),$(JV_PLACE) $(call PLACE_SET,$(set)) $(foreach net,$(NETS_$(set)),--net $(net)) \
+	  --out build/place-search/$(set).json &&) true
+
+# Every set again at its committed width, one answer a set; the placer's fault (F6) must fail it
 place-check: $(SETS:%=build/place/%.json) | $(JV_PLACE)
-	$(foreach set,$(SETS),$(JV_PLACE) --rules $(RULES) --set $(set) $(foreach m,$(SET_$(set)),--member $(m)=cells/$(m)/$(m).spice) \
-	  --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --sites $$(sed -n 's/.*"least": \([0-9]*\).*/\1/p' build/place/$(set).json) &&) true
+	$(foreach set,$(SETS),$(JV_PLACE) $(call PLACE_SET,$(set)) --sites $(WIDTH_$(set)) &&) true
 
 # CELLS
 cells: $(GDS)
 
+# Sets are placed two at a time under make -j2, each answer on one thread
 .SECONDEXPANSION:
 build/place/%.json: $$(foreach m,$$(SET_$$*),cells/$$m/$$m.spice) $(RULES) $(PLACER_SOURCES) | $(JV_PLACE)
-	$(JV_PLACE) --rules $(RULES) --set $* $(foreach m,$(SET_$*),--member $(m)=cells/$(m)/$(m).spice) \
-	  $(foreach net,$(SHORT_$*),--short $(net)) $(if $(COLUMNS_$*),--columns $(COLUMNS_$*)) --rlimit $(PLACE_RLIMIT) --seed $(PLACE_SEED) --out $@
+	$(JV_PLACE) $(call PLACE_SET,$*) --width $(WIDTH_$*) $(foreach net,$(NETS_$*),--net $(net)) \
+	  --columns $(COLUMNS_$*) --bound $(BOUND_$*) --proof $(PROOF_$*) --out $@
 
 build/gds/jv_tap_1.gds: cells/jv_tap_1/jv_tap_1.toml $(RULES) $(JV_CELL)
 	$(JV_CELL) --rules $(RULES) --cell jv_tap_1 --tap $< --gds $@ --lef build/lef/jv_tap_1.lef
@@ -209,7 +227,7 @@ $(ROWS_FINAL) &: $(ROWS)/jv_rows.v $(ROWS)/sky130hs.lyt $(wildcard block/rows/*.
 	$(PYTHON_EXE) block/rows/check.py $(ROWS_RESULTS)/6_final.odb || { rm -f $(ROWS_FINAL); exit 1; }
 
 # TESTS
-test: ctest pytest signoff
+test: ctest pytest wiring signoff
 
 ctest: $(JV_CELL)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
@@ -225,6 +243,20 @@ signoff: all lib block
 
 clean:
 	rm -rf build
+
+# The placer's estimate of each objective net held to Magic's extraction without resistance, on
+# the base member of each set, within a factor of 1.5; a copy of the configuration extracts
+# with capacitance only, as make compare-hd does
+WIRING := build/wiring
+
+wiring: all
+	@mkdir -p $(WIRING)
+	sed 's/parasitics = "rc"/parasitics = "c"/' signoff/jv_cells.toml > $(WIRING)/jv_cells_c.toml
+	! grep -q '"rc"' $(WIRING)/jv_cells_c.toml
+	signoff extract $(WIRING)/jv_cells_c.toml $(SETS) --to $(WIRING)/c --out $(WIRING)/extract > /dev/null
+	status=0; for set in $(SETS); do \
+	  $(PYTHON_EXE) -m compare.wiring build/place/$$set.json $(WIRING)/c/$$set.spice --within 1.5 || status=1; \
+	done; exit $$status
 
 # COMPARISON
 compare: compare-hd compare-hs

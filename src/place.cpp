@@ -4,9 +4,11 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <map>
+#include <optional>
 #include <set>
 #include <tuple>
 
@@ -15,6 +17,8 @@ namespace jevra {
 namespace {
 
 [[noreturn]] void fail(const std::string& what) { throw PlacementError(what); }
+
+const std::string kAgain = "; run `make place-search` and commit the figures that it prints";
 
 enum Plane { kLi1 = 0, kMet1 = 1, kPoly = 2 };
 
@@ -53,7 +57,7 @@ public:
     Builder(const Rules& rules, const FootprintSet& set, int sites)
         : rules_(rules), set_(set), geo_(rules, set, sites), lv_(geo_.levels()), sites_(sites), s_(ctx_, "QF_FD") {}
 
-    Answer run(const SolveLimits& limits, const std::vector<Element>& pinned, Model* model, const ShortNets& short_nets) {
+    Answer run(const SolveLimits& limits, const std::vector<Element>& pinned, Model* model, const Objective& objective) {
         nets();
         items();
         nodes();
@@ -61,92 +65,244 @@ public:
         structure();
         connectivity();
         pin(pinned);
+        if (!objective.nets.empty()) terms(objective.nets);
         if (model) *model = Model{items_.size(), conflicts_, vars_.size()};
         Answer a;
         a.sites = sites_;
         Check c = check(limits);
         a.spent = c.spent, a.checks = c.checks, a.cuts = c.cuts, a.seconds = c.seconds, a.reason = c.reason;
-        a.result = c.result;
+        a.result = c.result, a.seed = c.seed, a.tries = c.tries;
         if (a.result != "sat") return a;
         a.elements = answer();
-        if (short_nets.nets.empty()) return a;
-        // WIRING BOUND
-        // The width's answer gives the first count, and the spans join the problem after it,
-        // which they would only perturb. Each sat answer sets the next bound one column under
-        // its own count; a start that is unsat goes up again one column at a time.
-        a.columns = columns_in(s_.get_model(), short_nets.nets);
-        a.bound.push_back({-1, "sat", a.columns, 0, 0, 0, 0});
-        spans(short_nets.nets);
-        z3::expr_vector columns(ctx_);
-        for (int k : span_vars_) columns.push_back(v(k));
-        int unsat_at = -1;
-        int bound = short_nets.start > 0 && short_nets.start < a.columns ? short_nets.start : a.columns - 1;
-        while (unsat_at != a.columns - 1) {
-            Check b;
-            int found = -1;
-            std::vector<Element> elements;
-            if (bound < 0) {
-                b.result = "unsat";
-            } else {
-                // the bound holds in a scope of its own; cuts found inside it hold outside too
-                s_.push();
-                s_.add(z3::atmost(columns, static_cast<unsigned>(bound)));
-                const size_t kept = cut_clauses_.size();
-                b = check(limits);
-                if (b.result == "sat") {
-                    found = columns_spanned();
-                    if (found != columns_in(s_.get_model(), short_nets.nets))
-                        fail(set_.name + ": the spans of an answer disagree with its elements");
-                    elements = answer();
-                }
-                s_.pop();
-                for (size_t k = kept; k < cut_clauses_.size(); ++k) s_.add(cut_clauses_[k]);
+        if (objective.nets.empty()) return a;
+        // OBJECTIVE
+        // The width's answer gives the first columns and estimate. The spans join the problem
+        // after it, which they would only perturb (review row Z7), and each bound is asked in
+        // a scope of its own.
+        {
+            z3::model m = s_.get_model();
+            a.estimate = estimate(m, &a.nets);
+            a.columns = columns_in(m);
+        }
+        BoundAnswer first;
+        first.result = "sat", first.spanned = a.columns, first.estimate = a.estimate, first.seed = c.seed;
+        a.bound.push_back(first);
+        spans(objective.nets);
+        const bool committed = objective.bound > 0;
+        if (!guide(a, objective, limits)) return a;
+        const size_t guide_cuts = cut_clauses_.size();
+        s_.push();
+        s_.add(z3::atmost(span_exprs(), static_cast<unsigned>(a.columns)));
+        if (committed) committed_bound(a, objective, limits);
+        else least_estimate(a, limits);
+        s_.pop();
+        for (size_t k = guide_cuts; k < cut_clauses_.size(); ++k) s_.add(cut_clauses_[k]);
+        if (committed || a.result != "sat") return a;
+        // Over every placement of the width, the guide left out: one unit under the estimate,
+        // then 95 % of it
+        a.everywhere_proved = 0, a.everywhere_proof = "none";
+        for (long long under : {a.estimate - 1, a.estimate * 95 / 100}) {
+            if (under < 0) {
+                a.everywhere_proved = 0, a.everywhere_proof = "unit";
+                break;
             }
-            a.bound.push_back({bound, b.result, found, b.spent, b.checks, b.cuts, b.seconds});
-            if (b.result == "unknown") {
-                a.result = "unknown";
-                a.reason = b.reason + ", under a bound of " + std::to_string(bound) + " columns";
-                return a;
-            }
+            BoundAnswer b = at_most(under, limits, a, -1, false);
+            a.bound.push_back(b);
+            if (b.result == "sat")
+                fail(set_.name + " at " + std::to_string(sites_) + " sites: a placement past " + std::to_string(a.columns) +
+                     " columns has an estimate of " + std::to_string(b.estimate) + " aF, under the least of " +
+                     std::to_string(a.estimate) + " aF within them; search again with a wider guide (--columns)");
             if (b.result == "unsat") {
-                unsat_at = bound;
-                bound = bound + 1;
-                continue;
+                a.everywhere_proved = under + 1;
+                a.everywhere_proof = under == a.estimate - 1 ? "unit" : "95";
+                break;
             }
-            if (found > bound)
-                fail(set_.name + ": an answer spans " + std::to_string(found) + " columns under a bound of " + std::to_string(bound));
-            a.elements = elements;
-            a.columns = found;
-            bound = found - 1;
         }
         return a;
     }
 
 private:
+    // GUIDE
+    // The nets' columns go down from the width's answer to the least that z3 answers, or are
+    // held to the count given; the estimate is then searched within that count
+    bool guide(Answer& a, const Objective& objective, const SolveLimits& limits) {
+        const std::string where = set_.name + " at " + std::to_string(sites_) + " sites";
+        if (objective.columns > 0) {
+            BoundAnswer b = at_most_columns(objective.columns, limits, a);
+            a.bound.push_back(b);
+            if (b.result == "unknown") {
+                a.result = "unknown";
+                a.reason = "under a guide of " + std::to_string(objective.columns) + " columns";
+                return false;
+            }
+            if (b.result == "unsat")
+                fail(where + ": no placement keeps the nets to " + std::to_string(objective.columns) + " columns" +
+                     (objective.bound > 0 ? kAgain : ""));
+            a.columns = objective.columns;
+            return true;
+        }
+        for (int bound = a.columns - 1; bound > 0; bound = a.columns - 1) {
+            BoundAnswer b = at_most_columns(bound, limits, a);
+            a.bound.push_back(b);
+            if (b.result == "unsat") a.least_columns = a.columns;
+            if (b.result != "sat") break;
+        }
+        if (a.columns == 1) a.least_columns = 1;
+        return true;
+    }
+
+    BoundAnswer at_most_columns(int columns, const SolveLimits& limits, Answer& a) {
+        BoundAnswer b;
+        b.columns = columns;
+        fill(b, scoped(z3::atmost(span_exprs(), static_cast<unsigned>(columns)), limits, [&](const z3::model& m) {
+            b.spanned = columns_spanned(m);
+            if (b.spanned != columns_in(m)) fail(set_.name + ": the spans of an answer disagree with its elements");
+            if (b.spanned > columns)
+                fail(set_.name + ": an answer spans " + std::to_string(b.spanned) + " columns under a bound of " + std::to_string(columns));
+            b.estimate = estimate(m, nullptr);
+            a.elements = answer();
+            a.columns = b.spanned;
+            a.estimate = estimate(m, &a.nets);
+        }));
+        return b;
+    }
+
+    // ESTIMATE
+    // Down from the last answer one unit at a time; where z3 leaves one unit under unknown, 95 %
+    // of the best answer, once for each answer
+    void least_estimate(Answer& a, const SolveLimits& limits) {
+        a.proved = 0, a.proof = "none";
+        long long bound = a.estimate - 1;
+        while (bound >= 0) {
+            BoundAnswer b = at_most(bound, limits, a, a.columns, true);
+            a.bound.push_back(b);
+            if (b.result == "sat") {
+                bound = a.estimate - 1;
+                continue;
+            }
+            if (b.result == "unsat") {
+                a.proved = bound + 1;
+                a.proof = bound == a.estimate - 1 ? "unit" : "95";
+                return;
+            }
+            long long lower = a.estimate * 95 / 100;
+            if (bound != a.estimate - 1 || lower >= bound) return;
+            bound = lower;
+        }
+        a.proved = 0, a.proof = "unit";
+    }
+
+    // COMMITTED BOUND
+    // The answer at the committed estimate, and the one under it that its proof names; any
+    // other answer means that the bound was found on another problem
+    void committed_bound(Answer& a, const Objective& objective, const SolveLimits& limits) {
+        const std::string where = set_.name + " at " + std::to_string(sites_) + " sites";
+        BoundAnswer b = at_most(objective.bound, limits, a, a.columns, true);
+        a.bound.push_back(b);
+        if (b.result == "unknown") {
+            a.result = "unknown";
+            a.reason = "under a bound of " + std::to_string(objective.bound) + " aF";
+            return;
+        }
+        if (b.result == "unsat")
+            fail(where + ": no placement within " + std::to_string(a.columns) + " columns has an estimate of at most the committed " +
+                 std::to_string(objective.bound) + " aF" + kAgain);
+        a.proved = 0, a.proof = "none";
+        if (objective.proof == "none") return;
+        if (objective.proof != "unit" && objective.proof != "95") fail(where + ": the proof '" + objective.proof + "' is not unit, 95 or none");
+        long long under = objective.proof == "unit" ? objective.bound - 1 : objective.bound * 95 / 100;
+        BoundAnswer u = at_most(under, limits, a, a.columns, true);
+        a.bound.push_back(u);
+        if (u.result == "sat")
+            fail(where + ": a placement has an estimate of " + std::to_string(u.estimate) + " aF, under the committed " +
+                 std::to_string(objective.bound) + " aF" + kAgain);
+        if (u.result == "unknown")
+            fail(where + ": z3 answered unknown under a bound of " + std::to_string(under) + " aF, which the committed proof (" +
+                 objective.proof + ") says is unsat" + kAgain);
+        a.proved = under + 1;
+        a.proof = objective.proof;
+    }
+
+    // One answer with the objective's nets at most `bound` aF; a sat answer replaces the
+    // answer kept where `keep` says so
+    BoundAnswer at_most(long long bound, const SolveLimits& limits, Answer& a, int columns, bool keep) {
+        BoundAnswer b;
+        b.bound = bound, b.columns = columns;
+        fill(b, scoped(z3::pble(term_vars_, term_costs_.data(), static_cast<int>(bound)), limits, [&](const z3::model& m) {
+            b.estimate = estimate(m, nullptr);
+            b.spanned = columns_in(m);
+            if (b.estimate > bound)
+                fail(set_.name + ": an answer's estimate of " + std::to_string(b.estimate) + " aF is over its bound of " +
+                     std::to_string(bound));
+            if (!keep) return;
+            a.elements = answer();
+            a.estimate = estimate(m, &a.nets);
+        }));
+        return b;
+    }
+
     // SOLVING
     struct Check {
         std::string result, reason;
+        unsigned seed = 0;
         unsigned long long spent = 0;
         size_t checks = 0, cuts = 0;
         double seconds = 0;
+        std::vector<Try> tries;
     };
 
-    // One answer: checks under the rlimit, each getting what the earlier ones left, with the
-    // cuts that join split nets between them
+    static void fill(BoundAnswer& b, const Check& c) {
+        b.result = c.result, b.seed = c.seed, b.spent = c.spent, b.checks = c.checks, b.cuts = c.cuts;
+        b.seconds = c.seconds, b.tries = c.tries;
+    }
+
+    // One answer with `bound` in a scope of its own, so that an unsat answer leaves the solver as
+    // it was; cuts found inside the scope are asserted again after it
+    template <typename Sat>
+    Check scoped(const z3::expr& bound, const SolveLimits& limits, Sat&& on_sat) {
+        const size_t kept = cut_clauses_.size();
+        s_.push();
+        s_.add(bound);
+        Check c = check(limits);
+        if (c.result == "sat") on_sat(s_.get_model());
+        s_.pop();
+        for (size_t k = kept; k < cut_clauses_.size(); ++k) s_.add(cut_clauses_[k]);
+        return c;
+    }
+
+    // One answer: each seed in turn while the answer is unknown, each with the whole rlimit
     Check check(const SolveLimits& limits) {
+        Check all;
+        if (limits.seeds.empty()) fail(set_.name + ": no seed to answer with");
+        for (unsigned seed : limits.seeds) {
+            Check c = check_seed(limits.rlimit, seed);
+            all.tries.push_back({seed, c.result, c.spent});
+            all.spent += c.spent, all.checks += c.checks, all.cuts += c.cuts, all.seconds += c.seconds;
+            all.result = c.result, all.reason = c.reason;
+            if (c.result != "unknown") {
+                all.seed = seed;
+                break;
+            }
+        }
+        return all;
+    }
+
+    // One seed's try: checks under the rlimit, each getting what the earlier ones left, with
+    // the cuts that join split nets between them
+    Check check_seed(unsigned long long rlimit, unsigned seed) {
         Check c;
         const size_t cuts_before = cuts_;
         auto start = std::chrono::steady_clock::now();
         z3::check_result r = z3::unknown;
         for (;;) {
-            if (c.spent >= limits.rlimit) {
+            if (c.spent >= rlimit) {
                 r = z3::unknown;
                 c.reason = "the rlimit is spent";
                 break;
             }
             z3::params p(ctx_);
-            p.set("rlimit", static_cast<unsigned>(limits.rlimit - c.spent));
-            p.set("random_seed", limits.seed);
+            p.set("rlimit", static_cast<unsigned>(rlimit - c.spent));
+            p.set("random_seed", seed);
             s_.set(p);
             unsigned long long before = rlimit_count();
             r = s_.check();
@@ -167,7 +323,41 @@ private:
         return c;
     }
 
-    // SPANS OF THE SHORT NETS
+    // ESTIMATE
+    // Each element's capacitance from its shapes, whole aF, on the variable of each of the
+    // objective's nets that it can carry
+    void terms(const std::vector<std::string>& nets) {
+        std::set<std::string>& seen = objective_nets_;
+        for (const auto& net : nets) {
+            if (!seen.insert(net).second) fail(set_.name + ": net " + net + " is named twice in the objective");
+            bool known = std::find(signal_.begin(), signal_.end(), net) != signal_.end() ||
+                         std::find(gates_.begin(), gates_.end(), net) != gates_.end();
+            if (!known) fail(set_.name + ": net " + net + " of the objective is no signal net of the set");
+        }
+        for (auto& it : items_) {
+            long long cost = std::llround(geo_.capacitance(it.proto, it.shapes));
+            if (cost <= 0) continue;
+            for (size_t k = 0; k < it.nets.size(); ++k) {
+                if (!seen.count(it.nets[k])) continue;
+                term_vars_.push_back(v(it.vars[k]));
+                term_costs_.push_back(static_cast<int>(cost));
+                term_nets_.push_back(it.nets[k]);
+            }
+        }
+    }
+
+    long long estimate(const z3::model& m, std::map<std::string, long long>* nets) {
+        long long sum = 0;
+        if (nets) nets->clear();
+        for (size_t k = 0; k < term_costs_.size(); ++k) {
+            if (!m.eval(term_vars_[static_cast<int>(k)], true).is_true()) continue;
+            sum += term_costs_[k];
+            if (nets) (*nets)[term_nets_[k]] += term_costs_[k];
+        }
+        return sum;
+    }
+
+    // SPANS
     // The columns that an element takes: a run from one column to the other, a pin with its access
     static std::pair<int, int> columns_of(const Element& e) {
         bool run = e.kind == Kind::wire || e.kind == Kind::poly || e.kind == Kind::stair || e.kind == Kind::pin;
@@ -178,20 +368,13 @@ private:
     // A column counts for a net when the net has something at it or on both sides of it
     void spans(const std::vector<std::string>& nets) {
         const int last = 2 * sites_;
-        std::set<std::string> seen;
         for (const auto& net : nets) {
-            if (!seen.insert(net).second) fail(set_.name + ": short net " + net + " is named twice");
-            bool known = std::find(signal_.begin(), signal_.end(), net) != signal_.end() ||
-                         std::find(gates_.begin(), gates_.end(), net) != gates_.end();
-            if (!known) fail(set_.name + ": short net " + net + " is no signal net of the set");
             std::vector<std::vector<int>> at(last + 1);
             for (auto& it : items_) {
-                int k = -1;
-                for (size_t n = 0; n < it.nets.size(); ++n)
-                    if (it.nets[n] == net) k = static_cast<int>(n);
-                if (k < 0) continue;
+                auto k = std::find(it.nets.begin(), it.nets.end(), net);
+                if (k == it.nets.end()) continue;
                 auto [lo, hi] = columns_of(it.proto);
-                for (int c = lo; c <= hi; ++c) at[c].push_back(it.vars[k]);
+                for (int c = lo; c <= hi; ++c) at[c].push_back(it.vars[k - it.nets.begin()]);
             }
             std::vector<z3::expr> left, right;
             for (int c = 0; c <= last; ++c) {
@@ -208,10 +391,16 @@ private:
         }
     }
 
+    z3::expr_vector span_exprs() {
+        z3::expr_vector columns(ctx_);
+        for (int k : span_vars_) columns.push_back(v(k));
+        return columns;
+    }
+
     // The same count from the elements of an answer: each net from its first column to its last
-    int columns_in(const z3::model& m, const std::vector<std::string>& nets) {
+    int columns_in(const z3::model& m) {
         int count = 0;
-        for (const auto& net : nets) {
+        for (const auto& net : objective_nets_) {
             int lo = 1 << 30, hi = -1;
             for (auto& it : items_)
                 for (size_t n = 0; n < it.nets.size(); ++n) {
@@ -225,8 +414,7 @@ private:
         return count;
     }
 
-    int columns_spanned() {
-        z3::model m = s_.get_model();
+    int columns_spanned(const z3::model& m) {
         int count = 0;
         for (int k : span_vars_) count += m.eval(v(k), true).is_true();
         return count;
@@ -838,24 +1026,8 @@ private:
         std::set<Coord> heights;
         for (const auto& [c, y] : where) columns.insert(c), heights.insert(y);
         auto line = [&](auto&& inside) {
-            for (const auto& net : signal_) {
-                std::vector<int> in, out;
-                for (auto& [key, vars] : terminal_) {
-                    if (key.second != net) continue;
-                    (inside(key.first) ? in : out).insert((inside(key.first) ? in : out).end(), vars.begin(), vars.end());
-                }
-                if (in.empty() || out.empty()) continue;
-                z3::expr_vector c(ctx_);
-                c.push_back(!any(in));
-                c.push_back(!any(out));
-                for (auto& it : items_) {
-                    if (!it.routing) continue;
-                    auto k = std::find(it.nets.begin(), it.nets.end(), net);
-                    if (k == it.nets.end()) continue;
-                    if (inside(it.nodes[0]) != inside(it.nodes[1])) c.push_back(v(it.vars[k - it.nets.begin()]));
-                }
-                s_.add(z3::mk_or(c));
-            }
+            for (const auto& net : signal_)
+                if (auto c = crossing(net, inside)) s_.add(*c);
         };
         for (int b : columns)
             if (b != *columns.rbegin()) line([&](int k) { return where[k].first <= b; });
@@ -912,31 +1084,44 @@ private:
             }
             if (pieces < 2) continue;
             for (int p = 0; p < pieces; ++p) {
-                // a terminal anywhere inside and anywhere outside, not only where they stand now
-                std::vector<int> in, out;
-                for (auto& [key, vars] : terminal_) {
-                    if (key.second != net) continue;
-                    bool inside = piece.count(key.first) && piece[key.first] == p;
-                    (inside ? in : out).insert((inside ? in : out).end(), vars.begin(), vars.end());
-                }
-                z3::expr_vector c(ctx_);
-                c.push_back(!any(in));
-                c.push_back(!any(out));
-                for (auto& it : items_) {
-                    if (!it.routing) continue;
-                    auto k = std::find(it.nets.begin(), it.nets.end(), net);
-                    if (k == it.nets.end()) continue;
-                    bool a = piece.count(it.nodes[0]) && piece[it.nodes[0]] == p;
-                    bool b = piece.count(it.nodes[1]) && piece[it.nodes[1]] == p;
-                    if (a != b) c.push_back(v(it.vars[k - it.nets.begin()]));
-                }
-                s_.add(z3::mk_or(c));
-                cut_clauses_.push_back(z3::mk_or(c));
-                ++cuts_;
-                cut = true;
+                std::set<int> inside;
+                for (auto& [node, q] : piece)
+                    if (q == p) inside.insert(node);
+                if (cut_set(net, inside)) cut = true;
             }
         }
         return cut;
+    }
+
+    // Whenever a terminal of the net stands inside a set of nodes and one outside it, a step of
+    // the net leaves the set; nothing where every terminal place lies on one side
+    template <typename Inside>
+    std::optional<z3::expr> crossing(const std::string& net, Inside&& inside) {
+        std::vector<int> in, out;
+        for (auto& [key, vars] : terminal_) {
+            if (key.second != net) continue;
+            (inside(key.first) ? in : out).insert((inside(key.first) ? in : out).end(), vars.begin(), vars.end());
+        }
+        if (in.empty() || out.empty()) return std::nullopt;
+        z3::expr_vector c(ctx_);
+        c.push_back(!any(in));
+        c.push_back(!any(out));
+        for (auto& it : items_) {
+            if (!it.routing) continue;
+            auto k = std::find(it.nets.begin(), it.nets.end(), net);
+            if (k == it.nets.end()) continue;
+            if (inside(it.nodes[0]) != inside(it.nodes[1])) c.push_back(v(it.vars[k - it.nets.begin()]));
+        }
+        return z3::mk_or(c);
+    }
+
+    bool cut_set(const std::string& net, const std::set<int>& inside) {
+        auto c = crossing(net, [&](int node) { return inside.count(node) > 0; });
+        if (!c) return false;
+        s_.add(*c);
+        cut_clauses_.push_back(*c);
+        ++cuts_;
+        return true;
     }
 
     void at_most_one_expr(const z3::expr_vector& e) {
@@ -1071,6 +1256,10 @@ private:
     size_t conflicts_ = 0;
     size_t cuts_ = 0;
     std::map<std::pair<int, std::string>, std::vector<int>> terminal_;
+    z3::expr_vector term_vars_{ctx_};
+    std::vector<int> term_costs_;
+    std::vector<std::string> term_nets_;
+    std::set<std::string> objective_nets_;
     std::vector<int> span_vars_;
     std::vector<z3::expr> cut_clauses_;
 };
@@ -1078,9 +1267,9 @@ private:
 }  // namespace
 
 Answer solve(const Rules& rules, const FootprintSet& set, int sites, const SolveLimits& limits,
-             const std::vector<Element>& pinned, Model* model, const ShortNets& short_nets) {
+             const std::vector<Element>& pinned, Model* model, const Objective& objective) {
     Builder b(rules, set, sites);
-    return b.run(limits, pinned, model, short_nets);
+    return b.run(limits, pinned, model, objective);
 }
 
 }  // namespace jevra

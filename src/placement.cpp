@@ -684,6 +684,54 @@ Shapes Geometry::shapes(const Element& e) const {
     return s;
 }
 
+// CAPACITANCE
+double Geometry::capacitance(const Element& e, const Shapes& s) const {
+    auto cost = [&](const std::string& layer, double area_um2, double edge_um) {
+        const Capacitance& c = rules_.capacitance(layer);
+        return c.area * area_um2 + c.edge(rules_.value(c.spacing)) * edge_um;
+    };
+    auto um = [](Coord v) { return v / 1000.0; };
+    auto whole = [&](const std::string& layer) {
+        double sum = 0;
+        auto it = s.find(layer);
+        if (it == s.end()) return sum;
+        for (const auto& r : it->second) {
+            double dx = um(gtl::xh(r) - gtl::xl(r)), dy = um(gtl::yh(r) - gtl::yl(r));
+            sum += cost(layer, dx * dy, 2 * (dx + dy));
+        }
+        return sum;
+    };
+    switch (e.kind) {
+    case Kind::wire:
+    case Kind::poly:
+    case Kind::stair: {
+        // the shape runs half its width past each node
+        const std::string layer = e.kind == Kind::wire ? e.layer : "poly";
+        const Rect& r = s.at(layer).front();
+        double dx = um(gtl::xh(r) - gtl::xl(r)), dy = um(gtl::yh(r) - gtl::yl(r));
+        double width = std::min(dx, dy), length = std::max(dx, dy) - width;
+        return cost(layer, length * width, 2 * length);
+    }
+    case Kind::mcon:
+        return whole("li1") + whole("met1");
+    case Kind::pad:
+        return whole("poly") + whole("li1");
+    case Kind::contact:
+        return whole("li1");
+    case Kind::finger: {
+        // the gate over diffusion is the device's own
+        const Rect& poly = s.at("poly").front();
+        const Rect& diff = s.at("diff").front();
+        double l = um(gtl::xh(poly) - gtl::xl(poly));
+        double off = um((gtl::yh(poly) - gtl::yl(poly)) - (std::min(gtl::yh(poly), gtl::yh(diff)) - std::max(gtl::yl(poly), gtl::yl(diff))));
+        return cost("poly", off * l, 2 * off + 2 * l);
+    }
+    case Kind::pin:
+        return 0;
+    }
+    return 0;
+}
+
 Shapes Geometry::frame() const {
     Shapes s;
     const Coord W = width_, H = height_;

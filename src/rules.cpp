@@ -2,6 +2,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -54,7 +55,42 @@ SideRule side_rule(const toml::node& node, const std::string& where) {
     return rule;
 }
 
+Capacitance capacitance_of(const toml::node& node, const std::string& where) {
+    auto* table = node.as_table();
+    if (!table) throw RuleError(where + " is not a table");
+    for (const auto& [key, value] : *table) {
+        std::string name(key.str());
+        if (name != "area" && name != "perimeter" && name != "sidewall" && name != "offset" && name != "spacing")
+            throw RuleError(where + ": unknown key '" + name + "'");
+    }
+    Capacitance c;
+    for (auto [key, target] : {std::pair{"area", &c.area}, std::pair{"perimeter", &c.perimeter},
+                               std::pair{"sidewall", &c.sidewall}, std::pair{"offset", &c.offset}}) {
+        auto* value = table->get(key);
+        if (!value) throw RuleError(where + ": missing '" + key + "'");
+        double v = numeric(*value, where + " " + key);
+        // a layer's offset may be nothing, as poly's is in the kit's style
+        bool positive = std::string(key) != "offset";
+        if (positive ? !(v > 0) : v < 0)
+            throw RuleError(where + " " + key + " is " + (positive ? "not a positive number" : "negative"));
+        *target = v;
+    }
+    auto spacing = table->get("spacing");
+    if (!spacing) throw RuleError(where + ": missing 'spacing'");
+    auto text = spacing->value<std::string>();
+    if (!text) throw RuleError(where + " spacing is not a rule name");
+    c.spacing = *text;
+    return c;
+}
+
 }  // namespace
+
+// Half of each edge beside another net at the spacing rule and half with its fringe free:
+// Magic's extraction of jv_xor2_1 lay between the two, 0.62 to 0.88 times an estimate of
+// free edges and 1.13 to 1.62 times one of edges beside other nets (the placer's note)
+double Capacitance::edge(double spacing_um) const {
+    return (perimeter + std::max(perimeter, sidewall / (spacing_um + offset))) / 2;
+}
 
 Rules Rules::load(const std::string& path) {
     Rules rules;
@@ -130,6 +166,18 @@ Rules Rules::load(const std::string& path) {
         if (v < 0) throw RuleError(path + ": [rules] '" + name + "' is negative");
         rules.rules_[name] = v;
     }
+    if (auto* node = root.get("capacitance")) {
+        auto* layers = node->as_table();
+        if (!layers) throw RuleError(path + ": [capacitance] is not a table of layers");
+        for (const auto& [layer, value] : *layers) {
+            std::string name(layer.str());
+            std::string where = path + ": [capacitance." + name + "]";
+            Capacitance c = capacitance_of(value, where);
+            if (!rules.rules_.count(c.spacing))
+                throw RuleError(where + " spacing names '" + c.spacing + "', which [rules] does not give");
+            rules.capacitance_[name] = c;
+        }
+    }
     for (const auto& [kind, names] : rules.level_use_)
         for (const auto& level : names)
             if (!rules.levels_.count(level))
@@ -141,6 +189,12 @@ Rules Rules::load(const std::string& path) {
 const std::vector<std::string>& Rules::level_use(const std::string& kind) const {
     auto it = level_use_.find(kind);
     if (it == level_use_.end()) throw RuleError(path_ + ": [template.level_use] has no '" + kind + "'");
+    return it->second;
+}
+
+const Capacitance& Rules::capacitance(const std::string& layer) const {
+    auto it = capacitance_.find(layer);
+    if (it == capacitance_.end()) throw RuleError(path_ + ": [capacitance] has no '" + layer + "'");
     return it->second;
 }
 

@@ -148,6 +148,13 @@ public:
 
     Coord finger_width(const SetDevice& d, int fingers, bool widest) const;
 
+    // The wiring capacitance that an element adds to its net, aF, from its poly, li1 and met1:
+    // area to the substrate, and each edge half free and half beside another net at the layer's
+    // spacing rule. A run counts from node to node, so that runs meeting at a node are not
+    // counted twice; a finger counts its gate poly off the diffusion, a contact its li1, a pin
+    // nothing, since the router's mcon is not drawn.
+    double capacitance(const Element& e, const Shapes& s) const;
+
 private:
     const Rules& rules_;
     const FootprintSet& set_;

@@ -23,7 +23,16 @@ struct SideRule {
     std::vector<std::pair<Coord, Coord>> bands;  // y ranges that may reach a side
 };
 
-// The rule table: [template] and [rules] of rules/<platform>.toml
+// Wiring capacitance of one layer, [capacitance.<layer>]: to the substrate by area (aF/um2)
+// and perimeter (aF/um), and to a parallel edge at a distance d, sidewall / (d + offset) aF/um
+struct Capacitance {
+    double area = 0, perimeter = 0, sidewall = 0, offset = 0;
+    std::string spacing;  // the [rules] name of the layer's least spacing
+    // aF a um of edge, half beside another net at `spacing_um` and half free
+    double edge(double spacing_um) const;
+};
+
+// The rule table: [template], [rules] and [capacitance] of rules/<platform>.toml
 class Rules {
 public:
     static Rules load(const std::string& path);
@@ -37,6 +46,7 @@ public:
     const std::map<std::string, SideRule>& sides() const { return sides_; }
     const std::map<std::string, Coord>& levels() const { return levels_; }  // [template.levels], nm
     const std::vector<std::string>& level_use(const std::string& kind) const;
+    const Capacitance& capacitance(const std::string& layer) const;
 
 private:
     std::string path_;
@@ -46,6 +56,7 @@ private:
     std::map<std::string, SideRule> sides_;
     std::map<std::string, Coord> levels_;
     std::map<std::string, std::vector<std::string>> level_use_;
+    std::map<std::string, Capacitance> capacitance_;
 };
 
 }  // namespace jevra

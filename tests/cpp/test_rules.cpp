@@ -5,6 +5,7 @@
 #include "jevra/rules.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <set>
 
@@ -180,6 +181,51 @@ void levels(const std::string& path, const fs::path& cases) {
                                       "a missing use");
 }
 
+void close(double got, double wanted, const std::string& what) {
+    expect(std::abs(got - wanted) < 1e-9, what + ": got " + std::to_string(got) + ", wanted " + std::to_string(wanted));
+}
+
+void capacitance(const std::string& path, const fs::path& cases) {
+    Rules rules = Rules::load(path);
+    const Capacitance& li1 = rules.capacitance("li1");
+    same(li1.area, 36.99, "li1 area cap");
+    same(li1.spacing, std::string("li.3"), "li1 spacing rule");
+    // half free (40.70) and half beside a net at li.3, 25.5 / (0.17 + 0.14)
+    close(li1.edge(0.17), (40.70 + 25.5 / 0.31) / 2, "li1 edge at li.3");
+    // where the coupling is less than the fringe, the fringe counts for both halves
+    close(li1.edge(1.0), 40.70, "li1 edge far apart");
+    close(rules.capacitance("poly").edge(0.21), (55.27 + 16.0 / 0.21) / 2, "poly edge at poly.2, no offset");
+    testing::throws_naming<RuleError>([&] { rules.capacitance("met2"); }, {"[capacitance]", "'met2'", path}, "a layer not given");
+
+    auto file = [&](const char* name) { return (cases / (std::string("rules_capacitance_") + name + ".toml")).string(); };
+    // just inside each limit
+    testing::no_throw([&] { Rules::load(file("area_least")); }, "area 0.001");
+    testing::no_throw([&] { Rules::load(file("offset_zero")); }, "offset 0");
+    same(Rules::load(file("offset_zero")).capacitance("li1").offset, 0.0, "offset 0 reads as 0");
+    const std::string where = "[capacitance.li1]";
+    struct Case {
+        const char* file;
+        std::vector<std::string> names;
+    };
+    const std::vector<Case> list = {
+        {"area_zero", {where, "area", "not a positive number"}},
+        {"perimeter_negative", {where, "perimeter", "not a positive number"}},
+        {"sidewall_text", {where, "sidewall", "not a number"}},
+        {"sidewall_missing", {where, "missing 'sidewall'"}},
+        {"offset_negative", {where, "offset", "negative"}},
+        {"unknown_key", {where, "unknown key 'fringe'"}},
+        {"spacing_number", {where, "spacing", "not a rule name"}},
+        {"spacing_unknown", {where, "'li.99'", "[rules] does not give"}},
+        {"layer_not_table", {"[capacitance.li1]", "not a table"}},
+        {"not_table", {"[capacitance]", "not a table of layers"}},
+    };
+    for (const auto& c : list) {
+        std::vector<std::string> names = c.names;
+        names.push_back(file(c.file));
+        testing::throws_naming<RuleError>([&] { Rules::load(file(c.file)); }, names, std::string("capacitance ") + c.file);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -196,5 +242,6 @@ int main(int argc, char** argv) {
     side_limits(cases);
     bad_sides(cases);
     levels(path, cases);
+    capacitance(path, cases);
     return testing::result("rules");
 }

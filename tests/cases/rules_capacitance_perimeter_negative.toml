@@ -1,0 +1,13 @@
+[template]
+height = 3.33
+site = "unit"
+
+[rules]
+"li.3" = 0.17
+
+[capacitance.li1]
+area = 36.99
+perimeter = -0.001
+sidewall = 25.5
+offset = 0.14
+spacing = "li.3"
