@@ -10,8 +10,9 @@ designed (issue 7, cases 1 and 2, here R2-1 and R2-2). The review after the thir
 DR17 to DR26 (Design review of the Jevra architecture, Review after the third landing); this table
 holds DR17 and DR22 to DR26, which came with the side bands, E1, a finding of the edge study,
 DR19 to DR21 with E2 and E3, which came with the faster characteriser, DR18 and DR23 with
-E4 and E5, which came with the hs cells on our bench, and DR27 and DR29 with Z4 to Z7, which
-came with the speed row's work.
+E4 and E5, which came with the hs cells on our bench, DR27 and DR29 with Z4 to Z7, which
+came with the speed row's work, and DR33 and DR34 with Z8 to Z11, which came with the placer's
+estimate objective.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
@@ -19,8 +20,9 @@ cells, ``jv_xor2_1`` (12 transistors, 8 sites) and its twin ``jv_xor2l_1``, draw
 Liberty and Verilog, and ``jv_rows``, the rows block. The sign-off of the cells runs drc,
 abutment, lvs, pex, lef and original on both, logic, liberty, arcs and the balance rows on
 ``jv_xor2_1``, and routed on ``jv_rows``. ``jv-place`` places ``jv_xor2_1`` and its twin as one
-footprint set with z3, proves the width least and, at that width, the least columns for the
-nets of the slowest arc ("The placer, jv-place").
+footprint set with z3, proves the width least and, at that width, keeps the estimated wiring
+capacitance of the nets of the slowest arc least within the least columns that they span ("The
+placer, jv-place").
 Where the covering part does not exist yet, the row says which part will cover it, and the item
 stays on the pending list.
 
@@ -176,10 +178,9 @@ balance", Figures.
        rule table and the placer's sources only; rlimits for about 10 s an answer on 2 cores.
      - The Makefile target ``build/place/%.json`` lists only those files, with ``jv-place`` as an
        order-only prerequisite, so F2 and F5 (patches to ``src/cell.cpp``) draw from the placement
-       already made. ``make place`` on this machine with the wiring bound: 4.0 to 5.1 s for the
-       sat answer at 8 sites, 1.7 to 2.4 s for the unsat one, 27 to 30 s for the wiring bound's sat
-       answer at 20 columns and 3.8 to 5.0 s for its unsat one, rlimit 200,000,000 an answer; the
-       bound's answer is past the 10 s (Z4; "The placer, jv-place", Runs).
+       already made. ``make place`` answers only at the committed figures (DR34): 124,454,939 of
+       rlimit for the five answers of ``jv_xor2_1``, the column guide's sat answer of 66,055,257
+       past the 10 s an answer (Z4; "The placer, jv-place", Runs).
    * - DR15
      - The drawer took any y, so a proof over lanes and tracks meant nothing.
      - The hand placement used 0.805, 1.38, 0.88, 1.305, 2.2 and 2.5 um, none of them a lane or
@@ -254,9 +255,9 @@ balance", Figures.
        answer without the bound, found at an rlimit of 600,000,000 and pinned, gave 259.71 ps and
        12.7 %. At 8 sites ``b_inv``, outside the list, gained 0.19 fF.
      - minor
-     - Named in "The placer, jv-place", The wiring bound. A bound on wire length or extracted
-       capacitance is not built.
-     - The study's table ("jv_xor2_1", Sized with its twin).
+     - The placer's objective is now the estimated wiring capacitance of the nets (DR33); the
+       count of columns stays as the search's guide (Z8).
+     - The study's table ("jv_xor2_1", Sized with its twin); "jv_xor2_1", Wiring.
    * - Z7
      - A second check after adding the spans could cost more than the width.
      - On one 9-site sizing the solver's check with the spans added took 167,892,409 of rlimit
@@ -264,8 +265,9 @@ balance", Figures.
      - minor
      - The first count of columns comes from the width's answer itself, and each later count is
        checked against the answer's elements.
-     - ``jv_place_inverter_short``, ``jv_place_inverter_short_two`` and
-       ``jv_place_inverter_short_from_below`` (least 2 and 3 columns, known by hand).
+     - The columns and the estimate join the problem after the width's answer. ``jv_place_objective_by_hand``
+       (A of an inverter in 1 column and 470 aF, known by hand, one unit under it unsat within the
+       columns and everywhere).
    * - R2-1
      - The twins cannot reach matched rise and fall, and no row checks them.
      - P = 1.50 um is needed, but the template holds 1.12 um (y = 1.84 to 2.96), P/N 2.67; the
@@ -444,11 +446,11 @@ balance", Figures.
      - major
      - The speed rows hold each cell within 10 % of its hs cell; the placer keeps ``a_inv``,
        ``a_buf``, ``mux`` and ``Y`` short.
-     - ``make place``: the four nets span 20 columns at 8 sites and 19 is unsat. ``signoff run
-       signoff/jv_cells.toml`` (2026-12-20): the slowest arc is 280.62 ps against 293.97 ps before
-       the bound, and the row's 253.4 ps stays open in ``signoff/pending`` with the study
-       ("jv_xor2_1", Sized with its twin): no sizing met it with both balance rows at 8, 9 or 10
-       sites (Z5, Z6).
+     - ``make place``: the four nets span 20 columns at 8 sites and 19 is unsat, and within them
+       their estimated wiring is least (Z8). The sign-off's balance bench (2026-12-20): the
+       slowest arc is 281.52 ps, against 293.97 ps before the column bound and 280.62 ps with it,
+       and the row's 253.4 ps stays open in ``signoff/pending`` with the study ("jv_xor2_1", Sized
+       with its twin): no sizing met it with both balance rows at 8, 9 or 10 sites (Z5, Z6, Z11).
    * - DR29
      - Re-sizing a base after its twin was placed redoes the pair's footprint.
      - One hvt finger at the row's 1.10 um gives 72 to 75 % of the base's pull-up, so a base sized
@@ -459,8 +461,85 @@ balance", Figures.
      - The study of the speed row ran both members on the schematic, diffusion and extracted
        benches for every sizing ("jv_xor2_1", Sized with its twin): a twin rise/fall of 13 to 20 %
        on the diffusion bench at 9 sites, and a second twin finger on XPY needed 10 sites. The pair
-       keeps one finger a device; the twin extracted at 320.93 ps, 12.96 % rise/fall and 12.83 %
-       A/B, under its rows of 15 % (its sign-off is S3's).
+       keeps one finger a device; the twin extracted at 321.49 ps, 12.19 % rise/fall and 12.62 %
+       A/B on the kept placement, under its rows of 15 % (a configuration copy; its sign-off is
+       S3's, and its rows stand in ``signoff/pending``).
+   * - DR33
+     - The placer's costly answers are the sat answers, and a single set is unknown at 8 sites.
+     - ``jv_xor2_1`` alone at 8 sites, seed 1, rlimit 200,000,000: unknown after 16 checks; the
+       pair with seed 7 took 393 million.
+     - blocker
+     - A sat answer may come from the first of seeds 1 to 5 that answers, and the placement file
+       records the seed; an unsat answer comes from the whole model. The estimate's bound is ours,
+       so an unproved bound keeps its best answer and gap in a pending row and never fails the
+       width proof.
+     - ``jv-place --seeds 1,2,3,4,5`` in ``make place``; ``jv_place_second_seed`` (the inverter's
+       width unknown with seed 1 at an rlimit of 419,000 and answered with seed 2, both tries in
+       the file) and ``jv_place_first_seed_only``. Each seed alone on the committed answers of
+       ``jv_xor2_1``: "The placer, jv-place", Seeds. The estimate over every 8-site placement is
+       unproved: ``placer:jv_xor2_1:estimate`` in ``signoff/pending``.
+   * - DR34
+     - The build row cannot hold eight sets at the measured effort.
+     - 49 s of CMake leave 371 s for 8 sets; the pair took 43 s, and one answer at the rlimit 96
+       to 111 s.
+     - major
+     - The build answers each set at its committed width and one under, its columns, and its
+       estimate and the answer under it that its proof names, never searching; sets are placed two
+       at a time, and the build prints the summed rlimit of all answers and fails past
+       1,200,000,000.
+     - ``make place`` (``jv-place --width --columns --bound --proof``, then ``jv-place --budget``);
+       ``jv_place_committed`` and its cases one aF and one column either side of the least, a
+       width under and over it, and a garbled proof; ``jv_place_budget_at_cap`` and
+       ``jv_place_budget_past_cap`` (1,200,000,000 passes, one under it fails), a missing, a
+       garbled and a negative figure. The build's answers and times: "The placer, jv-place", Runs.
+   * - Z8
+     - The estimate alone, asked under a bound, stalls.
+     - From the width's answer the bound went down in small steps until z3 answered unknown within
+       200,000,000; six variants of the model (cuts grown by 0, 8 or 16 steps, with and without a
+       lower bound from spanned lines) all stopped between 7,212 and 7,823 aF, above the
+       column-bound placement's 7,180 aF in that estimate, and fixed bounds from a fresh solver,
+       8,000 to 5,500 aF in that estimate and 4,875 and 3,000 aF in today's, were all unknown. The build could not make a bound that the search
+       reached step by step: 7,823 aF from a fresh solver was unknown.
+     - major
+     - The search brings the nets' columns to the least that z3 answers and seeks the estimate
+       within that count, where it answers in seconds; then it asks one unit under the estimate and
+       95 % of it over every placement of the width. The build answers the same steps from a fresh
+       solver, as the search's last step does.
+     - ``make place-search`` on ``jv_xor2_1``: 20 columns least, 5,132 aF least within them, both
+       everywhere-answers unknown with seeds 1 to 5 ("The placer, jv-place", The objective).
+       ``jv_place_committed_unknown``: an unknown answer names the set, the width and the guide.
+   * - Z9
+     - The estimate counts capacitance only, so it prefers li1.
+     - In the kept placement ``mux`` runs on li1 where it ran on met1: 0.017 fF more and 1.4 kohm
+       more (3,598 to 5,042 ohm); li1 costs 129 aF a um in the estimate against met1's 157, and
+       12.8 ohm a square against 0.125. Two placements of the same 5,132 aF came out at 280.98 and
+       281.52 ps.
+     - minor
+     - Named in "jv_xor2_1", Wiring. A cost for resistance is not built.
+     - The extracted figures of "jv_xor2_1", Wiring.
+   * - Z10
+     - Wiring capacitance in the cell is mostly coupling, which area and perimeter do not see.
+     - Magic's C-only extraction gives ``a_inv`` 1.563 fF, of which 1.149 fF to other signal nets
+       and 0.229 fF to the substrate. An estimate of area and perimeter alone came to 0.62 to 0.88
+       times Magic's figure on the seven signal nets; one with another net beside every edge at the
+       spacing rule to 1.13 to 1.62 times, past the factor of 1.5 on three nets.
+     - major
+     - Each edge counts half free and half beside another net at the layer's spacing rule, from the
+       style's ``defaultsidewall``. The choice was made after seeing both on ``jv_xor2_1``, so the
+       factor test is not independent there.
+     - ``make wiring`` in ``make test`` (``python -m compare.wiring``, within 1.5): 1.04 to 1.16
+       times on the four nets of the kept placement; ``tests/py/test_compare_wiring.py``;
+       ``test_capacitance`` holds each element's figure to a hand figure from the rule table.
+   * - Z11
+     - At 8 sites the estimate moves the wiring little.
+     - With the fingers, contacts and pins of the column-bound placement pinned, the least
+       estimate is 5,132 aF, the same as the objective's; the kept placement has the same device
+       columns. The four nets' extracted wiring went from 4.631 to 4.576 fF and the slowest arc
+       from 280.62 to 281.52 ps.
+     - major
+     - The speed row stays open with its figure; the levels study (N row width, device order) is
+       the next lever.
+     - ``jv_cells:spec:xor2_1_speed`` in ``signoff/pending``; "jv_xor2_1", Wiring.
    * - E1
      - A facing hs row's met1 rail reaches 0.245 um into a jv cell.
      - The hs rails are 0.49 um wide against our 0.48; a jv met1 kept m1.2 from its own rail is

@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
+   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
 */
 library ("jevra__ss_100C_1v60") {
     technology ("cmos");
@@ -58,18 +58,18 @@ library ("jevra__ss_100C_1v60") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 3.91123;
+        cell_leakage_power : 3.91124;
         leakage_power () {
             when : "!A&!B";
-            value : 5.23917;
+            value : 5.23912;
         }
         leakage_power () {
             when : "!A&B";
-            value : 2.47845;
+            value : 2.47851;
         }
         leakage_power () {
             when : "A&!B";
-            value : 3.18589;
+            value : 3.1859;
         }
         leakage_power () {
             when : "A&B";
@@ -93,18 +93,18 @@ library ("jevra__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00220658;
-            rise_capacitance : 0.00220658;
-            fall_capacitance : 0.00220626;
+            capacitance : 0.00221628;
+            rise_capacitance : 0.00221628;
+            fall_capacitance : 0.00221596;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0041191;
-            rise_capacitance : 0.00411801;
-            fall_capacitance : 0.0041191;
+            capacitance : 0.00393947;
+            rise_capacitance : 0.00393825;
+            fall_capacitance : 0.00393947;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.199416, 0.209137, 0.227671, 0.262437, 0.329865, 0.470214, 0.777934", \
-                           "0.204728, 0.214438, 0.232959, 0.267726, 0.335159, 0.475513, 0.783217", \
-                           "0.217133, 0.226836, 0.245357, 0.280139, 0.347574, 0.487934, 0.795646", \
-                           "0.245939, 0.255623, 0.274199, 0.308989, 0.376444, 0.516829, 0.824615", \
-                           "0.311142, 0.320925, 0.339516, 0.374294, 0.441735, 0.582174, 0.890017", \
-                           "0.434034, 0.444562, 0.464243, 0.50028, 0.568588, 0.709233, 1.01713", \
-                           "0.63763, 0.650389, 0.673592, 0.714067, 0.786553, 0.929114, 1.23741");
+                    values("0.199828, 0.209523, 0.228044, 0.262812, 0.330235, 0.470586, 0.77827", \
+                           "0.205149, 0.21485, 0.233363, 0.268129, 0.335556, 0.475913, 0.783678", \
+                           "0.217596, 0.22729, 0.245794, 0.280559, 0.348003, 0.48837, 0.796108", \
+                           "0.246412, 0.256138, 0.274642, 0.309433, 0.376883, 0.517283, 0.825032", \
+                           "0.311498, 0.321245, 0.339822, 0.374588, 0.442028, 0.582481, 0.890347", \
+                           "0.43443, 0.444928, 0.464575, 0.500592, 0.568921, 0.709574, 1.0175", \
+                           "0.638256, 0.650964, 0.674122, 0.714558, 0.787019, 0.929594, 1.23793");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.04869, 0.0568365, 0.074363, 0.112684, 0.199649, 0.400785, 0.857676", \
-                           "0.0486566, 0.0568259, 0.074365, 0.112679, 0.199648, 0.400768, 0.857781", \
-                           "0.0486999, 0.0568597, 0.0743696, 0.112703, 0.199653, 0.400785, 0.85778", \
-                           "0.0489389, 0.0570738, 0.0745516, 0.112834, 0.199706, 0.400755, 0.857685", \
-                           "0.0496151, 0.0576487, 0.0750536, 0.113148, 0.199886, 0.400794, 0.857664", \
-                           "0.0552925, 0.0632146, 0.0801781, 0.117429, 0.202346, 0.401554, 0.857778", \
-                           "0.0708201, 0.0789092, 0.0956724, 0.131405, 0.212684, 0.406555, 0.858975");
+                    values("0.0488105, 0.0569731, 0.0745358, 0.112881, 0.199854, 0.400954, 0.857898", \
+                           "0.0487977, 0.0569565, 0.074519, 0.112888, 0.199854, 0.40095, 0.858038", \
+                           "0.0488209, 0.0569865, 0.0745409, 0.112872, 0.19986, 0.400966, 0.857949", \
+                           "0.049059, 0.0571889, 0.0747045, 0.112988, 0.199924, 0.401022, 0.857903", \
+                           "0.0497005, 0.0577664, 0.0751976, 0.113333, 0.200088, 0.401013, 0.857885", \
+                           "0.0553511, 0.0632967, 0.0803083, 0.117578, 0.202547, 0.401748, 0.858199", \
+                           "0.0708675, 0.0789525, 0.0957777, 0.131621, 0.212913, 0.406791, 0.859233");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.25528, 0.266957, 0.289164, 0.329543, 0.402912, 0.544587, 0.843413", \
-                           "0.260074, 0.271756, 0.293952, 0.33434, 0.40771, 0.549372, 0.848202", \
-                           "0.271575, 0.283254, 0.305474, 0.34584, 0.4192, 0.560912, 0.85974", \
-                           "0.298755, 0.310425, 0.332591, 0.372929, 0.446345, 0.588055, 0.886903", \
-                           "0.359157, 0.370789, 0.392894, 0.433152, 0.506563, 0.648476, 0.947562", \
-                           "0.464239, 0.476382, 0.499311, 0.54071, 0.615216, 0.757792, 1.05713", \
-                           "0.604814, 0.618292, 0.643568, 0.688582, 0.767973, 0.915308, 1.2173");
+                    values("0.256831, 0.268525, 0.290727, 0.331148, 0.404575, 0.546347, 0.845214", \
+                           "0.261583, 0.273241, 0.295464, 0.335892, 0.409315, 0.5511, 0.849979", \
+                           "0.273028, 0.284667, 0.306883, 0.34733, 0.420729, 0.562546, 0.861467", \
+                           "0.300155, 0.311812, 0.333963, 0.374374, 0.447832, 0.589679, 0.888611", \
+                           "0.360525, 0.372133, 0.394263, 0.434556, 0.508048, 0.650064, 0.949212", \
+                           "0.465462, 0.477592, 0.500525, 0.541955, 0.6165, 0.759197, 1.05856", \
+                           "0.605917, 0.619371, 0.644657, 0.689691, 0.769111, 0.916572, 1.21866");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0573279, 0.065899, 0.08326, 0.118361, 0.193159, 0.362048, 0.752801", \
-                           "0.0573218, 0.0659165, 0.0832213, 0.118347, 0.193151, 0.362065, 0.752801", \
-                           "0.0573587, 0.0659264, 0.0832378, 0.11835, 0.193204, 0.362045, 0.752911", \
-                           "0.057407, 0.0659977, 0.0833223, 0.118487, 0.193211, 0.362052, 0.753242", \
-                           "0.0578089, 0.0664076, 0.0837025, 0.118811, 0.193479, 0.362233, 0.752822", \
-                           "0.0623259, 0.0710095, 0.0884452, 0.123112, 0.196493, 0.363535, 0.753036", \
-                           "0.0727582, 0.0820555, 0.100315, 0.13597, 0.209418, 0.373573, 0.757725");
+                    values("0.0576567, 0.0663093, 0.0836417, 0.118868, 0.193725, 0.362645, 0.753777", \
+                           "0.0576754, 0.0662949, 0.0836439, 0.118839, 0.193759, 0.362634, 0.753709", \
+                           "0.0576953, 0.0663521, 0.0836653, 0.118853, 0.193777, 0.362648, 0.753355", \
+                           "0.0577718, 0.0663894, 0.0837526, 0.118995, 0.193804, 0.362648, 0.753844", \
+                           "0.058136, 0.0667678, 0.0841356, 0.119383, 0.194041, 0.362732, 0.753367", \
+                           "0.0626745, 0.0714097, 0.088913, 0.123632, 0.197107, 0.364192, 0.753729", \
+                           "0.0731327, 0.0824778, 0.100782, 0.136567, 0.209995, 0.374141, 0.75823");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.251569, 0.261041, 0.27911, 0.313063, 0.379245, 0.518585, 0.825914", \
-                           "0.256355, 0.265823, 0.2839, 0.317859, 0.384027, 0.523375, 0.830677", \
-                           "0.267848, 0.277332, 0.295403, 0.329348, 0.39553, 0.534864, 0.842151", \
-                           "0.295103, 0.30457, 0.322649, 0.356584, 0.422781, 0.562151, 0.869506", \
-                           "0.349153, 0.358627, 0.376703, 0.410642, 0.476861, 0.616272, 0.923678", \
-                           "0.42359, 0.433159, 0.451367, 0.485503, 0.551865, 0.691515, 0.998835", \
-                           "0.51048, 0.520243, 0.538804, 0.573323, 0.640149, 0.779984, 1.08742");
+                    values("0.250174, 0.259634, 0.27769, 0.311632, 0.377845, 0.517235, 0.824599", \
+                           "0.254945, 0.264389, 0.28247, 0.316405, 0.3826, 0.521992, 0.829377", \
+                           "0.26642, 0.275885, 0.293935, 0.327874, 0.394078, 0.533494, 0.840864", \
+                           "0.293667, 0.303124, 0.32117, 0.355115, 0.421326, 0.560737, 0.868138", \
+                           "0.347357, 0.356799, 0.374859, 0.408811, 0.475043, 0.614509, 0.92196", \
+                           "0.420774, 0.430307, 0.448503, 0.482613, 0.549003, 0.688683, 0.996164", \
+                           "0.50605, 0.515808, 0.534284, 0.568805, 0.635595, 0.775455, 1.08296");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0462907, 0.0544726, 0.0720354, 0.110488, 0.19799, 0.400133, 0.858223", \
-                           "0.0462887, 0.0544651, 0.0720404, 0.110484, 0.19799, 0.40011, 0.858055", \
-                           "0.0462905, 0.0544685, 0.0720468, 0.110481, 0.198002, 0.40011, 0.857973", \
-                           "0.0463094, 0.0544784, 0.0720477, 0.110511, 0.197991, 0.400113, 0.858345", \
-                           "0.0463843, 0.0545487, 0.0721154, 0.110545, 0.198013, 0.400115, 0.858418", \
-                           "0.0471057, 0.0552726, 0.072819, 0.111114, 0.198386, 0.400305, 0.857999", \
-                           "0.0486419, 0.0568143, 0.0742947, 0.112442, 0.199318, 0.40064, 0.858012");
+                    values("0.0464042, 0.0545819, 0.0721427, 0.110619, 0.198153, 0.400377, 0.858339", \
+                           "0.0463972, 0.0545953, 0.0721476, 0.110619, 0.198153, 0.400352, 0.858388", \
+                           "0.046398, 0.054572, 0.0721426, 0.110597, 0.198154, 0.400357, 0.858339", \
+                           "0.0464159, 0.0546072, 0.0721557, 0.110617, 0.198162, 0.400349, 0.858379", \
+                           "0.0465011, 0.0546636, 0.0722285, 0.110647, 0.198189, 0.400359, 0.858538", \
+                           "0.0472088, 0.0553789, 0.0729051, 0.111214, 0.198524, 0.400547, 0.85844", \
+                           "0.048685, 0.0568659, 0.0743251, 0.112504, 0.199402, 0.400867, 0.858312");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.273333, 0.284278, 0.305093, 0.343155, 0.413377, 0.5522, 0.849807", \
-                           "0.278445, 0.289372, 0.310198, 0.348266, 0.41848, 0.557311, 0.854911", \
-                           "0.290661, 0.301585, 0.322409, 0.36047, 0.430694, 0.569526, 0.867122", \
-                           "0.319796, 0.330725, 0.351527, 0.389587, 0.459836, 0.598665, 0.896277", \
-                           "0.38037, 0.391282, 0.412073, 0.450149, 0.520426, 0.659334, 0.957011", \
-                           "0.478722, 0.489657, 0.510474, 0.548541, 0.618996, 0.758068, 1.05578", \
-                           "0.63829, 0.649307, 0.670242, 0.70855, 0.779241, 0.918537, 1.21641");
+                    values("0.271965, 0.282893, 0.303739, 0.341826, 0.412109, 0.551001, 0.84871", \
+                           "0.27705, 0.28798, 0.308814, 0.346908, 0.417202, 0.556096, 0.853775", \
+                           "0.289251, 0.300187, 0.321014, 0.359109, 0.429375, 0.56828, 0.86596", \
+                           "0.318401, 0.329326, 0.350141, 0.388232, 0.458522, 0.597458, 0.895167", \
+                           "0.378669, 0.38959, 0.410389, 0.448456, 0.518795, 0.657773, 0.955529", \
+                           "0.47616, 0.487093, 0.507919, 0.54604, 0.616514, 0.755654, 1.05346", \
+                           "0.634321, 0.645332, 0.666262, 0.704577, 0.775291, 0.91465, 1.21259");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0511825, 0.05961, 0.0767794, 0.111867, 0.187174, 0.357816, 0.751084", \
-                           "0.0511821, 0.0596096, 0.0767668, 0.111918, 0.187185, 0.35781, 0.751158", \
-                           "0.0512123, 0.0596007, 0.0767586, 0.111896, 0.187308, 0.357797, 0.751233", \
-                           "0.0511837, 0.0596189, 0.0767485, 0.111887, 0.187156, 0.357833, 0.751158", \
-                           "0.0512324, 0.0596433, 0.0768129, 0.111946, 0.18722, 0.357784, 0.751058", \
-                           "0.0514857, 0.0599127, 0.0771138, 0.112132, 0.187421, 0.357963, 0.751101", \
-                           "0.0523525, 0.0608142, 0.0779188, 0.112953, 0.187904, 0.358245, 0.750629");
+                    values("0.0514918, 0.0599184, 0.0770539, 0.11223, 0.187553, 0.358288, 0.751379", \
+                           "0.0514901, 0.0599074, 0.0770359, 0.112172, 0.18753, 0.358196, 0.751667", \
+                           "0.0515015, 0.0599184, 0.0770761, 0.112202, 0.187558, 0.358191, 0.751546", \
+                           "0.0515179, 0.0599016, 0.0770361, 0.112175, 0.187558, 0.358204, 0.751477", \
+                           "0.0515272, 0.0599496, 0.0770696, 0.112208, 0.187655, 0.358246, 0.751533", \
+                           "0.0517993, 0.0602303, 0.0774064, 0.112441, 0.187892, 0.358403, 0.751567", \
+                           "0.0526138, 0.0610669, 0.0781541, 0.113187, 0.188281, 0.358521, 0.751181");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.123977, 0.133624, 0.151986, 0.186151, 0.252388, 0.3918, 0.699172", \
-                           "0.129253, 0.138901, 0.157259, 0.191433, 0.257702, 0.397123, 0.704485", \
-                           "0.141539, 0.15116, 0.169458, 0.20363, 0.269947, 0.409394, 0.716722", \
-                           "0.169554, 0.179067, 0.197207, 0.231293, 0.297641, 0.437192, 0.744654", \
-                           "0.229438, 0.239212, 0.257594, 0.291802, 0.358287, 0.497996, 0.805668", \
-                           "0.321654, 0.333208, 0.354015, 0.390667, 0.459036, 0.599965, 0.90747", \
-                           "0.45098, 0.466265, 0.493458, 0.537682, 0.610994, 0.752914, 1.06147");
+                    values("0.125252, 0.134898, 0.15325, 0.187403, 0.25366, 0.393107, 0.700439", \
+                           "0.130516, 0.140149, 0.158498, 0.192676, 0.258945, 0.398397, 0.70579", \
+                           "0.142766, 0.15237, 0.170659, 0.204824, 0.271152, 0.410632, 0.718065", \
+                           "0.17071, 0.180202, 0.198356, 0.232434, 0.298785, 0.438378, 0.745871", \
+                           "0.23073, 0.240471, 0.25883, 0.293024, 0.359509, 0.499245, 0.806773", \
+                           "0.323237, 0.334799, 0.355579, 0.392192, 0.460558, 0.601524, 0.90907", \
+                           "0.453129, 0.468425, 0.495599, 0.539801, 0.613058, 0.75493, 1.06352");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0458156, 0.0540782, 0.0717839, 0.11041, 0.197998, 0.40011, 0.858047", \
-                           "0.0458561, 0.0541081, 0.0718389, 0.110424, 0.198015, 0.400111, 0.857795", \
-                           "0.0458409, 0.0541105, 0.0718336, 0.110426, 0.198021, 0.400114, 0.857745", \
-                           "0.0455587, 0.0539483, 0.0717332, 0.110411, 0.197981, 0.400105, 0.857874", \
-                           "0.0487258, 0.056571, 0.0736122, 0.111419, 0.198361, 0.400194, 0.858314", \
-                           "0.0613014, 0.0687314, 0.0843374, 0.119478, 0.203605, 0.40251, 0.858024", \
-                           "0.0839747, 0.093205, 0.109511, 0.141163, 0.216024, 0.407298, 0.860926");
+                    values("0.0459973, 0.05424, 0.0719022, 0.110517, 0.198151, 0.400384, 0.858025", \
+                           "0.0460236, 0.0542653, 0.0719309, 0.110534, 0.198166, 0.400357, 0.858064", \
+                           "0.0459958, 0.0542585, 0.0719283, 0.110554, 0.198157, 0.400333, 0.858145", \
+                           "0.0457677, 0.0541072, 0.0718582, 0.110532, 0.198139, 0.400345, 0.858152", \
+                           "0.0489056, 0.0567403, 0.0737658, 0.111577, 0.198532, 0.400399, 0.857999", \
+                           "0.0616727, 0.0690739, 0.0846137, 0.119682, 0.203855, 0.402758, 0.858348", \
+                           "0.0846718, 0.0937438, 0.110115, 0.141651, 0.216359, 0.407615, 0.861288");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.204975, 0.216488, 0.238372, 0.278171, 0.350764, 0.491888, 0.790537", \
-                           "0.208921, 0.220431, 0.242314, 0.282131, 0.35474, 0.495893, 0.794498", \
-                           "0.219204, 0.230692, 0.252543, 0.292342, 0.364928, 0.506097, 0.804734", \
-                           "0.245899, 0.257333, 0.279131, 0.318821, 0.391394, 0.532573, 0.831215", \
-                           "0.311825, 0.32316, 0.344748, 0.384238, 0.456747, 0.598084, 0.896904", \
-                           "0.437821, 0.450147, 0.473267, 0.514904, 0.589644, 0.732086, 1.03118", \
-                           "0.618863, 0.633719, 0.661002, 0.708187, 0.789016, 0.937164, 1.24046");
+                    values("0.20645, 0.218003, 0.239958, 0.279891, 0.352624, 0.493909, 0.792607", \
+                           "0.210437, 0.221988, 0.243941, 0.283887, 0.356643, 0.49795, 0.796663", \
+                           "0.220746, 0.232274, 0.254197, 0.294112, 0.366857, 0.50817, 0.80689", \
+                           "0.247425, 0.258911, 0.280763, 0.320546, 0.393259, 0.534614, 0.833383", \
+                           "0.313273, 0.324634, 0.346268, 0.385901, 0.45857, 0.600083, 0.899003", \
+                           "0.439698, 0.452025, 0.475198, 0.51692, 0.591724, 0.734277, 1.03349", \
+                           "0.621558, 0.636417, 0.663706, 0.710908, 0.791858, 0.940143, 1.24355");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0530072, 0.0617504, 0.0793952, 0.115317, 0.191242, 0.361321, 0.752829", \
-                           "0.053003, 0.0617303, 0.0794294, 0.11532, 0.191238, 0.361296, 0.752994", \
-                           "0.052989, 0.0617155, 0.0793844, 0.115279, 0.191331, 0.36133, 0.752647", \
-                           "0.0529367, 0.0616446, 0.0793441, 0.115263, 0.191227, 0.361268, 0.752682", \
-                           "0.0527824, 0.0615822, 0.0793853, 0.115332, 0.191312, 0.361283, 0.752602", \
-                           "0.0612689, 0.0700194, 0.0874706, 0.122717, 0.196525, 0.363549, 0.753057", \
-                           "0.080525, 0.0896958, 0.107387, 0.14192, 0.21363, 0.377087, 0.760362");
+                    values("0.0535541, 0.0622825, 0.0799582, 0.115881, 0.191892, 0.361865, 0.753171", \
+                           "0.0535419, 0.0623112, 0.079939, 0.115888, 0.191855, 0.361866, 0.753274", \
+                           "0.053518, 0.0622713, 0.0799765, 0.115853, 0.191972, 0.361871, 0.753319", \
+                           "0.0534347, 0.0621949, 0.0799264, 0.115855, 0.191823, 0.361917, 0.753328", \
+                           "0.0533012, 0.0621145, 0.0799128, 0.115926, 0.191909, 0.36197, 0.753194", \
+                           "0.061817, 0.070532, 0.0880298, 0.123295, 0.197067, 0.364042, 0.753616", \
+                           "0.0814095, 0.090557, 0.108236, 0.142662, 0.214425, 0.377712, 0.761029");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.237554, 0.24712, 0.265424, 0.299878, 0.367063, 0.507381, 0.815197", \
-                           "0.241505, 0.251073, 0.269364, 0.303818, 0.371008, 0.511333, 0.81909", \
-                           "0.25265, 0.262205, 0.280513, 0.314975, 0.382159, 0.522454, 0.830213", \
-                           "0.281996, 0.291553, 0.309851, 0.344329, 0.411502, 0.551798, 0.859572", \
-                           "0.3533, 0.362846, 0.381134, 0.415636, 0.482763, 0.623058, 0.930845", \
-                           "0.483646, 0.493218, 0.511545, 0.545897, 0.613107, 0.753443, 1.06114", \
-                           "0.663727, 0.673593, 0.692244, 0.727025, 0.794473, 0.93478, 1.24182");
+                    values("0.236181, 0.245754, 0.264054, 0.298524, 0.365781, 0.506137, 0.813973", \
+                           "0.240389, 0.249958, 0.268253, 0.302738, 0.369971, 0.510332, 0.818164", \
+                           "0.251826, 0.261391, 0.279691, 0.314177, 0.381416, 0.521756, 0.829545", \
+                           "0.281412, 0.290976, 0.309283, 0.34377, 0.411003, 0.551321, 0.859147", \
+                           "0.352791, 0.362357, 0.380667, 0.415197, 0.482414, 0.622695, 0.930472", \
+                           "0.48317, 0.492753, 0.511048, 0.545431, 0.612674, 0.753073, 1.06083", \
+                           "0.663675, 0.673519, 0.692179, 0.726989, 0.79446, 0.934813, 1.24185");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0476691, 0.0557905, 0.073395, 0.112096, 0.199525, 0.400812, 0.857735", \
-                           "0.0476688, 0.0557801, 0.0733863, 0.112126, 0.1995, 0.400813, 0.857645", \
-                           "0.0476362, 0.0557516, 0.0733707, 0.112108, 0.199482, 0.40081, 0.857637", \
-                           "0.0476051, 0.0557264, 0.0733378, 0.112047, 0.199498, 0.400769, 0.857847", \
-                           "0.0475228, 0.0556211, 0.0732664, 0.112007, 0.199465, 0.400762, 0.857944", \
-                           "0.0478786, 0.055891, 0.0733487, 0.111917, 0.19957, 0.400962, 0.857642", \
-                           "0.0500993, 0.0579224, 0.0750902, 0.113254, 0.20019, 0.400795, 0.85678");
+                    values("0.0479591, 0.0560593, 0.0736583, 0.112319, 0.199734, 0.401007, 0.858158", \
+                           "0.0479509, 0.0560496, 0.0736584, 0.112313, 0.199749, 0.401001, 0.858187", \
+                           "0.0479289, 0.0560442, 0.0736418, 0.1123, 0.199746, 0.401006, 0.857889", \
+                           "0.0478796, 0.0559904, 0.0736069, 0.112267, 0.199711, 0.400996, 0.858163", \
+                           "0.0477751, 0.055899, 0.0735159, 0.112219, 0.199702, 0.400999, 0.857859", \
+                           "0.0481073, 0.0561261, 0.0735763, 0.112145, 0.199782, 0.401179, 0.858093", \
+                           "0.0503979, 0.0581828, 0.0753304, 0.113453, 0.200442, 0.400975, 0.856973");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.198449, 0.209299, 0.229952, 0.26788, 0.338189, 0.477327, 0.775232", \
-                           "0.203889, 0.214733, 0.235384, 0.273299, 0.343602, 0.482738, 0.780648", \
-                           "0.216751, 0.227584, 0.248231, 0.286132, 0.35641, 0.495531, 0.793434", \
-                           "0.247259, 0.258105, 0.278756, 0.316634, 0.386847, 0.525919, 0.823805", \
-                           "0.314088, 0.324939, 0.345567, 0.38342, 0.45359, 0.592603, 0.890484", \
-                           "0.413421, 0.424197, 0.444716, 0.48234, 0.552034, 0.690857, 0.98867", \
-                           "0.552898, 0.563752, 0.58443, 0.622368, 0.692608, 0.831322, 1.12807");
+                    values("0.198337, 0.209195, 0.229854, 0.267794, 0.33813, 0.477294, 0.77523", \
+                           "0.203843, 0.214693, 0.235354, 0.273274, 0.343597, 0.482763, 0.7807", \
+                           "0.216797, 0.227648, 0.248299, 0.286223, 0.356512, 0.49566, 0.79361", \
+                           "0.247484, 0.25834, 0.278988, 0.316895, 0.387135, 0.526232, 0.824148", \
+                           "0.314382, 0.325229, 0.345871, 0.38375, 0.453953, 0.593019, 0.890928", \
+                           "0.413899, 0.424675, 0.445199, 0.482826, 0.552531, 0.691347, 0.989201", \
+                           "0.553748, 0.564606, 0.585292, 0.623239, 0.693508, 0.832229, 1.12899");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0508146, 0.0593155, 0.0765218, 0.111826, 0.187088, 0.357833, 0.751052", \
-                           "0.0508149, 0.0592843, 0.0765212, 0.111833, 0.187078, 0.357725, 0.751216", \
-                           "0.0508007, 0.0592756, 0.0765063, 0.111745, 0.18712, 0.357754, 0.751037", \
-                           "0.0507671, 0.0592294, 0.0764727, 0.111748, 0.187087, 0.357748, 0.751507", \
-                           "0.0506303, 0.0591364, 0.0763741, 0.111781, 0.187212, 0.357772, 0.751063", \
-                           "0.0502435, 0.0587156, 0.0759265, 0.111017, 0.186188, 0.357293, 0.75125", \
-                           "0.0509558, 0.0594337, 0.0766801, 0.111911, 0.18705, 0.356837, 0.748372");
+                    values("0.0511384, 0.059612, 0.0768327, 0.112095, 0.187437, 0.358134, 0.751599", \
+                           "0.0511282, 0.0595916, 0.0768739, 0.112102, 0.187481, 0.358202, 0.751539", \
+                           "0.0511395, 0.0596114, 0.0768231, 0.11214, 0.187485, 0.358164, 0.751806", \
+                           "0.0510815, 0.0595561, 0.0767865, 0.112111, 0.187606, 0.358147, 0.751534", \
+                           "0.0509536, 0.0594305, 0.0766956, 0.11201, 0.187477, 0.358171, 0.751544", \
+                           "0.050536, 0.0589911, 0.0762021, 0.111339, 0.186456, 0.357678, 0.751695", \
+                           "0.0512823, 0.0597519, 0.077036, 0.112218, 0.187366, 0.357221, 0.748877");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0151802, 0.0151885, 0.015214, 0.0152765, 0.0153792, 0.0154791, 0.0155441", \
-                           "0.0151049, 0.0151126, 0.0151371, 0.0151997, 0.015304, 0.0154031, 0.0154681", \
-                           "0.014983, 0.0149905, 0.015015, 0.0150773, 0.0151803, 0.0152833, 0.0153488", \
-                           "0.0148061, 0.0148141, 0.0148368, 0.0148959, 0.0149982, 0.0151038, 0.0151746", \
-                           "0.0146617, 0.0146638, 0.0146778, 0.014722, 0.0148112, 0.0149205, 0.015006", \
-                           "0.0148413, 0.0148313, 0.0148218, 0.0148298, 0.0148792, 0.0149738, 0.0150727", \
-                           "0.0159348, 0.015904, 0.0158552, 0.0158069, 0.015784, 0.0158202, 0.0158996");
+                    values("0.0151479, 0.0151568, 0.0151822, 0.0152458, 0.0153483, 0.0154477, 0.0155118", \
+                           "0.015071, 0.0150795, 0.0151056, 0.0151688, 0.0152718, 0.0153714, 0.0154356", \
+                           "0.0149486, 0.0149569, 0.0149818, 0.0150447, 0.0151483, 0.0152495, 0.0153148", \
+                           "0.0147707, 0.0147778, 0.0148025, 0.0148623, 0.0149649, 0.01507, 0.0151401", \
+                           "0.0146249, 0.014628, 0.0146418, 0.014686, 0.0147752, 0.014885, 0.0149703", \
+                           "0.0148054, 0.0147957, 0.0147865, 0.0147935, 0.0148405, 0.0149363, 0.0150373", \
+                           "0.0158908, 0.0158605, 0.0158151, 0.0157651, 0.0157444, 0.0157813, 0.0158619");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0186835, 0.0186867, 0.0187374, 0.0188526, 0.0190148, 0.0191785, 0.0192617", \
-                           "0.0186286, 0.0186341, 0.0186755, 0.0187965, 0.0189688, 0.0191174, 0.0192119", \
-                           "0.0185517, 0.0185599, 0.0186015, 0.0187167, 0.018888, 0.0190407, 0.0191369", \
-                           "0.0184418, 0.018448, 0.0184858, 0.0185914, 0.0187592, 0.0189206, 0.0190252", \
-                           "0.0183362, 0.0183357, 0.0183589, 0.0184497, 0.0186087, 0.0187731, 0.0188858", \
-                           "0.0186284, 0.0186015, 0.0185949, 0.0186218, 0.0187322, 0.0188999, 0.0190514", \
-                           "0.0198972, 0.0198191, 0.0197837, 0.0197433, 0.0197898, 0.0199177, 0.0201059");
+                    values("0.0188161, 0.0188255, 0.0188629, 0.0189796, 0.0191445, 0.019274, 0.019353", \
+                           "0.0187514, 0.0187633, 0.0188037, 0.0189242, 0.0190927, 0.0192432, 0.0193103", \
+                           "0.018675, 0.0186864, 0.0187268, 0.01884, 0.0190125, 0.0191639, 0.0192644", \
+                           "0.0185631, 0.0185685, 0.0186092, 0.0187101, 0.0188782, 0.0190396, 0.0191398", \
+                           "0.0184625, 0.0184685, 0.0184767, 0.0185653, 0.0187208, 0.0188882, 0.0190055", \
+                           "0.0187328, 0.0187181, 0.0187143, 0.0187355, 0.0188505, 0.0190184, 0.0191795", \
+                           "0.0200026, 0.0199542, 0.0199181, 0.019897, 0.0199211, 0.0200347, 0.0202041");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0200242, 0.0200458, 0.0200846, 0.0201542, 0.0202199, 0.0202137, 0.0202112", \
-                           "0.0199546, 0.0199766, 0.0200211, 0.0200833, 0.0201396, 0.0201545, 0.0201405", \
-                           "0.0198379, 0.0198601, 0.0199031, 0.0199678, 0.0200294, 0.0200454, 0.020026", \
-                           "0.0196624, 0.0196896, 0.0197339, 0.0197991, 0.0198553, 0.0198735, 0.0198577", \
-                           "0.0195637, 0.0195836, 0.0196243, 0.019691, 0.0197499, 0.0197786, 0.0197738", \
-                           "0.0198275, 0.0198459, 0.0198791, 0.0199351, 0.020008, 0.02004, 0.0200431", \
-                           "0.0210203, 0.0210213, 0.021061, 0.0211119, 0.0211722, 0.0212253, 0.0212606");
+                    values("0.0197903, 0.0198133, 0.0198584, 0.0199153, 0.0200022, 0.0200023, 0.0199643", \
+                           "0.0197163, 0.0197385, 0.0197865, 0.0198554, 0.0199249, 0.0199418, 0.0199407", \
+                           "0.0195948, 0.0196187, 0.0196667, 0.0197397, 0.0198068, 0.0198269, 0.0198224", \
+                           "0.0194195, 0.0194467, 0.0194965, 0.0195658, 0.0196335, 0.0196648, 0.0196569", \
+                           "0.0193226, 0.0193568, 0.0194013, 0.0194596, 0.01953, 0.0195691, 0.0195718", \
+                           "0.0195883, 0.0196103, 0.0196646, 0.0197208, 0.0197938, 0.0198361, 0.0198498", \
+                           "0.0207949, 0.0208113, 0.0208453, 0.0209025, 0.0209663, 0.0210427, 0.0210492");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0155484, 0.015583, 0.0156531, 0.0157618, 0.0158582, 0.0159036, 0.0159143", \
-                           "0.0154576, 0.0154917, 0.0155627, 0.0156714, 0.0157675, 0.0158125, 0.015823", \
-                           "0.0152972, 0.0153309, 0.0154005, 0.0155085, 0.0156049, 0.0156505, 0.0156617", \
-                           "0.0150506, 0.0150822, 0.015152, 0.0152597, 0.0153569, 0.0154034, 0.0154174", \
-                           "0.0148664, 0.0148977, 0.0149634, 0.0150661, 0.015168, 0.0152231, 0.0152406", \
-                           "0.0149931, 0.0150218, 0.0150821, 0.0151808, 0.0152885, 0.0153565, 0.0153831", \
-                           "0.0160022, 0.0160257, 0.0160751, 0.0161677, 0.0162782, 0.0163635, 0.0164043");
+                    values("0.0155564, 0.0155915, 0.0156654, 0.0157796, 0.0158863, 0.015942, 0.0159606", \
+                           "0.0154638, 0.0154991, 0.0155728, 0.0156872, 0.0157929, 0.0158486, 0.0158673", \
+                           "0.0153012, 0.0153355, 0.0154084, 0.0155222, 0.0156288, 0.015685, 0.015704", \
+                           "0.0150553, 0.0150891, 0.0151616, 0.0152739, 0.0153816, 0.0154396, 0.0154596", \
+                           "0.0148781, 0.0149108, 0.0149791, 0.0150894, 0.0152006, 0.0152663, 0.0152915", \
+                           "0.0150154, 0.0150451, 0.0151083, 0.0152132, 0.0153285, 0.0154056, 0.0154409", \
+                           "0.0160314, 0.0160563, 0.0161087, 0.0162051, 0.0163243, 0.0164183, 0.0164666");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00823239, 0.00827572, 0.00835205, 0.00844224, 0.00850186, 0.00852483, 0.00852924", \
-                           "0.00812246, 0.00816529, 0.00824059, 0.00833294, 0.00839604, 0.00842003, 0.00842374", \
-                           "0.00793532, 0.00797779, 0.00804915, 0.00814049, 0.00820796, 0.00823614, 0.00824011", \
-                           "0.00767024, 0.00770155, 0.00775734, 0.00783684, 0.00791305, 0.00795817, 0.00797126", \
-                           "0.00743195, 0.00744194, 0.00747766, 0.00753839, 0.0076205, 0.00768474, 0.0077188", \
-                           "0.00750749, 0.00750435, 0.00751892, 0.00755475, 0.00761291, 0.00768687, 0.00774018", \
-                           "0.00842493, 0.00840811, 0.00838423, 0.00837145, 0.00838077, 0.00841936, 0.00846972");
+                    values("0.00824804, 0.00829289, 0.00837281, 0.00846903, 0.0085353, 0.0085629, 0.00856945", \
+                           "0.00814951, 0.0081936, 0.00827292, 0.00837053, 0.0084406, 0.00846928, 0.00847527", \
+                           "0.00797733, 0.00802156, 0.00809642, 0.00819304, 0.00826786, 0.00830087, 0.00830759", \
+                           "0.00773012, 0.00776437, 0.00782381, 0.00790735, 0.00799025, 0.00803902, 0.00805583", \
+                           "0.00750469, 0.00752235, 0.0075619, 0.00762591, 0.00770734, 0.00777816, 0.00781663", \
+                           "0.00759895, 0.00759345, 0.00760631, 0.00764546, 0.00770623, 0.00778775, 0.00783821", \
+                           "0.00851563, 0.00849588, 0.00847689, 0.00846506, 0.00847652, 0.00852212, 0.00857595");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.01585, 0.015894, 0.0160102, 0.0161555, 0.0163015, 0.0163793, 0.0164767", \
-                           "0.0156657, 0.0157129, 0.0158053, 0.0159588, 0.0161114, 0.0162143, 0.0162373", \
-                           "0.0153901, 0.0154342, 0.0155305, 0.0156804, 0.0158367, 0.0159415, 0.015988", \
-                           "0.0151239, 0.0151724, 0.0152575, 0.015399, 0.0155564, 0.0156694, 0.0157299", \
-                           "0.0149764, 0.0150078, 0.0150771, 0.0151958, 0.0153561, 0.0154865, 0.0155713", \
-                           "0.0151623, 0.0151673, 0.0152153, 0.0152952, 0.0154202, 0.0155674, 0.0156777", \
-                           "0.0160874, 0.0160897, 0.0160689, 0.0160876, 0.0161769, 0.01632, 0.0164421");
+                    values("0.0158376, 0.015881, 0.0159754, 0.0161442, 0.0162942, 0.0163775, 0.0164005", \
+                           "0.0156608, 0.0157099, 0.0158039, 0.0159678, 0.0161233, 0.0162352, 0.0163001", \
+                           "0.0154082, 0.0154527, 0.0155503, 0.0157094, 0.0158708, 0.0159882, 0.0160447", \
+                           "0.0151546, 0.0151997, 0.0152912, 0.0154408, 0.0156066, 0.0157208, 0.0157828", \
+                           "0.0150122, 0.0150524, 0.0151229, 0.015246, 0.0154067, 0.0155403, 0.0156279", \
+                           "0.0151943, 0.0152119, 0.0152554, 0.0153342, 0.015472, 0.015625, 0.0157477", \
+                           "0.0161318, 0.0161209, 0.0161047, 0.0161405, 0.0162318, 0.0163922, 0.0165081");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019184, 0.0191906, 0.0192272, 0.0192708, 0.0193567, 0.0194338, 0.0195269", \
-                           "0.0190166, 0.019029, 0.0190587, 0.0191058, 0.0191913, 0.0192764, 0.0193495", \
-                           "0.0188283, 0.0188433, 0.0188742, 0.0189293, 0.0190071, 0.0190998, 0.0191705", \
-                           "0.0187396, 0.0187547, 0.018787, 0.0188435, 0.0189223, 0.0190156, 0.0190892", \
-                           "0.0189049, 0.0189195, 0.0189591, 0.0190128, 0.0191005, 0.0191746, 0.0192432", \
-                           "0.0193748, 0.0193924, 0.0194147, 0.019474, 0.0195575, 0.0196299, 0.019696", \
-                           "0.020454, 0.0204661, 0.0204876, 0.0205299, 0.0206035, 0.0206984, 0.0207592");
+                    values("0.0190821, 0.0190947, 0.0191259, 0.0191637, 0.0192638, 0.0193538, 0.0194309", \
+                           "0.0189394, 0.0189554, 0.0189843, 0.0190387, 0.0191234, 0.0192127, 0.0192957", \
+                           "0.018788, 0.0188013, 0.0188348, 0.0188919, 0.0189741, 0.0190701, 0.01914", \
+                           "0.01873, 0.0187459, 0.0187782, 0.0188362, 0.018921, 0.0190159, 0.019085", \
+                           "0.0189215, 0.0189397, 0.0189779, 0.0190329, 0.0191168, 0.0192001, 0.0192708", \
+                           "0.0194037, 0.019427, 0.019456, 0.0195102, 0.0195996, 0.0196794, 0.0197501", \
+                           "0.0205026, 0.0204993, 0.0205483, 0.0205907, 0.0206768, 0.0207434, 0.0208305");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0103438, 0.010373, 0.0104303, 0.0105224, 0.0106328, 0.0107262, 0.0107844", \
-                           "0.0102965, 0.0103261, 0.0103837, 0.0104747, 0.0105836, 0.010676, 0.0107344", \
-                           "0.010235, 0.0102627, 0.0103219, 0.010413, 0.0105185, 0.0106082, 0.0106659", \
-                           "0.0102058, 0.010235, 0.0102943, 0.0103839, 0.0104845, 0.0105665, 0.0106207", \
-                           "0.0102451, 0.0102768, 0.0103359, 0.0104219, 0.0105116, 0.010584, 0.0106323", \
-                           "0.0105547, 0.010586, 0.0106434, 0.0107278, 0.010815, 0.0108795, 0.0109192", \
-                           "0.0115213, 0.0115491, 0.0116009, 0.0116846, 0.0117765, 0.0118433, 0.0118758");
+                    values("0.01029, 0.0103205, 0.0103802, 0.010476, 0.0105904, 0.0106863, 0.0107458", \
+                           "0.0102568, 0.0102873, 0.0103469, 0.0104417, 0.0105546, 0.0106496, 0.0107093", \
+                           "0.0102153, 0.0102475, 0.0103081, 0.0104016, 0.0105119, 0.0106043, 0.0106631", \
+                           "0.0102168, 0.01025, 0.0103118, 0.0104076, 0.0105085, 0.0105934, 0.0106487", \
+                           "0.0102915, 0.0103243, 0.010385, 0.0104726, 0.0105683, 0.010644, 0.0106933", \
+                           "0.0106233, 0.0106545, 0.0107139, 0.0108014, 0.0108921, 0.0109601, 0.0110009", \
+                           "0.0116016, 0.0116291, 0.0116833, 0.0117708, 0.0118665, 0.0119381, 0.0119737");
                 }
             }
         }

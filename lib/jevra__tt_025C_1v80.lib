@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
+   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
 */
 library ("jevra__tt_025C_1v80") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__tt_025C_1v80") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 0.621372;
+        cell_leakage_power : 0.621373;
         leakage_power () {
             when : "!A&!B";
-            value : 0.825529;
+            value : 0.825455;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.391342;
+            value : 0.391388;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.488263;
+            value : 0.488326;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.780356;
+            value : 0.780323;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00223923;
-            rise_capacitance : 0.00223923;
-            fall_capacitance : 0.00223891;
+            capacitance : 0.00224909;
+            rise_capacitance : 0.00224909;
+            fall_capacitance : 0.00224866;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00419465;
-            rise_capacitance : 0.00419465;
-            fall_capacitance : 0.00419327;
+            capacitance : 0.00401448;
+            rise_capacitance : 0.00401448;
+            fall_capacitance : 0.00401344;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.121765, 0.12872, 0.142143, 0.16784, 0.219055, 0.327847, 0.567425", \
-                           "0.126393, 0.133346, 0.146766, 0.172466, 0.223686, 0.332479, 0.572049", \
-                           "0.137065, 0.144025, 0.15746, 0.183173, 0.234397, 0.3432, 0.582748", \
-                           "0.161169, 0.16818, 0.181665, 0.207366, 0.25858, 0.367412, 0.607073", \
-                           "0.20673, 0.214024, 0.227887, 0.253914, 0.305208, 0.414032, 0.653742", \
-                           "0.273406, 0.281867, 0.297424, 0.325288, 0.377878, 0.487126, 0.726893", \
-                           "0.360843, 0.371847, 0.391703, 0.424929, 0.481581, 0.591995, 0.831762");
+                    values("0.121824, 0.128754, 0.142152, 0.167829, 0.219033, 0.327824, 0.56737", \
+                           "0.126477, 0.133412, 0.146804, 0.172479, 0.223687, 0.332484, 0.572041", \
+                           "0.137172, 0.144119, 0.157526, 0.183215, 0.234424, 0.343228, 0.582787", \
+                           "0.16123, 0.168215, 0.18168, 0.207374, 0.258572, 0.36741, 0.607094", \
+                           "0.206874, 0.21414, 0.227966, 0.253955, 0.305228, 0.414053, 0.653763", \
+                           "0.273696, 0.282117, 0.297626, 0.325446, 0.378009, 0.487262, 0.727016", \
+                           "0.361402, 0.372347, 0.392114, 0.425263, 0.481842, 0.592257, 0.832022");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0330377, 0.0393961, 0.0531243, 0.0834635, 0.152942, 0.3128, 0.673283", \
-                           "0.0330365, 0.039394, 0.0531345, 0.0834709, 0.152943, 0.3128, 0.673258", \
-                           "0.0331123, 0.0394749, 0.0532113, 0.0835088, 0.152964, 0.312805, 0.673246", \
-                           "0.0334333, 0.0397662, 0.0534454, 0.083688, 0.153053, 0.31281, 0.673258", \
-                           "0.0357141, 0.0419968, 0.0554101, 0.0850685, 0.15365, 0.312919, 0.673302", \
-                           "0.0434559, 0.0497745, 0.0627824, 0.0910826, 0.157347, 0.314423, 0.673608", \
-                           "0.0591167, 0.0667476, 0.0807287, 0.107271, 0.167862, 0.318539, 0.674783");
+                    values("0.0330669, 0.0394318, 0.0531701, 0.0835388, 0.153038, 0.312911, 0.673387", \
+                           "0.0330606, 0.0394281, 0.0531689, 0.0835383, 0.153035, 0.312913, 0.673379", \
+                           "0.0331501, 0.0395105, 0.0532515, 0.0835694, 0.153053, 0.31291, 0.673384", \
+                           "0.0334555, 0.0398008, 0.0535059, 0.0837509, 0.153136, 0.312925, 0.673459", \
+                           "0.0357304, 0.0420023, 0.0554411, 0.0851063, 0.153723, 0.313035, 0.673409", \
+                           "0.0434853, 0.0497929, 0.0628103, 0.0911337, 0.157433, 0.314539, 0.673698", \
+                           "0.0591786, 0.0667914, 0.0807218, 0.107305, 0.167944, 0.318657, 0.67491");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.164147, 0.172223, 0.187328, 0.214139, 0.261539, 0.350625, 0.534636", \
-                           "0.168698, 0.176767, 0.191877, 0.218691, 0.26609, 0.355186, 0.539195", \
-                           "0.179872, 0.187954, 0.203028, 0.229849, 0.277268, 0.366375, 0.550397", \
-                           "0.206556, 0.214603, 0.229642, 0.256427, 0.303876, 0.39306, 0.577151", \
-                           "0.262911, 0.270993, 0.286107, 0.31298, 0.360614, 0.449987, 0.634194", \
-                           "0.350466, 0.359209, 0.375532, 0.404245, 0.454105, 0.545552, 0.730539", \
-                           "0.47479, 0.484849, 0.503518, 0.535906, 0.590472, 0.68642, 0.87395");
+                    values("0.165189, 0.173232, 0.188323, 0.215131, 0.262555, 0.35169, 0.535747", \
+                           "0.169686, 0.177731, 0.192813, 0.219628, 0.267062, 0.356208, 0.540261", \
+                           "0.180816, 0.188857, 0.203929, 0.230731, 0.278174, 0.367337, 0.55141", \
+                           "0.207504, 0.215507, 0.230544, 0.257327, 0.304804, 0.394053, 0.578165", \
+                           "0.263879, 0.271927, 0.287003, 0.313868, 0.361515, 0.450947, 0.635195", \
+                           "0.351321, 0.360036, 0.376321, 0.405, 0.454894, 0.546391, 0.731422", \
+                           "0.475697, 0.485714, 0.504302, 0.536618, 0.591147, 0.687154, 0.874743");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0393763, 0.044631, 0.0553258, 0.077026, 0.122738, 0.224439, 0.459888", \
-                           "0.0393934, 0.0446498, 0.055338, 0.0770249, 0.122751, 0.224462, 0.459925", \
-                           "0.0394209, 0.0446747, 0.0553746, 0.0770522, 0.122725, 0.224488, 0.459917", \
-                           "0.0396035, 0.0448511, 0.0555568, 0.0772078, 0.122828, 0.224473, 0.45988", \
-                           "0.0413894, 0.0464667, 0.0569667, 0.0783156, 0.12351, 0.224776, 0.460015", \
-                           "0.0485147, 0.0536312, 0.0641654, 0.0853646, 0.129665, 0.228962, 0.461472", \
-                           "0.0631766, 0.0681386, 0.0786859, 0.0997683, 0.143004, 0.239152, 0.467073");
+                    values("0.0394689, 0.0447808, 0.0555431, 0.0772883, 0.123013, 0.224786, 0.460243", \
+                           "0.0394999, 0.0448081, 0.0555895, 0.0773068, 0.123034, 0.224789, 0.460235", \
+                           "0.0395359, 0.044846, 0.0556001, 0.0773467, 0.123062, 0.224795, 0.460234", \
+                           "0.039695, 0.0450024, 0.0557673, 0.0774848, 0.123138, 0.224827, 0.46025", \
+                           "0.0414101, 0.0465677, 0.0571721, 0.0785647, 0.123814, 0.22512, 0.46031", \
+                           "0.0485075, 0.0536953, 0.0643382, 0.0855975, 0.130015, 0.229323, 0.461862", \
+                           "0.0630083, 0.0681036, 0.0787661, 0.0999416, 0.143258, 0.239561, 0.467487");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.164175, 0.170801, 0.183657, 0.208444, 0.258511, 0.366301, 0.605278", \
-                           "0.168681, 0.175313, 0.188166, 0.212949, 0.263025, 0.370821, 0.609804", \
-                           "0.179895, 0.186528, 0.199385, 0.224159, 0.274247, 0.382042, 0.621018", \
-                           "0.205937, 0.212569, 0.225427, 0.250216, 0.300295, 0.408137, 0.647191", \
-                           "0.250985, 0.257663, 0.270597, 0.295471, 0.345613, 0.453529, 0.692736", \
-                           "0.314049, 0.320804, 0.333858, 0.358901, 0.409269, 0.517293, 0.756264", \
-                           "0.404105, 0.411118, 0.424545, 0.450048, 0.50086, 0.609176, 0.848214");
+                    values("0.163148, 0.169757, 0.182586, 0.207364, 0.257445, 0.365294, 0.604314", \
+                           "0.167638, 0.174247, 0.187083, 0.211856, 0.261937, 0.369801, 0.60876", \
+                           "0.178848, 0.185459, 0.198294, 0.223066, 0.273151, 0.38102, 0.620027", \
+                           "0.204846, 0.211452, 0.224283, 0.249053, 0.299152, 0.407044, 0.646051", \
+                           "0.249426, 0.256091, 0.268992, 0.293851, 0.344012, 0.451968, 0.691012", \
+                           "0.311725, 0.318466, 0.331487, 0.356499, 0.406842, 0.514927, 0.753925", \
+                           "0.400774, 0.407743, 0.421119, 0.446569, 0.497328, 0.605659, 0.84476");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0311324, 0.0374654, 0.0512438, 0.0818568, 0.151956, 0.312508, 0.673379", \
-                           "0.0311321, 0.0374601, 0.0512434, 0.0818555, 0.151949, 0.31251, 0.673409", \
-                           "0.0311343, 0.0374668, 0.0512521, 0.0818578, 0.151952, 0.312509, 0.67339", \
-                           "0.0311363, 0.037478, 0.0512566, 0.0818696, 0.15195, 0.312495, 0.673474", \
-                           "0.0314426, 0.037814, 0.0515839, 0.082108, 0.152063, 0.312525, 0.67383", \
-                           "0.0321419, 0.038473, 0.0522095, 0.0826461, 0.152436, 0.312657, 0.673239", \
-                           "0.0340218, 0.0402971, 0.0538844, 0.0840718, 0.153414, 0.313108, 0.673352");
+                    values("0.0311593, 0.0375007, 0.0512711, 0.0818887, 0.152029, 0.312645, 0.673622", \
+                           "0.0311614, 0.0374938, 0.0512713, 0.0818907, 0.152028, 0.312655, 0.673509", \
+                           "0.0311559, 0.0374879, 0.0512684, 0.0818868, 0.152027, 0.312666, 0.67353", \
+                           "0.0311651, 0.0375184, 0.0512805, 0.0819051, 0.152029, 0.312646, 0.673509", \
+                           "0.0314666, 0.0378406, 0.0516212, 0.0821365, 0.152137, 0.312661, 0.6735", \
+                           "0.0321569, 0.0384753, 0.0522021, 0.0826558, 0.152486, 0.312782, 0.673389", \
+                           "0.0339818, 0.0402585, 0.0538332, 0.0840306, 0.153423, 0.313192, 0.673524");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.170857, 0.178287, 0.192195, 0.217119, 0.262118, 0.348948, 0.531837", \
-                           "0.175344, 0.182773, 0.196691, 0.221611, 0.266607, 0.353446, 0.536327", \
-                           "0.186031, 0.193456, 0.207359, 0.232284, 0.277275, 0.364124, 0.547011", \
-                           "0.208796, 0.21621, 0.230098, 0.255017, 0.300051, 0.386923, 0.569824", \
-                           "0.243355, 0.250786, 0.264719, 0.289711, 0.334833, 0.421764, 0.604677", \
-                           "0.289973, 0.297405, 0.311336, 0.336359, 0.381586, 0.468616, 0.651613", \
-                           "0.351091, 0.358678, 0.372857, 0.398237, 0.44387, 0.531224, 0.714337");
+                    values("0.169859, 0.177279, 0.191194, 0.216127, 0.261145, 0.348003, 0.530917", \
+                           "0.174354, 0.181774, 0.195683, 0.220615, 0.265626, 0.352484, 0.535402", \
+                           "0.185031, 0.192449, 0.206347, 0.231277, 0.276307, 0.363169, 0.546101", \
+                           "0.207706, 0.215115, 0.229, 0.25393, 0.298964, 0.385848, 0.56879", \
+                           "0.241904, 0.249325, 0.263249, 0.288212, 0.33336, 0.420314, 0.603266", \
+                           "0.287839, 0.295258, 0.309185, 0.334215, 0.379446, 0.46649, 0.649513", \
+                           "0.348003, 0.355571, 0.369725, 0.395095, 0.440706, 0.528066, 0.711204");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0339732, 0.0393651, 0.0501959, 0.0721716, 0.1182, 0.220966, 0.45818", \
-                           "0.0339755, 0.039369, 0.050217, 0.0721552, 0.118219, 0.220937, 0.458186", \
-                           "0.0339761, 0.0393661, 0.0501985, 0.0721417, 0.118257, 0.220933, 0.45819", \
-                           "0.0339973, 0.0393751, 0.0502191, 0.0721379, 0.118229, 0.220974, 0.458168", \
-                           "0.0341039, 0.039525, 0.0504035, 0.0723465, 0.118266, 0.220973, 0.458188", \
-                           "0.0344266, 0.0398237, 0.0506626, 0.0725054, 0.118454, 0.22099, 0.458191", \
-                           "0.0357944, 0.0411857, 0.0519863, 0.0736572, 0.119351, 0.221621, 0.458438");
+                    values("0.0341701, 0.0395525, 0.0503885, 0.0723172, 0.118431, 0.221166, 0.458445", \
+                           "0.0341787, 0.0395477, 0.0503902, 0.072312, 0.118437, 0.221158, 0.458447", \
+                           "0.0341713, 0.0395489, 0.0503732, 0.0723167, 0.118415, 0.221169, 0.458481", \
+                           "0.0341719, 0.0395604, 0.0503904, 0.0723212, 0.118426, 0.221146, 0.458454", \
+                           "0.0343163, 0.0397148, 0.0505837, 0.0724874, 0.118501, 0.22118, 0.45853", \
+                           "0.0345998, 0.0399937, 0.0508102, 0.0726886, 0.118634, 0.221202, 0.458523", \
+                           "0.0359278, 0.041307, 0.0520757, 0.0737964, 0.119487, 0.221773, 0.458767");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0758475, 0.0826316, 0.0957632, 0.120858, 0.171165, 0.279235, 0.518597", \
-                           "0.0805165, 0.0872992, 0.100414, 0.125514, 0.175851, 0.283938, 0.523261", \
-                           "0.0913698, 0.0980862, 0.111107, 0.13615, 0.186521, 0.294677, 0.533918", \
-                           "0.114868, 0.121475, 0.134377, 0.159331, 0.209728, 0.317988, 0.557278", \
-                           "0.149012, 0.156251, 0.169881, 0.195543, 0.246684, 0.355153, 0.594482", \
-                           "0.187275, 0.196184, 0.212131, 0.239746, 0.291528, 0.400401, 0.640424", \
-                           "0.215833, 0.227121, 0.247612, 0.281594, 0.337562, 0.446749, 0.686213");
+                    values("0.0766135, 0.0833862, 0.0965034, 0.121592, 0.171908, 0.280003, 0.519236", \
+                           "0.0812738, 0.0880444, 0.101142, 0.126235, 0.176578, 0.28469, 0.524032", \
+                           "0.0920892, 0.0987939, 0.111812, 0.136845, 0.18722, 0.295398, 0.534782", \
+                           "0.115621, 0.122217, 0.135108, 0.160039, 0.210449, 0.318728, 0.558073", \
+                           "0.149997, 0.157202, 0.170812, 0.196461, 0.247592, 0.356072, 0.595435", \
+                           "0.188532, 0.19743, 0.213364, 0.240929, 0.29268, 0.401562, 0.641601", \
+                           "0.217547, 0.228811, 0.249289, 0.283266, 0.339144, 0.448274, 0.687758");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0306318, 0.0370544, 0.0509517, 0.0817163, 0.151904, 0.312488, 0.673699", \
-                           "0.0306452, 0.0370783, 0.050963, 0.0817231, 0.151915, 0.312491, 0.673552", \
-                           "0.0305284, 0.0369863, 0.0509287, 0.0817132, 0.151897, 0.312509, 0.67346", \
-                           "0.0312748, 0.0375458, 0.051193, 0.0818155, 0.151917, 0.312518, 0.673384", \
-                           "0.0363048, 0.0421564, 0.0550601, 0.0847416, 0.153642, 0.313084, 0.673348", \
-                           "0.0466757, 0.0527377, 0.0647556, 0.0913383, 0.156779, 0.315011, 0.674451", \
-                           "0.0621698, 0.0699831, 0.0841114, 0.109593, 0.167761, 0.317845, 0.675618");
+                    values("0.0307406, 0.0371362, 0.051001, 0.0817495, 0.151982, 0.312636, 0.673524", \
+                           "0.0307518, 0.0371512, 0.0510163, 0.0817681, 0.151993, 0.312622, 0.673672", \
+                           "0.0306325, 0.0370687, 0.051002, 0.0817556, 0.151976, 0.312619, 0.673702", \
+                           "0.0313659, 0.0376018, 0.0512533, 0.0818739, 0.152001, 0.312629, 0.673568", \
+                           "0.0364749, 0.0422975, 0.055174, 0.0848493, 0.153744, 0.313226, 0.673499", \
+                           "0.0470075, 0.0530558, 0.0650027, 0.0914857, 0.156916, 0.315162, 0.674629", \
+                           "0.0626342, 0.0704918, 0.0845969, 0.109987, 0.167991, 0.318017, 0.675887");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.132886, 0.140531, 0.154947, 0.180877, 0.227385, 0.315937, 0.499825", \
-                           "0.136435, 0.144068, 0.158477, 0.184389, 0.230899, 0.319471, 0.50334", \
-                           "0.146631, 0.154238, 0.168598, 0.194469, 0.240945, 0.32952, 0.513392", \
-                           "0.17367, 0.181222, 0.195508, 0.221252, 0.267727, 0.356336, 0.540256", \
-                           "0.236478, 0.244222, 0.258616, 0.28447, 0.331101, 0.419888, 0.603939", \
-                           "0.336109, 0.345016, 0.36149, 0.390214, 0.439936, 0.531553, 0.716854", \
-                           "0.487404, 0.498117, 0.518037, 0.552131, 0.607917, 0.704014, 0.891693");
+                    values("0.1338, 0.141474, 0.155954, 0.181948, 0.22854, 0.317184, 0.501143", \
+                           "0.137375, 0.145028, 0.159487, 0.185472, 0.232076, 0.320736, 0.504673", \
+                           "0.147564, 0.155197, 0.169605, 0.195546, 0.242126, 0.330773, 0.514704", \
+                           "0.174574, 0.182149, 0.196463, 0.222299, 0.268881, 0.357568, 0.541557", \
+                           "0.237509, 0.245249, 0.259657, 0.285583, 0.332274, 0.421162, 0.605267", \
+                           "0.337586, 0.346484, 0.362976, 0.391719, 0.441488, 0.533221, 0.718515", \
+                           "0.489549, 0.50024, 0.520148, 0.554266, 0.610102, 0.706248, 0.894028");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0338757, 0.039566, 0.0508932, 0.073528, 0.120402, 0.223373, 0.459613", \
-                           "0.033866, 0.0395358, 0.0508958, 0.0735124, 0.120434, 0.223387, 0.459669", \
-                           "0.033817, 0.0395084, 0.0508521, 0.0734828, 0.120371, 0.223426, 0.459661", \
-                           "0.0337093, 0.039407, 0.0507958, 0.0734656, 0.12035, 0.223319, 0.459714", \
-                           "0.0358993, 0.0414281, 0.0524154, 0.0745437, 0.120926, 0.223564, 0.459692", \
-                           "0.0452967, 0.0510823, 0.0623085, 0.0840725, 0.129184, 0.22956, 0.462162", \
-                           "0.060141, 0.066795, 0.0793986, 0.101896, 0.144881, 0.240351, 0.468882");
+                    values("0.0342291, 0.039922, 0.0512527, 0.0738959, 0.120796, 0.223773, 0.459985", \
+                           "0.0342117, 0.0399039, 0.0512549, 0.0738751, 0.120771, 0.223777, 0.460021", \
+                           "0.0341688, 0.039849, 0.0512008, 0.0738612, 0.120739, 0.223724, 0.460043", \
+                           "0.0340568, 0.0397649, 0.0511469, 0.0738272, 0.120708, 0.223735, 0.459939", \
+                           "0.0361999, 0.0417088, 0.0527265, 0.0748546, 0.121301, 0.223945, 0.459986", \
+                           "0.0457624, 0.0515414, 0.062755, 0.0845014, 0.129609, 0.22992, 0.462478", \
+                           "0.0609097, 0.0675189, 0.0800767, 0.102564, 0.145508, 0.240918, 0.469268");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.156097, 0.162804, 0.175867, 0.201189, 0.252117, 0.360822, 0.600383", \
-                           "0.159895, 0.166605, 0.179657, 0.204982, 0.255924, 0.364629, 0.604173", \
-                           "0.171233, 0.177936, 0.191005, 0.216328, 0.267277, 0.375966, 0.61551", \
-                           "0.200779, 0.20749, 0.220554, 0.245894, 0.296838, 0.405521, 0.64504", \
-                           "0.266122, 0.272855, 0.285948, 0.311315, 0.362304, 0.470948, 0.710476", \
-                           "0.36579, 0.372553, 0.385656, 0.411027, 0.461985, 0.570461, 0.80999", \
-                           "0.513321, 0.520342, 0.533709, 0.559344, 0.61059, 0.719487, 0.95875");
+                    values("0.155136, 0.161832, 0.174895, 0.200201, 0.251156, 0.359893, 0.599483", \
+                           "0.15916, 0.165856, 0.17891, 0.204227, 0.255192, 0.363909, 0.603564", \
+                           "0.1707, 0.1774, 0.190461, 0.215777, 0.266743, 0.375455, 0.615097", \
+                           "0.200378, 0.20708, 0.220135, 0.24547, 0.296445, 0.405148, 0.644697", \
+                           "0.265721, 0.272462, 0.285542, 0.31091, 0.361885, 0.470576, 0.710118", \
+                           "0.365641, 0.372399, 0.385501, 0.410863, 0.46184, 0.570334, 0.809869", \
+                           "0.513709, 0.520699, 0.534083, 0.55969, 0.610966, 0.719871, 0.959158");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0319372, 0.0382551, 0.0520976, 0.0829016, 0.152832, 0.312858, 0.673236", \
-                           "0.0319261, 0.0382388, 0.0520905, 0.0828946, 0.152828, 0.312849, 0.673241", \
-                           "0.0319057, 0.0382229, 0.0520836, 0.0828718, 0.152822, 0.312846, 0.673241", \
-                           "0.0318665, 0.0381869, 0.052045, 0.0828396, 0.152808, 0.312846, 0.673242", \
-                           "0.0320761, 0.0383495, 0.0521607, 0.082926, 0.15286, 0.312842, 0.673274", \
-                           "0.0325587, 0.0387765, 0.0524607, 0.0830775, 0.152823, 0.31271, 0.673166", \
-                           "0.0348726, 0.0408029, 0.0540186, 0.0841601, 0.153743, 0.313227, 0.672856");
+                    values("0.0320857, 0.0383831, 0.0522224, 0.0830198, 0.152958, 0.312955, 0.673368", \
+                           "0.0320769, 0.0383721, 0.0522166, 0.0830127, 0.152958, 0.312951, 0.673583", \
+                           "0.0320699, 0.0383595, 0.0522051, 0.0829998, 0.152947, 0.312952, 0.673532", \
+                           "0.0320015, 0.0383222, 0.0521727, 0.0829768, 0.152928, 0.312959, 0.6734", \
+                           "0.032187, 0.0384783, 0.0522643, 0.0830182, 0.152973, 0.312964, 0.673417", \
+                           "0.0327127, 0.0389174, 0.0525708, 0.083178, 0.152938, 0.312823, 0.673277", \
+                           "0.0350477, 0.0409438, 0.0541454, 0.0842754, 0.153851, 0.313338, 0.672971");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.120064, 0.127388, 0.141149, 0.165986, 0.21109, 0.298131, 0.481207", \
-                           "0.124842, 0.132168, 0.14592, 0.170746, 0.21584, 0.302879, 0.485955", \
-                           "0.136086, 0.143407, 0.157142, 0.181943, 0.227002, 0.314035, 0.497099", \
-                           "0.161747, 0.169043, 0.182748, 0.207481, 0.252456, 0.339432, 0.522481", \
-                           "0.204386, 0.211535, 0.225017, 0.249429, 0.294269, 0.381193, 0.564231", \
-                           "0.247353, 0.254539, 0.268102, 0.292692, 0.337457, 0.423971, 0.606154", \
-                           "0.283969, 0.291233, 0.304929, 0.329747, 0.374862, 0.461858, 0.644493");
+                    values("0.120055, 0.127377, 0.141132, 0.165967, 0.211072, 0.298108, 0.481188", \
+                           "0.124878, 0.132194, 0.145944, 0.170758, 0.215864, 0.302894, 0.485974", \
+                           "0.136204, 0.143515, 0.157253, 0.182043, 0.227117, 0.314133, 0.497212", \
+                           "0.162036, 0.169327, 0.183028, 0.207757, 0.252748, 0.339716, 0.522779", \
+                           "0.204767, 0.211911, 0.225386, 0.249786, 0.2946, 0.38153, 0.564578", \
+                           "0.247978, 0.25516, 0.268729, 0.29331, 0.338084, 0.424586, 0.606732", \
+                           "0.284919, 0.292181, 0.305879, 0.330689, 0.375826, 0.462811, 0.645436");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0334009, 0.0388676, 0.0498408, 0.0719055, 0.118018, 0.220805, 0.458127", \
-                           "0.0333936, 0.0388741, 0.0498314, 0.0718998, 0.118003, 0.220808, 0.458131", \
-                           "0.0333496, 0.0388221, 0.0497861, 0.0718534, 0.118024, 0.220819, 0.458176", \
-                           "0.0331292, 0.0386165, 0.0496437, 0.071769, 0.117983, 0.220868, 0.458206", \
-                           "0.0322566, 0.0377508, 0.0487278, 0.0709908, 0.11752, 0.220719, 0.45814", \
-                           "0.0324462, 0.0379717, 0.0490334, 0.0712187, 0.117316, 0.219749, 0.457176", \
-                           "0.033198, 0.0387271, 0.0497455, 0.0719379, 0.11812, 0.220828, 0.457375");
+                    values("0.0335994, 0.0390596, 0.0500158, 0.0720829, 0.118176, 0.221047, 0.458417", \
+                           "0.0335943, 0.0390676, 0.0500104, 0.0720557, 0.118213, 0.221049, 0.458418", \
+                           "0.03355, 0.0390127, 0.0499738, 0.0720229, 0.11818, 0.221106, 0.458443", \
+                           "0.0333251, 0.0388014, 0.0498322, 0.0719518, 0.118181, 0.221096, 0.458495", \
+                           "0.0324369, 0.0379149, 0.0488744, 0.0711368, 0.117708, 0.220917, 0.458408", \
+                           "0.0326602, 0.0381736, 0.0492343, 0.0714061, 0.117557, 0.21994, 0.457358", \
+                           "0.0334263, 0.0389427, 0.049962, 0.0721, 0.118333, 0.220996, 0.457567");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0186159, 0.018632, 0.0186762, 0.0187802, 0.0189448, 0.019104, 0.0192101", \
-                           "0.0185087, 0.0185249, 0.0185689, 0.0186725, 0.0188378, 0.0189978, 0.0191042", \
-                           "0.0183322, 0.0183466, 0.0183893, 0.0184915, 0.018657, 0.0188191, 0.0189288", \
-                           "0.0181199, 0.0181337, 0.018171, 0.0182601, 0.0184128, 0.0185827, 0.0187099", \
-                           "0.0181745, 0.0181739, 0.0181841, 0.0182322, 0.0183441, 0.018506, 0.018653", \
-                           "0.0190719, 0.0190437, 0.019014, 0.0189985, 0.0190305, 0.0191512, 0.0192965", \
-                           "0.0224656, 0.022402, 0.0223087, 0.0221951, 0.0220977, 0.0220876, 0.0221803");
+                    values("0.018574, 0.0185905, 0.0186355, 0.0187406, 0.0189061, 0.0190656, 0.0191718", \
+                           "0.0184651, 0.0184815, 0.0185265, 0.0186311, 0.0187976, 0.018958, 0.0190645", \
+                           "0.0182872, 0.0183032, 0.0183459, 0.018449, 0.0186149, 0.018778, 0.0188878", \
+                           "0.0180768, 0.0180904, 0.0181272, 0.0182171, 0.0183705, 0.0185419, 0.0186661", \
+                           "0.0181292, 0.0181287, 0.0181396, 0.0181873, 0.0183004, 0.0184635, 0.0186123", \
+                           "0.0190211, 0.0189946, 0.018965, 0.0189497, 0.0189852, 0.0191053, 0.0192554", \
+                           "0.0224125, 0.0223499, 0.0222612, 0.0221463, 0.0220493, 0.0220393, 0.0221351");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0232672, 0.0232673, 0.023335, 0.0234568, 0.0236313, 0.0237541, 0.0238507", \
-                           "0.0231937, 0.0231893, 0.02322, 0.0233645, 0.0235511, 0.0236874, 0.0238077", \
-                           "0.0230865, 0.0230758, 0.0231182, 0.0232428, 0.0234338, 0.0235856, 0.0236853", \
-                           "0.0229881, 0.022974, 0.0229994, 0.0231037, 0.0232966, 0.0234753, 0.0235867", \
-                           "0.0232926, 0.0232464, 0.0232239, 0.0232855, 0.0234272, 0.023628, 0.0237608", \
-                           "0.024804, 0.0247197, 0.0246266, 0.0245681, 0.0246181, 0.024762, 0.0249169", \
-                           "0.029219, 0.0290548, 0.0288494, 0.028669, 0.028517, 0.0285196, 0.0287008");
+                    values("0.0234234, 0.023416, 0.023483, 0.0236204, 0.0237711, 0.0239139, 0.024012", \
+                           "0.0233333, 0.0233253, 0.0233806, 0.023511, 0.0236912, 0.0238701, 0.0239592", \
+                           "0.0232268, 0.0232187, 0.0232579, 0.023388, 0.0235775, 0.0237433, 0.0238355", \
+                           "0.0231309, 0.0231213, 0.0231436, 0.0232425, 0.0234358, 0.0236043, 0.0237268", \
+                           "0.023428, 0.0233945, 0.0233669, 0.0234177, 0.0235706, 0.0237604, 0.0239043", \
+                           "0.0249374, 0.0248503, 0.024757, 0.0247047, 0.0247557, 0.0249144, 0.0250699", \
+                           "0.0293345, 0.0291927, 0.0289509, 0.0287644, 0.0286293, 0.0286924, 0.0287963");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0247967, 0.0248124, 0.0248571, 0.0248946, 0.0248638, 0.0248257, 0.0248307", \
-                           "0.0246606, 0.0246783, 0.0247191, 0.0247621, 0.0247663, 0.0247511, 0.0246431", \
-                           "0.0244868, 0.0245051, 0.024541, 0.0245953, 0.0246044, 0.02458, 0.0245014", \
-                           "0.0243603, 0.0243782, 0.0244157, 0.0244674, 0.0244918, 0.0244554, 0.0244019", \
-                           "0.0246402, 0.024655, 0.024691, 0.0247315, 0.0247624, 0.0247523, 0.0247127", \
-                           "0.0259616, 0.0259943, 0.0260044, 0.0260433, 0.0260928, 0.0260925, 0.0260871", \
-                           "0.0299203, 0.0299063, 0.0299333, 0.0299416, 0.0299836, 0.0300342, 0.0299876");
+                    values("0.0244937, 0.0245122, 0.0245527, 0.0245916, 0.0245852, 0.0245613, 0.0245124", \
+                           "0.0243522, 0.024371, 0.0244157, 0.0244668, 0.024495, 0.0244829, 0.0243914", \
+                           "0.024175, 0.0241946, 0.0242339, 0.0242921, 0.0243283, 0.0243016, 0.024237", \
+                           "0.0240464, 0.0240742, 0.0241141, 0.0241709, 0.0242025, 0.0241904, 0.024138", \
+                           "0.0243396, 0.0243552, 0.0244007, 0.0244418, 0.0244825, 0.0244871, 0.0244525", \
+                           "0.0256696, 0.0256894, 0.0257164, 0.0257635, 0.025818, 0.0258216, 0.0258231", \
+                           "0.0296252, 0.0296153, 0.029662, 0.0296854, 0.0297542, 0.0297827, 0.0297407");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0191564, 0.0191892, 0.0192632, 0.0193651, 0.0194342, 0.0194501, 0.0194436", \
-                           "0.0190208, 0.0190524, 0.0191249, 0.019227, 0.0192958, 0.0193119, 0.0193056", \
-                           "0.0187645, 0.0187959, 0.0188672, 0.0189684, 0.0190379, 0.0190556, 0.0190505", \
-                           "0.0184547, 0.0184841, 0.0185522, 0.0186529, 0.0187261, 0.0187503, 0.0187487", \
-                           "0.0184282, 0.0184545, 0.0185173, 0.0186138, 0.0186983, 0.0187311, 0.0187359", \
-                           "0.0192982, 0.0193193, 0.0193713, 0.0194652, 0.0195581, 0.019611, 0.0196271", \
-                           "0.0228326, 0.0228432, 0.0228789, 0.0229585, 0.0230569, 0.023129, 0.023161");
+                    values("0.0191715, 0.0192053, 0.0192832, 0.0193941, 0.019476, 0.0195046, 0.0195069", \
+                           "0.0190337, 0.019067, 0.0191432, 0.0192532, 0.0193352, 0.019364, 0.0193664", \
+                           "0.0187773, 0.0188098, 0.0188847, 0.0189918, 0.019075, 0.0191055, 0.0191091", \
+                           "0.0184718, 0.0185026, 0.0185738, 0.018681, 0.0187722, 0.0188095, 0.0188177", \
+                           "0.0184577, 0.0184855, 0.018551, 0.018658, 0.0187536, 0.0188001, 0.0188138", \
+                           "0.0193477, 0.019369, 0.0194281, 0.0195255, 0.0196295, 0.0196932, 0.0197195", \
+                           "0.0229078, 0.022919, 0.0229575, 0.0230433, 0.0231507, 0.0232332, 0.0232744");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0099614, 0.0100173, 0.0101173, 0.0102337, 0.0103065, 0.01033, 0.0103331", \
-                           "0.00979639, 0.00985003, 0.00994619, 0.0100635, 0.0101428, 0.0101696, 0.010172", \
-                           "0.00954209, 0.00958925, 0.00967092, 0.0097783, 0.00986652, 0.00990685, 0.00991579", \
-                           "0.00924517, 0.00927108, 0.00931975, 0.00940409, 0.0095039, 0.00957526, 0.00960428", \
-                           "0.00921786, 0.00921356, 0.0092245, 0.00927708, 0.00936271, 0.00943629, 0.00948897", \
-                           "0.0100353, 0.0100065, 0.00998308, 0.00996839, 0.00999466, 0.0100539, 0.010113", \
-                           "0.0131546, 0.0130874, 0.013002, 0.0129013, 0.0128264, 0.0128039, 0.0128195");
+                    values("0.00998411, 0.0100414, 0.0101451, 0.0102715, 0.0103533, 0.0103833, 0.0103898", \
+                           "0.00983366, 0.0098891, 0.00998925, 0.0101149, 0.0102034, 0.0102369, 0.0102429", \
+                           "0.00959934, 0.00964975, 0.00973343, 0.00984785, 0.00994597, 0.00999432, 0.0100063", \
+                           "0.00932453, 0.00935086, 0.00940184, 0.00949392, 0.00960062, 0.009681, 0.00971325", \
+                           "0.00930751, 0.00931337, 0.0093244, 0.00937941, 0.00946869, 0.00955829, 0.00961347", \
+                           "0.0101424, 0.0101157, 0.0100879, 0.0100824, 0.0101087, 0.0101761, 0.0102516", \
+                           "0.0132669, 0.0132002, 0.013112, 0.013008, 0.0129493, 0.0129252, 0.0129484");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0196381, 0.0196767, 0.019783, 0.0199808, 0.0201499, 0.0202602, 0.0203653", \
-                           "0.019268, 0.019321, 0.0194475, 0.0196202, 0.0197916, 0.0199191, 0.019963", \
-                           "0.0188988, 0.0189387, 0.0190534, 0.0192257, 0.0194055, 0.0195342, 0.0195865", \
-                           "0.0186704, 0.0187046, 0.0188028, 0.0189557, 0.0191345, 0.0192766, 0.0193503", \
-                           "0.0188256, 0.0188397, 0.018891, 0.0190187, 0.0191855, 0.0193608, 0.0194659", \
-                           "0.0198782, 0.0198544, 0.0198582, 0.0199056, 0.020042, 0.0202148, 0.020357", \
-                           "0.0230784, 0.0229615, 0.0228507, 0.0228129, 0.0228646, 0.0230147, 0.0231556");
+                    values("0.0196192, 0.0196804, 0.0198261, 0.0199922, 0.0201698, 0.0202569, 0.0203601", \
+                           "0.0193002, 0.0193603, 0.0194775, 0.0196604, 0.0198573, 0.0199636, 0.0200229", \
+                           "0.0189475, 0.0189899, 0.019101, 0.0192851, 0.0194744, 0.0196006, 0.0196671", \
+                           "0.0187275, 0.0187682, 0.0188648, 0.0190309, 0.0192158, 0.0193645, 0.0194408", \
+                           "0.0188933, 0.0189102, 0.0189615, 0.019089, 0.019278, 0.0194468, 0.0195654", \
+                           "0.0199582, 0.0199256, 0.0199469, 0.0199877, 0.0201192, 0.0203047, 0.0204619", \
+                           "0.02318, 0.0230739, 0.0229378, 0.0229169, 0.0229537, 0.0230942, 0.0232403");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0238542, 0.0238572, 0.0239026, 0.0239635, 0.024046, 0.0241571, 0.0242636", \
-                           "0.0235538, 0.023568, 0.0236062, 0.0236735, 0.0237962, 0.0239237, 0.0239933", \
-                           "0.0233232, 0.0233426, 0.0233777, 0.0234514, 0.0235708, 0.0236995, 0.0237884", \
-                           "0.0233665, 0.0233806, 0.0234295, 0.0235047, 0.0236175, 0.0237398, 0.0238406", \
-                           "0.0238202, 0.0238402, 0.0238771, 0.0239637, 0.0240757, 0.0242025, 0.0242974", \
-                           "0.0249784, 0.0250006, 0.0250319, 0.0251105, 0.0252252, 0.0253314, 0.0254321", \
-                           "0.027852, 0.0278362, 0.0278684, 0.0279233, 0.0280167, 0.0281337, 0.0282338");
+                    values("0.0237545, 0.0237587, 0.0238027, 0.0238657, 0.0239466, 0.0241162, 0.0241686", \
+                           "0.0235009, 0.0235145, 0.0235527, 0.023622, 0.0237484, 0.0238692, 0.0239568", \
+                           "0.0233125, 0.0233265, 0.023368, 0.023444, 0.0235667, 0.023694, 0.0237886", \
+                           "0.0233898, 0.0234043, 0.0234487, 0.0235342, 0.0236494, 0.0237738, 0.0238805", \
+                           "0.0238717, 0.0238975, 0.023932, 0.0240172, 0.0241347, 0.024261, 0.0243624", \
+                           "0.0250489, 0.0250723, 0.0251022, 0.0251747, 0.0252976, 0.0254267, 0.0255236", \
+                           "0.0279447, 0.0279247, 0.0279577, 0.028005, 0.0281101, 0.0282344, 0.0283511");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0131427, 0.0131688, 0.0132263, 0.0133239, 0.013439, 0.013533, 0.0135906", \
-                           "0.0130709, 0.0130984, 0.013156, 0.0132518, 0.0133635, 0.013456, 0.0135134", \
-                           "0.0130208, 0.0130499, 0.0131085, 0.0132009, 0.0133045, 0.0133903, 0.0134452", \
-                           "0.0130182, 0.0130481, 0.0131082, 0.0131939, 0.0132801, 0.0133522, 0.0133997", \
-                           "0.0132374, 0.0132661, 0.0133222, 0.0134056, 0.0134852, 0.0135429, 0.0135799", \
-                           "0.0141822, 0.01421, 0.0142663, 0.0143513, 0.0144308, 0.014474, 0.0144919", \
-                           "0.0169065, 0.0169284, 0.0169737, 0.0170549, 0.0171421, 0.0171893, 0.0171934");
+                    values("0.0130763, 0.0131046, 0.0131649, 0.0132677, 0.0133876, 0.0134843, 0.0135434", \
+                           "0.0130229, 0.0130513, 0.0131118, 0.0132124, 0.0133297, 0.0134249, 0.0134837", \
+                           "0.0130056, 0.0130367, 0.0131002, 0.0131956, 0.0133042, 0.0133933, 0.0134493", \
+                           "0.0130453, 0.0130765, 0.0131386, 0.0132284, 0.0133213, 0.0133953, 0.0134442", \
+                           "0.0132998, 0.0133293, 0.0133906, 0.013478, 0.0135609, 0.013622, 0.0136602", \
+                           "0.0142703, 0.0142967, 0.0143554, 0.014446, 0.0145294, 0.0145768, 0.0145968", \
+                           "0.0170066, 0.0170288, 0.0170767, 0.0171609, 0.0172514, 0.017303, 0.0173087");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 49d2d96f6e4fec15c20403c75626227a18688a5ca970583e5d7dce8a85fcdac0
+   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
 */
 library ("jevra__tt_100C_1v80") {
     technology ("cmos");
@@ -93,18 +93,18 @@ library ("jevra__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00228937;
-            rise_capacitance : 0.00228937;
-            fall_capacitance : 0.00228931;
+            capacitance : 0.00229908;
+            rise_capacitance : 0.00229873;
+            fall_capacitance : 0.00229908;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00425077;
-            rise_capacitance : 0.00425077;
-            fall_capacitance : 0.00425014;
+            capacitance : 0.00407054;
+            rise_capacitance : 0.00407054;
+            fall_capacitance : 0.00407026;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.12444, 0.131411, 0.14471, 0.169728, 0.218417, 0.319886, 0.542241", \
-                           "0.128745, 0.13572, 0.149013, 0.174036, 0.222724, 0.32419, 0.546548", \
-                           "0.138872, 0.145848, 0.159156, 0.184168, 0.232869, 0.334346, 0.556747", \
-                           "0.162077, 0.169089, 0.18243, 0.207444, 0.256117, 0.357615, 0.580036", \
-                           "0.20675, 0.214038, 0.227801, 0.253154, 0.301936, 0.403376, 0.62576", \
-                           "0.274445, 0.282783, 0.298195, 0.325601, 0.376057, 0.478127, 0.700495", \
-                           "0.372767, 0.382992, 0.402168, 0.435227, 0.491087, 0.596129, 0.819395");
+                    values("0.124617, 0.13156, 0.144828, 0.169818, 0.218489, 0.319948, 0.542326", \
+                           "0.128945, 0.135884, 0.149154, 0.174143, 0.22282, 0.324282, 0.546647", \
+                           "0.139092, 0.146034, 0.159313, 0.184303, 0.232968, 0.334455, 0.556825", \
+                           "0.162275, 0.169252, 0.182559, 0.207553, 0.256211, 0.357716, 0.58011", \
+                           "0.206997, 0.214268, 0.227982, 0.253294, 0.30204, 0.403478, 0.625874", \
+                           "0.274878, 0.28316, 0.298513, 0.325863, 0.376272, 0.478343, 0.700712", \
+                           "0.373513, 0.383665, 0.402727, 0.435679, 0.491453, 0.596469, 0.819727");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0348387, 0.0410718, 0.0541788, 0.0827341, 0.147781, 0.298019, 0.6389", \
-                           "0.0348447, 0.0410798, 0.0541802, 0.0827361, 0.147783, 0.298012, 0.638902", \
-                           "0.0349424, 0.0411888, 0.0542767, 0.0827861, 0.14781, 0.298023, 0.638939", \
-                           "0.0353596, 0.0415633, 0.0546003, 0.083037, 0.147929, 0.298057, 0.638906", \
-                           "0.0380061, 0.0442439, 0.0570982, 0.0848845, 0.148871, 0.298295, 0.638908", \
-                           "0.0457784, 0.0524171, 0.0654865, 0.092446, 0.154045, 0.300662, 0.63944", \
-                           "0.0615955, 0.0695911, 0.0845337, 0.111854, 0.1694, 0.309157, 0.642904");
+                    values("0.0348657, 0.0411083, 0.0542235, 0.0828021, 0.147877, 0.298129, 0.639037", \
+                           "0.0348761, 0.0410999, 0.0542281, 0.0828165, 0.147881, 0.298133, 0.639022", \
+                           "0.0349611, 0.0411935, 0.0543082, 0.0828587, 0.1479, 0.298143, 0.639024", \
+                           "0.0353701, 0.0415758, 0.0546343, 0.0831138, 0.148023, 0.298172, 0.639008", \
+                           "0.0379883, 0.0442069, 0.0571009, 0.0849223, 0.148936, 0.298396, 0.639029", \
+                           "0.0457504, 0.0523764, 0.0654669, 0.0924528, 0.154111, 0.300791, 0.639553", \
+                           "0.0616012, 0.0695459, 0.0844607, 0.111814, 0.169415, 0.309255, 0.643122");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.157305, 0.165306, 0.180622, 0.208606, 0.259044, 0.354888, 0.554441", \
-                           "0.161232, 0.169232, 0.184554, 0.212527, 0.262966, 0.358821, 0.558382", \
-                           "0.170992, 0.178986, 0.194294, 0.222252, 0.272716, 0.368578, 0.568155", \
-                           "0.19396, 0.20194, 0.217204, 0.245127, 0.295625, 0.391576, 0.591204", \
-                           "0.238563, 0.246684, 0.262103, 0.290238, 0.340972, 0.437114, 0.636832", \
-                           "0.299462, 0.30815, 0.324618, 0.354491, 0.407658, 0.50614, 0.706835", \
-                           "0.378972, 0.388672, 0.406971, 0.439733, 0.496985, 0.599631, 0.802455");
+                    values("0.158403, 0.166371, 0.181652, 0.20961, 0.260065, 0.355951, 0.555553", \
+                           "0.162274, 0.170245, 0.185538, 0.213495, 0.263945, 0.359848, 0.55945", \
+                           "0.171996, 0.179959, 0.195227, 0.223177, 0.273647, 0.369548, 0.569179", \
+                           "0.19498, 0.202936, 0.218156, 0.246065, 0.296569, 0.392564, 0.592256", \
+                           "0.23959, 0.247646, 0.263021, 0.291117, 0.341847, 0.438037, 0.637801", \
+                           "0.300382, 0.309012, 0.325438, 0.355254, 0.408415, 0.506964, 0.707695", \
+                           "0.379951, 0.389586, 0.407788, 0.440461, 0.497686, 0.600359, 0.803241");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0419204, 0.0473158, 0.0586958, 0.0824087, 0.132692, 0.245207, 0.505878", \
-                           "0.0419581, 0.0473351, 0.058725, 0.0824356, 0.1327, 0.245215, 0.505887", \
-                           "0.0420071, 0.0473854, 0.0587631, 0.0824638, 0.1328, 0.24523, 0.50587", \
-                           "0.0424613, 0.0477727, 0.0590901, 0.0827453, 0.132933, 0.245299, 0.505895", \
-                           "0.0459971, 0.0509495, 0.0617836, 0.0848152, 0.134248, 0.245863, 0.505992", \
-                           "0.0550199, 0.0595198, 0.0699963, 0.0929039, 0.141607, 0.251052, 0.508062", \
-                           "0.0730211, 0.0764127, 0.0854031, 0.107364, 0.155113, 0.261385, 0.513488");
+                    values("0.0419153, 0.0473812, 0.0588398, 0.0826425, 0.133024, 0.245545, 0.506169", \
+                           "0.0419486, 0.0474084, 0.0588898, 0.0826826, 0.13301, 0.245583, 0.506212", \
+                           "0.0420117, 0.0474596, 0.0589183, 0.0827026, 0.133046, 0.245567, 0.506162", \
+                           "0.0424184, 0.0478084, 0.0592361, 0.0829523, 0.133223, 0.245601, 0.506174", \
+                           "0.0458786, 0.0509232, 0.0618881, 0.0850056, 0.134541, 0.246209, 0.506319", \
+                           "0.0547612, 0.0594178, 0.0700763, 0.0930927, 0.141931, 0.251415, 0.508457", \
+                           "0.0724717, 0.0759779, 0.0853025, 0.107522, 0.155392, 0.261764, 0.513853");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.161921, 0.168662, 0.181543, 0.205823, 0.253392, 0.35391, 0.575697", \
-                           "0.165821, 0.172564, 0.185448, 0.209725, 0.257293, 0.357805, 0.579599", \
-                           "0.175653, 0.182398, 0.195276, 0.219554, 0.267133, 0.367648, 0.589541", \
-                           "0.19723, 0.203978, 0.21685, 0.241124, 0.28871, 0.389274, 0.611112", \
-                           "0.229693, 0.236474, 0.249375, 0.273787, 0.321499, 0.422141, 0.644083", \
-                           "0.270788, 0.27766, 0.290743, 0.315277, 0.363146, 0.463885, 0.685717", \
-                           "0.324929, 0.332015, 0.34543, 0.370372, 0.41865, 0.519676, 0.741612");
+                    values("0.161013, 0.167733, 0.180588, 0.204841, 0.252414, 0.352968, 0.57479", \
+                           "0.164901, 0.171616, 0.184472, 0.208726, 0.256298, 0.35684, 0.578693", \
+                           "0.174729, 0.181442, 0.194298, 0.218548, 0.266125, 0.366679, 0.588528", \
+                           "0.196218, 0.202928, 0.215786, 0.240027, 0.287617, 0.388202, 0.610062", \
+                           "0.228233, 0.234985, 0.247855, 0.272245, 0.319947, 0.420624, 0.642587", \
+                           "0.268761, 0.275584, 0.288642, 0.313135, 0.360973, 0.46174, 0.683609", \
+                           "0.322115, 0.329151, 0.342527, 0.367402, 0.415636, 0.516647, 0.738601");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.033101, 0.0392831, 0.0523803, 0.0810726, 0.14653, 0.297494, 0.638861", \
-                           "0.0330774, 0.0392832, 0.0523769, 0.0810723, 0.146534, 0.297485, 0.63885", \
-                           "0.0330723, 0.0392718, 0.0523839, 0.0810755, 0.146536, 0.297489, 0.638944", \
-                           "0.0331031, 0.0393041, 0.0524117, 0.0810998, 0.146542, 0.297496, 0.638883", \
-                           "0.0334629, 0.0396685, 0.0527917, 0.0814682, 0.146791, 0.297555, 0.638954", \
-                           "0.0342225, 0.0404737, 0.053568, 0.0820857, 0.147183, 0.297753, 0.638843", \
-                           "0.0359618, 0.0422309, 0.0553142, 0.0836118, 0.148281, 0.298297, 0.639006");
+                    values("0.0331057, 0.0392883, 0.0523941, 0.081091, 0.146592, 0.29761, 0.639", \
+                           "0.0331211, 0.0392961, 0.052397, 0.0810977, 0.146591, 0.297601, 0.639015", \
+                           "0.0331074, 0.0392911, 0.0523937, 0.0810935, 0.146588, 0.297601, 0.639", \
+                           "0.033155, 0.0393308, 0.0524243, 0.0811186, 0.146603, 0.297605, 0.638999", \
+                           "0.0335055, 0.0396785, 0.0527937, 0.0814796, 0.146848, 0.297675, 0.639082", \
+                           "0.0342526, 0.0404467, 0.0535536, 0.0820801, 0.14721, 0.297864, 0.638992", \
+                           "0.0359241, 0.0421772, 0.0552578, 0.0835679, 0.148275, 0.298365, 0.639122");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.169554, 0.177031, 0.191333, 0.217468, 0.26535, 0.358824, 0.557281", \
-                           "0.17374, 0.181211, 0.195506, 0.221645, 0.269542, 0.363006, 0.561464", \
-                           "0.183876, 0.191353, 0.205636, 0.23178, 0.279668, 0.37315, 0.57161", \
-                           "0.205742, 0.213204, 0.227478, 0.25361, 0.301541, 0.395031, 0.593511", \
-                           "0.239988, 0.247456, 0.261769, 0.287999, 0.336034, 0.429584, 0.628085", \
-                           "0.290453, 0.297961, 0.312325, 0.338637, 0.386828, 0.480548, 0.679119", \
-                           "0.365257, 0.372961, 0.387673, 0.414528, 0.463344, 0.557555, 0.756345");
+                    values("0.168591, 0.176046, 0.190338, 0.216479, 0.264397, 0.357885, 0.556382", \
+                           "0.172769, 0.180232, 0.194514, 0.220653, 0.268565, 0.362061, 0.560559", \
+                           "0.182916, 0.190366, 0.204646, 0.230792, 0.278706, 0.372209, 0.570706", \
+                           "0.204674, 0.212123, 0.226385, 0.252524, 0.300456, 0.393996, 0.592511", \
+                           "0.238581, 0.246031, 0.260338, 0.286566, 0.334614, 0.4282, 0.626735", \
+                           "0.288502, 0.295992, 0.310344, 0.336644, 0.384853, 0.478582, 0.677191", \
+                           "0.362502, 0.370179, 0.384858, 0.411672, 0.460475, 0.554666, 0.753482");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0352496, 0.0410474, 0.0528775, 0.0769179, 0.127643, 0.24146, 0.504154", \
-                           "0.0352463, 0.041057, 0.0528714, 0.0769225, 0.127643, 0.241464, 0.504168", \
-                           "0.0352366, 0.0410539, 0.0528717, 0.0769161, 0.127698, 0.241465, 0.504195", \
-                           "0.0352689, 0.0410664, 0.0529178, 0.0769369, 0.127645, 0.241456, 0.504177", \
-                           "0.0354477, 0.0412682, 0.0531375, 0.0771529, 0.127795, 0.241501, 0.504164", \
-                           "0.0360495, 0.041858, 0.0536954, 0.0776134, 0.128135, 0.241622, 0.504196", \
-                           "0.0381542, 0.0439662, 0.0557476, 0.0795419, 0.129686, 0.242682, 0.504636");
+                    values("0.0354245, 0.041215, 0.053025, 0.0770675, 0.127812, 0.241666, 0.504484", \
+                           "0.0354121, 0.0412134, 0.0530438, 0.0770905, 0.127867, 0.241672, 0.504488", \
+                           "0.035413, 0.0412329, 0.053036, 0.0770563, 0.127864, 0.241664, 0.504463", \
+                           "0.0354351, 0.0412338, 0.0530481, 0.0770779, 0.127861, 0.241663, 0.504459", \
+                           "0.0356357, 0.0414324, 0.053282, 0.0773125, 0.127949, 0.241709, 0.50447", \
+                           "0.0362024, 0.0420005, 0.0538029, 0.0777416, 0.128308, 0.24181, 0.504534", \
+                           "0.0382445, 0.0440527, 0.0558222, 0.0796091, 0.129814, 0.242864, 0.504918");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0766686, 0.0834706, 0.0965106, 0.120994, 0.168763, 0.269498, 0.491551", \
-                           "0.0810021, 0.0877857, 0.100819, 0.125309, 0.173088, 0.273833, 0.495904", \
-                           "0.0912284, 0.0979524, 0.110909, 0.135348, 0.18315, 0.283936, 0.506035", \
-                           "0.113492, 0.120122, 0.132895, 0.157188, 0.204981, 0.305838, 0.527982", \
-                           "0.144596, 0.151915, 0.165572, 0.190757, 0.239414, 0.340574, 0.562665", \
-                           "0.179175, 0.187896, 0.203963, 0.231672, 0.281591, 0.383264, 0.606095", \
-                           "0.208745, 0.21904, 0.238641, 0.272833, 0.32885, 0.432687, 0.655644");
+                    values("0.0774826, 0.0842729, 0.0973021, 0.121782, 0.169539, 0.270279, 0.492312", \
+                           "0.0818076, 0.0885818, 0.101598, 0.126073, 0.173853, 0.27461, 0.496629", \
+                           "0.0919987, 0.0987198, 0.111658, 0.136088, 0.183882, 0.284686, 0.506727", \
+                           "0.114304, 0.120914, 0.133673, 0.157937, 0.205732, 0.306603, 0.528749", \
+                           "0.14561, 0.152908, 0.166548, 0.191717, 0.240357, 0.341519, 0.563615", \
+                           "0.180481, 0.189186, 0.205224, 0.232908, 0.282804, 0.384431, 0.607301", \
+                           "0.210534, 0.220795, 0.240371, 0.274525, 0.330478, 0.434189, 0.657073");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0318723, 0.0381786, 0.0515413, 0.0805994, 0.146362, 0.297445, 0.638894", \
-                           "0.0318781, 0.0381931, 0.0515621, 0.0806121, 0.146362, 0.297443, 0.638908", \
-                           "0.0317278, 0.0380866, 0.0515048, 0.0806022, 0.146341, 0.297437, 0.638915", \
-                           "0.0327413, 0.0389081, 0.051957, 0.0808317, 0.146426, 0.297453, 0.63891", \
-                           "0.03821, 0.0442878, 0.0568809, 0.0845993, 0.1488, 0.298364, 0.638933", \
-                           "0.0475763, 0.054549, 0.0675494, 0.0933915, 0.153712, 0.301053, 0.640359", \
-                           "0.0620453, 0.0705163, 0.0866117, 0.114289, 0.169944, 0.308274, 0.643469");
+                    values("0.0320252, 0.0383219, 0.0516353, 0.0806669, 0.14643, 0.297566, 0.639006", \
+                           "0.0320333, 0.0383115, 0.0516496, 0.0806657, 0.146425, 0.297565, 0.639001", \
+                           "0.0318802, 0.0382055, 0.0515903, 0.0806526, 0.146411, 0.297566, 0.638995", \
+                           "0.0328568, 0.0390102, 0.0520397, 0.0808956, 0.146505, 0.297586, 0.639049", \
+                           "0.0384127, 0.0444843, 0.0570479, 0.084742, 0.148906, 0.298485, 0.639073", \
+                           "0.0479034, 0.0548605, 0.0678392, 0.0935997, 0.153861, 0.301208, 0.64056", \
+                           "0.0625488, 0.0709979, 0.0870971, 0.114704, 0.170187, 0.308364, 0.643576");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.127315, 0.134974, 0.149762, 0.176965, 0.226488, 0.321793, 0.521259", \
-                           "0.130438, 0.138091, 0.152875, 0.180053, 0.229601, 0.324939, 0.524399", \
-                           "0.139451, 0.147086, 0.161823, 0.18895, 0.238477, 0.33381, 0.533281", \
-                           "0.163683, 0.171252, 0.185872, 0.212876, 0.262375, 0.35778, 0.557316", \
-                           "0.215977, 0.223768, 0.238789, 0.266229, 0.316081, 0.411726, 0.611377", \
-                           "0.292646, 0.301228, 0.31752, 0.347143, 0.399963, 0.498636, 0.69991", \
-                           "0.41106, 0.420853, 0.439398, 0.472477, 0.529607, 0.631807, 0.83481");
+                    values("0.128179, 0.135871, 0.15069, 0.177923, 0.227594, 0.322995, 0.522544", \
+                           "0.131342, 0.139006, 0.153822, 0.181069, 0.230711, 0.326142, 0.525669", \
+                           "0.140376, 0.148013, 0.162771, 0.189956, 0.239589, 0.335011, 0.534546", \
+                           "0.164584, 0.172169, 0.186818, 0.213888, 0.263486, 0.358971, 0.55857", \
+                           "0.217078, 0.224868, 0.239893, 0.267347, 0.317265, 0.413015, 0.612721", \
+                           "0.294201, 0.302732, 0.319064, 0.348666, 0.401552, 0.50026, 0.701572", \
+                           "0.413182, 0.422967, 0.441496, 0.474563, 0.531717, 0.633961, 0.837009");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0350857, 0.0411375, 0.0534502, 0.078289, 0.129936, 0.243992, 0.50556", \
-                           "0.0350664, 0.0411253, 0.0534336, 0.0783001, 0.129956, 0.243939, 0.505567", \
-                           "0.0350155, 0.0410764, 0.0533988, 0.0782718, 0.129895, 0.243926, 0.505624", \
-                           "0.0348574, 0.0409485, 0.0533192, 0.0782172, 0.129912, 0.243897, 0.50566", \
-                           "0.0382345, 0.0443218, 0.0564034, 0.080624, 0.131223, 0.244485, 0.505696", \
-                           "0.0466947, 0.0527894, 0.0650116, 0.0893548, 0.139696, 0.25114, 0.508777", \
-                           "0.0597976, 0.0663818, 0.0791091, 0.103633, 0.152508, 0.26008, 0.51442");
+                    values("0.0354278, 0.041481, 0.0537965, 0.078651, 0.130331, 0.244354, 0.505876", \
+                           "0.0354147, 0.0414702, 0.0537735, 0.0786465, 0.130291, 0.244293, 0.505944", \
+                           "0.0353524, 0.0414142, 0.0537389, 0.0785973, 0.130263, 0.244318, 0.50587", \
+                           "0.0351858, 0.0412784, 0.0536583, 0.0785689, 0.130221, 0.244249, 0.505858", \
+                           "0.0385803, 0.044633, 0.0566897, 0.0809714, 0.131579, 0.244833, 0.506004", \
+                           "0.0471738, 0.0532421, 0.0654478, 0.0897622, 0.140105, 0.251525, 0.509116", \
+                           "0.060525, 0.0670312, 0.0797501, 0.104245, 0.153048, 0.260578, 0.514895");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.147237, 0.153989, 0.166954, 0.191586, 0.239982, 0.341376, 0.563714", \
-                           "0.150597, 0.157344, 0.17031, 0.194954, 0.243347, 0.344744, 0.567084", \
-                           "0.160763, 0.167505, 0.180484, 0.205133, 0.253539, 0.354915, 0.577263", \
-                           "0.187457, 0.194201, 0.207178, 0.231814, 0.280238, 0.381615, 0.603955", \
-                           "0.242195, 0.248934, 0.261925, 0.286596, 0.335067, 0.436435, 0.658779", \
-                           "0.318379, 0.325105, 0.338043, 0.36264, 0.411026, 0.51221, 0.73434", \
-                           "0.430518, 0.4375, 0.4507, 0.475529, 0.524172, 0.625774, 0.84789");
+                    values("0.14644, 0.153185, 0.166129, 0.190754, 0.239184, 0.340593, 0.562932", \
+                           "0.150003, 0.156744, 0.169702, 0.194317, 0.242747, 0.344165, 0.566534", \
+                           "0.160359, 0.167092, 0.18006, 0.204691, 0.253124, 0.354527, 0.576875", \
+                           "0.18715, 0.193895, 0.206856, 0.231489, 0.279938, 0.381324, 0.603672", \
+                           "0.241979, 0.248684, 0.261662, 0.286336, 0.334805, 0.43619, 0.658536", \
+                           "0.31849, 0.325223, 0.338161, 0.362756, 0.41115, 0.512334, 0.734466", \
+                           "0.431169, 0.43814, 0.451327, 0.476166, 0.524817, 0.626425, 0.848552");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0340008, 0.0401437, 0.0533299, 0.0822377, 0.147702, 0.298076, 0.638894", \
-                           "0.0339903, 0.0401359, 0.0533212, 0.082255, 0.147694, 0.298074, 0.638889", \
-                           "0.0339488, 0.0401092, 0.0532791, 0.0822329, 0.147685, 0.298068, 0.638898", \
-                           "0.0338831, 0.0400438, 0.0532458, 0.0821552, 0.147657, 0.29806, 0.638889", \
-                           "0.0337826, 0.039988, 0.0532227, 0.082256, 0.147758, 0.298116, 0.63892", \
-                           "0.0343593, 0.0404467, 0.0535224, 0.0823309, 0.147706, 0.297898, 0.638688", \
-                           "0.0362265, 0.0422547, 0.0550531, 0.0834919, 0.148651, 0.298628, 0.638558");
+                    values("0.0341592, 0.0402965, 0.0534819, 0.082371, 0.147833, 0.298206, 0.639009", \
+                           "0.0341346, 0.0402787, 0.0534599, 0.0823555, 0.147824, 0.298203, 0.639028", \
+                           "0.0341003, 0.04024, 0.0534408, 0.0823328, 0.14781, 0.298193, 0.639008", \
+                           "0.034039, 0.0401843, 0.0533646, 0.0822819, 0.147786, 0.298188, 0.639009", \
+                           "0.0338836, 0.0400684, 0.0533144, 0.0823739, 0.147868, 0.298237, 0.639026", \
+                           "0.0345016, 0.0405823, 0.0536535, 0.0824576, 0.147823, 0.298007, 0.638791", \
+                           "0.0364174, 0.0424168, 0.0552323, 0.0836209, 0.148785, 0.298746, 0.638659");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.120468, 0.12785, 0.142016, 0.168083, 0.216095, 0.309813, 0.50851", \
-                           "0.124926, 0.132304, 0.14646, 0.172524, 0.220525, 0.314241, 0.512937", \
-                           "0.135624, 0.143005, 0.157162, 0.183199, 0.231171, 0.324857, 0.523552", \
-                           "0.15995, 0.167324, 0.181447, 0.207435, 0.255321, 0.348961, 0.547627", \
-                           "0.199447, 0.206667, 0.220569, 0.246184, 0.293873, 0.387461, 0.586104", \
-                           "0.238892, 0.246156, 0.260146, 0.285995, 0.333698, 0.426874, 0.624646", \
-                           "0.273561, 0.280919, 0.295095, 0.321299, 0.36956, 0.463782, 0.663073");
+                    values("0.120458, 0.127841, 0.141996, 0.168052, 0.216054, 0.309772, 0.508482", \
+                           "0.124971, 0.132339, 0.146494, 0.172541, 0.220536, 0.314245, 0.512961", \
+                           "0.13575, 0.143122, 0.157264, 0.18329, 0.23126, 0.324947, 0.523654", \
+                           "0.160235, 0.167597, 0.18171, 0.207686, 0.255567, 0.349206, 0.547879", \
+                           "0.199811, 0.207022, 0.22091, 0.246513, 0.294187, 0.387766, 0.586425", \
+                           "0.239508, 0.246761, 0.260745, 0.286583, 0.334293, 0.427441, 0.6252", \
+                           "0.274489, 0.281835, 0.296011, 0.322217, 0.370484, 0.464681, 0.663969");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0345648, 0.0404554, 0.0524022, 0.0765486, 0.12736, 0.24129, 0.504116", \
-                           "0.0345638, 0.0404438, 0.052418, 0.0765438, 0.127377, 0.241304, 0.504161", \
-                           "0.0345166, 0.0404011, 0.0523556, 0.0765182, 0.127353, 0.24131, 0.504102", \
-                           "0.0343007, 0.0401906, 0.0521969, 0.0763997, 0.127309, 0.241301, 0.504135", \
-                           "0.0334354, 0.0393236, 0.0512354, 0.0755789, 0.126809, 0.241172, 0.504137", \
-                           "0.0337575, 0.0396824, 0.0517156, 0.0760225, 0.126816, 0.240273, 0.503067", \
-                           "0.0349989, 0.0409251, 0.0529739, 0.0773137, 0.128334, 0.242711, 0.504931");
+                    values("0.0347686, 0.0406344, 0.0525661, 0.0767092, 0.12756, 0.241512, 0.504425", \
+                           "0.034747, 0.0406232, 0.0525603, 0.0767055, 0.127541, 0.241518, 0.504392", \
+                           "0.0347209, 0.0405841, 0.0525169, 0.0766924, 0.127555, 0.241517, 0.504467", \
+                           "0.0344839, 0.040369, 0.0523411, 0.0765675, 0.127512, 0.241507, 0.504433", \
+                           "0.0335984, 0.0394844, 0.0513871, 0.0757188, 0.126962, 0.241381, 0.504413", \
+                           "0.0339568, 0.0398674, 0.0518881, 0.0761609, 0.127008, 0.240481, 0.503353", \
+                           "0.0352178, 0.0411399, 0.0531604, 0.0774694, 0.128552, 0.24293, 0.505162");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0192956, 0.0192807, 0.0192797, 0.0193322, 0.0194508, 0.0195773, 0.0196627", \
-                           "0.0191787, 0.0191634, 0.0191612, 0.0192136, 0.019333, 0.0194604, 0.019546", \
-                           "0.019035, 0.0190186, 0.0190171, 0.0190633, 0.0191789, 0.0193086, 0.0193975", \
-                           "0.0190577, 0.0190373, 0.0190256, 0.019058, 0.0191568, 0.0192873, 0.0193843", \
-                           "0.0199265, 0.0198895, 0.0198268, 0.0197809, 0.019803, 0.0198972, 0.0199968", \
-                           "0.0230854, 0.0229979, 0.0228637, 0.0226988, 0.0225669, 0.0225325, 0.0225726", \
-                           "0.0324784, 0.0323193, 0.0320709, 0.0317215, 0.031335, 0.0310208, 0.0308557");
+                    values("0.019255, 0.0192401, 0.0192393, 0.0192918, 0.0194103, 0.0195365, 0.0196216", \
+                           "0.0191372, 0.0191219, 0.0191202, 0.0191724, 0.0192914, 0.019419, 0.0195045", \
+                           "0.0189936, 0.0189774, 0.0189746, 0.0190216, 0.0191375, 0.0192678, 0.0193561", \
+                           "0.0190166, 0.0189962, 0.0189835, 0.019014, 0.019114, 0.0192442, 0.0193426", \
+                           "0.0198938, 0.0198481, 0.0197862, 0.0197401, 0.0197627, 0.019858, 0.0199592", \
+                           "0.0230437, 0.0229542, 0.0228212, 0.0226554, 0.0225255, 0.0224931, 0.022534", \
+                           "0.0324486, 0.0322904, 0.0320276, 0.0316778, 0.031289, 0.0309781, 0.0308153");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0245398, 0.024473, 0.0243518, 0.0243416, 0.0244874, 0.0245407, 0.0245858", \
-                           "0.0244728, 0.0243749, 0.0242856, 0.0242849, 0.0243908, 0.024475, 0.0244992", \
-                           "0.0244025, 0.0243069, 0.0242111, 0.0242128, 0.0243042, 0.0244138, 0.0244835", \
-                           "0.0245084, 0.0244042, 0.0243003, 0.0242708, 0.0243453, 0.0244581, 0.0245567", \
-                           "0.0257075, 0.0255665, 0.0253942, 0.0252845, 0.0252852, 0.0253722, 0.0254701", \
-                           "0.0294823, 0.0292837, 0.0289966, 0.0287269, 0.0285512, 0.0285375, 0.0285996", \
-                           "0.0392884, 0.038981, 0.0385529, 0.0379956, 0.0376012, 0.037307, 0.0372545");
+                    values("0.0246998, 0.0246286, 0.0245091, 0.0244766, 0.0246437, 0.0247025, 0.0247455", \
+                           "0.0246262, 0.0245277, 0.0244313, 0.0244263, 0.0245186, 0.0246321, 0.0246597", \
+                           "0.0245528, 0.0244474, 0.0243577, 0.0243544, 0.0244471, 0.0245478, 0.0246117", \
+                           "0.0246595, 0.024544, 0.024435, 0.0244057, 0.0244791, 0.024604, 0.0246915", \
+                           "0.0258554, 0.0257066, 0.0255358, 0.0254158, 0.0254143, 0.025508, 0.0256055", \
+                           "0.0296247, 0.0294292, 0.0291493, 0.0288468, 0.02868, 0.0286755, 0.0287411", \
+                           "0.0394173, 0.0391223, 0.0386672, 0.0381189, 0.0376826, 0.0374311, 0.0373831");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0254837, 0.0254791, 0.0254814, 0.0255173, 0.0255134, 0.0254379, 0.0253851", \
-                           "0.0253538, 0.0253511, 0.0253552, 0.0253892, 0.0253923, 0.025352, 0.0252859", \
-                           "0.025229, 0.025226, 0.0252364, 0.0252659, 0.0252835, 0.0252446, 0.0251803", \
-                           "0.025361, 0.0253606, 0.0253714, 0.0253977, 0.0254057, 0.025401, 0.0253422", \
-                           "0.0264307, 0.0264189, 0.0264245, 0.0264447, 0.0264669, 0.0264546, 0.0264223", \
-                           "0.0297251, 0.0297132, 0.0297033, 0.029707, 0.0297292, 0.0297197, 0.0296868", \
-                           "0.0385937, 0.0385508, 0.0385366, 0.0384973, 0.0384851, 0.0384831, 0.0384489");
+                    values("0.025183, 0.0251795, 0.0251791, 0.0252256, 0.02522, 0.0251725, 0.0251313", \
+                           "0.0250462, 0.0250487, 0.0250516, 0.0250958, 0.0251135, 0.0250789, 0.0250366", \
+                           "0.02492, 0.0249186, 0.0249349, 0.0249658, 0.0249894, 0.0249707, 0.0249176", \
+                           "0.0250562, 0.0250573, 0.0250655, 0.0251025, 0.02513, 0.0251165, 0.0250848", \
+                           "0.0261281, 0.0261263, 0.0261321, 0.026163, 0.0261849, 0.0261864, 0.0261593", \
+                           "0.0294379, 0.0294284, 0.0294172, 0.0294284, 0.0294596, 0.0294577, 0.0294447", \
+                           "0.0383099, 0.0383021, 0.0382996, 0.0382251, 0.0382283, 0.0382408, 0.0382229");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0199003, 0.0198719, 0.0198679, 0.019899, 0.0199214, 0.0199103, 0.0198853", \
-                           "0.0197524, 0.0197236, 0.0197184, 0.0197496, 0.0197717, 0.0197606, 0.0197358", \
-                           "0.0195325, 0.0195025, 0.0194951, 0.0195275, 0.0195496, 0.0195398, 0.0195166", \
-                           "0.0194296, 0.0193979, 0.0193881, 0.0194158, 0.0194441, 0.0194409, 0.0194208", \
-                           "0.0201082, 0.0200719, 0.0200549, 0.0200762, 0.0201107, 0.0201188, 0.0201052", \
-                           "0.0230572, 0.0230124, 0.0229813, 0.0229915, 0.0230279, 0.0230456, 0.0230404", \
-                           "0.0318602, 0.0317908, 0.0317282, 0.031704, 0.0317191, 0.0317411, 0.0317408");
+                    values("0.019919, 0.0198898, 0.0198876, 0.0199259, 0.0199599, 0.0199616, 0.0199457", \
+                           "0.0197695, 0.0197402, 0.0197371, 0.019774, 0.0198083, 0.0198102, 0.0197945", \
+                           "0.0195497, 0.0195193, 0.019515, 0.0195521, 0.019586, 0.0195897, 0.0195746", \
+                           "0.0194573, 0.0194251, 0.0194165, 0.019449, 0.0194882, 0.0194978, 0.0194868", \
+                           "0.0201483, 0.0201146, 0.0200968, 0.0201273, 0.0201728, 0.0201921, 0.0201876", \
+                           "0.023124, 0.0230793, 0.0230485, 0.0230647, 0.023111, 0.0231401, 0.023144", \
+                           "0.0319517, 0.0318819, 0.03182, 0.0318017, 0.0318254, 0.0318575, 0.0318685");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0101568, 0.0101941, 0.0102711, 0.0103718, 0.0104401, 0.0104648, 0.0104659", \
-                           "0.00997817, 0.010013, 0.0100886, 0.0101888, 0.0102633, 0.010291, 0.0102919", \
-                           "0.00974151, 0.00977078, 0.00982981, 0.00992107, 0.0100044, 0.010043, 0.0100491", \
-                           "0.00965375, 0.0096487, 0.00966425, 0.00971619, 0.00979353, 0.0098508, 0.00987148", \
-                           "0.0102838, 0.0102422, 0.010209, 0.0101841, 0.0102023, 0.0102434, 0.0102746", \
-                           "0.0129832, 0.0129028, 0.0127725, 0.0126375, 0.012535, 0.0124893, 0.0124756", \
-                           "0.0210773, 0.0209139, 0.020688, 0.0203907, 0.0200734, 0.0198214, 0.0196564");
+                    values("0.0101915, 0.0102288, 0.0103085, 0.0104145, 0.010491, 0.0105227, 0.0105264", \
+                           "0.0100274, 0.0100634, 0.0101411, 0.0102487, 0.0103295, 0.0103628, 0.0103671", \
+                           "0.0098115, 0.00984012, 0.00990015, 0.00999803, 0.0100899, 0.0101362, 0.0101461", \
+                           "0.00974211, 0.00973866, 0.00975665, 0.00981673, 0.009899, 0.00996112, 0.00998617", \
+                           "0.0103924, 0.0103541, 0.0103195, 0.0102933, 0.010318, 0.0103655, 0.0104008", \
+                           "0.0131013, 0.0130168, 0.0128937, 0.0127569, 0.0126578, 0.0126213, 0.0126085", \
+                           "0.0212093, 0.0210411, 0.0208119, 0.0205118, 0.0201958, 0.0199754, 0.0197797");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0203337, 0.020275, 0.020305, 0.020463, 0.02057, 0.0206058, 0.0206547", \
-                           "0.0199612, 0.0199372, 0.0199797, 0.0201013, 0.0202417, 0.0203217, 0.0203343", \
-                           "0.0196193, 0.019604, 0.0196255, 0.0197413, 0.0198825, 0.0199774, 0.0200171", \
-                           "0.0195696, 0.0195401, 0.0195543, 0.0196413, 0.0197846, 0.019905, 0.0199615", \
-                           "0.020453, 0.0203888, 0.0203271, 0.0203475, 0.0204689, 0.0206006, 0.0206832", \
-                           "0.0234301, 0.0233106, 0.0231238, 0.0230375, 0.0230264, 0.0231235, 0.0232161", \
-                           "0.0312826, 0.0310442, 0.0307065, 0.030389, 0.0302644, 0.030178, 0.0302159");
+                    values("0.020311, 0.0203265, 0.0203442, 0.0204248, 0.02063, 0.0206899, 0.02079", \
+                           "0.0200037, 0.0199802, 0.0200078, 0.0201352, 0.0202927, 0.0203779, 0.0204429", \
+                           "0.019685, 0.0196664, 0.0196879, 0.0197968, 0.0199517, 0.0200676, 0.0200982", \
+                           "0.0196403, 0.0196144, 0.0196274, 0.0197212, 0.0198613, 0.0199965, 0.0200736", \
+                           "0.0205543, 0.0204662, 0.0204089, 0.0204424, 0.0205642, 0.0206893, 0.0207808", \
+                           "0.0235418, 0.0234255, 0.0232375, 0.023124, 0.0231092, 0.023226, 0.023315", \
+                           "0.0314072, 0.0311977, 0.0308426, 0.0305258, 0.0302991, 0.0302697, 0.0303215");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0247501, 0.0247263, 0.0247257, 0.0247341, 0.0247868, 0.0248475, 0.0249221", \
-                           "0.024455, 0.0244383, 0.0244168, 0.0244357, 0.0245003, 0.0245833, 0.0246645", \
-                           "0.0242593, 0.0242432, 0.0242299, 0.0242449, 0.0243127, 0.0243969, 0.0244769", \
-                           "0.0244599, 0.0244419, 0.0244361, 0.024462, 0.0245319, 0.0246282, 0.0247032", \
-                           "0.0254633, 0.0254389, 0.0254353, 0.0254616, 0.0255198, 0.0256077, 0.0256922", \
-                           "0.0280965, 0.0280808, 0.0280505, 0.0280702, 0.0281176, 0.0281941, 0.028259", \
-                           "0.0347446, 0.0346662, 0.0346319, 0.0346161, 0.0346634, 0.0346988, 0.0347639");
+                    values("0.0246556, 0.0246396, 0.0246008, 0.0246347, 0.0246974, 0.0247558, 0.0247983", \
+                           "0.0244041, 0.0243871, 0.0243666, 0.0243865, 0.024436, 0.0245326, 0.0246161", \
+                           "0.0242513, 0.0242339, 0.0242227, 0.02424, 0.0243089, 0.0243969, 0.02448", \
+                           "0.024491, 0.0244696, 0.0244617, 0.0244929, 0.0245596, 0.0246621, 0.0247493", \
+                           "0.0255212, 0.0255001, 0.0254917, 0.0255167, 0.0255794, 0.0256716, 0.0257615", \
+                           "0.0281887, 0.0281484, 0.0281296, 0.0281545, 0.0282015, 0.0282887, 0.028353", \
+                           "0.0348079, 0.0347588, 0.0347312, 0.0347015, 0.034745, 0.0347973, 0.0348621");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0136413, 0.013611, 0.0135992, 0.0136344, 0.0137119, 0.0137864, 0.013832", \
-                           "0.0135448, 0.0135144, 0.013503, 0.0135377, 0.0136113, 0.0136843, 0.0137302", \
-                           "0.0134988, 0.0134703, 0.0134626, 0.0134948, 0.0135606, 0.013627, 0.01367", \
-                           "0.013611, 0.0135861, 0.0135799, 0.0136079, 0.0136609, 0.0137129, 0.0137481", \
-                           "0.0142448, 0.0142215, 0.0142177, 0.0142484, 0.0142954, 0.0143318, 0.0143556", \
-                           "0.0164337, 0.0164055, 0.016399, 0.0164252, 0.0164669, 0.0164879, 0.0164902", \
-                           "0.0226549, 0.0226103, 0.0225762, 0.0225771, 0.0225956, 0.02262, 0.0226153");
+                    values("0.0135895, 0.0135597, 0.0135488, 0.0135873, 0.0136672, 0.0137447, 0.0137925", \
+                           "0.0135138, 0.0134833, 0.0134734, 0.0135105, 0.0135879, 0.0136636, 0.013711", \
+                           "0.0135002, 0.0134715, 0.0134626, 0.0134979, 0.0135677, 0.0136368, 0.0136813", \
+                           "0.0136517, 0.0136264, 0.0136203, 0.0136537, 0.0137105, 0.0137653, 0.0138021", \
+                           "0.0143191, 0.0142951, 0.0142919, 0.0143249, 0.0143764, 0.0144151, 0.0144404", \
+                           "0.0165304, 0.0165026, 0.0164923, 0.0165227, 0.0165674, 0.0165932, 0.0165971", \
+                           "0.022756, 0.0227109, 0.0226767, 0.0226778, 0.0227034, 0.0227322, 0.0227311");
                 }
             }
         }

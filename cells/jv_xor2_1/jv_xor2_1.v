@@ -9,10 +9,10 @@ module jv_xor2_1 (Y, A, B);
   assign Y = A ^ B;
 
   specify
-    if (~B) (A +=> Y) = (0.234, 0.280);
-    if (B) (A -=> Y) = (0.275, 0.278);
-    if (~A) (B +=> Y) = (0.186, 0.244);
-    if (A) (B -=> Y) = (0.271, 0.229);
+    if (~B) (A +=> Y) = (0.234, 0.281);
+    if (B) (A -=> Y) = (0.274, 0.277);
+    if (~A) (B +=> Y) = (0.186, 0.245);
+    if (A) (B -=> Y) = (0.270, 0.230);
   endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,11 @@ Built so far:
 | `jv_tap_1` | well and substrate ties of the row | 1 | 1.598 |
 
 `jv-place` places a cell and its twin as one z3 problem and proves the width least: sat at 8
-sites and unsat at 7 for `jv_xor2_1`. At that width it keeps the nets of the slowest arc short
-and proves that too: `a_inv`, `a_buf`, `mux` and `Y` span 20 columns, and 19 is unsat ("The
-placer, jv-place").
+sites and unsat at 7 for `jv_xor2_1`. At that width it keeps the estimated wiring capacitance of
+the nets of the slowest arc least: `a_inv`, `a_buf`, `mux` and `Y` span 20 columns at least, and
+within them their estimate is 5,132 aF and 5,131 aF is unsat; over every 8-site placement it is
+not shown least ("The placer, jv-place"). The build answers at the figures that `make
+place-search` found and never searches.
 
 Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes from a study of
 the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
@@ -31,7 +33,8 @@ the sky130hs platform ("jv_rows, the rows block").
 
 ```
 make          # the C++ core, the placements, every cell's GDS, LEF and .mag view, and the PCell sweep, under build/
-make place    # place each footprint set with jv-place into build/place (part of make)
+make place    # place each footprint set with jv-place into build/place at its committed figures (part of make)
+make place-search  # search each set's least width, columns and estimate; prints the figures to commit
 make balance  # each member's schematic balance bench on its drawn diffusion (build/diffusion, written by make)
 make lib      # extract each cell and characterise it at three corners: Liberty and Verilog
 make char-bench      # jv_xor2_1 by the new and the old characterisation method, every entry compared
@@ -39,7 +42,8 @@ make char-reference  # every cell by the old method (5 ps step ceiling), into bu
 make compare  # jv_xor2_1 beside the kit's hd cell and the platform's hs cells on our bench (not in CI)
 make block    # place and route jv_rows with OpenROAD-flow-scripts ($FLOW_HOME) into build/jv_rows
 make test     # ctest, pytest, and signoff run on signoff/jv_cells.toml and signoff/jv_pcells.toml; jv_xor2_1's
-              # slowest arc in lib/ at 0.1 ns and 10 fF held within 3 % of the sign-off's bench (compare.speed)
+              # slowest arc in lib/ at 0.1 ns and 10 fF held within 3 % of the sign-off's bench (compare.speed);
+              # the placer's estimate of each objective net within 1.5 times Magic's C-only extraction (compare.wiring)
 ```
 
 `make lib` also runs the four grid corners of every arc at `ss_100C_1v60` a second time by the
@@ -76,14 +80,14 @@ The locked limits come from `../shared/lock` (`rsync -rl --exclude pending ../sh
 
 | path | what |
 |------|------|
-| `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with, the side bands too |
+| `rules/sky130hs.toml` | the template and the kit's rules by name; every number a generator draws with, the side bands too, and the wiring capacitance of the kit's Magic style that the placer estimates with |
 | `rules/edge_study.py` | the edge study of the platform's cells (`make edge-study`), which judges the side bands and picks the hs cells that the sign-off abuts |
 | `src/`, `include/jevra/`, `apps/` | the C++ core (geometry, GDS and LEF writers, PCells, the placement vocabulary and its checks, cell assembly, the z3 model), `jv-place`, `jv-cell` and `jv-pcell` |
 | `pcell/` | the PCell sweep (`instances.toml`), its schematic writer, the Ion bench writer and the contact study |
 | `cells/<cell>/` | schematic with sizes and Verilog model (written by `char/`); the tap's own figures |
 | `magic/` | `gds2mag.tcl`, which writes the .mag view, and `extract.tcl` for the PCell extraction test |
 | `char/` | the characteriser (`python -m char`): ngspice on the extracted netlists, Liberty and Verilog; the old method kept as its reference (`--method reference`) and the bench of the two (`python -m char.bench`) |
-| `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`); the slowest arc in a Liberty held to the bench's figure in a sign-off report (`compare.speed`, in `make test`) |
+| `compare/` | the comparison with the kit's cells (`make compare`), on char's public functions: our Magic extraction of the hs cells (`python -m compare.extract`), their gates by flavour (`compare.gates`), a Liberty reader, and the tables beside the hd cell (`compare.hd`) and the hs cells (`compare.hs`); the slowest arc in a Liberty held to the bench's figure in a sign-off report (`compare.speed`, in `make test`); the placer's estimate of each net's wiring held to Magic's C-only extraction (`compare.wiring`, in `make test`) |
 | `benches/` | ngspice benches; `balance_schematic.sp` and `balance_schematic_twin.sp` run before layout and, by `make balance`, on the drawn diffusion; `balance.sp` and `pcell_ion.sp` in the sign-off; `reference/` holds the lesson's tables |
 | `lef/` | committed LEF, written by `jv-cell` and held equal to the build by `[[rebuilt]]` |
 | `lib/` | committed Liberty at `tt_025C_1v80`, `tt_100C_1v80` and `ss_100C_1v60`, written by `char/` |

@@ -100,18 +100,22 @@ the pins rise 2.3 to 2.4 ps faster than in the base run and fall within 0.4 ps o
 The speed row's study ran the twin with its base on every sizing ("jv_xor2_1", Sized with its
 twin) and kept these widths: no sizing met the speed row with both balance rows, and the twin's
 hvt pull-ups left its rise/fall at 13 to 20 % on the diffusion bench with the wider sizings, where
-a second finger on XPY needed 10 sites. On today's placement, 2026-12-20:
+a second finger on XPY needed 10 sites. On today's placement, that of the estimate objective,
+2026-12-20 (the extracted column at 22:56 UTC; 320.93 ps, 12.96 % and 12.83 % on the wiring
+bound's placement):
 
 | figure (ps, %) | schematic | diffusion (`make balance`) | extracted |
 |----------------|-----------|----------------------------|-----------|
-| A tplh / tphl | 213.9 / 216.0 | 231.5 / 232.4 | 315.00 / 320.56 |
-| B tplh / tphl | 210.8 / 196.8 | 226.9 / 213.1 | 320.93 / 284.11 |
-| rise/fall | 7.08 | 6.47 | 12.96 |
-| A/B | 9.73 | 9.08 | 12.83 |
+| A tplh / tphl | 213.9 / 216.0 | 231.5 / 232.4 | 313.76 / 321.49 |
+| B tplh / tphl | 210.8 / 196.8 | 226.9 / 213.1 | 320.25 / 285.46 |
+| rise/fall | 7.08 | 6.47 | 12.19 |
+| A/B | 9.73 | 9.08 | 12.62 |
 
 The extracted column is `signoff sim` on a copy of `signoff/jv_cells.toml` under `build/twin/`
 that names `jv_xor2l_1`, with a copy of `benches/balance.sp` on it, with resistance, tt 25 C. Both
-figures are under the 15 % of the twins' rows, which come with the twin's sign-off (S3).
+figures are under the 15 % of the twins' rows, which the lock now holds (`xor2l_1_rise_fall`,
+`xor2l_1_a_b`); the sign-off judges them once the twin is in `library.cells` (S3), and until then
+they stand in `signoff/pending` with these figures.
 
 ## Search
 

@@ -2,18 +2,21 @@
 
 `jv-place` places one footprint set, a base cell and its twin or a cell alone, as one z3
 problem, and proves the width least: sat at W sites and unsat at W - 1, on the same
-constraints. `jv-cell` draws each member from the placement that it writes,
-`build/place/<set>.json`. Both read one vocabulary and judge it with one piece of code, so the
-set that the model spans is the set that the drawer draws (review row DR15).
+constraints. At that width it keeps the estimated wiring capacitance of the slow nets least.
+`jv-cell` draws each member from the placement that it writes, `build/place/<set>.json`. Both
+read one vocabulary and judge it with one piece of code, so the set that the model spans is the
+set that the drawer draws (review row DR15).
 
-| set | members | W | area (um2) | `sky130_fd_sc_hs__xor2_1` | short nets | columns |
-|-----|---------|---|------------|---------------------------|------------|---------|
-| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 | `a_inv`, `a_buf`, `mux`, `Y` | 20 |
+| set | members | W | area (um2) | `sky130_fd_sc_hs__xor2_1` | objective nets | columns | estimate (aF) |
+|-----|---------|---|------------|---------------------------|----------------|---------|---------------|
+| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 | `a_inv`, `a_buf`, `mux`, `Y` | 20 | 5,132 |
 
-From `make place` on 2026-12-20: sat at 8 sites, unsat at 7; at 8 sites the short nets span 20
-columns together, and 19 is unsat. The 9-site hand placement of the first landing gave 14.386
-um2. jv_xor2_1 at 8 sites passes drc, abutment, lvs, lef and original in `signoff run
-signoff/jv_cells.toml`.
+From `make place-search` on 2026-12-20: sat at 8 sites, unsat at 7; at 8 sites the objective
+nets span 20 columns together, and 19 is unsat; within 20 columns their estimate is 5,132 aF,
+and 5,131 aF is unsat. Over every 8-site placement, 5,131 aF and 95 % of the estimate were both
+unknown within the rlimit with each of the five seeds, so the estimate is not shown least there
+(`placer:jv_xor2_1:estimate` in `signoff/pending`). The 9-site hand placement of the first
+landing gave 14.386 um2.
 
 ## The vocabulary
 
@@ -82,39 +85,82 @@ placement it is given and fails on the first problem, naming both elements.
   checks of one width together.
 - The answer keeps one tree a net, from its first terminal to the others.
 - z3 runs as its finite-domain solver (`QF_FD`), whose SAT core takes the solver's
-  `random_seed` (1) where the SMT core would read `smt.random_seed`, with an `rlimit` of
-  200,000,000 an answer (`PLACE_RLIMIT`). An unknown answer, or a spent rlimit, stops the build
-  with the set and the width.
+  `random_seed` where the SMT core would read `smt.random_seed`, with an `rlimit` of
+  200,000,000 for each seed's try at an answer (`PLACE_RLIMIT`). An answer that every seed
+  leaves unknown stops the build with the set, the width and the bound (Seeds).
 
-## The wiring bound
+## The objective
 
-Among placements of the least width, the placer keeps the nets of the slowest arc short. The
-Makefile names them for each set (`SHORT_jv_xor2_1 := a_inv a_buf mux Y`, passed as `--short`),
-and the placer minimises the columns that they span, summed over the nets.
+Among placements of the least width, the placer keeps the estimated wiring capacitance of the
+nets of the slowest arc least. The Makefile names them for each set (`NETS_jv_xor2_1 := a_inv
+a_buf mux Y`, passed as `--net`).
 
-- A net spans a column when it has an element there or on both sides of it: a finger of its gate,
-  a contact, a pin with its access column, a wire, mcon, poly run, stair or pad. One Boolean a
-  net and column says so, from a chain of ORs from each side; the bound is an at-most on all of
-  them.
-- The first count is read from the elements of the width's own sat answer, and the spans join
-  the problem after it, which they would only perturb. A check of the solver with the spans
-  added, before any bound, once took 168 million of rlimit after a width's answer of 21 million
-  (review row Z7). Each later count is read both ways and must agree.
-- Each bound is asserted in a scope of its own (push, check, pop), so that a bound that is unsat
-  leaves the solver as it was; cuts found inside a scope are asserted again after it.
-- The search starts at `--columns` (`COLUMNS_jv_xor2_1 := 20`, the last figure proved) or one
-  under the width's answer. A sat answer sets the next bound one column under its own spans; an
-  unsat bound under the last sat answer is tried one column higher, until the sat answer at B
-  and the unsat one at B - 1 stand together. A wrong start costs answers, not the proof.
-- Each bound is an answer of its own under the rlimit; unknown stops the build with the set, the
-  width and the bound.
-- `build/place/<set>.json` holds, under `solver.wiring`, the nets, the width, the least count and
-  every answer of the search with its bound, columns and rlimit spent.
+- Each element's capacitance comes from its drawn poly, li1 and met1 (`Geometry::capacitance`):
+  area to the substrate, and along every edge half the fringe to the substrate and half the
+  coupling to another net at the layer's spacing rule, where that is more than the fringe. A
+  run counts from node to node, so two runs that meet are not counted twice; an mcon and a poly
+  contact count their whole shapes, a contact its li1 strap, a finger its gate off the
+  diffusion, and a pin nothing, since the router's mcon is not drawn. The values are the kit's
+  Magic extraction style (`[capacitance]` in the rule table, from `sky130A.tech`, style
+  `ngspice()`): poly 106.13 aF/um2 and 55.27 aF/um, li1 36.99 and 40.70, met1 25.78 and 40.57,
+  and `defaultsidewall` 16.0, 25.5 (offset 0.14) and 44 (offset 0.25) at poly.2, li.3 and m1.2.
+  Each element's figure is rounded to a whole aF, the objective's unit.
+- Why half: in Magic's C-only extraction of `jv_xor2_1`, 73 % of `a_inv`'s 1.563 fF is coupling
+  to other signal nets and 15 % is substrate. An estimate of free edges (area and perimeter
+  alone) came to 0.62 to 0.88 times Magic's figure on the seven signal nets of the column-bound
+  placement, and one with another net beside every edge at the spacing rule to 1.13 to 1.62
+  times; Magic lay between the two. We chose the half after seeing both on this one cell, so
+  the test below is not independent on `jv_xor2_1`; the next cells are its first fresh check.
+- The objective is the estimate summed over the nets, a pseudo-Boolean bound over the element
+  variables of those nets (`z3::pble`). Asked alone, it stalls. In a first trial, with another
+  net beside every edge, the bound went down from the width's answer (8,613 aF) in small steps
+  until z3 answered unknown within 200,000,000, then 95 % of the best was unknown too. Six
+  variants of the model (cut sets of pieces alone or grown by 8 or 16 steps, each with and
+  without a lower bound from the lines that a net spans) all stopped so, between 7,212 and
+  7,823 aF, above the column-bound placement's own 7,180 aF in that estimate. Fixed bounds of
+  8,000 down to 5,500 aF in that model, and of 4,875 and 3,000 aF in today's, each from a fresh
+  solver, were unknown. Under a tight bound each check finds a route in pieces, and the cuts
+  that join them come one check at a time (review rows Z4 and Z8).
+- So the search has a guide: the columns that the nets span together (the count of the first
+  bound, "a column counts for a net when the net has something at it or on both sides of it"),
+  brought down to the least that z3 answers, and the estimate searched within that count.
+  There the bound answers in seconds: 5,284 aF at the column-bound answer, 5,132 aF after six
+  steps, 5,131 aF unsat in 11,229,469 of rlimit. A guide of 22 columns found the same 5,132 aF
+  and proved 95 % of it within 22 columns (an earlier binary, 2026-12-20).
+- Over every placement of the width the search then asks one unit under the estimate and 95 %
+  of it, without the guide. The bound is ours, not the specification's: an unknown there keeps
+  the answer, and the gap is unbounded, never a failure of the width proof (DR33).
+- Each bound holds in a scope of its own (push, check, pop), so that an unsat answer leaves the
+  solver as it was; cuts found inside a scope are asserted again after it. The spans and the
+  bound join the problem after the width's own answer, which they would only perturb (Z7).
+- `build/place/<set>.json` holds, under `solver.objective`, the nets, the columns, the estimate
+  of each net and in all, what is proved within the columns and everywhere, and every answer
+  with its bound, columns, estimate, seed and rlimit.
 
-The count is a proxy for the wire. It does not weigh li1 against met1, a long run against a short
-one inside the span, or the nets outside the list: in the answer for `jv_xor2_1`, `a_buf` runs
-from column 10 out to column 15 and back inside the span that `Y` already takes. "jv_xor2_1",
-Wiring, gives each net's extracted capacitance before and after.
+## Seeds
+
+A sat answer is judged again by `jv-cell` before anything is drawn, so it may come from any
+seed. Each answer tries the seeds of `--seeds` in turn (the build gives 1 to 5) while z3 answers
+unknown, each with the whole rlimit, in the same solver; the placement file records the seed
+that answered and every try. An unsat answer is a proof whichever seed gave it, and always comes
+from the whole model.
+
+## The build and the search
+
+The build never searches (DR34). `make place` answers each set at its committed width and one
+site under it, at its committed columns, and at its committed estimate and under it as its proof
+says: one unit under (`unit`), 95 % of it (`95`), or not at all (`none`). The figures are the
+Makefile's `WIDTH_`, `COLUMNS_`, `BOUND_` and `PROOF_` of each set, as `make place-search` printed
+them. A committed figure that no longer answers as it did, sat where unsat was proved or unsat
+where sat was found, stops the build with a message that names the set, the width and the figure
+and says to run the search. `make place-search` runs when a schematic, the rule table or the
+placer changes: the least width from the larger row's finger count plus two, then the columns
+and the estimate at that width, then the committed answers again as the build makes them, and
+it prints the four figures to commit.
+
+After the sets, `make place` prints the summed rlimit of every answer of every placement, each
+seed's try counted, and fails past 1,200,000,000 (`PLACE_BUDGET`). Sets are separate make
+targets, so `make -j2` places two at a time, each answer on one thread.
 
 ## Restrictions
 
@@ -136,27 +182,55 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 ## Runs
 
 `make place` on this machine (8 cores; the solver is one thread), 2026-12-20, z3 4.13.3, rlimit
-200,000,000 an answer, seed 1:
+200,000,000 an answer, seeds 1 to 5 (seed 1 answered each):
 
-| set | sites | answer | rlimit spent | checks | cuts | here | CI, 2 cores |
-|-----|-------|--------|--------------|--------|------|------|-------------|
-| jv_xor2_1 | 8 | sat, 35 columns | 15,836,746 | 1 | 0 | 4.0 to 5.1 s | 4.8 s |
-| jv_xor2_1 | 8, at most 20 columns | sat, 20 columns | 66,055,257 | 11 | 56 | 26.9 to 29.9 s | 30.0 s |
-| jv_xor2_1 | 8, at most 19 columns | unsat | 12,260,872 | 3 | 14 | 3.8 to 5.0 s | 5.5 s |
-| jv_xor2_1 | 7 | unsat | 7,936,475 | 1 | 0 | 1.7 to 2.4 s | 2.5 s |
+| set | sites | asked | answer | rlimit spent | checks | cuts | here | CI, 2 cores |
+|-----|-------|-------|--------|--------------|--------|------|------|-------------|
+| jv_xor2_1 | 7 | | unsat | 7,936,475 | 1 | 0 | 2.3 s | CI_7 |
+| jv_xor2_1 | 8 | | sat, 35 columns, 6,265 aF | 15,836,746 | 1 | 0 | 4.4 s | CI_8 |
+| jv_xor2_1 | 8 | at most 20 columns | sat, 20 columns, 5,284 aF | 66,055,257 | 11 | 56 | 36.0 s | CI_20 |
+| jv_xor2_1 | 8 | at most 5,132 aF within 20 columns | sat, 5,132 aF | 5,212,937 | 3 | 4 | 2.3 s | CI_B |
+| jv_xor2_1 | 8 | at most 5,131 aF within 20 columns | unsat | 24,364,049 | 7 | 34 | 14.5 s | CI_U |
 
-The whole command took 40.7 s here. The CI column is the build stage of `.ci/run` on a clean
-clone (`taskset -c 0,1`, 2026-12-20), which wrote the same file byte for byte. The width's answers are those of the placer before the bound,
-and the model is the same; the bound adds the three answers of the wiring.
+The five answers spent 119,405,464 of the build's 1,200,000,000. The CI column is the build stage
+of `.ci/run` on a clean clone (`taskset -c 0,1`), which wrote the same file byte for byte. The
+sat answer at 20 columns is the placement of the last landing's wiring bound; the estimate's
+answers then move routes only.
+
+`make place-search` took 14 min 12 s here: the widths as above, the columns from 35 down to 20
+(seven sat answers and 19 unsat in 15,392,400), the estimate within 20 columns from 5,719 down
+to 5,132 aF (six sat answers and 5,131 aF unsat in 11,229,469), then 5,131 aF and 4,875 aF over
+every placement, each unknown with seeds 1 to 5 (1,000,000,000 each, 342 and 345 s), and last the
+build's answers again.
+
+### Seeds
+
+Each seed alone on the build's answers (`jv-place ... --seeds N --width 8 --columns 20 --bound
+5132 --proof unit`, 2026-12-20 from 22:57 UTC, five runs at once on this machine beside a
+search and the block flow):
+
+| seed | 7 sites, unsat | 8 sites, sat | 20 columns, sat | 5,132 aF, sat | 5,131 aF, unsat | run |
+|------|----------------|--------------|-----------------|---------------|-----------------|-----|
+| 1 | 7,936,475 | 15,836,746 | 66,055,257 | 5,212,937 | 24,364,049 | 72 s |
+| 2 | 8,130,358 | 106,540,305 | 21,196,704 | 7,104,399 | 20,179,657 | 82 s |
+| 3 | 8,140,569 | unknown at 200,000,000 | | | | 134 s |
+| 4 | 7,349,195 | 153,038,894 | 23,065,455 | 13,999,776 | 14,638,166 | 127 s |
+| 5 | 7,656,927 | unknown at 200,000,000 | | | | 114 s |
+
+- The unsat answers cost much the same with every seed; the width's sat answer costs 7 to 10
+  times more with seeds 2 and 4 than with seed 1, and seeds 3 and 5 do not answer it. Every seed
+  that reached the estimate found 5,132 aF least within 20 columns.
+- With the list 1 to 5, seed 1 answers first and the others are never tried; a set whose width
+  seed 1 leaves unknown would spend 200,000,000 before seed 2, within the build's budget.
+
+### Cases
 
 - The answer's effort varies from one problem to the next, and with the order of the model's
   clauses (review row Z4). `jv_xor2_1` placed alone at 8 sites, without its twin, needed
-  202,568,423 of rlimit, 19 checks and 83 cuts (96 s on this machine). During the speed row's
-  study, wider devices took 20 to 235 million for a sat answer at 8 to 10 sites, and a few went
-  unknown at 200 million; the rlimit was raised from 30,000,000 to 200,000,000 an answer, over
-  three times the dearest answer of today's build. Four kinds of eager cut were tried and none
-  kept: each made one set cheaper and another dearer. A set that needs more needs a model whose
-  connection is not cut lazily, not a larger count.
+  202,568,423 of rlimit, 19 checks and 83 cuts (96 s on this machine), before the seeds. During
+  the speed row's study, wider devices took 20 to 235 million for a sat answer at 8 to 10 sites,
+  and a few went unknown at 200 million. A set that needs more needs a model whose connection is
+  not cut lazily, not a larger count.
 - The frozen hand placement of the first landing, `tests/cases/place_xor2_frozen.json` (9
   sites), is in the model's span: `jv_place_frozen_hand` pins every element of it and requires
   sat.
@@ -164,11 +238,21 @@ and the model is the same; the bound adds the three answers of the wiring.
   rlimit of 2,000 makes the same problem unknown and fails; an nfet on VPWR is unsat at every
   width; 3.0 um of nfet folds into no finger count and fails with its name; a twin wired
   differently from its base fails with the device's name.
-- The wiring bound on the inverter: Y spans 2 columns at least (a contact on an even column, a
-  pin on an odd one) and Y with A 3, each with the count under it unsat; a start under the least
-  climbs to it; a net named twice or not in the set, and `--columns` without `--short` or at 0,
-  fail with their names. Two runs with the bound write the same file (`jv_place_twice`). No case
-  makes z3 answer unknown inside the bound's search: on the small sets the bound costs a few
-  thousand of rlimit against hundreds of thousands for the width.
+- The objective on the inverter: A's least estimate is 470 aF in 1 column, by hand from the
+  rule table (its gate column's poly from stair_low to lane4, one poly contact, and both gates
+  off their diffusion; `test_capacitance` holds each element to its hand figure), with 469 aF
+  unsat within the column and everywhere (`jv_place_objective_by_hand`). The committed figures
+  pass (`jv_place_committed`, `_95`, `_none`); one aF under or over the bound, one column under
+  the least, a width under or over the least, and a garbled proof each stop with the set, the
+  figure and "run `make place-search`". An unknown answer under the guide names the set, the
+  width and the guide (`jv_place_committed_unknown`, the pair at an rlimit of 20,000,000). A net
+  named twice or not in the set fails with its name; so do a missing or non-positive capacitance
+  in the rule table (`jv_place_capacitance_missing`, `_zero`, and `test_rules` at 0 and 0.001).
+  Two runs with the objective write the same file (`jv_place_twice`).
+- The seeds: the inverter's width at an rlimit of 419,000 is unknown with seed 1 and sat with
+  seed 2, and the file keeps both tries (`jv_place_second_seed`); with seed 1 alone it fails
+  (`jv_place_first_seed_only`).
+- The budget: two placements of 600,000,000 each pass a cap of 1,200,000,000 and fail one of
+  1,199,999,999; a missing, garbled or negative figure fails.
 - F6 (`tests/faults/f6_placer_contradiction.patch`) adds a constraint that contradicts one
   already there; `make place-check` must then fail with "no placement fits".
