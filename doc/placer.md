@@ -124,9 +124,10 @@ a_buf mux Y`, passed as `--net`).
 - So the search has a guide: the columns that the nets span together (the count of the first
   bound, "a column counts for a net when the net has something at it or on both sides of it"),
   brought down to the least that z3 answers, and the estimate searched within that count.
-  There the bound answers in seconds: 5,284 aF at the column-bound answer, 5,132 aF after six
-  steps, 5,131 aF unsat in 11,229,469 of rlimit. A guide of 22 columns found the same 5,132 aF
-  and proved 95 % of it within 22 columns (an earlier binary, 2026-12-20).
+  There the bound answers in seconds: in `make place-search` the estimate went from 5,483 aF at
+  the guide's answer to 5,132 aF in five steps, and 5,131 aF was unsat in 5,929,236 of rlimit. A
+  guide of 22 columns, tried in the first trial's model, found the same 5,132 aF and proved 95 %
+  of it within 22 columns.
 - Over every placement of the width the search then asks one unit under the estimate and 95 %
   of it, without the guide. The bound is ours, not the specification's: an unknown there keeps
   the answer, and the gap is unbounded, never a failure of the width proof (DR33).
@@ -186,22 +187,25 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 
 | set | sites | asked | answer | rlimit spent | checks | cuts | here | CI, 2 cores |
 |-----|-------|-------|--------|--------------|--------|------|------|-------------|
-| jv_xor2_1 | 7 | | unsat | 7,936,475 | 1 | 0 | 2.3 s | CI_7 |
-| jv_xor2_1 | 8 | | sat, 35 columns, 6,265 aF | 15,836,746 | 1 | 0 | 4.4 s | CI_8 |
-| jv_xor2_1 | 8 | at most 20 columns | sat, 20 columns, 5,284 aF | 66,055,257 | 11 | 56 | 36.0 s | CI_20 |
-| jv_xor2_1 | 8 | at most 5,132 aF within 20 columns | sat, 5,132 aF | 5,212,937 | 3 | 4 | 2.3 s | CI_B |
-| jv_xor2_1 | 8 | at most 5,131 aF within 20 columns | unsat | 24,364,049 | 7 | 34 | 14.5 s | CI_U |
+| jv_xor2_1 | 7 | | unsat | 7,936,475 | 1 | 0 | 2.3 s | 2.4 s |
+| jv_xor2_1 | 8 | | sat, 35 columns, 6,265 aF | 15,836,746 | 1 | 0 | 4.4 s | 4.3 s |
+| jv_xor2_1 | 8 | at most 20 columns | sat, 20 columns, 5,284 aF | 66,055,257 | 11 | 56 | 36.0 s | 31.1 s |
+| jv_xor2_1 | 8 | at most 5,132 aF within 20 columns | sat, 5,132 aF | 5,212,937 | 3 | 4 | 2.3 s | 2.0 s |
+| jv_xor2_1 | 8 | at most 5,131 aF within 20 columns | unsat | 24,364,049 | 7 | 34 | 14.5 s | 12.2 s |
 
 The five answers spent 119,405,464 of the build's 1,200,000,000. The CI column is the build stage
-of `.ci/run` on a clean clone (`taskset -c 0,1`), which wrote the same file byte for byte. The
+of `.ci/run` on a clean clone of 67cacdf (`taskset -c 0,1`, 2026-12-20, build stage 131 s), which
+wrote the same file byte for byte. The
 sat answer at 20 columns is the placement of the last landing's wiring bound; the estimate's
 answers then move routes only.
 
-`make place-search` took 14 min 12 s here: the widths as above, the columns from 35 down to 20
-(seven sat answers and 19 unsat in 15,392,400), the estimate within 20 columns from 5,719 down
-to 5,132 aF (six sat answers and 5,131 aF unsat in 11,229,469), then 5,131 aF and 4,875 aF over
-every placement, each unknown with seeds 1 to 5 (1,000,000,000 each, 342 and 345 s), and last the
-build's answers again.
+`make place-search` took 15 min 6 s here (2026-12-20 from 22:57 UTC): the widths as above, the
+columns from 35 down to 20 (nine sat answers, and 19 unsat in 7,233,330), the estimate within 20
+columns from 5,483 down to 5,132 aF (five sat answers, and 5,131 aF unsat in 5,929,236), then
+5,131 aF and 4,875 aF over every placement, each unknown with seeds 1 to 5 (1,000,000,000 each,
+372 and 296 s), and last the build's answers again: the placement is that of `make place`, and
+the file differs only in the search's own record (the least columns, and the answers over every
+placement).
 
 ### Seeds
 
