@@ -522,7 +522,7 @@ balance", Figures.
      - Magic's C-only extraction gives ``a_inv`` 1.563 fF, of which 1.149 fF to other signal nets
        and 0.229 fF to the substrate. An estimate of area and perimeter alone came to 0.62 to 0.88
        times Magic's figure on the seven signal nets; one with another net beside every edge at the
-       spacing rule to 1.13 to 1.62 times, past the factor of 1.5 on three nets.
+       spacing rule to 1.13 to 1.62 times, past the factor of 1.5 on four nets.
      - major
      - Each edge counts half free and half beside another net at the layer's spacing rule, from the
        style's ``defaultsidewall``. The choice was made after seeing both on ``jv_xor2_1``, so the

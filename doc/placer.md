@@ -126,8 +126,8 @@ a_buf mux Y`, passed as `--net`).
   brought down to the least that z3 answers, and the estimate searched within that count.
   There the bound answers in seconds: in `make place-search` the estimate went from 5,483 aF at
   the guide's answer to 5,132 aF in five steps, and 5,131 aF was unsat in 5,929,236 of rlimit. A
-  guide of 22 columns, tried in the first trial's model, found the same 5,132 aF and proved 95 %
-  of it within 22 columns.
+  guide of 22 columns, tried with a scratch build of the placer on today's estimate, found the
+  same 5,132 aF and proved 95 % of it within 22 columns.
 - Over every placement of the width the search then asks one unit under the estimate and 95 %
   of it, without the guide. The bound is ours, not the specification's: an unknown there keeps
   the answer, and the gap is unbounded, never a failure of the width proof (DR33).
