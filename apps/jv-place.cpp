@@ -7,7 +7,6 @@
 #include <algorithm>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -203,18 +202,9 @@ int budget(const std::string& count, const std::vector<std::string>& placements)
         if (cap == 0) throw std::runtime_error("--budget must be 1 or more");
         if (placements.empty()) throw std::runtime_error("--budget sums the placements, and no --placement names one");
         for (const auto& path : placements) {
-            std::ifstream in(path);
-            if (!in) throw std::runtime_error(path + ": cannot read the placement");
-            std::stringstream text;
-            text << in.rdbuf();
-            json::value root;
-            try {
-                root = json::parse(text.str());
-            } catch (const std::exception& e) {
-                throw std::runtime_error(path + ": cannot parse: " + e.what());
-            }
-            const json::value* solver = root.is_object() ? root.as_object().if_contains("solver") : nullptr;
-            const json::value* spent = solver && solver->is_object() ? solver->as_object().if_contains("rlimit_spent") : nullptr;
+            Placement p = read_placement(path);
+            json::value solver = p.solver.empty() ? json::value() : json::parse(p.solver);
+            const json::value* spent = solver.is_object() ? solver.as_object().if_contains("rlimit_spent") : nullptr;
             if (!spent || !(spent->is_uint64() || (spent->is_int64() && spent->as_int64() >= 0)))
                 throw std::runtime_error(path + ": no whole 'rlimit_spent' in its solver record");
             unsigned long long v = spent->is_uint64() ? spent->as_uint64() : static_cast<unsigned long long>(spent->as_int64());

@@ -8,6 +8,7 @@ from pathlib import Path
 from char.characterise import grid_of, read_toml
 from char.errors import CharacterisationError
 
+from .files import json_of
 from .liberty import read as read_liberty, value as liberty_value
 
 KINDS = ("cell_rise", "cell_fall")
@@ -59,18 +60,7 @@ def slowest_in_tables(liberty_path, cell_name, transition_ns, load_pf):
 # REPORT
 def report_of(report_path):
     path = Path(report_path)
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise SpeedError(f"{path}: no such file") from None
-    except OSError as error:
-        raise SpeedError(f"{path}: cannot be read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise SpeedError(f"{path}: not text: {error}") from None
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SpeedError(f"{path}: not JSON: {error}") from None
+    report = json_of(path, SpeedError)
     if not isinstance(report, dict):
         raise SpeedError(f"{path}: not a signoff report, whose top is a table")
     return report

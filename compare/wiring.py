@@ -7,6 +7,8 @@ from pathlib import Path
 
 from char.errors import CharacterisationError
 
+from .files import json_of, text_of
+
 
 class WiringError(CharacterisationError):
     pass
@@ -16,24 +18,10 @@ SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
 
 
-def text_of(path):
-    try:
-        return Path(path).read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise WiringError(f"{path}: no such file") from None
-    except OSError as error:
-        raise WiringError(f"{path}: cannot be read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise WiringError(f"{path}: not text: {error}") from None
-
-
 # ESTIMATE
 def estimates(placement_path):
     """Each objective net's estimated wiring capacitance in aF, from the placer's record."""
-    try:
-        placement = json.loads(text_of(placement_path))
-    except json.JSONDecodeError as error:
-        raise WiringError(f"{placement_path}: not JSON: {error}") from None
+    placement = json_of(placement_path, WiringError)
     solver = placement.get("solver") if isinstance(placement, dict) else None
     objective = solver.get("objective") if isinstance(solver, dict) else None
     nets = objective.get("nets_aF") if isinstance(objective, dict) else None
@@ -52,7 +40,7 @@ def extracted(netlist_path):
     """Each net's capacitance in aF, the sum of every capacitor of the netlist that touches it."""
     nets = {}
     count = 0
-    for number, line in enumerate(text_of(netlist_path).splitlines(), 1):
+    for number, line in enumerate(text_of(netlist_path, WiringError).splitlines(), 1):
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue

@@ -491,7 +491,7 @@ balance", Figures.
        ``jv_place_committed`` and its cases one aF and one column either side of the least, a
        width under and over it, and a garbled proof; ``jv_place_budget_at_cap`` and
        ``jv_place_budget_past_cap`` (1,200,000,000 passes, one under it fails), a missing, a
-       garbled and a negative figure. The build's answers and times: "The placer, jv-place", Runs.
+       garbled and a negative figure, and a file that is no placement. The build's answers and times: "The placer, jv-place", Runs.
    * - Z8
      - The estimate alone, asked under a bound, stalls.
      - From the width's answer the bound went down in small steps until z3 answered unknown within

@@ -256,7 +256,8 @@ search and the block flow):
 - The seeds: the inverter's width at an rlimit of 419,000 is unknown with seed 1 and sat with
   seed 2, and the file keeps both tries (`jv_place_second_seed`); with seed 1 alone it fails
   (`jv_place_first_seed_only`).
-- The budget: two placements of 600,000,000 each pass a cap of 1,200,000,000 and fail one of
-  1,199,999,999; a missing, garbled or negative figure fails.
+- The budget reads each file as a placement (`read_placement`): two placements of 600,000,000
+  each pass a cap of 1,200,000,000 and fail one of 1,199,999,999; a missing or garbled file, a
+  negative or absent figure, and a file that is no placement fail.
 - F6 (`tests/faults/f6_placer_contradiction.patch`) adds a constraint that contradicts one
   already there; `make place-check` must then fail with "no placement fits".
