@@ -58,7 +58,7 @@ NETS_jv_xor2_1 := a_inv a_buf mux Y
 # searches.
 WIDTH_jv_xor2_1 := 8
 COLUMNS_jv_xor2_1 := 20
-BOUND_jv_xor2_1 := 5132
+BOUND_jv_xor2_1 := 5116
 PROOF_jv_xor2_1 := unit
 PLACE_RLIMIT := 200000000
 PLACE_SEEDS := 1,2,3,4,5

@@ -11,7 +11,7 @@ jv_xor2_1 schematic balance, tt 25 C 1.8 V, 0.1 ns input transition, 10 fF load
 * Keep the driver at the sizes of XNY and XPY in the cell.
 .subckt driver in out VGND VPWR
 XN out in VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP out in VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XP out in VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.92 l=0.15
 .ends
 
 vdd vdd 0 {supply}

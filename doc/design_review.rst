@@ -11,8 +11,8 @@ DR17 to DR26 (Design review of the Jevra architecture, Review after the third la
 holds DR17 and DR22 to DR26, which came with the side bands, E1, a finding of the edge study,
 DR19 to DR21 with E2 and E3, which came with the faster characteriser, DR18 and DR23 with
 E4 and E5, which came with the hs cells on our bench, DR27 and DR29 with Z4 to Z7, which
-came with the speed row's work, and DR33 and DR34 with Z8 to Z11, which came with the placer's
-estimate objective.
+came with the speed row's work, DR33 and DR34 with Z8 to Z11, which came with the placer's
+estimate objective, and T1 with the balance rows at 100 C.
 
 Built today: the C++ core, the PCells (FET, tap, guard ring, via stack) with ``jv-pcell`` and
 their sweep's sign-off, ``jv-cell`` with its side bands from the edge study of the platform's
@@ -57,8 +57,8 @@ balance", Figures.
      - major
      - Binding row ``pcell_ion.worst_ratio`` >= 0.95 at all three corners (Jevra architecture,
        S1).
-     - ``signoff run signoff/jv_pcells.toml`` measures the row on the 17 FET instances of the
-       sweep: least 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot (2026-12-20, "The PCell
+     - ``signoff run signoff/jv_pcells.toml`` measures the row on the 16 FET instances of the
+       sweep: least 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot (2026-12-21, "The PCell
        sweep", Sign-off). It is open in ``signoff/pending``; see P1.
    * - DR3
      - The platform overrides ``TAP_CELL_NAME``.
@@ -144,7 +144,7 @@ balance", Figures.
      - The cell leakage runs of ``char/`` set gmin 1e-18 and write ``leakage_power`` per input
        state at every corner. ``make device-table`` sweeps every device at every finger width of
        the cells and on a two-device stack into ``doc/device_sweeps.csv``; ``pfet_01v8`` Ioff at
-       0.42 um is 0.11 of the figure scaled from 1 um ("Device table", Finger widths, 2026-12-20).
+       0.42 um is 0.11 of the figure scaled from 1 um ("Device table", Finger widths, 2026-12-21).
        The S4 prediction test and F7 are not built yet and stay pending.
    * - DR12
      - A twin drawn on the base's placement gave a LEF that differs in 30 lines.
@@ -447,10 +447,11 @@ balance", Figures.
      - The speed rows hold each cell within 10 % of its hs cell; the placer keeps ``a_inv``,
        ``a_buf``, ``mux`` and ``Y`` short.
      - ``make place``: the four nets span 20 columns at 8 sites and 19 is unsat, and within them
-       their estimated wiring is least (Z8). The sign-off's balance bench (2026-12-20): the
-       slowest arc is 281.52 ps, against 293.97 ps before the column bound and 280.62 ps with it,
-       and the row's 253.4 ps stays open in ``signoff/pending`` with the study ("jv_xor2_1", Sized
-       with its twin): no sizing met it with both balance rows at 8, 9 or 10 sites (Z5, Z6, Z11).
+       their estimated wiring is least (Z8). The sign-off's balance bench (2026-12-21): the
+       slowest arc is 274.18 ps with the pfets widened for A/B at 100 C (T1), against 293.97 ps
+       before the column bound and 280.62 ps with it, and the row's 253.4 ps stays open in
+       ``signoff/pending`` with the study ("jv_xor2_1", Sized with its twin): no sizing met it with
+       both balance rows at 8, 9 or 10 sites (Z5, Z6, Z11).
    * - DR29
      - Re-sizing a base after its twin was placed redoes the pair's footprint.
      - One hvt finger at the row's 1.10 um gives 72 to 75 % of the base's pull-up, so a base sized
@@ -461,9 +462,10 @@ balance", Figures.
      - The study of the speed row ran both members on the schematic, diffusion and extracted
        benches for every sizing ("jv_xor2_1", Sized with its twin): a twin rise/fall of 13 to 20 %
        on the diffusion bench at 9 sites, and a second twin finger on XPY needed 10 sites. The pair
-       keeps one finger a device; the twin extracted at 321.49 ps, 12.19 % rise/fall and 12.62 %
-       A/B on the kept placement, under its rows of 15 % (a configuration copy; its sign-off is
-       S3's, and its rows stand in ``signoff/pending``).
+       keeps one finger a device; the twin extracted at 320.26 ps, 11.50 % rise/fall and 12.26 %
+       A/B at tt and 25 C, and 8.23 and 10.77 % at tt and 100 C, on the kept placement, under its
+       rows of 15 % (a configuration copy, 2026-12-21; its sign-off is S3's, and its rows stand in
+       ``signoff/pending``).
    * - DR33
      - The placer's costly answers are the sat answers, and a single set is unknown at 8 sites.
      - ``jv_xor2_1`` alone at 8 sites, seed 1, rlimit 200,000,000: unknown after 16 checks; the
@@ -505,7 +507,7 @@ balance", Figures.
        within that count, where it answers in seconds; then it asks one unit under the estimate and
        95 % of it over every placement of the width. The build answers the same steps from a fresh
        solver, as the search's last step does.
-     - ``make place-search`` on ``jv_xor2_1``: 20 columns least, 5,132 aF least within them, both
+     - ``make place-search`` on ``jv_xor2_1``: 20 columns least, 5,116 aF least within them, both
        everywhere-answers unknown with seeds 1 to 5 ("The placer, jv-place", The objective).
        ``jv_place_committed_unknown``: an unknown answer names the set, the width and the guide.
    * - Z9
@@ -527,7 +529,7 @@ balance", Figures.
      - Each edge counts half free and half beside another net at the layer's spacing rule, from the
        style's ``defaultsidewall``. The choice was made after seeing both on ``jv_xor2_1``, so the
        factor test is not independent there.
-     - ``make wiring`` in ``make test`` (``python -m compare.wiring``, within 1.5): 1.04 to 1.16
+     - ``make wiring`` in ``make test`` (``python -m compare.wiring``, within 1.5): 1.04 to 1.18
        times on the four nets of the kept placement; ``tests/py/test_compare_wiring.py``;
        ``test_capacitance`` holds each element's figure to a hand figure from the rule table.
    * - Z11
@@ -540,6 +542,12 @@ balance", Figures.
      - The speed row stays open with its figure; the levels study (N row width, device order) is
        the next lever.
      - ``jv_cells:spec:xor2_1_speed`` in ``signoff/pending``; "jv_xor2_1", Wiring.
+   * - T1
+     - A/B was held at tt 25 C only.
+     - ``jv_xor2_1`` at ``tt_100C_1v80``: 16.27 %.
+     - major
+     - Balance rows at both tt corners; XPA and XPA2 1.00, XPT2 0.69, XPY 0.92 um.
+     - The sign-off's balance rows: 11.36 and 11.82 % (2026-12-21).
    * - E1
      - A facing hs row's met1 rail reaches 0.245 um into a jv cell.
      - The hs rails are 0.49 um wide against our 0.48; a jv met1 kept m1.2 from its own rail is
@@ -575,7 +583,7 @@ balance", Figures.
      - major
      - ``doc/device_sweeps.csv`` gives ``body_ioff`` beside ``ioff`` and ``stack_ioff``, so the S4
        predictor applies the stack factor to the channel share only.
-     - ``make device-table`` ("Device table", Finger widths, 2026-12-20); the S4 prediction test,
+     - ``make device-table`` ("Device table", Finger widths, 2026-12-21); the S4 prediction test,
        when it lands, is the check.
    * - E2
      - ngspice's ``meas`` misplaces a crossing when the steps are long.

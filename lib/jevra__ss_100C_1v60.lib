@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
+   jv_xor2_1 sha256 3d1976621993ba177a9ff1065d50a2a750de44a99467ee0772d57936e60c8594
 */
 library ("jevra__ss_100C_1v60") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__ss_100C_1v60") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 3.91124;
+        cell_leakage_power : 4.9651;
         leakage_power () {
             when : "!A&!B";
-            value : 5.23912;
+            value : 6.8351;
         }
         leakage_power () {
             when : "!A&B";
-            value : 2.47851;
+            value : 3.09488;
         }
         leakage_power () {
             when : "A&!B";
-            value : 3.1859;
+            value : 4.35787;
         }
         leakage_power () {
             when : "A&B";
-            value : 4.74142;
+            value : 5.57256;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00221628;
-            rise_capacitance : 0.00221628;
-            fall_capacitance : 0.00221596;
+            capacitance : 0.00238391;
+            rise_capacitance : 0.00238376;
+            fall_capacitance : 0.00238391;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00393947;
-            rise_capacitance : 0.00393825;
-            fall_capacitance : 0.00393947;
+            capacitance : 0.00395473;
+            rise_capacitance : 0.00395352;
+            fall_capacitance : 0.00395473;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.199828, 0.209523, 0.228044, 0.262812, 0.330235, 0.470586, 0.77827", \
-                           "0.205149, 0.21485, 0.233363, 0.268129, 0.335556, 0.475913, 0.783678", \
-                           "0.217596, 0.22729, 0.245794, 0.280559, 0.348003, 0.48837, 0.796108", \
-                           "0.246412, 0.256138, 0.274642, 0.309433, 0.376883, 0.517283, 0.825032", \
-                           "0.311498, 0.321245, 0.339822, 0.374588, 0.442028, 0.582481, 0.890347", \
-                           "0.43443, 0.444928, 0.464575, 0.500592, 0.568921, 0.709574, 1.0175", \
-                           "0.638256, 0.650964, 0.674122, 0.714558, 0.787019, 0.929594, 1.23793");
+                    values("0.205213, 0.214255, 0.231493, 0.263656, 0.32529, 0.45186, 0.727984", \
+                           "0.210357, 0.219403, 0.236639, 0.268796, 0.330435, 0.457007, 0.733121", \
+                           "0.222584, 0.231618, 0.248866, 0.281025, 0.342678, 0.469258, 0.745379", \
+                           "0.251344, 0.26039, 0.277638, 0.309815, 0.37147, 0.498078, 0.774151", \
+                           "0.31711, 0.326191, 0.343464, 0.375635, 0.437278, 0.563931, 0.840137", \
+                           "0.442922, 0.452689, 0.470977, 0.504363, 0.566905, 0.693857, 0.970073", \
+                           "0.652753, 0.664594, 0.686221, 0.724012, 0.791029, 0.920452, 1.19721");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0488105, 0.0569731, 0.0745358, 0.112881, 0.199854, 0.400954, 0.857898", \
-                           "0.0487977, 0.0569565, 0.074519, 0.112888, 0.199854, 0.40095, 0.858038", \
-                           "0.0488209, 0.0569865, 0.0745409, 0.112872, 0.19986, 0.400966, 0.857949", \
-                           "0.049059, 0.0571889, 0.0747045, 0.112988, 0.199924, 0.401022, 0.857903", \
-                           "0.0497005, 0.0577664, 0.0751976, 0.113333, 0.200088, 0.401013, 0.857885", \
-                           "0.0553511, 0.0632967, 0.0803083, 0.117578, 0.202547, 0.401748, 0.858199", \
-                           "0.0708675, 0.0789525, 0.0957777, 0.131621, 0.212913, 0.406791, 0.859233");
+                    values("0.0468846, 0.0543739, 0.0703878, 0.105016, 0.18268, 0.361936, 0.771007", \
+                           "0.046872, 0.0543716, 0.070383, 0.104977, 0.182701, 0.361944, 0.771058", \
+                           "0.0469248, 0.0544083, 0.0703994, 0.105001, 0.182699, 0.361954, 0.771129", \
+                           "0.0471057, 0.0545657, 0.070536, 0.105103, 0.182751, 0.36196, 0.77084", \
+                           "0.0476777, 0.0550858, 0.0709673, 0.105444, 0.182904, 0.362021, 0.770938", \
+                           "0.0530072, 0.0603109, 0.0759256, 0.109665, 0.185486, 0.362908, 0.770927", \
+                           "0.0677867, 0.0753983, 0.0910311, 0.123812, 0.196694, 0.368846, 0.772669");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.256831, 0.268525, 0.290727, 0.331148, 0.404575, 0.546347, 0.845214", \
-                           "0.261583, 0.273241, 0.295464, 0.335892, 0.409315, 0.5511, 0.849979", \
-                           "0.273028, 0.284667, 0.306883, 0.34733, 0.420729, 0.562546, 0.861467", \
-                           "0.300155, 0.311812, 0.333963, 0.374374, 0.447832, 0.589679, 0.888611", \
-                           "0.360525, 0.372133, 0.394263, 0.434556, 0.508048, 0.650064, 0.949212", \
-                           "0.465462, 0.477592, 0.500525, 0.541955, 0.6165, 0.759197, 1.05856", \
-                           "0.605917, 0.619371, 0.644657, 0.689691, 0.769111, 0.916572, 1.21866");
+                    values("0.247103, 0.258471, 0.280208, 0.320012, 0.392777, 0.534006, 0.832789", \
+                           "0.251856, 0.26322, 0.284966, 0.324775, 0.397539, 0.538785, 0.837539", \
+                           "0.263223, 0.27458, 0.296313, 0.336125, 0.408908, 0.550151, 0.848928", \
+                           "0.289895, 0.301237, 0.322962, 0.362698, 0.435526, 0.576838, 0.875623", \
+                           "0.347955, 0.35926, 0.380912, 0.420597, 0.493398, 0.634888, 0.933901", \
+                           "0.444046, 0.455889, 0.4784, 0.519284, 0.593324, 0.735614, 1.03491", \
+                           "0.567574, 0.580649, 0.605287, 0.649478, 0.72787, 0.874405, 1.17629");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0576567, 0.0663093, 0.0836417, 0.118868, 0.193725, 0.362645, 0.753777", \
-                           "0.0576754, 0.0662949, 0.0836439, 0.118839, 0.193759, 0.362634, 0.753709", \
-                           "0.0576953, 0.0663521, 0.0836653, 0.118853, 0.193777, 0.362648, 0.753355", \
-                           "0.0577718, 0.0663894, 0.0837526, 0.118995, 0.193804, 0.362648, 0.753844", \
-                           "0.058136, 0.0667678, 0.0841356, 0.119383, 0.194041, 0.362732, 0.753367", \
-                           "0.0626745, 0.0714097, 0.088913, 0.123632, 0.197107, 0.364192, 0.753729", \
-                           "0.0731327, 0.0824778, 0.100782, 0.136567, 0.209995, 0.374141, 0.75823");
+                    values("0.0568931, 0.0654485, 0.0826454, 0.117686, 0.192551, 0.361845, 0.753201", \
+                           "0.0569047, 0.0654678, 0.0826547, 0.1177, 0.192567, 0.361954, 0.753472", \
+                           "0.0569344, 0.0654817, 0.0826841, 0.117711, 0.192572, 0.361953, 0.753334", \
+                           "0.057034, 0.0655707, 0.0827896, 0.117849, 0.192687, 0.361905, 0.753465", \
+                           "0.0574789, 0.0660004, 0.0832343, 0.118262, 0.193013, 0.362058, 0.753426", \
+                           "0.0621094, 0.0707694, 0.0881042, 0.122919, 0.196374, 0.363626, 0.75386", \
+                           "0.0719659, 0.0811611, 0.0992739, 0.134806, 0.208149, 0.372972, 0.758038");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.250174, 0.259634, 0.27769, 0.311632, 0.377845, 0.517235, 0.824599", \
-                           "0.254945, 0.264389, 0.28247, 0.316405, 0.3826, 0.521992, 0.829377", \
-                           "0.26642, 0.275885, 0.293935, 0.327874, 0.394078, 0.533494, 0.840864", \
-                           "0.293667, 0.303124, 0.32117, 0.355115, 0.421326, 0.560737, 0.868138", \
-                           "0.347357, 0.356799, 0.374859, 0.408811, 0.475043, 0.614509, 0.92196", \
-                           "0.420774, 0.430307, 0.448503, 0.482613, 0.549003, 0.688683, 0.996164", \
-                           "0.50605, 0.515808, 0.534284, 0.568805, 0.635595, 0.775455, 1.08296");
+                    values("0.244897, 0.253844, 0.270829, 0.302378, 0.362817, 0.488307, 0.763856", \
+                           "0.249681, 0.258629, 0.275621, 0.307166, 0.367596, 0.493103, 0.768691", \
+                           "0.261119, 0.270062, 0.287058, 0.318606, 0.379035, 0.504523, 0.780166", \
+                           "0.287947, 0.296893, 0.313872, 0.34542, 0.405881, 0.53139, 0.80693", \
+                           "0.338542, 0.347501, 0.364482, 0.396009, 0.456482, 0.582063, 0.857721", \
+                           "0.404708, 0.413744, 0.430842, 0.462539, 0.523172, 0.648911, 0.924644", \
+                           "0.476906, 0.486088, 0.503458, 0.535486, 0.596533, 0.722423, 0.998252");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0464042, 0.0545819, 0.0721427, 0.110619, 0.198153, 0.400377, 0.858339", \
-                           "0.0463972, 0.0545953, 0.0721476, 0.110619, 0.198153, 0.400352, 0.858388", \
-                           "0.046398, 0.054572, 0.0721426, 0.110597, 0.198154, 0.400357, 0.858339", \
-                           "0.0464159, 0.0546072, 0.0721557, 0.110617, 0.198162, 0.400349, 0.858379", \
-                           "0.0465011, 0.0546636, 0.0722285, 0.110647, 0.198189, 0.400359, 0.858538", \
-                           "0.0472088, 0.0553789, 0.0729051, 0.111214, 0.198524, 0.400547, 0.85844", \
-                           "0.048685, 0.0568659, 0.0743251, 0.112504, 0.199402, 0.400867, 0.858312");
+                    values("0.0454908, 0.0528868, 0.0686868, 0.103053, 0.180886, 0.361085, 0.77096", \
+                           "0.0454904, 0.0528778, 0.0686857, 0.103059, 0.180886, 0.361083, 0.770884", \
+                           "0.0455122, 0.0528795, 0.068688, 0.103054, 0.180886, 0.361049, 0.771035", \
+                           "0.0455146, 0.0528877, 0.0686929, 0.103064, 0.180881, 0.361062, 0.770878", \
+                           "0.0455932, 0.0529763, 0.0687565, 0.103154, 0.180904, 0.361068, 0.771101", \
+                           "0.0462425, 0.0535908, 0.0693638, 0.103654, 0.181257, 0.361226, 0.771046", \
+                           "0.0476059, 0.0549733, 0.0706951, 0.104829, 0.182068, 0.361553, 0.771154");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.271965, 0.282893, 0.303739, 0.341826, 0.412109, 0.551001, 0.84871", \
-                           "0.27705, 0.28798, 0.308814, 0.346908, 0.417202, 0.556096, 0.853775", \
-                           "0.289251, 0.300187, 0.321014, 0.359109, 0.429375, 0.56828, 0.86596", \
-                           "0.318401, 0.329326, 0.350141, 0.388232, 0.458522, 0.597458, 0.895167", \
-                           "0.378669, 0.38959, 0.410389, 0.448456, 0.518795, 0.657773, 0.955529", \
-                           "0.47616, 0.487093, 0.507919, 0.54604, 0.616514, 0.755654, 1.05346", \
-                           "0.634321, 0.645332, 0.666262, 0.704577, 0.775291, 0.91465, 1.21259");
+                    values("0.256823, 0.266933, 0.286394, 0.322532, 0.390523, 0.527727, 0.824973", \
+                           "0.261738, 0.27185, 0.291306, 0.327448, 0.395445, 0.532641, 0.829849", \
+                           "0.273708, 0.283817, 0.303268, 0.339418, 0.407412, 0.544618, 0.841827", \
+                           "0.30281, 0.312919, 0.332362, 0.368491, 0.436506, 0.573721, 0.870978", \
+                           "0.364304, 0.374406, 0.393824, 0.429928, 0.49803, 0.635306, 0.9326", \
+                           "0.464493, 0.47462, 0.494086, 0.530289, 0.59847, 0.735963, 1.03332", \
+                           "0.628055, 0.638298, 0.657952, 0.694437, 0.762994, 0.900697, 1.1982");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0514918, 0.0599184, 0.0770539, 0.11223, 0.187553, 0.358288, 0.751379", \
-                           "0.0514901, 0.0599074, 0.0770359, 0.112172, 0.18753, 0.358196, 0.751667", \
-                           "0.0515015, 0.0599184, 0.0770761, 0.112202, 0.187558, 0.358191, 0.751546", \
-                           "0.0515179, 0.0599016, 0.0770361, 0.112175, 0.187558, 0.358204, 0.751477", \
-                           "0.0515272, 0.0599496, 0.0770696, 0.112208, 0.187655, 0.358246, 0.751533", \
-                           "0.0517993, 0.0602303, 0.0774064, 0.112441, 0.187892, 0.358403, 0.751567", \
-                           "0.0526138, 0.0610669, 0.0781541, 0.113187, 0.188281, 0.358521, 0.751181");
+                    values("0.04768, 0.0557908, 0.0724892, 0.107248, 0.182823, 0.355064, 0.750447", \
+                           "0.0476808, 0.0557843, 0.0724725, 0.107247, 0.182818, 0.355054, 0.750095", \
+                           "0.0476783, 0.0558009, 0.0724887, 0.107252, 0.182861, 0.355075, 0.750747", \
+                           "0.0476889, 0.0557935, 0.0725003, 0.107251, 0.18288, 0.355056, 0.750412", \
+                           "0.0477234, 0.0558336, 0.0725361, 0.107287, 0.182841, 0.355046, 0.750496", \
+                           "0.0480579, 0.0561851, 0.0728871, 0.107551, 0.183056, 0.355273, 0.750031", \
+                           "0.049179, 0.0572903, 0.0739621, 0.108589, 0.183648, 0.355444, 0.749786");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.125252, 0.134898, 0.15325, 0.187403, 0.25366, 0.393107, 0.700439", \
-                           "0.130516, 0.140149, 0.158498, 0.192676, 0.258945, 0.398397, 0.70579", \
-                           "0.142766, 0.15237, 0.170659, 0.204824, 0.271152, 0.410632, 0.718065", \
-                           "0.17071, 0.180202, 0.198356, 0.232434, 0.298785, 0.438378, 0.745871", \
-                           "0.23073, 0.240471, 0.25883, 0.293024, 0.359509, 0.499245, 0.806773", \
-                           "0.323237, 0.334799, 0.355579, 0.392192, 0.460558, 0.601524, 0.90907", \
-                           "0.453129, 0.468425, 0.495599, 0.539801, 0.613058, 0.75493, 1.06352");
+                    values("0.12454, 0.133619, 0.15081, 0.182514, 0.242993, 0.368551, 0.644299", \
+                           "0.129779, 0.138847, 0.156034, 0.187751, 0.248254, 0.373816, 0.649523", \
+                           "0.141975, 0.151023, 0.16817, 0.199874, 0.260408, 0.385992, 0.661757", \
+                           "0.169962, 0.178898, 0.195942, 0.22754, 0.288103, 0.413781, 0.68957", \
+                           "0.230495, 0.239709, 0.25696, 0.288709, 0.349422, 0.475229, 0.751057", \
+                           "0.323869, 0.334997, 0.354874, 0.389322, 0.452164, 0.579382, 0.855281", \
+                           "0.454945, 0.469692, 0.495965, 0.53864, 0.607376, 0.736119, 1.01291");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0459973, 0.05424, 0.0719022, 0.110517, 0.198151, 0.400384, 0.858025", \
-                           "0.0460236, 0.0542653, 0.0719309, 0.110534, 0.198166, 0.400357, 0.858064", \
-                           "0.0459958, 0.0542585, 0.0719283, 0.110554, 0.198157, 0.400333, 0.858145", \
-                           "0.0457677, 0.0541072, 0.0718582, 0.110532, 0.198139, 0.400345, 0.858152", \
-                           "0.0489056, 0.0567403, 0.0737658, 0.111577, 0.198532, 0.400399, 0.857999", \
-                           "0.0616727, 0.0690739, 0.0846137, 0.119682, 0.203855, 0.402758, 0.858348", \
-                           "0.0846718, 0.0937438, 0.110115, 0.141651, 0.216359, 0.407615, 0.861288");
+                    values("0.044752, 0.0522262, 0.0681771, 0.102772, 0.180784, 0.361029, 0.771038", \
+                           "0.044792, 0.0522392, 0.0681809, 0.102781, 0.180775, 0.361025, 0.77089", \
+                           "0.0447421, 0.0522241, 0.0681978, 0.10281, 0.180773, 0.361036, 0.771208", \
+                           "0.0444758, 0.052056, 0.0681267, 0.102795, 0.180758, 0.361017, 0.770954", \
+                           "0.0477896, 0.0548329, 0.0701369, 0.1039, 0.18124, 0.361127, 0.77087", \
+                           "0.0611798, 0.0679699, 0.0819202, 0.112953, 0.187154, 0.363873, 0.771358", \
+                           "0.0841832, 0.0928049, 0.108301, 0.136835, 0.20196, 0.369796, 0.77453");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.20645, 0.218003, 0.239958, 0.279891, 0.352624, 0.493909, 0.792607", \
-                           "0.210437, 0.221988, 0.243941, 0.283887, 0.356643, 0.49795, 0.796663", \
-                           "0.220746, 0.232274, 0.254197, 0.294112, 0.366857, 0.50817, 0.80689", \
-                           "0.247425, 0.258911, 0.280763, 0.320546, 0.393259, 0.534614, 0.833383", \
-                           "0.313273, 0.324634, 0.346268, 0.385901, 0.45857, 0.600083, 0.899003", \
-                           "0.439698, 0.452025, 0.475198, 0.51692, 0.591724, 0.734277, 1.03349", \
-                           "0.621558, 0.636417, 0.663706, 0.710908, 0.791858, 0.940143, 1.24355");
+                    values("0.207342, 0.218659, 0.240283, 0.279793, 0.352054, 0.492891, 0.791482", \
+                           "0.211499, 0.222812, 0.244435, 0.283968, 0.356262, 0.497107, 0.795667", \
+                           "0.222117, 0.233416, 0.255015, 0.294514, 0.366804, 0.507656, 0.806244", \
+                           "0.249175, 0.260444, 0.28196, 0.321368, 0.393604, 0.534511, 0.833159", \
+                           "0.315447, 0.326607, 0.347943, 0.387156, 0.459349, 0.600386, 0.899208", \
+                           "0.443379, 0.45549, 0.478349, 0.519592, 0.593799, 0.735848, 1.0349", \
+                           "0.628054, 0.642647, 0.669602, 0.716447, 0.796925, 0.944788, 1.24785");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0535541, 0.0622825, 0.0799582, 0.115881, 0.191892, 0.361865, 0.753171", \
-                           "0.0535419, 0.0623112, 0.079939, 0.115888, 0.191855, 0.361866, 0.753274", \
-                           "0.053518, 0.0622713, 0.0799765, 0.115853, 0.191972, 0.361871, 0.753319", \
-                           "0.0534347, 0.0621949, 0.0799264, 0.115855, 0.191823, 0.361917, 0.753328", \
-                           "0.0533012, 0.0621145, 0.0799128, 0.115926, 0.191909, 0.36197, 0.753194", \
-                           "0.061817, 0.070532, 0.0880298, 0.123295, 0.197067, 0.364042, 0.753616", \
-                           "0.0814095, 0.090557, 0.108236, 0.142662, 0.214425, 0.377712, 0.761029");
+                    values("0.0535981, 0.0622252, 0.0797226, 0.115337, 0.191224, 0.361306, 0.75348", \
+                           "0.0536212, 0.0622325, 0.0797031, 0.115343, 0.191129, 0.361335, 0.753373", \
+                           "0.0536082, 0.0622205, 0.0796979, 0.115339, 0.191138, 0.361321, 0.753274", \
+                           "0.0535474, 0.0621576, 0.0796738, 0.11537, 0.19116, 0.361333, 0.753111", \
+                           "0.0534511, 0.0621588, 0.0797408, 0.115499, 0.191222, 0.361304, 0.753259", \
+                           "0.061882, 0.0705, 0.0878312, 0.122773, 0.196301, 0.363427, 0.753958", \
+                           "0.0814386, 0.0905221, 0.108128, 0.142493, 0.213959, 0.377103, 0.760618");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.236181, 0.245754, 0.264054, 0.298524, 0.365781, 0.506137, 0.813973", \
-                           "0.240389, 0.249958, 0.268253, 0.302738, 0.369971, 0.510332, 0.818164", \
-                           "0.251826, 0.261391, 0.279691, 0.314177, 0.381416, 0.521756, 0.829545", \
-                           "0.281412, 0.290976, 0.309283, 0.34377, 0.411003, 0.551321, 0.859147", \
-                           "0.352791, 0.362357, 0.380667, 0.415197, 0.482414, 0.622695, 0.930472", \
-                           "0.48317, 0.492753, 0.511048, 0.545431, 0.612674, 0.753073, 1.06083", \
-                           "0.663675, 0.673519, 0.692179, 0.726989, 0.79446, 0.934813, 1.24185");
+                    values("0.240168, 0.249208, 0.266414, 0.298446, 0.360018, 0.486613, 0.762726", \
+                           "0.244215, 0.25326, 0.270466, 0.302506, 0.364064, 0.490664, 0.766794", \
+                           "0.255465, 0.264517, 0.281707, 0.313755, 0.375324, 0.501893, 0.777995", \
+                           "0.284805, 0.293828, 0.31105, 0.34311, 0.404666, 0.531241, 0.807336", \
+                           "0.355888, 0.364909, 0.382112, 0.414179, 0.475694, 0.60227, 0.878381", \
+                           "0.487309, 0.496367, 0.513544, 0.545488, 0.607047, 0.733702, 1.00978", \
+                           "0.669867, 0.679182, 0.696725, 0.729099, 0.790887, 0.917529, 1.19309");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0479591, 0.0560593, 0.0736583, 0.112319, 0.199734, 0.401007, 0.858158", \
-                           "0.0479509, 0.0560496, 0.0736584, 0.112313, 0.199749, 0.401001, 0.858187", \
-                           "0.0479289, 0.0560442, 0.0736418, 0.1123, 0.199746, 0.401006, 0.857889", \
-                           "0.0478796, 0.0559904, 0.0736069, 0.112267, 0.199711, 0.400996, 0.858163", \
-                           "0.0477751, 0.055899, 0.0735159, 0.112219, 0.199702, 0.400999, 0.857859", \
-                           "0.0481073, 0.0561261, 0.0735763, 0.112145, 0.199782, 0.401179, 0.858093", \
-                           "0.0503979, 0.0581828, 0.0753304, 0.113453, 0.200442, 0.400975, 0.856973");
+                    values("0.0467157, 0.0540497, 0.0699412, 0.104713, 0.182634, 0.362002, 0.77093", \
+                           "0.0467013, 0.0540358, 0.0699613, 0.104706, 0.18263, 0.362027, 0.770857", \
+                           "0.0466851, 0.0540165, 0.0699217, 0.104673, 0.182633, 0.361999, 0.770916", \
+                           "0.0466715, 0.0539726, 0.0698957, 0.104652, 0.18264, 0.362025, 0.770949", \
+                           "0.046581, 0.0539212, 0.0698526, 0.104599, 0.182615, 0.361985, 0.771086", \
+                           "0.0469274, 0.0541803, 0.0699228, 0.104525, 0.182673, 0.362186, 0.770861", \
+                           "0.0491714, 0.0562375, 0.0716644, 0.105847, 0.183343, 0.362088, 0.770125");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.198337, 0.209195, 0.229854, 0.267794, 0.33813, 0.477294, 0.77523", \
-                           "0.203843, 0.214693, 0.235354, 0.273274, 0.343597, 0.482763, 0.7807", \
-                           "0.216797, 0.227648, 0.248299, 0.286223, 0.356512, 0.49566, 0.79361", \
-                           "0.247484, 0.25834, 0.278988, 0.316895, 0.387135, 0.526232, 0.824148", \
-                           "0.314382, 0.325229, 0.345871, 0.38375, 0.453953, 0.593019, 0.890928", \
-                           "0.413899, 0.424675, 0.445199, 0.482826, 0.552531, 0.691347, 0.989201", \
-                           "0.553748, 0.564606, 0.585292, 0.623239, 0.693508, 0.832229, 1.12899");
+                    values("0.185289, 0.195316, 0.214601, 0.250607, 0.318691, 0.456221, 0.753812", \
+                           "0.190725, 0.20075, 0.220045, 0.256026, 0.324117, 0.461635, 0.759234", \
+                           "0.203608, 0.213632, 0.23293, 0.268905, 0.336955, 0.474458, 0.77203", \
+                           "0.234254, 0.244285, 0.26358, 0.299549, 0.367529, 0.504968, 0.80254", \
+                           "0.299639, 0.309672, 0.328964, 0.364906, 0.432849, 0.570237, 0.867742", \
+                           "0.395973, 0.405959, 0.425174, 0.460966, 0.528565, 0.665626, 0.963073", \
+                           "0.532766, 0.542852, 0.562257, 0.598396, 0.666527, 0.803702, 1.10024");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0511384, 0.059612, 0.0768327, 0.112095, 0.187437, 0.358134, 0.751599", \
-                           "0.0511282, 0.0595916, 0.0768739, 0.112102, 0.187481, 0.358202, 0.751539", \
-                           "0.0511395, 0.0596114, 0.0768231, 0.11214, 0.187485, 0.358164, 0.751806", \
-                           "0.0510815, 0.0595561, 0.0767865, 0.112111, 0.187606, 0.358147, 0.751534", \
-                           "0.0509536, 0.0594305, 0.0766956, 0.11201, 0.187477, 0.358171, 0.751544", \
-                           "0.050536, 0.0589911, 0.0762021, 0.111339, 0.186456, 0.357678, 0.751695", \
-                           "0.0512823, 0.0597519, 0.077036, 0.112218, 0.187366, 0.357221, 0.748877");
+                    values("0.0472127, 0.0553747, 0.0721858, 0.107071, 0.18266, 0.355027, 0.750123", \
+                           "0.0472027, 0.0553793, 0.0722113, 0.107061, 0.182731, 0.355049, 0.750114", \
+                           "0.0472068, 0.0553731, 0.072179, 0.107052, 0.182701, 0.355032, 0.750733", \
+                           "0.0471685, 0.055336, 0.0721315, 0.107069, 0.182676, 0.355044, 0.75033", \
+                           "0.0471125, 0.0552358, 0.0720539, 0.106997, 0.182653, 0.355034, 0.749999", \
+                           "0.0468453, 0.054987, 0.0717524, 0.106506, 0.181787, 0.354547, 0.750544", \
+                           "0.047817, 0.0559596, 0.0727144, 0.107525, 0.182804, 0.354364, 0.747766");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0151479, 0.0151568, 0.0151822, 0.0152458, 0.0153483, 0.0154477, 0.0155118", \
-                           "0.015071, 0.0150795, 0.0151056, 0.0151688, 0.0152718, 0.0153714, 0.0154356", \
-                           "0.0149486, 0.0149569, 0.0149818, 0.0150447, 0.0151483, 0.0152495, 0.0153148", \
-                           "0.0147707, 0.0147778, 0.0148025, 0.0148623, 0.0149649, 0.01507, 0.0151401", \
-                           "0.0146249, 0.014628, 0.0146418, 0.014686, 0.0147752, 0.014885, 0.0149703", \
-                           "0.0148054, 0.0147957, 0.0147865, 0.0147935, 0.0148405, 0.0149363, 0.0150373", \
-                           "0.0158908, 0.0158605, 0.0158151, 0.0157651, 0.0157444, 0.0157813, 0.0158619");
+                    values("0.0160192, 0.0160257, 0.0160454, 0.0160987, 0.0161928, 0.0162898, 0.0163559", \
+                           "0.0159193, 0.0159257, 0.0159451, 0.0159985, 0.016093, 0.0161902, 0.0162559", \
+                           "0.0157681, 0.015774, 0.0157923, 0.0158452, 0.0159404, 0.0160391, 0.0161053", \
+                           "0.0155697, 0.0155742, 0.0155907, 0.0156406, 0.0157341, 0.0158366, 0.0159079", \
+                           "0.0154122, 0.0154124, 0.0154214, 0.0154567, 0.0155376, 0.0156439, 0.0157293", \
+                           "0.015639, 0.0156261, 0.0156111, 0.0156078, 0.0156482, 0.0157367, 0.0158309", \
+                           "0.0168889, 0.0168561, 0.0168021, 0.0167355, 0.0166902, 0.016725, 0.0167982");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0188161, 0.0188255, 0.0188629, 0.0189796, 0.0191445, 0.019274, 0.019353", \
-                           "0.0187514, 0.0187633, 0.0188037, 0.0189242, 0.0190927, 0.0192432, 0.0193103", \
-                           "0.018675, 0.0186864, 0.0187268, 0.01884, 0.0190125, 0.0191639, 0.0192644", \
-                           "0.0185631, 0.0185685, 0.0186092, 0.0187101, 0.0188782, 0.0190396, 0.0191398", \
-                           "0.0184625, 0.0184685, 0.0184767, 0.0185653, 0.0187208, 0.0188882, 0.0190055", \
-                           "0.0187328, 0.0187181, 0.0187143, 0.0187355, 0.0188505, 0.0190184, 0.0191795", \
-                           "0.0200026, 0.0199542, 0.0199181, 0.019897, 0.0199211, 0.0200347, 0.0202041");
+                    values("0.0197972, 0.0198051, 0.019858, 0.0199676, 0.0201824, 0.0203137, 0.0204114", \
+                           "0.0197413, 0.0197544, 0.0198012, 0.0199171, 0.0201198, 0.0202847, 0.02037", \
+                           "0.0196614, 0.0196717, 0.0197182, 0.0198401, 0.020033, 0.0202132, 0.0203224", \
+                           "0.0195342, 0.0195426, 0.019584, 0.0197003, 0.0198809, 0.0200635, 0.0201869", \
+                           "0.0194201, 0.0194283, 0.0194421, 0.0195274, 0.0196989, 0.0198967, 0.0200393", \
+                           "0.0197559, 0.0197229, 0.0197163, 0.0197529, 0.0198734, 0.0200594, 0.0202443", \
+                           "0.021155, 0.0211262, 0.0210598, 0.0210588, 0.0210914, 0.0212283, 0.0214054");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0197903, 0.0198133, 0.0198584, 0.0199153, 0.0200022, 0.0200023, 0.0199643", \
-                           "0.0197163, 0.0197385, 0.0197865, 0.0198554, 0.0199249, 0.0199418, 0.0199407", \
-                           "0.0195948, 0.0196187, 0.0196667, 0.0197397, 0.0198068, 0.0198269, 0.0198224", \
-                           "0.0194195, 0.0194467, 0.0194965, 0.0195658, 0.0196335, 0.0196648, 0.0196569", \
-                           "0.0193226, 0.0193568, 0.0194013, 0.0194596, 0.01953, 0.0195691, 0.0195718", \
-                           "0.0195883, 0.0196103, 0.0196646, 0.0197208, 0.0197938, 0.0198361, 0.0198498", \
-                           "0.0207949, 0.0208113, 0.0208453, 0.0209025, 0.0209663, 0.0210427, 0.0210492");
+                    values("0.0212014, 0.0212288, 0.0212626, 0.0213236, 0.0214023, 0.0213937, 0.0213602", \
+                           "0.021132, 0.0211513, 0.0211923, 0.0212601, 0.0213301, 0.0213412, 0.0213375", \
+                           "0.0210035, 0.0210263, 0.0210697, 0.0211345, 0.0212011, 0.0212209, 0.0212125", \
+                           "0.0208036, 0.020831, 0.0208743, 0.02094, 0.021002, 0.0210307, 0.0210295", \
+                           "0.0207048, 0.0207204, 0.0207646, 0.0208268, 0.0208973, 0.0209315, 0.0209326", \
+                           "0.021016, 0.0210338, 0.0210852, 0.0211383, 0.021206, 0.0212502, 0.0212537", \
+                           "0.022402, 0.0224266, 0.0224454, 0.022501, 0.0225611, 0.0226288, 0.0226582");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0155564, 0.0155915, 0.0156654, 0.0157796, 0.0158863, 0.015942, 0.0159606", \
-                           "0.0154638, 0.0154991, 0.0155728, 0.0156872, 0.0157929, 0.0158486, 0.0158673", \
-                           "0.0153012, 0.0153355, 0.0154084, 0.0155222, 0.0156288, 0.015685, 0.015704", \
-                           "0.0150553, 0.0150891, 0.0151616, 0.0152739, 0.0153816, 0.0154396, 0.0154596", \
-                           "0.0148781, 0.0149108, 0.0149791, 0.0150894, 0.0152006, 0.0152663, 0.0152915", \
-                           "0.0150154, 0.0150451, 0.0151083, 0.0152132, 0.0153285, 0.0154056, 0.0154409", \
-                           "0.0160314, 0.0160563, 0.0161087, 0.0162051, 0.0163243, 0.0164183, 0.0164666");
+                    values("0.0162482, 0.0162867, 0.0163636, 0.0164797, 0.0165836, 0.0166336, 0.0166466", \
+                           "0.0161298, 0.016168, 0.0162445, 0.0163605, 0.016464, 0.016514, 0.016527", \
+                           "0.0159341, 0.0159728, 0.0160492, 0.0161636, 0.0162678, 0.0163175, 0.0163308", \
+                           "0.0156639, 0.0157011, 0.0157764, 0.0158889, 0.0159932, 0.0160457, 0.0160605", \
+                           "0.0154724, 0.0155087, 0.0155801, 0.0156906, 0.0157998, 0.0158624, 0.0158838", \
+                           "0.0156512, 0.0156846, 0.0157502, 0.0158553, 0.0159708, 0.0160482, 0.0160811", \
+                           "0.0168124, 0.0168393, 0.0168971, 0.0169939, 0.0171141, 0.0172099, 0.017259");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00824804, 0.00829289, 0.00837281, 0.00846903, 0.0085353, 0.0085629, 0.00856945", \
-                           "0.00814951, 0.0081936, 0.00827292, 0.00837053, 0.0084406, 0.00846928, 0.00847527", \
-                           "0.00797733, 0.00802156, 0.00809642, 0.00819304, 0.00826786, 0.00830087, 0.00830759", \
-                           "0.00773012, 0.00776437, 0.00782381, 0.00790735, 0.00799025, 0.00803902, 0.00805583", \
-                           "0.00750469, 0.00752235, 0.0075619, 0.00762591, 0.00770734, 0.00777816, 0.00781663", \
-                           "0.00759895, 0.00759345, 0.00760631, 0.00764546, 0.00770623, 0.00778775, 0.00783821", \
-                           "0.00851563, 0.00849588, 0.00847689, 0.00846506, 0.00847652, 0.00852212, 0.00857595");
+                    values("0.00864476, 0.00868766, 0.00876495, 0.00886138, 0.00893093, 0.00896159, 0.00897123", \
+                           "0.00854015, 0.00858237, 0.00865861, 0.00875698, 0.00882974, 0.00886156, 0.00887031", \
+                           "0.00836108, 0.00840177, 0.00847634, 0.00857189, 0.00864915, 0.00868489, 0.00869409", \
+                           "0.00810605, 0.00814051, 0.00819548, 0.00827801, 0.00836242, 0.00841313, 0.00843038", \
+                           "0.00788008, 0.00789201, 0.00792826, 0.00799014, 0.00807335, 0.00814491, 0.0081834", \
+                           "0.00797633, 0.00797217, 0.00798076, 0.00801589, 0.00807482, 0.00815432, 0.00820269", \
+                           "0.00892518, 0.00890223, 0.00887672, 0.00885644, 0.00886285, 0.00889947, 0.00895098");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0158376, 0.015881, 0.0159754, 0.0161442, 0.0162942, 0.0163775, 0.0164005", \
-                           "0.0156608, 0.0157099, 0.0158039, 0.0159678, 0.0161233, 0.0162352, 0.0163001", \
-                           "0.0154082, 0.0154527, 0.0155503, 0.0157094, 0.0158708, 0.0159882, 0.0160447", \
-                           "0.0151546, 0.0151997, 0.0152912, 0.0154408, 0.0156066, 0.0157208, 0.0157828", \
-                           "0.0150122, 0.0150524, 0.0151229, 0.015246, 0.0154067, 0.0155403, 0.0156279", \
-                           "0.0151943, 0.0152119, 0.0152554, 0.0153342, 0.015472, 0.015625, 0.0157477", \
-                           "0.0161318, 0.0161209, 0.0161047, 0.0161405, 0.0162318, 0.0163922, 0.0165081");
+                    values("0.0159696, 0.0160102, 0.016111, 0.0162837, 0.0164507, 0.0165576, 0.016672", \
+                           "0.0157735, 0.0158156, 0.0159238, 0.0160907, 0.0162722, 0.0163924, 0.0164387", \
+                           "0.0155124, 0.0155594, 0.0156547, 0.0158225, 0.0160062, 0.0161335, 0.0161957", \
+                           "0.0152551, 0.0152989, 0.0153906, 0.0155458, 0.0157295, 0.0158637, 0.0159422", \
+                           "0.0151073, 0.0151453, 0.0152112, 0.01534, 0.0155136, 0.0156717, 0.0157747", \
+                           "0.0152905, 0.0153002, 0.0153386, 0.0154207, 0.0155661, 0.0157357, 0.0158841", \
+                           "0.0162377, 0.0162065, 0.0162008, 0.0162403, 0.0163203, 0.0164766, 0.0166229");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0190821, 0.0190947, 0.0191259, 0.0191637, 0.0192638, 0.0193538, 0.0194309", \
-                           "0.0189394, 0.0189554, 0.0189843, 0.0190387, 0.0191234, 0.0192127, 0.0192957", \
-                           "0.018788, 0.0188013, 0.0188348, 0.0188919, 0.0189741, 0.0190701, 0.01914", \
-                           "0.01873, 0.0187459, 0.0187782, 0.0188362, 0.018921, 0.0190159, 0.019085", \
-                           "0.0189215, 0.0189397, 0.0189779, 0.0190329, 0.0191168, 0.0192001, 0.0192708", \
-                           "0.0194037, 0.019427, 0.019456, 0.0195102, 0.0195996, 0.0196794, 0.0197501", \
-                           "0.0205026, 0.0204993, 0.0205483, 0.0205907, 0.0206768, 0.0207434, 0.0208305");
+                    values("0.0199339, 0.0199451, 0.0199783, 0.0200186, 0.0201058, 0.0201996, 0.0202908", \
+                           "0.0197724, 0.0197846, 0.0198165, 0.0198695, 0.0199574, 0.0200571, 0.0201327", \
+                           "0.0195909, 0.0196058, 0.0196394, 0.0196997, 0.0197829, 0.0198728, 0.0199488", \
+                           "0.0195051, 0.0195214, 0.019552, 0.0196125, 0.0197002, 0.0197914, 0.0198639", \
+                           "0.0196678, 0.0196804, 0.019718, 0.0197808, 0.0198768, 0.0199543, 0.0200344", \
+                           "0.0201364, 0.0201512, 0.0201966, 0.0202508, 0.0203475, 0.0204311, 0.0204949", \
+                           "0.0212346, 0.0212689, 0.0212796, 0.0213293, 0.0214186, 0.0215065, 0.0215686");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.01029, 0.0103205, 0.0103802, 0.010476, 0.0105904, 0.0106863, 0.0107458", \
-                           "0.0102568, 0.0102873, 0.0103469, 0.0104417, 0.0105546, 0.0106496, 0.0107093", \
-                           "0.0102153, 0.0102475, 0.0103081, 0.0104016, 0.0105119, 0.0106043, 0.0106631", \
-                           "0.0102168, 0.01025, 0.0103118, 0.0104076, 0.0105085, 0.0105934, 0.0106487", \
-                           "0.0102915, 0.0103243, 0.010385, 0.0104726, 0.0105683, 0.010644, 0.0106933", \
-                           "0.0106233, 0.0106545, 0.0107139, 0.0108014, 0.0108921, 0.0109601, 0.0110009", \
-                           "0.0116016, 0.0116291, 0.0116833, 0.0117708, 0.0118665, 0.0119381, 0.0119737");
+                    values("0.0106783, 0.0107135, 0.0107791, 0.0108807, 0.0110032, 0.0111075, 0.0111732", \
+                           "0.0106376, 0.0106729, 0.0107383, 0.01084, 0.0109604, 0.0110638, 0.0111299", \
+                           "0.0105864, 0.0106227, 0.0106898, 0.0107904, 0.0109068, 0.0110065, 0.0110712", \
+                           "0.0105784, 0.0106162, 0.0106853, 0.0107858, 0.010894, 0.0109845, 0.0110446", \
+                           "0.0106414, 0.0106795, 0.0107485, 0.0108429, 0.0109433, 0.011022, 0.0110744", \
+                           "0.0109629, 0.0109985, 0.0110656, 0.0111618, 0.0112597, 0.011332, 0.0113747", \
+                           "0.0119419, 0.0119744, 0.0120341, 0.0121291, 0.0122338, 0.012312, 0.0123498");
                 }
             }
         }

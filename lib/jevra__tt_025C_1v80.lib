@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
+   jv_xor2_1 sha256 3d1976621993ba177a9ff1065d50a2a750de44a99467ee0772d57936e60c8594
 */
 library ("jevra__tt_025C_1v80") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__tt_025C_1v80") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 0.621373;
+        cell_leakage_power : 0.871508;
         leakage_power () {
             when : "!A&!B";
-            value : 0.825455;
+            value : 1.19298;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.391388;
+            value : 0.550037;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.488326;
+            value : 0.748483;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.780323;
+            value : 0.994532;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00224909;
-            rise_capacitance : 0.00224909;
-            fall_capacitance : 0.00224866;
+            capacitance : 0.00241761;
+            rise_capacitance : 0.00241753;
+            fall_capacitance : 0.00241761;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00401448;
-            rise_capacitance : 0.00401448;
-            fall_capacitance : 0.00401344;
+            capacitance : 0.00402997;
+            rise_capacitance : 0.00402997;
+            fall_capacitance : 0.00402889;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.121824, 0.128754, 0.142152, 0.167829, 0.219033, 0.327824, 0.56737", \
-                           "0.126477, 0.133412, 0.146804, 0.172479, 0.223687, 0.332484, 0.572041", \
-                           "0.137172, 0.144119, 0.157526, 0.183215, 0.234424, 0.343228, 0.582787", \
-                           "0.16123, 0.168215, 0.18168, 0.207374, 0.258572, 0.36741, 0.607094", \
-                           "0.206874, 0.21414, 0.227966, 0.253955, 0.305228, 0.414053, 0.653763", \
-                           "0.273696, 0.282117, 0.297626, 0.325446, 0.378009, 0.487262, 0.727016", \
-                           "0.361402, 0.372347, 0.392114, 0.425263, 0.481842, 0.592257, 0.832022");
+                    values("0.125275, 0.131737, 0.144208, 0.168013, 0.215084, 0.31428, 0.532265", \
+                           "0.129808, 0.136276, 0.148736, 0.172541, 0.219614, 0.318814, 0.536801", \
+                           "0.14042, 0.146898, 0.159372, 0.183177, 0.230253, 0.329466, 0.547475", \
+                           "0.164676, 0.171183, 0.183685, 0.2075, 0.254569, 0.353809, 0.571879", \
+                           "0.211517, 0.218277, 0.231142, 0.255247, 0.302411, 0.40165, 0.619798", \
+                           "0.280913, 0.28877, 0.303265, 0.329278, 0.37791, 0.477714, 0.695885", \
+                           "0.374442, 0.384571, 0.403054, 0.43432, 0.487403, 0.588856, 0.807103");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0330669, 0.0394318, 0.0531701, 0.0835388, 0.153038, 0.312911, 0.673387", \
-                           "0.0330606, 0.0394281, 0.0531689, 0.0835383, 0.153035, 0.312913, 0.673379", \
-                           "0.0331501, 0.0395105, 0.0532515, 0.0835694, 0.153053, 0.31291, 0.673384", \
-                           "0.0334555, 0.0398008, 0.0535059, 0.0837509, 0.153136, 0.312925, 0.673459", \
-                           "0.0357304, 0.0420023, 0.0554411, 0.0851063, 0.153723, 0.313035, 0.673409", \
-                           "0.0434853, 0.0497929, 0.0628103, 0.0911337, 0.157433, 0.314539, 0.673698", \
-                           "0.0591786, 0.0667914, 0.0807218, 0.107305, 0.167944, 0.318657, 0.67491");
+                    values("0.0317495, 0.0375768, 0.0501567, 0.0778094, 0.140661, 0.285264, 0.612234", \
+                           "0.0317505, 0.0375726, 0.0501714, 0.0778185, 0.140661, 0.28527, 0.612281", \
+                           "0.0318254, 0.0376461, 0.0502209, 0.0778382, 0.140679, 0.285269, 0.612263", \
+                           "0.0321512, 0.0379334, 0.050466, 0.0780081, 0.140759, 0.285292, 0.61229", \
+                           "0.0343543, 0.0400677, 0.0523233, 0.0793392, 0.14138, 0.285422, 0.612357", \
+                           "0.0419495, 0.0477333, 0.0597175, 0.0856092, 0.145497, 0.287253, 0.612664", \
+                           "0.0570725, 0.0640765, 0.0771926, 0.102053, 0.157058, 0.292236, 0.614193");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.165189, 0.173232, 0.188323, 0.215131, 0.262555, 0.35169, 0.535747", \
-                           "0.169686, 0.177731, 0.192813, 0.219628, 0.267062, 0.356208, 0.540261", \
-                           "0.180816, 0.188857, 0.203929, 0.230731, 0.278174, 0.367337, 0.55141", \
-                           "0.207504, 0.215507, 0.230544, 0.257327, 0.304804, 0.394053, 0.578165", \
-                           "0.263879, 0.271927, 0.287003, 0.313868, 0.361515, 0.450947, 0.635195", \
-                           "0.351321, 0.360036, 0.376321, 0.405, 0.454894, 0.546391, 0.731422", \
-                           "0.475697, 0.485714, 0.504302, 0.536618, 0.591147, 0.687154, 0.874743");
+                    values("0.159709, 0.16753, 0.182272, 0.208649, 0.255588, 0.344245, 0.528089", \
+                           "0.164203, 0.172027, 0.186764, 0.213147, 0.260085, 0.348743, 0.532596", \
+                           "0.175207, 0.183031, 0.197754, 0.224128, 0.271082, 0.359765, 0.54363", \
+                           "0.201297, 0.209078, 0.223775, 0.250115, 0.297102, 0.385893, 0.569824", \
+                           "0.254791, 0.262663, 0.277461, 0.303934, 0.351128, 0.440115, 0.624189", \
+                           "0.335135, 0.343623, 0.35955, 0.387767, 0.437104, 0.52813, 0.713091", \
+                           "0.446954, 0.456677, 0.47483, 0.506551, 0.560283, 0.655422, 0.842562");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0394689, 0.0447808, 0.0555431, 0.0772883, 0.123013, 0.224786, 0.460243", \
-                           "0.0394999, 0.0448081, 0.0555895, 0.0773068, 0.123034, 0.224789, 0.460235", \
-                           "0.0395359, 0.044846, 0.0556001, 0.0773467, 0.123062, 0.224795, 0.460234", \
-                           "0.039695, 0.0450024, 0.0557673, 0.0774848, 0.123138, 0.224827, 0.46025", \
-                           "0.0414101, 0.0465677, 0.0571721, 0.0785647, 0.123814, 0.22512, 0.46031", \
-                           "0.0485075, 0.0536953, 0.0643382, 0.0855975, 0.130015, 0.229323, 0.461862", \
-                           "0.0630083, 0.0681036, 0.0787661, 0.0999416, 0.143258, 0.239561, 0.467487");
+                    values("0.0385504, 0.0438643, 0.0545828, 0.0762634, 0.122035, 0.224022, 0.460023", \
+                           "0.0385806, 0.0438887, 0.0545982, 0.0762755, 0.12205, 0.224022, 0.460004", \
+                           "0.0386182, 0.0439239, 0.0546421, 0.076324, 0.122051, 0.224031, 0.459991", \
+                           "0.0388742, 0.0441724, 0.0548726, 0.0765286, 0.122212, 0.224096, 0.460011", \
+                           "0.0408969, 0.0460351, 0.0565227, 0.0778263, 0.12302, 0.224503, 0.460226", \
+                           "0.047506, 0.0527147, 0.0633551, 0.0845902, 0.129017, 0.228635, 0.461712", \
+                           "0.0613752, 0.0665996, 0.0773495, 0.0985094, 0.141672, 0.238102, 0.466781");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.163148, 0.169757, 0.182586, 0.207364, 0.257445, 0.365294, 0.604314", \
-                           "0.167638, 0.174247, 0.187083, 0.211856, 0.261937, 0.369801, 0.60876", \
-                           "0.178848, 0.185459, 0.198294, 0.223066, 0.273151, 0.38102, 0.620027", \
-                           "0.204846, 0.211452, 0.224283, 0.249053, 0.299152, 0.407044, 0.646051", \
-                           "0.249426, 0.256091, 0.268992, 0.293851, 0.344012, 0.451968, 0.691012", \
-                           "0.311725, 0.318466, 0.331487, 0.356499, 0.406842, 0.514927, 0.753925", \
-                           "0.400774, 0.407743, 0.421119, 0.446569, 0.497328, 0.605659, 0.84476");
+                    values("0.160578, 0.166827, 0.17888, 0.201918, 0.247884, 0.346107, 0.56356", \
+                           "0.165061, 0.171307, 0.183365, 0.206402, 0.252371, 0.3506, 0.568049", \
+                           "0.176149, 0.182386, 0.194444, 0.21749, 0.263461, 0.361691, 0.579067", \
+                           "0.201392, 0.20763, 0.219682, 0.242718, 0.288699, 0.386969, 0.604372", \
+                           "0.243039, 0.249333, 0.261474, 0.28459, 0.330645, 0.428967, 0.646463", \
+                           "0.299955, 0.306304, 0.31853, 0.341784, 0.387992, 0.48644, 0.70385", \
+                           "0.378869, 0.385439, 0.398002, 0.421684, 0.468304, 0.566995, 0.784527");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0311593, 0.0375007, 0.0512711, 0.0818887, 0.152029, 0.312645, 0.673622", \
-                           "0.0311614, 0.0374938, 0.0512713, 0.0818907, 0.152028, 0.312655, 0.673509", \
-                           "0.0311559, 0.0374879, 0.0512684, 0.0818868, 0.152027, 0.312666, 0.67353", \
-                           "0.0311651, 0.0375184, 0.0512805, 0.0819051, 0.152029, 0.312646, 0.673509", \
-                           "0.0314666, 0.0378406, 0.0516212, 0.0821365, 0.152137, 0.312661, 0.6735", \
-                           "0.0321569, 0.0384753, 0.0522021, 0.0826558, 0.152486, 0.312782, 0.673389", \
-                           "0.0339818, 0.0402585, 0.0538332, 0.0840306, 0.153423, 0.313192, 0.673524");
+                    values("0.0303858, 0.0361619, 0.0486694, 0.0763364, 0.13957, 0.284853, 0.612424", \
+                           "0.030395, 0.0361622, 0.0486685, 0.0763441, 0.13957, 0.284848, 0.612432", \
+                           "0.0303961, 0.0361631, 0.0486709, 0.0763474, 0.139563, 0.284849, 0.612277", \
+                           "0.0303972, 0.0361769, 0.0486852, 0.0763551, 0.139575, 0.284846, 0.612276", \
+                           "0.0306751, 0.03647, 0.0489921, 0.0766133, 0.139702, 0.284891, 0.6123", \
+                           "0.0313145, 0.0370728, 0.0495368, 0.0770583, 0.140009, 0.28501, 0.61222", \
+                           "0.0330787, 0.0388001, 0.051156, 0.0784348, 0.140955, 0.285427, 0.612409");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.169859, 0.177279, 0.191194, 0.216127, 0.261145, 0.348003, 0.530917", \
-                           "0.174354, 0.181774, 0.195683, 0.220615, 0.265626, 0.352484, 0.535402", \
-                           "0.185031, 0.192449, 0.206347, 0.231277, 0.276307, 0.363169, 0.546101", \
-                           "0.207706, 0.215115, 0.229, 0.25393, 0.298964, 0.385848, 0.56879", \
-                           "0.241904, 0.249325, 0.263249, 0.288212, 0.33336, 0.420314, 0.603266", \
-                           "0.287839, 0.295258, 0.309185, 0.334215, 0.379446, 0.46649, 0.649513", \
-                           "0.348003, 0.355571, 0.369725, 0.395095, 0.440706, 0.528066, 0.711204");
+                    values("0.162548, 0.169417, 0.182396, 0.205994, 0.249394, 0.334828, 0.517175", \
+                           "0.166928, 0.173795, 0.186773, 0.210379, 0.253771, 0.339208, 0.521562", \
+                           "0.177528, 0.184389, 0.19737, 0.220972, 0.264378, 0.349809, 0.532182", \
+                           "0.200616, 0.207475, 0.22043, 0.244043, 0.287477, 0.37295, 0.555324", \
+                           "0.236103, 0.242945, 0.255937, 0.279624, 0.323158, 0.408699, 0.591107", \
+                           "0.284403, 0.291289, 0.304314, 0.328047, 0.371685, 0.457347, 0.639827", \
+                           "0.349699, 0.356779, 0.370124, 0.394306, 0.438446, 0.524458, 0.707063");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0341701, 0.0395525, 0.0503885, 0.0723172, 0.118431, 0.221166, 0.458445", \
-                           "0.0341787, 0.0395477, 0.0503902, 0.072312, 0.118437, 0.221158, 0.458447", \
-                           "0.0341713, 0.0395489, 0.0503732, 0.0723167, 0.118415, 0.221169, 0.458481", \
-                           "0.0341719, 0.0395604, 0.0503904, 0.0723212, 0.118426, 0.221146, 0.458454", \
-                           "0.0343163, 0.0397148, 0.0505837, 0.0724874, 0.118501, 0.22118, 0.45853", \
-                           "0.0345998, 0.0399937, 0.0508102, 0.0726886, 0.118634, 0.221202, 0.458523", \
-                           "0.0359278, 0.041307, 0.0520757, 0.0737964, 0.119487, 0.221773, 0.458767");
+                    values("0.0316109, 0.0367891, 0.0473018, 0.0689176, 0.11493, 0.218598, 0.457317", \
+                           "0.0316067, 0.0367903, 0.0473033, 0.0689338, 0.114969, 0.218596, 0.457267", \
+                           "0.0316118, 0.0367846, 0.0473062, 0.0689111, 0.114928, 0.21857, 0.457348", \
+                           "0.0316208, 0.036802, 0.0473248, 0.0689211, 0.114965, 0.218532, 0.457331", \
+                           "0.0317617, 0.036952, 0.0475003, 0.0691242, 0.115042, 0.218585, 0.457274", \
+                           "0.0321501, 0.0373327, 0.0478362, 0.069383, 0.115244, 0.218648, 0.457302", \
+                           "0.0337586, 0.03893, 0.0493998, 0.0707599, 0.116285, 0.219228, 0.457583");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0766135, 0.0833862, 0.0965034, 0.121592, 0.171908, 0.280003, 0.519236", \
-                           "0.0812738, 0.0880444, 0.101142, 0.126235, 0.176578, 0.28469, 0.524032", \
-                           "0.0920892, 0.0987939, 0.111812, 0.136845, 0.18722, 0.295398, 0.534782", \
-                           "0.115621, 0.122217, 0.135108, 0.160039, 0.210449, 0.318728, 0.558073", \
-                           "0.149997, 0.157202, 0.170812, 0.196461, 0.247592, 0.356072, 0.595435", \
-                           "0.188532, 0.19743, 0.213364, 0.240929, 0.29268, 0.401562, 0.641601", \
-                           "0.217547, 0.228811, 0.249289, 0.283266, 0.339144, 0.448274, 0.687758");
+                    values("0.07613, 0.0825121, 0.094822, 0.118158, 0.164363, 0.262858, 0.480486", \
+                           "0.0807791, 0.0871602, 0.0994481, 0.122787, 0.169018, 0.267521, 0.485168", \
+                           "0.0915972, 0.0979135, 0.110134, 0.13341, 0.179667, 0.278218, 0.495894", \
+                           "0.115354, 0.121582, 0.133664, 0.156845, 0.203117, 0.301761, 0.519514", \
+                           "0.150324, 0.157215, 0.1701, 0.19404, 0.241067, 0.339988, 0.557831", \
+                           "0.189616, 0.198191, 0.213561, 0.239757, 0.287705, 0.38699, 0.605527", \
+                           "0.220224, 0.231012, 0.250768, 0.283654, 0.336628, 0.43663, 0.654428");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0307406, 0.0371362, 0.051001, 0.0817495, 0.151982, 0.312636, 0.673524", \
-                           "0.0307518, 0.0371512, 0.0510163, 0.0817681, 0.151993, 0.312622, 0.673672", \
-                           "0.0306325, 0.0370687, 0.051002, 0.0817556, 0.151976, 0.312619, 0.673702", \
-                           "0.0313659, 0.0376018, 0.0512533, 0.0818739, 0.152001, 0.312629, 0.673568", \
-                           "0.0364749, 0.0422975, 0.055174, 0.0848493, 0.153744, 0.313226, 0.673499", \
-                           "0.0470075, 0.0530558, 0.0650027, 0.0914857, 0.156916, 0.315162, 0.674629", \
-                           "0.0626342, 0.0704918, 0.0845969, 0.109987, 0.167991, 0.318017, 0.675887");
+                    values("0.0298747, 0.0357155, 0.0483323, 0.0761317, 0.139476, 0.284837, 0.612275", \
+                           "0.0298668, 0.0357192, 0.0483348, 0.0761344, 0.13948, 0.284823, 0.612279", \
+                           "0.0297381, 0.0356134, 0.0482909, 0.0761128, 0.139465, 0.284819, 0.612334", \
+                           "0.0304562, 0.0361395, 0.0485699, 0.0762501, 0.1395, 0.284832, 0.612333", \
+                           "0.0359789, 0.0412608, 0.0528516, 0.0794153, 0.141442, 0.285544, 0.612426", \
+                           "0.0467096, 0.0523981, 0.0634008, 0.0870657, 0.145217, 0.287618, 0.613543", \
+                           "0.0622616, 0.0697696, 0.08328, 0.106828, 0.15812, 0.291433, 0.614713");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.1338, 0.141474, 0.155954, 0.181948, 0.22854, 0.317184, 0.501143", \
-                           "0.137375, 0.145028, 0.159487, 0.185472, 0.232076, 0.320736, 0.504673", \
-                           "0.147564, 0.155197, 0.169605, 0.195546, 0.242126, 0.330773, 0.514704", \
-                           "0.174574, 0.182149, 0.196463, 0.222299, 0.268881, 0.357568, 0.541557", \
-                           "0.237509, 0.245249, 0.259657, 0.285583, 0.332274, 0.421162, 0.605267", \
-                           "0.337586, 0.346484, 0.362976, 0.391719, 0.441488, 0.533221, 0.718515", \
-                           "0.489549, 0.50024, 0.520148, 0.554266, 0.610102, 0.706248, 0.894028");
+                    values("0.134648, 0.142198, 0.15649, 0.182277, 0.228599, 0.316871, 0.500632", \
+                           "0.138382, 0.145913, 0.160195, 0.185969, 0.232294, 0.320602, 0.504358", \
+                           "0.148791, 0.1563, 0.170538, 0.196275, 0.242577, 0.330873, 0.514638", \
+                           "0.175984, 0.183451, 0.197612, 0.223235, 0.269511, 0.357879, 0.541682", \
+                           "0.239296, 0.246884, 0.26111, 0.286809, 0.333223, 0.421757, 0.60571", \
+                           "0.340346, 0.349113, 0.365422, 0.39397, 0.443454, 0.534783, 0.719847", \
+                           "0.493416, 0.503967, 0.523652, 0.557596, 0.613279, 0.709203, 0.89675");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0342291, 0.039922, 0.0512527, 0.0738959, 0.120796, 0.223773, 0.459985", \
-                           "0.0342117, 0.0399039, 0.0512549, 0.0738751, 0.120771, 0.223777, 0.460021", \
-                           "0.0341688, 0.039849, 0.0512008, 0.0738612, 0.120739, 0.223724, 0.460043", \
-                           "0.0340568, 0.0397649, 0.0511469, 0.0738272, 0.120708, 0.223735, 0.459939", \
-                           "0.0361999, 0.0417088, 0.0527265, 0.0748546, 0.121301, 0.223945, 0.459986", \
-                           "0.0457624, 0.0515414, 0.062755, 0.0845014, 0.129609, 0.22992, 0.462478", \
-                           "0.0609097, 0.0675189, 0.0800767, 0.102564, 0.145508, 0.240918, 0.469268");
+                    values("0.0343403, 0.0399621, 0.051166, 0.0736407, 0.120298, 0.223254, 0.459869", \
+                           "0.0343304, 0.0399486, 0.0511659, 0.073639, 0.120327, 0.223284, 0.459951", \
+                           "0.0342979, 0.0399101, 0.051149, 0.0736029, 0.120305, 0.223265, 0.45981", \
+                           "0.0342044, 0.0398595, 0.0511126, 0.0736106, 0.12033, 0.22327, 0.459797", \
+                           "0.0362695, 0.0417053, 0.0526086, 0.074603, 0.120899, 0.223506, 0.459892", \
+                           "0.0457903, 0.0515493, 0.0627123, 0.0843681, 0.12932, 0.229436, 0.46218", \
+                           "0.0609488, 0.0675602, 0.080116, 0.102593, 0.145416, 0.240565, 0.46895");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.155136, 0.161832, 0.174895, 0.200201, 0.251156, 0.359893, 0.599483", \
-                           "0.15916, 0.165856, 0.17891, 0.204227, 0.255192, 0.363909, 0.603564", \
-                           "0.1707, 0.1774, 0.190461, 0.215777, 0.266743, 0.375455, 0.615097", \
-                           "0.200378, 0.20708, 0.220135, 0.24547, 0.296445, 0.405148, 0.644697", \
-                           "0.265721, 0.272462, 0.285542, 0.31091, 0.361885, 0.470576, 0.710118", \
-                           "0.365641, 0.372399, 0.385501, 0.410863, 0.46184, 0.570334, 0.809869", \
-                           "0.513709, 0.520699, 0.534083, 0.55969, 0.610966, 0.719871, 0.959158");
+                    values("0.157844, 0.164189, 0.176461, 0.200058, 0.247002, 0.346156, 0.564177", \
+                           "0.161731, 0.16807, 0.180339, 0.203943, 0.250884, 0.350049, 0.568077", \
+                           "0.173134, 0.179459, 0.191743, 0.215349, 0.262284, 0.361447, 0.579463", \
+                           "0.202605, 0.208932, 0.221222, 0.244832, 0.291777, 0.390935, 0.608922", \
+                           "0.268083, 0.274437, 0.286742, 0.310397, 0.357348, 0.456484, 0.674486", \
+                           "0.368977, 0.375356, 0.387676, 0.411309, 0.458246, 0.557214, 0.775192", \
+                           "0.518347, 0.524975, 0.537573, 0.561468, 0.608686, 0.708077, 0.925828");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0320857, 0.0383831, 0.0522224, 0.0830198, 0.152958, 0.312955, 0.673368", \
-                           "0.0320769, 0.0383721, 0.0522166, 0.0830127, 0.152958, 0.312951, 0.673583", \
-                           "0.0320699, 0.0383595, 0.0522051, 0.0829998, 0.152947, 0.312952, 0.673532", \
-                           "0.0320015, 0.0383222, 0.0521727, 0.0829768, 0.152928, 0.312959, 0.6734", \
-                           "0.032187, 0.0384783, 0.0522643, 0.0830182, 0.152973, 0.312964, 0.673417", \
-                           "0.0327127, 0.0389174, 0.0525708, 0.083178, 0.152938, 0.312823, 0.673277", \
-                           "0.0350477, 0.0409438, 0.0541454, 0.0842754, 0.153851, 0.313338, 0.672971");
+                    values("0.0312201, 0.0369599, 0.0495761, 0.0774809, 0.140663, 0.285339, 0.612311", \
+                           "0.0311923, 0.0369561, 0.0495686, 0.0774747, 0.140659, 0.285339, 0.612341", \
+                           "0.0311954, 0.0369429, 0.0495591, 0.0774756, 0.140653, 0.285335, 0.612318", \
+                           "0.0311469, 0.0369127, 0.0495319, 0.0774579, 0.140641, 0.285341, 0.612243", \
+                           "0.0313561, 0.0370658, 0.0496304, 0.0775026, 0.140684, 0.285364, 0.612347", \
+                           "0.0318635, 0.037502, 0.0499435, 0.0776688, 0.140666, 0.285219, 0.61215", \
+                           "0.0342059, 0.0395949, 0.0515836, 0.0787967, 0.141566, 0.285788, 0.611876");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.120055, 0.127377, 0.141132, 0.165967, 0.211072, 0.298108, 0.481188", \
-                           "0.124878, 0.132194, 0.145944, 0.170758, 0.215864, 0.302894, 0.485974", \
-                           "0.136204, 0.143515, 0.157253, 0.182043, 0.227117, 0.314133, 0.497212", \
-                           "0.162036, 0.169327, 0.183028, 0.207757, 0.252748, 0.339716, 0.522779", \
-                           "0.204767, 0.211911, 0.225386, 0.249786, 0.2946, 0.38153, 0.564578", \
-                           "0.247978, 0.25516, 0.268729, 0.29331, 0.338084, 0.424586, 0.606732", \
-                           "0.284919, 0.292181, 0.305879, 0.330689, 0.375826, 0.462811, 0.645436");
+                    values("0.11364, 0.120404, 0.133237, 0.156753, 0.200269, 0.285942, 0.46851", \
+                           "0.118437, 0.125195, 0.138022, 0.161524, 0.205027, 0.290688, 0.473264", \
+                           "0.129802, 0.13656, 0.149379, 0.172856, 0.216319, 0.301962, 0.484526", \
+                           "0.155439, 0.162178, 0.174965, 0.198382, 0.241762, 0.327353, 0.509891", \
+                           "0.195418, 0.202053, 0.214681, 0.237837, 0.281025, 0.36655, 0.549074", \
+                           "0.236745, 0.243411, 0.256117, 0.27946, 0.322703, 0.407881, 0.589611", \
+                           "0.271529, 0.278304, 0.291191, 0.314801, 0.358446, 0.444096, 0.626283");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0335994, 0.0390596, 0.0500158, 0.0720829, 0.118176, 0.221047, 0.458417", \
-                           "0.0335943, 0.0390676, 0.0500104, 0.0720557, 0.118213, 0.221049, 0.458418", \
-                           "0.03355, 0.0390127, 0.0499738, 0.0720229, 0.11818, 0.221106, 0.458443", \
-                           "0.0333251, 0.0388014, 0.0498322, 0.0719518, 0.118181, 0.221096, 0.458495", \
-                           "0.0324369, 0.0379149, 0.0488744, 0.0711368, 0.117708, 0.220917, 0.458408", \
-                           "0.0326602, 0.0381736, 0.0492343, 0.0714061, 0.117557, 0.21994, 0.457358", \
-                           "0.0334263, 0.0389427, 0.049962, 0.0721, 0.118333, 0.220996, 0.457567");
+                    values("0.0309738, 0.0362376, 0.0468638, 0.0685797, 0.114674, 0.218431, 0.457407", \
+                           "0.0309649, 0.0362125, 0.0468608, 0.0685828, 0.114678, 0.21848, 0.457409", \
+                           "0.0309268, 0.0361803, 0.0468218, 0.0685639, 0.114686, 0.218456, 0.457415", \
+                           "0.0307291, 0.0359898, 0.0466818, 0.0685, 0.114683, 0.218416, 0.457315", \
+                           "0.0300658, 0.0353489, 0.0460274, 0.0677946, 0.114249, 0.218345, 0.457251", \
+                           "0.0303271, 0.0356003, 0.0463131, 0.0681448, 0.11424, 0.217564, 0.456252", \
+                           "0.03135, 0.0366022, 0.0472567, 0.0690091, 0.115092, 0.218541, 0.45662");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.018574, 0.0185905, 0.0186355, 0.0187406, 0.0189061, 0.0190656, 0.0191718", \
-                           "0.0184651, 0.0184815, 0.0185265, 0.0186311, 0.0187976, 0.018958, 0.0190645", \
-                           "0.0182872, 0.0183032, 0.0183459, 0.018449, 0.0186149, 0.018778, 0.0188878", \
-                           "0.0180768, 0.0180904, 0.0181272, 0.0182171, 0.0183705, 0.0185419, 0.0186661", \
-                           "0.0181292, 0.0181287, 0.0181396, 0.0181873, 0.0183004, 0.0184635, 0.0186123", \
-                           "0.0190211, 0.0189946, 0.018965, 0.0189497, 0.0189852, 0.0191053, 0.0192554", \
-                           "0.0224125, 0.0223499, 0.0222612, 0.0221463, 0.0220493, 0.0220393, 0.0221351");
+                    values("0.0196198, 0.019632, 0.0196682, 0.0197604, 0.0199158, 0.0200736, 0.0201814", \
+                           "0.0194821, 0.0194937, 0.0195304, 0.0196217, 0.0197777, 0.0199363, 0.0200441", \
+                           "0.0192728, 0.0192839, 0.0193169, 0.0194059, 0.0195616, 0.0197232, 0.0198347", \
+                           "0.0190392, 0.0190481, 0.0190783, 0.0191559, 0.0192998, 0.0194667, 0.019594", \
+                           "0.0191166, 0.0191109, 0.0191148, 0.0191512, 0.0192521, 0.0194091, 0.0195606", \
+                           "0.0201395, 0.0201054, 0.0200649, 0.0200322, 0.0200511, 0.0201514, 0.0202962", \
+                           "0.0239503, 0.0238831, 0.0237772, 0.0236412, 0.0235276, 0.0234974, 0.0235718");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0234234, 0.023416, 0.023483, 0.0236204, 0.0237711, 0.0239139, 0.024012", \
-                           "0.0233333, 0.0233253, 0.0233806, 0.023511, 0.0236912, 0.0238701, 0.0239592", \
-                           "0.0232268, 0.0232187, 0.0232579, 0.023388, 0.0235775, 0.0237433, 0.0238355", \
-                           "0.0231309, 0.0231213, 0.0231436, 0.0232425, 0.0234358, 0.0236043, 0.0237268", \
-                           "0.023428, 0.0233945, 0.0233669, 0.0234177, 0.0235706, 0.0237604, 0.0239043", \
-                           "0.0249374, 0.0248503, 0.024757, 0.0247047, 0.0247557, 0.0249144, 0.0250699", \
-                           "0.0293345, 0.0291927, 0.0289509, 0.0287644, 0.0286293, 0.0286924, 0.0287963");
+                    values("0.0245794, 0.0245818, 0.0246363, 0.0247551, 0.0250543, 0.0251715, 0.0252895", \
+                           "0.0245103, 0.0245008, 0.0245641, 0.0246993, 0.024934, 0.0251055, 0.0252345", \
+                           "0.02439, 0.0243915, 0.0244392, 0.0245894, 0.0248115, 0.0249977, 0.0251227", \
+                           "0.0242904, 0.0242843, 0.0243145, 0.024436, 0.0246489, 0.0248629, 0.0249969", \
+                           "0.0246365, 0.0245975, 0.0245853, 0.024669, 0.0248148, 0.0250415, 0.0251981", \
+                           "0.0263298, 0.0262494, 0.0261583, 0.0261172, 0.0261793, 0.0263516, 0.0265407", \
+                           "0.0313615, 0.0311572, 0.030946, 0.0307447, 0.0306412, 0.0306806, 0.0308235");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0244937, 0.0245122, 0.0245527, 0.0245916, 0.0245852, 0.0245613, 0.0245124", \
-                           "0.0243522, 0.024371, 0.0244157, 0.0244668, 0.024495, 0.0244829, 0.0243914", \
-                           "0.024175, 0.0241946, 0.0242339, 0.0242921, 0.0243283, 0.0243016, 0.024237", \
-                           "0.0240464, 0.0240742, 0.0241141, 0.0241709, 0.0242025, 0.0241904, 0.024138", \
-                           "0.0243396, 0.0243552, 0.0244007, 0.0244418, 0.0244825, 0.0244871, 0.0244525", \
-                           "0.0256696, 0.0256894, 0.0257164, 0.0257635, 0.025818, 0.0258216, 0.0258231", \
-                           "0.0296252, 0.0296153, 0.029662, 0.0296854, 0.0297542, 0.0297827, 0.0297407");
+                    values("0.0262246, 0.0262394, 0.0262806, 0.0262956, 0.0262843, 0.0262668, 0.0262606", \
+                           "0.0260838, 0.0260993, 0.0261363, 0.0261787, 0.0261846, 0.0261542, 0.0260933", \
+                           "0.0258905, 0.025912, 0.0259415, 0.0259928, 0.0260169, 0.025976, 0.0259162", \
+                           "0.0257551, 0.025777, 0.0258072, 0.0258535, 0.0258859, 0.0258551, 0.0258098", \
+                           "0.0260954, 0.0261075, 0.0261443, 0.0261903, 0.0262096, 0.0262022, 0.0261779", \
+                           "0.0276408, 0.0276499, 0.0276713, 0.0277052, 0.0277439, 0.027758, 0.0277362", \
+                           "0.0322367, 0.0322101, 0.03219, 0.0322122, 0.032253, 0.0322821, 0.032288");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0191715, 0.0192053, 0.0192832, 0.0193941, 0.019476, 0.0195046, 0.0195069", \
-                           "0.0190337, 0.019067, 0.0191432, 0.0192532, 0.0193352, 0.019364, 0.0193664", \
-                           "0.0187773, 0.0188098, 0.0188847, 0.0189918, 0.019075, 0.0191055, 0.0191091", \
-                           "0.0184718, 0.0185026, 0.0185738, 0.018681, 0.0187722, 0.0188095, 0.0188177", \
-                           "0.0184577, 0.0184855, 0.018551, 0.018658, 0.0187536, 0.0188001, 0.0188138", \
-                           "0.0193477, 0.019369, 0.0194281, 0.0195255, 0.0196295, 0.0196932, 0.0197195", \
-                           "0.0229078, 0.022919, 0.0229575, 0.0230433, 0.0231507, 0.0232332, 0.0232744");
+                    values("0.0199391, 0.0199789, 0.0200617, 0.0201747, 0.0202529, 0.0202738, 0.0202691", \
+                           "0.0197673, 0.0198067, 0.0198881, 0.0200002, 0.0200786, 0.0200997, 0.0200951", \
+                           "0.0194761, 0.0195141, 0.0195936, 0.0197041, 0.0197828, 0.0198056, 0.0198025", \
+                           "0.0191427, 0.019179, 0.0192548, 0.0193639, 0.0194495, 0.0194812, 0.0194825", \
+                           "0.0191398, 0.0191728, 0.0192422, 0.0193444, 0.0194405, 0.0194862, 0.019496", \
+                           "0.0201438, 0.0201708, 0.020231, 0.0203325, 0.020439, 0.0205023, 0.0205239", \
+                           "0.0241736, 0.0241868, 0.0242305, 0.0243187, 0.0244287, 0.0245135, 0.0245546");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.00998411, 0.0100414, 0.0101451, 0.0102715, 0.0103533, 0.0103833, 0.0103898", \
-                           "0.00983366, 0.0098891, 0.00998925, 0.0101149, 0.0102034, 0.0102369, 0.0102429", \
-                           "0.00959934, 0.00964975, 0.00973343, 0.00984785, 0.00994597, 0.00999432, 0.0100063", \
-                           "0.00932453, 0.00935086, 0.00940184, 0.00949392, 0.00960062, 0.009681, 0.00971325", \
-                           "0.00930751, 0.00931337, 0.0093244, 0.00937941, 0.00946869, 0.00955829, 0.00961347", \
-                           "0.0101424, 0.0101157, 0.0100879, 0.0100824, 0.0101087, 0.0101761, 0.0102516", \
-                           "0.0132669, 0.0132002, 0.013112, 0.013008, 0.0129493, 0.0129252, 0.0129484");
+                    values("0.0104846, 0.0105385, 0.010638, 0.0107629, 0.0108492, 0.0108834, 0.0108922", \
+                           "0.0103268, 0.0103788, 0.0104764, 0.0105998, 0.0106918, 0.0107294, 0.010738", \
+                           "0.0100845, 0.0101312, 0.0102129, 0.0103265, 0.0104247, 0.0104776, 0.0104921", \
+                           "0.00981051, 0.00983071, 0.00988054, 0.0099671, 0.0100729, 0.0101514, 0.0101874", \
+                           "0.00980974, 0.00980187, 0.00980785, 0.00985481, 0.00994255, 0.0100254, 0.0100827", \
+                           "0.0106751, 0.010641, 0.0106065, 0.0105845, 0.0106024, 0.0106606, 0.010723", \
+                           "0.0138852, 0.0138043, 0.0137019, 0.0135806, 0.0134917, 0.0134555, 0.0134669");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0196192, 0.0196804, 0.0198261, 0.0199922, 0.0201698, 0.0202569, 0.0203601", \
-                           "0.0193002, 0.0193603, 0.0194775, 0.0196604, 0.0198573, 0.0199636, 0.0200229", \
-                           "0.0189475, 0.0189899, 0.019101, 0.0192851, 0.0194744, 0.0196006, 0.0196671", \
-                           "0.0187275, 0.0187682, 0.0188648, 0.0190309, 0.0192158, 0.0193645, 0.0194408", \
-                           "0.0188933, 0.0189102, 0.0189615, 0.019089, 0.019278, 0.0194468, 0.0195654", \
-                           "0.0199582, 0.0199256, 0.0199469, 0.0199877, 0.0201192, 0.0203047, 0.0204619", \
-                           "0.02318, 0.0230739, 0.0229378, 0.0229169, 0.0229537, 0.0230942, 0.0232403");
+                    values("0.0197841, 0.0198225, 0.0199587, 0.0201614, 0.0203576, 0.0204412, 0.0205396", \
+                           "0.0194255, 0.0194651, 0.0195983, 0.0197999, 0.0199952, 0.0201473, 0.020225", \
+                           "0.0190535, 0.0191008, 0.0192201, 0.0194168, 0.0196276, 0.0197713, 0.0198593", \
+                           "0.0188323, 0.0188782, 0.0189673, 0.0191435, 0.0193489, 0.0195121, 0.0196154", \
+                           "0.018989, 0.0190081, 0.0190655, 0.019189, 0.0193817, 0.0195875, 0.0197202", \
+                           "0.0200851, 0.0200476, 0.0200245, 0.0200906, 0.0202255, 0.0204204, 0.0205941", \
+                           "0.0233188, 0.0232005, 0.0230785, 0.0229975, 0.0230758, 0.0231996, 0.0233834");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0237545, 0.0237587, 0.0238027, 0.0238657, 0.0239466, 0.0241162, 0.0241686", \
-                           "0.0235009, 0.0235145, 0.0235527, 0.023622, 0.0237484, 0.0238692, 0.0239568", \
-                           "0.0233125, 0.0233265, 0.023368, 0.023444, 0.0235667, 0.023694, 0.0237886", \
-                           "0.0233898, 0.0234043, 0.0234487, 0.0235342, 0.0236494, 0.0237738, 0.0238805", \
-                           "0.0238717, 0.0238975, 0.023932, 0.0240172, 0.0241347, 0.024261, 0.0243624", \
-                           "0.0250489, 0.0250723, 0.0251022, 0.0251747, 0.0252976, 0.0254267, 0.0255236", \
-                           "0.0279447, 0.0279247, 0.0279577, 0.028005, 0.0281101, 0.0282344, 0.0283511");
+                    values("0.0247386, 0.0247688, 0.0248025, 0.0248701, 0.0250039, 0.0251004, 0.0251959", \
+                           "0.0244686, 0.0244818, 0.0245187, 0.0245917, 0.0247196, 0.0248535, 0.0249444", \
+                           "0.0242445, 0.0242587, 0.0242957, 0.0243758, 0.0245008, 0.0246243, 0.0247362", \
+                           "0.0242824, 0.0242997, 0.0243389, 0.0244273, 0.024545, 0.0246764, 0.0247861", \
+                           "0.0247527, 0.0247579, 0.0248054, 0.0248894, 0.0250083, 0.0251444, 0.0252429", \
+                           "0.0259506, 0.0259392, 0.0259929, 0.0260461, 0.0261794, 0.0262946, 0.0264013", \
+                           "0.0288772, 0.0288853, 0.0288938, 0.028949, 0.0290578, 0.0291756, 0.02928");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0130763, 0.0131046, 0.0131649, 0.0132677, 0.0133876, 0.0134843, 0.0135434", \
-                           "0.0130229, 0.0130513, 0.0131118, 0.0132124, 0.0133297, 0.0134249, 0.0134837", \
-                           "0.0130056, 0.0130367, 0.0131002, 0.0131956, 0.0133042, 0.0133933, 0.0134493", \
-                           "0.0130453, 0.0130765, 0.0131386, 0.0132284, 0.0133213, 0.0133953, 0.0134442", \
-                           "0.0132998, 0.0133293, 0.0133906, 0.013478, 0.0135609, 0.013622, 0.0136602", \
-                           "0.0142703, 0.0142967, 0.0143554, 0.014446, 0.0145294, 0.0145768, 0.0145968", \
-                           "0.0170066, 0.0170288, 0.0170767, 0.0171609, 0.0172514, 0.017303, 0.0173087");
+                    values("0.0135277, 0.0135632, 0.0136322, 0.0137434, 0.0138744, 0.0139823, 0.0140489", \
+                           "0.0134682, 0.0135033, 0.0135731, 0.0136822, 0.0138094, 0.0139151, 0.0139813", \
+                           "0.0134443, 0.013482, 0.0135532, 0.0136588, 0.0137759, 0.0138734, 0.0139361", \
+                           "0.013475, 0.0135131, 0.0135843, 0.0136821, 0.0137815, 0.013861, 0.0139145", \
+                           "0.0137233, 0.013761, 0.0138299, 0.0139257, 0.0140156, 0.0140774, 0.014117", \
+                           "0.0146896, 0.0147236, 0.0147902, 0.0148882, 0.0149811, 0.0150321, 0.0150514", \
+                           "0.0174425, 0.0174695, 0.0175268, 0.0176232, 0.0177236, 0.0177827, 0.0177864");
                 }
             }
         }

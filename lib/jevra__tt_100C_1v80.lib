@@ -1,5 +1,5 @@
 /* Written by char (python -m char); `make lib` writes it again. Netlists from signoff extract:
-   jv_xor2_1 sha256 dbd226906c0c717a85d6ac14be8b53978e7cf497fd497857c77a1d12af68a386
+   jv_xor2_1 sha256 3d1976621993ba177a9ff1065d50a2a750de44a99467ee0772d57936e60c8594
 */
 library ("jevra__tt_100C_1v80") {
     technology ("cmos");
@@ -58,22 +58,22 @@ library ("jevra__tt_100C_1v80") {
     cell ("jv_xor2_1") {
         area : 12.7872;
         cell_footprint : "xor2";
-        cell_leakage_power : 27.4699;
+        cell_leakage_power : 37.1149;
         leakage_power () {
             when : "!A&!B";
-            value : 35.82;
+            value : 49.9387;
         }
         leakage_power () {
             when : "!A&B";
-            value : 18.1449;
+            value : 24.2971;
         }
         leakage_power () {
             when : "A&!B";
-            value : 21.5536;
+            value : 31.5572;
         }
         leakage_power () {
             when : "A&B";
-            value : 34.3613;
+            value : 42.6667;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -93,18 +93,18 @@ library ("jevra__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00229908;
-            rise_capacitance : 0.00229873;
-            fall_capacitance : 0.00229908;
+            capacitance : 0.0024766;
+            rise_capacitance : 0.00247659;
+            fall_capacitance : 0.0024766;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00407054;
-            rise_capacitance : 0.00407054;
-            fall_capacitance : 0.00407026;
+            capacitance : 0.00408613;
+            rise_capacitance : 0.00408613;
+            fall_capacitance : 0.00408575;
             max_transition : 1;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -124,46 +124,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.124617, 0.13156, 0.144828, 0.169818, 0.218489, 0.319948, 0.542326", \
-                           "0.128945, 0.135884, 0.149154, 0.174143, 0.22282, 0.324282, 0.546647", \
-                           "0.139092, 0.146034, 0.159313, 0.184303, 0.232968, 0.334455, 0.556825", \
-                           "0.162275, 0.169252, 0.182559, 0.207553, 0.256211, 0.357716, 0.58011", \
-                           "0.206997, 0.214268, 0.227982, 0.253294, 0.30204, 0.403478, 0.625874", \
-                           "0.274878, 0.28316, 0.298513, 0.325863, 0.376272, 0.478343, 0.700712", \
-                           "0.373513, 0.383665, 0.402727, 0.435679, 0.491453, 0.596469, 0.819727");
+                    values("0.128395, 0.134904, 0.147318, 0.170631, 0.215603, 0.308331, 0.510717", \
+                           "0.132591, 0.139084, 0.151506, 0.174817, 0.219784, 0.312521, 0.514891", \
+                           "0.142641, 0.149139, 0.16156, 0.184869, 0.229836, 0.322588, 0.524981", \
+                           "0.166026, 0.172554, 0.185007, 0.20832, 0.253276, 0.34603, 0.548432", \
+                           "0.212308, 0.219085, 0.231902, 0.255494, 0.300559, 0.393269, 0.595674", \
+                           "0.284108, 0.291808, 0.306187, 0.33185, 0.378736, 0.472278, 0.6747", \
+                           "0.392752, 0.402148, 0.419918, 0.45099, 0.503516, 0.600658, 0.804394");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0348657, 0.0411083, 0.0542235, 0.0828021, 0.147877, 0.298129, 0.639037", \
-                           "0.0348761, 0.0410999, 0.0542281, 0.0828165, 0.147881, 0.298133, 0.639022", \
-                           "0.0349611, 0.0411935, 0.0543082, 0.0828587, 0.1479, 0.298143, 0.639024", \
-                           "0.0353701, 0.0415758, 0.0546343, 0.0831138, 0.148023, 0.298172, 0.639008", \
-                           "0.0379883, 0.0442069, 0.0571009, 0.0849223, 0.148936, 0.298396, 0.639029", \
-                           "0.0457504, 0.0523764, 0.0654669, 0.0924528, 0.154111, 0.300791, 0.639553", \
-                           "0.0616012, 0.0695459, 0.0844607, 0.111814, 0.169415, 0.309255, 0.643122");
+                    values("0.0336058, 0.0393894, 0.0514865, 0.0775937, 0.13648, 0.272239, 0.581238", \
+                           "0.0336096, 0.0393809, 0.0514936, 0.077596, 0.136475, 0.272238, 0.58122", \
+                           "0.033697, 0.0394599, 0.0515673, 0.0776351, 0.136496, 0.272247, 0.581238", \
+                           "0.0341023, 0.0398307, 0.0518692, 0.0778725, 0.136622, 0.272283, 0.581222", \
+                           "0.0365661, 0.0423625, 0.0542194, 0.0796623, 0.137579, 0.272555, 0.581265", \
+                           "0.0440717, 0.0502668, 0.0624483, 0.0873627, 0.143195, 0.275349, 0.58195", \
+                           "0.0593958, 0.0667296, 0.0807872, 0.106642, 0.159452, 0.285143, 0.586306");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.158403, 0.166371, 0.181652, 0.20961, 0.260065, 0.355951, 0.555553", \
-                           "0.162274, 0.170245, 0.185538, 0.213495, 0.263945, 0.359848, 0.55945", \
-                           "0.171996, 0.179959, 0.195227, 0.223177, 0.273647, 0.369548, 0.569179", \
-                           "0.19498, 0.202936, 0.218156, 0.246065, 0.296569, 0.392564, 0.592256", \
-                           "0.23959, 0.247646, 0.263021, 0.291117, 0.341847, 0.438037, 0.637801", \
-                           "0.300382, 0.309012, 0.325438, 0.355254, 0.408415, 0.506964, 0.707695", \
-                           "0.379951, 0.389586, 0.407788, 0.440461, 0.497686, 0.600359, 0.803241");
+                    values("0.153996, 0.161737, 0.17667, 0.204191, 0.254177, 0.349635, 0.549108", \
+                           "0.157848, 0.165582, 0.180526, 0.20805, 0.258022, 0.353495, 0.552972", \
+                           "0.167393, 0.175122, 0.190048, 0.217546, 0.267555, 0.363028, 0.562534", \
+                           "0.189567, 0.197275, 0.212149, 0.239612, 0.289635, 0.385231, 0.584798", \
+                           "0.230673, 0.238537, 0.253629, 0.281343, 0.331647, 0.427461, 0.627109", \
+                           "0.284179, 0.292533, 0.308534, 0.337813, 0.390357, 0.488365, 0.689108", \
+                           "0.349907, 0.359213, 0.376903, 0.408862, 0.465257, 0.567104, 0.769594");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0419153, 0.0473812, 0.0588398, 0.0826425, 0.133024, 0.245545, 0.506169", \
-                           "0.0419486, 0.0474084, 0.0588898, 0.0826826, 0.13301, 0.245583, 0.506212", \
-                           "0.0420117, 0.0474596, 0.0589183, 0.0827026, 0.133046, 0.245567, 0.506162", \
-                           "0.0424184, 0.0478084, 0.0592361, 0.0829523, 0.133223, 0.245601, 0.506174", \
-                           "0.0458786, 0.0509232, 0.0618881, 0.0850056, 0.134541, 0.246209, 0.506319", \
-                           "0.0547612, 0.0594178, 0.0700763, 0.0930927, 0.141931, 0.251415, 0.508457", \
-                           "0.0724717, 0.0759779, 0.0853025, 0.107522, 0.155392, 0.261764, 0.513853");
+                    values("0.0407673, 0.0462945, 0.0578219, 0.0816446, 0.132019, 0.244911, 0.506062", \
+                           "0.0407974, 0.0463285, 0.0578309, 0.0816306, 0.132009, 0.244916, 0.506043", \
+                           "0.0408763, 0.046402, 0.0579313, 0.0817235, 0.132068, 0.244889, 0.506056", \
+                           "0.0414052, 0.0468447, 0.0582952, 0.0820213, 0.132253, 0.245012, 0.506084", \
+                           "0.0449419, 0.0501021, 0.0611804, 0.0843031, 0.133765, 0.245627, 0.506295", \
+                           "0.0530183, 0.057878, 0.0687241, 0.0919179, 0.140816, 0.250747, 0.508331", \
+                           "0.0698563, 0.073749, 0.083483, 0.105938, 0.153885, 0.260475, 0.513433");
                 }
             }
             timing () {
@@ -174,46 +174,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.161013, 0.167733, 0.180588, 0.204841, 0.252414, 0.352968, 0.57479", \
-                           "0.164901, 0.171616, 0.184472, 0.208726, 0.256298, 0.35684, 0.578693", \
-                           "0.174729, 0.181442, 0.194298, 0.218548, 0.266125, 0.366679, 0.588528", \
-                           "0.196218, 0.202928, 0.215786, 0.240027, 0.287617, 0.388202, 0.610062", \
-                           "0.228233, 0.234985, 0.247855, 0.272245, 0.319947, 0.420624, 0.642587", \
-                           "0.268761, 0.275584, 0.288642, 0.313135, 0.360973, 0.46174, 0.683609", \
-                           "0.322115, 0.329151, 0.342527, 0.367402, 0.415636, 0.516647, 0.738601");
+                    values("0.158862, 0.165259, 0.177454, 0.200185, 0.244093, 0.335837, 0.537686", \
+                           "0.162731, 0.169131, 0.181312, 0.204051, 0.247964, 0.339707, 0.541583", \
+                           "0.172404, 0.1788, 0.190984, 0.213716, 0.25763, 0.349383, 0.55124", \
+                           "0.192858, 0.199258, 0.211438, 0.234163, 0.278087, 0.369869, 0.571764", \
+                           "0.221758, 0.228192, 0.240406, 0.263219, 0.307282, 0.399142, 0.60106", \
+                           "0.256468, 0.262967, 0.275323, 0.298271, 0.34244, 0.434376, 0.636247", \
+                           "0.297356, 0.304046, 0.31672, 0.340068, 0.384626, 0.476819, 0.67881");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0331057, 0.0392883, 0.0523941, 0.081091, 0.146592, 0.29761, 0.639", \
-                           "0.0331211, 0.0392961, 0.052397, 0.0810977, 0.146591, 0.297601, 0.639015", \
-                           "0.0331074, 0.0392911, 0.0523937, 0.0810935, 0.146588, 0.297601, 0.639", \
-                           "0.033155, 0.0393308, 0.0524243, 0.0811186, 0.146603, 0.297605, 0.638999", \
-                           "0.0335055, 0.0396785, 0.0527937, 0.0814796, 0.146848, 0.297675, 0.639082", \
-                           "0.0342526, 0.0404467, 0.0535536, 0.0820801, 0.14721, 0.297864, 0.638992", \
-                           "0.0359241, 0.0421772, 0.0552578, 0.0835679, 0.148275, 0.298365, 0.639122");
+                    values("0.0325827, 0.0382661, 0.0502594, 0.0761911, 0.135161, 0.271535, 0.581126", \
+                           "0.0325706, 0.0382838, 0.0502511, 0.076186, 0.13516, 0.271535, 0.581143", \
+                           "0.0325851, 0.038286, 0.0502605, 0.076194, 0.135161, 0.271533, 0.581122", \
+                           "0.0326168, 0.0383218, 0.0502775, 0.0762191, 0.135174, 0.271533, 0.581137", \
+                           "0.0329744, 0.0386759, 0.0506283, 0.0765677, 0.135441, 0.271615, 0.581147", \
+                           "0.0336587, 0.0393709, 0.0513506, 0.0771399, 0.135775, 0.271809, 0.58109", \
+                           "0.0353335, 0.041143, 0.0531157, 0.0787227, 0.136904, 0.272344, 0.581289");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.168591, 0.176046, 0.190338, 0.216479, 0.264397, 0.357885, 0.556382", \
-                           "0.172769, 0.180232, 0.194514, 0.220653, 0.268565, 0.362061, 0.560559", \
-                           "0.182916, 0.190366, 0.204646, 0.230792, 0.278706, 0.372209, 0.570706", \
-                           "0.204674, 0.212123, 0.226385, 0.252524, 0.300456, 0.393996, 0.592511", \
-                           "0.238581, 0.246031, 0.260338, 0.286566, 0.334614, 0.4282, 0.626735", \
-                           "0.288502, 0.295992, 0.310344, 0.336644, 0.384853, 0.478582, 0.677191", \
-                           "0.362502, 0.370179, 0.384858, 0.411672, 0.460475, 0.554666, 0.753482");
+                    values("0.162544, 0.169541, 0.183024, 0.207952, 0.254333, 0.346533, 0.544595", \
+                           "0.166584, 0.173577, 0.187061, 0.211987, 0.258372, 0.350572, 0.548634", \
+                           "0.176632, 0.183629, 0.197104, 0.222026, 0.26841, 0.360624, 0.558678", \
+                           "0.198849, 0.205835, 0.219303, 0.244223, 0.290633, 0.382876, 0.58095", \
+                           "0.234409, 0.241382, 0.254875, 0.279903, 0.326441, 0.418753, 0.616857", \
+                           "0.288114, 0.295167, 0.308757, 0.33389, 0.380603, 0.473081, 0.671261", \
+                           "0.371102, 0.378386, 0.392381, 0.418142, 0.465572, 0.558568, 0.756946");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0354245, 0.041215, 0.053025, 0.0770675, 0.127812, 0.241666, 0.504484", \
-                           "0.0354121, 0.0412134, 0.0530438, 0.0770905, 0.127867, 0.241672, 0.504488", \
-                           "0.035413, 0.0412329, 0.053036, 0.0770563, 0.127864, 0.241664, 0.504463", \
-                           "0.0354351, 0.0412338, 0.0530481, 0.0770779, 0.127861, 0.241663, 0.504459", \
-                           "0.0356357, 0.0414324, 0.053282, 0.0773125, 0.127949, 0.241709, 0.50447", \
-                           "0.0362024, 0.0420005, 0.0538029, 0.0777416, 0.128308, 0.24181, 0.504534", \
-                           "0.0382445, 0.0440527, 0.0558222, 0.0796091, 0.129814, 0.242864, 0.504918");
+                    values("0.0330534, 0.0386811, 0.0502173, 0.0739251, 0.124638, 0.23939, 0.503473", \
+                           "0.0330633, 0.0386812, 0.0502116, 0.0739241, 0.124635, 0.239421, 0.503484", \
+                           "0.033058, 0.0386848, 0.0502208, 0.0739258, 0.124665, 0.23939, 0.50355", \
+                           "0.0330794, 0.0387112, 0.050241, 0.073935, 0.124679, 0.239386, 0.503556", \
+                           "0.0332971, 0.0389297, 0.0504899, 0.0741915, 0.1248, 0.239436, 0.503551", \
+                           "0.0339981, 0.0396347, 0.0511534, 0.0747426, 0.125232, 0.239573, 0.503529", \
+                           "0.0362619, 0.0419293, 0.0534698, 0.0769383, 0.12694, 0.240678, 0.504127");
                 }
             }
             timing () {
@@ -224,46 +224,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0774826, 0.0842729, 0.0973021, 0.121782, 0.169539, 0.270279, 0.492312", \
-                           "0.0818076, 0.0885818, 0.101598, 0.126073, 0.173853, 0.27461, 0.496629", \
-                           "0.0919987, 0.0987198, 0.111658, 0.136088, 0.183882, 0.284686, 0.506727", \
-                           "0.114304, 0.120914, 0.133673, 0.157937, 0.205732, 0.306603, 0.528749", \
-                           "0.14561, 0.152908, 0.166548, 0.191717, 0.240357, 0.341519, 0.563615", \
-                           "0.180481, 0.189186, 0.205224, 0.232908, 0.282804, 0.384431, 0.607301", \
-                           "0.210534, 0.220795, 0.240371, 0.274525, 0.330478, 0.434189, 0.657073");
+                    values("0.076987, 0.0834203, 0.0957326, 0.118644, 0.162732, 0.254692, 0.456729", \
+                           "0.0812933, 0.0877118, 0.100008, 0.122927, 0.167028, 0.259004, 0.461039", \
+                           "0.0914791, 0.097864, 0.110085, 0.132955, 0.177071, 0.269076, 0.471135", \
+                           "0.114003, 0.120265, 0.132314, 0.155018, 0.199105, 0.29117, 0.493318", \
+                           "0.145807, 0.152816, 0.165829, 0.189523, 0.234526, 0.326962, 0.529066", \
+                           "0.181586, 0.189925, 0.205402, 0.231956, 0.278592, 0.371616, 0.574531", \
+                           "0.213718, 0.223497, 0.242254, 0.275244, 0.328825, 0.424614, 0.627518");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0320252, 0.0383219, 0.0516353, 0.0806669, 0.14643, 0.297566, 0.639006", \
-                           "0.0320333, 0.0383115, 0.0516496, 0.0806657, 0.146425, 0.297565, 0.639001", \
-                           "0.0318802, 0.0382055, 0.0515903, 0.0806526, 0.146411, 0.297566, 0.638995", \
-                           "0.0328568, 0.0390102, 0.0520397, 0.0808956, 0.146505, 0.297586, 0.639049", \
-                           "0.0384127, 0.0444843, 0.0570479, 0.084742, 0.148906, 0.298485, 0.639073", \
-                           "0.0479034, 0.0548605, 0.0678392, 0.0935997, 0.153861, 0.301208, 0.64056", \
-                           "0.0625488, 0.0709979, 0.0870971, 0.114704, 0.170187, 0.308364, 0.643576");
+                    values("0.031287, 0.0370749, 0.0492733, 0.0755776, 0.13489, 0.271458, 0.581103", \
+                           "0.0312749, 0.0370708, 0.0492631, 0.0755786, 0.134881, 0.271462, 0.581099", \
+                           "0.0311227, 0.0369524, 0.0492009, 0.0755703, 0.13487, 0.271453, 0.5811", \
+                           "0.0320803, 0.0377484, 0.0496628, 0.0758285, 0.134978, 0.271478, 0.581144", \
+                           "0.0379312, 0.0435701, 0.0550857, 0.079995, 0.137668, 0.272543, 0.581211", \
+                           "0.0474749, 0.0541213, 0.0663862, 0.0898576, 0.14345, 0.27546, 0.582837", \
+                           "0.062331, 0.0702749, 0.085572, 0.111852, 0.161709, 0.284146, 0.586047");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.128179, 0.135871, 0.15069, 0.177923, 0.227594, 0.322995, 0.522544", \
-                           "0.131342, 0.139006, 0.153822, 0.181069, 0.230711, 0.326142, 0.525669", \
-                           "0.140376, 0.148013, 0.162771, 0.189956, 0.239589, 0.335011, 0.534546", \
-                           "0.164584, 0.172169, 0.186818, 0.213888, 0.263486, 0.358971, 0.55857", \
-                           "0.217078, 0.224868, 0.239893, 0.267347, 0.317265, 0.413015, 0.612721", \
-                           "0.294201, 0.302732, 0.319064, 0.348666, 0.401552, 0.50026, 0.701572", \
-                           "0.413182, 0.422967, 0.441496, 0.474563, 0.531717, 0.633961, 0.837009");
+                    values("0.129342, 0.136893, 0.151525, 0.178559, 0.227939, 0.323035, 0.522466", \
+                           "0.132645, 0.140183, 0.154809, 0.181838, 0.231224, 0.326361, 0.525768", \
+                           "0.141863, 0.149376, 0.16396, 0.190944, 0.240314, 0.335442, 0.534851", \
+                           "0.166207, 0.173674, 0.188164, 0.215023, 0.26435, 0.359551, 0.559036", \
+                           "0.219151, 0.226809, 0.241638, 0.268807, 0.318419, 0.413865, 0.613463", \
+                           "0.29696, 0.305355, 0.321482, 0.350857, 0.403457, 0.501861, 0.702938", \
+                           "0.416038, 0.425625, 0.443891, 0.476669, 0.533629, 0.635664, 0.83855");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0354278, 0.041481, 0.0537965, 0.078651, 0.130331, 0.244354, 0.505876", \
-                           "0.0354147, 0.0414702, 0.0537735, 0.0786465, 0.130291, 0.244293, 0.505944", \
-                           "0.0353524, 0.0414142, 0.0537389, 0.0785973, 0.130263, 0.244318, 0.50587", \
-                           "0.0351858, 0.0412784, 0.0536583, 0.0785689, 0.130221, 0.244249, 0.505858", \
-                           "0.0385803, 0.044633, 0.0566897, 0.0809714, 0.131579, 0.244833, 0.506004", \
-                           "0.0471738, 0.0532421, 0.0654478, 0.0897622, 0.140105, 0.251525, 0.509116", \
-                           "0.060525, 0.0670312, 0.0797501, 0.104245, 0.153048, 0.260578, 0.514895");
+                    values("0.0355793, 0.0415641, 0.0537653, 0.0784509, 0.129911, 0.243926, 0.505836", \
+                           "0.0355694, 0.0415616, 0.0537682, 0.0784422, 0.129934, 0.243921, 0.505834", \
+                           "0.0355248, 0.0415301, 0.0537406, 0.0784349, 0.129935, 0.243922, 0.505901", \
+                           "0.03539, 0.0414133, 0.0536867, 0.0784307, 0.129916, 0.243932, 0.505884", \
+                           "0.0386822, 0.0446611, 0.0566315, 0.0807376, 0.131223, 0.244515, 0.505951", \
+                           "0.0472806, 0.0533066, 0.0654826, 0.0897276, 0.139879, 0.251103, 0.508922", \
+                           "0.0606221, 0.0671205, 0.079799, 0.104367, 0.153146, 0.260516, 0.51475");
                 }
             }
             timing () {
@@ -274,46 +274,46 @@ library ("jevra__tt_100C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.14644, 0.153185, 0.166129, 0.190754, 0.239184, 0.340593, 0.562932", \
-                           "0.150003, 0.156744, 0.169702, 0.194317, 0.242747, 0.344165, 0.566534", \
-                           "0.160359, 0.167092, 0.18006, 0.204691, 0.253124, 0.354527, 0.576875", \
-                           "0.18715, 0.193895, 0.206856, 0.231489, 0.279938, 0.381324, 0.603672", \
-                           "0.241979, 0.248684, 0.261662, 0.286336, 0.334805, 0.43619, 0.658536", \
-                           "0.31849, 0.325223, 0.338161, 0.362756, 0.41115, 0.512334, 0.734466", \
-                           "0.431169, 0.43814, 0.451327, 0.476166, 0.524817, 0.626425, 0.848552");
+                    values("0.149538, 0.15593, 0.168187, 0.191259, 0.236075, 0.328802, 0.531175", \
+                           "0.152963, 0.15936, 0.171616, 0.194693, 0.239509, 0.332227, 0.534638", \
+                           "0.163158, 0.169551, 0.181807, 0.204887, 0.249713, 0.342428, 0.544825", \
+                           "0.189713, 0.196098, 0.208368, 0.231456, 0.276282, 0.368986, 0.57136", \
+                           "0.244782, 0.251165, 0.263457, 0.286586, 0.331427, 0.424138, 0.626514", \
+                           "0.322363, 0.328735, 0.340949, 0.363997, 0.408738, 0.501291, 0.703445", \
+                           "0.436276, 0.442892, 0.455349, 0.478624, 0.523616, 0.616547, 0.818791");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0341592, 0.0402965, 0.0534819, 0.082371, 0.147833, 0.298206, 0.639009", \
-                           "0.0341346, 0.0402787, 0.0534599, 0.0823555, 0.147824, 0.298203, 0.639028", \
-                           "0.0341003, 0.04024, 0.0534408, 0.0823328, 0.14781, 0.298193, 0.639008", \
-                           "0.034039, 0.0401843, 0.0533646, 0.0822819, 0.147786, 0.298188, 0.639009", \
-                           "0.0338836, 0.0400684, 0.0533144, 0.0823739, 0.147868, 0.298237, 0.639026", \
-                           "0.0345016, 0.0405823, 0.0536535, 0.0824576, 0.147823, 0.298007, 0.638791", \
-                           "0.0364174, 0.0424168, 0.0552323, 0.0836209, 0.148785, 0.298746, 0.638659");
+                    values("0.0333324, 0.0389899, 0.0510794, 0.077338, 0.136492, 0.272344, 0.581241", \
+                           "0.0333073, 0.0389853, 0.0510568, 0.0773319, 0.136486, 0.272333, 0.581262", \
+                           "0.0332999, 0.0389626, 0.0510301, 0.0773045, 0.136476, 0.272331, 0.581257", \
+                           "0.0332261, 0.0388991, 0.050985, 0.0772687, 0.136455, 0.272326, 0.581244", \
+                           "0.0331408, 0.0388459, 0.051034, 0.0773523, 0.136531, 0.272374, 0.581251", \
+                           "0.0336689, 0.0392971, 0.0512649, 0.0774233, 0.136483, 0.272147, 0.58103", \
+                           "0.0354979, 0.0410737, 0.0528031, 0.0786072, 0.137417, 0.272909, 0.580975");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.120458, 0.127841, 0.141996, 0.168052, 0.216054, 0.309772, 0.508482", \
-                           "0.124971, 0.132339, 0.146494, 0.172541, 0.220536, 0.314245, 0.512961", \
-                           "0.13575, 0.143122, 0.157264, 0.18329, 0.23126, 0.324947, 0.523654", \
-                           "0.160235, 0.167597, 0.18171, 0.207686, 0.255567, 0.349206, 0.547879", \
-                           "0.199811, 0.207022, 0.22091, 0.246513, 0.294187, 0.387766, 0.586425", \
-                           "0.239508, 0.246761, 0.260745, 0.286583, 0.334293, 0.427441, 0.6252", \
-                           "0.274489, 0.281835, 0.296011, 0.322217, 0.370484, 0.464681, 0.663969");
+                    values("0.114915, 0.121826, 0.135173, 0.160019, 0.206528, 0.299018, 0.497357", \
+                           "0.119403, 0.126304, 0.139652, 0.164486, 0.210985, 0.303469, 0.501803", \
+                           "0.130182, 0.137093, 0.150435, 0.175248, 0.221708, 0.314163, 0.512486", \
+                           "0.154422, 0.161318, 0.174639, 0.199405, 0.24579, 0.338173, 0.53646", \
+                           "0.191437, 0.198226, 0.211378, 0.235876, 0.282013, 0.374352, 0.572602", \
+                           "0.229218, 0.236054, 0.2493, 0.27402, 0.32031, 0.412309, 0.609748", \
+                           "0.261635, 0.268599, 0.282093, 0.307206, 0.354107, 0.447195, 0.646097");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0347686, 0.0406344, 0.0525661, 0.0767092, 0.12756, 0.241512, 0.504425", \
-                           "0.034747, 0.0406232, 0.0525603, 0.0767055, 0.127541, 0.241518, 0.504392", \
-                           "0.0347209, 0.0405841, 0.0525169, 0.0766924, 0.127555, 0.241517, 0.504467", \
-                           "0.0344839, 0.040369, 0.0523411, 0.0765675, 0.127512, 0.241507, 0.504433", \
-                           "0.0335984, 0.0394844, 0.0513871, 0.0757188, 0.126962, 0.241381, 0.504413", \
-                           "0.0339568, 0.0398674, 0.0518881, 0.0761609, 0.127008, 0.240481, 0.503353", \
-                           "0.0352178, 0.0411399, 0.0531604, 0.0774694, 0.128552, 0.24293, 0.505162");
+                    values("0.0323295, 0.0380196, 0.0496664, 0.0734868, 0.124322, 0.239259, 0.503482", \
+                           "0.0323175, 0.0380136, 0.0496603, 0.0734845, 0.124329, 0.239247, 0.503503", \
+                           "0.0322842, 0.0379753, 0.0496187, 0.0734739, 0.124327, 0.239267, 0.503464", \
+                           "0.0320907, 0.037791, 0.0494614, 0.0733708, 0.12428, 0.239231, 0.503511", \
+                           "0.0314392, 0.0371322, 0.0487789, 0.0726425, 0.123819, 0.239145, 0.503484", \
+                           "0.0318616, 0.0375789, 0.0492825, 0.07319, 0.123993, 0.238437, 0.502522", \
+                           "0.0333978, 0.0391176, 0.0508143, 0.0747143, 0.125673, 0.240893, 0.504438");
                 }
             }
             internal_power () {
@@ -322,24 +322,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019255, 0.0192401, 0.0192393, 0.0192918, 0.0194103, 0.0195365, 0.0196216", \
-                           "0.0191372, 0.0191219, 0.0191202, 0.0191724, 0.0192914, 0.019419, 0.0195045", \
-                           "0.0189936, 0.0189774, 0.0189746, 0.0190216, 0.0191375, 0.0192678, 0.0193561", \
-                           "0.0190166, 0.0189962, 0.0189835, 0.019014, 0.019114, 0.0192442, 0.0193426", \
-                           "0.0198938, 0.0198481, 0.0197862, 0.0197401, 0.0197627, 0.019858, 0.0199592", \
-                           "0.0230437, 0.0229542, 0.0228212, 0.0226554, 0.0225255, 0.0224931, 0.022534", \
-                           "0.0324486, 0.0322904, 0.0320276, 0.0316778, 0.031289, 0.0309781, 0.0308153");
+                    values("0.0204174, 0.0203957, 0.0203825, 0.0204157, 0.0205176, 0.0206362, 0.020718", \
+                           "0.0202669, 0.0202447, 0.0202302, 0.0202639, 0.0203662, 0.0204854, 0.0205674", \
+                           "0.0200923, 0.0200687, 0.0200518, 0.0200829, 0.0201808, 0.0203026, 0.0203876", \
+                           "0.0201342, 0.0201058, 0.0200796, 0.020089, 0.0201698, 0.0202917, 0.0203862", \
+                           "0.0211318, 0.0210798, 0.0210091, 0.0209445, 0.0209417, 0.0210188, 0.0211108", \
+                           "0.0247188, 0.0246251, 0.0244744, 0.0242852, 0.0241238, 0.0240527, 0.0240744", \
+                           "0.0354043, 0.0352394, 0.0349698, 0.0345941, 0.0341659, 0.0337613, 0.0335431");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0246998, 0.0246286, 0.0245091, 0.0244766, 0.0246437, 0.0247025, 0.0247455", \
-                           "0.0246262, 0.0245277, 0.0244313, 0.0244263, 0.0245186, 0.0246321, 0.0246597", \
-                           "0.0245528, 0.0244474, 0.0243577, 0.0243544, 0.0244471, 0.0245478, 0.0246117", \
-                           "0.0246595, 0.024544, 0.024435, 0.0244057, 0.0244791, 0.024604, 0.0246915", \
-                           "0.0258554, 0.0257066, 0.0255358, 0.0254158, 0.0254143, 0.025508, 0.0256055", \
-                           "0.0296247, 0.0294292, 0.0291493, 0.0288468, 0.02868, 0.0286755, 0.0287411", \
-                           "0.0394173, 0.0391223, 0.0386672, 0.0381189, 0.0376826, 0.0374311, 0.0373831");
+                    values("0.0259311, 0.0258196, 0.025766, 0.0258068, 0.0259349, 0.0260648, 0.0261608", \
+                           "0.025848, 0.0257511, 0.0256729, 0.0257071, 0.0258337, 0.025922, 0.0259802", \
+                           "0.0257768, 0.0256766, 0.0255956, 0.0256014, 0.02573, 0.0258828, 0.0259764", \
+                           "0.0259189, 0.0258142, 0.0257111, 0.0256884, 0.0257941, 0.0259478, 0.0260638", \
+                           "0.0272761, 0.0271363, 0.0269591, 0.0268439, 0.0268578, 0.0269833, 0.0271071", \
+                           "0.0315087, 0.0312786, 0.0310043, 0.0307094, 0.0305587, 0.0305678, 0.0306587", \
+                           "0.0425665, 0.042257, 0.0418045, 0.041246, 0.04081, 0.0406124, 0.0405372");
                 }
             }
             internal_power () {
@@ -348,24 +348,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.025183, 0.0251795, 0.0251791, 0.0252256, 0.02522, 0.0251725, 0.0251313", \
-                           "0.0250462, 0.0250487, 0.0250516, 0.0250958, 0.0251135, 0.0250789, 0.0250366", \
-                           "0.02492, 0.0249186, 0.0249349, 0.0249658, 0.0249894, 0.0249707, 0.0249176", \
-                           "0.0250562, 0.0250573, 0.0250655, 0.0251025, 0.02513, 0.0251165, 0.0250848", \
-                           "0.0261281, 0.0261263, 0.0261321, 0.026163, 0.0261849, 0.0261864, 0.0261593", \
-                           "0.0294379, 0.0294284, 0.0294172, 0.0294284, 0.0294596, 0.0294577, 0.0294447", \
-                           "0.0383099, 0.0383021, 0.0382996, 0.0382251, 0.0382283, 0.0382408, 0.0382229");
+                    values("0.0270373, 0.0270134, 0.0269997, 0.0270039, 0.0269884, 0.0269594, 0.0269093", \
+                           "0.0269009, 0.0268939, 0.0268964, 0.0269021, 0.0269055, 0.026885, 0.026793", \
+                           "0.0267681, 0.0267554, 0.0267609, 0.026783, 0.0267847, 0.0267547, 0.0266902", \
+                           "0.0269239, 0.026918, 0.0269144, 0.0269345, 0.0269512, 0.0269224, 0.0268824", \
+                           "0.0281427, 0.0281367, 0.0281298, 0.0281454, 0.0281574, 0.0281423, 0.0281057", \
+                           "0.0319385, 0.031911, 0.0318974, 0.0318845, 0.0318743, 0.0318812, 0.0318473", \
+                           "0.0420548, 0.0420067, 0.0419725, 0.0419184, 0.0419015, 0.0418809, 0.0418444");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.019919, 0.0198898, 0.0198876, 0.0199259, 0.0199599, 0.0199616, 0.0199457", \
-                           "0.0197695, 0.0197402, 0.0197371, 0.019774, 0.0198083, 0.0198102, 0.0197945", \
-                           "0.0195497, 0.0195193, 0.019515, 0.0195521, 0.019586, 0.0195897, 0.0195746", \
-                           "0.0194573, 0.0194251, 0.0194165, 0.019449, 0.0194882, 0.0194978, 0.0194868", \
-                           "0.0201483, 0.0201146, 0.0200968, 0.0201273, 0.0201728, 0.0201921, 0.0201876", \
-                           "0.023124, 0.0230793, 0.0230485, 0.0230647, 0.023111, 0.0231401, 0.023144", \
-                           "0.0319517, 0.0318819, 0.03182, 0.0318017, 0.0318254, 0.0318575, 0.0318685");
+                    values("0.0207152, 0.0207025, 0.0207176, 0.0207712, 0.0208101, 0.0208086, 0.0207875", \
+                           "0.0205285, 0.0205144, 0.020529, 0.0205815, 0.0206201, 0.020619, 0.0205978", \
+                           "0.020272, 0.0202587, 0.020272, 0.0203235, 0.0203617, 0.0203621, 0.0203422", \
+                           "0.0201758, 0.0201583, 0.0201674, 0.0202159, 0.0202622, 0.0202703, 0.0202548", \
+                           "0.0209828, 0.0209611, 0.020963, 0.0210037, 0.0210531, 0.0210738, 0.0210664", \
+                           "0.0243721, 0.0243389, 0.0243254, 0.0243558, 0.0244088, 0.0244399, 0.0244436", \
+                           "0.0344338, 0.0343772, 0.0343329, 0.0343256, 0.0343502, 0.0343832, 0.0343915");
                 }
             }
             internal_power () {
@@ -374,24 +374,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0101915, 0.0102288, 0.0103085, 0.0104145, 0.010491, 0.0105227, 0.0105264", \
-                           "0.0100274, 0.0100634, 0.0101411, 0.0102487, 0.0103295, 0.0103628, 0.0103671", \
-                           "0.0098115, 0.00984012, 0.00990015, 0.00999803, 0.0100899, 0.0101362, 0.0101461", \
-                           "0.00974211, 0.00973866, 0.00975665, 0.00981673, 0.009899, 0.00996112, 0.00998617", \
-                           "0.0103924, 0.0103541, 0.0103195, 0.0102933, 0.010318, 0.0103655, 0.0104008", \
-                           "0.0131013, 0.0130168, 0.0128937, 0.0127569, 0.0126578, 0.0126213, 0.0126085", \
-                           "0.0212093, 0.0210411, 0.0208119, 0.0205118, 0.0201958, 0.0199754, 0.0197797");
+                    values("0.0107279, 0.0107592, 0.0108309, 0.0109322, 0.0110086, 0.0110407, 0.0110443", \
+                           "0.0105577, 0.0105869, 0.0106562, 0.0107585, 0.0108392, 0.0108738, 0.0108772", \
+                           "0.0103323, 0.0103539, 0.010409, 0.0105006, 0.0105897, 0.0106359, 0.0106449", \
+                           "0.0102717, 0.0102613, 0.0102696, 0.0103199, 0.0103947, 0.0104544, 0.0104775", \
+                           "0.0109595, 0.0109114, 0.0108645, 0.0108257, 0.0108331, 0.0108697, 0.0108961", \
+                           "0.0137635, 0.0136704, 0.0135235, 0.0133661, 0.013239, 0.0131746, 0.013152", \
+                           "0.0220589, 0.0218725, 0.0216173, 0.0212792, 0.0209126, 0.0206205, 0.0204213");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.020311, 0.0203265, 0.0203442, 0.0204248, 0.02063, 0.0206899, 0.02079", \
-                           "0.0200037, 0.0199802, 0.0200078, 0.0201352, 0.0202927, 0.0203779, 0.0204429", \
-                           "0.019685, 0.0196664, 0.0196879, 0.0197968, 0.0199517, 0.0200676, 0.0200982", \
-                           "0.0196403, 0.0196144, 0.0196274, 0.0197212, 0.0198613, 0.0199965, 0.0200736", \
-                           "0.0205543, 0.0204662, 0.0204089, 0.0204424, 0.0205642, 0.0206893, 0.0207808", \
-                           "0.0235418, 0.0234255, 0.0232375, 0.023124, 0.0231092, 0.023226, 0.023315", \
-                           "0.0314072, 0.0311977, 0.0308426, 0.0305258, 0.0302991, 0.0302697, 0.0303215");
+                    values("0.0204861, 0.020469, 0.0204677, 0.0205991, 0.0207869, 0.0208426, 0.0209735", \
+                           "0.0201447, 0.0201244, 0.0201609, 0.0202707, 0.0204384, 0.0205747, 0.0206542", \
+                           "0.0198201, 0.0197948, 0.0198266, 0.0199358, 0.0201085, 0.0202472, 0.0203184", \
+                           "0.019777, 0.0197452, 0.0197494, 0.0198467, 0.0200101, 0.0201619, 0.0202423", \
+                           "0.0206675, 0.0206082, 0.0205479, 0.0205619, 0.0206776, 0.0208447, 0.0209574", \
+                           "0.0237466, 0.0235623, 0.023393, 0.0232641, 0.0232675, 0.0233658, 0.0234919", \
+                           "0.0316762, 0.0314188, 0.0310731, 0.0306987, 0.0304841, 0.0305119, 0.0305181");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("jevra__tt_100C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0246556, 0.0246396, 0.0246008, 0.0246347, 0.0246974, 0.0247558, 0.0247983", \
-                           "0.0244041, 0.0243871, 0.0243666, 0.0243865, 0.024436, 0.0245326, 0.0246161", \
-                           "0.0242513, 0.0242339, 0.0242227, 0.02424, 0.0243089, 0.0243969, 0.02448", \
-                           "0.024491, 0.0244696, 0.0244617, 0.0244929, 0.0245596, 0.0246621, 0.0247493", \
-                           "0.0255212, 0.0255001, 0.0254917, 0.0255167, 0.0255794, 0.0256716, 0.0257615", \
-                           "0.0281887, 0.0281484, 0.0281296, 0.0281545, 0.0282015, 0.0282887, 0.028353", \
-                           "0.0348079, 0.0347588, 0.0347312, 0.0347015, 0.034745, 0.0347973, 0.0348621");
+                    values("0.0257741, 0.0257465, 0.025713, 0.0257328, 0.0257943, 0.0258833, 0.0259432", \
+                           "0.0254832, 0.0254574, 0.0254397, 0.025452, 0.0255196, 0.0256143, 0.0256818", \
+                           "0.0252975, 0.0252794, 0.0252568, 0.0252737, 0.0253345, 0.0254265, 0.0255006", \
+                           "0.0255026, 0.025487, 0.025471, 0.0254875, 0.0255603, 0.0256427, 0.025729", \
+                           "0.0265259, 0.0265058, 0.026497, 0.0265076, 0.02657, 0.0266628, 0.0267446", \
+                           "0.0292506, 0.0292219, 0.029191, 0.0291987, 0.0292415, 0.0293294, 0.0293899", \
+                           "0.036071, 0.0360145, 0.0359654, 0.0359378, 0.0359693, 0.0360262, 0.0360817");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0231, 0.0533, 0.123, 0.284, 0.65, 1.5");
                     index_2("0.0005, 0.00111045, 0.00246621, 0.00547723, 0.0121644, 0.027016, 0.06");
-                    values("0.0135895, 0.0135597, 0.0135488, 0.0135873, 0.0136672, 0.0137447, 0.0137925", \
-                           "0.0135138, 0.0134833, 0.0134734, 0.0135105, 0.0135879, 0.0136636, 0.013711", \
-                           "0.0135002, 0.0134715, 0.0134626, 0.0134979, 0.0135677, 0.0136368, 0.0136813", \
-                           "0.0136517, 0.0136264, 0.0136203, 0.0136537, 0.0137105, 0.0137653, 0.0138021", \
-                           "0.0143191, 0.0142951, 0.0142919, 0.0143249, 0.0143764, 0.0144151, 0.0144404", \
-                           "0.0165304, 0.0165026, 0.0164923, 0.0165227, 0.0165674, 0.0165932, 0.0165971", \
-                           "0.022756, 0.0227109, 0.0226767, 0.0226778, 0.0227034, 0.0227322, 0.0227311");
+                    values("0.0140139, 0.0140009, 0.014013, 0.0140731, 0.0141737, 0.0142685, 0.0143273", \
+                           "0.0139315, 0.0139179, 0.0139303, 0.0139889, 0.014086, 0.0141787, 0.0142367", \
+                           "0.01391, 0.0138999, 0.0139143, 0.0139723, 0.0140607, 0.014145, 0.0141996", \
+                           "0.0140558, 0.0140476, 0.0140658, 0.0141187, 0.0141924, 0.0142592, 0.0143037", \
+                           "0.0147259, 0.0147204, 0.0147382, 0.0147906, 0.0148543, 0.0149031, 0.0149335", \
+                           "0.0169525, 0.0169381, 0.01695, 0.0169987, 0.0170617, 0.0170942, 0.0170987", \
+                           "0.0233233, 0.0232911, 0.0232938, 0.0232857, 0.0233247, 0.0233614, 0.0233637");
                 }
             }
         }

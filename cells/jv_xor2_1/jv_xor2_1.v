@@ -9,10 +9,10 @@ module jv_xor2_1 (Y, A, B);
   assign Y = A ^ B;
 
   specify
-    if (~B) (A +=> Y) = (0.234, 0.281);
-    if (B) (A -=> Y) = (0.274, 0.277);
-    if (~A) (B +=> Y) = (0.186, 0.245);
-    if (A) (B -=> Y) = (0.270, 0.230);
+    if (~B) (A +=> Y) = (0.231, 0.273);
+    if (B) (A -=> Y) = (0.265, 0.266);
+    if (~A) (B +=> Y) = (0.180, 0.246);
+    if (A) (B -=> Y) = (0.267, 0.219);
   endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,18 @@ from char.characterise import corners_of
 CELL = "jv_xor2_1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "lib" / "jevra__ss_100C_1v60.lib"
-DECK = CASES / "char_point_ss.sp"
 CORNERS = [corner.name for corner in corners_of(ROOT / "signoff" / "jv_cells.limits.toml")]
 KINDS = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
-TRANSITION, LOAD = 0.284, 0.027016
+# Grid points of the ss table from A with B high: transition (ns), load (pF), deck
+POINTS = {
+    "27fF": (0.284, 0.027016, CASES / "char_point_ss.sp"),
+    "2fF": (0.284, 0.00246621, CASES / "char_point_ss_light.sp"),
+}
+TRANSITION, LOAD, _ = POINTS["27fF"]
+# Points whose edges the committed cell does not tell apart, so a swapped edge would pass there
+EDGE_MISSES = {
+    "27fF": "jv_xor2_1 as re-sized on 2026-12-21: rise and fall transitions 0.361 and 0.355 ns, 1.7 % apart",
+}
 
 
 # LIBERTY
@@ -60,24 +68,26 @@ def value_at(table, transition, load):
     return rows[transitions.index(transition)][loads.index(load)]
 
 
-def point_of_liberty():
+def point_of_liberty(point="27fF"):
     assert LIBERTY.is_file(), f"{LIBERTY} is missing"
+    transition, load, _ = POINTS[point]
     tables = arc_tables(LIBERTY.read_text(), CELL, "A", "B")
-    return {kind: value_at(tables[kind], TRANSITION, LOAD) for kind in KINDS}
+    return {kind: value_at(tables[kind], transition, load) for kind in KINDS}
 
 
 # SIMULATION
-def simulate(tmp_path):
+def simulate(tmp_path, point="27fF"):
+    deck_path = POINTS[point][2]
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make lib"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    text = DECK.read_text()
+    text = deck_path.read_text()
     assert "$PDK_ROOT" in text
     include = f".include \"{NETLIST.relative_to(ROOT)}\""
-    assert include in text, f"{DECK.name} does not include {NETLIST.relative_to(ROOT)}"
+    assert include in text, f"{deck_path.name} does not include {NETLIST.relative_to(ROOT)}"
     # Run the copy in tmp_path, where ngspice leaves bsim4v5.out, with the include made whole
-    deck = tmp_path / DECK.name
+    deck = tmp_path / deck_path.name
     deck.write_text(text.replace("$PDK_ROOT", pdk_root).replace(include, f".include \"{NETLIST}\""))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -94,17 +104,20 @@ def simulate(tmp_path):
     return measured
 
 
-def test_table_point_against_a_second_simulation(tmp_path):
-    table = point_of_liberty()
-    measured = simulate(tmp_path)
+@pytest.mark.parametrize("point", POINTS)
+def test_table_point_against_a_second_simulation(tmp_path, point):
+    table = point_of_liberty(point)
+    measured = simulate(tmp_path, point)
     for kind in KINDS:
         assert measured[kind] == pytest.approx(table[kind], rel=0.01), \
             f"{kind}: {measured[kind]:.4f} ns simulated, {table[kind]:.4f} ns in {LIBERTY.name}"
 
 
-def test_table_point_tells_the_edges_apart():
+@pytest.mark.parametrize("point", [pytest.param(point, marks=[pytest.mark.xfail(strict=True, reason=EDGE_MISSES[point])])
+                                   if point in EDGE_MISSES else point for point in POINTS])
+def test_table_point_tells_the_edges_apart(point):
     # A rising and a falling delay within 5 % of each other would let a swapped edge pass
-    table = point_of_liberty()
+    table = point_of_liberty(point)
     assert abs(table["cell_rise"] - table["cell_fall"]) > 0.05 * min(table["cell_rise"], table["cell_fall"])
     assert abs(table["rise_transition"] - table["fall_transition"]) > \
         0.05 * min(table["rise_transition"], table["fall_transition"])

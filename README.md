@@ -18,14 +18,14 @@ Built so far:
 `jv-place` places a cell and its twin as one z3 problem and proves the width least: sat at 8
 sites and unsat at 7 for `jv_xor2_1`. At that width it keeps the estimated wiring capacitance of
 the nets of the slowest arc least: `a_inv`, `a_buf`, `mux` and `Y` span 20 columns at least, and
-within them their estimate is 5,132 aF and 5,131 aF is unsat; over every 8-site placement it is
+within them their estimate is 5,116 aF and 5,115 aF is unsat; over every 8-site placement it is
 not shown least ("The placer, jv-place"). The build answers at the figures that `make
 place-search` found and never searches.
 
 Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes from a study of
 the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
 They are drawn beside the PCells of S1 (a fingered FET for five devices, a tap, a guard ring and
-an li1-met1-met2 via stack), whose sweep of 20 instances has a sign-off of its own ("The PCell
+an li1-met1-met2 via stack), whose sweep of 19 instances has a sign-off of its own ("The PCell
 sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
 the sky130hs platform ("jv_rows, the rows block").
 

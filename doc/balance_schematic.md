@@ -8,17 +8,18 @@ there so that pin A drives gates only. All devices are L = 0.15 um, one finger e
 
 ## Sizes
 
-Widths in um, from `cells/jv_xor2_1/jv_xor2_1.spice`. Total width is 6.37 um. The earlier columns
-are the free sizing that this one replaces, 8.02 um in total.
+Widths in um, from `cells/jv_xor2_1/jv_xor2_1.spice`. Total width is 6.97 um. The 2026-12-20
+column is the sizing of the descent below, 6.37 um, and the earlier columns are the free sizing
+that it replaced, 8.02 um in total.
 
-| stage | nfet | W | earlier W | pfet | W | earlier W |
-|-------|------|---|-----------|------|---|-----------|
-| inverter A | XNA | 0.42 | 0.54 | XPA | 0.83 | 0.99 |
-| inverter A2 | XNA2 | 0.42 | 0.47 | XPA2 | 0.80 | 0.73 |
-| inverter B | XNB | 0.42 | 0.48 | XPB | 0.42 | 0.63 |
-| gate 1 (B = 0) | XNT1 | 0.42 | 0.64 | XPT1 | 0.42 | 0.42 |
-| gate 2 (B = 1) | XNT2 | 0.42 | 0.60 | XPT2 | 0.56 | 0.98 |
-| output | XNY | 0.42 | 0.62 | XPY | 0.82 | 0.92 |
+| stage | nfet | W | earlier W | pfet | W | 2026-12-20 W | earlier W |
+|-------|------|---|-----------|------|---|--------------|-----------|
+| inverter A | XNA | 0.42 | 0.54 | XPA | 1.00 | 0.83 | 0.99 |
+| inverter A2 | XNA2 | 0.42 | 0.47 | XPA2 | 1.00 | 0.80 | 0.73 |
+| inverter B | XNB | 0.42 | 0.48 | XPB | 0.42 | 0.42 | 0.63 |
+| gate 1 (B = 0) | XNT1 | 0.42 | 0.64 | XPT1 | 0.42 | 0.42 | 0.42 |
+| gate 2 (B = 1) | XNT2 | 0.42 | 0.60 | XPT2 | 0.69 | 0.56 | 0.98 |
+| output | XNY | 0.42 | 0.62 | XPY | 0.92 | 0.82 | 0.92 |
 
 The widths are written `w=0.42 l=0.15`. The combined models set `.option scale=1.0u` in
 `continuous/models_global.spice`, so this form and the kit's `w=420000u l=150000u` give the same
@@ -48,41 +49,46 @@ from the final run, with the driver matched to the new output inverter.
   three-stage A arc.
 - XPT2 dropped from 0.98 to 0.56 um. It carries the rising `a_buf` to `mux` only when B = 1, and
   the narrower device also loads `b_inv` less.
-- The A/B margin is small, so run this bench again on the extracted netlist before the sizes are
-  taken as final.
+- The A/B margin was small, and after extraction A/B came to 14.65 % at tt and 25 C and 16.27 %
+  at tt and 100 C, past the row.
+
+So on 2026-12-21 four pfets of the A path and the output grew, chosen on the extracted netlist
+at both tt corners ("jv_xor2_1", Sized with its twin): XPA2 and XPT2 carry the rising `a_buf` to
+`mux` at B = 1, XPA drives `a_inv` up at B = 0 and the larger A2 gate, and XPY holds rise/fall.
+On this bench they took A/B from 9.9 to 7.3 % and the slowest arc from 188.5 to 185.3 ps.
 
 ## Figures
 
 Run `ngspice -b benches/balance_schematic.sp` from the repository root, ngspice-45, models
-`libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.8 V, gmin 1e-18, 2026-12-20. Input
-transition 0.1 ns (20-80 %), 10 fF on Y, delays at 50 % in ps. Each arc's delay is the slowest of
-its two side states. The earlier figures are from the earlier run of the same bench on the free
-sizing.
+`libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.8 V, gmin 1e-18, 2026-12-21 for today's
+sizing and 2026-12-20 for that of the descent. Input transition 0.1 ns (20-80 %), 10 fF on Y,
+delays at 50 % in ps. Each arc's delay is the slowest of its two side states.
 
-| figure | ideal source | realistic driver | earlier ideal | earlier driver |
-|--------|--------------|------------------|---------------|----------------|
-| A tplh, B = 0 / B = 1 | 167.4 / 182.4 | 147.7 / 158.6 | 156.9 / 178.9 | 138.2 / 155.0 |
-| A tphl, B = 0 / B = 1 | 188.5 / 183.0 | 161.0 / 165.8 | 172.3 / 171.9 | 143.9 / 156.4 |
-| B tplh, A = 0 / A = 1 | 137.2 / 179.8 | 123.4 / 150.8 | 131.6 / 173.0 | 118.7 / 144.9 |
-| B tphl, A = 0 / A = 1 | 171.5 / 157.9 | 145.9 / 142.4 | 161.2 / 149.6 | 134.7 / 134.4 |
-| `jv_xor2_1_rise_fall_pct` | 4.8 | 4.5 | 7.4 | 7.6 |
-| `jv_xor2_1_a_b_pct` | 9.9 | 13.6 | 6.9 | 16.2 |
-| A pin transition, rise / fall | 100 / 100 | 38.0 / 28.4 | 100 / 100 | 40.0 / 26.5 |
-| B pin transition, rise / fall | 100 / 100 | 41.4 / 29.7 | 100 / 100 | 44.0 / 28.3 |
-| A tplh / tphl from the driver's input | | 196.5 / 212.3 | | 188.6 / 205.9 |
-| B tplh / tphl from the driver's input | | 190.6 / 189.8 | | 180.9 / 186.6 |
+| figure | ideal source | realistic driver | 2026-12-20 ideal | 2026-12-20 driver |
+|--------|--------------|------------------|------------------|-------------------|
+| A tplh, B = 0 / B = 1 | 165.3 / 177.2 | 145.3 / 154.6 | 167.4 / 182.4 | 147.7 / 158.6 |
+| A tphl, B = 0 / B = 1 | 185.3 / 179.8 | 158.9 / 162.0 | 188.5 / 183.0 | 161.0 / 165.8 |
+| B tplh, A = 0 / A = 1 | 132.4 / 178.7 | 117.6 / 149.5 | 137.2 / 179.8 | 123.4 / 150.8 |
+| B tphl, A = 0 / A = 1 | 172.7 / 153.2 | 147.0 / 137.1 | 171.5 / 157.9 | 145.9 / 142.4 |
+| `jv_xor2_1_rise_fall_pct` | 4.6 | 4.8 | 4.8 | 4.5 |
+| `jv_xor2_1_a_b_pct` | 7.3 | 10.2 | 9.9 | 13.6 |
+| A pin transition, rise / fall | 100 / 100 | 38.1 / 30.0 | 100 / 100 | 38.0 / 28.4 |
+| B pin transition, rise / fall | 100 / 100 | 39.6 / 29.8 | 100 / 100 | 41.4 / 29.7 |
+| A tplh / tphl from the driver's input | | 194.8 / 208.4 | | 196.5 / 212.3 |
+| B tplh / tphl from the driver's input | | 189.9 / 190.6 | | 190.6 / 189.8 |
 
-The realistic driver is an inverter at the output inverter's sizes, 0.42 / 0.82 for this sizing
-and 0.62 / 0.92 for the earlier one, fed with the same 0.1 ns ramp. Its delays are read from the
-cell's pin. The driven pin switches in 28 to 41 ps, much faster than the 0.1 ns of the locked
-rows, and B's arcs gain more from the sharper edge than A's, so A/B rises from 9.9 to 13.6 %. The
-earlier sizing gave 16.2 % there; a fast-slew point of the characterisation table may still fail.
+The realistic driver is an inverter at the output inverter's sizes, 0.42 / 0.92 for today's
+sizing and 0.42 / 0.82 for that of 2026-12-20, fed with the same 0.1 ns ramp. Its delays are
+read from the cell's pin. The driven pin switches in 30 to 40 ps, much faster than the 0.1 ns of
+the locked rows, and B's arcs gain more from the sharper edge than A's, so A/B rises from 7.3 to
+10.2 %. The free sizing gave 16.2 % there; a fast-slew point of the characterisation table may
+still fail.
 
 ## Sized with the twin
 
-The speed row's study ("jv_xor2_1", Sized with its twin) kept these widths. The sizings that it
-measured after extraction, in um, base and then the twin's pfets where they differ from today's
-twin; a dash is today's width.
+The speed row's study of 2026-12-20 ("jv_xor2_1", Sized with its twin) kept the widths of that
+day. The sizings that it measured after extraction, in um, base and then the twin's pfets where
+they differ from today's twin; a dash is the width of 2026-12-20.
 
 | sizing | XNA | XPA | XNA2 | XPA2 | XNB | XPB | XNT1 | XPT1 | XNT2 | XPT2 | XNY | XPY | twin pfets |
 |--------|-----|-----|------|------|-----|-----|------|------|------|------|-----|-----|------------|

@@ -28,7 +28,7 @@ This is the device table of the Jevra architecture, S1, printed beside the figur
 
 ## Run
 
-`$PYTHON_EXE pcell/device_table.py --out-dir build/device_table/run`, run from the repository root on 2026-12-20 with ngspice-45, one ngspice process a temperature and one thread each. The models are `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt. The sweeps behind both tables are in `doc/device_sweeps.csv`, which the same run writes.
+`$PYTHON_EXE pcell/device_table.py --out-dir build/device_table/run`, run from the repository root on 2026-12-21 with ngspice-45, one ngspice process a temperature and one thread each. The models are `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt. The sweeps behind both tables are in `doc/device_sweeps.csv`, which the same run writes.
 
 `benches/device_table.sp` is the W = 1 um table as a plain bench, read by ngspice's own measure with a linear crossing. pytest runs it and holds it to this table within 0.5 mV and 0.1 %.
 
@@ -50,52 +50,52 @@ The same command with `--models '$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.
 
 ## Finger widths
 
-`doc/device_sweeps.csv` holds the same sweeps at every finger width of `cells/*/*.spice` (0.42, 0.54, 0.56, 0.8, 0.82, 0.83, 0.85, 0.91, 0.97 um), each device at the widths that the cells use for its polarity, and at W = 1 um. S4 reads it.
+`doc/device_sweeps.csv` holds the same sweeps at every finger width of `cells/*/*.spice` (0.42, 0.54, 0.69, 0.85, 0.91, 0.92, 0.97 um), each device at the widths that the cells use for its polarity, and at W = 1 um. S4 reads it.
 
 - `stack_ioff` is the current of two equal devices in series, both gates at the off level and both bodies on the rail.
 - `body_ioff` is the part of a single device's Ioff that leaves through the body rather than the source. With no junction area this is the model's GIDL.
 
 Ioff does not scale with W. Each entry below is Ioff at the width over W times Ioff at 1 um.
 
-| device | temp (C) | 0.42 um | 0.54 um | 0.56 um | 0.8 um | 0.82 um | 0.83 um | 0.85 um | 0.91 um | 0.97 um |
-|--------|----------|---------|---------|---------|--------|---------|---------|---------|---------|---------|
-| `pfet_01v8` | 25 | 0.11 | 0.36 | 0.41 | 0.86 | 0.88 | 0.89 | 0.91 | 0.95 | 0.99 |
-| `pfet_01v8` | 100 | 0.20 | 0.47 | 0.51 | 0.88 | 0.90 | 0.90 | 0.92 | 0.96 | 0.99 |
-| `pfet_01v8_hvt` | 25 | 3.56 | 1.83 | 1.69 | 1.22 | 1.19 | 1.18 | 1.15 | 1.09 | 1.03 |
-| `pfet_01v8_hvt` | 100 | 1.28 | 1.52 | 1.54 | 1.26 | 1.23 | 1.22 | 1.19 | 1.11 | 1.03 |
-| `pfet_01v8_lvt` | 25 | 2.46 | 1.44 | 1.38 | 1.13 | 1.12 | 1.11 | 1.10 | 1.05 | 1.02 |
-| `pfet_01v8_lvt` | 100 | 1.74 | 1.46 | 1.42 | 1.14 | 1.13 | 1.12 | 1.10 | 1.06 | 1.02 |
-| `nfet_01v8` | 25 | 0.44 | — | — | — | — | — | — | — | — |
-| `nfet_01v8` | 100 | 0.54 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 25 | 0.69 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 100 | 0.76 | — | — | — | — | — | — | — | — |
+| device | temp (C) | 0.42 um | 0.54 um | 0.69 um | 0.85 um | 0.91 um | 0.92 um | 0.97 um |
+|--------|----------|---------|---------|---------|---------|---------|---------|---------|
+| `pfet_01v8` | 25 | 0.11 | 0.36 | 0.70 | 0.91 | 0.95 | 0.96 | 0.99 |
+| `pfet_01v8` | 100 | 0.20 | 0.47 | 0.75 | 0.92 | 0.96 | 0.96 | 0.99 |
+| `pfet_01v8_hvt` | 25 | 3.56 | 1.83 | 1.39 | 1.15 | 1.09 | 1.08 | 1.03 |
+| `pfet_01v8_hvt` | 100 | 1.28 | 1.52 | 1.43 | 1.19 | 1.11 | 1.09 | 1.03 |
+| `pfet_01v8_lvt` | 25 | 2.46 | 1.44 | 1.23 | 1.10 | 1.05 | 1.05 | 1.02 |
+| `pfet_01v8_lvt` | 100 | 1.74 | 1.46 | 1.25 | 1.10 | 1.06 | 1.05 | 1.02 |
+| `nfet_01v8` | 25 | 0.44 | — | — | — | — | — | — |
+| `nfet_01v8` | 100 | 0.54 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 25 | 0.69 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 100 | 0.76 | — | — | — | — | — | — |
 
 The stack effect: Ioff of one device over that of the two-device stack at the same width.
 
-| device | temp (C) | 0.42 um | 0.54 um | 0.56 um | 0.8 um | 0.82 um | 0.83 um | 0.85 um | 0.91 um | 0.97 um |
-|--------|----------|---------|---------|---------|--------|---------|---------|---------|---------|---------|
-| `pfet_01v8` | 25 | 4.70 | 14.71 | 16.85 | 46.68 | 49.13 | 50.34 | 52.76 | 59.86 | 66.70 |
-| `pfet_01v8` | 100 | 4.70 | 8.30 | 8.91 | 15.74 | 16.23 | 16.47 | 16.94 | 18.31 | 19.59 |
-| `pfet_01v8_hvt` | 25 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| `pfet_01v8_hvt` | 100 | 1.44 | 2.41 | 2.55 | 3.03 | 3.04 | 3.04 | 3.05 | 3.07 | 3.08 |
-| `pfet_01v8_lvt` | 25 | 10.00 | 10.91 | 10.87 | 9.62 | 9.54 | 9.50 | 9.42 | 9.20 | 8.99 |
-| `pfet_01v8_lvt` | 100 | 6.81 | 7.99 | 8.00 | 7.06 | 7.00 | 6.97 | 6.91 | 6.75 | 6.60 |
-| `nfet_01v8` | 25 | 1.82 | — | — | — | — | — | — | — | — |
-| `nfet_01v8` | 100 | 8.85 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 25 | 6.24 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 100 | 5.47 | — | — | — | — | — | — | — | — |
+| device | temp (C) | 0.42 um | 0.54 um | 0.69 um | 0.85 um | 0.91 um | 0.92 um | 0.97 um |
+|--------|----------|---------|---------|---------|---------|---------|---------|---------|
+| `pfet_01v8` | 25 | 4.70 | 14.71 | 32.90 | 52.76 | 59.86 | 61.01 | 66.70 |
+| `pfet_01v8` | 100 | 4.70 | 8.30 | 12.84 | 16.94 | 18.31 | 18.52 | 19.59 |
+| `pfet_01v8_hvt` | 25 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| `pfet_01v8_hvt` | 100 | 1.44 | 2.41 | 2.90 | 3.05 | 3.07 | 3.07 | 3.08 |
+| `pfet_01v8_lvt` | 25 | 10.00 | 10.91 | 10.13 | 9.42 | 9.20 | 9.16 | 8.99 |
+| `pfet_01v8_lvt` | 100 | 6.81 | 7.99 | 7.44 | 6.91 | 6.75 | 6.72 | 6.60 |
+| `nfet_01v8` | 25 | 1.82 | — | — | — | — | — | — |
+| `nfet_01v8` | 100 | 8.85 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 25 | 6.24 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 100 | 5.47 | — | — | — | — | — | — |
 
 A stack cuts only the channel current. At 25 C the hvt pfet's Ioff is mostly body current (99.7 % at W = 1 um), so its stack leaks as much as one device. The share of Ioff that leaves through the body:
 
-| device | temp (C) | 0.42 um | 0.54 um | 0.56 um | 0.8 um | 0.82 um | 0.83 um | 0.85 um | 0.91 um | 0.97 um |
-|--------|----------|---------|---------|---------|--------|---------|---------|---------|---------|---------|
-| `pfet_01v8` | 25 | 0.09 | 0.02 | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| `pfet_01v8` | 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| `pfet_01v8_hvt` | 25 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| `pfet_01v8_hvt` | 100 | 0.59 | 0.25 | 0.23 | 0.20 | 0.20 | 0.20 | 0.20 | 0.21 | 0.21 |
-| `pfet_01v8_lvt` | 25 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| `pfet_01v8_lvt` | 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| `nfet_01v8` | 25 | 0.25 | — | — | — | — | — | — | — | — |
-| `nfet_01v8` | 100 | 0.00 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 25 | 0.01 | — | — | — | — | — | — | — | — |
-| `nfet_01v8_lvt` | 100 | 0.00 | — | — | — | — | — | — | — | — |
+| device | temp (C) | 0.42 um | 0.54 um | 0.69 um | 0.85 um | 0.91 um | 0.92 um | 0.97 um |
+|--------|----------|---------|---------|---------|---------|---------|---------|---------|
+| `pfet_01v8` | 25 | 0.09 | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| `pfet_01v8` | 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| `pfet_01v8_hvt` | 25 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| `pfet_01v8_hvt` | 100 | 0.59 | 0.25 | 0.20 | 0.20 | 0.21 | 0.21 | 0.21 |
+| `pfet_01v8_lvt` | 25 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| `pfet_01v8_lvt` | 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| `nfet_01v8` | 25 | 0.25 | — | — | — | — | — | — |
+| `nfet_01v8` | 100 | 0.00 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 25 | 0.01 | — | — | — | — | — | — |
+| `nfet_01v8_lvt` | 100 | 0.00 | — | — | — | — | — | — |

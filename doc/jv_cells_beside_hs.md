@@ -7,7 +7,7 @@ platform ships no SPICE of its hs cells, so we extract them from its GDS
 extracted. Of the three hs cells that the central cells replace, only `jv_xor2_1` is built;
 `sky130_fd_sc_hs__xnor2_1` and `__xor2_2` stand here alone until jv_xnor2_1 and jv_xor2_2 land.
 The platform's own Liberty stands beside each hs cell as a second reference. The tables come from
-one `make compare` on 2026-12-20 at 22:58 to 23:06 UTC, after the placer's estimate objective (Run).
+one `make compare` on 2026-12-21 at 05:17 to 05:28 UTC, on `jv_xor2_1` as re-sized that day (Run).
 
 ## Extraction
 
@@ -25,9 +25,9 @@ one `make compare` on 2026-12-20 at 22:58 to 23:06 UTC, after the placer's estim
   the capacitors in another order (a one-off diff of this run's outputs), and char's delays agree
   to 0.00 %.
   With it the devices and resistors agree, but Magic's own output moves the coupling capacitance
-  of the unlabelled nets to the substrate: `a_inv` couples 1.36 fF to other nets without
-  resistance and none with it, and VNB gathers 11.7 fF against 3.00 fF. Our delays then come out
-  up to 3.89 % fast against signoff's netlist, which keeps the capacitance of the extraction
+  of the unlabelled nets to the substrate: `a_inv` couples 1.32 fF to other nets without
+  resistance and none with it, and VNB gathers 11.3 fF against 2.92 fF. Our delays then come out
+  up to 3.99 % fast against signoff's netlist, which keeps the capacitance of the extraction
   without resistance on each net (review row E5). That misses the 1 % of the Jevra architecture,
   S2, and stands in `signoff/pending`.
 - So the hs netlists with resistance come from `signoff extract` itself: a configuration that
@@ -41,15 +41,15 @@ the arc that differs most:
 
 | cell, parasitics | devices | against signoff's | largest delay difference | relative | bound |
 |---|---|---|---|---|---|
-| jv_xor2_1, C | 12 | same | A rises at B = 0, output rises: 216.1 against 216.1 ps | 0.00 % | within 1 % |
-| jv_xor2_1, RC | 12 | same | B falls at A = 1, output rises: 259.6 against 270.1 ps | 3.89 % | past 1 % |
+| jv_xor2_1, C | 12 | same | A rises at B = 0, output rises: 213.1 against 213.1 ps | 0.00 % | within 1 % |
+| jv_xor2_1, RC | 12 | same | B falls at A = 1, output rises: 256.2 against 266.8 ps | 3.99 % | past 1 % |
 | sky130_fd_sc_hs__xor2_1, RC | 10 | same | B falls at A = 0, output falls: 162.4 against 168.4 ps | 3.56 % | past 1 % |
 | sky130_fd_sc_hs__xnor2_1, RC | 10 | same | B falls at A = 1, output falls: 154.2 against 158.1 ps | 2.47 % | past 1 % |
 | sky130_fd_sc_hs__xor2_2, RC | 15 | same | A falls at B = 0, output falls: 205.9 against 212.7 ps | 3.22 % | past 1 % |
 
 | cell | devices | pull-ups | pull-downs | size |
 |------|---------|----------|------------|------|
-| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 0.83 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 3.84 x 3.33 um, 8 sites |
+| `jv_xor2_1` | 12: three inverters, two transmission gates, output inverter | 6 `sky130_fd_pr__pfet_01v8`, W = 0.42 to 1.00 um | 6 `sky130_fd_pr__nfet_01v8`, W = 0.42 um | 3.84 x 3.33 um, 8 sites |
 | `sky130_fd_sc_hs__xor2_1` | 10: a NOR2 into an AOI21 | 5 `sky130_fd_pr__pfet_01v8`, W = 1.0 and 1.12 um | 5 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.55 and 0.74 um | 3.84 x 3.33 um, 8 sites |
 | `sky130_fd_sc_hs__xnor2_1` | 10: a NAND2 into an OAI21 | 5 `sky130_fd_pr__pfet_01v8`, W = 0.84 and 1.12 um | 5 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.64 and 0.74 um | 3.36 x 3.33 um, 7 sites |
 | `sky130_fd_sc_hs__xor2_2` | 15: a NOR2 into an AOI21 of 11 devices | 8 `sky130_fd_pr__pfet_01v8`, W = 1.0 and 1.12 um | 7 `sky130_fd_pr__nfet_01v8_lvt`, W = 0.64 and 0.74 um | 4.80 x 3.33 um, 10 sites |
@@ -75,24 +75,24 @@ same interpolation (`compare/liberty.py`); its internal power is the mean of `ri
 | tt_025C_1v80, 0.1 ns, 10 fF | jv_xor2_1, RC | sky130_fd_sc_hs__xor2_1, RC | jv_xor2_1, C | sky130_fd_sc_hs__xor2_1, C | sky130_fd_sc_hs__xor2_1, platform Liberty |
 |---|---|---|---|---|---|
 | area (um2) | 12.787 | 12.787 | 12.787 | 12.787 | 12.787 |
-| A rises at B = 0, output rises (ps) | 234.0 | 210.7 | 216.1 | 192.9 | 192.7 |
-| A falls at B = 0, output falls (ps) | 280.6 | 177.7 | 254.6 | 166.9 | 154.6 |
-| A falls at B = 1, output rises (ps) | 274.4 | 230.1 | 250.6 | 197.1 | 207.0 |
-| A rises at B = 1, output falls (ps) | 276.9 | 94.4 | 260.0 | 87.1 | 92.5 |
-| B rises at A = 0, output rises (ps) | 186.5 | 222.3 | 173.8 | 194.2 | 198.1 |
-| B falls at A = 0, output falls (ps) | 244.9 | 168.4 | 227.3 | 159.1 | 146.7 |
-| B falls at A = 1, output rises (ps) | 270.1 | 202.5 | 250.9 | 184.0 | 186.2 |
-| B rises at A = 1, output falls (ps) | 229.6 | 93.6 | 216.8 | 89.8 | 89.2 |
-| slowest arc (ps) | 280.6 | 230.1 | 260.0 | 197.1 | 207.0 |
-| rise/fall (%) | 10.3 | 32.0 | 10.4 | 22.0 | 35.1 |
-| A/B (%) | 14.6 | 5.5 | 14.4 | 4.9 | 5.4 |
-| energy per output transition, internal (fJ) | 18.83 | 11.46 | 18.95 | 11.46 | 15.69 |
-| energy per output transition, internal + load 1/2 C V^2 (fJ) | 35.03 | 27.66 | 35.15 | 27.66 | 31.89 |
-| leakage !A&!B (pW) | 825.5 | 528.2 | 825.5 | 528.2 | 76.2 |
-| leakage !A&B (pW) | 391.4 | 510.7 | 391.4 | 510.7 | 142.7 |
-| leakage A&!B (pW) | 488.3 | 219.9 | 488.3 | 219.9 | 44.7 |
-| leakage A&B (pW) | 780.3 | 415.9 | 780.3 | 415.9 | 43.9 |
-| leakage mean (pW) | 621.4 | 418.6 | 621.4 | 418.7 | 76.9 |
+| A rises at B = 0, output rises (ps) | 231.3 | 210.7 | 213.1 | 192.9 | 192.7 |
+| A falls at B = 0, output falls (ps) | 273.2 | 177.7 | 245.9 | 166.9 | 154.6 |
+| A falls at B = 1, output rises (ps) | 265.5 | 230.1 | 240.8 | 197.1 | 207.0 |
+| A rises at B = 1, output falls (ps) | 265.8 | 94.4 | 248.3 | 87.1 | 92.5 |
+| B rises at A = 0, output rises (ps) | 180.4 | 222.3 | 168.0 | 194.2 | 198.1 |
+| B falls at A = 0, output falls (ps) | 245.6 | 168.4 | 227.4 | 159.1 | 146.7 |
+| B falls at A = 1, output rises (ps) | 266.8 | 202.5 | 247.2 | 184.0 | 186.2 |
+| B rises at A = 1, output falls (ps) | 219.3 | 93.6 | 206.6 | 89.8 | 89.2 |
+| slowest arc (ps) | 273.2 | 230.1 | 248.3 | 197.1 | 207.0 |
+| rise/fall (%) | 8.7 | 32.0 | 8.7 | 22.0 | 35.1 |
+| A/B (%) | 11.3 | 5.5 | 9.2 | 4.9 | 5.4 |
+| energy per output transition, internal (fJ) | 19.64 | 11.46 | 19.78 | 11.46 | 15.69 |
+| energy per output transition, internal + load 1/2 C V^2 (fJ) | 35.84 | 27.66 | 35.98 | 27.66 | 31.89 |
+| leakage !A&!B (pW) | 1193.0 | 528.2 | 1193.0 | 528.2 | 76.2 |
+| leakage !A&B (pW) | 550.0 | 510.7 | 550.0 | 510.7 | 142.7 |
+| leakage A&!B (pW) | 748.5 | 219.9 | 748.4 | 219.9 | 44.7 |
+| leakage A&B (pW) | 994.5 | 415.9 | 994.6 | 415.9 | 43.9 |
+| leakage mean (pW) | 871.5 | 418.6 | 871.5 | 418.7 | 76.9 |
 
 ### sky130_fd_sc_hs__xnor2_1
 
@@ -149,7 +149,7 @@ three corners; the platform has Liberty at tt only, at 25 C and 100 C.
 
 | slowest arc (ps) / internal energy (fJ) / leakage mean (pW) | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | platform Liberty, tt_025C_1v80 | platform Liberty, tt_100C_1v80 |
 |---|---|---|---|---|---|
-| jv_xor2_1, RC | 280.6 / 18.83 / 621.4 | 277.8 / 19.49 / 27469.9 | 426.1 / 15.25 / 3911.2 |  |  |
+| jv_xor2_1, RC | 273.2 / 19.64 / 871.5 | 268.3 / 20.37 / 37114.9 | 404.8 / 15.93 / 4965.1 |  |  |
 | sky130_fd_sc_hs__xor2_1, RC | 230.1 / 11.46 / 418.6 | 210.4 / 12.20 / 19797.4 | 299.7 / 9.49 / 2700.6 | 207.0 / 15.69 / 76.9 | 188.9 / 16.82 / 7883.1 |
 | sky130_fd_sc_hs__xnor2_1, RC | 208.0 / 10.76 / 641.1 | 188.0 / 11.37 / 27714.0 | 264.7 / 8.81 / 3691.4 | 194.4 / 13.49 / 70.0 | 175.0 / 14.59 / 8567.0 |
 | sky130_fd_sc_hs__xor2_2, RC | 212.7 / 16.93 / 653.6 | 204.5 / 18.15 / 31146.2 | 290.9 / 13.96 / 4234.1 | 182.4 / 23.34 / 75.5 | 176.8 / 25.22 / 8637.5 |
@@ -165,19 +165,19 @@ came within 1.6 % of them in this run.
 
 | benches/balance.sp, tt_025C_1v80 | jv_xor2_1, RC | sky130_fd_sc_hs__xor2_1, RC, as jv_xor2_1 | sky130_fd_sc_hs__xor2_2, RC, as jv_xor2_1 |
 |---|---|---|---|
-| a_at_b0_tplh_ps | 234.6 | 211.7 | 154.7 |
-| a_at_b0_tphl_ps | 281.5 | 178.1 | 213.5 |
-| a_at_b1_tplh_ps | 275.0 | 230.4 | 168.3 |
-| a_at_b1_tphl_ps | 278.4 | 94.7 | 75.9 |
-| b_at_a0_tplh_ps | 187.2 | 223.2 | 156.7 |
-| b_at_a0_tphl_ps | 245.5 | 168.5 | 197.9 |
-| b_at_a1_tplh_ps | 270.3 | 202.7 | 151.1 |
-| b_at_a1_tphl_ps | 230.6 | 93.7 | 82.0 |
-| rise_fall_pct | 10.1 | 32.5 | 26.8 |
-| a_b_pct | 14.7 | 5.7 | 7.8 |
-| worst_ps | 281.5 | 230.4 | 213.5 |
+| a_at_b0_tplh_ps | 231.8 | 211.7 | 154.7 |
+| a_at_b0_tphl_ps | 274.2 | 178.1 | 213.5 |
+| a_at_b1_tplh_ps | 266.2 | 230.4 | 168.3 |
+| a_at_b1_tphl_ps | 267.1 | 94.7 | 75.9 |
+| b_at_a0_tplh_ps | 181.1 | 223.2 | 156.7 |
+| b_at_a0_tphl_ps | 246.2 | 168.5 | 197.9 |
+| b_at_a1_tplh_ps | 267.0 | 202.7 | 151.1 |
+| b_at_a1_tphl_ps | 220.2 | 93.7 | 82.0 |
+| rise_fall_pct | 8.4 | 32.5 | 26.8 |
+| a_b_pct | 11.4 | 5.7 | 7.8 |
+| worst_ps | 274.2 | 230.4 | 213.5 |
 
-jv_xor2_1: slowest arc 281.5 ps on the bench, 280.6 ps from char's tables (+0.34 %)
+jv_xor2_1: slowest arc 274.2 ps on the bench, 273.2 ps from char's tables (+0.35 %)
 
 sky130_fd_sc_hs__xor2_1: slowest arc 230.4 ps on the bench, 230.1 ps from char's tables (+0.13 %)
 
@@ -220,11 +220,11 @@ resistance every arc of ours is 4 to 33 ps slower. The differences past 10 %:
 
 ## Run
 
-From `make compare` on 2026-12-20 (22:58 to 23:06 UTC), after the placer's estimate objective, on
-the 8-site `jv_xor2_1` that `jv-place` placed: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff
+From `make compare` on 2026-12-21 (05:17 to 05:28 UTC), on the 8-site `jv_xor2_1` as re-sized on
+2026-12-21 and placed again by `jv-place`: Magic 8.3.629 with `magic/extract_cell.tcl`, `signoff
 extract` (signoff 1.6c), then `python -m compare.hs` with `--method reference`, ngspice-45, one
-thread a run, the kit's combined models and `gmin=1e-18`. It took about 8 min with 2 workers on this
-machine's 8 cores, 467 s of it in `compare.hs`. `build/compare/hs_tables.md` holds the tables as
+thread a run, the kit's combined models and `gmin=1e-18`. It took about 11 min with 3 workers on this
+machine's 8 cores, 601 s of it in `compare.hs`. `build/compare/hs_tables.md` holds the tables as
 printed, and the ones above are copied from it. char runs its old method here, a 5 ps ceiling on the
 step: the new step control missed the old one's energy bound on xor2_2 at ss (review row E4,
 "Characterisation of the jv cells", The old method).
@@ -232,20 +232,20 @@ step: the new step control missed the old one's energy bound on xor2_2 at ss (re
 ## What the figures say
 
 - Area: `jv_xor2_1` takes 12.787 um2 in 8 sites, the same as hs xor2_1.
-- Speed: with resistance, our slowest arc is 281.5 ps (A falling at B = 0) against 230.4 ps for
-  hs xor2_1 (A falling at B = 1) on the balance bench, 22 % slower; without resistance 260.0
-  (A rising at B = 1) against 197.1 ps in char's tables, 32 % slower. The speed goal of S2 reads
+- Speed: with resistance, our slowest arc is 274.2 ps (A falling at B = 0) against 230.4 ps for
+  hs xor2_1 (A falling at B = 1) on the balance bench, 19 % slower; without resistance 248.3
+  (A rising at B = 1) against 197.1 ps in char's tables, 26 % slower. The speed goal of S2 reads
   the first pair, against its row of 253.4 ps; it stays open in `signoff/pending` as
   `jv_cells:spec:xor2_1_speed` ("jv_xor2_1").
-- Balance: our rise and fall lie within 10.3 % of each other, and A and B within 14.6 % (10.1
-  and 14.7 % on the balance bench). The hs cell pulls down through `nfet_01v8_lvt` and falls in
+- Balance: our rise and fall lie within 8.7 % of each other, and A and B within 11.3 % (8.4
+  and 11.4 % on the balance bench). The hs cell pulls down through `nfet_01v8_lvt` and falls in
   94 ps where the other input is high, but rises in up to 230 ps: rise/fall 32 %.
-- Energy: ours takes 18.83 fJ of internal energy a transition against 11.46, 64 % more; every
+- Energy: ours takes 19.64 fJ of internal energy a transition against 11.46, 71 % more; every
   output transition of ours moves `mux` and at least one inverter output.
-- Leakage: ours leaks 621.4 pW mean at 25 C against 418.6 (48 % more) and 27.5 nW at 100 C against
-  19.8 (39 % more).
+- Leakage: ours leaks 871.5 pW mean at 25 C against 418.6 (2.1 times) and 37.1 nW at 100 C against
+  19.8 (87 % more).
 - Corners: the hs cells are faster at 100 C than at 25 C (xor2_1 230.1 to 210.4 ps), ours gains
-  about 1 % (280.6 to 277.8 ps); at ss all are 27 to 52 % slower than at tt 25 C.
+  about 2 % (273.2 to 268.3 ps); at ss all are 27 to 48 % slower than at tt 25 C.
 - For the cells still to come: hs xnor2_1's slowest arc is 208.0 ps and xor2_2's 212.7 ps (213.5
   on the bench), with resistance, in 11.189 and 15.984 um2.
 

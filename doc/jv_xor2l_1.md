@@ -21,26 +21,31 @@ Widths in um. The base column is `cells/jv_xor2_1/jv_xor2_1.spice`.
 | stage | device | base W | twin W |
 |-------|--------|--------|--------|
 | inverter A | XNA | 0.42 | 0.42 |
-| inverter A | XPA | 0.83 | 0.91 |
+| inverter A | XPA | 1.00 | 0.91 |
 | inverter A2 | XNA2 | 0.42 | 0.42 |
-| inverter A2 | XPA2 | 0.80 | 0.85 |
+| inverter A2 | XPA2 | 1.00 | 0.85 |
 | inverter B | XNB | 0.42 | 0.42 |
 | inverter B | XPB | 0.42 | 0.42 |
 | gate 1 (B = 0) | XNT1 | 0.42 | 0.42 |
 | gate 1 (B = 0) | XPT1 | 0.42 | 0.42 |
 | gate 2 (B = 1) | XNT2 | 0.42 | 0.42 |
-| gate 2 (B = 1) | XPT2 | 0.56 | 0.54 |
+| gate 2 (B = 1) | XPT2 | 0.69 | 0.54 |
 | output | XNY | 0.42 | 0.42 |
-| output | XPY | 0.82 | 0.97 |
-| pfet total | | 3.85 | 4.11 |
-| cell total | | 6.37 | 6.63 |
+| output | XPY | 0.92 | 0.97 |
+| pfet total | | 4.45 | 4.11 |
+| cell total | | 6.97 | 6.63 |
 
+- We sized the twin against the base of 2026-12-20 (XPA 0.83, XPA2 0.80, XPT2 0.56 and XPY
+  0.82 um). On 2026-12-21 those four base pfets grew for the base's A/B at tt and 100 C
+  ("jv_xor2_1", Sized with its twin); the twin kept its widths, which meet both of its rows at
+  both tt corners.
 - No pfet is over 1.03 um, so none depends on which gates take a poly contact on lane 3, and
   none needs a second finger. The widest is XPY at 0.97 um.
 - Review row R2-1 expected two P fingers for the output inverter at P = 1.50 um. The balance run
   does not need them. Each arc runs through two or more stages with alternating edges, so the
-  weaker pull-ups slow both output edges: the twin's worst tplh is 17 % and its worst tphl 15 %
-  slower than the base's.
+  weaker pull-ups slow both output edges: on the schematic bench the twin's worst tplh is 20 %
+  and its worst tphl 17 % slower than today's base's (17 and 15 % against the base of
+  2026-12-20).
 - XPB and XPT1 stay at the least width, as in the base. At the Ion-matched 0.58 um (the first
   start below) the B arc is the fast one and A/B is 14.8 %.
 - XPY sets rise/fall. In the search, XPY from 1.03 to 0.95 um (with XPT2 from 0.54 to 0.58 um)
@@ -92,28 +97,29 @@ forms, and the base's `jv_xor2_1` rows.
 The bench is a copy of `benches/balance_schematic.sp` that includes the twin, instantiates
 `jv_xor2l_1` and names its figures `jv_xor2l_1_*`. Its driver inverter is at the widths of the
 twin's output inverter, 0.42 / 0.97, and keeps the base bench's `sky130_fd_pr__pfet_01v8`, so the
-cell alone changes flavour. Behind that driver, 0.97 um of pfet against the base bench's 0.82 um,
-the pins rise 2.3 to 2.4 ps faster than in the base run and fall within 0.4 ps of it.
+cell alone changes flavour. Behind that driver, 0.97 um of pfet against 0.82 um in the base bench
+of 2026-12-20, the pins rose 2.3 to 2.4 ps faster than in that base run and fell within 0.4 ps of
+it.
 
 ## Diffusion and extraction
 
 The speed row's study ran the twin with its base on every sizing ("jv_xor2_1", Sized with its
 twin) and kept these widths: no sizing met the speed row with both balance rows, and the twin's
 hvt pull-ups left its rise/fall at 13 to 20 % on the diffusion bench with the wider sizings, where
-a second finger on XPY needed 10 sites. On today's placement, that of the estimate objective,
-2026-12-20 (the extracted column at 22:56 UTC; 320.93 ps, 12.96 % and 12.83 % on the wiring
-bound's placement):
+a second finger on XPY needed 10 sites. On today's placement, that of the estimate objective
+with the base's widths of 2026-12-21 (2026-12-21, the extracted columns at 05:14 UTC):
 
-| figure (ps, %) | schematic | diffusion (`make balance`) | extracted |
-|----------------|-----------|----------------------------|-----------|
-| A tplh / tphl | 213.9 / 216.0 | 231.5 / 232.4 | 313.76 / 321.49 |
-| B tplh / tphl | 210.8 / 196.8 | 226.9 / 213.1 | 320.25 / 285.46 |
-| rise/fall | 7.08 | 6.47 | 12.19 |
-| A/B | 9.73 | 9.08 | 12.62 |
+| figure (ps, %) | schematic | diffusion (`make balance`) | extracted, tt 25 C | extracted, tt 100 C |
+|----------------|-----------|----------------------------|--------------------|---------------------|
+| A tplh / tphl | 213.9 / 216.0 | 231.5 / 232.4 | 313.03 / 320.26 | 302.40 / 309.87 |
+| B tplh / tphl | 210.8 / 196.8 | 226.9 / 213.1 | 318.10 / 285.29 | 302.77 / 279.74 |
+| rise/fall | 7.08 | 6.47 | 11.50 | 8.23 |
+| A/B | 9.73 | 9.08 | 12.26 | 10.77 |
 
-The extracted column is `signoff sim` on a copy of `signoff/jv_cells.toml` under `build/twin/`
-that names `jv_xor2l_1`, with a copy of `benches/balance.sp` on it, with resistance, tt 25 C. Both
-figures are under the 15 % of the twins' rows, which the lock now holds (`xor2l_1_rise_fall`,
+The extracted columns are `signoff sim ... --corner tt_025C_1v80,tt_100C_1v80` on a copy of
+`signoff/jv_cells.toml` under `build/twin/` that names `jv_xor2l_1`, with a copy of
+`benches/balance.sp` on it, with resistance. All four figures are under the 15 % of the twins'
+rows, which the lock now holds (`xor2l_1_rise_fall`,
 `xor2l_1_a_b`); the sign-off judges them once the twin is in `library.cells` (S3), and until then
 they stand in `signoff/pending` with these figures.
 

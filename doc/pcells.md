@@ -34,13 +34,13 @@ alone) and each .mag view (`magic/gds2mag.tcl`) under `build/pcell/`.
 
 ## The sweep
 
-`pcell/instances.toml` holds 20 instances, the most that the CI budget allows (Jevra
+`pcell/instances.toml` holds 19 instances, one under the 20 that the CI budget allows (Jevra
 architecture, CI and budgets):
 
 - every device, nf of 1, 2 and 4, narrow (0.42 um) and wide (2 um) fingers, and the least L
   (0.15 um, and 0.35 um for `pfet_01v8_lvt`);
 - every finger width of the cells: the nfets at 0.42 um, `pfet_01v8` at the widths of
-  `jv_xor2_1` (0.42, 0.56, 0.80, 0.82 and 0.83 um), and `pfet_01v8_hvt` at those of `jv_xor2l_1`
+  `jv_xor2_1` (0.42, 0.69, 0.92 and 1.00 um), and `pfet_01v8_hvt` at those of `jv_xor2l_1`
   (0.42, 0.54 and 0.85 um, and 0.97 um at two fingers) but 0.91 um, which `pfet_01v8_lvt` takes;
 - a ptap guard ring, an ntap and a 2 x 2 via stack.
 
@@ -56,19 +56,31 @@ The twin `jv_xor2l_1` brought four pfet widths that the sweep did not hold (0.54
 
 - `test_sweep_holds_every_finger_width_of_the_cells` matches width and polarity, not the device,
   so 0.91 um counts as swept; the hvt device at 0.91 um is not drawn.
-- The budget is now full. A further width, such as one of `jv_xnor2l_1`, has to take the place of
-  an instance.
+
+The pfets of `jv_xor2_1` were re-sized (XPA 0.83 to 1.00 um, XPA2 0.80 to 1.00 um, XPT2 0.56 to
+0.69 um, XPY 0.82 to 0.92 um). On 2026-12-21 we replaced the four `pfet_01v8` instances of the old
+widths by three, in the same place in the file:
+
+| before | after | why |
+|--------|-------|-----|
+| `jv_pc_pfet_01v8_w056_nf1` | `jv_pc_pfet_01v8_w069_nf1` | XPT2 |
+| `jv_pc_pfet_01v8_w080_nf1` | — | XPA2 now has the width of XPA |
+| `jv_pc_pfet_01v8_w082_nf1` | `jv_pc_pfet_01v8_w092_nf1` | XPY |
+| `jv_pc_pfet_01v8_w083_nf1` | `jv_pc_pfet_01v8_w100_nf1` | XPA and XPA2 |
+
+- One place of the budget is free. A further width, such as one of `jv_xnor2l_1`, takes it; the
+  next has to take the place of an instance.
 
 ## Sign-off
 
-`signoff run signoff/jv_pcells.toml -j 2` on 2026-12-20, on the 20-instance sweep (signoff 1.6c,
+`signoff run signoff/jv_pcells.toml -j 3` on 2026-12-21, on the 19-instance sweep (signoff 1.6c,
 ngspice 45, Magic 8.3.629, netgen 1.5.321):
 
 | check | result |
 |-------|--------|
-| drc | 20 of 20 clean in the kit's KLayout deck and Magic's full rules |
-| lvs | 17 of 17 FETs match; the ring, the tap and the via stack are refused ("the schematic holds no device"), three `tool:` rows in `signoff/pending`; the extraction test stands in |
-| pex | 20 of 20 |
+| drc | 19 of 19 clean in the kit's KLayout deck and Magic's full rules |
+| lvs | 16 of 16 FETs match; the ring, the tap and the via stack are refused ("the schematic holds no device"), three `tool:` rows in `signoff/pending`; the extraction test stands in |
+| pex | 19 of 19 |
 | spec `fet_ion` | least ratio 0.9304 at ff_cold, 0.9402 at tt, 0.9518 at ss_hot, against 0.95: open |
 
 The `pcell_ion` bench (`benches/pcell_ion.sp`, written by `make pcell-bench` from the sweep)
@@ -81,10 +93,9 @@ and nf at |Vgs| = |Vds| = vdd, and prints each ratio and their least, `worst_rat
 | `jv_pc_nfet_01v8_w042_nf2` | 13.66 | 356.4 | 370.7 | 0.9614 | 0.9712 | 0.9499 |
 | `jv_pc_nfet_01v8_w200_nf4` | 32.62 | 3716.2 | 3952.6 | 0.9402 | 0.9518 | 0.9306 |
 | `jv_pc_pfet_01v8_w042_nf1` | 11.56 | 72.6 | 75.9 | 0.9570 | 0.9665 | 0.9478 |
-| `jv_pc_pfet_01v8_w056_nf1` | 11.56 | 97.2 | 102.6 | 0.9472 | 0.9584 | 0.9354 |
-| `jv_pc_pfet_01v8_w080_nf1` | 12.98 | 141.4 | 149.6 | 0.9449 | 0.9553 | 0.9389 |
-| `jv_pc_pfet_01v8_w082_nf1` | 12.98 | 144.6 | 153.2 | 0.9444 | 0.9547 | 0.9390 |
-| `jv_pc_pfet_01v8_w083_nf1` | 12.98 | 146.2 | 154.9 | 0.9441 | 0.9544 | 0.9391 |
+| `jv_pc_pfet_01v8_w069_nf1` | 12.98 | 122.6 | 129.3 | 0.9482 | 0.9586 | 0.9393 |
+| `jv_pc_pfet_01v8_w092_nf1` | 12.98 | 160.2 | 170.1 | 0.9419 | 0.9520 | 0.9407 |
+| `jv_pc_pfet_01v8_w100_nf1` | 14.39 | 173.8 | 183.0 | 0.9498 | 0.9580 | 0.9495 |
 | `jv_pc_pfet_01v8_w200_nf2` | 23.89 | 701.2 | 740.9 | 0.9464 | 0.9557 | 0.9422 |
 | `jv_pc_pfet_01v8_hvt_w042_nf1` | 11.56 | 53.5 | 55.4 | 0.9654 | 0.9732 | 0.9612 |
 | `jv_pc_pfet_01v8_hvt_w054_nf1` | 11.56 | 68.1 | 70.9 | 0.9607 | 0.9684 | 0.9528 |
@@ -96,10 +107,12 @@ and nf at |Vgs| = |Vds| = vdd, and prints each ratio and their least, `worst_rat
 | `jv_pc_pfet_01v8_lvt_w200_nf2` | 25.79 | 639.5 | 662.7 | 0.9650 | 0.9714 | 0.9599 |
 
 The hvt and lvt pfets pass at every corner, the least of them `pfet_01v8_hvt` at 0.54 um (0.9528
-at ff_cold); the std pfets from 0.56 um and the wide four-finger nfets miss at tt and ff_cold.
-The sixteen instances that stayed give the figures of the 18-instance run of the same day to the
-last place shown, so the least ratios did not move. The row stays in `signoff/pending` with these
-figures.
+at ff_cold); the std pfets from 0.69 um and the wide four-finger nfets miss at tt and ff_cold.
+`pfet_01v8` at 1.00 um misses only just (0.9498 at tt, 0.9495 at ff_cold): three licons fit in
+each of its contact columns, where 0.69 and 0.92 um hold two and 0.42 um one. The thirteen FET
+instances that stayed give the figures of the 20-instance run of 2026-12-20 to the last place
+shown, and the least ratios did not move, since the four-finger nfets set them. The row stays in
+`signoff/pending` with these figures.
 
 ## Contact study
 
@@ -108,7 +121,10 @@ tech file), so one licon column a side costs up to 13 % of Ion. We swept the lic
 with `pcell/contacts_study.py pcell/instances.toml --counts 1,2,3,4,6` (2026-12-20; it runs
 `signoff run --only spec` on 75 variants). It ran on the 18-instance sweep, before the twin's
 widths: its `hvt_w110_nf2` and `lvt_w042_nf1` rows are of instances no longer in the sweep, and the
-four new instances were not studied. Least ratio over the three corners:
+four instances that the twin brought were not studied. The rows of the std pfets at 0.69, 0.92 and
+1.00 um come from the same command on those three instances alone (15 variants, 2026-12-21), and
+at three columns they give the figures of the sign-off run above. The rows of 0.56, 0.80, 0.82 and
+0.83 um left with their instances. Least ratio over the three corners:
 
 | instance | 1 | 2 | 3 | 4 | 6 |
 |----------|---|---|---|---|---|
@@ -116,10 +132,9 @@ four new instances were not studied. Least ratio over the three corners:
 | `nfet_01v8_w042_nf2` | 0.9179 | 0.9424 | 0.9499 | 0.9520 | 0.9529 |
 | `nfet_01v8_w200_nf4` | 0.8831 | 0.9242 | 0.9306 | 0.9227 | 0.9014 |
 | `pfet_01v8_w042_nf1` | 0.9033 | 0.9380 | 0.9478 | 0.9509 | 0.9524 |
-| `pfet_01v8_w056_nf1` | 0.8742 | 0.9210 | 0.9354 | 0.9405 | 0.9433 |
-| `pfet_01v8_w080_nf1` | 0.9043 | 0.9359 | 0.9389 | 0.9346 | 0.9197 |
-| `pfet_01v8_w082_nf1` | 0.9033 | 0.9357 | 0.9390 | 0.9349 | 0.9204 |
-| `pfet_01v8_w083_nf1` | 0.9029 | 0.9357 | 0.9391 | 0.9351 | 0.9208 |
+| `pfet_01v8_w069_nf1` | 0.9117 | 0.9381 | 0.9393 | 0.9338 | 0.9171 |
+| `pfet_01v8_w092_nf1` | 0.9006 | 0.9360 | 0.9407 | 0.9376 | 0.9248 |
+| `pfet_01v8_w100_nf1` | 0.9307 | 0.9489 | 0.9495 | 0.9446 | 0.9302 |
 | `pfet_01v8_w200_nf2` | 0.8720 | 0.9377 | 0.9422 | 0.9377 | 0.9230 |
 | `pfet_01v8_hvt_w042_nf1` | 0.9270 | 0.9538 | 0.9612 | 0.9636 | 0.9647 |
 | `pfet_01v8_hvt_w110_nf2` | 0.9376 | 0.9559 | 0.9579 | 0.9548 | 0.9442 |
@@ -127,15 +142,16 @@ four new instances were not studied. Least ratio over the three corners:
 | `nfet_01v8_lvt_w200_nf4` | 0.8833 | 0.9238 | 0.9304 | 0.9225 | 0.9012 |
 | `pfet_01v8_lvt_w042_nf1` | 0.9299 | 0.9558 | 0.9630 | 0.9652 | 0.9663 |
 | `pfet_01v8_lvt_w200_nf2` | 0.9070 | 0.9570 | 0.9599 | 0.9566 | 0.9458 |
-| least | 0.8720 | 0.9210 | 0.9304 | 0.9225 | 0.9012 |
+| least | 0.8720 | 0.9238 | 0.9304 | 0.9225 | 0.9012 |
 
 - Past three columns the wider devices lose. The extracted resistance from the source pin of
-  `pfet_01v8` at w = 0.80 um is 357, 218 and 294 ohm with one, three and six columns. A hand sum
-  of the six-column case (twelve p+ licons in parallel, 49 ohm, and the diffusion from the gate
-  to the nearest column, 34 ohm) gives about 84 ohm, so Magic's network charges the diffusion out
-  to the far columns. We did not run a second extractor.
+  `pfet_01v8` at w = 0.92 um is 357, 203 and 262 ohm with one, three and six columns (the study of
+  2026-12-21). A hand sum of the six-column case (twelve p+ licons in parallel, 49 ohm, and the
+  diffusion from the gate to the nearest column, about 30 ohm) gives about 79 ohm, so Magic's
+  network charges the diffusion out to the far columns. We did not run a second extractor.
 - The narrow devices still gain a little past three, but no count brings the std pfets from
-  0.56 um or the wide nfets to 0.95 at ff_cold.
+  0.69 um or the wide nfets to 0.95 at ff_cold; `pfet_01v8` at 1.00 um comes nearest, 0.9495 at
+  three columns.
 - Not tried: a source and drain wider than the channel (a dogbone), which holds more licon rows
   at the same distance from the gate; it needs its own diffusion-jog rules against the gate
   endcap.

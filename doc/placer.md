@@ -9,12 +9,13 @@ set that the drawer draws (review row DR15).
 
 | set | members | W | area (um2) | `sky130_fd_sc_hs__xor2_1` | objective nets | columns | estimate (aF) |
 |-----|---------|---|------------|---------------------------|----------------|---------|---------------|
-| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 | `a_inv`, `a_buf`, `mux`, `Y` | 20 | 5,132 |
+| `jv_xor2_1` | `jv_xor2_1`, `jv_xor2l_1` | 8 | 12.787 | 8 sites, 12.787 um2 | `a_inv`, `a_buf`, `mux`, `Y` | 20 | 5,116 |
 
-From `make place-search` on 2026-12-20: sat at 8 sites, unsat at 7; at 8 sites the objective
-nets span 20 columns together, and 19 is unsat; within 20 columns their estimate is 5,132 aF,
-and 5,131 aF is unsat. Over every 8-site placement, 5,131 aF and 95 % of the estimate were both
-unknown within the rlimit with each of the five seeds, so the estimate is not shown least there
+From `make place-search` on 2026-12-21, on the widths of that day: sat at 8 sites, unsat at 7;
+at 8 sites the objective nets span 20 columns together, and 19 is unsat; within 20 columns their
+estimate is 5,116 aF, and 5,115 aF is unsat. Over every 8-site placement, 5,115 aF and 95 % of
+the estimate were both unknown within the rlimit with each of the five seeds, so the estimate is
+not shown least there
 (`placer:jv_xor2_1:estimate` in `signoff/pending`). The 9-site hand placement of the first
 landing gave 14.386 um2.
 
@@ -124,10 +125,15 @@ a_buf mux Y`, passed as `--net`).
 - So the search has a guide: the columns that the nets span together (the count of the first
   bound, "a column counts for a net when the net has something at it or on both sides of it"),
   brought down to the least that z3 answers, and the estimate searched within that count.
-  There the bound answers in seconds: in `make place-search` the estimate went from 5,483 aF at
-  the guide's answer to 5,132 aF in five steps, and 5,131 aF was unsat in 5,929,236 of rlimit. A
-  guide of 22 columns, tried with a scratch build of the placer on today's estimate, found the
-  same 5,132 aF and proved 95 % of it within 22 columns.
+  There the bound answers in seconds: in `make place-search` of 2026-12-21 the estimate went
+  from 5,371 aF at the guide's answer to 5,116 aF in four steps, and 5,115 aF was unsat in
+  9,190,861 of rlimit. With the widths of 2026-12-20, a guide of 22 columns, tried with a scratch
+  build of the placer on the estimate, found the same 5,132 aF as 20 columns and proved 95 % of
+  it within 22 columns.
+- The guide can hide a lower estimate. With XPA and XPA2 at 0.95 um and XPY at 0.90 um, a sizing
+  tried on 2026-12-21, the least within 20 columns was 5,117 aF, and one unit under it over every
+  placement was sat at 5,116 aF past 20 columns; the search stopped, as it must, and named a
+  wider guide (`--columns`), which `make place-search` does not pass. We kept another sizing.
 - Over every placement of the width the search then asks one unit under the estimate and 95 %
   of it, without the guide. The bound is ours, not the specification's: an unknown there keeps
   the answer, and the gap is unbounded, never a failure of the width proof (DR33).
@@ -210,22 +216,23 @@ placement).
 ### Seeds
 
 Each seed alone on the build's answers (`jv-place ... --seeds N --width 8 --columns 20 --bound
-5132 --proof unit`, 2026-12-20 from 22:57 UTC, five runs at once on this machine beside a
-search and the block flow):
+5116 --proof unit`, 2026-12-21 from 05:05 UTC, five runs at once on this machine beside the
+build):
 
-| seed | 7 sites, unsat | 8 sites, sat | 20 columns, sat | 5,132 aF, sat | 5,131 aF, unsat | run |
+| seed | 7 sites, unsat | 8 sites, sat | 20 columns, sat | 5,116 aF, sat | 5,115 aF, unsat | run |
 |------|----------------|--------------|-----------------|---------------|-----------------|-----|
-| 1 | 7,936,475 | 15,836,746 | 66,055,257 | 5,212,937 | 24,364,049 | 72 s |
-| 2 | 8,130,358 | 106,540,305 | 21,196,704 | 7,104,399 | 20,179,657 | 82 s |
-| 3 | 8,140,569 | unknown at 200,000,000 | | | | 134 s |
-| 4 | 7,349,195 | 153,038,894 | 23,065,455 | 13,999,776 | 14,638,166 | 127 s |
-| 5 | 7,656,927 | unknown at 200,000,000 | | | | 114 s |
+| 1 | 10,396,540 | unknown at 200,000,000 | | | | 191 s |
+| 2 | 10,382,082 | 68,500,324 | 16,729,019 | 1,146,910 | 35,726,715 | 105 s |
+| 3 | 10,407,356 | 158,722,185 | 12,212,668 | 1,893,330 | 25,025,880 | 230 s |
+| 4 | 10,363,698 | unknown at 200,000,000 | | | | 164 s |
+| 5 | 9,858,922 | unknown at 200,000,000 | | | | 176 s |
 
-- The unsat answers cost much the same with every seed; the width's sat answer costs 7 to 10
-  times more with seeds 2 and 4 than with seed 1, and seeds 3 and 5 do not answer it. Every seed
-  that reached the estimate found 5,132 aF least within 20 columns.
-- With the list 1 to 5, seed 1 answers first and the others are never tried; a set whose width
-  seed 1 leaves unknown would spend 200,000,000 before seed 2, within the build's budget.
+- The unsat answers cost much the same with every seed. The width's sat answer is the costly
+  one: seeds 1, 4 and 5 leave it unknown, and seeds 2 and 3 take 69 and 159 million. Every seed
+  that reached the estimate found 5,116 aF least within 20 columns.
+- With the list 1 to 5, seed 1 spends its 200,000,000 on the width and seed 2 then answers it in
+  the same solver in 44,551,822 more, so the build's width answer costs 244,551,822, within its
+  budget. With the widths of 2026-12-20, seed 1 answered it in 15,836,746.
 
 ### Cases
 
