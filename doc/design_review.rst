@@ -47,9 +47,9 @@ balance", Figures.
      - blocker
      - A second block, ``jv_rows``, of jv cells, ``jv_tap_1`` and fill only; ``[routed]`` reads
        it (Jevra architecture, the rows block).
-     - ``make block`` builds ``jv_rows`` (31 ``jv_xor2_1``, 13 ``jv_tap_1``, fill), and the
+     - ``make block`` builds ``jv_rows`` (31 ``jv_xor2_1``, 12 ``jv_tap_1``, fill), and the
        ``routed`` check of ``signoff run signoff/jv_cells.toml`` passes on it: both row cells as
-       now drawn, Magic and KLayout DRC clean, LVS 372 devices (2026-12-20, "jv_rows, the rows
+       now drawn, Magic and KLayout DRC clean, LVS 372 devices (2026-12-21, "jv_rows, the rows
        block", Figures).
    * - DR2
      - The PCell sweep's sign-off has no binding row.

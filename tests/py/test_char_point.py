@@ -17,7 +17,7 @@ KINDS = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 # Grid points of the ss table from A with B high: transition (ns), load (pF), deck
 POINTS = {
     "27fF": (0.284, 0.027016, CASES / "char_point_ss.sp"),
-    "2fF": (0.284, 0.00246621, CASES / "char_point_ss_light.sp"),
+    "2.5fF": (0.284, 0.00246621, CASES / "char_point_ss_light.sp"),
 }
 TRANSITION, LOAD, _ = POINTS["27fF"]
 # Points whose edges the committed cell does not tell apart, so a swapped edge would pass there

@@ -26,7 +26,7 @@ Every jv cell abuts every sky130hs cell: what a cell may draw at its edges comes
 the platform's GDS ("Edge study of the sky130hs cells"), and `jv-cell` refuses anything else.
 They are drawn beside the PCells of S1 (a fingered FET for five devices, a tap, a guard ring and
 an li1-met1-met2 via stack), whose sweep of 19 instances has a sign-off of its own ("The PCell
-sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 13 `jv_tap_1` on
+sweep"). The cells are proven in `jv_rows`, a placed and routed block of 31 `jv_xor2_1` and 12 `jv_tap_1` on
 the sky130hs platform ("jv_rows, the rows block").
 
 ## Set-up

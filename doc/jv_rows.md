@@ -51,22 +51,26 @@ added, a kit tap swapped in or added, and every jv tap removed.
 
 ## Figures
 
-From `make block` on 2026-12-20 (OpenROAD 26Q2, `OR_SEED = 1`, `NUM_CORES = 2`), and `signoff run
-signoff/jv_cells.toml` on that run (signoff 1.6c):
+From the block stage of `.ci/run` on a clean clone of 7099681 (OpenROAD 26Q2, `OR_SEED = 1`,
+`NUM_CORES = 2`, `taskset -c 0,1`, 2026-12-21), with `jv_xor2_1` as re-sized that day, and the
+`signoff run signoff/jv_cells.toml` of the same run (signoff 1.6c):
 
 | figure | value |
 |--------|-------|
-| die | 42.555 x 42.555 um (1810.9 um2) |
-| core | 1389.0 um2 in 11 rows |
-| cells | 31 `jv_xor2_1` (446.0 um2), 13 `jv_tap_1` (20.8 um2), 108 fill (922.3 um2) |
-| utilisation | 33.6 % |
-| worst tap reach | 13.92 um in the cell's wells; 27.84 um if a row counted its own taps only |
+| die | 40.35 x 40.35 um (1628.1 um2) |
+| core | 1182.8 um2 in 10 rows |
+| cells | 31 `jv_xor2_1` (396.4 um2), 12 `jv_tap_1` (19.2 um2), 105 fill (767.2 um2) |
+| utilisation | 35.1 % |
+| worst tap reach | 13.44 um in the cell's wells; 27.36 um if a row counted its own taps only |
 | nets routed | 63 |
-| wire length | 458 um: met1 94, met2 245, met3 117 |
-| router's DRC | 0 violations after the first iteration |
-| worst setup slack | 0.51 ns at the 2.0 ns virtual clock |
+| wire length | 440 um: met1 86, met2 299, met3 55 |
+| router's DRC | 0 violations after the fourth iteration (16, 8 and 9 before) |
+| worst setup slack | 0.54 ns at the 2.0 ns virtual clock |
 | `routed` check | uses both row cells as now drawn; Magic and KLayout DRC clean; LVS 372 devices match |
-| run time | 2 min 16 s for `make block` on this machine (8 cores, the flow given 2); 147 s for the block stage of `.ci/run` on 2 cores (`taskset -c 0,1`, clean clone of commit 05b8ba6) |
+| run time | 165 s for the block stage on 2 cores |
+
+- The tap reach is `block/rows/check.py`'s own measure (`tap_reach`), read from the same
+  database; the check holds it to 15 um.
 
 ## What the block found
 

@@ -55,8 +55,7 @@ twin.
 The balance rows hold at both tt corners, 25 C and 100 C. At 100 C the widths of that study
 gave 16.27 % A/B: the A arc's falling output at B = 1 runs through XNA, XPA2 and gate 2, and
 the B arc's at A = 0 through XPT1 alone, and when hot the second gets faster while the first
-does not. So four pfets of
-the base grew, and the nfets and the twin kept their widths:
+does not. So four pfets of the base grew, and the nfets and the twin kept their widths:
 
 | pfet | 2026-12-20 | today | why |
 |------|------------|-------|-----|
@@ -68,8 +67,7 @@ the base grew, and the nfets and the twin kept their widths:
 - We chose the widths on the extracted netlist of the placement of 2026-12-20 at both tt
   corners, with the widths of the devices, and their drain and source areas in proportion,
   changed in it (287 sizings of XPA, XPA2, XPT2 and XPY, 2026-12-21), then placed and drew two
-  candidates. XPA2 at 0.95 um alone gave 15.03 % at 100 C
-  and 15.76 % at 25 C on that netlist.
+  candidates. XPA2 at 0.95 um alone gave 15.03 % at 100 C and 15.76 % at 25 C on that netlist.
 - Placed and drawn by the build, today's widths give 11.36 % at 25 C and 11.82 % at 100 C, and
   the slowest arc fell from 281.52 to 274.18 ps.
 
@@ -89,16 +87,16 @@ the base grew, and the nfets and the twin kept their widths:
 | wider N gates | 9 | 257.59 | 10.36 % | 11.97 % | 16.9 % rise/fall on the diffusion bench | loop B |
 | twin XPY in two fingers | 10 | 254.85 | 10.76 % | 15.72 % | | loop B |
 
-- The rows at 25 C; today's figures at 100 C are in the table below. The first rows of the
-  study's own sizings below start from the 2026-12-20 widths.
+- The rows are at 25 C; today's figures at 100 C are in the table below. The study's own rows,
+  from XPT2 0.69 on, change the widths of 2026-12-20.
 - Loop A is `make place`, `make cells`, `make balance` and `signoff sim signoff/jv_cells.toml
   balance --corner tt_025C_1v80` in a copy of the tree with the placer before the wiring bound,
   and the twin through a copy of the configuration that names `jv_xor2l_1` (2026-12-20, 18:37 to
   18:59 UTC, 25 sizings with their placer probes). Loop B is the same with the wiring bound
   (19:01 to 19:35 UTC). The widths of each row are in "jv_xor2_1 schematic balance", Sized with
   the twin.
-- At 8 sites the placement crosses the transmission gates with poly contacts on lane1 and runs
-  poly stairs on stair_low, and both keep off an nfet over 0.42 um. XNY at 0.50 um still places;
+- At 8 sites the placements cross the transmission gates with poly contacts on lane1, and those
+  of 2026-12-20 ran poly stairs on stair_low; both keep off an nfet over 0.42 um. XNY at 0.50 um still places;
   at 0.55 and 0.65 um 8 sites is unsat. Poly contacts on lane4 keep off a pfet over 0.69 um and
   those on lane3 off one over 1.03 um. In loop B, XPA at 0.90 um was unknown within 200,000,000
   of rlimit; today's widths are answered with seed 2 ("The placer, jv-place", Runs).

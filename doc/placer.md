@@ -188,30 +188,34 @@ Each one keeps at least one arrangement of each kind; the drawer refuses the sam
 
 ## Runs
 
-`make place` on this machine (8 cores; the solver is one thread), 2026-12-20, z3 4.13.3, rlimit
-200,000,000 an answer, seeds 1 to 5 (seed 1 answered each):
+`make place` on this machine (8 cores; the solver is one thread), 2026-12-21, z3 4.13.3, rlimit
+200,000,000 an answer, seeds 1 to 5 (seed 1 answered each but the width, which seed 1 left
+unknown and seed 2 answered in the same solver):
 
 | set | sites | asked | answer | rlimit spent | checks | cuts | here | CI, 2 cores |
 |-----|-------|-------|--------|--------------|--------|------|------|-------------|
-| jv_xor2_1 | 7 | | unsat | 7,936,475 | 1 | 0 | 2.3 s | 2.4 s |
-| jv_xor2_1 | 8 | | sat, 35 columns, 6,265 aF | 15,836,746 | 1 | 0 | 4.4 s | 4.3 s |
-| jv_xor2_1 | 8 | at most 20 columns | sat, 20 columns, 5,284 aF | 66,055,257 | 11 | 56 | 36.0 s | 31.1 s |
-| jv_xor2_1 | 8 | at most 5,132 aF within 20 columns | sat, 5,132 aF | 5,212,937 | 3 | 4 | 2.3 s | 2.0 s |
-| jv_xor2_1 | 8 | at most 5,131 aF within 20 columns | unsat | 24,364,049 | 7 | 34 | 14.5 s | 12.2 s |
+| jv_xor2_1 | 7 | | unsat | 10,396,540 | 1 | 0 | 7.2 s | 5.7 s |
+| jv_xor2_1 | 8 | | sat, 34 columns, 6,734 aF | 244,551,822 | 29 | 122 | 219.2 s | 248.5 s |
+| jv_xor2_1 | 8 | at most 20 columns | sat, 20 columns, 5,552 aF | 12,504,625 | 9 | 20 | 16.0 s | 18.1 s |
+| jv_xor2_1 | 8 | at most 5,116 aF within 20 columns | sat, 5,116 aF | 138,773 | 1 | 0 | 0.3 s | 0.4 s |
+| jv_xor2_1 | 8 | at most 5,115 aF within 20 columns | unsat | 18,624,875 | 5 | 20 | 27.0 s | 30.7 s |
 
-The five answers spent 119,405,464 of the build's 1,200,000,000. The CI column is the build stage
-of `.ci/run` on a clean clone of 67cacdf (`taskset -c 0,1`, 2026-12-20, build stage 131 s), which
-wrote the same file byte for byte. The
-sat answer at 20 columns is the placement of the last landing's wiring bound; the estimate's
-answers then move routes only.
+The five answers spent 286,216,635 of the build's 1,200,000,000, of which 200,000,000 is seed
+1's unknown try at the width. The CI column is the build stage of `.ci/run` on a clean clone of
+7099681 (`taskset -c 0,1`, 2026-12-21, build stage 450 s against 108 to 131 s with the widths of
+2026-12-20), which wrote the same file byte for byte. The same width answer runs again in the
+sign-off, in the clean run of F6's `make place-check` (184 s in that CI run). The estimate's
+answers keep the device columns of the placements before and move the routes of A, B and
+`b_inv` and three poly contacts ("jv_xor2_1", Layout).
 
-`make place-search` took 15 min 6 s here (2026-12-20 from 22:57 UTC): the widths as above, the
-columns from 35 down to 20 (nine sat answers, and 19 unsat in 7,233,330), the estimate within 20
-columns from 5,483 down to 5,132 aF (five sat answers, and 5,131 aF unsat in 5,929,236), then
-5,131 aF and 4,875 aF over every placement, each unknown with seeds 1 to 5 (1,000,000,000 each,
-372 and 296 s), and last the build's answers again: the placement is that of `make place`, and
-the file differs only in the search's own record (the least columns, and the answers over every
-placement).
+`make place-search` took 34 min 38 s here (2026-12-21 from 05:28 UTC, one core, beside other
+work): the widths as above, the columns from 34 down to 20 (ten sat answers, and 19 unsat in
+7,940,036), the estimate within 20 columns from 5,371 down to 5,116 aF (four sat answers, and
+5,115 aF unsat in 9,190,861), then 5,115 aF and 4,860 aF over every placement, each unknown
+with seeds 1 to 5 (1,000,000,000 each, 699 and 548 s), and last the build's answers again: the
+placement is that of `make place`, and the file differs only in the search's own record (the
+least columns, and the answers over every placement). Each of the three width answers costs
+244,551,822.
 
 ### Seeds
 
