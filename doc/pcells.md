@@ -57,17 +57,6 @@ The twin `jv_xor2l_1` brought four pfet widths that the sweep did not hold (0.54
 - `test_sweep_holds_every_finger_width_of_the_cells` matches width and polarity, not the device,
   so 0.91 um counts as swept; the hvt device at 0.91 um is not drawn.
 
-The pfets of `jv_xor2_1` were re-sized (XPA 0.83 to 1.00 um, XPA2 0.80 to 1.00 um, XPT2 0.56 to
-0.69 um, XPY 0.82 to 0.92 um). On 2026-12-21 we replaced the four `pfet_01v8` instances of the old
-widths by three, in the same place in the file:
-
-| before | after | why |
-|--------|-------|-----|
-| `jv_pc_pfet_01v8_w056_nf1` | `jv_pc_pfet_01v8_w069_nf1` | XPT2 |
-| `jv_pc_pfet_01v8_w080_nf1` | — | XPA2 now has the width of XPA |
-| `jv_pc_pfet_01v8_w082_nf1` | `jv_pc_pfet_01v8_w092_nf1` | XPY |
-| `jv_pc_pfet_01v8_w083_nf1` | `jv_pc_pfet_01v8_w100_nf1` | XPA and XPA2 |
-
 - One place of the budget is free. A further width, such as one of `jv_xnor2l_1`, takes it; the
   next has to take the place of an instance.
 
@@ -123,8 +112,8 @@ with `pcell/contacts_study.py pcell/instances.toml --counts 1,2,3,4,6` (2026-12-
 widths: its `hvt_w110_nf2` and `lvt_w042_nf1` rows are of instances no longer in the sweep, and the
 four instances that the twin brought were not studied. The rows of the std pfets at 0.69, 0.92 and
 1.00 um come from the same command on those three instances alone (15 variants, 2026-12-21), and
-at three columns they give the figures of the sign-off run above. The rows of 0.56, 0.80, 0.82 and
-0.83 um left with their instances. Least ratio over the three corners:
+at three columns they give the figures of the sign-off run above. Least ratio over the three
+corners:
 
 | instance | 1 | 2 | 3 | 4 | 6 |
 |----------|---|---|---|---|---|
