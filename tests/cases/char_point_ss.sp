@@ -4,12 +4,15 @@ jv_xor2_1 from A to Y with B high at ss_100C_1v60, 0.284 ns input transition, 27
 .options gmin=1e-18
 .temp 100
 
+* The test sets the load of each point it compares here
+.param load=27.016f
+
 vvpwr vdd 0 1.6
 * 0.284 ns from 20 to 80 % is a straight ramp of 0.284 / 0.6 = 0.473333 ns from 0 to 100 %
 va a 0 pwl(0 0 0.1n 0 0.573333n 1.6 4.1n 1.6 4.573333n 0 8.1n 0)
 vb b 0 1.6
 xdut a b 0 0 vdd vdd y jv_xor2_1
-cload y 0 27.016f
+cload y 0 {load}
 
 .control
 set num_threads=1

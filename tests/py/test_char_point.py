@@ -14,12 +14,11 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "lib" / "jevra__ss_100C_1v60.lib"
 CORNERS = [corner.name for corner in corners_of(ROOT / "signoff" / "jv_cells.limits.toml")]
 KINDS = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
-# Grid points of the ss table from A with B high: transition (ns), load (pF), deck
-POINTS = {
-    "27fF": (0.284, 0.027016, CASES / "char_point_ss.sp"),
-    "2.5fF": (0.284, 0.00246621, CASES / "char_point_ss_light.sp"),
-}
-TRANSITION, LOAD, _ = POINTS["27fF"]
+DECK = CASES / "char_point_ss.sp"
+# Grid points of the ss table from A with B high: transition (ns), load (pF); the deck's ramp is
+# the first transition's, and the test writes each load into it
+POINTS = {"27fF": (0.284, 0.027016), "2.5fF": (0.284, 0.00246621)}
+TRANSITION, LOAD = POINTS["27fF"]
 # Points whose edges the committed cell does not tell apart, so a swapped edge would pass there
 EDGE_MISSES = {
     "27fF": "jv_xor2_1 as re-sized on 2026-12-21: rise and fall transitions 0.361 and 0.355 ns, 1.7 % apart",
@@ -68,26 +67,29 @@ def value_at(table, transition, load):
     return rows[transitions.index(transition)][loads.index(load)]
 
 
-def point_of_liberty(point="27fF"):
+def point_of_liberty(point):
     assert LIBERTY.is_file(), f"{LIBERTY} is missing"
-    transition, load, _ = POINTS[point]
+    transition, load = POINTS[point]
     tables = arc_tables(LIBERTY.read_text(), CELL, "A", "B")
     return {kind: value_at(tables[kind], transition, load) for kind in KINDS}
 
 
 # SIMULATION
-def simulate(tmp_path, point="27fF"):
-    deck_path = POINTS[point][2]
+def simulate(tmp_path, point):
+    transition, load = POINTS[point]
+    assert transition == TRANSITION, f"{DECK.name} ramps at {TRANSITION} ns, not {transition} ns"
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make lib"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    text = deck_path.read_text()
+    text = DECK.read_text()
     assert "$PDK_ROOT" in text
     include = f".include \"{NETLIST.relative_to(ROOT)}\""
-    assert include in text, f"{deck_path.name} does not include {NETLIST.relative_to(ROOT)}"
+    assert include in text, f"{DECK.name} does not include {NETLIST.relative_to(ROOT)}"
+    assert ".param load=27.016f\n" in text, f"{DECK.name} sets no .param load"
+    text = text.replace(".param load=27.016f\n", f".param load={load * 1000:g}f\n")
     # Run the copy in tmp_path, where ngspice leaves bsim4v5.out, with the include made whole
-    deck = tmp_path / deck_path.name
+    deck = tmp_path / DECK.name
     deck.write_text(text.replace("$PDK_ROOT", pdk_root).replace(include, f".include \"{NETLIST}\""))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr

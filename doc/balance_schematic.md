@@ -49,8 +49,8 @@ from the final run, with the driver matched to the new output inverter.
   three-stage A arc.
 - XPT2 dropped from 0.98 to 0.56 um. It carries the rising `a_buf` to `mux` only when B = 1, and
   the narrower device also loads `b_inv` less.
-- The A/B margin was small, and after extraction A/B came to 14.65 % at tt and 25 C and 16.27 %
-  at tt and 100 C, past the row.
+- The A/B margin was small, and after extraction A/B at tt and 100 C came past the row
+  ("jv_xor2_1", Sized with its twin).
 
 So on 2026-12-21 four pfets of the A path and the output grew, chosen on the extracted netlist
 at both tt corners ("jv_xor2_1", Sized with its twin): XPA2 and XPT2 carry the rising `a_buf` to

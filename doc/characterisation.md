@@ -181,10 +181,11 @@ not compare which grid points each run simulated.
 
 The remaining figures are ours to hold:
 
-- two grid points of the ss table, A to Y with B high at 0.284 ns and 27.016 or 2.466 fF, each against a
-  hand-written deck, in pytest (`tests/cases/char_point_ss.sp`, `char_point_ss_light.sp`). At 27 fF the
-  rise and fall transitions of today's cell are 1.7 % apart, so a swapped transition edge would pass
-  there; that case is a listed miss, and at 2.466 fF they are 5.5 % apart and the delays 8.1 %;
+- two grid points of the ss table, A to Y with B high at 0.284 ns and 27.016 or 2.466 fF, against
+  one hand-written deck whose load the test sets, in pytest (`tests/cases/char_point_ss.sp`). At
+  27 fF the rise and fall transitions of today's cell are 1.7 % apart, so a swapped transition edge
+  would pass there; that case is a listed miss, and at 2.466 fF they are 5.5 % apart and the delays
+  8.1 %;
 - `max_capacitance`, checked by the characteriser itself as above;
 - the netlist hash in each Liberty header, held by pytest to the netlist just extracted.
 

@@ -78,7 +78,7 @@ does not. So four pfets of the base grew, and the nfets and the twin kept their 
 | 2026-12-20 widths, placer before the bound | 8 | 293.97 | 3.61 % | 11.42 % | 329.66 ps, 4.97 / 7.07 % | `signoff run`, earlier 2026-12-20 |
 | 2026-12-20 widths, wiring bound | 8 | 280.62 | 10.75 % | 14.81 % | 320.93 ps, 12.96 / 12.83 % | `signoff sim ... balance`, 19:35 UTC |
 | 2026-12-20 widths, estimate objective, first build | 8 | 280.98 | 9.57 % | 14.39 % | 320.77 ps, 11.61 / 12.35 % | `signoff sim ... balance`, 22:45 UTC |
-| 2026-12-20 widths, estimate objective | 8 | 281.52 | 10.08 % | 14.65 % (16.27 % at 100 C) | 321.49 ps, 12.19 / 12.62 % | `signoff sim ... balance`, 22:56 UTC |
+| 2026-12-20 widths, estimate objective | 8 | 281.52 | 10.08 % | 14.65 % | 321.49 ps, 12.19 / 12.62 % | `signoff sim ... balance`, 22:56 UTC |
 | XPT2 0.69, XPY 0.81 | 8 | 289.77 | 5.18 % | 9.36 % | unchanged | loop A, placer before the bound |
 | XNY 0.50, XPT2 0.69, XPY 0.81 | 8 | 280.86 | 15.64 % | 14.10 % | | loop B |
 | XNY 0.50, XPT2 0.69, XPY 1.03 (twin 1.03) | 8 | 286.88 | 7.41 % | 19.15 % | | loop B |
